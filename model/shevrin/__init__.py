@@ -1,0 +1,1 @@
+"""Shevrin all-digital PLL: measurements, loop model and bench scripts."""
