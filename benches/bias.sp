@@ -7,7 +7,8 @@ Bias current and start-up, en step, slow en edge and supply ramp
 * supplies through 2 ohms
 Vsupply supply 0 {vdd}
 Rlogic supply dvdd 2
-Rstep supply avdd_step 2
+Vmeter supply metered 0
+Rstep metered avdd_step 2
 Rslow supply avdd_slow 2
 Vramp ramp 0 PWL(0 0 0.5u 0 1.5u {vdd})
 Rramp ramp avdd_ramp 2
@@ -40,16 +41,19 @@ Xw_step diode_step 0 cparasitic c=10f
 Xw_slow diode_slow 0 cparasitic c=10f
 Xw_ramp diode_ramp 0 cparasitic c=10f
 
-.options method=trap
-.tran 1n 5u
+* Damp the trapezoidal rule slightly, because undamped trap holds a false
+* capacitive current in the sense sources after the edge until the next
+* breakpoint, although every node voltage has settled.
+.options method=trap xmu=0.45
+.tran 1n 5u 0 2n
 
 .control
 run
-set failures = 0
+let failures = 0
 
 * read the settled current and the supply power of the stepped reference
 meas tran ibias avg i(vsense_step) from=3.5u to=3.95u
-meas tran supply_current avg i(rstep) from=3.5u to=3.95u
+meas tran supply_current avg i(vmeter) from=3.5u to=3.95u
 meas tran vdd_value avg v(supply) from=3.5u to=3.95u
 let ibias_ua = ibias * 1e6
 let power_uw = vdd_value * supply_current * 1e6
@@ -57,8 +61,8 @@ echo "ibias_ua = $&ibias_ua"
 echo "power_uw = $&power_uw"
 
 * read the supply current while en is low, before and after
-meas tran off_before avg i(rstep) from=0.1u to=0.45u
-meas tran off_after avg i(rstep) from=4.5u to=5u
+meas tran off_before avg i(vmeter) from=0.1u to=0.45u
+meas tran off_after avg i(vmeter) from=4.5u to=5u
 let off_na = max(abs(off_before), abs(off_after)) * 1e9
 echo "off_current_na = $&off_na"
 
@@ -67,12 +71,9 @@ foreach case step slow ramp
   meas tran final avg i(vsense_$case) from=3.5u to=3.95u
   let error = abs(i(vsense_$case) / final - 1)
   let leave = -1
-  meas tran leave when error=0.01 cross=last
-  if $case eq ramp
-    let start = 1.5u
-  else
-    meas tran start when v(en_$case)=0.5*vdd_value rise=1
-  end
+  let start = 1
+  meas tran leave when error=0.01 cross=last from=0 to=3.95u
+  meas tran start when v(en_$case)=0.5*vdd_value rise=1
   if leave < start
     echo "$case settling not found"
     let failures = failures + 1

@@ -158,3 +158,53 @@ def test_spur_of_a_clean_clock_is_low():
     assert measure.spur_dbc(edges, 100e6) < -150
     with pytest.raises(ValueError):
         measure.spur_dbc(edges[:4], 100e6)
+
+
+def test_tap_counts_undo_inversion():
+    t = np.array([0.0, 1.0])
+    passed = 7
+    levels = np.zeros((2, 12))
+    for k in range(12):
+        high = k < passed
+        if k % 2 == 0:
+            high = not high
+        levels[:, k] = 1.2 if high else 0.0
+    even = range(0, 12, 2)
+    assert measure.tap_counts(t, levels, [0.5], 0.6, even).tolist() == [passed]
+    assert measure.tap_counts(t, levels, [0.5], 0.6, range(1, 12, 2)).tolist() != [passed]
+    with pytest.raises(ValueError):
+        measure.tap_counts(t, levels[:, :11], [0.5], 0.6, even)
+    with pytest.raises(ValueError):
+        measure.tap_counts(t, levels, [2.0], 0.6, even)
+
+
+def ideal_counts(offsets, step, lock_offset):
+    """Taps passed by an ideal line whose 6/7 threshold sits at lock_offset."""
+    return np.clip(np.floor((lock_offset - offsets) / step + 7), 0, 12).astype(int)
+
+
+def test_lock_errors_known_answer_and_sign():
+    step, lock_offset = 40e-12, -250e-12
+    errors_in = np.array([0.3, -0.4, 0.2, -1.2, 2.5, 0.1])
+    offsets = lock_offset - errors_in * step
+    errors = measure.lock_errors(offsets, ideal_counts(offsets, step, lock_offset), step)
+    assert errors == pytest.approx(errors_in, abs=0.3)
+    assert np.argmax(np.abs(errors)) == 4 and errors[4] > 0
+
+
+def test_lock_errors_off_lock_from_a_far_threshold():
+    step, lock_offset = 40e-12, -250e-12
+    errors_in = np.array([3.2, 3.4, 3.6, 3.9, 4.3])
+    offsets = lock_offset - errors_in * step
+    errors = measure.lock_errors(offsets, ideal_counts(offsets, step, lock_offset), step)
+    assert errors == pytest.approx(errors_in, abs=0.3)
+    half = measure.lock_errors(offsets, ideal_counts(offsets, step, lock_offset), 2 * step)
+    assert not np.allclose(half, errors, atol=0.3)
+
+
+def test_lock_errors_fail_without_a_threshold():
+    offsets = np.full(5, -250e-12)
+    with pytest.raises(ValueError):
+        measure.lock_errors(offsets, np.full(5, 6), 40e-12)
+    with pytest.raises(ValueError):
+        measure.lock_errors(offsets, np.full(4, 6), 40e-12)

@@ -149,3 +149,45 @@ def spur_dbc(edge_times, f_ref, harmonics=None):
         component = 2.0 / edges.size * np.sum(phase * np.exp(-2j * np.pi * harmonic * f_ref * edges))
         worst = max(worst, 20 * np.log10(max(abs(component) / 2, 1e-30)))
     return float(worst)
+
+
+def tap_counts(t, taps, sample_times, level, inverted):
+    """Taps the divided edge has passed, from the sampled TDC outputs.
+
+    taps holds one column a tap; inverted lists the taps that arrive inverted."""
+    t = np.asarray(t, dtype=float)
+    taps = np.asarray(taps, dtype=float)
+    if taps.ndim != 2 or taps.shape[0] != t.size or taps.shape[1] != 12:
+        raise ValueError("tap counts need twelve tap columns on the time scale")
+    counts = []
+    for when in sample_times:
+        if not t[0] <= when <= t[-1]:
+            raise ValueError(f"sample time {when} is outside the record")
+        bits = np.array([np.interp(when, t, taps[:, k]) > level for k in range(12)])
+        bits[list(inverted)] = ~bits[list(inverted)]
+        counts.append(int(bits.sum()))
+    return np.array(counts)
+
+
+def lock_errors(offsets, counts, step, lock_count=6):
+    """Phase error in TDC steps, positive when the divided clock is early.
+
+    offsets are divided edges less reference edges, one a reference cycle,
+    and counts the taps passed at each. Lock sits on the threshold between
+    lock_count and lock_count + 1 taps, found from the samples themselves
+    on the pair of counts nearest it that the record straddles."""
+    offsets = np.asarray(offsets, dtype=float)
+    counts = np.asarray(counts, dtype=int)
+    if offsets.shape != counts.shape or offsets.size == 0 or step <= 0:
+        raise ValueError("lock errors need offsets and counts of equal length and a positive step")
+    thresholds = {}
+    for count in np.unique(counts):
+        early = offsets[counts >= count + 1]
+        late = offsets[counts <= count]
+        if early.size and late.size:
+            thresholds[count] = 0.5 * (early.max() + late.min())
+    if not thresholds:
+        raise ValueError("the record never crosses a TDC threshold")
+    nearest = min(thresholds, key=lambda count: abs(count - lock_count))
+    lock_offset = thresholds[nearest] + (nearest - lock_count) * step
+    return (lock_offset - offsets) / step
