@@ -1,9 +1,9 @@
-"""Lock measurement of the behavioural loop"""
+"""Lock measurement of the whole loop"""
 
 import numpy as np
 import pytest
 
-from shevrin import loop_behav
+from shevrin import loop
 
 VDD = 1.2
 STEP = 40e-12
@@ -47,42 +47,36 @@ def steady(late, early):
 
 
 def test_late_excursion_is_the_worst():
-    worst, errors = loop_behav.lock_error_steps(*record(steady(0.9, 0.6)), VDD / 2, STEP)
+    worst, errors = loop.lock_error(*record(steady(0.9, 0.6)), VDD / 2, STEP)
     print(f"worst {worst:.3f}, start {-errors[0]:.2f}")
     assert worst == pytest.approx(0.9, abs=0.02)
     assert -errors[0] == pytest.approx(6.0, abs=0.02)
 
 
 def test_early_excursion_is_the_worst():
-    worst, errors = loop_behav.lock_error_steps(*record(steady(0.4, 1.1)), VDD / 2, STEP)
+    worst, errors = loop.lock_error(*record(steady(0.4, 1.1)), VDD / 2, STEP)
     print(f"worst {worst:.3f}")
     assert worst == pytest.approx(1.1, abs=0.02)
     assert errors[-1] == pytest.approx(1.1, abs=0.02)
 
 
 def test_acquisition_is_outside_the_window():
-    worst, _ = loop_behav.lock_error_steps(*record(steady(0.3, 0.3)), VDD / 2, STEP)
+    worst, _ = loop.lock_error(*record(steady(0.3, 0.3)), VDD / 2, STEP)
     assert worst == pytest.approx(0.3, abs=0.02)
 
 
 def test_short_record_fails():
     with pytest.raises(ValueError):
-        loop_behav.lock_error_steps(*record([0.05, -0.05, 0.2] * 5), VDD / 2, STEP)
+        loop.lock_error(*record([0.05, -0.05, 0.2] * 5), VDD / 2, STEP)
 
 
 def test_missing_divided_clock_fails():
     t, ref, div, taps = record(steady(0.3, 0.3))
     with pytest.raises(ValueError):
-        loop_behav.lock_error_steps(t, ref, np.zeros_like(div), taps, VDD / 2, STEP)
+        loop.lock_error(t, ref, np.zeros_like(div), taps, VDD / 2, STEP)
 
 
 def test_missing_tap_fails():
     t, ref, div, taps = record(steady(0.3, 0.3))
     with pytest.raises(ValueError):
-        loop_behav.lock_error_steps(t, ref, div, taps[:, :11], VDD / 2, STEP)
-
-
-def test_figures_are_read_from_the_log():
-    log = "tdc_step_ps         =  4.00000e+01\nsupply_v = 1.2\nReference value :  2.0e-09\n"
-    assert loop_behav.read_figures(log) == {"tdc_step_ps": 40.0, "supply_v": 1.2}
-    assert "tdc_step_ps" not in loop_behav.read_figures("tdc_step_ps = failed\n")
+        loop.lock_error(t, ref, div, taps[:, :11], VDD / 2, STEP)
