@@ -1,6 +1,6 @@
 * Shevrin loop netlist
 
-.subckt shevrin_top avdd avss dvdd dvss ref bias_en_d dco_en_d settle_d crange0_d crange1_d band0_d
+.subckt shevrin_top avdd avss dvdd dvss ref ref_d bias_en_d dco_en_d settle_d crange0_d crange1_d band0_d
 + band1_d band2_d band3_d band4_d fine_t0_d fine_t1_d fine_t2_d fine_t3_d fine_t4_d fine_t5_d
 + fine_t6_d fine_b0_d fine_b1_d fine_b2_d fine_b3_d fine_b4_d fine_b5_d n0_d n1_d n2_d n3_d
 + div_rst_n_d tdc_q0 tdc_q1 tdc_q2 tdc_q3 tdc_q4 tdc_q5 tdc_q6 tdc_q7 tdc_q8 tdc_q9 tdc_q10 tdc_q11
@@ -79,7 +79,7 @@ Xw_clk clk avss cparasitic c=4f
 Xw_div_clk div_clk avss cparasitic c=4f
 Xw_ref ref avss cparasitic c=3f
 
-* logic inputs, a kit cell input on every TDC output and on the divided clock
+* logic inputs, a kit cell input on every TDC output and on both clocks
 Xin_q0 tdc_q0 q0 dvdd dvss sg13g2_buf_1
 Xw_q0 q0 dvss cparasitic c=2f
 Xin_q1 tdc_q1 q1 dvdd dvss sg13g2_buf_1
@@ -105,4 +105,5 @@ Xw_q10 q10 dvss cparasitic c=2f
 Xin_q11 tdc_q11 q11 dvdd dvss sg13g2_buf_1
 Xw_q11 q11 dvss cparasitic c=2f
 Xin_div_clk div_clk_d div_clk dvdd dvss sg13g2_buf_1
+Xin_ref ref_d ref dvdd dvss sg13g2_buf_1
 .ends

@@ -1,8 +1,8 @@
 """Block runs for the model and the loop"""
 
 import os
+import resource
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 DCO_WORDS = ["crange0", "crange1"] + [f"band{k}" for k in range(5)] + [f"fine_t{k}" for k in range(7)] + [
     f"fine_b{k}" for k in range(6)]
+CONTROL_PINS = ["bias_en", "dco_en", "settle"] + DCO_WORDS + [f"n{k}" for k in range(4)] + ["div_rst_n"]
 DCO_RUN_NS = 40.0
 DCO_SKIP_NS = 8.0
 
@@ -43,16 +44,17 @@ def run_ngspice(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    start = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    used = time.process_time() - start
+    used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     bad = [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
            or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
     if result.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {path}: {(bad or [f'exit {result.returncode}'])[0]}")
-    print(f"{name}: ngspice done", flush=True)
+    print(f"{name}: ngspice done in {used:.0f} s of CPU", flush=True)
     return log, used
 
 
