@@ -14,8 +14,8 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 DCO_WORDS = ["crange0", "crange1"] + [f"band{k}" for k in range(5)] + [f"fine_t{k}" for k in range(7)] + [
     f"fine_b{k}" for k in range(6)]
 CONTROL_PINS = ["bias_en", "dco_en", "settle"] + DCO_WORDS + [f"n{k}" for k in range(4)] + ["div_rst_n"]
-DCO_RUN_NS = 40.0
-DCO_SKIP_NS = 8.0
+DCO_RUN_NS = 24.0
+DCO_SKIP_NS = 6.0
 
 
 def corner_includes():
@@ -79,25 +79,26 @@ def word_levels(crange, band, fine):
 
 
 def dco_fixture():
-    """The DCO with its bias and next stages, every word through a kit buffer."""
+    """The DCO with its bias and the inputs of its next stages."""
     lines = [corner_includes(),
              "Vavdd avdd_in 0 {vdd}", "Ravdd avdd_in avdd 2",
              "Vdvdd dvdd_in 0 {vdd}", "Rdvdd dvdd_in dvdd 2",
              "Vbias_en bias_en_in 0 {vdd}",
              "Vdco_en dco_en_in 0 pwl(0 0 0.2n 0 0.25n {vdd})",
-             "Vsettle settle_in 0 {vdd}",
-             "Vrst div_rst_n_in 0 {vdd}"]
-    for pin in ["bias_en", "dco_en", "settle", "div_rst_n"]:
+             "Vsettle settle_in 0 {vdd}"]
+    for pin in ["bias_en", "dco_en", "settle"]:
         lines.append(f"Xb_{pin} {pin} {pin}_in dvdd 0 sg13g2_buf_1")
+
+    # hold the words through 1 kohm, as a buffer would at rest, and spare the buffers' CPU
     for pin in DCO_WORDS:
         lines.append(f"V{pin} {pin}_in 0 0")
-        lines.append(f"Xb_{pin} {pin} {pin}_in dvdd 0 sg13g2_buf_1")
-    for k, level in enumerate([0, 1, 0, 1]):
-        lines.append(f"Vn{k} n{k} 0 {'{vdd}' if level else 0}")
+        lines.append(f"R{pin} {pin}_in {pin} 1k")
     lines += ["Xbias avdd 0 bias_en ibias shevrin_bias",
               "Xdco avdd 0 dco_en settle ibias " + " ".join(DCO_WORDS) + " clk shevrin_dco",
-              "Xdiv avdd 0 clk div_rst_n n0 n1 n2 n3 div_clk shevrin_div",
-              "Xtdc_load div_clk_buf div_clk dvdd 0 sg13g2_inv_2",
+              "* the divider's clock input, about 6 fF, and the output buffer into the tile",
+              "Xdiv_load div_in clk dvdd 0 sg13g2_inv_2",
+              "Xdiv_next div_out div_in dvdd 0 sg13g2_inv_1",
+              "Xw_clk clk 0 cparasitic c=4f",
               "Xout dvdd 0 clk clk_out shevrin_outbuf",
               "* the tile's clock input, as the specification gives it",
               "Ctile clk_out 0 200f"]
@@ -112,7 +113,7 @@ def dco_frequencies(points, folder, name="dco_points"):
     for index, (crange, band, fine) in enumerate(points):
         for pin, level in word_levels(crange, band, fine).items():
             control.append(f"alter v{pin} dc = {vdd * level}")
-        control += [f"tran 10p {DCO_RUN_NS}n", f"wrdata point{index}.txt v(clk)", "destroy all"]
+        control += [f"tran 10p {DCO_RUN_NS}n 0 20p", f"wrdata point{index}.txt v(clk)", "destroy all"]
     control += ["quit", ".endc"]
     deck = "\n".join([f"DCO frequency at {len(points)} points", dco_fixture(),
                       ".options method=trap", *control, ".end", ""])
@@ -124,3 +125,15 @@ def dco_frequencies(points, folder, name="dco_points"):
         edges = edges[edges > DCO_SKIP_NS * 1e-9]
         frequencies.append(measure.frequency(edges))
     return np.array(frequencies), used
+
+
+def tdc_step(folder):
+    """Mean TDC step at this corner, from the TDC bench's own ramp."""
+    from . import tdc_bench
+
+    lines = (ROOT / "benches" / "tdc.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    run_ngspice("\n".join([lines[0], corner_includes(), *body, ""]), folder, "tdc")
+    offsets, samples, _ = tdc_bench.ramp_samples(folder)
+    counts = tdc_bench.decode(samples, supply() / 2)
+    return tdc_bench.analyse(offsets, counts)["step_ps"] * 1e-12
