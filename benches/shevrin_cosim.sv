@@ -45,7 +45,8 @@ module shevrin_cosim (
       cycle <= cycle + 1;
   end
 
-  // Write the presets in the first cycles, release the divider, then close the loop
+  // Write the presets in the first cycles, release the divider, then close the loop.
+  // The bias filter is shorted until the divider is released, as after calibration.
   always_comb begin
     reg_we = 1'b1;
     reg_addr = 4'h0;
@@ -62,8 +63,8 @@ module shevrin_cosim (
       12: begin reg_addr = 4'hA; reg_wdata = 16'(`PRESET_SATURATION); end
       13: begin reg_addr = 4'hB; end
       14: begin reg_addr = 4'h0; reg_wdata = 16'h0007; end
-      `PRESET_LOOP_AT - 2: begin reg_addr = 4'h0; reg_wdata = 16'h000f; end
-      `PRESET_LOOP_AT: begin reg_addr = 4'h0; reg_wdata = 16'h001f; end
+      `PRESET_LOOP_AT - 2: begin reg_addr = 4'h0; reg_wdata = 16'h000b; end
+      `PRESET_LOOP_AT: begin reg_addr = 4'h0; reg_wdata = 16'h001b; end
       default: reg_we = 1'b0;
     endcase
   end

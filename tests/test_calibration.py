@@ -16,7 +16,7 @@ def test_pick_range_nearest_either_side():
     assert calibration.pick_range([450e6, 570e6, 720e6, 900e6]) == 1
     assert calibration.pick_range([450e6, 500e6, 640e6, 900e6]) == 2
     with pytest.raises(ValueError):
-        calibration.pick_range([450e6, 570e6, 720e6])
+        calibration.pick_range([])
     with pytest.raises(ValueError):
         calibration.pick_range([450e6, np.nan, 720e6, 900e6])
 

@@ -8,10 +8,10 @@ BANDS = 32
 
 
 def pick_range(frequencies, target=RANGE_TARGET):
-    """The range whose band-16 frequency lies nearest the target."""
+    """The range whose band-16 frequency lies nearest the target; the lower code wins a tie."""
     frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.size != 4 or not np.all(np.isfinite(frequencies)):
-        raise ValueError("the range pick needs four finite frequencies")
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("range frequencies must be positive numbers")
     return int(np.argmin(np.abs(frequencies - target)))
 
 

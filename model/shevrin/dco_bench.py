@@ -7,22 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .calibration import RANGE_TARGET as TARGET_HZ, pick_range
 
-TARGET_HZ = 600e6
 BANDS = 32
 SKIP_EDGES = 2
 # a run counts as settled once every later cycle is within 0.1% of the final frequency
 TOLERANCE = 1e-3
 FINAL_CYCLES = 5
 TIE_HZ = 2e6
-
-
-def pick_range(frequencies, target=TARGET_HZ):
-    """Index of the range whose frequency is nearest the target; the lower code wins a tie."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise ValueError("range frequencies must be positive numbers")
-    return int(np.argmin(np.abs(frequencies - target)))
 
 
 def _check_bands(low, high):

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of the plan against the specification followed. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run named as "not run yet" belongs to a part of the design that is not built, and its rule stands in the datasheet until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With no noise the locked loop rests anywhere inside the zero code, so a 5-step reference step overshoots by 2 to 20% and can saturate at the slow corner. The model agreement rows pass or fail by chance.
+     - high
+     - The step is 4 TDC steps. The model's step run starts from the transistor state just before the step, and both responses are measured on edge-time phase. The decode of the second review (S2) also removes the zero code.
+     - The whole-loop bench applies the 4-step step at 0.5 µs. The model's step run from the transistor state is not built yet, so model_overshoot and model_settling have not run.
+   * - R2
+     - At the slow corner and N = 10 the one-sided band search keeps a band that needs fine word -30, the loop never locks and ``cal_fail`` never rises.
+     - high
+     - The search ends by counting both neighbours and keeps the nearer band. Lock and store times out after 4,096 cycles, tries the adjacent band once and then sets ``cal_fail``.
+     - The search with both neighbours runs in the loop bench's presets (``calibration.search_band``, tested in ``tests/test_calibration.py``). The logic's band search and time-out are not built yet.
+   * - R3
+     - Registers on the 100 MHz reference see only the beat of a 100 MHz divided clock, so every trial band reads slow.
+     - high
+     - A 9-bit counter clocked by ``div_clk`` inside a synchronised window, read through a synchroniser after a done flag.
+     - Not built yet. ``div_clk`` enters ``shevrin_ctrl`` for it.
+   * - R4
+     - The constant-gm current's temperature swing moves the DCO range off the specification (f_low 0.505 GHz at the slow corner).
+     - high
+     - A 2-bit coarse range (x1, 1.26, 1.59, 2.0) chosen at start-up. The divider counts at 1.2 times the DCO's highest frequency.
+     - DCO bench at three corners (dco_low, dco_high and dco_overlap met on the schematic). The divider's design bench at 2.1 GHz at the slow corner counts correctly, but its duty misses 40 to 60% there. The crossings have not run.
+   * - R5
+     - A bias filter below 100 kHz is slower than start-up, so the first band-search window sees 25 to 65% of the ring current. Filtering the DAC would cost about 86° of phase.
+     - medium
+     - Only the bias mirror is filtered, the DAC current joins after the filter, and ``settle`` shorts the filter resistor until calibration ends.
+     - DCO bench: frequency after ``en`` and after a 64-LSB step, with ``settle`` high and low.
+   * - R6
+     - A hop's first divided edge lands up to 1 ns off, the code saturates for 11 to 16 cycles, and the rule of 8 saturated cycles declares loss of lock on ordinary hops.
+     - medium
+     - Both loss-of-lock rules are blanked for 256 cycles after an N write or a preset, re-acquisition keeps the stored presets, and every hop realigns the divider.
+     - Not built yet. The divider's realignment is built (S5).
+   * - R7
+     - The CPU budget left out the reruns of block benches, about 223 CPU minutes in all.
+     - medium
+     - Short DCO points, only the block runs that each bench needs, and ``minutes`` on every bench.
+     - CPU times are recorded in the benchmark section of the datasheet. The measured times are well above the plan's, because the kit's PSP model costs about 10 µs per device and Newton iteration.
+   * - R8
+     - Whole-cycle counts in gain normalisation err by ±7% at the fast corner.
+     - low
+     - K = 4 and eight passes with staggered starts.
+     - Not built yet. Until it is, the loop bench sets g from the measured TDC step and DCO gain.
+   * - R9
+     - A TSPC flop may invert, which would move lock to the falling edge of the divided clock. The flicker corner is the main risk to jitter.
+     - low
+     - The decode follows the delivered polarity and the TDC bench checks the code's sign.
+     - TDC bench: ``late_code`` is -6.5 at every corner, and the post fails on a non-negative code. The flicker fit is not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Warming after calibration moves the ring past the fine word's reach. The DCO schematic at band 16 and fine word 256 (range 2, typical process) runs at 640.0 MHz at 25 °C and 689.5 MHz at 38 °C, 7.7% faster, while the fine word spans 593.5 to 684.2 MHz. The fine word reaches its end and the band search then runs on the live tile clock.
+     - high
+     - Before the fine word reaches an end, the logic steps one band and shifts the integrator by that band's measured step in the same update. The binary search never follows drift.
+     - The two DCO runs above (``blocks.dco_frequencies`` at 25 and 38 °C). The drift tracking is not built yet and is on the pending list.
+   * - S2
+     - The zero code is a dead zone. At a 60 ps step the loop wanders across it with about 17 ps rms near 1 MHz, which a white-noise budget does not show.
+     - high
+     - The decode is count minus 6.5, carried in half steps, so lock sits on a tap edge. Quantisation jitter and the effective loop gain will come from time-domain model runs with DCO noise injected.
+     - The decode is built and checked in ``tests/filter_tb.sv``. The noise part of the model is not built yet.
+   * - S3
+     - A hop after drift reloads a stale preset, blanking ends while the phase still slips, and a second failure sets ``cal_fail``.
+     - high
+     - Correct the new N's preset by the old N's drift since calibration, and blank the saturation rule after a preset until first lock or 4,096 cycles.
+     - Not built yet, on the pending list.
+   * - S4
+     - Picking the range at N = 7 accepts band 16 anywhere from 620 to 780 MHz and leaves N = 5 with 1.8% of margin.
+     - medium
+     - The range is picked at N = 6 (count nearest 128, band 16 nearest 600 MHz), which puts band 16 between 531 and 669 MHz.
+     - DCO bench and the loop bench's presets use the N = 6 rule. Band 16 in the picked range: 640, 623 and 575 MHz at the typical, slow and fast corners.
+   * - S5
+     - The divider's reset is released from a reference edge, asynchronously to the DCO clock, so its flops can leave reset on different clocks.
+     - medium
+     - Two flops on ``clk`` synchronise the release inside the divider, and the held state absorbs their delay, so the first rising edge comes N clocks after the release for every N.
+     - Divider design bench: 18 release phases per corner, first edge within one clock period of N clocks after release at every corner.
+
+Changes after the review
+------------------------
+
+The TDC line differs from the plan. A TSPC flop needs about 80 ps more setup for falling data than for rising data, so on a 12-inverter line the thresholds of alternate taps crossed over. The line now has 24 inverters and every second one is sampled, so every flop sees a rising edge and one step is two inverter delays. This change has not had an independent review yet.

@@ -1,0 +1,49 @@
+# Shevrin
+
+Shevrin is an integer-N all-digital PLL that clocks one compute tile of a many-tile accelerator. It multiplies a 100 MHz reference by N = 5 to 10 to give 0.5 to 1.0 GHz in 100 MHz steps, on IHP SG13G2 at 1.2 V ±5% from -40 to 125 °C. An inverter-line TDC compares the reference with the divided clock, a synthesised proportional-integral filter drives a three-stage current-starved ring DCO with a switched-capacitor band bank and a fine current DAC, and a TSPC program divider closes the loop. A constant-gm reference biases the DCO, and a tapered inverter chain drives the tile's 200 fF clock input.
+
+```
+ ref 100 MHz ─► kit buffer ─┬──────────────────► TDC: 24-inverter line, 12 TSPC samplers
+                            │                          ▲ div_clk        │ q[11:0]
+                            │                          │                ▼
+                            │      shevrin_ctrl (SystemVerilog, falling edge of ref)
+                            │      decode ─► × g ─► PI filter ─► band, fine words
+                            │                          │ crange, band, fine_t, fine_b (kit buffers)
+ constant-gm bias ─ibias─► DCO: 3-stage starved ring ──┴─ clk ─► TSPC divider /N ─► div_clk
+                                                         └─────► output buffer ─► clk_out (200 fF)
+```
+
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file, joined by `analog/top.sp`. The logic is in `rtl/`, and it runs inside the ngspice loop deck through `d_cosim` and Icarus Verilog. The model in `model/shevrin/` builds the loop gain from block simulations at each corner. The [datasheet](doc/datasheet.md) gives the ports, registers, figures per corner and simulation costs.
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits at the typical, slow and fast corners. Only a last line of SIGNOFF PASS is signed off. Until every row is met, `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists every row, block or fault that is not met or not built yet, with its reason.
+
+## Getting started
+
+You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11. The Python packages (NumPy, SciPy, Matplotlib, pytest) are installed by the make targets from `requirements.txt`.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the whole transistor loop at the typical corner and prints its figures (about an hour of CPU) |
+| `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
+| `make signoff` | Runs `signoff run signoff/shevrin.toml`, every bench at every corner |
+| `make plots` | Redraws the plots in `doc/` from the last sign-off run |
+
+CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | Block subcircuits and the loop netlist `top.sp` |
+| `rtl/` | Loop control logic, top `shevrin_ctrl` |
+| `benches/` | ngspice decks, the co-simulation wrapper and the behavioural stand-ins |
+| `model/shevrin/` | Measurements, the loop model and the bench scripts |
+| `tests/` | Unit tests and logic testbenches |
+| `signoff/` | Sign-off configuration, the specification's limits and the pending list |
+| `doc/` | Datasheet, design review, design failures, plots |
