@@ -99,7 +99,37 @@ Second review
      - Two flops on ``clk`` synchronise the release inside the divider, and the held state absorbs their delay, so the first rising edge comes N clocks after the release for every N.
      - Divider design bench: 18 release phases per corner, first edge within one clock period of N clocks after release at every corner.
 
-Changes after the review
-------------------------
+Change to the TDC line
+----------------------
 
-The TDC line differs from the plan. A TSPC flop needs about 80 ps more setup for falling data than for rising data, so on a 12-inverter line the thresholds of alternate taps crossed over. The line now has 24 inverters and every second one is sampled, so every flop sees a rising edge and one step is two inverter delays. This change has not had an independent review yet.
+The TDC line differs from the plan. A TSPC flop needs about 80 ps more setup for falling data than for rising data, so on a 12-inverter line the thresholds of alternate taps crossed over. The line now has 24 inverters and every second one is sampled, so every flop sees a rising edge and one step is two inverter delays. The even outputs are re-inverted after their flops, so the decode is unchanged. The change was reviewed against the specification and the plan by a reviewer with no part in it, with a cycle-level loop model and two transients of the TDC netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With the plan's decode (count 6 is the zero code) the dead zone at the slow corner is ±42.6 ps. DCO thermal noise alone wanders across it in about 570 cycles, and a cycle-level loop gives 22 to 24 ps of integrated jitter at the slow corner against the specification's 15 ps.
+     - high
+     - The decode is count minus 6.5 in half steps (S2). The code range is -6 to +5 steps, and the lock window is counts 6 and 7.
+     - ``tests/filter_tb.sv`` checks the decode. The datasheet states the range and lock window.
+   * - T2
+     - In lock the TDC reports only counts 6 and 7, so it acts as a two-level detector. The noiseless loop limit-cycles by 18 ps peak to peak at the slow corner, and with 3 ps of reference phase modulation the closed loop reads +1.1 dB at 2 MHz and +5.7 dB at 8 MHz where the linear model gives -3.8 and -13.8 dB. The model's bandwidth and peaking do not describe the locked loop's small-signal response.
+     - medium
+     - Carry the two-level detector, with its noise-dependent gain, and the limit cycle in the model's phase-domain part, and rework the noise budget with the measured steps (85 ps at the slow corner gives 5.8 ps of quantisation alone). If the rows are then missed, lower the loop gain in lock or add a dither of about one step.
+     - Not built yet. The model's noise part is on the pending list.
+   * - T3
+     - Logic written from the plan's sentence that odd taps arrive inverted would un-invert the wrong half, flip the code's sign and lock on the falling edge of the divided clock.
+     - low
+     - The even taps (q0, q2 to q10) arrive inverted, as the register guide and the decode state.
+     - ``tests/filter_tb.sv`` fails with the mask swapped. TDC bench: ``late_code`` negative at every corner.
+   * - T4
+     - Ramp increments of 8 ps are 0.09 to 0.19 LSB, so the DNL resolution cannot show the plan's 0.1 LSB sigma, and 4 of the 20 mismatch samples have run.
+     - low
+     - Bisect each threshold to 1 or 2 ps, and run the twenty samples.
+     - The twenty samples run in every sign-off run at the slow corner. The finer ramp is not built yet.

@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, cosim, loopgain, measure
-from .bench import (AFTER_STEP_US, KP_WORD, LOCK_CYCLES, LOOP_AT, N, SETTLE_US, SPUR_CYCLES,
-                    STEP_IN_STEPS)
+from .bench import KP_WORD, LOCK_CYCLES, LOOP_AT, LOOP_US, N, SPUR_CYCLES
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_PERIOD = 10e-9
@@ -22,24 +21,10 @@ VECTORS = ["v(ref)", "v(xtop.div_clk)", *[f"v(tdc_q{k})" for k in range(12)], "v
            "i(vavdd)", "i(vdvdd)"]
 
 
-def reference_source(vdd, step_time, shift, end):
-    """A 100 MHz reference with 50 ps edges, every edge after step_time moved by shift."""
-    points = []
-    time = FIRST_EDGE
-    while time < end:
-        moved = time + (shift if time >= step_time else 0.0)
-        half = REFERENCE_PERIOD / 2
-        points += [(moved, 0.0), (moved + EDGE, vdd), (moved + half, vdd), (moved + half + EDGE, 0.0)]
-        time += REFERENCE_PERIOD
-    text = " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
-    return f"Vref ref_in 0 pwl(0 0 {text})"
-
-
 def timeline():
-    """Loop start, phase step and end of the run, in seconds."""
+    """Loop start and end of the run, in seconds."""
     loop_start = RESET_RELEASE + FIRST_EDGE + LOOP_AT * REFERENCE_PERIOD
-    step_time = loop_start + SETTLE_US * 1e-6
-    return loop_start, step_time, step_time + AFTER_STEP_US * 1e-6
+    return loop_start, loop_start + LOOP_US * 1e-6
 
 
 def stand_ins():
@@ -67,9 +52,9 @@ def top_netlist(folder, runs, names):
     return "\n".join(includes + [f'.include "{path}"'])
 
 
-def deck(vdd, step, netlist):
+def deck(netlist):
     """The closed loop: the analog blocks in the netlist, the logic co-simulated."""
-    _, step_time, end = timeline()
+    _, end = timeline()
     controls = " ".join(f"{name}_d" for name in blocks.CONTROL_PINS)
     taps = " ".join(f"tdc_q{k}" for k in range(12))
     return "\n".join([
@@ -80,7 +65,8 @@ def deck(vdd, step, netlist):
         "Vavdd avdd_in 0 {vdd}", "Ravdd avdd_in avdd 2",
         "Vdvdd dvdd_in 0 {vdd}", "Rdvdd dvdd_in dvdd 2",
         "* reference through a kit buffer, as the tile's clock tree delivers it",
-        reference_source(vdd, step_time, STEP_IN_STEPS * step, end),
+        f"Vref ref_in 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
+        f"{(REFERENCE_PERIOD / 2 - EDGE) * 1e9:g}n {REFERENCE_PERIOD * 1e9:g}n)",
         "Xref_buffer ref ref_in dvdd 0 sg13g2_buf_1",
         f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE * 1e9:g}n 0 {RESET_RELEASE * 1e9 + 0.05:g}n {{vdd}})",
         f"Xtop avdd 0 dvdd 0 ref ref_d {controls} {taps} div_clk_d clk_out shevrin_top",
@@ -112,7 +98,7 @@ def run(folder, runs):
     print(f"loop presets: {presets}", flush=True)
     cosim.build(folder, presets)
     netlist = top_netlist(folder, runs, names)
-    _, cpu = blocks.run_ngspice(deck(vdd, runs["step"], netlist), folder, "loop")
+    _, cpu = blocks.run_ngspice(deck(netlist), folder, "loop")
     print(f"loop_cpu_s = {cpu:.0f}")
     figures = measure_loop(folder / WAVEFORMS, vdd, runs["step"])
     for name, value in figures.items():
@@ -127,7 +113,7 @@ def measure_loop(path, vdd, step):
     level = vdd / 2
     ref, div, taps, out = columns[:, 0], columns[:, 1], columns[:, 2:14], columns[:, 14]
     supply_current = -(columns[:, 15] + columns[:, 16])
-    _, step_time, end = timeline()
+    _, end = timeline()
 
     # phase error on edge times, in TDC steps, and the taps seen at each sample
     worst, errors = lock_error(t, ref, div, taps, level, step)

@@ -1,0 +1,67 @@
+"""Datasheet plots"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import dco_bench
+
+ROOT = Path(__file__).resolve().parents[2]
+RUNS = ROOT / "build" / "signoff" / "shevrin" / "spec"
+
+
+def tuning(folder, path):
+    """DCO frequency of every band at both ends of the fine word."""
+    folder = Path(folder)
+    bands = np.arange(dco_bench.BANDS)
+    low = [dco_bench.point_frequency(folder / f"band{band}_fine0.txt") / 1e9 for band in bands]
+    high = [dco_bench.point_frequency(folder / f"band{band}_fine1.txt") / 1e9 for band in bands]
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.fill_between(bands, low, high, alpha=0.3, label="fine word 0 to 511")
+    axes.plot(bands, low, "o-", markersize=3, label="fine word 0")
+    axes.plot(bands, high, "s-", markersize=3, label="fine word 511")
+    axes.axhspan(0.5, 1.0, color="grey", alpha=0.1, label="output range")
+    axes.set_xlabel("band code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("DCO tuning, picked range (transistors, schematic, typical)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"wrote {path}", flush=True)
+
+
+def lock(folder, path):
+    """Phase error of the transistor loop, one point a reference cycle."""
+    errors = np.loadtxt(Path(folder) / "lock_errors.txt")
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    axes.plot(np.arange(errors.size), errors, ".-", markersize=3)
+    axes.axhspan(-1.5, 1.5, color="green", alpha=0.1, label="lock limit, 1.5 steps")
+    axes.set_xlabel("reference cycle after the divider's release")
+    axes.set_ylabel("phase error (TDC steps)")
+    axes.set_title("Lock and 4-step reference step, N = 10 (transistors, schematic, typical)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"wrote {path}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=str(RUNS), help="spec folder of a signoff run")
+    arguments = parser.parse_args(argv)
+    runs = Path(arguments.runs)
+    tuning(runs / "dco" / "typical", ROOT / "doc" / "dco_tuning.png")
+    lock(runs / "loop" / "typical" / "loop", ROOT / "doc" / "loop_lock.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,3 +11,63 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 ## Output buffer
 
 **First cut too slow at the slow corner.** Single-finger devices with a 24u/12u output stage gave an 82 ps rise at the slow corner and 0.567 mW at typical, and widening alone reached 0.60 mW. Shared-drain fingers at 28u/12u give 73 ps and 0.538 mW.
+
+## DCO
+
+**Coarse range too weak.** Twice the current raised f by only 1.27 times, because the summing diode ran at too high a current density (0.81 V gate drive) and left the starving devices in triode. The diode was widened and the starving devices scaled to the same ratio.
+
+**Ring too slow.** Band 16 ran at 0.2 to 0.3 GHz with a stacked weak PMOS into too much capacitance. The unit capacitor was cut and the mirror ratio raised.
+
+**Frequency drifted 6% after `en`.** Collapsing the mirror drains kicked the filtered gate, about 15 pF with a 50 ns time constant. The mirrors and DAC now run while `en` is low, and header and footer switches stop the ring.
+
+**Slow drift from the bank.** The floating plates of switched-off capacitors charged slowly from a node that rested high. Every ring node now rests low, and stage two leaves reset one gate delay later to break the ring's symmetry.
+
+**Range pick disagreed between the deck and its post script in a near tie.** The deck picks from fewer cycles. The post script now accepts the deck's pick within 2 MHz.
+
+**64-LSB step jumped 3% and then recovered slowly.** A 0.3u dump diode put the idle DAC units in triode. The dump diode is now 2u.
+
+**Fine span 5 to 8%, unequal across corners.** Weak-inversion mismatch between 0.3u DAC units and a 10u input diode moved the ratios with the corner. Every mirror device is now the same unit device. The slow corner went from a 1.9% band overlap (dco_overlap missed) to 31%.
+
+**Wider starving devices made it worse.** At the slow corner the fine span fell to 5% and the bands left a gap (overlap -10.8%). The change was reverted.
+
+**Bench ran past its time-out.** Each point cost far more CPU than planned, about 2.3 ms per Newton iteration for 200 devices. The points now measure fewer cycles and the settling runs are shorter. The fine span is still short of the planned 12.8% at the typical and slow corners (9.4% and 7.4%).
+
+## TDC
+
+**Alternating DNL and crossed thresholds on a 12-inverter line.** A TSPC flop needs about 80 ps more setup for falling data than for rising data, so alternate taps fired out of order and DNL alternated by ±0.4 LSB. The line is now 24 inverters with every second one sampled, so every flop sees a rising edge.
+
+**Coupled complementary lines.** Tried as a fix for the above, the stage delays alternated between 25 and 100 ps. The cause was not found, and the idea was dropped.
+
+**Step of 75 ps at typical with small inverters.** Two inverter delays per step made the step too long. The inverters are now 5.4/2.4 µm.
+
+**q valid 420 ps after `ref` at the slow corner.** The clock driver and the flop's output devices were too weak. Both were enlarged.
+
+**Measures evaluated twice.** In batch mode ngspice evaluated the netlist's `.meas` lines twice and the second pass failed. All measures moved into the control section.
+
+**Timestep too small at 1.09 µs at typical.** The step is now capped at 1 ns.
+
+## Divider
+
+**Internal clock swung only 0.08 to 0.86 V at 2.1 GHz at the slow corner.** The clock buffer was too weak. It is now 3/1.5 µm then 8/4 µm.
+
+**Load line settled 500 ps after the edge.** It was driven through two gates from a small flop. A strong flop now stores the inverted load, and its evaluate node is the load line.
+
+**Glitches on the divided clock.** A TSPC flop holding zero pulses its output on every clock edge. The output flops are static master-slave flops.
+
+**Master-slave load flops missed setup at the slow corner.** The TSPC load flop and larger decode gates replaced them.
+
+**First load for N = 5 missed at 2.1 GHz.** The `run` line was heavily loaded. A buffered copy now drives the load words.
+
+**Started flag set too early, so `out` pulsed early.** The reset of the TSPC reset variant releases while the clock is high, and the flag passed a load seen in reset. Its input is gated with `run`.
+
+**Output high during reset for N = 9.** The held state sits on the tap for N = 9, and the half-cycle flop passed it on. The half-cycle term is gated with the started flag.
+
+**Duty up to 68% at 2.1 GHz at the slow corner (still open).** The tap path (a falling TSPC output, a select gate with three PMOS in series, and the retiming flop's setup) is about one clock too slow there. Two transmission gates gave 69% and driving the flop from transmission gates gave 86%. Decoding the tap one state earlier is the next step.
+
+## Logic and co-simulation
+
+**First divided edge 1.28 ns before its reference edge in the behavioural loop.** The divider stand-in was held one count into a cycle and the DCO stand-in's start phase was not set, so the TDC stayed saturated for 9 cycles. The stand-in now holds its count at zero.
+
+**Behavioural loop too slow at a 5 ps step.** The kit buffers' transistors dominated, 4.5 ms per step, about 30 minutes for 2 µs. The loop runs at a 20 ps maximum step, 50 a DCO cycle.
+
+**Singular matrix on the DCO stand-in's phase node.** Its phase source used a conditional expression. The two branches are now blended by the enable level.
