@@ -45,13 +45,15 @@ module shevrin_cosim (
       cycle <= cycle + 1;
   end
 
-  // Write the presets in the first cycles, release the divider, then close the loop.
-  // The bias filter is shorted until the divider is released, as after calibration.
+  // Start the bias first, write the presets, start the DCO, release the divider, then close
+  // the loop. settle stays high, as in the block runs that give the presets, because the
+  // integrator would need about 1,400 cycles to absorb the shift of opening the filter.
   always_comb begin
     reg_we = 1'b1;
     reg_addr = 4'h0;
     reg_wdata = '0;
     case (cycle)
+      1:  begin reg_addr = 4'h0; reg_wdata = 16'h0005; end
       4:  begin reg_addr = 4'h2; reg_wdata = 16'(`PRESET_RANGE); end
       5:  begin reg_addr = 4'h1; reg_wdata = 16'(`PRESET_N); end
       6:  begin reg_addr = 4'h4; reg_wdata = 16'(`PRESET_N); end
@@ -63,8 +65,8 @@ module shevrin_cosim (
       12: begin reg_addr = 4'hA; reg_wdata = 16'(`PRESET_SATURATION); end
       13: begin reg_addr = 4'hB; end
       14: begin reg_addr = 4'h0; reg_wdata = 16'h0007; end
-      `PRESET_LOOP_AT - 2: begin reg_addr = 4'h0; reg_wdata = 16'h000b; end
-      `PRESET_LOOP_AT: begin reg_addr = 4'h0; reg_wdata = 16'h001b; end
+      `PRESET_LOOP_AT - 2: begin reg_addr = 4'h0; reg_wdata = 16'h000f; end
+      `PRESET_LOOP_AT: begin reg_addr = 4'h0; reg_wdata = 16'h001f; end
       default: reg_we = 1'b0;
     endcase
   end

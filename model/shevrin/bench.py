@@ -14,8 +14,8 @@ N = 10
 TARGET = 1.0e9
 FINE_POINTS = (192, 320)
 KP_WORD = 23
-LOOP_AT = 20
-LOOP_US = 0.45
+LOOP_AT = 22
+LOOP_US = 0.5
 LOCK_CYCLES = 30
 SPUR_CYCLES = 30
 
@@ -34,6 +34,11 @@ def dco_presets(folder):
     fine_frequencies, _ = blocks.dco_frequencies([(crange, band, fine) for fine in FINE_POINTS], folder, "fine")
     fines = [FINE_POINTS[0], 256, FINE_POINTS[1]]
     word, share = calibration.fine_fit(fines, [fine_frequencies[0], seen[band], fine_frequencies[1]], TARGET)
+
+    # refine the word once on the DAC's own step near it, since the integrator is slow to absorb an error
+    near = int(round(min(max(word, 0), 511)))
+    nearest_frequency = blocks.dco_frequencies([(crange, band, near)], folder, "near")[0][0]
+    word = near + (TARGET - nearest_frequency) / (share * TARGET)
     print(f"band {band}: fine word {word:.1f} for {TARGET / 1e6:.0f} MHz, LSB {share * 100:.4f}% of f", flush=True)
     if not 0 <= word <= 511:
         raise RuntimeError(f"band {band} needs fine word {word:.0f} for the target, outside 0 to 511")

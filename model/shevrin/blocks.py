@@ -14,8 +14,9 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 DCO_WORDS = ["crange0", "crange1"] + [f"band{k}" for k in range(5)] + [f"fine_t{k}" for k in range(7)] + [
     f"fine_b{k}" for k in range(6)]
 CONTROL_PINS = ["bias_en", "dco_en", "settle"] + DCO_WORDS + [f"n{k}" for k in range(4)] + ["div_rst_n"]
-DCO_RUN_NS = 24.0
-DCO_SKIP_NS = 6.0
+DCO_RUN_NS = 70.0
+# skip the start transient, up to 34 ns to 0.1% at the fast corner
+DCO_SKIP_NS = 40.0
 
 
 def corner_includes():

@@ -16,6 +16,19 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "signoff" / "shevrin" / "spec"
 
 
+def finish(figure, axes, path, title, xlabel, ylabel):
+    """Label, grid and save one plot."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {path}", flush=True)
+
+
 def tuning(folder, path):
     """DCO frequency of every band at both ends of the fine word."""
     folder = Path(folder)
@@ -27,14 +40,8 @@ def tuning(folder, path):
     axes.plot(bands, low, "o-", markersize=3, label="fine word 0")
     axes.plot(bands, high, "s-", markersize=3, label="fine word 511")
     axes.axhspan(0.5, 1.0, color="grey", alpha=0.1, label="output range")
-    axes.set_xlabel("band code")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("DCO tuning, picked range (transistors, schematic, typical)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    print(f"wrote {path}", flush=True)
+    finish(figure, axes, path, "DCO tuning, picked range (transistors, schematic, typical)",
+           "band code", "frequency (GHz)")
 
 
 def lock(folder, path):
@@ -43,14 +50,8 @@ def lock(folder, path):
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     axes.plot(np.arange(errors.size), errors, ".-", markersize=3)
     axes.axhspan(-1.5, 1.5, color="green", alpha=0.1, label="lock limit, 1.5 steps")
-    axes.set_xlabel("reference cycle after the divider's release")
-    axes.set_ylabel("phase error (TDC steps)")
-    axes.set_title("Lock and 4-step reference step, N = 10 (transistors, schematic, typical)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    print(f"wrote {path}", flush=True)
+    finish(figure, axes, path, "Lock from preset codes, N = 10 (transistors, schematic, typical)",
+           "reference cycle after the divider's release", "phase error (TDC steps)")
 
 
 def main(argv=None):
