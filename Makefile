@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/shevrin.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup loop test signoff plots clean
+.PHONY: all setup loop test signoff plots design-benches clean
 
 all: loop
 
@@ -24,6 +24,10 @@ test: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# bias, output buffer and divider design benches at three corners
+design-benches: setup
+	$(PYTHON) -m shevrin.design_benches
 
 plots: setup
 	$(PYTHON) -m shevrin.plots

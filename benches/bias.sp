@@ -1,7 +1,7 @@
 Bias current and start-up, en step, slow en edge and supply ramp
 
-* The run's header supplies the kit models, the corner's .temp and vdd, and
-* the kit buffer cell.
+.include corner.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../analog/bias.sp
 
 * supplies through 2 ohms

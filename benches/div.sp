@@ -1,8 +1,7 @@
 Program divider: count, duty and release latency for N = 5 to 10
 
-* Run from a folder that holds corner.sp, the kit models with .temp and
-* .param vdd of one corner. The slow corner (1.14 V) is clocked at 2.1 GHz,
-* the typical and fast corners at 1 GHz.
+* The slow corner (1.14 V) is clocked at 2.1 GHz, the typical and fast
+* corners at 1 GHz.
 .include corner.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../analog/tspc.sp

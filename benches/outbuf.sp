@@ -1,7 +1,7 @@
 Output buffer edges, duty, delay and power at 1 GHz
 
-* The run's header supplies the kit models, the corner's .temp and vdd, and
-* the kit inverter cell.
+.include corner.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../analog/outbuf.sp
 
 * supplies through 2 ohms, the buffer's own metered

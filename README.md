@@ -32,6 +32,7 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 | `make` | Runs the whole transistor loop at the typical corner and prints its figures (about an hour of CPU) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
 | `make signoff` | Runs `signoff run signoff/shevrin.toml`, every bench at every corner |
+| `make design-benches` | Runs the bias, output buffer and divider design benches at the typical, slow and fast corners |
 | `make plots` | Redraws the plots in `doc/` from the last sign-off run |
 
 CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.

@@ -71,3 +71,11 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 **Behavioural loop too slow at a 5 ps step.** The kit buffers' transistors dominated, 4.5 ms per step, about 30 minutes for 2 µs. The loop runs at a 20 ps maximum step, 50 a DCO cycle.
 
 **Singular matrix on the DCO stand-in's phase node.** Its phase source used a conditional expression. The two branches are now blended by the enable level.
+
+## Whole loop
+
+**A 2 µs transistor loop would take about 2 hours of CPU per corner.** A 450 ns probe of the whole transistor loop took 1,141 s: 32,434 time points and 98,511 Newton iterations at 11.6 ms each, for about 620 kit devices. Relaxing `trtol` changed nothing, `reltol=3e-3` saved 10% and a 50 ps maximum step 11%. The run was cut to 0.5 µs after the loop closes, with the lock window on its last 30 cycles, and the 4-step reference step left for the settling run with fitted stand-ins.
+
+**The DCO never started in the first transistor loop run.** The bias, the DCO and `settle` came up in the same reference cycle, and `settle` fell 40 ns later, before the bias had settled (about 105 ns). The filtered mirror gate was then left to charge with its 2 µs time constant, and the ring stayed still while the saturated code walked the fine word up. The two causes were not separated. The bias now starts 13 cycles before the DCO, and `settle` stays high through the loop run, as in the block runs that give the presets.
+
+**Presets could miss the loop's frequency by more than the integrator can absorb in the run.** With kshift = 7 the integral path takes a preset error up over some 200 cycles. In a cycle model of the loop (a·kp = 0.09, 1.5 cycles of delay) an error of 5 LSB (0.1%) holds the phase 5.3 steps off at cycle 26 and still 4.3 steps off at cycle 60, and lock within 1.5 steps over cycles 20 to 50 needs the preset within about 1 LSB. A faster integrator for the first 20 or 25 cycles (kshift 3 or 4) made the window worse for an initial phase error of 6 steps or more in the same model, so it was not used. The DCO points skipped only the first 6 ns after enable, inside the ring's 31 ns start transient. The points now skip 40 ns, and the fine word is refined once on a point at the fitted word.
