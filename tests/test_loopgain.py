@@ -1,6 +1,5 @@
 """Phase-domain loop gain"""
 
-import numpy as np
 import pytest
 
 from shevrin import loopgain

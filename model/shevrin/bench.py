@@ -5,9 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from . import blocks, calibration, cosim, loopgain, measure
+from . import blocks, calibration, loopgain
 
 ROOT = Path(__file__).resolve().parents[2]
 N = 10

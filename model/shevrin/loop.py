@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, cosim, loopgain, measure
+from . import blocks, cosim, measure
 from .bench import KP_WORD, LOCK_CYCLES, LOOP_AT, LOOP_US, N, SPUR_CYCLES
 
 ROOT = Path(__file__).resolve().parents[2]
