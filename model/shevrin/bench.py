@@ -7,7 +7,6 @@ from pathlib import Path
 
 from . import blocks, calibration, loopgain
 
-ROOT = Path(__file__).resolve().parents[2]
 N = 10
 TARGET = 1.0e9
 FINE_POINTS = (192, 320)
