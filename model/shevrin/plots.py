@@ -50,7 +50,7 @@ def lock(folder, path):
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
     axes.plot(np.arange(errors.size), errors, ".-", markersize=3)
     axes.axhspan(-1.5, 1.5, color="green", alpha=0.1, label="lock limit, 1.5 steps")
-    finish(figure, axes, path, "Lock from preset codes, N = 10 (transistors, schematic, typical)",
+    finish(figure, axes, path, "Phase error from preset codes, N = 10 (transistors, schematic, typical)",
            "reference cycle after the divider's release", "phase error (TDC steps)")
 
 

@@ -17,7 +17,24 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 
 ## Results
 
-RESULTS_TABLE
+Figures from one `signoff run` of this configuration, with every analog block as a transistor schematic (junction areas, estimated wire loads) and the logic co-simulated where the loop runs. No block is drawn yet. SIGNOFF OPEN is the verdict: `signoff/pending` lists what is not met or not built.
+
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| dco_low, slowest band at fine word 0 | ≤ 0.5 GHz | 0.398 GHz | 0.409 GHz | 0.329 GHz | transistors, DCO bench |
+| dco_high, fastest band at fine word 511 | ≥ 1.0 GHz | 1.358 GHz | 1.204 GHz | 1.465 GHz | transistors, DCO bench |
+| dco_overlap, least band overlap | ≥ 10% | 37.0% | 31.2% | 47.8% | transistors, DCO bench |
+| tdc_step | ≤ 100 ps | 61.1 ps | 85.1 ps | 42.2 ps | transistors, TDC bench |
+| tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.305 LSB | | transistors, TDC bench |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.949 MHz | 1.940 MHz | 1.956 MHz | model, from block runs at the corner |
+| loop_peaking | ≤ 1.5 dB | 0.57 dB | 0.57 dB | 0.57 dB | model, from block runs at the corner |
+| phase_margin (stretch) | ≥ 60° | 74.7° | 74.7° | 74.7° | model, from block runs at the corner |
+| lock_typical and lock_corners | ≤ 1.5 steps | 16.4 steps (missed) | 29.0 steps (missed) | 71.4 steps (missed) | transistors, whole loop, 0.5 µs after the loop closes |
+| ref_spur | ≤ -32 dBc | -34.1 dBc | | | transistors, whole loop, last 30 reference cycles, not yet locked |
+| power_analog | ≤ 9 mW | 1.78 mW | | | transistors, whole loop, last 30 reference cycles |
+| out_duty (stretch) | 45 to 55% | 61.6% (missed) | | | transistors, whole loop |
+
+The whole loop does not yet settle within its run: the DCO's bias node charges for about 300 ns after the bias starts, and the integrator winds up while the code is saturated (see [design failures](doc/failures.md)). The model rows use g as gain normalisation will set it, from the measured TDC step and DCO gain, because the logic's own calibration is not built yet.
 
 ## Sign-off
 
@@ -29,7 +46,7 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the whole transistor loop at the typical corner and prints its figures (about an hour of CPU) |
+| `make` | Runs the whole transistor loop at the typical corner and prints its figures (about 50 minutes of CPU) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
 | `make signoff` | Runs `signoff run signoff/shevrin.toml`, every bench at every corner |
 | `make design-benches` | Runs the bias, output buffer and divider design benches at the typical, slow and fast corners |

@@ -79,3 +79,5 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 **The DCO never started in the first transistor loop run.** The bias, the DCO and `settle` came up in the same reference cycle, and `settle` fell 40 ns later, before the bias had settled (about 105 ns). The filtered mirror gate was then left to charge with its 2 µs time constant, and the ring stayed still while the saturated code walked the fine word up. The two causes were not separated. The bias now starts 13 cycles before the DCO, and `settle` stays high through the loop run, as in the block runs that give the presets.
 
 **Presets could miss the loop's frequency by more than the integrator can absorb in the run.** With kshift = 7 the integral path takes a preset error up over some 200 cycles. In a cycle model of the loop (a·kp = 0.09, 1.5 cycles of delay) an error of 5 LSB (0.1%) holds the phase 5.3 steps off at cycle 26 and still 4.3 steps off at cycle 60, and lock within 1.5 steps over cycles 20 to 50 needs the preset within about 1 LSB. A faster integrator for the first 20 or 25 cycles (kshift 3 or 4) made the window worse for an initial phase error of 6 steps or more in the same model, so it was not used. The DCO points skipped only the first 6 ns after enable, inside the ring's 31 ns start transient. The points now skip 40 ns, and the fine word is refined once on a point at the fitted word.
+
+**Lock, attempt 1 (lock_typical missed, 16.4 steps at typical).** The whole transistor loop ran at the three corners in a sign-off run, 0.5 µs after the loop closed. The ring's output appeared only about 115 ns after `dco_en`, and the DCO then ran at 713 MHz, 941 MHz and 976 MHz over successive 50 ns windows before the loop pulled it to 1.0 GHz, so the divided clock's first edges arrived up to 5 ns late. The DCO's bias node carries the filter capacitor (about 8 pF) even with `settle` high, and the 20 µA bias charges it for about 300 ns after the bias starts, which the block runs did not show because they start with the bias already running. During the saturated pull-in the integrator also moved by 0.6 LSB a cycle at typical and by 1.25 LSB a cycle at the slow corner, and the residual it left (5.6 LSB at typical, 30 LSB at slow) decays over some 200 cycles. At the end of the run the phase error was -3.2 steps at typical and still shrinking. The next attempt will start the bias from its operating point or wait out its charge before the divider is released, and hold the integrator while the code is saturated.
