@@ -47,7 +47,7 @@ module shevrin_cosim (
 
   // Start the bias first, write the presets, start the DCO, release the divider, then close
   // the loop. settle stays high, as in the block runs that give the presets, because the
-  // integrator would need about 1,400 cycles to absorb the shift of opening the filter.
+  // integrator would need some 200 cycles to absorb the shift of opening the filter.
   always_comb begin
     reg_we = 1'b1;
     reg_addr = 4'h0;

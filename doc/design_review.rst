@@ -49,7 +49,7 @@ First review
      - The CPU budget left out the reruns of block benches, about 223 CPU minutes in all.
      - medium
      - Short DCO points, only the block runs that each bench needs, and ``minutes`` on every bench.
-     - CPU times are recorded in the benchmark section of the datasheet. The measured times are well above the plan's, because the kit's PSP model costs about 10 µs per device and Newton iteration.
+     - The measured times are in the simulation cost page. They are well above the plan's, because the kit's PSP model costs about 10 µs per transistor and Newton iteration, so the transistor loop run was cut to 0.5 µs.
    * - R8
      - Whole-cycle counts in gain normalisation err by ±7% at the fast corner.
      - low

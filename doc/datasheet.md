@@ -44,6 +44,10 @@ At the slow corner the divider counts correctly at 2.1 GHz, but its duty reaches
 
 The fine span falls short of the planned 12.8% at the typical and slow corners, because the ring frequency follows the summing current with an exponent of only 0.5 to 0.8. The bands still overlap by more than 30%, and gain normalisation absorbs the smaller LSB.
 
+## Whole loop
+
+The whole loop at N = 10 runs every analog block as a transistor schematic with the logic co-simulated, from presets that its own block runs give (range, band, integrator and g). In its first sign-off run it did not settle within the 0.5 µs that follows the loop's start: the phase error over the last 30 cycles reached 16.4, 29.0 and 71.4 steps at the typical, slow and fast corners. The DCO's bias node charges for about 300 ns after the bias starts, so the divided clock's first edges come up to 5 ns late, and the integrator winds up during the saturated pull-in. At the typical corner the loop drew 1.78 mW and showed a -34.1 dBc reference spur over its last 30 cycles, and the tile clock's duty was 61.6% (transistors, schematic, typical).
+
 ## Calibration and sequences
 
 The sequencer and calibrations are not built yet. Until they are, the register port sets the enables, the presets and the status outputs, and the loop bench finds its presets from its own block runs with the same search that the logic will carry. The logic must follow these rules.
