@@ -8,14 +8,14 @@ import numpy as np
 
 from . import blocks, cosim, measure
 from .bench import KP_WORD, LOCK_CYCLES, LOOP_AT, LOOP_US, N, SPUR_CYCLES
+from .loopgain import REFERENCE_PERIOD
+from .tdc_bench import INVERTED
 
 ROOT = Path(__file__).resolve().parents[2]
-REFERENCE_PERIOD = 10e-9
 FIRST_EDGE = 5e-9
 RESET_RELEASE = 15e-9
 EDGE = 50e-12
 MAX_STEP = "20p"
-INVERTED_TAPS = range(0, 12, 2)
 WAVEFORMS = "loop.txt"
 VECTORS = ["v(ref)", "v(xtop.div_clk)", *[f"v(tdc_q{k})" for k in range(12)], "v(clk_out)",
            "i(vavdd)", "i(vdvdd)"]
@@ -143,7 +143,7 @@ def lock_error(t, ref, div, taps, level, step):
     # read each TDC word at the falling edge after its sample, where the logic captures it
     following = np.searchsorted(ref_falls, div_rises - offsets)
     inside = following < ref_falls.size
-    counts = measure.tap_counts(t, taps, ref_falls[following[inside]], level, INVERTED_TAPS)
+    counts = measure.tap_counts(t, taps, ref_falls[following[inside]], level, INVERTED)
     errors = measure.lock_errors(offsets[inside], counts, step)
     if errors.size < LOCK_CYCLES:
         raise ValueError(f"only {errors.size} cycles were sampled")
