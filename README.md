@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 
 ## Results
 
-Figures from one `signoff run` of this configuration, with every analog block as a transistor schematic (junction areas, estimated wire loads) and the logic co-simulated where the loop runs. No block is drawn yet. SIGNOFF OPEN is the verdict: `signoff/pending` lists what is not met or not built.
+Figures from one `signoff run` of this configuration, with every analog block as a transistor schematic (junction areas, estimated wire loads) and the logic co-simulated where the loop runs. No block is drawn yet. That run ended SIGNOFF FAIL only because two rows on the pending list (ref_spur and power_analog) had passed. Those rows are now removed, so SIGNOFF OPEN is the expected verdict, with `signoff/pending` listing what is not met or not built. The corrected list has not yet been through a whole run.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
