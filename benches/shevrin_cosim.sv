@@ -45,26 +45,26 @@ module shevrin_cosim (
       cycle <= cycle + 1;
   end
 
-  // Start the bias first, write the presets, start the DCO, release the divider, then close
-  // the loop. settle stays high, as in the block runs that give the presets, because the
-  // integrator would need some 200 cycles to absorb the shift of opening the filter.
+  // Start the bias, write the presets, start the DCO, release the divider, then close the
+  // loop. settle stays high, as in the block runs that give the presets. The first write
+  // waits for the reset synchroniser.
   always_comb begin
     reg_we = 1'b1;
     reg_addr = 4'h0;
     reg_wdata = '0;
     case (cycle)
-      1:  begin reg_addr = 4'h0; reg_wdata = 16'h0005; end
-      4:  begin reg_addr = 4'h2; reg_wdata = 16'(`PRESET_RANGE); end
-      5:  begin reg_addr = 4'h1; reg_wdata = 16'(`PRESET_N); end
-      6:  begin reg_addr = 4'h4; reg_wdata = 16'(`PRESET_N); end
-      7:  begin reg_addr = 4'h5; reg_wdata = 16'(`PRESET_BAND); end
-      8:  begin reg_addr = 4'h6; reg_wdata = 16'((`PRESET_INTEG) >> 10); end
-      9:  begin reg_addr = 4'h7; reg_wdata = 16'((`PRESET_INTEG) & 1023); end
-      10: begin reg_addr = 4'h8; reg_wdata = 16'(`PRESET_GAIN); end
-      11: begin reg_addr = 4'h9; reg_wdata = 16'((`PRESET_KSHIFT << 8) | `PRESET_KP); end
-      12: begin reg_addr = 4'hA; reg_wdata = 16'(`PRESET_SATURATION); end
-      13: begin reg_addr = 4'hB; end
-      14: begin reg_addr = 4'h0; reg_wdata = 16'h0007; end
+      2:  begin reg_addr = 4'h0; reg_wdata = 16'h0005; end
+      3:  begin reg_addr = 4'h2; reg_wdata = 16'(`PRESET_RANGE); end
+      4:  begin reg_addr = 4'h1; reg_wdata = 16'(`PRESET_N); end
+      5:  begin reg_addr = 4'h4; reg_wdata = 16'(`PRESET_N); end
+      6:  begin reg_addr = 4'h5; reg_wdata = 16'(`PRESET_BAND); end
+      7:  begin reg_addr = 4'h6; reg_wdata = 16'((`PRESET_INTEG) >> 10); end
+      8:  begin reg_addr = 4'h7; reg_wdata = 16'((`PRESET_INTEG) & 1023); end
+      9:  begin reg_addr = 4'h8; reg_wdata = 16'(`PRESET_GAIN); end
+      10: begin reg_addr = 4'h9; reg_wdata = 16'((`PRESET_KSHIFT << 8) | `PRESET_KP); end
+      11: begin reg_addr = 4'hA; reg_wdata = 16'(`PRESET_SATURATION); end
+      12: begin reg_addr = 4'hB; end
+      13: begin reg_addr = 4'h0; reg_wdata = 16'h0007; end
       `PRESET_LOOP_AT - 2: begin reg_addr = 4'h0; reg_wdata = 16'h000f; end
       `PRESET_LOOP_AT: begin reg_addr = 4'h0; reg_wdata = 16'h001f; end
       default: reg_we = 1'b0;

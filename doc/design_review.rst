@@ -133,3 +133,83 @@ The TDC line differs from the plan. A TSPC flop needs about 80 ps more setup for
      - low
      - Bisect each threshold to 1 or 2 ps, and run the twenty samples.
      - The twenty samples run in every sign-off run at the slow corner. The finer ramp is not built yet.
+
+Review of the first loop
+------------------------
+
+The first landed loop was reviewed with its netlists, logic, benches, pending list and first sign-off run, and three new runs. A reviewer of the revised plan then worked its cases through a cycle model of the loop. A run named as "not built yet" belongs to a later part of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The loop started before the DCO's bias node had charged. The ring ran at 713, 941 and 976 MHz in successive 50 ns windows, the divided edge came 5 ns late and the phase slipped a whole reference cycle.
+     - high
+     - The loop runs start from the operating point with the bias already on, as the sequencer's 2 µs wait leaves it.
+     - Ten transistor cycles of the loop bench: bias and ``settle`` are on from the operating point at every corner. The model's cold start is not built yet.
+   * - R11
+     - Saturated codes wound the integrator up by 5.6 LSB at typical and 30 LSB at slow, and with ki = kp/128 the tail held the phase more than 1.5 steps off for the whole run.
+     - high
+     - On a saturated code the integrator takes the largest unsaturated code. kshift stays 7 until the model's time-domain part weighs kshift = 6.
+     - ``tests/filter_tb.sv`` checks the integrator on counts 0 and 12. The settling run locks from a 10-step error within about 10 cycles at every corner.
+   * - R12
+     - 0.5 µs of the whole transistor loop took 2,471 s of CPU, so a settling run would take hours a corner, and CI took 74 minutes.
+     - high
+     - The specification's two runs: the settling run with the oscillator and divider fitted to their block runs, and ten reference cycles with every block as transistors, started in lock, giving lock_count, lock_sign, spur, power and duty.
+     - Loop bench at every corner. CPU minutes are in the simulation cost page.
+   * - R13
+     - The DCO runs 7.7% faster at 38 °C than at 25 °C at fixed codes, more than the fine span.
+     - high
+     - Drift tracking by stored band steps, and hop presets corrected by the drift since calibration.
+     - Not built yet, on the pending list.
+   * - R14
+     - Calibration with ``settle`` high and operation with it low differ by about 14 LSB and 1.6 times in fine gain.
+     - high
+     - Calibrate in the operating state, or show both states equal.
+     - Not built yet. Both loop runs and the block runs that fit them keep ``settle`` high, so they agree with each other.
+   * - R15
+     - The tile clock's duty is 61.6%, because it comes from ring stage one through one squaring inverter.
+     - medium
+     - A balanced squaring stage or a duty-correcting output stage, printed at every corner.
+     - The ten transistor cycles print ``duty_pct`` at every corner. The stage is not changed yet, and the miss is on the pending list.
+   * - R16
+     - The TDC step is two inverter delays, 85 ps at the slow corner, which raises TDC quantisation to about 5.8 ps of jitter.
+     - low
+     - None needed: the budget still closes near 9 ps.
+     - TDC bench at every corner. The noise part of the model is not built yet.
+   * - R17
+     - The spur row was read on a loop that had not locked.
+     - low
+     - Read the spur on the locked transistor cycles.
+     - Ten transistor cycles, started in lock, at the typical corner.
+   * - R18
+     - A decode with a zero code lets the phase wander across a whole step, which gives 24 ps of jitter in a cycle model.
+     - high
+     - The decode has no zero code, and ``jitter_ps`` takes the larger of the phase-domain and cycle-model estimates.
+     - ``tests/filter_tb.sv`` checks the decode. The jitter estimates are not built yet.
+   * - R19
+     - Holding the integrator on saturated codes stops acquisition of a target 2.5% from the kept band.
+     - high
+     - The integrator takes the clamped linear code on a saturated code, and the lock time-out is 8,192 cycles.
+     - ``tests/filter_tb.sv`` for the integrator. Lock-and-store and its time-out are not built yet.
+   * - R20
+     - Calibration starts while the bias filter still moves, and the sum of the two counts reads the gain low by e²/K².
+     - high
+     - Wait five filter time constants after ``settle`` falls, and take a from the sum of the two rates.
+     - Not built yet, on the pending list.
+   * - R21
+     - A band step known only to 0.78% keeps the clock over 0.1% off for 4.6 µs after a drift step.
+     - high
+     - Measure each stored band's steps and the fine span with 1,024-cycle counts, and blank loss of lock after a drift step.
+     - Not built yet, on the pending list.
+   * - R22
+     - No run compared the transistor oscillator's loop response with the model, so a fine gain read in the wrong state would pass.
+     - medium
+     - The ten transistor cycles start with the 4-step reference step, and the model started from the same state is held to them (model_transistor).
+     - The cycles carry the step at every corner. The model's run from their state is not built yet, so model_transistor is on the pending list.

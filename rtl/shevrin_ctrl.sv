@@ -59,6 +59,7 @@ module shevrin_ctrl (
   logic              preset;
   logic [11:0]       tdc_capture;
   logic signed [7:0] code;
+  logic signed [7:0] linear_code;
   logic signed [7:0] last_code;
   logic [18:0]       integ;
   logic [8:0]        fine;
@@ -155,8 +156,9 @@ module shevrin_ctrl (
 
   shevrin_tdc_decode decode (
     .tdc_q      (tdc_capture),
-    .saturation (saturation),
-    .code       (code)
+    .saturation  (saturation),
+    .code        (code),
+    .linear_code (linear_code)
   );
 
   shevrin_loop_filter filter (
@@ -165,7 +167,8 @@ module shevrin_ctrl (
     .run        (loop_run),
     .load       (preset),
     .load_value (table_integ[n_index]),
-    .code       (code),
+    .code        (code),
+    .linear_code (linear_code),
     .gain       (gain),
     .kp         (kp),
     .kshift     (kshift),

@@ -7,6 +7,7 @@ module shevrin_loop_filter (
   input  logic              load,
   input  logic [18:0]       load_value,
   input  logic signed [7:0] code,
+  input  logic signed [7:0] linear_code,
   input  logic [7:0]        gain,
   input  logic [7:0]        kp,
   input  logic [3:0]        kshift,
@@ -21,6 +22,8 @@ module shevrin_loop_filter (
 
   logic signed [15:0] error;
   logic signed [24:0] proportional;
+  logic signed [15:0] linear_error;
+  logic signed [24:0] integral;
   logic signed [24:0] increment;
   logic signed [25:0] integ_sum;
   logic [18:0]        integ_next;
@@ -33,8 +36,10 @@ module shevrin_loop_filter (
     error = code * $signed({1'b0, gain});
     proportional = -(error * $signed({1'b0, kp}));
 
-    // Integrate kp / 2^kshift, rounded to the integrator's 2^-10 LSB
-    increment = (proportional + (25'sd1 <<< kshift)) >>> ({1'b0, kshift} + 5'd1);
+    // Integrate kp / 2^kshift on the unsaturated code, rounded to the integrator's 2^-10 LSB
+    linear_error = linear_code * $signed({1'b0, gain});
+    integral = -(linear_error * $signed({1'b0, kp}));
+    increment = (integral + (25'sd1 <<< kshift)) >>> ({1'b0, kshift} + 5'd1);
     integ_sum = $signed({7'b0, integ}) + increment;
 
     // Clamp the integrator at the fine word's ends, so it cannot wind up

@@ -3,7 +3,8 @@
 module shevrin_tdc_decode (
   input  logic [11:0]       tdc_q,
   input  logic [5:0]        saturation,
-  output logic signed [7:0] code
+  output logic signed [7:0] code,
+  output logic signed [7:0] linear_code
 );
 
   // Tap k sits behind k + 1 inverters, so the even taps read low once the edge has passed
@@ -27,6 +28,15 @@ module shevrin_tdc_decode (
       code = $signed({1'b0, saturation, 1'b0});
     else
       code = $signed({3'b000, count, 1'b0}) - 8'sd13;
+
+    // Give the integrator the largest unsaturated code instead of S. With ki = kp/128 an
+    // integrator wound up by S takes some 300 cycles to unwind.
+    if (count == 4'd0)
+      linear_code = -8'sd11;
+    else if (count == 4'd12)
+      linear_code = 8'sd9;
+    else
+      linear_code = code;
   end
 
 endmodule

@@ -146,18 +146,18 @@ module filter_tb;
     read(4'hD, value);
     check("code of count 0", value, 16'hffc0);
 
-    // Check one update against known words
+    // Check one update against known words; a saturated count integrates code -11 or +9
     run_case("count 9", 262144, 64, 9, 262115, 252);
     run_case("count 3", 262144, 64, 3, 262184, 261);
-    run_case("count 0", 262144, 64, 0, 262512, 302);
-    run_case("count 12", 262144, 64, 12, 261776, 210);
+    run_case("count 0", 262144, 64, 0, 262207, 302);
+    run_case("count 12", 262144, 64, 12, 262092, 210);
     run_case("g of one half", 262144, 32, 9, 262130, 254);
     run_case("clamp at 511", 523264, 64, 0, 523264, 511);
     run_case("clamp at 0", 0, 64, 12, 0, 0);
 
     // Check a larger S and a shorter integrator shift
     write(4'hA, 56);
-    run_case("S of 56", 262144, 64, 0, 262788, 337);
+    run_case("S of 56", 262144, 64, 0, 262207, 337);
     write(4'hA, 32);
     write(4'h9, 16'h0417);
     run_case("kshift of 4", 262144, 64, 3, 262466, 261);

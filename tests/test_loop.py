@@ -1,9 +1,11 @@
 """Lock measurement of the whole loop"""
 
+import subprocess
+
 import numpy as np
 import pytest
 
-from shevrin import loop
+from shevrin import blocks, loop, measure
 
 VDD = 1.2
 STEP = 40e-12
@@ -80,3 +82,121 @@ def test_missing_tap_fails():
     t, ref, div, taps = record(steady(0.3, 0.3))
     with pytest.raises(ValueError):
         loop.lock_error(t, ref, div, taps[:, :11], VDD / 2, STEP)
+
+
+def test_step_response_known_answers():
+    errors = [4.0, 2.6, 1.2, -0.4, -0.9, -0.5, -0.2, 0.1, 0.0, 0.1, -0.1, 0.0]
+    overshoot, settling = loop.step_response(errors, 4.0)
+    assert overshoot == pytest.approx(22.5)
+    assert settling == 2
+    overshoot, settling = loop.step_response([-e for e in errors], -4.0)
+    assert overshoot == pytest.approx(22.5)
+    slow = [4.0, 3.5, 3.0, 2.4, 1.9, 1.6, 1.4, 1.2, 1.0, 0.8]
+    assert loop.step_response(slow, 4.0) == (0.0, 6)
+
+
+def test_step_response_bad_records_fail():
+    with pytest.raises(ValueError):
+        loop.step_response([-4.0, -2.0, 0.0, 0.0], 4.0)
+    with pytest.raises(ValueError):
+        loop.step_response([4.0, 3.0, 2.0, 1.8], 4.0)
+    with pytest.raises(ValueError):
+        loop.step_response([4.0, 0.1], 4.0)
+
+
+def write_trace(path, rows):
+    path.write_text("".join(" ".join(str(field) for field in row) + "\n" for row in rows))
+    return path
+
+
+def test_corrections_pair_each_sample_with_its_update(tmp_path):
+    # rows: time (ps), cycle, code, fine word, integrator (2^-10 LSB); a row a falling edge at 10 ns + k 10 ns
+    rows = [[10000 + 10000 * k, k, 0, 300, 300 * 1024] for k in range(8)]
+    rows[4] = [50000, 4, 5, 290, 299 * 1024 + 512]
+    rows[5] = [60000, 5, -3, 305, 300 * 1024]
+    trace = loop.read_trace(write_trace(tmp_path / "trace.txt", rows))
+    assert trace[4, 0] == pytest.approx(50e-9) and trace[4, 4] == pytest.approx(299.5)
+    samples = np.array([25e-9, 35e-9])
+    result = loop.corrections(trace, samples, [5, -3])
+    assert result == pytest.approx([-10.0, 5.5])
+    with pytest.raises(ValueError):
+        loop.corrections(trace, samples, [-3, 5])
+    with pytest.raises(ValueError):
+        loop.corrections(trace, np.array([200e-9]), [5])
+
+
+def test_garbled_trace_fails(tmp_path):
+    with pytest.raises(ValueError):
+        loop.read_trace(write_trace(tmp_path / "bad.txt", [[10000, 1, 0, 300], [20000, 2, 0, 300, 7]]))
+    with pytest.raises(ValueError):
+        loop.read_trace(write_trace(tmp_path / "text.txt", [[10000, 1, "x", 300, 7]]))
+    with pytest.raises(ValueError):
+        loop.read_trace(write_trace(tmp_path / "empty.txt", []))
+
+
+def test_cycles_plan_stops_ahead_of_the_first_edge():
+    runs = {"f_fit": 1e9, "lock_offset": -0.4e-9, "div_delay": 0.12e-9, "ref_delay": 40e-12}
+    plan = loop.cycles_plan(runs)
+    edge = loop.edge_at_node(plan["first"], runs, loop.reference_edges(plan["first"] + 1))
+    assert plan["target"] == pytest.approx(edge - 0.4e-9 - 0.12e-9, abs=1e-15)
+    assert plan["stop"] == pytest.approx(plan["target"] - 12e-9, abs=1e-15)
+    assert loop.WORDS_SET + loop.RING_START <= plan["stop"] < loop.WORDS_SET + loop.RING_START + 10e-9
+    later = loop.cycles_plan({**runs, "div_delay": 0.62e-9})
+    assert later["first"] == plan["first"] + 1 or later["target"] < plan["target"]
+
+
+def test_divider_figures_known_delay():
+    vdd, period, delay = 1.2, 1e-9, 150e-12
+    t = np.arange(0.0, 45e-9, 2e-12)
+    clk = vdd * (np.mod(t, period) < period / 2)
+    release = 3.5e-9
+    rst_n = vdd * np.clip((t - release) / 50e-12, 0, 1)
+    first = 4e-9 + 9 * period + delay
+    phase = np.mod(t - first + 2.5e-9, 10 * period) - 2.5e-9
+    out = vdd * np.clip(np.minimum(phase / 40e-12 + 0.5, (5e-9 - phase) / 40e-12 + 0.5), 0, 1) * (t > first - 1e-10)
+    figures = blocks.divider_figures(t, clk, rst_n, out, vdd, 10)
+    assert figures["delay"] == pytest.approx(delay, abs=3e-12)
+    assert figures["edge"] == pytest.approx(0.6 * 40e-12, abs=3e-12)
+    assert figures["first_count"] == 10
+    with pytest.raises(ValueError):
+        blocks.divider_figures(t, clk, rst_n, out, vdd, 9)
+    with pytest.raises(ValueError):
+        blocks.divider_figures(t, clk, rst_n, np.zeros_like(out), vdd, 10)
+
+
+@pytest.mark.parametrize("phase", [0.37e-9, 0.88e-9])
+def test_alignment_puts_a_ring_edge_on_the_target(tmp_path, phase):
+    vdd, period = 1.2, 1.003e-9
+    runs = {"f_fit": 1e9, "lock_offset": -0.4e-9, "div_delay": 0.12e-9, "ref_delay": 40e-12}
+    plan = loop.cycles_plan(runs)
+    edges = loop.reference_edges(plan["first"] + 4, plan["first"] + 1, 4 * 60e-12)
+    end = edges[-1] + 2e-9
+    deck = "\n".join([
+        "Alignment of the reference to a running ring",
+        loop.reference_source(edges, vdd), "Rref ref_in 0 1k",
+        ".subckt ring", f"Vclk clk 0 pulse(0 {vdd} {phase * 1e9}n 20p 20p {period / 2 * 1e9}n {period * 1e9}n)",
+        "Rclk clk 0 1k", ".ends", "Xtop ring",
+        loop.bench_line("div_rst_n", end, vdd), "Rrelease bench_div_rst_n 0 1k",
+        ".control", f"stop when time > {plan['stop'] * 1e9:.4f}n", f"tran 5p {end * 1e9:.3f}n 0 20p",
+        *loop.alignment(plan, runs, edges, vdd),
+        "wrdata aligned.txt v(ref_in) v(xtop.clk) v(bench_div_rst_n)", "quit", ".endc", ".end", ""])
+    (tmp_path / "aligned.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "aligned.sp"], cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout[-2000:])
+    assert result.returncode == 0 and "alignment: shift" in result.stdout
+    t, columns = measure.read_wrdata(tmp_path / "aligned.txt")
+    ref = measure.crossings(t, columns[:, 0], vdd / 2, "rise")
+    ring = measure.crossings(t, columns[:, 1], vdd / 2, "rise")
+    release = measure.crossings(t, columns[:, 2], vdd / 2, "rise")
+
+    # the ring edge that ends the first count sits on the lock offset of the moved reference edge
+    shift = ref[plan["first"]] - (edges[plan["first"]] + loop.EDGE / 2)
+    assert abs(shift) <= period / 2 + 1e-12
+    assert ref[: plan["first"]] == pytest.approx(edges[: plan["first"]] + loop.EDGE / 2, abs=1e-12)
+    due = ref[plan["first"]] + runs["ref_delay"] + runs["lock_offset"] - runs["div_delay"]
+    assert np.min(np.abs(ring - due)) < 2e-12
+
+    # the release falls midway between ring edges, N - 1 periods and a half before that edge
+    at_divider = release[0] - loop.EDGE / 2 + loop.BUFFER_DELAY
+    assert at_divider == pytest.approx(due - (loop.N - 0.5) * period, abs=3e-12)
+    assert ref[plan["first"] + 1] - ref[plan["first"]] == pytest.approx(10e-9 + 4 * 60e-12, abs=1e-12)

@@ -208,3 +208,51 @@ def test_lock_errors_fail_without_a_threshold():
         measure.lock_errors(offsets, np.full(5, 6), 40e-12)
     with pytest.raises(ValueError):
         measure.lock_errors(offsets, np.full(4, 6), 40e-12)
+
+
+def clock_and_divided(periods, ratio=10, period=1e-9, delay=120e-12):
+    """Clock edges and divided edges whose periods hold the given numbers of clock edges."""
+    total = sum(periods) + ratio + 2
+    clock = period * (1 + np.arange(total))
+    ends = ratio + np.cumsum([0, *periods])
+    return clock, clock[ends - 1] + delay
+
+
+def test_count_errors_known_answers():
+    clock, divided = clock_and_divided([10, 10, 10, 10])
+    assert measure.count_errors(clock, divided, 10) == 0
+    clock, divided = clock_and_divided([10, 9, 11, 10, 20])
+    assert measure.count_errors(clock, divided, 10) == 3
+    clock, divided = clock_and_divided([5, 5, 5])
+    assert measure.count_errors(clock, divided, 5) == 0
+    assert measure.count_errors(clock, divided, 10) == 3
+
+
+def test_count_errors_bad_records_fail():
+    clock, divided = clock_and_divided([10, 10])
+    with pytest.raises(ValueError):
+        measure.count_errors(clock, divided[:1], 10)
+    with pytest.raises(ValueError):
+        measure.count_errors(clock[12:], divided, 10)
+    with pytest.raises(ValueError):
+        measure.count_errors(clock[:-5], divided, 10)
+    with pytest.raises(ValueError):
+        measure.count_errors(clock, divided[::-1], 10)
+
+
+def test_sign_errors_known_answers():
+    errors = np.array([4.1, 3.0, 1.6, -1.2, 0.4, -0.3])
+    right = np.array([-12.0, -3.0, -1.0, 4.0, 2.0, -3.0])
+    assert measure.sign_errors(errors, right) == 0
+    assert measure.sign_errors(errors, -right) == 4
+    assert measure.sign_errors(errors, np.array([-12.0, 0.0, 1.0, 4.0, 2.0, -3.0])) == 2
+    assert measure.sign_errors(errors, right, least=0.2) == 2
+
+
+def test_sign_errors_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        measure.sign_errors([2.0, 3.0], [-1.0])
+    with pytest.raises(ValueError):
+        measure.sign_errors([0.2, -0.3], [-1.0, 1.0])
+    with pytest.raises(ValueError):
+        measure.sign_errors([2.0, np.nan], [-1.0, 1.0])

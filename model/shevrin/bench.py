@@ -3,18 +3,15 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import blocks, calibration, loopgain
 
-N = 10
 TARGET = 1.0e9
 FINE_POINTS = (192, 320)
-KP_WORD = 23
-LOOP_AT = 22
-LOOP_US = 0.5
-LOCK_CYCLES = 30
-SPUR_CYCLES = 30
+# reference edge to the divider's release: adc bridge, the logic's 200 ps, dac bridge and kit buffer
+LOGIC_DELAY = 0.4e-9
 
 
 def dco_presets(folder):
@@ -39,27 +36,45 @@ def dco_presets(folder):
     print(f"band {band}: fine word {word:.1f} for {TARGET / 1e6:.0f} MHz, LSB {share * 100:.4f}% of f", flush=True)
     if not 0 <= word <= 511:
         raise RuntimeError(f"band {band} needs fine word {word:.0f} for the target, outside 0 to 511")
-    return {"range": crange, "band": band, "fine": word, "lsb_share": share, "band_hz": seen[band]}
+    return {"range": crange, "band": band, "fine": word, "lsb_share": share, "band_hz": seen[band],
+            "fine_fit": near, "f_fit": float(nearest_frequency)}
 
 
-def block_runs(folder):
-    """The DCO and TDC figures the model and the loop need, at this corner."""
-    dco = dco_presets(Path(folder) / "dco")
-    step = blocks.tdc_step(Path(folder) / "tdc")
-    print(f"TDC step {step * 1e12:.1f} ps", flush=True)
+def block_runs(folder, divider=False):
+    """The DCO and TDC figures the model and the loop need at this corner, run side by side.
+
+    With divider, the divider's delay that the oscillator's stand-in carries is run too."""
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        dco_job = pool.submit(dco_presets, folder / "dco")
+        tdc_job = pool.submit(blocks.tdc_ramp, folder / "tdc")
+        divider_job = pool.submit(blocks.divider_run, folder / "divider", TARGET) if divider else None
+        dco, tdc = dco_job.result(), tdc_job.result()
+        timing = divider_job.result() if divider else None
+    step = tdc["step_ps"] * 1e-12
+    print(f"TDC step {step * 1e12:.1f} ps, lock offset {tdc['thresholds'][6] * 1e12:.1f} ps, "
+          f"reference buffer {tdc['ref_delay'] * 1e12:.1f} ps", flush=True)
     gain = loopgain.gain_word(dco["lsb_share"], step)
-    return {**dco, "step": step, "gain": gain}
+    runs = {**dco, "step": step, "gain": gain, "lock_offset": float(tdc["thresholds"][6]),
+            "ref_delay": tdc["ref_delay"]}
+    if timing is None:
+        return runs
+    print(f"divider: {timing['delay'] * 1e12:.1f} ps from clk, {timing['edge'] * 1e12:.1f} ps edge, "
+          f"first edge {timing['first_count']} clocks after release", flush=True)
+    if timing["first_count"] != 10:
+        raise RuntimeError("the divider's first edge does not come N clocks after release")
+    return {**runs, "div_delay": timing["delay"], "div_edge": timing["edge"], "logic_delay": LOGIC_DELAY}
 
 
 def model(folder):
     """Loop gain at this corner after gain normalisation, and its figures."""
     runs = block_runs(folder)
     a = loopgain.normalised_gain(runs["lsb_share"], runs["step"], runs["gain"] / 64)
-    bandwidth, peaking, margin = loopgain.figures(a, KP_WORD / 16)
+    bandwidth, peaking, margin = loopgain.figures(a, loopgain.KP)
     print(f"tdc_step_ps = {runs['step'] * 1e12:.2f}")
     print(f"lsb_share_ppm = {runs['lsb_share'] * 1e6:.1f}")
     print(f"gain_word = {runs['gain']}")
-    print(f"a_kp = {a * KP_WORD / 16:.4f}")
+    print(f"a_kp = {a * loopgain.KP:.4f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     print(f"peaking_db = {peaking:.3f}")
     print(f"phase_margin_deg = {margin:.2f}")
@@ -75,7 +90,7 @@ def main(argv=None):
         model(folder)
     else:
         from . import loop
-        loop.run(folder, block_runs(folder))
+        loop.run(folder, block_runs(folder, divider=True))
     return 0
 
 

@@ -1,6 +1,7 @@
 """Block runs for the model and the loop"""
 
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
@@ -15,6 +16,8 @@ DCO_WORDS = ["crange0", "crange1"] + [f"band{k}" for k in range(5)] + [f"fine_t{
     f"fine_b{k}" for k in range(6)]
 CONTROL_PINS = ["bias_en", "dco_en", "settle"] + DCO_WORDS + [f"n{k}" for k in range(4)] + ["div_rst_n"]
 DCO_RUN_NS = 70.0
+# en rises through a kit buffer from a 50 ps ramp that starts here
+DCO_EN_NS = 0.2
 # skip the start transient, up to 34 ns to 0.1% at the fast corner
 DCO_SKIP_NS = 40.0
 
@@ -85,7 +88,7 @@ def dco_fixture():
              "Vavdd avdd_in 0 {vdd}", "Ravdd avdd_in avdd 2",
              "Vdvdd dvdd_in 0 {vdd}", "Rdvdd dvdd_in dvdd 2",
              "Vbias_en bias_en_in 0 {vdd}",
-             "Vdco_en dco_en_in 0 pwl(0 0 0.2n 0 0.25n {vdd})",
+             f"Vdco_en dco_en_in 0 pwl(0 0 {DCO_EN_NS}n 0 {DCO_EN_NS + 0.05:g}n {{vdd}})",
              "Vsettle settle_in 0 {vdd}"]
     for pin in ["bias_en", "dco_en", "settle"]:
         lines.append(f"Xb_{pin} {pin} {pin}_in dvdd 0 sg13g2_buf_1")
@@ -114,27 +117,100 @@ def dco_frequencies(points, folder, name="dco_points"):
     for index, (crange, band, fine) in enumerate(points):
         for pin, level in word_levels(crange, band, fine).items():
             control.append(f"alter v{pin} dc = {vdd * level}")
-        control += [f"tran 10p {DCO_RUN_NS}n 0 20p", f"wrdata point{index}.txt v(clk)", "destroy all"]
+        control += [f"tran 10p {DCO_RUN_NS}n 0 20p", f"wrdata {name}{index}.txt v(clk)", "destroy all"]
     control += ["quit", ".endc"]
     deck = "\n".join([f"DCO frequency at {len(points)} points", dco_fixture(),
                       ".options method=trap", *control, ".end", ""])
     _, used = run_ngspice(deck, folder, name)
     frequencies = []
     for index in range(len(points)):
-        t, columns = measure.read_wrdata(Path(folder) / f"point{index}.txt")
-        edges = measure.crossings(t, columns[:, 0], 0.6, "rise")
-        edges = edges[edges > DCO_SKIP_NS * 1e-9]
-        frequencies.append(measure.frequency(edges))
+        edges = dco_edges(folder, name, index)
+        frequencies.append(measure.frequency(edges[edges > DCO_SKIP_NS * 1e-9]))
     return np.array(frequencies), used
 
 
-def tdc_step(folder):
-    """Mean TDC step at this corner, from the TDC bench's own ramp."""
+def dco_edges(folder, name, index=0):
+    """Rising edges of clk in one DCO point, timed from the start of the run (en rises at DCO_EN_NS)."""
+    t, columns = measure.read_wrdata(Path(folder) / f"{name}{index}.txt")
+    return measure.crossings(t, columns[:, 0], supply() / 2, "rise")
+
+
+def divider_run(folder, frequency, ratio=10):
+    """Clock-to-output delay, output edge and first-edge count of the divider at this corner.
+
+    The divider is clocked at the given frequency through a kit inverter, released
+    between two clock edges, and loaded with the TDC's first stage and a logic input."""
+    vdd = supply()
+    period = 1.0 / frequency
+    release = 3.5 * period
+    stop = release + (3 * ratio + 2) * period
+    levels = {f"n{k}": (ratio >> k) & 1 for k in range(4)}
+    lines = [f"Divider delay at N = {ratio}", corner_includes(),
+             "Vavdd avdd_in 0 {vdd}", "Ravdd avdd_in avdd 2",
+             "Vdvdd dvdd_in 0 {vdd}", "Rdvdd dvdd_in dvdd 2",
+             f"Vclk clk_in 0 pulse(0 {{vdd}} {period / 4 * 1e9:.4f}n 50p 50p {(period / 2 - 50e-12) * 1e9:.4f}n "
+             f"{period * 1e9:.6f}n)",
+             "Xclk_driver clk clk_in dvdd 0 sg13g2_inv_2",
+             "Xw_clk clk 0 cparasitic c=4f",
+             f"Vrst rst_in 0 pwl(0 0 {release * 1e9:.4f}n 0 {release * 1e9 + 0.05:.4f}n {{vdd}})",
+             "Xrst rst_n rst_in dvdd 0 sg13g2_buf_1"]
+    for pin, level in levels.items():
+        lines += [f"V{pin} {pin}_in 0 {vdd * level}", f"R{pin} {pin}_in {pin} 1k"]
+    lines += ["Xdiv avdd 0 clk rst_n n0 n1 n2 n3 out shevrin_div",
+              "* the loop's loads on the divided clock",
+              "Xtdc_first avdd 0 out tdc_next shevrin_tdc_stage",
+              "Xlogic_in logic_in out dvdd 0 sg13g2_buf_1",
+              "Xw_out out 0 cparasitic c=4f",
+              ".options method=trap",
+              ".control", "set wr_singlescale",
+              f"tran 2p {stop * 1e9:.4f}n 0 {period / 200 * 1e12:.2f}p",
+              "wrdata divider.txt v(clk) v(rst_n) v(out)", "quit", ".endc", ".end", ""]
+    run_ngspice("\n".join(lines), folder, "divider")
+    t, columns = measure.read_wrdata(Path(folder) / "divider.txt")
+    return divider_figures(t, columns[:, 0], columns[:, 1], columns[:, 2], vdd, ratio)
+
+
+def divider_figures(t, clk, rst_n, out, vdd, ratio):
+    """Delay from the clock edge that ends each count, out's 20 to 80% rise, and the first count."""
+    clock = measure.crossings(t, clk, vdd / 2, "rise")
+    released = measure.crossings(t, rst_n, vdd / 2, "rise")
+    rises = measure.crossings(t, out, vdd / 2, "rise")
+    if released.size != 1 or rises.size < 2 or clock.size < 2:
+        raise ValueError("the divider run holds no release or too few output edges")
+    delays = []
+    for rise in rises:
+        before = clock[clock < rise]
+        if before.size == 0:
+            raise ValueError("an output edge comes before any clock edge")
+        delays.append(rise - before[-1])
+    counts = np.diff([np.count_nonzero(clock < rise) for rise in rises])
+    if np.any(counts != ratio):
+        raise ValueError(f"the divider counted {counts.tolist()} clock edges, not {ratio}")
+    first = int(np.count_nonzero((clock > released[0]) & (clock < rises[0])))
+    low = measure.crossings(t, out, 0.2 * vdd, "rise")
+    high = measure.crossings(t, out, 0.8 * vdd, "rise")
+    if low.size != rises.size or high.size != rises.size:
+        raise ValueError("out does not swing from 20 to 80% on every edge")
+    return {"delay": float(np.mean(delays)), "edge": float(np.mean(high - low)), "first_count": first}
+
+
+def tdc_ramp(folder):
+    """Step, thresholds and reference buffer delay at this corner, from the TDC bench's own ramp."""
     from . import tdc_bench
 
     lines = (ROOT / "benches" / "tdc.sp").read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    run_ngspice("\n".join([lines[0], corner_includes(), *body, ""]), folder, "tdc")
+    log, _ = run_ngspice("\n".join([lines[0], corner_includes(), *body, ""]), folder, "tdc")
     offsets, samples, _ = tdc_bench.ramp_samples(folder)
     counts = tdc_bench.decode(samples, supply() / 2)
-    return tdc_bench.analyse(offsets, counts)["step_ps"] * 1e-12
+    result = tdc_bench.analyse(offsets, counts)
+    match = re.search(r"^ref_first\s*=\s*(\S+)", log, re.M)
+    if match is None:
+        raise ValueError("the TDC run printed no ref_first")
+    result["ref_delay"] = float(match.group(1)) - tdc_bench.REF_SECOND_EDGE
+    return result
+
+
+def tdc_step(folder):
+    """Mean TDC step at this corner, from the TDC bench's own ramp."""
+    return tdc_ramp(folder)["step_ps"] * 1e-12

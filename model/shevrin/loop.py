@@ -1,129 +1,387 @@
-"""Whole transistor loop"""
+"""Closed loop: the settling run and ten transistor cycles"""
 
-import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import blocks, cosim, measure
-from .bench import KP_WORD, LOCK_CYCLES, LOOP_AT, LOOP_US, N, SPUR_CYCLES
-from .loopgain import REFERENCE_PERIOD
+from .loopgain import KI_SHIFT, KP_WORD, REFERENCE_PERIOD
 from .tdc_bench import INVERTED
 
 ROOT = Path(__file__).resolve().parents[2]
+N = 10
 FIRST_EDGE = 5e-9
 RESET_RELEASE = 15e-9
 EDGE = 50e-12
-MAX_STEP = "20p"
-WAVEFORMS = "loop.txt"
-VECTORS = ["v(ref)", "v(xtop.div_clk)", *[f"v(tdc_q{k})" for k in range(12)], "v(clk_out)",
-           "i(vavdd)", "i(vdvdd)"]
+LOCK_COUNT = 6
+LOCK_CYCLES = 30
+STEP_STEPS = 4.0
+SETTLED_STEPS = 1.5
+
+# settling run: loop closed at this cycle, with the first divided edge aimed this many steps late
+SETTLING_LOOP_AT = 17
+START_ERROR_STEPS = -8.0
+SETTLING_CYCLES = 40
+RESPONSE_CYCLES = 45
+SETTLING_MAX_STEP = "50p"
+
+# transistor cycles: the DCO starts once its words are set, and runs this long before the
+# divider is released
+CYCLES = 10
+WORDS_SET = 152e-9
+RING_START = 30e-9
+CYCLES_MAX_STEP = "20p"
+
+# XSPICE devices lower trtol to 1 for the whole circuit. Both runs keep ngspice's default of 7,
+# as the block benches have it, which takes a third less time.
+TRTOL = 7
+# the kit buffer on a control line, from the start of its input ramp to half the supply
+BUFFER_DELAY = 60e-12
+
+SETTLING_VECTORS = ["v(ref)", "v(xtop.div_clk)", *[f"v(tdc_q{k})" for k in range(12)]]
+CYCLES_VECTORS = SETTLING_VECTORS + ["v(xtop.clk)", "v(clk_out)", "i(vavdd)", "i(vdvdd)"]
+BENCH_DRIVEN = ("bias_en", "dco_en", "settle", "div_rst_n")
 
 
-def timeline():
-    """Loop start and end of the run, in seconds."""
-    loop_start = RESET_RELEASE + FIRST_EDGE + LOOP_AT * REFERENCE_PERIOD
-    return loop_start, loop_start + LOOP_US * 1e-6
+def reference_edges(cycles, shift_from=None, shift=0.0):
+    """Rising edges of the reference source, later by shift from the cycle shift_from on."""
+    edges = FIRST_EDGE + REFERENCE_PERIOD * np.arange(cycles)
+    if shift_from is not None:
+        edges[shift_from:] += shift
+    return edges
 
 
-def stand_ins():
-    """Blocks to run as fitted behavioural stand-ins, from SHEVRIN_STAND_INS (design runs only)."""
-    names = [name for name in os.environ.get("SHEVRIN_STAND_INS", "").split(",") if name]
-    unknown = set(names) - {"dco", "div", "tdc"}
-    if unknown:
-        raise ValueError(f"no stand-in for {sorted(unknown)}")
-    return names
+def reference_source(edges, vdd):
+    """A PWL reference with 50 ps edges, high for half of each period."""
+    points = ["0 0"]
+    for edge in edges:
+        fall = edge + REFERENCE_PERIOD / 2
+        points += [f"{edge * 1e9:.6f}n 0", f"{(edge + EDGE) * 1e9:.6f}n {vdd}",
+                   f"{fall * 1e9:.6f}n {vdd}", f"{(fall + EDGE) * 1e9:.6f}n 0"]
+    return "Vref ref_in 0 pwl(" + " ".join(points) + ")"
 
 
-def top_netlist(folder, runs, names):
-    """The loop netlist, with the named blocks swapped for their stand-ins."""
-    text = (ROOT / "analog" / "top.sp").read_text()
-    includes = []
-    for name in names:
-        parameters = {"dco": f" f_center={runs['band_hz']:.6g} lsb_share={runs['lsb_share']:.6g}",
-                      "div": "", "tdc": f" step={runs['step']:.6g}"}[name]
-        text, count = re.subn(rf"\bshevrin_{name}$", f"shevrin_{name}_behav{parameters}", text, flags=re.M)
-        if count != 1:
-            raise ValueError(f"the loop netlist places shevrin_{name} {count} times")
-        includes.append(f'.include "{ROOT / "benches" / f"{name}_behav.sp"}"')
+def edge_at_node(cycle, runs, edges):
+    """When reference edge number cycle crosses half the supply at the TDC's input."""
+    return edges[cycle] + EDGE / 2 + runs["ref_delay"]
+
+
+def instances(text):
+    """The loop netlist with continuation lines joined."""
+    return re.sub(r"\n\+\s*", " ", text)
+
+
+def settling_netlist(folder, runs, phase0):
+    """The loop netlist with the oscillator and divider as one fitted stand-in."""
+    lines = instances((ROOT / "analog" / "top.sp").read_text()).splitlines()
+    dco = [line for line in lines if line.startswith("Xdco ")]
+    div = [line for line in lines if line.startswith("Xdiv ")]
+    if len(dco) != 1 or len(div) != 1 or not dco[0].endswith(" shevrin_dco") or not div[0].endswith(" shevrin_div"):
+        raise ValueError("the loop netlist must place shevrin_dco and shevrin_div once each")
+    dco_nodes = dco[0].split()[1:-1]
+    div_nodes = div[0].split()[1:-1]
+    if div_nodes[2] != dco_nodes[-1]:
+        raise ValueError("the divider is not clocked by the DCO")
+    parameters = (f"f_fit={runs['f_fit']:.9g} band_fit={runs['band']} fine_fit={runs['fine_fit']} "
+                  f"lsb_hz={runs['lsb_share'] * runs['f_fit']:.6g} phase0={phase0:.6f} "
+                  f"delay={runs['div_delay']:.6g} edge={runs['div_edge']:.6g}")
+    stand_in = " ".join(["Xosc", *dco_nodes, *div_nodes[3:], "shevrin_osc_behav", parameters])
+    text = "\n".join(stand_in if line is dco[0] else line for line in lines if line is not div[0])
     path = Path(folder) / "top.sp"
-    path.write_text(text)
-    return "\n".join(includes + [f'.include "{path}"'])
+    path.write_text(text + "\n")
+    return "\n".join([f'.include "{ROOT / "benches" / "osc_behav.sp"}"', f'.include "{path}"'])
 
 
-def deck(netlist):
-    """The closed loop: the analog blocks in the netlist, the logic co-simulated."""
-    _, end = timeline()
-    controls = " ".join(f"{name}_d" for name in blocks.CONTROL_PINS)
+def deck(title, netlist, reference, end, max_step, vectors, driven=(), before=(), during=(), trtol=None):
+    """The closed loop with the logic co-simulated.
+
+    driven lists control lines that the bench holds; before and during are control
+    lines run before the transient and at a stop within it."""
+    controls = []
+    for name in blocks.CONTROL_PINS:
+        controls.append(f"bench_{name}" if name in driven else f"{name}_d")
+    logic = [f"logic_{name}" if name in driven else f"{name}_d" for name in blocks.CONTROL_PINS]
     taps = " ".join(f"tdc_q{k}" for k in range(12))
     return "\n".join([
-        f"Shevrin closed loop at N = {N}",
+        title,
         blocks.corner_includes(),
         netlist,
         f'.include "{ROOT / "benches" / "cosim.inc"}"',
         "Vavdd avdd_in 0 {vdd}", "Ravdd avdd_in avdd 2",
         "Vdvdd dvdd_in 0 {vdd}", "Rdvdd dvdd_in dvdd 2",
-        "* reference through a kit buffer, as the tile's clock tree delivers it",
-        f"Vref ref_in 0 pulse(0 {{vdd}} {FIRST_EDGE * 1e9:g}n {EDGE * 1e12:g}p {EDGE * 1e12:g}p "
-        f"{(REFERENCE_PERIOD / 2 - EDGE) * 1e9:g}n {REFERENCE_PERIOD * 1e9:g}n)",
-        "Xref_buffer ref ref_in dvdd 0 sg13g2_buf_1",
+        "* reference through a kit buffer on its own supply, as the tile's clock tree delivers it",
+        "Vrefvdd refvdd 0 {vdd}",
+        reference,
+        "Xref_buffer ref ref_in refvdd 0 sg13g2_buf_1",
         f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE * 1e9:g}n 0 {RESET_RELEASE * 1e9 + 0.05:g}n {{vdd}})",
-        f"Xtop avdd 0 dvdd 0 ref ref_d {controls} {taps} div_clk_d clk_out shevrin_top",
+        *[f"Rlogic_{name} logic_{name} 0 1meg" for name in driven],
+        f"Xtop avdd 0 dvdd 0 ref ref_d {' '.join(controls)} {taps} div_clk_d clk_out shevrin_top",
         "* the tile's clock input, as the specification gives it",
         "Ctile clk_out 0 200f",
-        f"Xlogic rst_n ref_d div_clk_d {taps} {controls} locked cal_done cal_fail shevrin_logic",
-        ".options method=trap",
+        f"Xlogic rst_n ref_d div_clk_d {taps} {' '.join(logic)} locked cal_done cal_fail shevrin_logic",
+        ".options method=trap klu",
         ".control",
         "set wr_singlescale",
-        f"tran 5p {end * 1e9:.3f}n 0 {MAX_STEP}",
-        f"wrdata {WAVEFORMS} " + " ".join(VECTORS),
+        *([f"set xtrtol={trtol}"] if trtol else []),
+        *before,
+        f"tran 5p {end * 1e9:.3f}n 0 {max_step}",
+        *during,
+        f"wrdata loop.txt " + " ".join(vectors),
         "quit",
         ".endc",
         ".end", ""])
 
 
-def run(folder, runs):
-    """Run the loop from the block runs' presets and print its figures."""
-    folder = Path(folder) / "loop"
+def presets(runs, integ, loop_at):
+    """The logic's presets for a run."""
+    return {"range": runs["range"], "n": N, "band": runs["band"], "integ": integ, "gain": runs["gain"],
+            "kp": KP_WORD, "kshift": KI_SHIFT, "loop_at": loop_at}
+
+
+def release_time(runs, edges, loop_at):
+    """When the logic releases the divider: the rising reference edge after the write at loop_at - 2."""
+    return edge_at_node(loop_at, runs, edges) + runs["logic_delay"]
+
+
+def settling_run(folder, runs):
+    """Loop from presets with a phase error, then a 4-step reference step, on the stand-in."""
+    folder = Path(folder) / "settling"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = blocks.supply()
-    names = stand_ins()
-    if names:
-        print(f"stand-ins for {', '.join(names)}, fitted to this corner's block runs", flush=True)
-    band = 16 if "dco" in names else runs["band"]
-    presets = {"range": 0 if "dco" in names else runs["range"], "n": N, "band": band,
-               "integ": int(round(runs["fine"] * 1024)), "gain": runs["gain"], "kp": KP_WORD,
-               "loop_at": LOOP_AT}
-    print(f"loop presets: {presets}", flush=True)
-    cosim.build(folder, presets)
-    netlist = top_netlist(folder, runs, names)
-    _, cpu = blocks.run_ngspice(deck(netlist), folder, "loop")
-    print(f"loop_cpu_s = {cpu:.0f}")
-    figures = measure_loop(folder / WAVEFORMS, vdd, runs["step"])
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    step = runs["step"]
+    first = SETTLING_LOOP_AT + 1
+    step_at = first + SETTLING_CYCLES
+    total = step_at + RESPONSE_CYCLES
+    edges = reference_edges(total + 2, step_at, STEP_STEPS * step)
+
+    # place the first divided edge START_ERROR_STEPS from lock, late when negative
+    target = edge_at_node(first, runs, edges) + runs["lock_offset"] - START_ERROR_STEPS * step
+    released = release_time(runs, edges, SETTLING_LOOP_AT)
+    phase0 = N - (target - runs["div_delay"] - released) * runs["f_fit"]
+    print(f"settling run: first divided edge aimed {-START_ERROR_STEPS:g} steps late, phase0 {phase0:.3f}", flush=True)
+
+    cosim.build(folder, presets(runs, int(round(runs["fine"] * 1024)), SETTLING_LOOP_AT))
+    netlist = settling_netlist(folder, runs, phase0)
+    end = edges[total] + 0.6 * REFERENCE_PERIOD
+    text = deck(f"Shevrin settling run at N = {N}, oscillator and divider fitted", netlist,
+                reference_source(edges, vdd), end, SETTLING_MAX_STEP, SETTLING_VECTORS, trtol=TRTOL)
+    _, cpu = blocks.run_ngspice(text, folder, "settling")
+    print(f"settling_cpu_s = {cpu:.0f}")
+    t, columns = measure.read_wrdata(folder / "loop.txt")
+    if columns.shape[1] != len(SETTLING_VECTORS):
+        raise ValueError(f"the settling record holds {columns.shape[1]} vectors, not {len(SETTLING_VECTORS)}")
+    errors, samples = cycle_errors(t, columns[:, 0], columns[:, 1], columns[:, 2:14], vdd / 2, step)
+    np.savetxt(folder / "lock_errors.txt", np.column_stack([samples, errors]), fmt="%.6g")
+    return settling_figures(errors, samples, edges[step_at] + EDGE / 2 + runs["ref_delay"])
 
 
-def measure_loop(path, vdd, step):
-    """Lock error, spur, power and duty from the loop's waveforms."""
-    t, columns = measure.read_wrdata(path)
-    if columns.shape[1] != len(VECTORS):
-        raise ValueError(f"{path} holds {columns.shape[1]} vectors, not {len(VECTORS)}")
+def settling_figures(errors, samples, step_time):
+    """Lock before and after the reference step, and the response to it."""
+    before = errors[samples < step_time]
+    after = errors[samples >= step_time]
+    if before.size < LOCK_CYCLES or after.size < LOCK_CYCLES + 5:
+        raise ValueError("the settling run holds too few cycles around the reference step")
+    overshoot, settling = step_response(after, STEP_STEPS)
+    return {"start_error_steps": float(errors[0]),
+            "lock_before_step_steps": float(np.max(np.abs(before[-LOCK_CYCLES:]))),
+            "lock_error_steps": float(np.max(np.abs(after[-LOCK_CYCLES:]))),
+            "step_overshoot_pct": overshoot,
+            "step_settling_cycles": settling}
+
+
+def step_response(errors, size):
+    """Overshoot past zero as a share of the step, and cycles until the error stays within 1.5 steps."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3 or size == 0:
+        raise ValueError("a step response needs a step and three cycles")
+    direction = np.sign(errors[0])
+    if direction != np.sign(size):
+        raise ValueError(f"the first error after the step, {errors[0]:.2f} steps, has the wrong sign")
+    overshoot = max(0.0, float(np.max(-direction * errors))) / abs(size)
+    outside = np.nonzero(np.abs(errors) > SETTLED_STEPS)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise ValueError("the response has not settled by the end of the run")
+    return 100.0 * overshoot, int(outside[-1] + 1) if outside.size else 0
+
+
+def cycle_errors(t, ref, div, taps, level, step):
+    """Phase error of every sampled cycle in TDC steps, and the reference edge of each sample."""
+    ref_rises = measure.crossings(t, ref, level, "rise")
+    ref_falls = measure.crossings(t, ref, level, "fall")
+    div_rises = measure.crossings(t, div, level, "rise")
+    if ref_rises.size < 2 or div_rises.size < 2:
+        raise ValueError("the record holds too few reference or divided edges")
+    offsets = measure.phase_errors(ref_rises, div_rises)
+
+    # read each TDC word at the falling edge after its sample, where the logic captures it
+    samples = div_rises - offsets
+    following = np.searchsorted(ref_falls, samples)
+    inside = following < ref_falls.size
+    counts = measure.tap_counts(t, taps, ref_falls[following[inside]], level, INVERTED)
+    return measure.lock_errors(offsets[inside], counts, step, LOCK_COUNT), samples[inside]
+
+
+def lock_error(t, ref, div, taps, level, step, cycles=LOCK_CYCLES):
+    """Largest phase error over the last cycles, in TDC steps, and every cycle's error."""
+    errors, _ = cycle_errors(t, ref, div, taps, level, step)
+    if errors.size < cycles:
+        raise ValueError(f"only {errors.size} cycles were sampled")
+    return float(np.max(np.abs(errors[-cycles:]))), errors
+
+
+def cycles_plan(runs):
+    """The reference edge that samples the first divided edge, and when the run stops to align.
+
+    The ring starts once its words are set and runs RING_START before the stop, which
+    comes N + 2 oscillator periods ahead of the first divided edge, before the release."""
+    period = 1.0 / runs["f_fit"]
+    lead = runs["lock_offset"] - runs["div_delay"] + EDGE / 2 + runs["ref_delay"]
+    first = int(np.ceil((WORDS_SET + RING_START + (N + 2) * period - lead - FIRST_EDGE) / REFERENCE_PERIOD))
+    target = FIRST_EDGE + first * REFERENCE_PERIOD + lead
+    return {"first": first, "target": target, "stop": target - (N + 2) * period}
+
+
+def alignment(plan, runs, edges, vdd):
+    """Control lines that align the reference to the running ring, then release the divider.
+
+    At the stop the ring's period is read from 10 periods in its last 12 ns, well after
+    its start. The clock edge
+    that will end the first count is the one nearest the target, and every later
+    reference edge moves by its distance from the target, less than half a period,
+    so that the first divided edge lands on the lock offset. The divider is then
+    released midway between clock edges, N - 1 periods before that edge."""
+    first = plan["first"]
+    window = f"td={(plan['stop'] - 12e-9) * 1e9:.4f}n"
+    lines = [f"meas tran ring_start when v(xtop.clk)={vdd / 2} rise=1 {window}",
+             f"meas tran ring_end when v(xtop.clk)={vdd / 2} rise=11 {window}",
+             "let ring_period = (ring_end - ring_start) / 10",
+             f"let ahead = floor(({plan['target']:.6e} - ring_end) / ring_period + 0.5)",
+             "let ring_edge = ring_end + ahead * ring_period",
+             f"let shift = ring_edge - {plan['target']:.6e}",
+             f"let release = ring_edge - {N - 0.5} * ring_period - {BUFFER_DELAY:.3e}",
+             "let release_end = release + 50p",
+             'echo "alignment: shift $&shift s, release $&release s, period $&ring_period s"']
+    points = ["0 0"]
+    for index, edge in enumerate(edges):
+        fall = edge + REFERENCE_PERIOD / 2
+        values = [edge, edge + EDGE, fall, fall + EDGE]
+        if index < first:
+            points += [f"{values[0]:.6e} 0", f"{values[1]:.6e} {vdd}", f"{values[2]:.6e} {vdd}", f"{values[3]:.6e} 0"]
+            continue
+        for number, value in enumerate(values):
+            lines.append(f"let ref{index}_{number} = {value:.6e} + shift")
+        points += [f"$&ref{index}_0 0", f"$&ref{index}_1 {vdd}", f"$&ref{index}_2 {vdd}", f"$&ref{index}_3 0"]
+    lines += ["alter @vref[pwl] = [ " + " ".join(points) + " ]",
+              f"alter @vbench_div_rst_n[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]",
+              "delete all", "resume"]
+    return lines
+
+
+def bench_line(name, time, vdd):
+    """A bench source that rises once, or is high throughout."""
+    if time is None:
+        return f"Vbench_{name} bench_{name} 0 {vdd}"
+    return f"Vbench_{name} bench_{name} 0 pwl(0 0 {time * 1e9:.6f}n 0 {(time + EDGE) * 1e9:.6f}n {vdd})"
+
+
+def transistor_cycles(folder, runs):
+    """Ten reference cycles with every analog block as transistors, started in lock."""
+    folder = Path(folder) / "cycles"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = blocks.supply()
+    step = runs["step"]
+    plan = cycles_plan(runs)
+    first = plan["first"]
+    total = first + CYCLES + 1
+    edges = reference_edges(total + 2, first + 1, STEP_STEPS * step)
+    print(f"cycles: DCO on at {WORDS_SET * 1e9:.1f} ns, reference aligned at {plan['stop'] * 1e9:.2f} ns, "
+          f"first divided edge sampled by reference edge {first}", flush=True)
+
+    # the bias and settle are on from the operating point, as the sequencer leaves them
+    cosim.build(folder, presets(runs, int(runs["fine_fit"]) * 1024, first - 1))
+    sources = [bench_line("bias_en", None, vdd), bench_line("settle", None, vdd),
+               bench_line("dco_en", WORDS_SET, vdd), bench_line("div_rst_n", edges[total], vdd)]
+    end = edges[total] + 0.6 * REFERENCE_PERIOD
+    text = deck(f"Shevrin at N = {N}, ten cycles on transistors", f'.include "{ROOT / "analog" / "top.sp"}"',
+                "\n".join([reference_source(edges, vdd), *sources]), end, CYCLES_MAX_STEP, CYCLES_VECTORS,
+                BENCH_DRIVEN, [f"stop when time > {plan['stop'] * 1e9:.4f}n"], alignment(plan, runs, edges, vdd), TRTOL)
+    log, cpu = blocks.run_ngspice(text, folder, "cycles")
+    print(f"cycles_cpu_s = {cpu:.0f}")
+    aligned = re.search(r"alignment: shift (\S+) s, release (\S+) s", log)
+    if aligned is None:
+        raise ValueError("the transistor cycles did not stop to align the reference")
+    print(f"reference moved by {float(aligned.group(1)) * 1e12:.1f} ps, divider released at "
+          f"{float(aligned.group(2)) * 1e9:.3f} ns", flush=True)
+    t, columns = measure.read_wrdata(folder / "loop.txt")
+    if columns.shape[1] != len(CYCLES_VECTORS):
+        raise ValueError(f"the cycles record holds {columns.shape[1]} vectors, not {len(CYCLES_VECTORS)}")
+    trace = read_trace(folder / "cosim_trace.txt")
+    return cycles_figures(t, columns, trace, vdd, step, edge_at_node(first, runs, edges) - 1e-9)
+
+
+def read_trace(path):
+    """The logic's trace: time (s), cycle, code, fine word and integrator (LSB), a row a cycle."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 5 or not all(re.fullmatch(r"-?\d+", field) for field in fields):
+            raise ValueError(f"{path}:{number}: not a trace row: {line!r}")
+        rows.append([int(field) for field in fields])
+    if not rows:
+        raise ValueError(f"{path}: no trace rows")
+    trace = np.array(rows, dtype=float)
+    trace[:, 0] *= 1e-12
+    trace[:, 4] /= 1024.0
+    return trace
+
+
+def corrections(trace, samples, codes):
+    """The fine word's correction for each sample: the word less the integrator it started from.
+
+    The logic updates 1.5 reference cycles after a sample and traces the update one
+    cycle later, so each sample's row lies 2 to 3 cycles after it."""
+    result = []
+    for when, code in zip(samples, codes):
+        rows = np.nonzero((trace[:, 0] > when + 2 * REFERENCE_PERIOD) &
+                          (trace[:, 0] < when + 3 * REFERENCE_PERIOD))[0]
+        if rows.size != 1 or rows[0] == 0:
+            raise ValueError(f"no single trace row follows the sample at {when * 1e9:.2f} ns")
+        row = rows[0]
+        if trace[row, 2] != code:
+            raise ValueError(f"the logic decoded {trace[row, 2]:g} from the sample at {when * 1e9:.2f} ns, "
+                             f"where the taps give {code:g}")
+        result.append(trace[row, 3] - trace[row - 1, 4])
+    return np.array(result)
+
+
+def cycles_figures(t, columns, trace, vdd, step, start):
+    """Count, sign, spur, power and duty of the transistor cycles."""
     level = vdd / 2
-    ref, div, taps, out = columns[:, 0], columns[:, 1], columns[:, 2:14], columns[:, 14]
-    supply_current = -(columns[:, 15] + columns[:, 16])
-    _, end = timeline()
+    keep = t >= start
+    ref, div, taps = columns[:, 0], columns[:, 1], columns[:, 2:14]
+    clk, out = columns[:, 14], columns[:, 15]
+    supply_current = -(columns[:, 16] + columns[:, 17])
 
-    # phase error on edge times, in TDC steps, and the taps seen at each sample
-    worst, errors = lock_error(t, ref, div, taps, level, step)
-    np.savetxt(Path(path).with_name("lock_errors.txt"), errors, fmt="%.4f")
+    # phase errors and the taps each sample read
+    errors, samples = cycle_errors(t[keep], ref[keep], div[keep], taps[keep], level, step)
+    ref_falls = measure.crossings(t, ref, level, "fall")
+    counts = measure.tap_counts(t, taps, ref_falls[np.searchsorted(ref_falls, samples)], level, INVERTED)
+    codes = np.where(counts == 0, np.nan, np.where(counts == 12, np.nan, 2 * counts - 13))
+    if np.any(np.isnan(codes)):
+        raise ValueError("a transistor cycle saturated the TDC, so it did not start in lock")
+    if samples.size < CYCLES + 1:
+        raise ValueError(f"only {samples.size} samples in the transistor cycles")
+    fine_corrections = corrections(trace, samples[:CYCLES], codes[:CYCLES])
 
-    # spur, power and duty over the last reference cycles
-    start = end - SPUR_CYCLES * REFERENCE_PERIOD
-    window = t >= start
+    # spur, power and duty over the ten cycles from the first sample
+    window = (t >= samples[0]) & (t <= samples[0] + CYCLES * REFERENCE_PERIOD)
     out_edges = measure.crossings(t[window], out[window], level, "rise")
-    return {"lock_error_steps": worst,
+    return {"start_error_steps": float(errors[0]),
+            "count_errors": measure.count_errors(measure.crossings(t, clk, level, "rise"),
+                                                 measure.crossings(t[keep], div[keep], level, "rise"), N),
+            "sign_errors": measure.sign_errors(errors[:CYCLES], fine_corrections),
             "spur_dbc": measure.spur_dbc(out_edges, 1 / REFERENCE_PERIOD),
             "power_mw": 1e3 * measure.average_power(t[window], np.full(window.sum(), vdd),
                                                      supply_current[window]),
@@ -131,20 +389,16 @@ def measure_loop(path, vdd, step):
             "out_frequency_mhz": measure.frequency(out_edges) / 1e6}
 
 
-def lock_error(t, ref, div, taps, level, step):
-    """Largest phase error over the last cycles, in TDC steps, and every cycle's error."""
-    ref_rises = measure.crossings(t, ref, level, "rise")
-    ref_falls = measure.crossings(t, ref, level, "fall")
-    div_rises = measure.crossings(t, div, level, "rise")
-    if ref_rises.size < 2 or div_rises.size < LOCK_CYCLES:
-        raise ValueError("the record holds too few reference or divided edges")
-    offsets = measure.phase_errors(ref_rises, div_rises)
-
-    # read each TDC word at the falling edge after its sample, where the logic captures it
-    following = np.searchsorted(ref_falls, div_rises - offsets)
-    inside = following < ref_falls.size
-    counts = measure.tap_counts(t, taps, ref_falls[following[inside]], level, INVERTED)
-    errors = measure.lock_errors(offsets[inside], counts, step)
-    if errors.size < LOCK_CYCLES:
-        raise ValueError(f"only {errors.size} cycles were sampled")
-    return float(np.max(np.abs(errors[-LOCK_CYCLES:]))), errors
+def run(folder, runs):
+    """Run the settling run and the transistor cycles side by side, and print their figures."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, folder, runs)
+        cycles = pool.submit(transistor_cycles, folder, runs)
+        figures, cycle_figures = settling.result(), cycles.result()
+    print("settling run, oscillator and divider fitted to their block runs, TDC as transistors:", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}", flush=True)
+    print("ten cycles with every analog block as transistors:", flush=True)
+    for name, value in cycle_figures.items():
+        print(f"cycles_{name} = {value:.4g}" if name in ("start_error_steps", "out_frequency_mhz")
+              else f"{name} = {value:.4g}", flush=True)

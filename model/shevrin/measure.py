@@ -191,3 +191,37 @@ def lock_errors(offsets, counts, step, lock_count=6):
     nearest = min(thresholds, key=lambda count: abs(count - lock_count))
     lock_offset = thresholds[nearest] + (nearest - lock_count) * step
     return (lock_offset - offsets) / step
+
+
+def count_errors(clock_edges, divided_edges, ratio):
+    """Divided periods that do not hold exactly ratio clock edges.
+
+    Each period runs from one divided rising edge to the next, and the clock
+    edges counted are those after its start, up to and including its end."""
+    clock = np.asarray(clock_edges, dtype=float)
+    divided = np.asarray(divided_edges, dtype=float)
+    if divided.size < 2 or clock.size < ratio or ratio < 1:
+        raise ValueError("counting needs two divided edges and a ratio's worth of clock edges")
+    if np.any(np.diff(divided) <= 0) or np.any(np.diff(clock) <= 0):
+        raise ValueError("edge times must increase")
+    if clock[0] >= divided[0] or clock[-1] < divided[-1]:
+        raise ValueError("the clock record does not cover the divided periods")
+    counts = np.diff(np.searchsorted(clock, divided, side="right"))
+    return int(np.count_nonzero(counts != ratio))
+
+
+def sign_errors(errors, corrections, least=1.0):
+    """Updates whose correction does not oppose a phase error of at least least steps.
+
+    errors are in TDC steps, positive when the divided clock is early, so the fine
+    word must fall. A correction of zero against such an error counts as wrong."""
+    errors = np.asarray(errors, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    if errors.shape != corrections.shape or errors.size == 0:
+        raise ValueError("signs need errors and corrections of equal length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(corrections))):
+        raise ValueError("errors and corrections must be numbers")
+    judged = np.abs(errors) >= least
+    if not np.any(judged):
+        raise ValueError(f"no update follows a phase error of {least} steps or more")
+    return int(np.count_nonzero(judged & (np.sign(corrections) != -np.sign(errors))))

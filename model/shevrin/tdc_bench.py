@@ -13,6 +13,8 @@ INVERTED = tuple(range(0, TAPS, 2))
 ZERO_COUNT = 6.5
 PERIOD = 10e-9
 CYCLES = 151
+# the bench's reference source crosses half the supply here on its second rise
+REF_SECOND_EDGE = 15.025e-9
 
 
 def decode(samples, level):

@@ -4,7 +4,7 @@ Shevrin multiplies a 100 MHz reference by N = 5 to 10 and delivers 0.5 to 1.0 GH
 
 ## Loop
 
-The divided clock runs down a line of 24 inverters, and on every rising edge of the reference twelve TSPC flops sample every second inverter's output. The logic un-inverts the taps that arrive inverted, counts ones, and forms the code as the count minus 6.5 in half steps, so the loop locks on the edge between six and seven taps and has no dead zone. A count of 0 or 12 gives the saturated code ±S. A positive code means that the divided clock is early, so the DCO is fast and the filter lowers the fine word.
+The divided clock runs down a line of 24 inverters, and on every rising edge of the reference twelve TSPC flops sample every second inverter's output. The logic un-inverts the taps that arrive inverted, counts ones, and forms the code as the count minus 6.5 in half steps, so the loop locks on the edge between six and seven taps and has no dead zone. A count of 0 or 12 gives the saturated code ±S to the proportional path, while the integrator takes the largest unsaturated code (-11 or +9 half steps), so a saturated pull-in does not wind it up. A positive code means that the divided clock is early, so the DCO is fast and the filter lowers the fine word.
 
 The logic captures the TDC word on the falling edge of the reference, half a cycle after the sample. The filter multiplies the code by the normalisation gain g, adds a proportional term kp·g·code to an integrator that accumulates kp·g·code/2^kshift, and drives the fine word on the next falling edge, 1.5 reference cycles after the sample. With r the fine LSB as a share of f, Tref = 10 ns and Δt the TDC step, the loop gain per cycle is a = g·r·Tref/Δt, and g is chosen so that a·kp = 0.09 with kp = 1.4375 and kshift = 7. That gives 1.94 MHz of bandwidth, 0.57 dB of peaking and 75° of phase margin (model).
 

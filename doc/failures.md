@@ -74,6 +74,8 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 
 ## Whole loop
 
+The entries below run in the order they were met. The loop bench now runs the two runs that the specification allows where the whole transistor loop would take over 30 minutes a corner: a settling run with the oscillator and divider as one fitted stand-in, and ten reference cycles with every block as transistors.
+
 **A 2 µs transistor loop would take about 2 hours of CPU per corner.** A 450 ns probe of the whole transistor loop took 1,141 s: 32,434 time points and 98,511 Newton iterations at 11.6 ms each, for about 620 kit devices. Relaxing `trtol` changed nothing, `reltol=3e-3` saved 10% and a 50 ps maximum step 11%. The run was cut to 0.5 µs after the loop closes, with the lock window on its last 30 cycles, and the 4-step reference step left for the settling run with fitted stand-ins.
 
 **The DCO never started in the first transistor loop run.** The bias, the DCO and `settle` came up in the same reference cycle, and `settle` fell 40 ns later, before the bias had settled (about 105 ns). The filtered mirror gate was then left to charge with its 2 µs time constant, and the ring stayed still while the saturated code walked the fine word up. The two causes were not separated. The bias now starts 13 cycles before the DCO, and `settle` stays high through the loop run, as in the block runs that give the presets.
@@ -81,3 +83,13 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 **Presets could miss the loop's frequency by more than the integrator can absorb in the run.** With kshift = 7 the integral path takes a preset error up over some 200 cycles. In a cycle model of the loop (a·kp = 0.09, 1.5 cycles of delay) an error of 5 LSB (0.1%) holds the phase 5.3 steps off at cycle 26 and still 4.3 steps off at cycle 60, and lock within 1.5 steps over cycles 20 to 50 needs the preset within about 1 LSB. A faster integrator for the first 20 or 25 cycles (kshift 3 or 4) made the window worse for an initial phase error of 6 steps or more in the same model, so it was not used. The DCO points skipped only the first 6 ns after enable, inside the ring's 31 ns start transient. The points now skip 40 ns, and the fine word is refined once on a point at the fitted word.
 
 **Lock, attempt 1 (lock_typical missed, 16.4 steps at typical).** The whole transistor loop ran at the three corners in a sign-off run, 0.5 µs after the loop closed. The ring's output appeared only about 115 ns after `dco_en`, and the DCO then ran at 713 MHz, 941 MHz and 976 MHz over successive 50 ns windows before the loop pulled it to 1.0 GHz, so the divided clock's first edges arrived up to 5 ns late. The DCO's bias node carries the filter capacitor (about 8 pF) even with `settle` high, and the 20 µA bias charges it for about 300 ns after the bias starts, which the block runs did not show because they start with the bias already running. During the saturated pull-in the integrator also moved by 0.6 LSB a cycle at typical and by 1.25 LSB a cycle at the slow corner, and the residual it left (5.6 LSB at typical, 30 LSB at slow) decays over some 200 cycles. At the end of the run the phase error was -3.2 steps at typical and still shrinking. The next attempt will start the bias from its operating point or wait out its charge before the divider is released, and hold the integrator while the code is saturated.
+
+**The whole transistor loop cannot settle inside a bench's 30 minutes.** 0.5 µs of it took 2,471 s of CPU in CI, and a run that settles from a phase error and through a 4-step reference step needs about 1 µs. The loop bench now runs the specification's two runs in its place. The settling run replaces the DCO and the divider by one stand-in that integrates phase from the fine word and emits only the divided clock, fitted to the DCO points and a divider run at the same corner, with the TDC as transistors and the logic co-simulated. The ten transistor cycles start in lock and carry the same 4-step step.
+
+**Settling run at 8 s of CPU a reference cycle.** The first settling run at the slow corner took 1,498 s for 198 cycles. ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present, and the run held 110 cycles before the step and 70 after it. With trtol set back to 7 (`set xtrtol=7`), as the block benches run it, a 28-cycle run fell from 169 to 93 s and its first divided edge moved by 27 ps, which the loop takes out within 10 cycles. The loop locks within about 10 cycles of a 10-step error, so the run now holds 40 cycles before the step and 45 after it. A 200 ps maximum step stopped with "timestep too small" at both trtol settings, so the step stays at 50 ps.
+
+**Ten transistor cycles started 3 to 5 steps from lock.** The first version placed the DCO's enable and the divider's release from the ring's edges in the DCO block run. In the loop the ring started 172 ps later and ran 0.2% slower (1.0030 against 1.0010 ns), The cause was not isolated. One difference is that the divider's clock buffers draw from `avdd`, where the block run's kit inverter draws from `dvdd`. The first divided edge came 5.2 steps late at typical and 3.3 at slow. The run now stops 12 DCO periods before the first divided edge, reads the ring's period from its own edges, moves every later reference edge by less than half a DCO period so that a ring edge falls on the lock offset, and releases the divider midway between clock edges. The first sample then lies 0.5 to 1.7 steps from lock.
+
+**Operating point failed at the fast corner with the bias on.** The ten transistor cycles start from the operating point with the bias running (review R10). At the fast corner gmin stepping and source stepping both failed after 5 minutes. Without the divider the operating point converged, and raising the step counts or the iteration limits did not help. With `.options klu` it converged, so both loop runs use KLU, which the tool notes also found 13% faster.
+
+**Lock, attempt 2 (lock_typical and lock_corners met).** The settling run starts from presets with the first divided edge about 10 steps late, so the code saturates for three cycles. The integrator now takes the largest unsaturated code (-11 or +9 half steps) on a saturated code instead of ±S, so the pull-in no longer winds it up (review R11, R19). The loop locked within about 10 cycles at every corner and held the bang-bang limit cycle of one code either side of the lock threshold.

@@ -16,7 +16,7 @@ The loop control logic (`shevrin_ctrl`) holds sixteen 16-bit registers on a 4-bi
 | 0x7 | TFRAC | 9:0 | 0 | Fraction of the stored integrator, in 1/1024 LSB. |
 | 0x8 | TGAIN | 7:0 | 64 | Stored normalisation gain g of the selected N. |
 | 0x9 | KP | 7:0 `kp`, 11:8 `kshift` | 0x0717 | Proportional gain and integrator shift. |
-| 0xA | SAT | 5:0 | 32 | Saturation code S. A write above 56 stores 56. |
+| 0xA | SAT | 5:0 | 32 | Saturation code S, in steps, for the proportional path. A write above 56 stores 56. The integrator takes -11 or +9 half steps on a saturated code. |
 | 0xB | PRESET | | | A write of any value loads the band, integrator and g stored for the current N into the live loop. A read returns the live g. |
 | 0xC | FINE | 8:0 | 256 | Live fine word (read only). |
 | 0xD | CODE | 15:0 | 0 | Last TDC code in half steps, sign-extended (read only). |
