@@ -1,4 +1,4 @@
-"""Lock measurement of the whole loop"""
+"""Closed-loop measurements and the alignment of the transistor cycles"""
 
 import subprocess
 
@@ -48,40 +48,60 @@ def steady(late, early):
     return [6.0, 4.0, 2.5, 1.5, 0.8, 0.4, 0.2, -0.1, 0.1, 0.3] + tail
 
 
-def test_late_excursion_is_the_worst():
-    worst, errors = loop.lock_error(*record(steady(0.9, 0.6)), VDD / 2, STEP)
-    print(f"worst {worst:.3f}, start {-errors[0]:.2f}")
-    assert worst == pytest.approx(0.9, abs=0.02)
-    assert -errors[0] == pytest.approx(6.0, abs=0.02)
+def test_cycle_errors_known_answers_and_sign():
+    errors, samples = loop.cycle_errors(*record(steady(0.9, 0.6)), VDD / 2, STEP)
+    print(f"start {errors[0]:.2f}, last {errors[-2]:.2f} {errors[-1]:.2f}")
+    assert errors.size == 40 and samples.size == 40
+    assert errors[0] == pytest.approx(-6.0, abs=0.02)
+    assert errors[-2] == pytest.approx(-0.9, abs=0.02)
+    assert errors[-1] == pytest.approx(0.6, abs=0.02)
+    assert samples[1] - samples[0] == pytest.approx(PERIOD, abs=1e-15)
 
 
-def test_early_excursion_is_the_worst():
-    worst, errors = loop.lock_error(*record(steady(0.4, 1.1)), VDD / 2, STEP)
-    print(f"worst {worst:.3f}")
-    assert worst == pytest.approx(1.1, abs=0.02)
-    assert errors[-1] == pytest.approx(1.1, abs=0.02)
+def windows(late, early, step_late, step_early):
+    """Errors of a settling run: acquisition, lock, a 4-step step and lock again, with one reference edge each."""
+    before = steady(late, early)
+    after = [4.0, 2.6, 1.2, -0.2, -0.1] + [0.05, -0.05, 0.2, -0.2] * 7 + [-step_late, step_early]
+    errors = -np.array(before + [-e for e in after])
+    return errors, 1e-9 + PERIOD * np.arange(errors.size), 1e-9 + PERIOD * len(before) - 1e-9
 
 
-def test_acquisition_is_outside_the_window():
-    worst, _ = loop.lock_error(*record(steady(0.3, 0.3)), VDD / 2, STEP)
-    assert worst == pytest.approx(0.3, abs=0.02)
+def test_settling_figures_pick_the_worst_of_each_window():
+    figures = loop.settling_figures(*windows(0.9, 0.6, 0.5, 1.2))
+    assert figures["lock_before_step_steps"] == pytest.approx(0.9)
+    assert figures["lock_error_steps"] == pytest.approx(1.2)
+    assert figures["start_error_steps"] == pytest.approx(-6.0)
+    assert figures["step_overshoot_pct"] == pytest.approx(5.0)
+    figures = loop.settling_figures(*windows(0.4, 1.1, 1.3, 0.7))
+    assert figures["lock_before_step_steps"] == pytest.approx(1.1)
+    assert figures["lock_error_steps"] == pytest.approx(1.3)
+    assert figures["step_overshoot_pct"] == pytest.approx(5.0)
+    assert figures["step_settling_cycles"] == 2
+
+
+def test_settling_figures_need_both_windows():
+    errors, samples, step_time = windows(0.4, 0.4, 0.4, 0.4)
+    with pytest.raises(ValueError):
+        loop.settling_figures(errors[-40:], samples[-40:], step_time)
+    with pytest.raises(ValueError):
+        loop.settling_figures(errors[:50], samples[:50], step_time)
 
 
 def test_short_record_fails():
     with pytest.raises(ValueError):
-        loop.lock_error(*record([0.05, -0.05, 0.2] * 5), VDD / 2, STEP)
+        loop.cycle_errors(*record([0.05]), VDD / 2, STEP)
 
 
 def test_missing_divided_clock_fails():
     t, ref, div, taps = record(steady(0.3, 0.3))
     with pytest.raises(ValueError):
-        loop.lock_error(t, ref, np.zeros_like(div), taps, VDD / 2, STEP)
+        loop.cycle_errors(t, ref, np.zeros_like(div), taps, VDD / 2, STEP)
 
 
 def test_missing_tap_fails():
     t, ref, div, taps = record(steady(0.3, 0.3))
     with pytest.raises(ValueError):
-        loop.lock_error(t, ref, div, taps[:, :11], VDD / 2, STEP)
+        loop.cycle_errors(t, ref, div, taps[:, :11], VDD / 2, STEP)
 
 
 def test_step_response_known_answers():
@@ -91,6 +111,8 @@ def test_step_response_known_answers():
     assert settling == 2
     overshoot, settling = loop.step_response([-e for e in errors], -4.0)
     assert overshoot == pytest.approx(22.5)
+    assert loop.step_response(errors + [-1.4], 4.0)[0] == pytest.approx(35.0)
+    assert loop.step_response(errors + [-1.4], 4.0, len(errors))[0] == pytest.approx(22.5)
     slow = [4.0, 3.5, 3.0, 2.4, 1.9, 1.6, 1.4, 1.2, 1.0, 0.8]
     assert loop.step_response(slow, 4.0) == (0.0, 6)
 

@@ -183,7 +183,7 @@ def settling_figures(errors, samples, step_time):
     after = errors[samples >= step_time]
     if before.size < LOCK_CYCLES or after.size < LOCK_CYCLES + 5:
         raise ValueError("the settling run holds too few cycles around the reference step")
-    overshoot, settling = step_response(after, STEP_STEPS)
+    overshoot, settling = step_response(after, STEP_STEPS, after.size - LOCK_CYCLES)
     return {"start_error_steps": float(errors[0]),
             "lock_before_step_steps": float(np.max(np.abs(before[-LOCK_CYCLES:]))),
             "lock_error_steps": float(np.max(np.abs(after[-LOCK_CYCLES:]))),
@@ -191,15 +191,18 @@ def settling_figures(errors, samples, step_time):
             "step_settling_cycles": settling}
 
 
-def step_response(errors, size):
-    """Overshoot past zero as a share of the step, and cycles until the error stays within 1.5 steps."""
+def step_response(errors, size, cycles=None):
+    """Overshoot past zero as a share of the step, and cycles until the error stays within 1.5 steps.
+
+    The overshoot is read over the first cycles only, so that the limit cycle in lock
+    after the response does not count as overshoot."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 3 or size == 0:
         raise ValueError("a step response needs a step and three cycles")
     direction = np.sign(errors[0])
     if direction != np.sign(size):
         raise ValueError(f"the first error after the step, {errors[0]:.2f} steps, has the wrong sign")
-    overshoot = max(0.0, float(np.max(-direction * errors))) / abs(size)
+    overshoot = max(0.0, float(np.max(-direction * errors[:cycles]))) / abs(size)
     outside = np.nonzero(np.abs(errors) > SETTLED_STEPS)[0]
     if outside.size and outside[-1] == errors.size - 1:
         raise ValueError("the response has not settled by the end of the run")
@@ -221,14 +224,6 @@ def cycle_errors(t, ref, div, taps, level, step):
     inside = following < ref_falls.size
     counts = measure.tap_counts(t, taps, ref_falls[following[inside]], level, INVERTED)
     return measure.lock_errors(offsets[inside], counts, step, LOCK_COUNT), samples[inside]
-
-
-def lock_error(t, ref, div, taps, level, step, cycles=LOCK_CYCLES):
-    """Largest phase error over the last cycles, in TDC steps, and every cycle's error."""
-    errors, _ = cycle_errors(t, ref, div, taps, level, step)
-    if errors.size < cycles:
-        raise ValueError(f"only {errors.size} cycles were sampled")
-    return float(np.max(np.abs(errors[-cycles:]))), errors
 
 
 def cycles_plan(runs):
