@@ -222,3 +222,14 @@ def test_alignment_puts_a_ring_edge_on_the_target(tmp_path, phase):
     at_divider = release[0] - loop.EDGE / 2 + loop.BUFFER_DELAY
     assert at_divider == pytest.approx(due - (loop.N - 0.5) * period, abs=3e-12)
     assert ref[plan["first"] + 1] - ref[plan["first"]] == pytest.approx(10e-9 + 4 * 60e-12, abs=1e-12)
+
+
+def test_short_ramp_edits_the_bench_deck():
+    deck = (blocks.ROOT / "benches" / "tdc.sp").read_text()
+    short = blocks.short_ramp(deck)
+    assert "10.016n)" in short and "tran 10n 771n" in short and "rise=152" not in short
+    assert "ref_last when v(ref)=half rise=77\n" in short and "div_middle when v(div)=half rise=38\n" in short
+    with pytest.raises(ValueError):
+        blocks.short_ramp(deck.replace("rise=151", "rise=150"))
+    with pytest.raises(ValueError):
+        blocks.short_ramp(deck + "meas tran extra avg v(ref) from=10n to=1520n\n")

@@ -15,7 +15,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 DCO_WORDS = ["crange0", "crange1"] + [f"band{k}" for k in range(5)] + [f"fine_t{k}" for k in range(7)] + [
     f"fine_b{k}" for k in range(6)]
 CONTROL_PINS = ["bias_en", "dco_en", "settle"] + DCO_WORDS + [f"n{k}" for k in range(4)] + ["div_rst_n"]
-DCO_RUN_NS = 70.0
+DCO_RUN_NS = 56.0
 # en rises through a kit buffer from a 50 ps ramp that starts here
 DCO_EN_NS = 0.2
 # skip the start transient, up to 34 ns to 0.1% at the fast corner
@@ -194,14 +194,38 @@ def divider_figures(t, clk, rst_n, out, vdd, ratio):
     return {"delay": float(np.mean(delays)), "edge": float(np.mean(high - low)), "first_count": first}
 
 
+# The loop and the model read only the step and the thresholds, so they run the TDC bench's
+# ramp at twice the increment over half the cycles. Each edit must match the bench's deck.
+SHORT_RAMP = {"10.008n)": ("10.016n)", 1), "tran 10n 1521n": ("tran 10n 771n", 1), "to=1520n": ("to=770n", 2),
+              "rise=77\n": ("rise=39\n", 1), "rise=76\n": ("rise=38\n", 1), "rise=152\n": ("rise=77\n", 1),
+              "rise=151\n": ("rise=76\n", 1), "/ 150\n": ("/ 75\n", 1), "- 75 * increment": ("- 37 * increment", 1)}
+SHORT_RAMP_CYCLES = 76
+
+
+def short_ramp(text):
+    """The TDC bench's deck with the ramp cut to SHORT_RAMP_CYCLES cycles of 16 ps."""
+    pattern = re.compile("|".join(re.escape(key) for key in SHORT_RAMP))
+    found = {key: 0 for key in SHORT_RAMP}
+
+    def replace(match):
+        found[match.group(0)] += 1
+        return SHORT_RAMP[match.group(0)][0]
+
+    text = pattern.sub(replace, text)
+    wrong = [key.strip() for key, (_, count) in SHORT_RAMP.items() if found[key] != count]
+    if wrong:
+        raise ValueError(f"the TDC bench's deck no longer matches the short ramp at {wrong}")
+    return text
+
+
 def tdc_ramp(folder):
-    """Step, thresholds and reference buffer delay at this corner, from the TDC bench's own ramp."""
+    """Step, thresholds and reference buffer delay at this corner, from a short TDC bench ramp."""
     from . import tdc_bench
 
-    lines = (ROOT / "benches" / "tdc.sp").read_text().splitlines()
+    lines = short_ramp((ROOT / "benches" / "tdc.sp").read_text()).splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     log, _ = run_ngspice("\n".join([lines[0], corner_includes(), *body, ""]), folder, "tdc")
-    offsets, samples, _ = tdc_bench.ramp_samples(folder)
+    offsets, samples, _ = tdc_bench.ramp_samples(folder, SHORT_RAMP_CYCLES)
     counts = tdc_bench.decode(samples, supply() / 2)
     result = tdc_bench.analyse(offsets, counts)
     match = re.search(r"^ref_first\s*=\s*(\S+)", log, re.M)

@@ -75,7 +75,7 @@ def analyse(offsets, counts):
     }
 
 
-def ramp_samples(folder):
+def ramp_samples(folder, cycles=CYCLES):
     """Offsets and q levels of the ramp cycles, from the deck's wrdata file."""
     time, columns = read_wrdata(Path(folder) / "tdc_samples.txt")
     if columns.shape[1] != TAPS + 1:
@@ -83,9 +83,9 @@ def ramp_samples(folder):
     cycle = np.rint(time / PERIOD).astype(int) - 1
     if not np.allclose(time, (cycle + 1) * PERIOD, rtol=0, atol=1e-12):
         raise ValueError("sample times are off the 10 ns grid")
-    ramp = (cycle >= 1) & (cycle <= CYCLES)
-    if np.count_nonzero(ramp) != CYCLES:
-        raise ValueError(f"expected {CYCLES} ramp samples, got {np.count_nonzero(ramp)}")
+    ramp = (cycle >= 1) & (cycle <= cycles)
+    if np.count_nonzero(ramp) != cycles:
+        raise ValueError(f"expected {cycles} ramp samples, got {np.count_nonzero(ramp)}")
     return columns[ramp, 0], columns[ramp, 1:], columns[cycle == 0, 1:]
 
 
