@@ -15,7 +15,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-# typical-corner transistor loop, printing its figures
+# loop bench at the typical corner, printing its figures
 loop: setup
 	signoff sim $(CONFIG) loop --corner typical
 

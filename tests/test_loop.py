@@ -233,3 +233,11 @@ def test_short_ramp_edits_the_bench_deck():
         blocks.short_ramp(deck.replace("rise=151", "rise=150"))
     with pytest.raises(ValueError):
         blocks.short_ramp(deck + "meas tran extra avg v(ref) from=10n to=1520n\n")
+
+
+def test_run_ngspice_returns_its_log_and_fails_on_an_error(tmp_path):
+    deck = "Divider of two resistors\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    log, used = blocks.run_ngspice(deck, tmp_path, "good")
+    assert "v(b) = 7.5" in log and used >= 0
+    with pytest.raises(RuntimeError):
+        blocks.run_ngspice(deck.replace("R2 b 0 3k", "R2 b 0 3k badparam=(("), tmp_path, "bad")

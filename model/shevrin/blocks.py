@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -48,16 +47,20 @@ def run_ngspice(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log_path = folder / f"{name}.log"
+
+    # Wait for this process alone, so that its CPU time is its own while other runs go on beside it
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    used = usage.ru_utime + usage.ru_stime
     bad = [line for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
            or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {path}: {(bad or [f'exit {result.returncode}'])[0]}")
+    if returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {path}: {(bad or [f'exit {returncode}'])[0]}")
     print(f"{name}: ngspice done in {used:.0f} s of CPU", flush=True)
     return log, used
 

@@ -45,13 +45,14 @@ def tuning(folder, path):
 
 
 def lock(folder, path):
-    """Phase error of the transistor loop, one point a reference cycle."""
-    errors = np.loadtxt(Path(folder) / "lock_errors.txt")
+    """Phase error of the settling run, one point a reference cycle."""
+    samples, errors = np.loadtxt(Path(folder) / "lock_errors.txt", unpack=True)
+    cycles = np.rint((samples - samples[0]) / 10e-9)
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    axes.plot(np.arange(errors.size), errors, ".-", markersize=3)
+    axes.plot(cycles, errors, ".-", markersize=3, label="phase error, positive when the divided clock is early")
     axes.axhspan(-1.5, 1.5, color="green", alpha=0.1, label="lock limit, 1.5 steps")
-    finish(figure, axes, path, "Phase error from preset codes, N = 10 (transistors, schematic, typical)",
-           "reference cycle after the divider's release", "phase error (TDC steps)")
+    finish(figure, axes, path, "Settling run at N = 10, typical (fitted oscillator)",
+           "reference cycle after the first divided edge", "phase error (TDC steps)")
 
 
 def main(argv=None):
@@ -60,7 +61,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     runs = Path(arguments.runs)
     tuning(runs / "dco" / "typical", ROOT / "doc" / "dco_tuning.png")
-    lock(runs / "loop" / "typical" / "loop", ROOT / "doc" / "loop_lock.png")
+    lock(runs / "loop" / "typical" / "settling", ROOT / "doc" / "loop_lock.png")
     return 0
 
 

@@ -13,11 +13,11 @@ Shevrin is an integer-N all-digital PLL that clocks one compute tile of a many-t
                                                          └─────► output buffer ─► clk_out (200 fF)
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file, joined by `analog/top.sp`. The logic is in `rtl/`, and it runs inside the ngspice loop deck through `d_cosim` and Icarus Verilog. The model in `model/shevrin/` builds the loop gain from block simulations at each corner. The [datasheet](doc/datasheet.md) gives the ports, registers, figures per corner and simulation costs.
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file, joined by `analog/top.sp`. The logic is in `rtl/`, and it runs inside the ngspice loop deck through `d_cosim` and Icarus Verilog. The model in `model/shevrin/` builds the loop gain from block simulations at each corner. The [datasheet](doc/datasheet.md) gives the ports, registers and figures per corner, and [the simulation cost page](doc/run_times.md) the CPU time of every bench.
 
 ## Results
 
-Figures from one `signoff run` of this configuration, with every analog block as a transistor schematic (junction areas, estimated wire loads) and the logic co-simulated where the loop runs. No block is drawn yet. That run ended SIGNOFF FAIL only because two rows on the pending list (ref_spur and power_analog) had passed. Those rows are now removed, so SIGNOFF OPEN is the expected verdict, with `signoff/pending` listing what is not met or not built. The corrected list has not yet been through a whole run.
+Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN with every failed item on `signoff/pending`. Every analog block is a transistor schematic (junction areas, estimated wire loads), and no block is drawn yet. The loop is judged in the specification's two runs at every corner: a settling run with the oscillator and divider as one stand-in fitted to their block runs at that corner (TDC as transistors, logic co-simulated), and ten reference cycles with every analog block as transistors, started in lock.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -26,15 +26,17 @@ Figures from one `signoff run` of this configuration, with every analog block as
 | dco_overlap, least band overlap | ≥ 10% | 37.0% | 31.2% | 47.8% | transistors, DCO bench |
 | tdc_step | ≤ 100 ps | 61.1 ps | 85.1 ps | 42.2 ps | transistors, TDC bench |
 | tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.305 LSB | | transistors, TDC bench |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.949 MHz | 1.940 MHz | 1.956 MHz | model, from block runs at the corner |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.936 MHz | 1.942 MHz | 1.957 MHz | model, from block runs at the corner |
 | loop_peaking | ≤ 1.5 dB | 0.57 dB | 0.57 dB | 0.57 dB | model, from block runs at the corner |
 | phase_margin (stretch) | ≥ 60° | 74.7° | 74.7° | 74.7° | model, from block runs at the corner |
-| lock_typical and lock_corners | ≤ 1.5 steps | 16.4 steps (missed) | 29.0 steps (missed) | 71.4 steps (missed) | transistors, whole loop, 0.5 µs after the loop closes |
-| ref_spur | ≤ -32 dBc | -34.1 dBc | | | transistors, whole loop, last 30 reference cycles, not yet locked |
-| power_analog | ≤ 9 mW | 1.78 mW | | | transistors, whole loop, last 30 reference cycles |
-| out_duty (stretch) | 45 to 55% | 61.6% (missed) | | | transistors, whole loop |
+| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.58 steps | 0.83 steps | 0.99 steps | settling run |
+| lock_count, divided periods that are not 10 clocks | 0 | 0 | 0 | 0 | ten transistor cycles |
+| lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | ten transistor cycles |
+| ref_spur | ≤ -32 dBc | -49.5 dBc | | | ten transistor cycles |
+| power_analog | ≤ 9 mW | 1.77 mW | | | ten transistor cycles |
+| out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.6% (missed) | 71.4% (missed) | ten transistor cycles |
 
-The whole loop does not yet settle within its run: the DCO's bias node charges for about 300 ns after the bias starts, and the integrator winds up while the code is saturated (see [design failures](doc/failures.md)). The model rows use g as gain normalisation will set it, from the measured TDC step and DCO gain, because the logic's own calibration is not built yet.
+The model's time-domain and noise parts, the logic's sequences and calibrations, its bench and its flow are not built yet, so the rows that need them (hop_time, jitter, the three model agreement rows, the logic and flow rows) are open. The model rows use g as gain normalisation will set it, from the measured TDC step and DCO gain. The [datasheet](doc/datasheet.md) describes the two loop runs, and [design failures](doc/failures.md) records how the loop came to lock.
 
 ## Sign-off
 
@@ -46,7 +48,7 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the whole transistor loop at the typical corner and prints its figures (about 50 minutes of CPU) |
+| `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 25 minutes of CPU and 15 of wall time on an idle machine) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
 | `make signoff` | Runs `signoff run signoff/shevrin.toml`, every bench at every corner |
 | `make design-benches` | Runs the bias, output buffer and divider design benches at the typical, slow and fast corners |
@@ -60,7 +62,7 @@ CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in `s
 |---|---|
 | `analog/` | Block subcircuits and the loop netlist `top.sp` |
 | `rtl/` | Loop control logic, top `shevrin_ctrl` |
-| `benches/` | ngspice decks, the co-simulation wrapper and the behavioural stand-ins |
+| `benches/` | ngspice decks, the co-simulation wrapper and the fitted oscillator and divider |
 | `model/shevrin/` | Measurements, the loop model and the bench scripts |
 | `tests/` | Unit tests and logic testbenches |
 | `signoff/` | Sign-off configuration, the specification's limits and the pending list |

@@ -25,28 +25,21 @@ The analog part is `shevrin_top` in `analog/top.sp`. The logic is `shevrin_ctrl`
 ## Blocks
 
 | Block | Figure | Typical | Slow | Fast | Run |
-|---|---|---|---|---|---|
-| Bias | current into the DCO's diode | 19.9 µA | 23.9 µA | 18.5 µA | transistors, schematic, design bench |
-| Bias | settling after `en` | 105 ns | 127 ns | 86 ns | transistors, schematic, design bench |
-| DCO | lowest frequency, band 31, fine word 0 | 0.398 GHz | 0.409 GHz | 0.329 GHz | transistors, schematic, DCO bench |
-| DCO | highest frequency, band 0, fine word 511 | 1.358 GHz | 1.204 GHz | 1.465 GHz | transistors, schematic, DCO bench |
-| DCO | least band overlap | 37.0% | 31.2% | 47.8% | transistors, schematic, DCO bench |
-| DCO | picked range, band 16 at fine word 256 | 2, 0.640 GHz | 2, 0.623 GHz | 1, 0.575 GHz | transistors, schematic, DCO bench |
-| DCO | largest band step | 6.5% | 5.4% | 7.9% | transistors, schematic, DCO bench |
-| DCO | least fine span | 9.4% | 7.4% | 13.8% | transistors, schematic, DCO bench |
-| TDC | step | 61.1 ps | 85.1 ps | 42.2 ps | transistors, schematic, TDC bench |
-| TDC | DNL, nominal | 0.21 LSB | 0.06 LSB | 0.24 LSB | transistors, schematic, TDC bench |
-| TDC | q valid after `ref` | 226 ps | 322 ps | 166 ps | transistors, schematic, TDC bench |
-| Divider | duty at 1 GHz (2.1 GHz at slow) | 49.1 to 49.8% | 47.9 to 68.4% | 49.4 to 49.9% | transistors, schematic, design bench |
-| Output buffer | 20 to 80% edges into 200 fF | 46 / 48 ps | 69 / 73 ps | 31 / 33 ps | transistors, schematic, design bench |
+|---|---|---|---|---|
+| Lock error, last 30 cycles (lock_typical, lock_corners) | 0.58 steps | 0.83 steps | 0.99 steps | settling run |
+| Lock error, 30 cycles before the step | 0.86 steps | 0.42 steps | 0.30 steps | settling run |
+| First divided edge from lock | -8.0 steps | -8.8 steps | -7.2 steps | settling run |
+| Cycles from the step until within 1.5 steps | 11 | 12 | 14 | settling run |
+| First sample from lock | 0.68 steps | 0.27 steps | 0.74 steps | ten transistor cycles |
+| Divided periods that are not 10 clocks (lock_count) | 0 | 0 | 0 | ten transistor cycles |
+| Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | ten transistor cycles |
+| Reference spur (ref_spur) | -49.5 dBc | -40.0 dBc | -44.1 dBc | ten transistor cycles |
+| Power of the analog blocks and control-line buffers (power_analog) | 1.77 mW | 1.63 mW | 1.93 mW | ten transistor cycles |
+| Tile clock duty (out_duty, stretch) | 61.5% | 57.6% | 71.4% | ten transistor cycles |
 
-At the slow corner the divider counts correctly at 2.1 GHz, but its duty reaches 68% for N = 5 because the tap-to-output path is about one clock too slow there. At 1.8 GHz it gives 49%. The loop itself runs the divider at 1 GHz.
+Both runs are transistor schematics with junction areas and estimated wire loads, from one sign-off run at each corner. The response to the step did not overshoot at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. The model's runs from the same states (model_overshoot, model_settling and model_transistor) are not built yet.
 
-The fine span falls short of the planned 12.8% at the typical and slow corners, because the ring frequency follows the summing current with an exponent of only 0.5 to 0.8. The bands still overlap by more than 30%, and gain normalisation absorbs the smaller LSB.
-
-## Whole loop
-
-The whole loop at N = 10 runs every analog block as a transistor schematic with the logic co-simulated, from presets that its own block runs give (range, band, integrator and g). In its first sign-off run it did not settle within the 0.5 µs that follows the loop's start: the phase error over the last 30 cycles reached 16.4, 29.0 and 71.4 steps at the typical, slow and fast corners. The DCO's bias node charges for about 300 ns after the bias starts, so the divided clock's first edges come up to 5 ns late, and the integrator winds up during the saturated pull-in. At the typical corner the loop drew 1.78 mW and showed a -34.1 dBc reference spur over its last 30 cycles, and the tile clock's duty was 61.6% (transistors, schematic, typical).
+![Phase error of the settling run](loop_lock.png)
 
 ## Calibration and sequences
 

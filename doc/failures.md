@@ -92,4 +92,4 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Operating point failed at the fast corner with the bias on.** The ten transistor cycles start from the operating point with the bias running (review R10). At the fast corner gmin stepping and source stepping both failed after 5 minutes. Without the divider the operating point converged, and raising the step counts or the iteration limits did not help. With `.options klu` it converged, so both loop runs use KLU, which the tool notes also found 13% faster.
 
-**Lock, attempt 2 (lock_typical and lock_corners met).** The settling run starts from presets with the first divided edge about 10 steps late, so the code saturates for three cycles. The integrator now takes the largest unsaturated code (-11 or +9 half steps) on a saturated code instead of ±S, so the pull-in no longer winds it up (review R11, R19). The loop locked within about 10 cycles at every corner and held the bang-bang limit cycle of one code either side of the lock threshold.
+**Lock, attempt 2 (lock_typical and lock_corners met).** The settling run starts from presets with the first divided edge about 10 steps late, so the code saturates for three cycles. The integrator now takes the largest unsaturated code (-11 or +9 half steps) on a saturated code instead of ±S, so the pull-in no longer winds it up (review R11, R19). In the sign-off run the loop locked within about 10 cycles at every corner, and the largest phase error over the last 30 cycles was 0.58, 0.83 and 0.99 steps at the typical, slow and fast corners (settling run, schematic).

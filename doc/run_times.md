@@ -1,21 +1,18 @@
 # Simulation cost
 
-Every bench runs single-threaded ngspice, one process for each corner or mismatch sample, with the kit's PSP model compiled through OSDI. Each Newton iteration costs about 10 µs for every transistor, so the cost of a run follows its transistor count and its time points.
+Every bench runs single-threaded ngspice, one process for each corner, mismatch sample or block run, with the kit's PSP model compiled through OSDI. Each Newton iteration costs about 10 µs for every transistor on an idle core and about twice that with every core busy, so the cost of a run follows its transistor count and its time points.
 
-## Benches at the typical corner
+## A sign-off run
 
-Wall time of each bench's run at the typical corner in one `signoff run` on an 8-core machine, where no run waited for a core.
+The figures below come from one whole CI run (`.ci/run` in a fresh clone, `make test` and then `signoff run signoff/shevrin.toml`) on this 8-core machine, which took 37 minutes of wall time. signoff keeps eight runs going at once. Wall times are from each run's start to its last file, and the loop bench ran last, from minute 19.
 
-| Bench | What runs | Seconds |
+| Bench | What runs | Wall minutes a corner |
 |---|---|---|
-| `dco` | 4 range points, 64 band points and 4 settling runs | 464 |
-| `tdc` | 151-cycle ramp at 8 ps increments | 291 |
-| `tdc`, one mismatch sample at the slow corner | same ramp | 267 |
-| `model` | 13 DCO points and the TDC ramp, then the loop gain | 636 |
-| `loop` | the block runs of `model`, then 0.69 µs of the whole transistor loop | about 3,100 (2,471 in ngspice for the loop itself) |
+| `dco` | 4 range points, 64 band points and 4 settling runs | 7.5 |
+| `tdc` | 151-cycle ramp at 8 ps increments, at three corners and in 20 mismatch samples at the slow corner | 4.3 to 7.8 |
+| `model` | DCO range pick, band search and fine fit (13 points), and a 76-cycle TDC ramp, side by side, then the loop gain | 5.5 to 6.9 |
+| `loop` | the model's block runs and a divider run side by side, then the settling run and the ten transistor cycles side by side | 15.4 to 17.0 |
 
-The whole CI run (`make test`, then `signoff run` with every bench at three corners and 20 mismatch samples) took 4,376 s of wall time on this machine, with the benches run in the order block benches first. The configuration now lists the loop first, since it is the longest chain.
+## Why the loop runs in two parts
 
-## Why the loop run is short
-
-A 450 ns probe of the whole transistor loop took 1,141 s: 32,434 time points and 98,511 Newton iterations for about 620 transistors. The plan's 2 µs run with a 4-step reference step would take about 2 hours of CPU a corner, so the loop runs for 0.5 µs after it closes, and the step waits for the settling run with fitted stand-ins that the specification allows.
+0.5 µs of the whole transistor loop (about 620 kit devices) took 2,471 s of CPU in CI, and a run that settles from a phase error and through a 4-step reference step needs about 1 µs, so the whole loop would take about 80 minutes a corner. The settling run carries the TDC, the control-line buffers and the output buffer as transistors but draws no 1 GHz clock, so its time step grows between the divided edges. The ten transistor cycles run the whole loop for about 140 ns of ring time.
