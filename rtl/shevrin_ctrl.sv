@@ -155,27 +155,27 @@ module shevrin_ctrl (
   end
 
   shevrin_tdc_decode decode (
-    .tdc_q      (tdc_capture),
+    .tdc_q       (tdc_capture),
     .saturation  (saturation),
     .code        (code),
     .linear_code (linear_code)
   );
 
   shevrin_loop_filter filter (
-    .clk_ref    (clk_ref),
-    .reset_n    (reset_n),
-    .run        (loop_run),
-    .load       (preset),
-    .load_value (table_integ[n_index]),
+    .clk_ref     (clk_ref),
+    .reset_n     (reset_n),
+    .run         (loop_run),
+    .load        (preset),
+    .load_value  (table_integ[n_index]),
     .code        (code),
     .linear_code (linear_code),
-    .gain       (gain),
-    .kp         (kp),
-    .kshift     (kshift),
-    .integ      (integ),
-    .fine       (fine),
-    .fine_t     (fine_t),
-    .fine_b     (fine_b)
+    .gain        (gain),
+    .kp          (kp),
+    .kshift      (kshift),
+    .integ       (integ),
+    .fine        (fine),
+    .fine_t      (fine_t),
+    .fine_b      (fine_b)
   );
 
   // Release the divider on the rising edge, so it starts on a reference edge

@@ -29,12 +29,12 @@ Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN w
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.936 MHz | 1.942 MHz | 1.957 MHz | model, from block runs at the corner |
 | loop_peaking | ≤ 1.5 dB | 0.57 dB | 0.57 dB | 0.57 dB | model, from block runs at the corner |
 | phase_margin (stretch) | ≥ 60° | 74.7° | 74.7° | 74.7° | model, from block runs at the corner |
-| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.58 steps | 0.83 steps | 0.99 steps | settling run |
-| lock_count, divided periods that are not 10 clocks | 0 | 0 | 0 | 0 | ten transistor cycles |
-| lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | ten transistor cycles |
-| ref_spur | ≤ -32 dBc | -49.5 dBc | | | ten transistor cycles |
-| power_analog | ≤ 9 mW | 1.77 mW | | | ten transistor cycles |
-| out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.6% (missed) | 71.4% (missed) | ten transistor cycles |
+| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.58 steps | 0.83 steps | 0.99 steps | settling run: TDC as transistors, oscillator and divider fitted |
+| lock_count, divided periods that are not 10 clocks | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
+| lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
+| ref_spur | ≤ -32 dBc | -49.5 dBc | | | transistors, ten loop cycles |
+| power_analog | ≤ 9 mW | 1.77 mW | | | transistors, ten loop cycles |
+| out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.6% (missed) | 71.4% (missed) | transistors, ten loop cycles |
 
 The model's time-domain and noise parts, the logic's sequences and calibrations, its bench and its flow are not built yet, so the rows that need them (hop_time, jitter, the three model agreement rows, the logic and flow rows) are open. The model rows use g as gain normalisation will set it, from the measured TDC step and DCO gain. The [datasheet](doc/datasheet.md) describes the two loop runs, and [design failures](doc/failures.md) records how the loop came to lock.
 

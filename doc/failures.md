@@ -88,7 +88,7 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Settling run at 8 s of CPU a reference cycle.** The first settling run at the slow corner took 1,498 s for 198 cycles. ngspice lowers trtol from 7 to 1 for the whole circuit when XSPICE devices are present, and the run held 110 cycles before the step and 70 after it. With trtol set back to 7 (`set xtrtol=7`), as the block benches run it, a 28-cycle run fell from 169 to 93 s and its first divided edge moved by 27 ps, which the loop takes out within 10 cycles. The loop locks within about 10 cycles of a 10-step error, so the run now holds 40 cycles before the step and 45 after it. A 200 ps maximum step stopped with "timestep too small" at both trtol settings, so the step stays at 50 ps.
 
-**Ten transistor cycles started 3 to 5 steps from lock.** The first version placed the DCO's enable and the divider's release from the ring's edges in the DCO block run. In the loop the ring started 172 ps later and ran 0.2% slower (1.0030 against 1.0010 ns), The cause was not isolated. One difference is that the divider's clock buffers draw from `avdd`, where the block run's kit inverter draws from `dvdd`. The first divided edge came 5.2 steps late at typical and 3.3 at slow. The run now stops 12 DCO periods before the first divided edge, reads the ring's period from its own edges, moves every later reference edge by less than half a DCO period so that a ring edge falls on the lock offset, and releases the divider midway between clock edges. The first sample then lies 0.5 to 1.7 steps from lock.
+**Ten transistor cycles started 3 to 5 steps from lock.** The first version placed the DCO's enable and the divider's release from the ring's edges in the DCO block run. In the loop the ring started 172 ps later and ran 0.2% slower (1.0030 against 1.0010 ns), The cause was not isolated. One difference is that the divider's clock buffers draw from `avdd`, where the block run's kit inverter draws from `dvdd`. The first divided edge came 5.2 steps late at typical and 3.3 at slow. The run now stops 12 DCO periods before the first divided edge, reads the ring's period from its own edges, moves every later reference edge by less than half a DCO period so that a ring edge falls on the lock offset, and releases the divider midway between clock edges. A period read over 20 ns from 10 ns after the ring's start left the fast corner 1.7 steps off, because the ring was still settling, so the period is read over the last 12 ns before the stop. In the sign-off run the first sample then lay 0.27 to 0.74 steps from lock.
 
 **Operating point failed at the fast corner with the bias on.** The ten transistor cycles start from the operating point with the bias running (review R10). At the fast corner gmin stepping and source stepping both failed after 5 minutes. Without the divider the operating point converged, and raising the step counts or the iteration limits did not help. With `.options klu` it converged, so both loop runs use KLU, which the tool notes also found 13% faster.
 
