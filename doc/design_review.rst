@@ -19,7 +19,7 @@ First review
      - With no noise the locked loop rests anywhere inside the zero code, so a 5-step reference step overshoots by 2 to 20% and can saturate at the slow corner. The model agreement rows pass or fail by chance.
      - high
      - The step is 4 TDC steps. The model's step run starts from the transistor state just before the step, and both responses are measured on edge-time phase. The decode of the second review (S2) also removes the zero code.
-     - The whole-loop bench applies the 4-step step at 0.5 µs. The model's step run from the transistor state is not built yet, so model_overshoot and model_settling have not run.
+     - The loop bench applies the 4-step step in the settling run and at the start of the ten transistor cycles, and measures both on edge-time phase. The model's step run from the transistor state is not built yet, so model_overshoot and model_settling have not run.
    * - R2
      - At the slow corner and N = 10 the one-sided band search keeps a band that needs fine word -30, the loop never locks and ``cal_fail`` never rises.
      - high
@@ -49,7 +49,7 @@ First review
      - The CPU budget left out the reruns of block benches, about 223 CPU minutes in all.
      - medium
      - Short DCO points, only the block runs that each bench needs, and ``minutes`` on every bench.
-     - The measured times are in the simulation cost page. They are well above the plan's, because the kit's PSP model costs about 10 µs per transistor and Newton iteration, so the transistor loop run was cut to 0.5 µs.
+     - The measured times are in the simulation cost page. They are well above the plan's, because the kit's PSP model costs about 10 µs per transistor and Newton iteration, so the loop runs as the specification's two runs (R12). The last CI run took 33 minutes on 8 cores.
    * - R8
      - Whole-cycle counts in gain normalisation err by ±7% at the fast corner.
      - low
