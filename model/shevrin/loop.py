@@ -53,13 +53,15 @@ def reference_edges(cycles, shift_from=None, shift=0.0):
     return edges
 
 
+def edge_points(edge, vdd):
+    """Times and levels of one reference period with 50 ps edges, high for half of it."""
+    fall = edge + REFERENCE_PERIOD / 2
+    return [(edge, 0), (edge + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
+
+
 def reference_source(edges, vdd):
-    """A PWL reference with 50 ps edges, high for half of each period."""
-    points = ["0 0"]
-    for edge in edges:
-        fall = edge + REFERENCE_PERIOD / 2
-        points += [f"{edge * 1e9:.6f}n 0", f"{(edge + EDGE) * 1e9:.6f}n {vdd}",
-                   f"{fall * 1e9:.6f}n {vdd}", f"{(fall + EDGE) * 1e9:.6f}n 0"]
+    """A PWL reference source, one period a rising edge."""
+    points = ["0 0"] + [f"{time * 1e9:.6f}n {level}" for edge in edges for time, level in edge_points(edge, vdd)]
     return "Vref ref_in 0 pwl(" + " ".join(points) + ")"
 
 
@@ -260,14 +262,12 @@ def alignment(plan, runs, edges, vdd):
              'echo "alignment: shift $&shift s, release $&release s, period $&ring_period s"']
     points = ["0 0"]
     for index, edge in enumerate(edges):
-        fall = edge + REFERENCE_PERIOD / 2
-        values = [edge, edge + EDGE, fall, fall + EDGE]
-        if index < first:
-            points += [f"{values[0]:.6e} 0", f"{values[1]:.6e} {vdd}", f"{values[2]:.6e} {vdd}", f"{values[3]:.6e} 0"]
-            continue
-        for number, value in enumerate(values):
-            lines.append(f"let ref{index}_{number} = {value:.6e} + shift")
-        points += [f"$&ref{index}_0 0", f"$&ref{index}_1 {vdd}", f"$&ref{index}_2 {vdd}", f"$&ref{index}_3 0"]
+        for number, (time, level) in enumerate(edge_points(edge, vdd)):
+            if index < first:
+                points.append(f"{time:.6e} {level}")
+            else:
+                lines.append(f"let ref{index}_{number} = {time:.6e} + shift")
+                points.append(f"$&ref{index}_{number} {level}")
     lines += ["alter @vref[pwl] = [ " + " ".join(points) + " ]",
               f"alter @vbench_div_rst_n[pwl] = [ 0 0 $&release 0 $&release_end {vdd} ]",
               "delete all", "resume"]
