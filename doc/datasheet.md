@@ -47,10 +47,10 @@ The sequencer and calibrations are not built yet. Until they are, the register p
 
 | Sequence | Rule |
 |---|---|
-| Start-up | Enable the bias with `settle` high, wait 2 µs, enable the DCO with the divider held, pick the range, then calibrate every N from 5 to 10. `settle` falls when calibration ends. |
+| Start-up | Enable the bias with `settle` high, wait 2 µs, enable the DCO with the divider held, pick the range and run the band search for every N from 5 to 10. `settle` then falls, and after five filter time constants lock-and-store and gain normalisation run in the operating state. |
 | Range | With band 16 and fine word 256, count at N = 6 in each range from the lowest current up, and keep the range whose count is nearest 128 (band 16 nearest 600 MHz). |
 | Band search | Fine word 256. Binary search over the band code (a higher code is slower), waiting 8 cycles for each trial and counting `div_clk` over 128 reference cycles. Count both neighbours of the result and keep the band nearest 128. |
-| Lock and store | Close the loop with g = 1 and store the integrator once locked. With no lock within 4,096 cycles, try the adjacent band once, then set `cal_fail`. |
+| Lock and store | Close the loop with g = 1 and store the integrator once locked. With no lock within 8,192 cycles, try the adjacent band once, then set `cal_fail`. |
 | Gain normalisation | Freeze the integrator, switch the proportional path off, add K = 4 LSB and count cycles while the code runs from one saturation to the other, then repeat with -K. Average eight passes with staggered starts and set g so that g·a equals the design value. No crossing within 1,024 cycles sets `cal_fail`. |
 | Drift | Before the fine word reaches either end, step one band and shift the integrator by that band's measured step in the same update. The band search never follows drift. |
 | Hop | Store the integrator under the old N. Correct the new N's stored integrator by the old N's relative drift since calibration, preset band, integrator and g, write `n_sel`, and hold `div_rst_n` low for one cycle. The divider synchronises the release to its own clock. |
