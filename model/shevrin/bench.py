@@ -36,8 +36,8 @@ def dco_presets(folder):
     print(f"band {band}: fine word {word:.1f} for {TARGET / 1e6:.0f} MHz, LSB {share * 100:.4f}% of f", flush=True)
     if not 0 <= word <= 511:
         raise RuntimeError(f"band {band} needs fine word {word:.0f} for the target, outside 0 to 511")
-    return {"range": crange, "band": band, "fine": word, "lsb_share": share, "band_hz": seen[band],
-            "fine_fit": near, "f_fit": float(nearest_frequency)}
+    return {"range": crange, "band": band, "fine": word, "lsb_share": share, "fine_fit": near,
+            "f_fit": float(nearest_frequency)}
 
 
 def block_runs(folder, divider=False):

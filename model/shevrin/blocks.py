@@ -15,8 +15,6 @@ DCO_WORDS = ["crange0", "crange1"] + [f"band{k}" for k in range(5)] + [f"fine_t{
     f"fine_b{k}" for k in range(6)]
 CONTROL_PINS = ["bias_en", "dco_en", "settle"] + DCO_WORDS + [f"n{k}" for k in range(4)] + ["div_rst_n"]
 DCO_RUN_NS = 56.0
-# en rises through a kit buffer from a 50 ps ramp that starts here
-DCO_EN_NS = 0.2
 # skip the start transient, up to 34 ns to 0.1% at the fast corner
 DCO_SKIP_NS = 40.0
 
@@ -91,7 +89,7 @@ def dco_fixture():
              "Vavdd avdd_in 0 {vdd}", "Ravdd avdd_in avdd 2",
              "Vdvdd dvdd_in 0 {vdd}", "Rdvdd dvdd_in dvdd 2",
              "Vbias_en bias_en_in 0 {vdd}",
-             f"Vdco_en dco_en_in 0 pwl(0 0 {DCO_EN_NS}n 0 {DCO_EN_NS + 0.05:g}n {{vdd}})",
+             "Vdco_en dco_en_in 0 pwl(0 0 0.2n 0 0.25n {vdd})",
              "Vsettle settle_in 0 {vdd}"]
     for pin in ["bias_en", "dco_en", "settle"]:
         lines.append(f"Xb_{pin} {pin} {pin}_in dvdd 0 sg13g2_buf_1")
@@ -127,15 +125,10 @@ def dco_frequencies(points, folder, name="dco_points"):
     _, used = run_ngspice(deck, folder, name)
     frequencies = []
     for index in range(len(points)):
-        edges = dco_edges(folder, name, index)
+        t, columns = measure.read_wrdata(Path(folder) / f"{name}{index}.txt")
+        edges = measure.crossings(t, columns[:, 0], vdd / 2, "rise")
         frequencies.append(measure.frequency(edges[edges > DCO_SKIP_NS * 1e-9]))
     return np.array(frequencies), used
-
-
-def dco_edges(folder, name, index=0):
-    """Rising edges of clk in one DCO point, timed from the start of the run (en rises at DCO_EN_NS)."""
-    t, columns = measure.read_wrdata(Path(folder) / f"{name}{index}.txt")
-    return measure.crossings(t, columns[:, 0], supply() / 2, "rise")
 
 
 def divider_run(folder, frequency, ratio=10):
@@ -236,8 +229,3 @@ def tdc_ramp(folder):
         raise ValueError("the TDC run printed no ref_first")
     result["ref_delay"] = float(match.group(1)) - tdc_bench.REF_SECOND_EDGE
     return result
-
-
-def tdc_step(folder):
-    """Mean TDC step at this corner, from the TDC bench's own ramp."""
-    return tdc_ramp(folder)["step_ps"] * 1e-12

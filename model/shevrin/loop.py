@@ -101,9 +101,7 @@ def deck(title, netlist, reference, end, max_step, vectors, driven=(), before=()
 
     driven lists control lines that the bench holds; before and during are control
     lines run before the transient and at a stop within it."""
-    controls = []
-    for name in blocks.CONTROL_PINS:
-        controls.append(f"bench_{name}" if name in driven else f"{name}_d")
+    controls = [f"bench_{name}" if name in driven else f"{name}_d" for name in blocks.CONTROL_PINS]
     logic = [f"logic_{name}" if name in driven else f"{name}_d" for name in blocks.CONTROL_PINS]
     taps = " ".join(f"tdc_q{k}" for k in range(12))
     return "\n".join([
@@ -176,7 +174,7 @@ def settling_run(folder, runs):
         raise ValueError(f"the settling record holds {columns.shape[1]} vectors, not {len(SETTLING_VECTORS)}")
     errors, samples = cycle_errors(t, columns[:, 0], columns[:, 1], columns[:, 2:14], vdd / 2, step)
     np.savetxt(folder / "lock_errors.txt", np.column_stack([samples, errors]), fmt="%.6g")
-    return settling_figures(errors, samples, edges[step_at] + EDGE / 2 + runs["ref_delay"])
+    return settling_figures(errors, samples, edge_at_node(step_at, runs, edges))
 
 
 def settling_figures(errors, samples, step_time):
@@ -244,11 +242,10 @@ def alignment(plan, runs, edges, vdd):
     """Control lines that align the reference to the running ring, then release the divider.
 
     At the stop the ring's period is read from 10 periods in its last 12 ns, well after
-    its start. The clock edge
-    that will end the first count is the one nearest the target, and every later
-    reference edge moves by its distance from the target, less than half a period,
-    so that the first divided edge lands on the lock offset. The divider is then
-    released midway between clock edges, N - 1 periods before that edge."""
+    its start. The clock edge that will end the first count is the one nearest the
+    target, and every later reference edge moves by its distance from the target, less
+    than half a period, so that the first divided edge lands on the lock offset. The
+    divider is then released midway between clock edges, N - 1 periods before that edge."""
     first = plan["first"]
     window = f"td={(plan['stop'] - 12e-9) * 1e9:.4f}n"
     lines = [f"meas tran ring_start when v(xtop.clk)={vdd / 2} rise=1 {window}",
