@@ -1,6 +1,8 @@
 """Closed loop: the settling run and ten transistor cycles"""
 
+import os
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -394,3 +396,14 @@ def run(folder, runs):
     for name, value in cycle_figures.items():
         print(f"cycles_{name} = {value:.4g}" if name in ("start_error_steps", "out_frequency_mhz")
               else f"{name} = {value:.4g}", flush=True)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop"))
+    print(f"loop bench at corner {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
+    run(folder, blocks.block_runs(folder, divider=True))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
