@@ -142,7 +142,7 @@ def test_ramp_samples_rejects_short_record(tmp_path):
     print("reject a record with too few cycles")
     rows = []
     for cycle in range(10):
-        time = (cycle + 1) * 10e-9
+        time = (cycle + 1) * tdc_bench.PERIOD
         values = [-1e-9 + cycle * 4e-12] + levels(12).tolist()
         rows.append(" ".join(f"{time:.8e} {value:.8e}" for value in values))
     (tmp_path / "tdc_samples.txt").write_text("\n".join(rows) + "\n")

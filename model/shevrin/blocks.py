@@ -197,7 +197,7 @@ def divider_figures(t, clk, rst_n, out, vdd, ratio):
 
 # The loop and the model read only the step and the thresholds, so they run the TDC bench's
 # ramp at twice the increment over half the cycles. Each edit must match the bench's deck.
-SHORT_RAMP = {"10.008n)": ("10.016n)", 1), "tran 10n 1521n": ("tran 10n 771n", 1), "to=1520n": ("to=770n", 2),
+SHORT_RAMP = {"5.008n)": ("5.016n)", 1), "tran 5n 761n": ("tran 5n 386n", 1), "to=760n": ("to=385n", 2),
               "rise=77\n": ("rise=39\n", 1), "rise=76\n": ("rise=38\n", 1), "rise=152\n": ("rise=77\n", 1),
               "rise=151\n": ("rise=76\n", 1), "/ 150\n": ("/ 75\n", 1), "- 75 * increment": ("- 37 * increment", 1)}
 SHORT_RAMP_CYCLES = 76

@@ -11,10 +11,10 @@ from shevrin.measure import read_wrdata, tap_counts, tdc_steps
 TAPS = 12
 INVERTED = tuple(range(0, TAPS, 2))
 ZERO_COUNT = 6.5
-PERIOD = 10e-9
+PERIOD = 5e-9
 CYCLES = 151
 # the bench's reference source crosses half the supply here on its second rise
-REF_SECOND_EDGE = 15.025e-9
+REF_SECOND_EDGE = 7.525e-9
 
 
 def decode(samples, level):
@@ -82,7 +82,7 @@ def ramp_samples(folder, cycles=CYCLES):
         raise ValueError(f"expected offsets and {TAPS} q columns, got {columns.shape[1]} columns")
     cycle = np.rint(time / PERIOD).astype(int) - 1
     if not np.allclose(time, (cycle + 1) * PERIOD, rtol=0, atol=1e-12):
-        raise ValueError("sample times are off the 10 ns grid")
+        raise ValueError("sample times are off the 5 ns grid")
     ramp = (cycle >= 1) & (cycle <= cycles)
     if np.count_nonzero(ramp) != cycles:
         raise ValueError(f"expected {cycles} ramp samples, got {np.count_nonzero(ramp)}")
