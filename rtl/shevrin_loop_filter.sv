@@ -1,20 +1,24 @@
 // Proportional-integral loop filter
 
 module shevrin_loop_filter (
-  input  logic              clk_ref,
-  input  logic              reset_n,
-  input  logic              run,
-  input  logic              load,
-  input  logic [18:0]       load_value,
-  input  logic signed [7:0] code,
-  input  logic signed [7:0] linear_code,
-  input  logic [7:0]        gain,
-  input  logic [7:0]        kp,
-  input  logic [3:0]        kshift,
-  output logic [18:0]       integ,
-  output logic [8:0]        fine,
-  output logic [6:0]        fine_t,
-  output logic [5:0]        fine_b
+  input  logic               clk_ref,
+  input  logic               reset_n,
+  input  logic               run,
+  input  logic               load,
+  input  logic [18:0]        load_value,
+  input  logic               jump,
+  input  logic [18:0]        jump_value,
+  input  logic signed [19:0] adjust,
+  input  logic signed [3:0]  offset,
+  input  logic signed [7:0]  code,
+  input  logic signed [7:0]  linear_code,
+  input  logic [7:0]         gain,
+  input  logic [7:0]         kp,
+  input  logic [3:0]         kshift,
+  output logic [18:0]        integ,
+  output logic [8:0]         fine,
+  output logic [6:0]         fine_t,
+  output logic [5:0]         fine_b
 );
 
   localparam logic signed [25:0] INTEG_TOP = 26'sd523264;
@@ -40,21 +44,24 @@ module shevrin_loop_filter (
     linear_error = linear_code * $signed({1'b0, gain});
     integral = -(linear_error * $signed({1'b0, kp}));
     increment = (integral + (25'sd1 <<< kshift)) >>> ({1'b0, kshift} + 5'd1);
-    integ_sum = $signed({7'b0, integ}) + increment;
 
-    // Clamp the integrator at the fine word's ends, so it cannot wind up
-    if (!run)
-      integ_next = integ;
-    else if (integ_sum < 0)
+    // Replace or shift the integrator, then clamp it at the fine word's ends
+    if (jump)
+      integ_sum = $signed({7'b0, jump_value});
+    else if (run)
+      integ_sum = $signed({7'b0, integ}) + 26'(increment) + 26'(adjust);
+    else
+      integ_sum = $signed({7'b0, integ}) + 26'(adjust);
+    if (integ_sum < 0)
       integ_next = '0;
     else if (integ_sum > INTEG_TOP)
       integ_next = INTEG_TOP[18:0];
     else
       integ_next = integ_sum[18:0];
 
-    // Add the proportional term, round and clamp
-    total = $signed({8'b0, integ_next, 1'b0}) + (run ? proportional : 25'sd0);
-    rounded = 17'((total + 28'sd1024) >>> 11);
+    // Add the proportional term, round, offset and clamp
+    total = $signed({8'b0, integ_next, 1'b0}) + ((run && !jump) ? proportional : 25'sd0);
+    rounded = 17'((total + 28'sd1024) >>> 11) + 17'(offset);
     if (rounded < 0)
       fine_next = '0;
     else if (rounded > 17'sd511)
@@ -71,7 +78,10 @@ module shevrin_loop_filter (
       fine_t <= 7'b0001111;
       fine_b <= '0;
     end else begin
-      integ  <= load ? load_value : integ_next;
+      if (load)
+        integ <= (load_value > INTEG_TOP[18:0]) ? INTEG_TOP[18:0] : load_value;
+      else
+        integ <= integ_next;
       fine   <= fine_next;
       fine_b <= fine_next[5:0];
       for (int k = 0; k < 7; k++)

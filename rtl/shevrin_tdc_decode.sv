@@ -4,7 +4,9 @@ module shevrin_tdc_decode (
   input  logic [11:0]       tdc_q,
   input  logic [5:0]        saturation,
   output logic signed [7:0] code,
-  output logic signed [7:0] linear_code
+  output logic signed [7:0] linear_code,
+  output logic              saturated_low,
+  output logic              saturated_high
 );
 
   // Tap k sits behind k + 1 inverters, so the even taps read low once the edge has passed
@@ -20,6 +22,10 @@ module shevrin_tdc_decode (
     count = '0;
     for (int k = 0; k < 12; k++)
       count = count + {3'b000, passed[k]};
+
+    // Flag the ends of the line
+    saturated_low  = count == 4'd0;
+    saturated_high = count == 4'd12;
 
     // Code in half steps, lock on the edge between six and seven taps
     if (count == 4'd0)

@@ -1,0 +1,896 @@
+"""Loop control logic, cycle by cycle"""
+
+from dataclasses import dataclass
+
+INVERTED_TAPS = 0x555
+INTEG_TOP = 523264
+INTEG_RESET = 262144
+INTEG_CENTRE = 262144
+SATURATION_MAX = 56
+
+# Falling edges of clk_ref from the release of rst_n to the first one that Controller.step() models
+RESET_SYNC_CYCLES = 2
+
+# Register addresses
+(ADDR_CTRL, ADDR_NDIV, ADDR_RANGE, ADDR_BAND, ADDR_TSEL, ADDR_TBAND, ADDR_TINTEG, ADDR_TFRAC,
+ ADDR_TGAIN, ADDR_KP, ADDR_SAT, ADDR_PRESET, ADDR_VIEW, ADDR_CODE, ADDR_INTEG, ADDR_IFRAC) = range(16)
+CTRL_AUTO = 0x100
+
+# Items behind the view register
+VIEW_FINE, VIEW_STATUS, VIEW_WAIT, VIEW_DOWN, VIEW_UP, VIEW_DRIFT, VIEW_LIVE, VIEW_COUNT = range(8)
+
+# Sequencer states
+STATE_NAMES = ["IDLE", "BIAS", "RANGE_ISSUE", "RANGE_WAIT", "RANGE_DONE", "SEARCH_ISSUE",
+               "SEARCH_WAIT", "NEIGHBOUR_ISSUE", "NEIGHBOUR_WAIT", "SETTLE_WAIT", "STEP_ISSUE",
+               "STEP_WAIT", "STEP_DIVIDE", "STEP_QUOTIENT", "LOCK_START", "LOCK_RUN", "GAIN_FIRST",
+               "GAIN_DWELL", "GAIN_RAMP", "GAIN_DIVIDE", "GAIN_CALC", "GAIN_QUOTIENT", "FINISH",
+               "PRESET", "OPERATE"]
+(IDLE, BIAS, RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
+ NEIGHBOUR_WAIT, SETTLE_WAIT, STEP_ISSUE, STEP_WAIT, STEP_DIVIDE, STEP_QUOTIENT, LOCK_START,
+ LOCK_RUN, GAIN_FIRST, GAIN_DWELL, GAIN_RAMP, GAIN_DIVIDE, GAIN_CALC, GAIN_QUOTIENT, FINISH,
+ PRESET, OPERATE) = range(len(STATE_NAMES))
+
+# Sequence constants, as in the RTL
+COUNT_TARGET = 128
+COUNT_MAX = 8191
+BIAS_CYCLES = 200
+LOCK_CYCLES = 8192
+RAMP_CYCLES = 1024
+DIVIDE_CYCLES = 33
+BLANK_CYCLES = 255
+DRIFT_HIGH = 447
+DRIFT_LOW = 64
+GAIN_NUMERATOR = 281125132
+SETTLE_WAIT_RESET = 1024
+TABLES = ("table_band", "table_integ", "table_gain", "table_down", "table_up")
+
+
+@dataclass
+class Outputs:
+    bias_en: int
+    dco_en: int
+    settle: int
+    crange: int
+    band: int
+    fine_t: int
+    fine_b: int
+    n_sel: int
+    div_rst_n: int
+    locked: int
+    cal_done: int
+    cal_fail: int
+    reg_rdata: int
+    fine: int
+    integ: int
+    code: int
+
+
+def decode(tdc_q, saturation):
+    """The code and the integrator's linear code, in half steps, of one TDC word."""
+    count = bin((tdc_q ^ INVERTED_TAPS) & 0xFFF).count("1")
+    if count == 0:
+        return -2 * saturation, -11
+    if count == 12:
+        return 2 * saturation, 9
+    code = 2 * count - 13
+    return code, code
+
+
+def thermometer(fine):
+    """fine_t of a fine word: one bit for each whole 64 below it."""
+    return (1 << (fine >> 6)) - 1
+
+
+def filter_next(integ, code, linear_code, gain, kp, kshift, run, offset, jump, adjust):
+    """Integrator and fine word of one filter update; jump is None or the integrator to set."""
+    proportional = -(code * gain * kp)
+    integral = -(linear_code * gain * kp)
+    increment = (integral + (1 << kshift)) >> (kshift + 1)
+    if jump is not None:
+        integ_sum = jump
+    elif run:
+        integ_sum = integ + increment + adjust
+    else:
+        integ_sum = integ + adjust
+    integ = min(max(integ_sum, 0), INTEG_TOP)
+    total = 2 * integ + (proportional if run and jump is None else 0)
+    fine = ((total + 1024) >> 11) + offset
+    return integ, min(max(fine, 0), 511)
+
+
+class LoopFilter:
+    """The proportional-integral filter, one update a falling edge."""
+
+    def __init__(self):
+        self.integ = INTEG_RESET
+        self.fine = 256
+
+    def next(self, code, linear_code, gain, kp, kshift, run=True, offset=0, jump=None, adjust=0):
+        """Integrator and fine word after one update, without storing them."""
+        return filter_next(self.integ, code, linear_code, gain, kp, kshift, run, offset, jump, adjust)
+
+    def update(self, code, linear_code, gain, kp, kshift, run=True, offset=0, jump=None, adjust=0,
+               load=None):
+        """Apply one update; load replaces the integrator after the fine word is formed."""
+        integ, self.fine = self.next(code, linear_code, gain, kp, kshift, run, offset, jump, adjust)
+        self.integ = integ if load is None else min(load, INTEG_TOP)
+        return self.integ, self.fine
+
+
+def clamp_n(value):
+    """A written N clamped into 5 to 10."""
+    if value < 5:
+        return 5
+    if value > 10:
+        return 10
+    return value & 15
+
+
+def divide(numerator, denominator):
+    """The 32-bit sequential divider's quotient."""
+    if denominator == 0:
+        return 0xFFFFFFFF
+    return (numerator // denominator) & 0xFFFFFFFF
+
+
+class Registers:
+    """Every flop of the logic, by its RTL name."""
+
+
+class Controller:
+    """The control logic from the first falling edge after the reset release.
+
+    It starts in manual mode; a write of CTRL with CTRL_AUTO set starts the calibration."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        r = Registers()
+        # Register file
+        r.control = 0
+        r.auto = 0
+        r.target_n = 10
+        r.n_sel = 10
+        r.crange = 0
+        r.band = 16
+        r.table_select = 5
+        r.gain = 64
+        r.kp = 23
+        r.kshift = 7
+        r.saturation = 32
+        r.view = VIEW_FINE
+        r.settle_wait = SETTLE_WAIT_RESET
+        r.table_band = [16] * 6
+        r.table_integ = [INTEG_CENTRE] * 6
+        r.table_gain = [64] * 6
+        r.table_down = [0] * 6
+        r.table_up = [0] * 6
+        # Sequencer
+        for name in ("state", "timer", "range_index", "best_range", "low", "high", "trial",
+                     "best_band", "best_error", "count_mid", "count_zero", "count_top", "count_down",
+                     "count_up", "retried", "rerun", "pass_", "rising", "started", "ramp", "period",
+                     "rate_sum", "lock_count", "saturated_run", "end_run", "blank", "hold",
+                     "failures", "searched", "halted", "lost", "fail_mask", "drift", "anchor", "locked",
+                     "cal_done", "cal_fail", "seq_bias", "seq_dco", "seq_settle", "seq_div_run",
+                     "seq_run", "band_load", "band_value", "jump", "jump_value", "adjust", "offset",
+                     "count_start", "count_long", "divide_start", "numerator", "denominator"):
+            setattr(r, name, 0)
+        r.cal_n = 5
+        # Frequency counter, divider, data path
+        r.phase = 0
+        r.counter_timer = 0
+        r.last = 0
+        r.window = 0
+        r.seen = 0
+        r.done_sync0 = 0
+        r.done_sync1 = 0
+        r.count_done = 0
+        r.count = 0
+        r.window_sync0 = 0
+        r.window_sync1 = 0
+        r.edges = 0
+        r.quotient = 0
+        r.capture = INVERTED_TAPS
+        r.last_code = 0
+        r.integ = INTEG_RESET
+        r.fine = 256
+        r.rdata = 0
+        r.div_rst_n = 0
+        self.r = r
+        self.outputs = self._outputs(r)
+
+    def state_name(self):
+        return STATE_NAMES[self.r.state]
+
+    @staticmethod
+    def _outputs(r):
+        auto = r.auto
+        return Outputs(
+            bias_en=r.seq_bias if auto else r.control & 1,
+            dco_en=r.seq_dco if auto else (r.control >> 1) & 1,
+            settle=r.seq_settle if auto else (r.control >> 2) & 1,
+            crange=r.crange, band=r.band, fine_t=thermometer(r.fine), fine_b=r.fine & 63,
+            n_sel=r.n_sel, div_rst_n=r.div_rst_n, locked=r.locked, cal_done=r.cal_done,
+            cal_fail=r.cal_fail, reg_rdata=r.rdata, fine=r.fine, integ=r.integ, code=r.last_code)
+
+    @staticmethod
+    def _read(o, address):
+        """The read multiplexer on the state before the edge."""
+        select = o.table_select - 5
+        if address == ADDR_CTRL:
+            return (o.auto << 8) | (o.cal_fail << 7) | (o.cal_done << 6) | (o.locked << 5) | o.control
+        if address == ADDR_NDIV:
+            return o.target_n
+        if address == ADDR_RANGE:
+            return o.crange
+        if address == ADDR_BAND:
+            return o.band
+        if address == ADDR_TSEL:
+            return o.table_select
+        if address == ADDR_TBAND:
+            return o.table_band[select]
+        if address == ADDR_TINTEG:
+            return o.table_integ[select] >> 10
+        if address == ADDR_TFRAC:
+            return o.table_integ[select] & 1023
+        if address == ADDR_TGAIN:
+            return o.table_gain[select]
+        if address == ADDR_KP:
+            return (o.kshift << 8) | o.kp
+        if address == ADDR_SAT:
+            return o.saturation
+        if address == ADDR_PRESET:
+            return o.gain
+        if address == ADDR_VIEW:
+            view = o.view
+            if view == VIEW_FINE:
+                return o.fine
+            if view == VIEW_STATUS:
+                return (o.fail_mask << 9) | (o.lost << 8) | (o.cal_fail << 7) | (o.cal_done << 6) \
+                    | (o.locked << 5) | o.state
+            if view == VIEW_WAIT:
+                return o.settle_wait
+            if view == VIEW_DOWN:
+                return o.table_down[select]
+            if view == VIEW_UP:
+                return o.table_up[select]
+            if view == VIEW_DRIFT:
+                return (o.drift >> 10) & 0xFFFF
+            if view == VIEW_LIVE:
+                return ((o.integ - o.anchor) >> 10) & 0xFFFF
+            if view == VIEW_COUNT:
+                return o.count
+            return 0
+        if address == ADDR_CODE:
+            return o.last_code & 0xFFFF
+        if address == ADDR_INTEG:
+            return o.integ >> 10
+        return o.integ & 1023
+
+    def step(self, tdc_q: int, div_rises: int, write: tuple[int, int] | None = None,
+             read: int = ADDR_CTRL) -> Outputs:
+        """Advance one falling edge of clk_ref and return the outputs just after it.
+
+        read is the register address presented when there is no write."""
+        o = self.r
+        if write is not None:
+            write = (write[0] & 15, write[1] & 0xFFFF)
+
+        n = Registers()
+        n.__dict__ = o.__dict__.copy()
+        for name in TABLES:
+            setattr(n, name, list(getattr(o, name)))
+
+        # Count the divided clock edges of the interval, which see the window of the last edge
+        window = o.window
+        sync0, sync1, edges = o.window_sync0, o.window_sync1, o.edges
+        for _ in range(div_rises):
+            if sync1:
+                if edges != COUNT_MAX:
+                    edges += 1
+            elif sync0:
+                edges = 0
+            sync0, sync1 = window, sync0
+        n.window_sync0, n.window_sync1, n.edges = sync0, sync1, edges
+
+        # Decode the captured TDC word
+        count_ones = bin((o.capture ^ INVERTED_TAPS) & 0xFFF).count("1")
+        code, linear_code = decode(o.capture, o.saturation)
+        saturated_low = count_ones == 0
+        saturated_high = count_ones == 12
+        saturated = saturated_low or saturated_high
+        in_window = code == 1 or code == -1
+
+        # Decode the register write
+        address, data = write if write is not None else (read, 0)
+        we = write is not None
+        write_ctrl = we and address == ADDR_CTRL
+        start = write_ctrl and (data >> 8) & 1 and not o.auto
+        stop = write_ctrl and not (data >> 8) & 1 and o.auto
+        write_ndiv = we and address == ADDR_NDIV
+        write_preset = we and address == ADDR_PRESET
+        written_n = clamp_n(data)
+        select = o.table_select - 5
+        live = o.n_sel - 5
+        target = o.target_n - 5
+        cal = o.cal_n - 5
+
+        # Write the registers
+        if we:
+            if address == ADDR_CTRL:
+                n.control = data & 31
+                n.auto = (data >> 8) & 1
+            elif address == ADDR_NDIV:
+                n.target_n = written_n
+                if not o.auto:
+                    n.n_sel = written_n
+            elif address == ADDR_RANGE:
+                n.crange = data & 3
+            elif address == ADDR_BAND:
+                n.band = data & 31
+            elif address == ADDR_TSEL:
+                n.table_select = clamp_n(data)
+            elif address == ADDR_TBAND:
+                n.table_band[select] = data & 31
+            elif address == ADDR_TINTEG:
+                n.table_integ[select] = ((data & 511) << 10) | (o.table_integ[select] & 1023)
+            elif address == ADDR_TFRAC:
+                n.table_integ[select] = (o.table_integ[select] & ~1023) | (data & 1023)
+            elif address == ADDR_TGAIN:
+                n.table_gain[select] = data & 255
+            elif address == ADDR_KP:
+                n.kp = data & 255
+                n.kshift = (data >> 8) & 15
+            elif address == ADDR_SAT:
+                n.saturation = min(data & 63, SATURATION_MAX)
+            elif address == ADDR_PRESET:
+                if not o.auto:
+                    n.band = o.table_band[live]
+                    n.gain = o.table_gain[live]
+            elif address == ADDR_VIEW:
+                if not data & 0x8000:
+                    n.view = data & 15
+                elif o.view == VIEW_WAIT:
+                    n.settle_wait = data & 0x7FFF
+                elif o.view == VIEW_DOWN:
+                    n.table_down[select] = data & 511
+                elif o.view == VIEW_UP:
+                    n.table_up[select] = data & 511
+
+        # Carry out last cycle's band command, clear the one-cycle commands
+        if o.band_load:
+            n.band = o.band_value
+        n.band_load = 0
+        n.jump = 0
+        n.adjust = 0
+        n.count_start = 0
+        n.divide_start = 0
+
+        if start:
+            n.state = BIAS
+            n.timer = 0
+            n.seq_bias = 1
+            n.seq_settle = 1
+            n.seq_dco = 0
+            n.seq_div_run = 0
+            n.seq_run = 0
+            n.offset = 0
+            n.locked = 0
+            n.cal_done = 0
+            n.cal_fail = 0
+            n.lost = 0
+            n.fail_mask = 0
+            n.failures = 0
+            n.searched = 0
+            n.halted = 0
+            n.rerun = 0
+            n.drift = 0
+        elif stop or not o.auto:
+            n.state = IDLE
+            n.seq_bias = 0
+            n.seq_dco = 0
+            n.seq_settle = 0
+            n.seq_div_run = 0
+            n.seq_run = 0
+            n.offset = 0
+            n.locked = 0
+        else:
+            self._sequence(o, n, code, in_window, saturated, saturated_low, saturated_high,
+                           write_ndiv, write_preset, live, target, cal)
+
+        # Frequency counter, reference side, on the divided clock domain as it is at this edge
+        n.done_sync0 = sync1
+        n.done_sync1 = o.done_sync0
+        n.count_done = 0
+        phase = o.phase
+        if phase == 0:
+            if o.count_start:
+                n.phase = 1
+                n.counter_timer = 0
+                n.last = 1023 if o.count_long else 127
+        elif phase == 1:
+            if o.counter_timer == 7:
+                n.phase = 2
+                n.counter_timer = 0
+                n.window = 1
+                n.seen = 0
+            else:
+                n.counter_timer = o.counter_timer + 1
+        elif phase == 2:
+            if o.done_sync1:
+                n.seen = 1
+            if o.counter_timer == o.last:
+                n.phase = 3
+                n.counter_timer = 0
+                n.window = 0
+            else:
+                n.counter_timer = o.counter_timer + 1
+        else:
+            if not o.done_sync1 or o.counter_timer == 63:
+                n.phase = 0
+                n.count_done = 1
+                n.count = edges if (o.seen and not o.done_sync1) else 0
+            else:
+                n.counter_timer = o.counter_timer + 1
+
+        # Divider, whose quotient is read only once it is final
+        if o.divide_start:
+            n.quotient = divide(o.numerator, o.denominator)
+
+        # Filter
+        run = o.seq_run if o.auto else (o.control >> 4) & 1
+        n.integ, n.fine = filter_next(o.integ, code, linear_code, o.gain, o.kp, o.kshift, run,
+                                      o.offset, o.jump_value if o.jump else None, o.adjust)
+        if not o.auto and write_preset:
+            n.integ = min(o.table_integ[live], INTEG_TOP)
+
+        # Capture, read back and the divider release
+        n.capture = tdc_q & 0xFFF
+        n.last_code = code
+        n.rdata = self._read(o, address)
+        n.div_rst_n = n.seq_div_run if n.auto else (n.control >> 3) & 1
+
+        self.r = n
+        self.outputs = self._outputs(n)
+        return self.outputs
+
+    @staticmethod
+    def _next_n(n, o):
+        """Move on to the next N, or finish after N = 10."""
+        if o.cal_n == 10:
+            n.state = FINISH
+        else:
+            n.cal_n = o.cal_n + 1
+            n.trial = 0
+            n.state = STEP_ISSUE
+
+    def _sequence(self, o, n, code, in_window, saturated, saturated_low, saturated_high,
+                  write_ndiv, write_preset, live, target, cal):
+        state = o.state
+        count_error = abs(o.count - COUNT_TARGET)
+
+        if state == BIAS:
+            if o.timer == BIAS_CYCLES - 1:
+                n.seq_dco = 1
+                n.range_index = 0
+                n.state = RANGE_ISSUE
+            else:
+                n.timer = o.timer + 1
+
+        elif state == RANGE_ISSUE:
+            n.crange = o.range_index
+            n.band_load = 1
+            n.band_value = 16
+            n.jump = 1
+            n.jump_value = INTEG_CENTRE
+            n.n_sel = 6
+            n.seq_div_run = 1
+            n.count_start = 1
+            n.count_long = 0
+            n.state = RANGE_WAIT
+
+        elif state == RANGE_WAIT:
+            if o.count_done:
+                if o.range_index == 0 or count_error < o.best_error:
+                    n.best_error = count_error
+                    n.best_range = o.range_index
+                if o.range_index == 3:
+                    n.state = RANGE_DONE
+                else:
+                    n.range_index = o.range_index + 1
+                    n.state = RANGE_ISSUE
+
+        elif state == RANGE_DONE:
+            n.crange = o.best_range
+            n.cal_n = 5
+            n.low = 0
+            n.high = 31
+            n.state = SEARCH_ISSUE
+
+        elif state == SEARCH_ISSUE:
+            if o.low < o.high:
+                n.band_load = 1
+                n.band_value = (o.low + o.high) >> 1
+                n.jump = 1
+                n.jump_value = INTEG_CENTRE
+                n.n_sel = o.cal_n
+                n.count_start = 1
+                n.count_long = 0
+                n.state = SEARCH_WAIT
+            else:
+                n.trial = 0
+                n.best_error = 0x1FFF
+                n.state = NEIGHBOUR_ISSUE
+
+        elif state == SEARCH_WAIT:
+            if o.count_done:
+                if o.count > COUNT_TARGET:
+                    n.low = (o.band + 1) & 31
+                else:
+                    n.high = o.band
+                n.state = SEARCH_ISSUE
+
+        elif state == NEIGHBOUR_ISSUE:
+            candidate = o.low + o.trial - 1
+            if o.trial == 3:
+                n.table_band[cal] = o.best_band
+                if o.rerun:
+                    n.trial = 0
+                    n.state = STEP_ISSUE
+                elif o.cal_n == 10:
+                    n.seq_settle = 0
+                    n.timer = 0
+                    n.state = SETTLE_WAIT
+                else:
+                    n.cal_n = o.cal_n + 1
+                    n.low = 0
+                    n.high = 31
+                    n.state = SEARCH_ISSUE
+            elif candidate < 0 or candidate > 31:
+                n.trial = o.trial + 1
+            else:
+                n.band_load = 1
+                n.band_value = candidate
+                n.jump = 1
+                n.jump_value = INTEG_CENTRE
+                n.count_start = 1
+                n.count_long = 0
+                n.state = NEIGHBOUR_WAIT
+
+        elif state == NEIGHBOUR_WAIT:
+            if o.count_done:
+                if count_error < o.best_error:
+                    n.best_error = count_error
+                    n.best_band = o.band
+                n.trial = o.trial + 1
+                n.state = NEIGHBOUR_ISSUE
+
+        elif state == SETTLE_WAIT:
+            if o.timer >= o.settle_wait:
+                n.cal_n = 5
+                n.trial = 0
+                n.state = STEP_ISSUE
+            else:
+                n.timer = o.timer + 1
+
+        elif state == STEP_ISSUE:
+            stored = o.table_band[cal]
+            if o.trial == 5:
+                n.trial = 0
+                n.state = STEP_DIVIDE
+            elif o.trial == 3 and stored == 0:
+                n.count_down = o.count_mid
+                n.trial = o.trial + 1
+            elif o.trial == 4 and stored == 31:
+                n.count_up = o.count_mid
+                n.trial = o.trial + 1
+            else:
+                n.band_load = 1
+                n.band_value = stored
+                n.jump = 1
+                n.jump_value = INTEG_CENTRE
+                n.n_sel = o.cal_n
+                n.count_start = 1
+                n.count_long = 1
+                n.state = STEP_WAIT
+                if o.trial == 1:
+                    n.jump_value = 0
+                elif o.trial == 2:
+                    n.jump_value = INTEG_TOP
+                elif o.trial == 3:
+                    n.band_value = stored - 1
+                elif o.trial == 4:
+                    n.band_value = stored + 1
+
+        elif state == STEP_WAIT:
+            if o.count_done:
+                name = ("count_mid", "count_zero", "count_top", "count_down", "count_up")[min(o.trial, 4)]
+                setattr(n, name, o.count)
+                n.trial = o.trial + 1
+                n.state = STEP_ISSUE
+
+        elif state == STEP_DIVIDE:
+            span = o.count_top - o.count_zero
+            difference = (o.count_down - o.count_mid) if o.trial == 0 else (o.count_mid - o.count_up)
+            if o.trial == 2:
+                n.retried = 0
+                n.state = LOCK_START
+            elif span > 0 and difference > 0:
+                n.numerator = (difference * 1022 + span) & 0xFFFFFFFF
+                n.denominator = (span << 1) & 0xFFFFFFFF
+                n.divide_start = 1
+                n.timer = 0
+                n.state = STEP_QUOTIENT
+            else:
+                if o.trial == 0:
+                    n.table_down[cal] = 0
+                else:
+                    n.table_up[cal] = 0
+                n.trial = o.trial + 1
+
+        elif state == STEP_QUOTIENT:
+            if o.timer == DIVIDE_CYCLES:
+                step = min(o.quotient, 511)
+                if o.trial == 0:
+                    n.table_down[cal] = step
+                else:
+                    n.table_up[cal] = step
+                n.trial = o.trial + 1
+                n.state = STEP_DIVIDE
+            else:
+                n.timer = o.timer + 1
+
+        elif state == LOCK_START:
+            n.band_load = 1
+            n.band_value = o.best_band if o.retried else o.table_band[cal]
+            n.jump = 1
+            n.jump_value = INTEG_CENTRE
+            n.gain = 64
+            n.n_sel = o.cal_n
+            n.seq_div_run = 0
+            n.seq_run = 0
+            n.hold = 3
+            n.timer = 0
+            n.lock_count = 0
+            n.state = LOCK_RUN
+
+        elif state == LOCK_RUN:
+            n.seq_div_run = 1
+            n.seq_run = int(o.hold <= 1)
+            if o.hold:
+                n.hold = o.hold - 1
+            n.timer = (o.timer + 1) & 0xFFFF
+            if o.seq_run and in_window and o.lock_count == 63:
+                n.table_integ[cal] = o.integ
+                n.table_band[cal] = o.band
+                if o.rerun:
+                    n.state = FINISH
+                else:
+                    n.seq_run = 0
+                    n.offset = -4
+                    n.ramp = 0
+                    n.pass_ = 0
+                    n.rate_sum = 0
+                    n.state = GAIN_FIRST
+            elif o.timer == LOCK_CYCLES - 1:
+                if not o.retried:
+                    n.retried = 1
+                    if o.integ >> 18:
+                        n.best_band = o.band if o.band == 0 else o.band - 1
+                    else:
+                        n.best_band = o.band if o.band == 31 else o.band + 1
+                    n.state = LOCK_START
+                else:
+                    n.cal_fail = 1
+                    n.fail_mask = o.fail_mask | (1 << cal)
+                    if o.rerun:
+                        n.state = FINISH
+                    else:
+                        self._next_n(n, o)
+            elif o.seq_run:
+                n.lock_count = o.lock_count + 1 if in_window else 0
+
+        elif state == GAIN_FIRST:
+            n.ramp = (o.ramp + 1) & 0x7FF
+            if saturated_low:
+                n.rising = 1
+                n.timer = 0
+                n.offset = -1
+                n.state = GAIN_DWELL
+            elif o.ramp == RAMP_CYCLES - 1:
+                n.cal_fail = 1
+                n.fail_mask = o.fail_mask | (1 << cal)
+                n.offset = 0
+                self._next_n(n, o)
+
+        elif state == GAIN_DWELL:
+            if o.timer == o.pass_:
+                n.offset = 4 if o.rising else -4
+                n.ramp = 0
+                n.period = 0
+                n.started = 0
+                n.state = GAIN_RAMP
+            else:
+                n.timer = o.timer + 1
+
+        elif state == GAIN_RAMP:
+            n.ramp = (o.ramp + 1) & 0x7FF
+            if o.started and (saturated_high if o.rising else saturated_low):
+                n.numerator = 262144
+                n.denominator = o.period + 1
+                n.divide_start = 1
+                n.timer = 0
+                n.state = GAIN_DIVIDE
+            elif o.ramp == RAMP_CYCLES - 1:
+                n.cal_fail = 1
+                n.fail_mask = o.fail_mask | (1 << cal)
+                n.offset = 0
+                self._next_n(n, o)
+            elif o.started:
+                n.period = (o.period + 1) & 0x7FF
+            elif (not saturated_low) if o.rising else (not saturated_high):
+                n.started = 1
+
+        elif state == GAIN_DIVIDE:
+            if o.timer == DIVIDE_CYCLES:
+                n.rate_sum = (o.rate_sum + (o.quotient & 0x7FFFF)) & 0x3FFFFF
+                if not o.rising and o.pass_ == 7:
+                    n.offset = 0
+                    n.state = GAIN_CALC
+                else:
+                    if not o.rising:
+                        n.pass_ = o.pass_ + 1
+                    n.rising = 1 - o.rising
+                    n.offset = 1 if o.rising else -1
+                    n.timer = 0
+                    n.state = GAIN_DWELL
+            else:
+                n.timer = o.timer + 1
+
+        elif state == GAIN_CALC:
+            product = (o.rate_sum * o.kp) & 0x3FFFFFFF
+            if product == 0:
+                n.cal_fail = 1
+                n.fail_mask = o.fail_mask | (1 << cal)
+                self._next_n(n, o)
+            else:
+                n.numerator = (GAIN_NUMERATOR + product) & 0xFFFFFFFF
+                n.denominator = (product << 1) & 0xFFFFFFFF
+                n.divide_start = 1
+                n.timer = 0
+                n.state = GAIN_QUOTIENT
+
+        elif state == GAIN_QUOTIENT:
+            if o.timer == DIVIDE_CYCLES:
+                n.table_gain[cal] = min(max(o.quotient, 1), 255)
+                self._next_n(n, o)
+            else:
+                n.timer = o.timer + 1
+
+        elif state == FINISH:
+            n.cal_done = 1
+            n.drift = 0
+            n.rerun = 0
+            n.failures = 0
+            n.searched = 0
+            n.state = PRESET
+
+        elif state == PRESET:
+            base = o.table_integ[target] + o.drift
+            band = o.table_band[target]
+            down = o.table_down[target]
+            up = o.table_up[target]
+            if base > DRIFT_HIGH << 10 and band != 0 and down != 0:
+                band -= 1
+                base -= down << 10
+            elif base < DRIFT_LOW << 10 and band != 31 and up != 0:
+                band += 1
+                base += up << 10
+            integ = min(max(base, 0), INTEG_TOP)
+            n.band_load = 1
+            n.band_value = band
+            n.jump = 1
+            n.jump_value = integ
+            n.anchor = integ - o.drift
+            n.gain = o.table_gain[target]
+            n.n_sel = o.target_n
+            n.seq_div_run = 0
+            n.seq_run = 0
+            n.hold = 3
+            n.timer = 0
+            n.blank = BLANK_CYCLES
+            n.locked = 0
+            n.lock_count = 0
+            n.saturated_run = 0
+            n.end_run = 0
+            n.state = OPERATE
+
+        elif state == OPERATE:
+            self._operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
+
+        else:
+            n.state = IDLE
+
+    @staticmethod
+    def _operate(o, n, in_window, saturated, write_ndiv, write_preset, live):
+        n.seq_div_run = 1
+        n.seq_run = int(o.hold <= 1)
+        if o.hold:
+            n.hold = o.hold - 1
+        if o.blank:
+            n.blank = o.blank - 1
+        if o.failures and not o.halted:
+            n.timer = (o.timer + 1) & 0xFFFF
+        fine_at_end = o.fine == 0 or o.fine == 511
+        loss_saturated = saturated and o.saturated_run == 7
+        loss_end = fine_at_end and o.end_run == 15
+
+        # Lock detect
+        if o.seq_run:
+            if in_window:
+                n.lock_count = o.lock_count if o.lock_count == 64 else o.lock_count + 1
+            else:
+                n.lock_count = 0
+            if in_window and o.lock_count == 63:
+                n.locked = 1
+                n.failures = 0
+                n.searched = 0
+
+        # Count saturated codes and fine words at an end
+        if o.blank == 0 and o.seq_run:
+            n.saturated_run = (o.saturated_run if o.saturated_run == 7 else o.saturated_run + 1) if saturated else 0
+            n.end_run = (o.end_run if o.end_run == 15 else o.end_run + 1) if fine_at_end else 0
+
+        integer = o.integ >> 10
+        step_down = o.table_down[live]
+        step_up = o.table_up[live]
+        if write_ndiv or write_preset:
+            if write_ndiv and o.locked:
+                n.drift = o.integ - o.anchor
+            n.failures = 0
+            n.searched = 0
+            n.halted = 0
+            n.state = PRESET
+        elif o.failures and not o.halted and o.timer == LOCK_CYCLES - 1:
+            n.cal_fail = 1
+            n.fail_mask = o.fail_mask | (1 << live)
+            n.halted = 1
+        elif o.blank == 0 and o.seq_run and not o.halted and (loss_end or (loss_saturated and not o.failures)):
+            n.lost = 1
+            n.locked = 0
+            n.timer = 0
+            if o.locked:
+                n.drift = o.integ - o.anchor
+            if o.failures and o.searched:
+                n.cal_fail = 1
+                n.fail_mask = o.fail_mask | (1 << live)
+                n.halted = 1
+            elif loss_end:
+                n.failures = 1
+                n.searched = 1
+                n.rerun = 1
+                n.cal_n = o.target_n
+                n.low = 0
+                n.high = 31
+                n.seq_run = 0
+                n.state = SEARCH_ISSUE
+            else:
+                n.failures = 1
+                n.state = PRESET
+        elif o.locked and o.blank == 0 and integer >= DRIFT_HIGH and o.band != 0 and step_down != 0:
+            n.band_load = 1
+            n.band_value = o.band - 1
+            n.adjust = -(step_down << 10)
+            n.anchor = o.anchor - (step_down << 10)
+            n.blank = BLANK_CYCLES
+            n.saturated_run = 0
+            n.end_run = 0
+        elif o.locked and o.blank == 0 and integer < DRIFT_LOW and o.band != 31 and step_up != 0:
+            n.band_load = 1
+            n.band_value = o.band + 1
+            n.adjust = step_up << 10
+            n.anchor = o.anchor + (step_up << 10)
+            n.blank = BLANK_CYCLES
+            n.saturated_run = 0
+            n.end_run = 0

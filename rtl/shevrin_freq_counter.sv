@@ -1,0 +1,98 @@
+// Divided clock frequency counter
+
+module shevrin_freq_counter (
+  input  logic        clk_ref,
+  input  logic        reset_n,
+  input  logic        div_clk,
+  input  logic        start,
+  input  logic        long_window,
+  output logic        done,
+  output logic [12:0] count
+);
+
+  localparam logic [1:0] IDLE   = 2'd0;
+  localparam logic [1:0] SETTLE = 2'd1;
+  localparam logic [1:0] WINDOW = 2'd2;
+  localparam logic [1:0] DRAIN  = 2'd3;
+
+  logic [1:0]  phase;
+  logic [10:0] timer;
+  logic [10:0] last;
+  logic        window;
+  logic        seen;
+  logic [1:0]  done_sync;
+  logic [1:0]  window_sync;
+  logic [12:0] edges;
+
+  // Open the window eight cycles after the start, for 128 or 1,024 cycles
+  always_ff @(negedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      phase     <= IDLE;
+      timer     <= '0;
+      last      <= '0;
+      window    <= 1'b0;
+      seen      <= 1'b0;
+      done_sync <= '0;
+      done      <= 1'b0;
+      count     <= '0;
+    end else begin
+      done_sync <= {done_sync[0], window_sync[1]};
+      done      <= 1'b0;
+      case (phase)
+        IDLE:
+          if (start) begin
+            phase <= SETTLE;
+            timer <= '0;
+            last  <= long_window ? 11'd1023 : 11'd127;
+          end
+        SETTLE:
+          if (timer == 11'd7) begin
+            phase  <= WINDOW;
+            timer  <= '0;
+            window <= 1'b1;
+            seen   <= 1'b0;
+          end else begin
+            timer <= timer + 11'd1;
+          end
+        WINDOW: begin
+          if (done_sync[1])
+            seen <= 1'b1;
+          if (timer == last) begin
+            phase  <= DRAIN;
+            timer  <= '0;
+            window <= 1'b0;
+          end else begin
+            timer <= timer + 11'd1;
+          end
+        end
+        default: begin
+          // Read the count once the window's fall has crossed back. A divided clock that
+          // never opened the window, or stopped inside it, reads zero.
+          if (!done_sync[1] || timer == 11'd63) begin
+            phase <= IDLE;
+            done  <= 1'b1;
+            count <= (seen && !done_sync[1]) ? edges : '0;
+          end else begin
+            timer <= timer + 11'd1;
+          end
+        end
+      endcase
+    end
+  end
+
+  // Count divided clock edges inside the synchronised window. The reset is released without
+  // regard to div_clk, which is safe because the DCO stays off until the sequencer enables it.
+  always_ff @(posedge div_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      window_sync <= '0;
+      edges       <= '0;
+    end else begin
+      window_sync <= {window_sync[0], window};
+      if (window_sync[1])
+        edges <= (edges == 13'h1fff) ? edges : edges + 13'd1;
+      else if (window_sync[0])
+        edges <= '0;
+    end
+  end
+
+endmodule

@@ -1,0 +1,111 @@
+// Replay testbench
+
+`timescale 1ps/1ps
+
+module replay_tb;
+
+  localparam int PERIOD = 10000;
+
+  logic        clk_ref = 1'b1;
+  logic        rst_n = 1'b1;
+  logic        div_clk = 1'b0;
+  logic [11:0] tdc_q = 12'h555;
+  logic [3:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  logic        bias_en, dco_en, settle, div_rst_n, locked, cal_done, cal_fail;
+  logic [1:0]  crange;
+  logic [4:0]  band;
+  logic [6:0]  fine_t;
+  logic [5:0]  fine_b;
+  logic [3:0]  n_sel;
+  string       inputs_path, outputs_path, line;
+  int          inputs, outputs, fields, cycle;
+  int          value_tdc, value_rises, value_we, value_addr, value_data, value_read;
+
+  shevrin_ctrl dut (.*);
+
+  // Rising edges at whole periods, falling edges half way
+  always #(PERIOD / 2) clk_ref = ~clk_ref;
+
+  // Place the divided clock's rising edges evenly inside the interval before the next falling edge
+  task automatic divided_edges(input int count);
+    int spacing;
+    if (count > 0) begin
+      spacing = PERIOD / (count + 1);
+      fork
+        for (int k = 0; k < count; k++) begin
+          #(spacing / 2) div_clk = 1'b1;
+          #(spacing - spacing / 2) div_clk = 1'b0;
+        end
+      join_none
+    end
+  endtask
+
+  // Record every output once the rising-edge flop has taken div_rst_n
+  task automatic record();
+    fork
+      begin
+        #(PERIOD / 2 + 100);
+        $fdisplay(outputs, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                  bias_en, dco_en, settle, crange, band, fine_t, fine_b, n_sel, div_rst_n, locked,
+                  cal_done, cal_fail, reg_rdata, dut.fine, dut.integ, dut.last_code);
+      end
+    join_none
+  endtask
+
+  initial begin
+    if (!$value$plusargs("inputs=%s", inputs_path) || !$value$plusargs("outputs=%s", outputs_path)) begin
+      $display("FAIL  give +inputs= and +outputs=");
+      $finish;
+    end
+    inputs = $fopen(inputs_path, "r");
+    outputs = $fopen(outputs_path, "w");
+    if (inputs == 0 || outputs == 0) begin
+      $display("FAIL  cannot open %s or %s", inputs_path, outputs_path);
+      $finish;
+    end
+
+    // Release reset before the first falling edge; the third falling edge is the first step
+    #100 rst_n = 1'b0;
+    #900 rst_n = 1'b1;
+    @(negedge clk_ref);
+    @(negedge clk_ref);
+
+    cycle = 0;
+    while (!$feof(inputs)) begin
+      // Skip the title line
+      if ($fgets(line, inputs) == 0)
+        break;
+      if (line.len() == 0 || line[0] == "#")
+        continue;
+      fields = $sscanf(line, "%d %d %d %d %d %d", value_tdc, value_rises, value_we, value_addr,
+                       value_data, value_read);
+      if (fields != 6) begin
+        $display("FAIL  step %0d has %0d fields", cycle, fields);
+        break;
+      end
+
+      // Present the inputs of this step just after the last falling edge
+      #100;
+      reg_we = value_we[0];
+      reg_addr = value_we[0] ? 4'(value_addr) : 4'(value_read);
+      reg_wdata = 16'(value_data);
+      divided_edges(value_rises);
+
+      // The TDC outputs change 300 ps after the rising edge
+      @(posedge clk_ref);
+      #300 tdc_q = 12'(value_tdc);
+
+      @(negedge clk_ref);
+      record();
+      cycle++;
+    end
+    #(PERIOD);
+    $fclose(outputs);
+    $display("replayed %0d cycles", cycle);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,192 @@
+"""Python copy of the loop control logic, held to the RTL"""
+
+import shutil
+import subprocess
+from dataclasses import astuple, fields
+from pathlib import Path
+
+import pytest
+
+from shevrin import control
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SOURCES = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+NAMES = [item.name for item in fields(control.Outputs)]
+
+
+def taps(count):
+    return ((1 << count) - 1) ^ control.INVERTED_TAPS
+
+
+def read_case(path):
+    """Steps of a replay case as (tdc_q, div_rises, write, read)."""
+    steps = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        tdc_q, rises, we, address, data, read = (int(word) for word in line.split())
+        steps.append((tdc_q, rises, (address, data) if we else None, read))
+    if not steps:
+        raise ValueError(f"{path}: no steps")
+    return steps
+
+
+def replay_rtl(case, folder):
+    """Run the replay testbench on a case and return the RTL's outputs, one row a step."""
+    compiler, runner = shutil.which("iverilog"), shutil.which("vvp")
+    if compiler is None or runner is None:
+        pytest.fail("iverilog and vvp must be on PATH")
+    image = folder / "replay_tb.vvp"
+    compiled = subprocess.run([compiler, "-g2012", "-o", str(image), str(ROOT / "tests" / "replay_tb.sv"),
+                               *SOURCES], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    outputs = folder / "outputs.txt"
+    result = subprocess.run([runner, "-n", str(image), f"+inputs={case}", f"+outputs={outputs}"],
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout.strip().splitlines()[0] if result.stdout.strip() else "no output", flush=True)
+    assert result.returncode == 0 and "FAIL" not in result.stdout, result.stdout + result.stderr
+    rows = []
+    for line in outputs.read_text().splitlines():
+        row = [int(word) for word in line.split()]
+        row[-1] -= 256 if row[-1] > 127 else 0
+        rows.append(row)
+    return rows
+
+
+def replay_python(steps):
+    """The Python copy's outputs on the same steps, and its registers after every step."""
+    controller = control.Controller()
+    rows, states = [], []
+    for tdc_q, rises, write, read in steps:
+        rows.append(list(astuple(controller.step(tdc_q, rises, write, read))))
+        states.append(controller.r)
+    return rows, states
+
+
+def compare(case, folder):
+    steps = read_case(case)
+    print(f"{case.name}: {len(steps)} steps", flush=True)
+    rtl = replay_rtl(case, folder)
+    python, states = replay_python(steps)
+    assert len(rtl) == len(python), f"the RTL gave {len(rtl)} steps of {len(python)}"
+    mismatches = [(index, NAMES[column], a, b) for index, (row_rtl, row_python) in enumerate(zip(rtl, python))
+                  for column, (a, b) in enumerate(zip(row_rtl, row_python)) if a != b]
+    print(f"{case.name}: {len(mismatches)} mismatched outputs", flush=True)
+    assert not mismatches, f"first mismatches (step, output, RTL, Python): {mismatches[:5]}"
+    return states
+
+
+def test_decode_known_codes():
+    assert control.decode(taps(9), 32) == (5, 5)
+    assert control.decode(taps(3), 32) == (-7, -7)
+    assert control.decode(taps(6), 32) == (-1, -1)
+    assert control.decode(taps(7), 32) == (1, 1)
+    assert control.decode(taps(0), 32) == (-64, -11)
+    assert control.decode(taps(12), 56) == (112, 9)
+    # a bubble changes nothing, and the even taps are the inverted ones
+    assert control.decode(0b0000_0111_1011 ^ 0x555, 32) == (-1, -1)
+    assert control.decode((1 << 9) - 1, 32) != control.decode(taps(9), 32)
+
+
+@pytest.mark.parametrize("integ, gain, count, expected_integ, expected_fine", [
+    (262144, 64, 9, 262115, 252), (262144, 64, 3, 262184, 261), (262144, 64, 0, 262207, 302),
+    (262144, 64, 12, 262092, 210), (262144, 32, 9, 262130, 254), (523264, 64, 0, 523264, 511),
+    (0, 64, 12, 0, 0)])
+def test_filter_matches_the_rtl_checks(integ, gain, count, expected_integ, expected_fine):
+    loop = control.LoopFilter()
+    loop.integ = integ
+    code, linear = control.decode(taps(count), 32)
+    assert loop.update(code, linear, gain, 23, 7) == (expected_integ, expected_fine)
+
+
+def test_filter_commands():
+    loop = control.LoopFilter()
+    assert loop.next(5, 5, 64, 23, 7, run=False, offset=-4) == (262144, 252)
+    assert loop.next(5, 5, 64, 23, 7, run=False, jump=100 * 1024) == (102400, 100)
+    assert loop.next(0, 0, 64, 23, 7, run=False, adjust=-300 * 1024) == (0, 0)
+    assert loop.next(-1, -1, 64, 23, 7, run=True, adjust=10 * 1024) == (272390, 267)
+
+
+def test_reset_state():
+    controller = control.Controller()
+    outputs = controller.step(control.INVERTED_TAPS, 0)
+    print(outputs)
+    assert (outputs.bias_en, outputs.dco_en, outputs.settle, outputs.div_rst_n, outputs.locked,
+            outputs.cal_done, outputs.cal_fail) == (0, 0, 0, 0, 0, 0, 0)
+    assert (outputs.band, outputs.fine, outputs.n_sel, outputs.crange) == (16, 256, 10, 0)
+    assert controller.state_name() == "IDLE"
+
+
+def test_start_up_timing():
+    controller = control.Controller()
+    outputs = controller.step(control.INVERTED_TAPS, 0, (control.ADDR_CTRL, control.CTRL_AUTO))
+    assert (outputs.bias_en, outputs.settle, outputs.dco_en) == (1, 1, 0)
+    cycles = 1
+    while not controller.step(control.INVERTED_TAPS, 0).dco_en:
+        cycles += 1
+    print(f"DCO enabled {cycles} cycles after the bias")
+    assert cycles == control.BIAS_CYCLES
+    assert controller.outputs.div_rst_n == 0
+
+
+@pytest.mark.parametrize("rises, expected", [(1, 128), (2, 256), (0, 0)])
+def test_frequency_count_known_rate(rises, expected):
+    controller = control.Controller()
+    controller.step(control.INVERTED_TAPS, 0, (control.ADDR_CTRL, control.CTRL_AUTO))
+    cycles = 0
+    while controller.state_name() != "RANGE_WAIT" or not controller.r.count_done:
+        controller.step(control.INVERTED_TAPS, rises)
+        cycles += 1
+        assert cycles < 1000
+    print(f"{rises} edges a cycle: count {controller.r.count} after {cycles} cycles")
+    assert controller.r.count == expected
+
+
+def test_manual_mode_hands_over_the_enables():
+    controller = control.Controller()
+    outputs = controller.step(control.INVERTED_TAPS, 0, (control.ADDR_CTRL, 0x1F))
+    assert (outputs.bias_en, outputs.dco_en, outputs.settle, outputs.div_rst_n) == (1, 1, 1, 1)
+    for _ in range(100):
+        outputs = controller.step(taps(7), 3)
+    assert (outputs.locked, outputs.cal_done, controller.state_name()) == (0, 0, "IDLE")
+
+
+def test_replay_operation(tmp_path):
+    states = compare(CASES / "replay_operation.txt", tmp_path)
+
+    # Check that the case holds what it claims
+    names = {control.STATE_NAMES[state.state] for state in states}
+    operating = [state for state in states if state.state == control.OPERATE]
+    ratios = {state.n_sel for state in operating}
+    assert {"BIAS", "RANGE_WAIT", "SEARCH_WAIT", "STEP_WAIT", "LOCK_RUN", "GAIN_RAMP", "OPERATE"} <= names
+    assert states[-1].cal_done and states[-1].locked and not states[-1].cal_fail
+    assert {6, 10} <= ratios
+    steps = sum(1 for before, after in zip(states, states[1:])
+                if before.state == after.state == control.OPERATE and after.band != before.band
+                and after.n_sel == before.n_sel)
+    print(f"drift steps: {steps}, lost: {states[-1].lost}, reruns: "
+          f"{sum(1 for state in states if state.rerun and state.state == control.SEARCH_ISSUE)}")
+    assert steps >= 1
+    assert states[-1].lost
+    assert any(state.rerun for state in states)
+
+
+def test_replay_failure(tmp_path):
+    states = compare(CASES / "replay_failure.txt", tmp_path)
+    assert states[-1].cal_fail and states[-1].fail_mask == 1
+
+
+def test_replay_registers(tmp_path):
+    states = compare(CASES / "replay_registers.txt", tmp_path)
+    names = {control.STATE_NAMES[state.state] for state in states}
+    assert {"IDLE", "BIAS", "RANGE_WAIT"} <= names
+
+
+def test_garbled_case_fails(tmp_path):
+    case = tmp_path / "garbled.txt"
+    case.write_text("# garbled\n1365 0 0 0 0 0\n1365 0 0 0\n")
+    with pytest.raises(AssertionError):
+        replay_rtl(case, tmp_path)
+    with pytest.raises(ValueError):
+        read_case(case)

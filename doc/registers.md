@@ -1,29 +1,125 @@
-# Loop control registers
+# Loop control logic
 
-The loop control logic (`shevrin_ctrl`) holds sixteen 16-bit registers on a 4-bit address. You write a register by presenting `reg_addr` and `reg_wdata` with `reg_we` asserted, and the write takes effect on the next falling edge of `clk_ref`. A read returns the addressed register on `reg_rdata` after the next falling edge. Bits not listed read as zero.
+The loop control logic (`shevrin_ctrl`) decodes the TDC, runs the proportional-integral filter, and carries the start-up sequencer with its calibrations, lock detect, hops and drift tracking. Every register uses the falling edge of `clk_ref`. The exceptions are the flop that releases `div_rst_n` on the rising edge and the frequency counter, which counts on `div_clk`.
+
+You reach the logic through sixteen 16-bit registers on a 4-bit address. A write is presented on `reg_addr` and `reg_wdata` with `reg_we` asserted and takes effect on the next falling edge. A read returns the addressed register on `reg_rdata` after the next falling edge. Bits not listed read as zero.
+
+## Reset and modes
+
+`rst_n` resets the logic asynchronously. Its release passes two falling-edge flops, so the first falling edge that updates the logic is the third one after `rst_n` rises. After reset the logic is in manual mode with every enable and status output low, band 16, fine word 256 and N = 10.
+
+To start the PLL, write CTRL with bit 8 (AUTO) set. The sequencer then owns `bias_en`, `dco_en`, `settle`, `div_rst_n`, the loop and the presets, runs the calibration of every N, and locks at the N in NDIV. A write of CTRL with AUTO clear stops the sequencer and returns those lines to CTRL bits 4:0. A new calibration needs such a write followed by one with AUTO set.
+
+## Start-up and calibration
+
+The sequencer runs the phases below in order. The cycle counts come from the replay case `replay_operation.txt`, a model run of the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 61,902 reference cycles (619 µs).
+
+| Phase | What the logic does | Reference cycles |
+|---|---|---|
+| Bias | `bias_en` and `settle` high | 200 |
+| Range | `dco_en` high, divider released. For each range from `crange` 0 (lowest current) to 3, count band 16 at fine word 256 and N = 6, and keep the range whose count is nearest 128 (the lower range on a tie). | 574 |
+| Band search | For each N from 5 to 10 at fine word 256, binary search over the band (a count above 128 means the band is too fast, so the search moves to higher codes). Then count the result and both neighbours, and store the band nearest 128. | about 1,146 for each N |
+| Settle | `settle` falls, then the logic waits WAIT + 1 cycles for the bias filter | 1,025 |
+| Band steps | For each N, long counts of the stored band at fine words 256, 0 and 511, and of both neighbours at 256. The steps are stored in fine LSB. | 5,268 for each N |
+| Lock and store | For each N, close the loop at the stored band with g = 1 and store the integrator and band once locked | 64 cycles after pull-in, at most 2 × 8,192 |
+| Gain | For each N, time the fine-word ramps and store g | about 2,600 for each N |
+| Operation | Preset the target N and run the loop (`cal_done` high) | |
+
+Calibration runs after `settle` has fallen, because `settle` moves the oscillator and changes its fine gain.
+
+### Frequency count
+
+The sequencer sets the band and fine word, and the counter waits 8 cycles before it opens a window of 128 cycles (1,024 for the band steps). The window passes two `div_clk` flops, a 13-bit counter (saturating at 8,191) counts the rising edges of `div_clk` while the synchronised window is high, and the synchronised window returns through two falling-edge flops as the done flag. The count is read once that flag has fallen. A divided clock that never opened the window reads zero, and so does one that stops inside it (after 63 cycles). A 128-cycle count takes about 143 cycles in all. At the target a count is 128 for the short window and 1,024 for the long one.
+
+### Band steps
+
+With counts c at the stored band b and fine words 0, 256 and 511, and counts at b - 1 and b + 1 at fine word 256, the stored steps are
+
+- step down (to the faster band b - 1) = round(511 (c(b - 1) - c(b, 256)) / (c(b, 511) - c(b, 0))),
+- step up (to the slower band b + 1) = round(511 (c(b, 256) - c(b + 1)) / (c(b, 511) - c(b, 0))).
+
+A step is 0 when the neighbour does not exist, the difference is not positive or the fine span is not positive, and clamps at 511. A division runs on a 32-cycle sequential divider.
+
+### Lock and store
+
+The preset holds the divider for one reference cycle, and the filter holds for the next three updates, whose codes were sampled before the first divided edge after the release. The loop is locked after 64 consecutive codes of ±1 half step. The logic then stores the integrator and the band under that N. With no lock within 8,192 cycles it moves one band in the direction the integrator points to (faster if the integrator is at or above 256.0) and tries once more. A second time-out sets `cal_fail` and the N's bit in the failure mask, and the sequencer goes on with the next N without its gain.
+
+### Gain normalisation
+
+The integrator is frozen and the proportional path is off, so the fine word is the rounded integrator plus an offset. An offset of -4 LSB first drives the code to the low end (count 0). Each of eight passes then holds an offset of 1 LSB in the same direction for one cycle more than the pass before (one to eight cycles), so that the ramps start at staggered phases, and applies +4 LSB. T₊ is the number of cycles from the first code that has left the low end to the first code at the high end (count 12). The falling ramp is timed the same way with -4 LSB, giving T₋. Each ramp adds 2^18/T to a sum R, and the offset runs on while the divider works. From the eleven TDC steps between the ends, a = 11 (1/T₊ + 1/T₋) / (2 K) averaged over the passes, with K = 4, and
+
+g = round(140,562,566 / (R kp)),
+
+clamped to 1 to 255, sets g a kp to 0.09. A ramp that does not reach its end within 1,024 cycles sets `cal_fail` and the N's failure bit, and that N keeps its previous g.
+
+## Operation
+
+### Presets
+
+A preset loads the band, integrator and g of the target N, corrected by the drift record D (in 2^-10 LSB). The corrected integrator is E = stored integrator + D. If E is above 447.0, the preset takes the next faster band and subtracts that band's step down. If E is below 64.0, it takes the next slower band and adds the step up. The result clamps to 0 to 511.0. As in lock and store, the divider is held for one cycle and the filter for three updates. Both loss-of-lock rules are blanked for 256 cycles and `locked` falls.
+
+### Lock detect and loss of lock
+
+`locked` rises after 64 consecutive codes of ±1 half step. After the blanking, lock is lost after 8 consecutive saturated codes (count 0 or 12) or 16 consecutive fine words at 0 or 511. The logic then records the live drift in D and re-acquires.
+
+- After the saturation rule it re-acquires from the preset of the target N.
+- After the fine-word rule it opens the loop, runs the band search and band steps for the target N, and locks and stores it. D then restarts at zero.
+
+While the loop re-acquires, a pull-in saturates the code for thousands of cycles, so only the fine-word rule and a time-out of 8,192 cycles judge it. A time-out, or the fine word at an end after the band search has already run, sets `cal_fail` and the N's failure bit, and the logic stops judging loss of lock until the next write of NDIV or PRESET. The status bit LOST stays high once lock has been lost.
+
+### Hop
+
+A write of NDIV in operation is a hop. If the loop is locked, the logic records the old N's drift since calibration in D. That drift is the old D plus the integrator's change since the preset, not counting the shifts of drift steps. Because the fine LSB is a fixed share of f, that drift carries over to the new N as the same number of LSB. The next cycle presets the new N, drives `n_sel` and holds the divider for one cycle. A write of PRESET in operation presets the target N again without changing D.
+
+### Drift tracking
+
+While locked and outside a blanking, an integrator at or above 447.0 moves the loop one band faster and subtracts that band's step down in the same update, and an integrator below 64.0 moves it one band slower and adds the step up. The band and fine word change on the same falling edge, and both loss-of-lock rules are blanked for 256 cycles. The thresholds come from the model's cold starts on the plants fitted at the three corners. The margin of 64 LSB holds the proportional kick of any unsaturated code at the largest g they gave (28 LSB at g = 3.6, slow corner). The 383 LSB between the thresholds hold the largest band step they gave (326 LSB at N = 10, slow corner), so a step never lands past the other threshold. Further steps in the same direction reuse the stored step. The band search never follows drift.
 
 ## Register map
 
 | Address | Name | Bits | Reset | Use |
 |---|---|---|---|---|
-| 0x0 | CTRL | 0 `bias_en`, 1 `dco_en`, 2 `settle`, 3 `div_run`, 4 `loop_run`, 5 `locked`, 6 `cal_done`, 7 `cal_fail` | 0x0000 | Start-up and status outputs. `div_run` releases the divider through `div_rst_n` on the next rising edge of `clk_ref`. `loop_run` lets the filter update. Bits 5 to 7 drive the status outputs until the sequencer takes them over. |
-| 0x1 | NDIV | 3:0 | 10 | Target N, driven on `n_sel`. A write outside 5 to 10 is clamped to the nearer end. |
-| 0x2 | RANGE | 1:0 | 0 | Coarse current range, driven on `crange`. |
-| 0x3 | BAND | 4:0 | 16 | Live band word, driven on `band`. PRESET overwrites it. |
-| 0x4 | TSEL | 3:0 | 5 | N of the table entry that TBAND, TINTEG, TFRAC and TGAIN address, clamped to 5 to 10. |
+| 0x0 | CTRL | 0 `bias_en`, 1 `dco_en`, 2 `settle`, 3 `div_run`, 4 `loop_run`, 5 LOCKED, 6 CAL_DONE, 7 CAL_FAIL, 8 AUTO | 0x0000 | Bits 4:0 drive the lines in manual mode. `div_run` releases the divider through `div_rst_n` on the next rising edge of `clk_ref`, and `loop_run` lets the filter update. Bits 7:5 read the status outputs and ignore writes. Setting AUTO starts the sequencer. |
+| 0x1 | NDIV | 3:0 | 10 | Target N. A write outside 5 to 10 is clamped to the nearer end. In manual mode it drives `n_sel` at once, and in operation it is a hop. |
+| 0x2 | RANGE | 1:0 | 0 | Coarse current range on `crange`. The range pick overwrites it. |
+| 0x3 | BAND | 4:0 | 16 | Live band word on `band`. |
+| 0x4 | TSEL | 3:0 | 5 | N of the table entry that TBAND, TINTEG, TFRAC, TGAIN and the step items address, clamped to 5 to 10. |
 | 0x5 | TBAND | 4:0 | 16 | Stored band of the selected N. |
 | 0x6 | TINTEG | 8:0 | 256 | Integer part of the stored integrator of the selected N. |
 | 0x7 | TFRAC | 9:0 | 0 | Fraction of the stored integrator, in 1/1024 LSB. |
-| 0x8 | TGAIN | 7:0 | 64 | Stored normalisation gain g of the selected N. |
+| 0x8 | TGAIN | 7:0 | 64 | Stored g of the selected N. |
 | 0x9 | KP | 7:0 `kp`, 11:8 `kshift` | 0x0717 | Proportional gain and integrator shift. |
-| 0xA | SAT | 5:0 | 32 | Saturation code S, in steps, for the proportional path. A write above 56 stores 56. The integrator takes -11 or +9 half steps on a saturated code. |
-| 0xB | PRESET | | | A write of any value loads the band, integrator and g stored for the current N into the live loop. A read returns the live g. |
-| 0xC | FINE | 8:0 | 256 | Live fine word (read only). |
+| 0xA | SAT | 5:0 | 32 | Saturation code S, in steps, for the proportional path. A write above 56 stores 56. |
+| 0xB | PRESET | | | In manual mode a write loads the band, integrator and g stored for `n_sel`. In operation it presets the target N. A read returns the live g. |
+| 0xC | VIEW | 15:0 | item 0 | A write with bit 15 clear selects an item (bits 3:0). A write with bit 15 set writes bits 14:0 to the selected item if it is writable. A read returns the selected item. |
 | 0xD | CODE | 15:0 | 0 | Last TDC code in half steps, sign-extended (read only). |
 | 0xE | INTEG | 8:0 | 256 | Integer part of the live integrator (read only). |
 | 0xF | IFRAC | 9:0 | 0 | Fraction of the live integrator (read only). |
 
-INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a consistent pair.
+INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a consistent pair in manual mode.
+
+### View items
+
+| Item | Name | Bits | Reset | Use |
+|---|---|---|---|---|
+| 0 | FINE | 8:0 | 256 | Live fine word (read only). |
+| 1 | STATUS | 4:0 state, 5 LOCKED, 6 CAL_DONE, 7 CAL_FAIL, 8 LOST, 14:9 failure mask | 0 | Sequencer state (below) and status. Mask bit k is set when N = 5 + k failed (read only). |
+| 2 | WAIT | 14:0 | 1,024 | Cycles to wait after `settle` falls, less one. |
+| 3 | TSTEPDN | 8:0 | 0 | Step to the faster band of the selected N, in fine LSB. |
+| 4 | TSTEPUP | 8:0 | 0 | Step to the slower band of the selected N, in fine LSB. |
+| 5 | DRIFT | 15:0 | 0 | Drift record D in whole LSB, signed (read only). |
+| 6 | LIVE | 15:0 | 0 | Live drift of the current N in whole LSB, signed (read only). |
+| 7 | COUNT | 12:0 | 0 | Last frequency count (read only). |
+
+| State | Name | State | Name |
+|---|---|---|---|
+| 0 | idle (manual mode) | 13 | band step division |
+| 1 | bias | 14, 15 | lock and store |
+| 2 to 4 | range | 16 to 21 | gain |
+| 5, 6 | binary search | 22 | calibration done |
+| 7, 8 | neighbours | 23 | preset |
+| 9 | settle wait | 24 | operation |
+| 10 to 12 | band step counts | | |
 
 ## Word formats
 
@@ -35,6 +131,8 @@ INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a c
 | kshift | 4 bits | | ki = kp / 2^kshift |
 | Integrator | 19 bits unsigned | 9 integer, 10 fractional bits | clamped to 0 and 511.0 |
 | Fine word | 9 bits unsigned | | `fine_t` is the thermometer of bits 8:6, `fine_b` is bits 5:0 |
+| Band step | 9 bits unsigned | fine LSB | |
+| Drift record | 24 bits signed | 2^-10 LSB | |
 
 ## Loop arithmetic
 
@@ -44,7 +142,11 @@ On the next falling edge the filter computes, in this order:
 
 1. e = code · g, in units of 2^-7 TDC steps.
 2. p = -kp · e, in units of 2^-11 fine LSB.
-3. The integrator adds p / 2^(kshift+1) rounded half up to its 2^-10 LSB, then clamps.
+3. The integrator adds p / 2^(kshift+1) rounded half up to its 2^-10 LSB, then clamps. On a saturated code the integrator takes the largest unsaturated code instead (-11 or +9 half steps).
 4. The fine word is the new integrator plus p, rounded half up to a whole LSB and clamped to 0 to 511.
 
-The band and fine words therefore change 1.5 reference cycles after the sample. With `loop_run` low the integrator holds and the fine word is the integrator rounded. A higher fine word is a faster DCO.
+The band and fine words therefore change 1.5 reference cycles after the sample. With the loop not running the integrator holds and the fine word is the integrator rounded, plus the gain calibration's offset. A higher fine word is a faster DCO.
+
+## Python copy
+
+`shevrin.control.Controller` is a bit-exact copy of the logic for the model. `Controller()` is the state after the reset synchroniser, and each `step(tdc_q, div_rises, write, read)` is one falling edge. `tdc_q` is the word on the TDC outputs at that edge, `div_rises` the number of rising edges of `div_clk` since the previous falling edge, `write` an (address, data) pair presented with `reg_we` high, and `read` the address presented otherwise. The returned outputs are those just after the edge, with `div_rst_n` as the rising-edge flop takes it half a cycle later. The replay test holds the copy to the RTL on every output of every cycle.
