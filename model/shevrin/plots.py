@@ -55,6 +55,37 @@ def lock(folder, path):
            "reference cycle after the first divided edge", "phase error (TDC steps)")
 
 
+def read_table(path):
+    """Columns of a table written with a '# name ...' header line."""
+    with open(path) as handle:
+        header = handle.readline().lstrip("#").split()
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(header):
+        raise ValueError(f"{path}: {data.shape[1]} columns under {len(header)} names")
+    return dict(zip(header, data.T))
+
+
+def phase_noise(folder, path):
+    """Free-running DCO phase noise and the locked output's noise, by source."""
+    free = read_table(Path(folder) / "phase_noise.txt")
+    locked = read_table(Path(folder) / "loop_noise.txt")
+    figure, axes = plt.subplots(figsize=(6.5, 4.5), dpi=100)
+    frequency = free["frequency_hz"]
+    axes.semilogx(frequency, free["dco_total"], "k--", label="free DCO, total")
+    sources = {"core": "core inverters", "starved": "starving devices", "psum": "PMOS bias rail",
+               "nring": "NMOS bias rail"}
+    for name, label in sources.items():
+        axes.semilogx(frequency, free[f"dco_{name}"], ":", label=f"free DCO, {label}")
+    names = {"dco": "locked, DCO", "tdc": "locked, TDC quantisation", "dac": "locked, fine DAC",
+             "reference": "locked, reference"}
+    for name, label in names.items():
+        axes.semilogx(locked["frequency_hz"], locked[name], label=label)
+    axes.set_xlim(1e4, 1e8)
+    axes.set_ylim(-200, -40)
+    finish(figure, axes, path, "Phase noise at 1 GHz by source, slow corner (model estimate)",
+           "offset frequency (Hz)", "L(f) (dBc/Hz)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=str(RUNS), help="spec folder of a signoff run")
@@ -62,6 +93,7 @@ def main(argv=None):
     runs = Path(arguments.runs)
     tuning(runs / "dco" / "typical", ROOT / "doc" / "dco_tuning.png")
     lock(runs / "loop" / "typical" / "settling", ROOT / "doc" / "loop_lock.png")
+    phase_noise(runs / "model" / "slow" / "noise", ROOT / "doc" / "phase_noise.png")
     return 0
 
 
