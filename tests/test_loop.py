@@ -227,12 +227,12 @@ def test_alignment_puts_a_ring_edge_on_the_target(tmp_path, phase):
 def test_short_ramp_edits_the_bench_deck():
     deck = (blocks.ROOT / "benches" / "tdc.sp").read_text()
     short = blocks.short_ramp(deck)
-    assert "10.016n)" in short and "tran 10n 771n" in short and "rise=152" not in short
+    assert "5.016n)" in short and "tran 5n 386n" in short and "rise=152" not in short
     assert "ref_last when v(ref)=half rise=77\n" in short and "div_middle when v(div)=half rise=38\n" in short
     with pytest.raises(ValueError):
         blocks.short_ramp(deck.replace("rise=151", "rise=150"))
     with pytest.raises(ValueError):
-        blocks.short_ramp(deck + "meas tran extra avg v(ref) from=10n to=1520n\n")
+        blocks.short_ramp(deck + "meas tran extra avg v(ref) from=5n to=760n\n")
 
 
 def test_run_ngspice_returns_its_log_and_fails_on_an_error(tmp_path):
