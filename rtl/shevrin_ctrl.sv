@@ -95,9 +95,14 @@ module shevrin_ctrl (
   localparam logic [8:0] DRIFT_HIGH = 9'd447;
   localparam logic [8:0] DRIFT_LOW  = 9'd64;
 
+  // Ramp the fine word by K = 16 LSB in gain normalisation. A ramp then ends within about
+  // 0.4 us, short against the bias filter's 2 us, so it sees the fine gain that the loop sees,
+  // and not the part of a fine step that arrives through the filtered mirror gate.
+  localparam logic signed [5:0] GAIN_OFFSET = 6'sd16;
+
   // Twice the g word's numerator for a design a kp of 0.09, with the sum of sixteen 2^18 / T
-  // rates, K = 4 LSB and eleven TDC steps between the saturated ends
-  localparam logic [31:0] GAIN_NUMERATOR = 32'd281125132;
+  // rates, K = 16 LSB and eleven TDC steps between the saturated ends
+  localparam logic [31:0] GAIN_NUMERATOR = 32'd1124500528;
 
   logic [1:0]         reset_sync;
   logic               reset_n;
@@ -167,7 +172,7 @@ module shevrin_ctrl (
   logic               jump;
   logic [18:0]        jump_value;
   logic signed [19:0] adjust;
-  logic signed [3:0]  offset;
+  logic signed [5:0]  offset;
   logic               count_start;
   logic               count_long;
   logic               divide_start;
@@ -696,7 +701,7 @@ module shevrin_ctrl (
                 state <= FINISH;
               end else begin
                 seq_run  <= 1'b0;
-                offset   <= -4'sd4;
+                offset   <= -6'sd4;
                 ramp     <= '0;
                 pass     <= '0;
                 rate_sum <= '0;
@@ -733,7 +738,7 @@ module shevrin_ctrl (
             if (saturated_low) begin
               rising <= 1'b1;
               timer  <= '0;
-              offset <= -4'sd1;
+              offset <= -6'sd1;
               state  <= GAIN_DWELL;
             end else if (ramp == RAMP_CYCLES - 11'd1) begin
               cal_fail             <= 1'b1;
@@ -752,7 +757,7 @@ module shevrin_ctrl (
           // Stagger the start of each pass by a dwell of one cycle more at 1 LSB
           GAIN_DWELL:
             if (timer == 16'(pass)) begin
-              offset  <= rising ? 4'sd4 : -4'sd4;
+              offset  <= rising ? GAIN_OFFSET : -GAIN_OFFSET;
               ramp    <= '0;
               period  <= '0;
               started <= 1'b0;
@@ -798,7 +803,7 @@ module shevrin_ctrl (
                 if (!rising)
                   pass <= pass + 3'd1;
                 rising <= !rising;
-                offset <= rising ? 4'sd1 : -4'sd1;
+                offset <= rising ? 6'sd1 : -6'sd1;
                 timer  <= '0;
                 state  <= GAIN_DWELL;
               end

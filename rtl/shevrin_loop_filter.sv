@@ -9,7 +9,7 @@ module shevrin_loop_filter (
   input  logic               jump,
   input  logic [18:0]        jump_value,
   input  logic signed [19:0] adjust,
-  input  logic signed [3:0]  offset,
+  input  logic signed [5:0]  offset,
   input  logic signed [7:0]  code,
   input  logic signed [7:0]  linear_code,
   input  logic [7:0]         gain,

@@ -132,7 +132,7 @@ def test_flicker_fit_recovers_its_parts():
     fitted = noise.flicker_fit(frequency, 3e-14 / frequency + 2e-22)
     assert fitted[0] == pytest.approx(3e-14, rel=1e-3)
     assert fitted[1] == pytest.approx(2e-22, rel=1e-3)
-    assert noise.flicker_corner(frequency, 3e-14 / frequency + 2e-22) == pytest.approx(1.5e8, rel=0.02)
+    assert noise.flicker_corner(frequency, 3e-14 / frequency + 2e-22) is None
     assert noise.flicker_corner(frequency, 3e-16 / frequency + 2e-22) == pytest.approx(1.5e6, rel=0.02)
 
 

@@ -40,7 +40,8 @@ DIVIDE_CYCLES = 33
 BLANK_CYCLES = 255
 DRIFT_HIGH = 447
 DRIFT_LOW = 64
-GAIN_NUMERATOR = 281125132
+GAIN_NUMERATOR = 1124500528
+GAIN_OFFSET = 16
 SETTLE_WAIT_RESET = 1024
 TABLES = ("table_band", "table_integ", "table_gain", "table_down", "table_up")
 
@@ -706,7 +707,7 @@ class Controller:
 
         elif state == GAIN_DWELL:
             if o.timer == o.pass_:
-                n.offset = 4 if o.rising else -4
+                n.offset = GAIN_OFFSET if o.rising else -GAIN_OFFSET
                 n.ramp = 0
                 n.period = 0
                 n.started = 0

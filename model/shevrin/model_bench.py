@@ -4,21 +4,36 @@ import os
 import sys
 from pathlib import Path
 
-from . import blocks, loopgain
+from . import blocks, loopgain, noise, timedomain
+
+TARGET_N = 10
 
 
 def model(folder):
-    """Loop gain at this corner after gain normalisation, and its figures."""
+    """Plant fit, sequence runs, loop gain after calibration, and jitter at this corner."""
     runs = blocks.block_runs(folder)
-    a = loopgain.normalised_gain(runs["lsb_share"], runs["step"], runs["gain"] / 64)
-    bandwidth, peaking, margin = loopgain.figures(a, loopgain.KP)
     print(f"tdc_step_ps = {runs['step'] * 1e12:.2f}")
     print(f"lsb_share_ppm = {runs['lsb_share'] * 1e6:.1f}")
-    print(f"gain_word = {runs['gain']}")
+
+    # time-domain plant, cold start and hops
+    params, gains = timedomain.bench(folder, runs)
+
+    # Take the loop gain from the g that calibration stored for N = 10 and the fine gain that the
+    # DCO shows within a cycle with settle low. The rest of a fine step arrives over the bias
+    # filter's time constant, far below the loop's bandwidth.
+    gain = gains[TARGET_N - 5]
+    share = params.lsb_share_low - params.kick_share
+    a = loopgain.normalised_gain(share, params.step, gain / 64)
+    bandwidth, peaking, margin = loopgain.figures(a, loopgain.KP)
+    print(f"fine_share_in_cycle_ppm = {share * 1e6:.1f}")
+    print(f"gain_word = {gain}")
     print(f"a_kp = {a * loopgain.KP:.4f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     print(f"peaking_db = {peaking:.3f}")
-    print(f"phase_margin_deg = {margin:.2f}")
+    print(f"phase_margin_deg = {margin:.2f}", flush=True)
+
+    # jitter estimate from the DCO's sensitivity and device noise
+    noise.jitter(folder, {**runs, "gain": gain, "lsb_share": share}, a)
 
 
 def main():

@@ -417,20 +417,22 @@ def single_sideband(phase_rate, frequency):
     return 10 * np.log10(phase_rate / (2 * np.pi * frequency) ** 2 / 2)
 
 
-def flicker_corner(frequency, density):
-    """Highest offset at which a phase-rate density is twice its white floor.
+def flicker_corner(frequency, density, band=FIT_BAND):
+    """Highest offset at which a phase-rate density is twice its white floor, or None above the band.
 
     The floor is B of an A/f + B fit. The bias rails' noise falls faster than 1/f above their
     filter, so the crossing is read on the density itself rather than taken as A/B."""
-    _, floor, _ = flicker_fit(frequency, density)
+    _, floor, _ = flicker_fit(frequency, density, band)
     if floor <= 0:
         raise ValueError("the phase-rate density has no white part")
-    above = np.nonzero(density >= 2 * floor)[0]
+    # read the crossing inside the fit band, since the held ring's density rises again above it
+    inside = np.nonzero(frequency <= band[1])[0]
+    above = np.nonzero(density[inside] >= 2 * floor)[0]
     if above.size == 0:
         return float(frequency[0])
     last = above[-1]
-    if last + 1 >= frequency.size:
-        raise ValueError("the phase-rate density stays above twice its floor")
+    if last + 1 >= inside.size:
+        return None
     ratio = np.log(density[last:last + 2] / (2 * floor))
     position = ratio[0] / (ratio[0] - ratio[1])
     return float(np.exp(np.log(frequency[last]) + position * np.log(frequency[last + 1] / frequency[last])))
@@ -669,7 +671,11 @@ def jitter(folder, runs, a):
     for name in ("core", "starved", "psum", "nring"):
         print(f"dco_pn_1mhz_{name}_dbc = {np.interp(6.0, np.log10(frequency), single_sideband(densities[name], frequency)):.2f}")
     print(f"dco_pn_1mhz_dbc = {pn_1mhz:.2f}")
-    print(f"dco_flicker_corner_mhz = {corner / 1e6:.3f}")
+    if corner is None:
+        print(f"noise: the phase noise stays above twice its white floor up to {FIT_BAND[1] / 1e6:g} MHz, "
+              "so no flicker corner is given", flush=True)
+    else:
+        print(f"dco_flicker_corner_mhz = {corner / 1e6:.3f}")
     for name, value in phase.items():
         if name != "total":
             print(f"jitter_{name}_ps = {value * 1e12:.3f}")

@@ -442,7 +442,9 @@ def drifted(start, change, cycles=DRIFT_CYCLES):
 
 
 def sequence_runs(params):
-    """Cold start, every N, the hop from 0.6 to 1.0 GHz, and the same hop after a temperature change."""
+    """Cold start, every N, the hop from 0.6 to 1.0 GHz, and the same hop after a temperature change.
+
+    Returns the g that calibration stored for each N."""
     period = params.reference_period
     taken, run = cold_start(params)
     print(f"cold_start_us = {taken * period * 1e6:.2f}", flush=True)
@@ -469,10 +471,13 @@ def sequence_runs(params):
     print(f"hop after {change:+g} C, start phases: " + " ".join(f"{phase:g}:{value * period * 1e6:.3f}"
                                                               for phase, value in zip(HOP_PHASES, figures)))
     print(f"hop_drift_us = {worst * period * 1e6:.3f}", flush=True)
+    return list(tables.table_gain)
 
 
 def bench(folder, runs):
-    """Block runs for the plant at this corner, its fit, and the loop runs on it."""
+    """Block runs for the plant at this corner, its fit, and the loop runs on it.
+
+    Returns the fitted parameters and the g that calibration stored for each N from 5 to 10."""
     folder = Path(folder)
     numbers = plant_runs.plant_runs(folder, runs)
     (folder / "plant_runs.json").write_text(json.dumps(numbers, indent=1) + "\n")
@@ -488,7 +493,7 @@ def bench(folder, runs):
     print(f"bias_start_ns = {params.start_times[ready[0]] * 1e9:.0f}")
     print(f"bias_filter_tau_us = {params.filter_tau * 1e6:.3f}")
     print(f"div_delay_ps = {params.div_delay * 1e12:.1f}", flush=True)
-    sequence_runs(params)
+    return params, sequence_runs(params)
 
 
 def fit_runs(folder):

@@ -12,27 +12,11 @@ from shevrin import control, timedomain  # noqa: E402
 CASES = Path(__file__).resolve().parent
 FITTED = CASES / "plant_typical.json"
 COMMAND = "python3 tests/cases/replay_cases.py"
-STEP = 60e-12
-
-
-def stand_in_params():
-    """A plant with the architecture's nominal figures, for use until a fitted one is committed."""
-    fastest, slowest = 1.15e9, 0.44e9
-    periods = [1 / fastest + k * (1 / slowest - 1 / fastest) / 31 for k in range(32)]
-    return timedomain.PlantParams(
-        corner="nominal", temperature=25.0, crange=2, range_scale=[1 / 1.59, 1.26 / 1.59, 1.0, 2.0 / 1.59],
-        band_frequencies=[1 / period for period in periods], lsb_share_high=0.0004, lsb_share_low=0.00025,
-        settle_shift=0.0026, tempco=0.005, thresholds=[(6 - k) * STEP for k in range(12)], step=STEP,
-        ref_delay=100e-12, div_delay=200e-12, logic_delay=500e-12, start_times=[0.0, 0.3e-6, 1e-6, 2e-6],
-        start_shares=[0.0, 0.5, 0.95, 1.0], settle_times=[0.0, 0.1e-6], settle_shares=[1.0, 0.999],
-        filter_tau=1.6e-6)
 
 
 def plant_params():
-    """The fitted typical plant when there is one, otherwise the nominal stand-in, and its name."""
-    if FITTED.is_file():
-        return timedomain.PlantParams.load(FITTED), f"the plant fitted in {FITTED.name}"
-    return stand_in_params(), "a plant with nominal figures (no fitted plant was committed yet)"
+    """The plant fitted at the typical corner."""
+    return timedomain.PlantParams.load(FITTED), f"the plant fitted in {FITTED.name}"
 
 
 class Recorder:

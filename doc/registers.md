@@ -12,7 +12,7 @@ To start the PLL, write CTRL with bit 8 (AUTO) set. The sequencer then owns `bia
 
 ## Start-up and calibration
 
-The sequencer runs the phases below in order. The cycle counts come from the replay case `replay_operation.txt`, a model run of the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 61,902 reference cycles (619 µs).
+The sequencer runs the phases below in order. The cycle counts come from the replay case `replay_operation.txt`, a model run of the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 59,312 reference cycles (593 µs).
 
 | Phase | What the logic does | Reference cycles |
 |---|---|---|
@@ -22,7 +22,7 @@ The sequencer runs the phases below in order. The cycle counts come from the rep
 | Settle | `settle` falls, then the logic waits WAIT + 1 cycles for the bias filter | 1,025 |
 | Band steps | For each N, long counts of the stored band at fine words 256, 0 and 511, and of both neighbours at 256. The steps are stored in fine LSB. | 5,268 for each N |
 | Lock and store | For each N, close the loop at the stored band with g = 1 and store the integrator and band once locked | 64 cycles after pull-in, at most 2 × 8,192 |
-| Gain | For each N, time the fine-word ramps and store g | about 2,600 for each N |
+| Gain | For each N, time the fine-word ramps and store g | about 1,980 for each N |
 | Operation | Preset the target N and run the loop (`cal_done` high) | |
 
 Calibration runs after `settle` has fallen, because `settle` moves the oscillator and changes its fine gain.
@@ -46,11 +46,11 @@ The preset holds the divider for one reference cycle, and the filter holds for t
 
 ### Gain normalisation
 
-The integrator is frozen and the proportional path is off, so the fine word is the rounded integrator plus an offset. An offset of -4 LSB first drives the code to the low end (count 0). Each of eight passes then holds an offset of 1 LSB in the same direction for one cycle more than the pass before (one to eight cycles), so that the ramps start at staggered phases, and applies +4 LSB. T₊ is the number of cycles from the first code that has left the low end to the first code at the high end (count 12). The falling ramp is timed the same way with -4 LSB, giving T₋. Each ramp adds 2^18/T to a sum R, and the offset runs on while the divider works. From the eleven TDC steps between the ends, a = 11 (1/T₊ + 1/T₋) / (2 K) averaged over the passes, with K = 4, and
+The integrator is frozen and the proportional path is off, so the fine word is the rounded integrator plus an offset. An offset of -4 LSB first drives the code to the low end (count 0). Each of eight passes then holds an offset of 1 LSB in the same direction for one cycle more than the pass before (one to eight cycles), so that the ramps start at staggered phases, and applies +K = +16 LSB. T₊ is the number of cycles from the first code that has left the low end to the first code at the high end (count 12). The falling ramp is timed the same way with -16 LSB, giving T₋. Each ramp adds 2^18/T to a sum R, and the offset runs on while the divider works. From the eleven TDC steps between the ends, a = 11 (1/T₊ + 1/T₋) / (2 K) averaged over the passes, and
 
-g = round(140,562,566 / (R kp)),
+g = round(562,250,264 / (R kp)),
 
-clamped to 1 to 255, sets g a kp to 0.09. A ramp that does not reach its end within 1,024 cycles sets `cal_fail` and the N's failure bit, and that N keeps its previous g.
+clamped to 1 to 255, sets g a kp to 0.09. A ramp of 16 LSB ends within about 0.4 µs, short against the bias filter's time constant of about 2 µs. Part of a fine step reaches the ring through the filtered mirror gate over that time constant, which the loop does not see at its bandwidth, and a slower ramp of 4 LSB would count it and set g up to 24% low (model, fast corner). A ramp that does not reach its end within 1,024 cycles sets `cal_fail` and the N's failure bit, and that N keeps its previous g.
 
 ## Operation
 
