@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/shevrin.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup loop test signoff plots design-benches clean
+.PHONY: all setup loop logic test signoff plots design-benches crossings clean
 
 all: loop
 
@@ -19,6 +19,10 @@ build/.setup: requirements.txt
 loop: setup
 	signoff sim $(CONFIG) loop --corner typical
 
+# logic bench around the time-domain plant, with the reset test
+logic: setup
+	$(PYTHON) -m shevrin.logic_bench
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -28,6 +32,10 @@ signoff: setup
 # bias, output buffer and divider design benches at three corners
 design-benches: setup
 	$(PYTHON) -m shevrin.design_benches
+
+# block benches at the crossings of the specification's ranges, two ngspice at a time
+crossings: setup
+	$(PYTHON) -m shevrin.crossings
 
 plots: setup
 	$(PYTHON) -m shevrin.plots

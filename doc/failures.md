@@ -46,6 +46,8 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 
 **Timestep too small at 1.09 µs at typical.** The step is now capped at 1 ns.
 
+**A TDC with a longer step voids its bench instead of missing tdc_step.** With the line's inverters drawn at twice their length on a copy, the step grew past the ramp, whose divided clock leads the reference by 1.05 ns and covers about 12 steps of 87 ps. The q delay measure then found no edge on four taps and the run stopped. A voided run still fails the row, but it prints no figure. The circuit fault for the DCO bench (a bank bit drawn at the size of the bit below) is used instead, and the ramp stays as it is until the TDC is drawn.
+
 ## Divider
 
 **Internal clock swung only 0.08 to 0.86 V at 2.1 GHz at the slow corner.** The clock buffer was too weak. It is now 3/1.5 µm then 8/4 µm.
@@ -71,6 +73,12 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 **Behavioural loop too slow at a 5 ps step.** The kit buffers' transistors dominated, 4.5 ms per step, about 30 minutes for 2 µs. The loop runs at a 20 ps maximum step, 50 a DCO cycle.
 
 **Singular matrix on the DCO stand-in's phase node.** Its phase source used a conditional expression. The two branches are now blended by the enable level.
+
+## Model and calibration
+
+**Gain normalisation set the loop gain 24% low at the fast corner (model).** A fine-word step with `settle` low moves the ring by about 60% of its static step within 20 ns at typical, and 41% at the fast corner. The rest arrives through the filtered mirror gate over the bias filter's time constant of about 2 µs. With ramps of K = 4 LSB, each ramp took 50 to 100 cycles and counted part of that slow share, so g came out for a gain between the two, and the loop gain at its bandwidth (the fine gain within a cycle) gave a·kp of 0.068 and 1.42 MHz at the fast corner, under the row's 1.5 MHz. With K = 16 LSB a ramp ends within about 0.4 µs, and the cold starts of the model on the three fitted plants gave a·kp of 0.087, 0.089 and 0.077 and 1.85, 1.92 and 1.63 MHz. K = 24 and 32 gave 1.71 and 1.72 MHz at the fast corner, so 16 was kept for its whole-word shift.
+
+**The noise part stopped at the typical and fast corners.** The flicker corner was read as the highest offset where the DCO's phase noise is twice its white floor, and the held ring's density rises again above 100 MHz, so no crossing was found up to 1 GHz. The crossing is now read inside the fit band, 10 kHz to 100 MHz, and a corner above it is reported as such instead of a figure.
 
 ## Whole loop
 

@@ -1,0 +1,72 @@
+# Logic bench
+
+The logic bench runs the RTL of `shevrin_ctrl` in Icarus under cocotb and closes its loops around the model's cycle-by-cycle plant (bias, DCO, divider and TDC), with the parameters fitted to the block runs at each corner (`tests/cases/plant_typical.json`, `plant_slow.json` and `plant_fast.json`). Every figure below comes from the RTL in Icarus with the plant from the model.
+
+## How the plant is closed around the RTL
+
+The reference clock runs at 100 MHz in the testbench top `tests/logic/shevrin_logic_tb.sv`. Just after each falling edge of `clk_ref`, the Python side reads every output of the RTL and hands them to `Plant.advance`, which runs the interval up to the next falling edge. The plant returns the TDC word sampled at the rising edge inside the interval and the times of the rising edges of `div_clk`. The top then drives `tdc_q` 300 ps after that rising edge, as the TDC flops deliver it, and gives `div_clk` real rising and falling edges at the plant's times.
+
+`div_rst_n` is the one output on the rising edge. The plant needs the value that the flop will take half a cycle after the falling edge, so the top reads the flop's input (`div_run`) and hands that over.
+
+Calibration of every N is tens of thousands of reference cycles, so the cases run as six Icarus processes, three at a time. Each process runs one calibration and the cases that follow from it.
+
+## Running the bench
+
+```
+make logic
+```
+
+The same command is the sign-off bench `logic` (one run, no corners, since the RTL does not depend on a process corner). It writes its run folder (Icarus images, one log and one results file for each process) to `$SIGNOFF_DIR`, or to a new folder under `/tmp` when you run it by hand, and prints:
+
+| Figure | Meaning |
+|---|---|
+| `failures` | failed checks of every case, plus failed checks of the reset test |
+| `cases` | cases that ran to their end |
+| `cal_fail_flagged` | 1 when the case whose calibration cannot succeed raised `cal_fail` |
+| `reset_unknowns` | output bits unknown after reset, from the Icarus reset test `tests/reset_tb.sv` |
+
+A failed check is counted in `failures` and printed with the case's name. The command exits non-zero only when a run cannot complete: a missing tool or file, a crash, or a process that ends without a result for each of its cases.
+
+## Cases
+
+| Case | Process | What it checks |
+|---|---|---|
+| `cold_start_typical`, `_slow`, `_fast` | one for each corner | Calibration from the AUTO write ends (`cal_done`) without `cal_fail` and the loop locks at N = 10 within 0.1%. Each stored band is counted with its neighbours on a copy of the plant, as the band search counts them, and must be the one nearest 128 within one count. A hop to every N from 5 to 10 must settle within 0.1% in 2 µs, lock within 20 µs and hold lock |
+| `hop` | typical | 1.0 to 0.6 GHz and back, settled within 0.1% in 2 µs, locked again, and no loss of lock flagged |
+| `loss_of_lock` | typical | A 3 ns reference phase jump while locked must be seen as loss of lock and re-acquired from the presets, without `cal_fail` |
+| `drift_step` | typical | The temperature rises 20 °C over 100 µs while locked at N = 10. Drift tracking must step the band without dropping lock |
+| `hop_after_drift` | typical | After that drift, 1.0 to 0.6 GHz and back, held to the same rules as `hop` |
+| `temperature_jump` | fast | A 15 °C jump while locked at N = 10 (about 10% of f) must be seen as loss of lock and re-acquired without `cal_fail` |
+| `band_residual` | typical plant with two bands moved | The band nearest 1.0 GHz is moved to half its own band step plus one count below target, and its faster neighbour two counts further away. The search must keep that band and the loop must lock at N = 10 |
+| `cal_fail` | typical plant with its fast bands squeezed | The bands faster than band 16 are compressed so that the top fine word stays 1% below 1.0 GHz. Calibration must raise `cal_fail` and record N = 10, and only N = 10, in the failure mask |
+| `registers` | typical | Every writable register and view item is written with four patterns (or one value an N for the tables) and read back, with the clamps of NDIV, TSEL and SAT, and a manual PRESET |
+
+## Results
+
+The last run of the bench on the RTL in this tree gave `failures = 10`, `cases = 11`, `cal_fail_flagged = 1` and `reset_unknowns = 0` (RTL in Icarus, plant from the model).
+
+| Case | Result | Note |
+|---|---|---|
+| `cold_start_typical` | pass | `cal_done` after 59,235 cycles (592 µs) and lock 77 cycles later, the same counts as the Python copy of the logic on the same plant |
+| `cold_start_slow` | pass | `cal_done` after 715 µs |
+| `cold_start_fast` | pass | `cal_done` after 618 µs |
+| `hop` | pass | within 0.1% 0.70 µs after the write down and 0.46 µs after the write up |
+| `loss_of_lock` | pass | lost after 9 cycles, locked again 73 cycles later |
+| `drift_step` | pass | band 5 to 6 over 20 °C, lock held |
+| `hop_after_drift` | fail | see below |
+| `temperature_jump` | fail | see below |
+| `band_residual` | pass | band 5 left 3.4% below 1.0 GHz |
+| `cal_fail` | pass | failure mask holds N = 10 alone |
+| `registers` | pass | 67 checks |
+
+The slowest of the hops to every N in the cold start cases reaches 0.1% in 1.47 µs (fast corner, N = 8). Calibration of every N takes 592 to 715 µs at the three corners, so the specification's stretch row for cold start (200 µs) is missed by the logic's sequence itself.
+
+### Known misses
+
+In `hop_after_drift`, after 20 °C the live drift is -431 LSB, while the band steps stored for N = 6 are 147 and 177 LSB. The hop's preset moves the stored band by one step at most, so the preset integrator clamps at 0 and the loop still runs fast with the fine word at its end. Lock is lost and the band search reruns for N = 6, which locks 80 µs after the write. That rerun sets the drift record back to zero, so the hop back to N = 10 presets the band stored at calibration with no correction, about 10% fast. After the blanking the saturation rule sees loss of lock and the logic re-acquires from the same preset. The pull-in slips cycles: the code alternates between its two saturated ends with a linear code every five or six cycles on average, so the fine word never sits at an end and the band search is not rerun. The re-acquisition time-out of 8,192 cycles then sets `cal_fail` (85 µs after the write), and the loop stays unlocked, 12% fast on average.
+
+In `temperature_jump`, the 15 °C jump moves the ring about 10%. The saturation rule sees loss of lock after 36 cycles, the logic re-acquires from the preset, and the pull-in slips cycles in the same way, so the time-out sets `cal_fail` without a band search and the loop stays unlocked, 11% fast.
+
+## Cost
+
+The whole bench took 152 s of simulation CPU and 59 s of wall time on the 8-core machine with other work running (108 s of CPU on a lighter load). A reference cycle costs 0.2 to 0.3 ms, of which the plant takes about a third. The cold starts take most of it, since every process calibrates every N.
