@@ -18,48 +18,48 @@ First review
    * - R1
      - With no noise the locked loop rests anywhere inside the zero code, so a 5-step reference step overshoots by 2 to 20% and can saturate at the slow corner. The model agreement rows pass or fail by chance.
      - high
-     - The step is 4 TDC steps. The model's step run starts from the transistor state just before the step, and both responses are measured on edge-time phase. The decode of the second review (S2) also removes the zero code.
-     - The loop bench applies the 4-step step in the settling run and at the start of the ten transistor cycles, and measures both on edge-time phase. The model's step run from the transistor state is not built yet, so model_overshoot and model_settling have not run.
+     - The step is 4 TDC steps. The model's step run starts from the settling run's state at the last sample before the step (phase, fine word, integrator and pending code), and both responses are measured on edge-time phase. The decode of the second review (S2) also removes the zero code.
+     - The loop bench applies the 4-step step in the settling run and at the start of the ten transistor cycles, and runs the model's step response from the settling run's state at every corner for model_overshoot and model_settling. The figures are in the datasheet. The step response is tested in ``tests/test_timedomain.py`` (``test_step_response_starts_at_the_step_and_settles``) and its measurement in ``tests/test_loop.py`` (``test_step_response_known_answers``).
    * - R2
      - At the slow corner and N = 10 the one-sided band search keeps a band that needs fine word -30, the loop never locks and ``cal_fail`` never rises.
      - high
-     - The search ends by counting both neighbours and keeps the nearer band. Lock and store times out after 4,096 cycles, tries the adjacent band once and then sets ``cal_fail``.
-     - The search with both neighbours runs in the loop bench's presets (``calibration.search_band``, tested in ``tests/test_calibration.py``). The logic's band search and time-out are not built yet.
+     - The search ends by counting both neighbours and keeps the band nearest 128. Lock and store times out after 8,192 cycles instead of 4,096, as the clamped integrator of R19 needs. It then tries once more on the adjacent band that the integrator points to, and a second time-out sets ``cal_fail`` and the N's bit in the failure mask.
+     - Logic bench: each cold start counts every stored band with its neighbours and requires the nearest, and the cases ``band_residual`` and ``cal_fail`` cover the kept band and the time-out (results in the Logic bench page). ``tests/test_control.py`` (``test_replay_failure``) holds the RTL to its Python copy through a failed calibration. The loop bench's presets use the same search (``calibration.search_band``, tested in ``tests/test_calibration.py``).
    * - R3
      - Registers on the 100 MHz reference see only the beat of a 100 MHz divided clock, so every trial band reads slow.
      - high
-     - A 9-bit counter clocked by ``div_clk`` inside a synchronised window, read through a synchroniser after a done flag.
-     - Not built yet. ``div_clk`` enters ``shevrin_ctrl`` for it.
+     - A counter clocked by ``div_clk`` inside a synchronised window, read after the window has crossed back as a done flag. It has 13 bits instead of 9, because the band steps are counted over 1,024 cycles (R21).
+     - ``tests/test_control.py`` checks the count of a known rate on the Python copy (``test_frequency_count_known_rate``), and its replay tests hold the RTL to the copy on every cycle. The logic bench's cold starts run the counter on the plant's divided clock.
    * - R4
      - The constant-gm current's temperature swing moves the DCO range off the specification (f_low 0.505 GHz at the slow corner).
      - high
      - A 2-bit coarse range (x1, 1.26, 1.59, 2.0) chosen at start-up. The divider counts at 1.2 times the DCO's highest frequency.
-     - DCO bench at three corners (dco_low, dco_high and dco_overlap met on the schematic). The divider's design bench at 2.1 GHz at the slow corner counts correctly, but its duty misses 40 to 60% there. The crossings have not run.
+     - DCO bench at three corners (dco_low, dco_high and dco_overlap met on the schematic). At the crossings of the specification's ranges every other block holds, but the DCO misses dco_high at ss and -40 °C (0.621 GHz) and dco_low at ff, 125 °C and 1.14 V (0.668 GHz), and both misses are open (Crossings of the specification's ranges, schematic). The divider counts correctly at 2.1 GHz at the slow corner, but its duty misses 40 to 60% there, and the miss is on the pending list.
    * - R5
      - A bias filter below 100 kHz is slower than start-up, so the first band-search window sees 25 to 65% of the ring current. Filtering the DAC would cost about 86° of phase.
      - medium
      - Only the bias mirror is filtered, the DAC current joins after the filter, and ``settle`` shorts the filter resistor until calibration ends.
-     - DCO bench: frequency after ``en`` and after a 64-LSB step, with ``settle`` high and low.
+     - DCO bench: frequency after ``en`` and after a 64-LSB step, with ``settle`` high and low. The model's plant carries the bias start and the filter's settling after ``settle`` falls, fitted to block runs at each corner (``tests/test_timedomain.py``, ``test_bias_curves_time_constant``).
    * - R6
      - A hop's first divided edge lands up to 1 ns off, the code saturates for 11 to 16 cycles, and the rule of 8 saturated cycles declares loss of lock on ordinary hops.
      - medium
-     - Both loss-of-lock rules are blanked for 256 cycles after an N write or a preset, re-acquisition keeps the stored presets, and every hop realigns the divider.
-     - Not built yet. The divider's realignment is built (S5).
+     - Both loss-of-lock rules are blanked for 256 cycles after an N write, a preset or a drift step, re-acquisition keeps the stored presets, and every hop realigns the divider.
+     - Logic bench: the cases ``hop`` and ``loss_of_lock`` and the hops to every N in each cold start (results in the Logic bench page). The model's worst hop over ten start phases takes 0.73 µs at typical (model bench, hop_us). The divider's realignment is covered under S5.
    * - R7
      - The CPU budget left out the reruns of block benches, about 223 CPU minutes in all.
      - medium
      - Short DCO points, only the block runs that each bench needs, and ``minutes`` on every bench.
-     - The measured times are in the simulation cost page. They are well above the plan's, because the kit's PSP model costs about 10 µs per transistor and Newton iteration, so the loop runs as the specification's two runs (R12). The last CI run took 33 minutes on 8 cores.
+     - The measured times are in the simulation cost page. They are well above the plan's, because the kit's PSP model costs about 10 µs per transistor and Newton iteration, so the loop runs as the specification's two runs (R12). The last CI run took 33 minutes on 8 cores. The logic bench's own cost is in the Logic bench page.
    * - R8
      - Whole-cycle counts in gain normalisation err by ±7% at the fast corner.
      - low
-     - K = 4 and eight passes with staggered starts.
-     - Not built yet. Until it is, the loop bench sets g from the measured TDC step and DCO gain.
+     - K = 16 and eight passes with staggered starts. A ramp of 4 LSB lasted long enough to count part of the fine step that reaches the ring through the filtered mirror gate, which set g low and the fast corner's bandwidth to 1.42 MHz, so K was raised to 16 (Design failures, Model and calibration).
+     - Model cold starts on the plants fitted at the three corners give a·kp of 0.087, 0.089 and 0.077 and 1.85, 1.92 and 1.63 MHz at typical, slow and fast. The model bench at typical gives g words of 171 to 178 for N = 5 to 10 and 1.854 MHz, 0.59 dB and 74.9° (model). The logic bench's cold starts run the same normalisation in the RTL. The loop bench still sets g from the measured TDC step and DCO gain.
    * - R9
      - A TSPC flop may invert, which would move lock to the falling edge of the divided clock. The flicker corner is the main risk to jitter.
      - low
      - The decode follows the delivered polarity and the TDC bench checks the code's sign.
-     - TDC bench: ``late_code`` is -6.5 at every corner, and the post fails on a non-negative code. The flicker fit is not built yet.
+     - TDC bench: ``late_code`` is -6.5 at every corner, and the post fails on a non-negative code. The model's noise part fits the DCO's flicker noise (``tests/test_noise.py``, ``test_flicker_fit_recovers_its_parts``) and puts its corner at 16.9 MHz at the slow corner (model bench). The jitter row is not met (R16).
 
 Second review
 -------------
@@ -76,23 +76,23 @@ Second review
    * - S1
      - Warming after calibration moves the ring past the fine word's reach. The DCO schematic at band 16 and fine word 256 (range 2, typical process) runs at 640.0 MHz at 25 °C and 689.5 MHz at 38 °C, 7.7% faster, while the fine word spans 593.5 to 684.2 MHz. The fine word reaches its end and the band search then runs on the live tile clock.
      - high
-     - Before the fine word reaches an end, the logic steps one band and shifts the integrator by that band's measured step in the same update. The binary search never follows drift.
-     - The two DCO runs above (``blocks.dco_frequencies`` at 25 and 38 °C). The drift tracking is not built yet and is on the pending list.
+     - Before the fine word reaches an end (integrator at or above 447 LSB or below 64 LSB), the logic steps one band and shifts the integrator by that band's measured step in the same update. The binary search never follows drift.
+     - The two DCO runs above (``blocks.dco_frequencies`` at 25 and 38 °C). The logic bench's case ``drift_step`` (results in the Logic bench page), and ``tests/test_control.py`` (``test_replay_operation``), whose sequence steps a band, cover the tracking.
    * - S2
      - The zero code is a dead zone. At a 60 ps step the loop wanders across it with about 17 ps rms near 1 MHz, which a white-noise budget does not show.
      - high
-     - The decode is count minus 6.5, carried in half steps, so lock sits on a tap edge. Quantisation jitter and the effective loop gain will come from time-domain model runs with DCO noise injected.
-     - The decode is built and checked in ``tests/filter_tb.sv``. The noise part of the model is not built yet.
+     - The decode is count minus 6.5, carried in half steps, so lock sits on a tap edge. Quantisation jitter comes from a cycle model with the TDC bench's thresholds, the logic's own filter and DCO noise injected. Bandwidth and peaking still come from the linear loop gain (T2).
+     - ``tests/filter_tb.sv`` checks the decode, and ``tests/test_noise.py`` the cycle model (``test_tdc_word_and_decode_agree_on_sign``, ``test_cycle_model_pulls_a_frequency_offset_back_into_lock``). The jitter row is not met (R16, R18).
    * - S3
      - A hop after drift reloads a stale preset, blanking ends while the phase still slips, and a second failure sets ``cal_fail``.
      - high
-     - Correct the new N's preset by the old N's drift since calibration, and blank the saturation rule after a preset until first lock or 4,096 cycles.
-     - Not built yet, on the pending list.
+     - A hop while locked records the old N's drift since calibration, and the new N's preset adds it, moving one band by its stored step when the sum leaves the drift margin. Both loss-of-lock rules are blanked for 256 cycles after the preset. A re-acquisition is then judged by the fine word's ends and a time-out of 8,192 cycles alone, instead of blanking the saturation rule until first lock or 4,096 cycles, because a pull-in saturates the code for thousands of cycles.
+     - The logic bench's case ``hop_after_drift`` (results in the Logic bench page). The model's hop after +20 °C takes 0.58 µs at typical (model bench).
    * - S4
      - Picking the range at N = 7 accepts band 16 anywhere from 620 to 780 MHz and leaves N = 5 with 1.8% of margin.
      - medium
      - The range is picked at N = 6 (count nearest 128, band 16 nearest 600 MHz), which puts band 16 between 531 and 669 MHz.
-     - DCO bench and the loop bench's presets use the N = 6 rule. Band 16 in the picked range: 640, 623 and 575 MHz at the typical, slow and fast corners.
+     - The logic's range step, the DCO bench and the loop bench's presets use the N = 6 rule (``tests/test_calibration.py``, ``test_pick_range_nearest_either_side``), and the replay tests hold the RTL's range step to its Python copy. Band 16 in the picked range is 640, 623 and 575 MHz at the typical, slow and fast corners.
    * - S5
      - The divider's reset is released from a reference edge, asynchronously to the DCO clock, so its flops can leave reset on different clocks.
      - medium
@@ -117,12 +117,12 @@ The TDC line differs from the plan. A TSPC flop needs about 80 ps more setup for
      - With the plan's decode (count 6 is the zero code) the dead zone at the slow corner is ±42.6 ps. DCO thermal noise alone wanders across it in about 570 cycles, and a cycle-level loop gives 22 to 24 ps of integrated jitter at the slow corner against the specification's 15 ps.
      - high
      - The decode is count minus 6.5 in half steps (S2). The code range is -6 to +5 steps, and the lock window is counts 6 and 7.
-     - ``tests/filter_tb.sv`` checks the decode. The datasheet states the range and lock window.
+     - ``tests/filter_tb.sv`` checks the decode. The datasheet states the range and lock window. The jitter row is not met, with jitter_ps at 30.8 ps at the slow corner (model bench), and is on the pending list.
    * - T2
      - In lock the TDC reports only counts 6 and 7, so it acts as a two-level detector. The noiseless loop limit-cycles by 18 ps peak to peak at the slow corner, and with 3 ps of reference phase modulation the closed loop reads +1.1 dB at 2 MHz and +5.7 dB at 8 MHz where the linear model gives -3.8 and -13.8 dB. The model's bandwidth and peaking do not describe the locked loop's small-signal response.
      - medium
-     - Carry the two-level detector, with its noise-dependent gain, and the limit cycle in the model's phase-domain part, and rework the noise budget with the measured steps (85 ps at the slow corner gives 5.8 ps of quantisation alone). If the rows are then missed, lower the loop gain in lock or add a dither of about one step.
-     - Not built yet. The model's noise part is on the pending list.
+     - The noise part's cycle model carries the TDC bench's thresholds and saturation, so it has the two-level detector and its limit cycle, and jitter_ps takes the larger of its result and the phase-domain estimate. Bandwidth and peaking still come from the linear loop gain, and neither a lower loop gain in lock nor a dither is built.
+     - ``tests/test_noise.py`` for the cycle model. The jitter row is not met (R16), and both it and the two-level loop gain are on the pending list.
    * - T3
      - Logic written from the plan's sentence that odd taps arrive inverted would un-invert the wrong half, flip the code's sign and lock on the falling edge of the divided clock.
      - low
@@ -151,28 +151,28 @@ The first landed loop was reviewed with its netlists, logic, benches, pending li
    * - R10
      - The loop started before the DCO's bias node had charged. The ring ran at 713, 941 and 976 MHz in successive 50 ns windows, the divided edge came 5 ns late and the phase slipped a whole reference cycle.
      - high
-     - The loop runs start from the operating point with the bias already on, as the sequencer's 2 µs wait leaves it.
-     - Ten transistor cycles of the loop bench: bias and ``settle`` are on from the operating point at every corner. The model's cold start is not built yet.
+     - The loop runs start from the operating point with the bias already on, as the sequencer's 2 µs wait leaves it, and the model's cold start carries the bias time constant.
+     - Ten transistor cycles of the loop bench: bias and ``settle`` are on from the operating point at every corner. The model's plant carries the bias start fitted to a block run (``tests/test_timedomain.py``, ``test_bias_start_slows_the_ring``), and its cold start takes 593 µs at typical (model bench). The stretch row for cold start (200 µs) is missed, because calibrating every N takes that long.
    * - R11
      - Saturated codes wound the integrator up by 5.6 LSB at typical and 30 LSB at slow, and with ki = kp/128 the tail held the phase more than 1.5 steps off for the whole run.
      - high
-     - On a saturated code the integrator takes the largest unsaturated code. kshift stays 7 until the model's time-domain part weighs kshift = 6.
+     - On a saturated code the integrator takes the largest unsaturated code. kshift stays 7, and no run has weighed kshift = 6.
      - ``tests/filter_tb.sv`` checks the integrator on counts 0 and 12. The settling run locks from a 10-step error within about 10 cycles at every corner.
    * - R12
      - 0.5 µs of the whole transistor loop took 2,471 s of CPU, so a settling run would take hours a corner, and CI took 74 minutes.
      - high
      - The specification's two runs: the settling run with the oscillator and divider fitted to their block runs, and ten reference cycles with every block as transistors, started in lock, giving lock_count, lock_sign, spur, power and duty.
-     - Loop bench at every corner. CPU minutes are in the simulation cost page.
+     - Loop bench at every corner, with the model's step response run from the state of each run (R1, R22). CPU minutes are in the simulation cost page.
    * - R13
      - The DCO runs 7.7% faster at 38 °C than at 25 °C at fixed codes, more than the fine span.
      - high
-     - Drift tracking by stored band steps, and hop presets corrected by the drift since calibration.
-     - Not built yet, on the pending list.
+     - Drift tracking by stored band steps, and hop presets corrected by the drift since calibration, in the logic and in the model. The model bench prints the DCO's temperature coefficient at every corner.
+     - The logic bench's cases ``drift_step``, ``hop_after_drift`` and ``temperature_jump`` (results in the Logic bench page). The model's hop after +20 °C takes 0.58 µs at typical (model bench). The coefficient is 0.33 to 0.99 %/°C over the corners and crossings (Crossings of the specification's ranges, schematic), so tracking is needed at every corner.
    * - R14
      - Calibration with ``settle`` high and operation with it low differ by about 14 LSB and 1.6 times in fine gain.
      - high
-     - Calibrate in the operating state, or show both states equal.
-     - Not built yet. Both loop runs and the block runs that fit them keep ``settle`` high, so they agree with each other.
+     - Calibration runs in the operating state. ``settle`` falls after the band search, and the band steps, lock and store and gain normalisation follow with it low.
+     - The logic bench's cold starts, on plants that carry the frequency shift and fine-gain change of ``settle`` fitted at each corner (``tests/test_timedomain.py``, ``test_frequency_follows_words_settle_and_temperature``). Both loop bench runs and the block runs that fit them still keep ``settle`` high, so they agree with each other but not with the operating state.
    * - R15
      - The tile clock's duty is 61.6%, because it comes from ring stage one through one squaring inverter.
      - medium
@@ -181,8 +181,8 @@ The first landed loop was reviewed with its netlists, logic, benches, pending li
    * - R16
      - The TDC step is two inverter delays, 85 ps at the slow corner, which raises TDC quantisation to about 5.8 ps of jitter.
      - low
-     - None needed: the budget still closes near 9 ps.
-     - TDC bench at every corner. The noise part of the model is not built yet.
+     - None to the TDC. The model's noise part now carries quantisation with the measured step, and the jitter no longer closes near 9 ps.
+     - TDC bench at every corner. The model bench gives jitter_ps of 50.6 ps at typical and 30.8 ps at the slow corner, and the DCO's L(1 MHz) is -77.5 dBc/Hz at typical, of which the PMOS bias rail ``psum`` alone gives -77.7 dBc/Hz (model). At the slow corner L(1 MHz) is -81.3 dBc/Hz. The jitter row is not met and is on the pending list.
    * - R17
      - The spur row was read on a loop that had not locked.
      - low
@@ -192,24 +192,24 @@ The first landed loop was reviewed with its netlists, logic, benches, pending li
      - A decode with a zero code lets the phase wander across a whole step, which gives 24 ps of jitter in a cycle model.
      - high
      - The decode has no zero code, and ``jitter_ps`` takes the larger of the phase-domain and cycle-model estimates.
-     - ``tests/filter_tb.sv`` checks the decode. The jitter estimates are not built yet.
+     - ``tests/filter_tb.sv`` checks the decode, and ``tests/test_noise.py`` both estimates. The model bench at typical gives 50.6 ps from the phase domain and 40.2 ps from the cycle model, so jitter_ps is 50.6 ps (model). The jitter row is not met (R16).
    * - R19
      - Holding the integrator on saturated codes stops acquisition of a target 2.5% from the kept band.
      - high
      - The integrator takes the clamped linear code on a saturated code, and the lock time-out is 8,192 cycles.
-     - ``tests/filter_tb.sv`` for the integrator. Lock-and-store and its time-out are not built yet.
+     - ``tests/filter_tb.sv`` for the integrator. The logic's lock and store and its time-out run in the logic bench's cold starts, and its case ``band_residual`` starts the loop from a band about half a step off target (results in the Logic bench page).
    * - R20
      - Calibration starts while the bias filter still moves, and the sum of the two counts reads the gain low by e²/K².
      - high
-     - Wait five filter time constants after ``settle`` falls, and take a from the sum of the two rates.
-     - Not built yet, on the pending list.
+     - After ``settle`` falls the logic waits WAIT + 1 cycles, 1,025 by default, about five of the bias filter's 2 µs time constants. It takes a from the sum of the rates 2^18/T of the rising and falling ramps.
+     - The logic bench's cold starts, on plants that carry the filter's settling after ``settle`` falls. ``tests/test_control.py`` (``test_replay_operation``) holds the RTL to its Python copy through the wait and the gain ramps.
    * - R21
      - A band step known only to 0.78% keeps the clock over 0.1% off for 4.6 µs after a drift step.
      - high
-     - Measure each stored band's steps and the fine span with 1,024-cycle counts, and blank loss of lock after a drift step.
-     - Not built yet, on the pending list.
+     - At calibration the logic counts each stored band at fine words 256, 0 and 511 and both neighbours at 256 over 1,024 cycles, and stores the steps down and up in fine LSB for each N. Both loss-of-lock rules are blanked for 256 cycles after a drift step.
+     - The logic bench's case ``drift_step`` (results in the Logic bench page), and ``tests/test_control.py`` (``test_replay_operation``), whose sequence steps a band.
    * - R22
      - No run compared the transistor oscillator's loop response with the model, so a fine gain read in the wrong state would pass.
      - medium
-     - The ten transistor cycles start with the 4-step reference step, and the model started from the same state is held to them (model_transistor).
-     - The cycles carry the step at every corner. The model's run from their state is not built yet, so model_transistor is on the pending list.
+     - The ten transistor cycles start with the 4-step reference step, and the model started from the state at their first sample is held to their edge-time phase (model_transistor).
+     - The loop bench runs the cycles and the model from their state at every corner. The figures are in the datasheet.

@@ -49,7 +49,7 @@ def steady(late, early):
 
 
 def test_cycle_errors_known_answers_and_sign():
-    errors, samples = loop.cycle_errors(*record(steady(0.9, 0.6)), VDD / 2, STEP)
+    errors, samples, _ = loop.cycle_errors(*record(steady(0.9, 0.6)), VDD / 2, STEP)
     print(f"start {errors[0]:.2f}, last {errors[-2]:.2f} {errors[-1]:.2f}")
     assert errors.size == 40 and samples.size == 40
     assert errors[0] == pytest.approx(-6.0, abs=0.02)

@@ -278,6 +278,7 @@ def block_runs(folder, divider=False):
           f"reference buffer {tdc['ref_delay'] * 1e12:.1f} ps", flush=True)
     gain = loopgain.gain_word(dco["lsb_share"], step)
     runs = {**dco, "step": step, "gain": gain, "lock_offset": float(tdc["thresholds"][6]),
+            "thresholds": [float(value) for value in tdc["thresholds"]],
             "ref_delay": tdc["ref_delay"]}
     if timing is None:
         return runs

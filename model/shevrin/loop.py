@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, cosim, measure
+from . import blocks, cosim, measure, timedomain
 from .loopgain import KI_SHIFT, KP_WORD, REFERENCE_PERIOD
 from .tdc_bench import INVERTED
 
@@ -21,6 +21,7 @@ LOCK_COUNT = 6
 LOCK_CYCLES = 30
 STEP_STEPS = 4.0
 SETTLED_STEPS = 1.5
+SATURATION = 32
 
 # settling run: loop closed at this cycle, with the first divided edge aimed this many steps late
 SETTLING_LOOP_AT = 17
@@ -139,7 +140,7 @@ def deck(title, netlist, reference, end, max_step, vectors, driven=(), before=()
 def presets(runs, integ, loop_at):
     """The logic's presets for a run."""
     return {"range": runs["range"], "n": N, "band": runs["band"], "integ": integ, "gain": runs["gain"],
-            "kp": KP_WORD, "kshift": KI_SHIFT, "loop_at": loop_at}
+            "kp": KP_WORD, "kshift": KI_SHIFT, "saturation": SATURATION, "loop_at": loop_at}
 
 
 def release_time(runs, edges, loop_at):
@@ -174,9 +175,71 @@ def settling_run(folder, runs):
     t, columns = measure.read_wrdata(folder / "loop.txt")
     if columns.shape[1] != len(SETTLING_VECTORS):
         raise ValueError(f"the settling record holds {columns.shape[1]} vectors, not {len(SETTLING_VECTORS)}")
-    errors, samples = cycle_errors(t, columns[:, 0], columns[:, 1], columns[:, 2:14], vdd / 2, step)
+    errors, samples, offsets = cycle_errors(t, columns[:, 0], columns[:, 1], columns[:, 2:14], vdd / 2, step)
     np.savetxt(folder / "lock_errors.txt", np.column_stack([samples, errors]), fmt="%.6g")
-    return settling_figures(errors, samples, edge_at_node(step_at, runs, edges))
+    step_time = edge_at_node(step_at, runs, edges)
+    figures = settling_figures(errors, samples, step_time)
+
+    # run the model from the state at the last sample before the step
+    last = int(np.nonzero(samples < step_time)[0][-1])
+    after = errors[last + 1:]
+    trace = read_trace(folder / "cosim_trace.txt")
+    state = model_state(runs, trace, samples[last], offsets[last])
+    lock = float(np.mean(offsets + errors * step))
+    predicted = timedomain.step_response(model_params(runs), state, after.size, STEP_STEPS, lock)
+    np.savetxt(folder / "model_errors.txt", np.column_stack([samples[last + 1:], after, predicted]), fmt="%.6g")
+    overshoot, settling = step_response(predicted, STEP_STEPS, after.size - LOCK_CYCLES)
+    print(f"model from the state before the step: overshoot {overshoot:.1f}%, {settling} cycles", flush=True)
+    return {**figures, "model_overshoot_pct": overshoot, "model_settling_cycles": settling,
+            "overshoot_error_pct": relative_error(overshoot, figures["step_overshoot_pct"]),
+            "settling_error_pct": relative_error(settling, figures["step_settling_cycles"])}
+
+
+def relative_error(model, transistors):
+    """The model's error against the transistors, in percent of the transistors' figure.
+
+    Two responses that both show none of a figure agree exactly."""
+    if transistors == 0:
+        if model == 0:
+            return 0.0
+        raise ValueError(f"the model gives {model:g} where the transistors give 0, so no relative error exists")
+    return 100.0 * abs(model - transistors) / abs(transistors)
+
+
+def model_params(runs):
+    """The model's plant at this corner, with its DCO as the straight line that the stand-in uses."""
+    f_fit = runs["f_fit"]
+    return timedomain.PlantParams(
+        corner=os.environ.get("SIGNOFF_CORNER", ""), temperature=float(os.environ.get("SIGNOFF_TEMP", 25)),
+        crange=0, range_scale=[1.0] * 4, band_frequencies=[f_fit] * 32, lsb_share_high=runs["lsb_share"],
+        lsb_share_low=runs["lsb_share"], settle_shift=0.0, tempco=0.0, thresholds=runs["thresholds"],
+        step=runs["step"], ref_delay=runs["ref_delay"], div_delay=runs["div_delay"],
+        logic_delay=runs["logic_delay"], start_times=[0.0, 1.0], start_shares=[1.0, 1.0],
+        settle_times=[0.0, 1.0], settle_shares=[1.0, 1.0], filter_tau=1e-6, kick_share=0.0).check()
+
+
+def logic_state(trace, sample):
+    """The filter at a sample: the fine word acting there, the integrator, and the code that the
+    logic applies at its next falling edge (none while the loop is still open).
+
+    The trace prints each falling edge's values before that edge updates them, so the first row
+    after the sample holds the word and integrator set one edge earlier, and the row after it the
+    code captured in between."""
+    rows = np.nonzero((trace[:, 0] > sample) & (trace[:, 0] < sample + REFERENCE_PERIOD))[0]
+    if rows.size != 1 or rows[0] + 1 >= trace.shape[0]:
+        raise ValueError(f"no single trace row follows the sample at {sample * 1e9:.2f} ns")
+    row = rows[0]
+    applied = trace[row + 1, 4] != trace[row, 4]
+    return {"fine": int(trace[row, 3]), "integ": int(round(trace[row, 4] * 1024)),
+            "code": int(trace[row + 1, 2]) if applied else 0}
+
+
+def model_state(runs, trace, sample, offset):
+    """The loop's state at one sample, as the model's step response starts from it."""
+    return {"offset": float(offset), **logic_state(trace, sample), "band": runs["band"], "n": N,
+            "gain": runs["gain"], "kp": KP_WORD, "kshift": KI_SHIFT, "saturation": SATURATION,
+            "settle": 1, "f_fit": runs["f_fit"], "fine_fit": runs["fine_fit"],
+            "lsb_hz": runs["lsb_share"] * runs["f_fit"]}
 
 
 def settling_figures(errors, samples, step_time):
@@ -212,7 +275,8 @@ def step_response(errors, size, cycles=None):
 
 
 def cycle_errors(t, ref, div, taps, level, step):
-    """Phase error of every sampled cycle in TDC steps, and the reference edge of each sample."""
+    """Phase error of every sampled cycle in TDC steps, the reference edge of each sample, and the
+    divided edge less that reference edge."""
     ref_rises = measure.crossings(t, ref, level, "rise")
     ref_falls = measure.crossings(t, ref, level, "fall")
     div_rises = measure.crossings(t, div, level, "rise")
@@ -225,7 +289,7 @@ def cycle_errors(t, ref, div, taps, level, step):
     following = np.searchsorted(ref_falls, samples)
     inside = following < ref_falls.size
     counts = measure.tap_counts(t, taps, ref_falls[following[inside]], level, INVERTED)
-    return measure.lock_errors(offsets[inside], counts, step, LOCK_COUNT), samples[inside]
+    return measure.lock_errors(offsets[inside], counts, step, LOCK_COUNT), samples[inside], offsets[inside]
 
 
 def cycles_plan(runs):
@@ -312,7 +376,7 @@ def transistor_cycles(folder, runs):
     if columns.shape[1] != len(CYCLES_VECTORS):
         raise ValueError(f"the cycles record holds {columns.shape[1]} vectors, not {len(CYCLES_VECTORS)}")
     trace = read_trace(folder / "cosim_trace.txt")
-    return cycles_figures(t, columns, trace, vdd, step, edge_at_node(first, runs, edges) - 1e-9)
+    return cycles_figures(t, columns, trace, vdd, runs, edge_at_node(first, runs, edges) - 1e-9)
 
 
 def read_trace(path):
@@ -350,16 +414,26 @@ def corrections(trace, samples, codes):
     return np.array(result)
 
 
-def cycles_figures(t, columns, trace, vdd, step, start):
-    """Count, sign, spur, power and duty of the transistor cycles."""
+def ring_frequency(t, clk, level, sample):
+    """The ring's frequency from its rising edges in the 4.5 ns after a sample."""
+    edges = measure.crossings(t, clk, level, "rise")
+    inside = edges[(edges >= sample) & (edges <= sample + 0.45 * REFERENCE_PERIOD)]
+    if inside.size < 3:
+        raise ValueError(f"the ring shows {inside.size} edges after the sample at {sample * 1e9:.2f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def cycles_figures(t, columns, trace, vdd, runs, start):
+    """Count, sign, spur, power and duty of the transistor cycles, and the model from their start."""
     level = vdd / 2
+    step = runs["step"]
     keep = t >= start
     ref, div, taps = columns[:, 0], columns[:, 1], columns[:, 2:14]
     clk, out = columns[:, 14], columns[:, 15]
     supply_current = -(columns[:, 16] + columns[:, 17])
 
     # phase errors and the taps each sample read
-    errors, samples = cycle_errors(t[keep], ref[keep], div[keep], taps[keep], level, step)
+    errors, samples, offsets = cycle_errors(t[keep], ref[keep], div[keep], taps[keep], level, step)
     ref_falls = measure.crossings(t, ref, level, "fall")
     counts = measure.tap_counts(t, taps, ref_falls[np.searchsorted(ref_falls, samples)], level, INVERTED)
     codes = np.where(counts == 0, np.nan, np.where(counts == 12, np.nan, 2 * counts - 13))
@@ -369,10 +443,21 @@ def cycles_figures(t, columns, trace, vdd, step, start):
         raise ValueError(f"only {samples.size} samples in the transistor cycles")
     fine_corrections = corrections(trace, samples[:CYCLES], codes[:CYCLES])
 
+    # Run the model from the first sample through the same reference step. The ring's frequency
+    # there is part of the state, since it is still settling from its start, so it is read from
+    # its own edges in the half cycle before the fine word first changes.
+    state = model_state(runs, trace, samples[0], offsets[0])
+    state["f_fit"], state["fine_fit"] = ring_frequency(t, clk, level, samples[0]), state["fine"]
+    lock = float(np.mean(offsets + errors * step))
+    predicted = timedomain.step_response(model_params(runs), state, CYCLES, STEP_STEPS, lock)
+    print("cycles against the model, steps: " + " ".join(f"{measured:.2f}/{model:.2f}" for measured, model
+                                                       in zip(errors[1:CYCLES + 1], predicted)), flush=True)
+
     # spur, power and duty over the ten cycles from the first sample
     window = (t >= samples[0]) & (t <= samples[0] + CYCLES * REFERENCE_PERIOD)
     out_edges = measure.crossings(t[window], out[window], level, "rise")
     return {"start_error_steps": float(errors[0]),
+            "cycles_error_pct": relative_error(predicted[CYCLES - 1], errors[CYCLES]),
             "count_errors": measure.count_errors(measure.crossings(t, clk, level, "rise"),
                                                  measure.crossings(t[keep], div[keep], level, "rise"), N),
             "sign_errors": measure.sign_errors(errors[:CYCLES], fine_corrections),
