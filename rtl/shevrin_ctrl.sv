@@ -77,10 +77,12 @@ module shevrin_ctrl (
   localparam logic [4:0] FINISH          = 5'd22;
   localparam logic [4:0] PRESET          = 5'd23;
   localparam logic [4:0] OPERATE         = 5'd24;
+  localparam logic [4:0] PRESET_STEP     = 5'd25;
 
   localparam logic [5:0]  SATURATION_MAX = 6'd56;
   localparam logic [18:0] INTEG_CENTRE   = 19'd262144;
   localparam logic [18:0] INTEG_TOP      = 19'd523264;
+  localparam logic [18:0] INTEG_NEAR_TOP = 19'd522240;
   localparam logic [12:0] COUNT_TARGET   = 13'd128;
   localparam logic [15:0] BIAS_CYCLES    = 16'd200;
   localparam logic [15:0] LOCK_CYCLES    = 16'd8192;
@@ -117,6 +119,7 @@ module shevrin_ctrl (
   logic [7:0]         table_gain [5:0];
   logic [8:0]         table_down [5:0];
   logic [8:0]         table_up [5:0];
+  logic signed [23:0] table_offset [5:0];
   logic [7:0]         gain;
   logic [7:0]         kp;
   logic [3:0]         kshift;
@@ -160,6 +163,8 @@ module shevrin_ctrl (
   logic [5:0]         fail_mask;
   logic signed [23:0] drift;
   logic signed [23:0] anchor;
+  logic signed [23:0] step_level;
+  logic [4:0]         step_band;
 
   // Sequencer outputs and commands for the next update
   logic               seq_bias;
@@ -215,13 +220,15 @@ module shevrin_ctrl (
   logic [29:0]        rate_product;
   logic               in_window;
   logic               saturated;
-  logic               fine_at_end;
+  logic               integ_at_end;
   logic               loss_saturated;
   logic               loss_end;
   logic signed [23:0] live_drift;
-  logic signed [23:0] preset_base;
+  logic [4:0]         source_band;
+  logic signed [23:0] source_level;
   logic signed [23:0] preset_shifted;
   logic [4:0]         preset_band;
+  logic               preset_again;
   logic [18:0]        preset_integ;
   logic [8:0]         step_down;
   logic [8:0]         step_up;
@@ -284,26 +291,36 @@ module shevrin_ctrl (
     // Lock and loss of lock
     in_window = code == 8'sd1 || code == -8'sd1;
     saturated = saturated_low || saturated_high;
-    fine_at_end = fine == 9'd0 || fine == 9'd511;
+    integ_at_end = integ < 19'd1024 || integ >= INTEG_NEAR_TOP;
     loss_saturated = saturated && saturated_run == 4'd7;
-    loss_end = fine_at_end && end_run == 5'd15;
+    loss_end = integ_at_end && end_run == 5'd15;
     live_drift = $signed({5'b0, integ}) - anchor;
     step_down = table_down[live_index];
     step_up = table_up[live_index];
 
-    // Preset of the target N, moved by the drift and by one band if that leaves the margin
-    preset_base = $signed({5'b0, table_integ[target_index]}) + drift;
-    if (preset_base > $signed({5'b0, DRIFT_HIGH, 10'b0}) && table_band[target_index] != 5'd0
-        && table_down[target_index] != 9'd0) begin
-      preset_band = table_band[target_index] - 5'd1;
-      preset_shifted = preset_base - $signed({5'b0, table_down[target_index], 10'b0});
-    end else if (preset_base < $signed({5'b0, DRIFT_LOW, 10'b0}) && table_band[target_index] != 5'd31
-                 && table_up[target_index] != 9'd0) begin
-      preset_band = table_band[target_index] + 5'd1;
-      preset_shifted = preset_base + $signed({5'b0, table_up[target_index], 10'b0});
+    // Preset of the target N, moved by the drift and by one band a cycle until it is inside the
+    // margins. Every step reuses the stored step of the N's own band, as drift tracking does.
+    if (state == PRESET) begin
+      source_band = table_band[target_index];
+      source_level = $signed({5'b0, table_integ[target_index]}) + table_offset[target_index] + drift;
     end else begin
-      preset_band = table_band[target_index];
-      preset_shifted = preset_base;
+      source_band = step_band;
+      source_level = step_level;
+    end
+    if (source_level > $signed({5'b0, DRIFT_HIGH, 10'b0}) && source_band != 5'd0
+        && table_down[target_index] != 9'd0) begin
+      preset_band = source_band - 5'd1;
+      preset_shifted = source_level - $signed({5'b0, table_down[target_index], 10'b0});
+      preset_again = preset_shifted > $signed({5'b0, DRIFT_HIGH, 10'b0}) && preset_band != 5'd0;
+    end else if (source_level < $signed({5'b0, DRIFT_LOW, 10'b0}) && source_band != 5'd31
+                 && table_up[target_index] != 9'd0) begin
+      preset_band = source_band + 5'd1;
+      preset_shifted = source_level + $signed({5'b0, table_up[target_index], 10'b0});
+      preset_again = preset_shifted < $signed({5'b0, DRIFT_LOW, 10'b0}) && preset_band != 5'd31;
+    end else begin
+      preset_band = source_band;
+      preset_shifted = source_level;
+      preset_again = 1'b0;
     end
     if (preset_shifted < 0)
       preset_integ = '0;
@@ -335,6 +352,7 @@ module shevrin_ctrl (
         table_gain[k]  <= 8'd64;
         table_down[k]  <= '0;
         table_up[k]    <= '0;
+        table_offset[k] <= '0;
       end
       state          <= IDLE;
       timer          <= '0;
@@ -371,6 +389,8 @@ module shevrin_ctrl (
       fail_mask      <= '0;
       drift          <= '0;
       anchor         <= '0;
+      step_level     <= '0;
+      step_band      <= '0;
       locked         <= 1'b0;
       cal_done       <= 1'b0;
       cal_fail       <= 1'b0;
@@ -464,6 +484,8 @@ module shevrin_ctrl (
         halted      <= 1'b0;
         rerun       <= 1'b0;
         drift       <= '0;
+        for (int k = 0; k < 6; k++)
+          table_offset[k] <= '0;
       end else if (stop || !auto_mode) begin
         // Return the outputs to the register port
         state       <= IDLE;
@@ -698,7 +720,9 @@ module shevrin_ctrl (
               table_integ[cal_index] <= integ;
               table_band[cal_index]  <= band;
               if (rerun) begin
-                state <= FINISH;
+                // Keep the drift record for the other N and cancel it for this one
+                table_offset[cal_index] <= -drift;
+                state                   <= FINISH;
               end else begin
                 seq_run  <= 1'b0;
                 offset   <= -6'sd4;
@@ -849,36 +873,40 @@ module shevrin_ctrl (
               timer <= timer + 16'd1;
             end
 
-          // Record the calibration as the drift reference
+          // Leave a rerun still judged as a re-acquisition
           FINISH: begin
             cal_done <= 1'b1;
-            drift    <= '0;
             rerun    <= 1'b0;
-            failures <= 1'b0;
-            searched <= 1'b0;
             state    <= PRESET;
           end
 
           // Preset band, integrator and g of the target N, hold the divider one cycle
-          PRESET: begin
-            band_load     <= 1'b1;
-            band_value    <= preset_band;
-            jump          <= 1'b1;
-            jump_value    <= preset_integ;
-            anchor        <= $signed({5'b0, preset_integ}) - drift;
-            gain          <= table_gain[target_index];
-            n_sel         <= target_n;
-            seq_div_run   <= 1'b0;
-            seq_run       <= 1'b0;
-            hold          <= 2'd3;
-            timer         <= '0;
-            blank         <= BLANK_CYCLES;
-            locked        <= 1'b0;
-            lock_count    <= '0;
-            saturated_run <= '0;
-            end_run       <= '0;
-            state         <= OPERATE;
-          end
+          PRESET, PRESET_STEP:
+            if (write_ndiv || write_preset) begin
+              state <= PRESET;
+            end else if (preset_again) begin
+              step_band  <= preset_band;
+              step_level <= preset_shifted;
+              state      <= PRESET_STEP;
+            end else begin
+              band_load     <= 1'b1;
+              band_value    <= preset_band;
+              jump          <= 1'b1;
+              jump_value    <= preset_integ;
+              anchor        <= $signed({5'b0, preset_integ}) - drift;
+              gain          <= table_gain[target_index];
+              n_sel         <= target_n;
+              seq_div_run   <= 1'b0;
+              seq_run       <= 1'b0;
+              hold          <= 2'd3;
+              timer         <= '0;
+              blank         <= BLANK_CYCLES;
+              locked        <= 1'b0;
+              lock_count    <= '0;
+              saturated_run <= '0;
+              end_run       <= '0;
+              state         <= OPERATE;
+            end
 
           OPERATE: begin
             seq_div_run <= 1'b1;
@@ -903,7 +931,7 @@ module shevrin_ctrl (
             // Count saturated codes and fine words at an end
             if (blank == 9'd0 && seq_run) begin
               saturated_run <= saturated ? ((saturated_run == 4'd7) ? saturated_run : saturated_run + 4'd1) : 4'd0;
-              end_run <= fine_at_end ? ((end_run == 5'd15) ? end_run : end_run + 5'd1) : 5'd0;
+              end_run <= integ_at_end ? ((end_run == 5'd15) ? end_run : end_run + 5'd1) : 5'd0;
             end
 
             if (write_ndiv || write_preset) begin
@@ -915,12 +943,26 @@ module shevrin_ctrl (
               halted   <= 1'b0;
               state    <= PRESET;
             end else if (failures && !halted && timer == LOCK_CYCLES - 16'd1) begin
-              cal_fail              <= 1'b1;
-              fail_mask[live_index] <= 1'b1;
-              halted                <= 1'b1;
+              // A pull-in that slips cycles never leaves the integrator at an end, so the
+              // time-out reruns the band search before it gives up
+              if (searched) begin
+                cal_fail              <= 1'b1;
+                fail_mask[live_index] <= 1'b1;
+                halted                <= 1'b1;
+              end else begin
+                timer    <= '0;
+                failures <= 1'b1;
+                searched <= 1'b1;
+                rerun    <= 1'b1;
+                cal_n    <= target_n;
+                low      <= 5'd0;
+                high     <= 5'd31;
+                seq_run  <= 1'b0;
+                state    <= SEARCH_ISSUE;
+              end
             end else if (blank == 9'd0 && seq_run && !halted
                          && (loss_end || (loss_saturated && !failures))) begin
-              // Pull-in saturates the code, so a re-acquisition is judged by the fine word's ends
+              // Pull-in saturates the code, so a re-acquisition is judged by the integrator's ends
               // and by the lock time-out alone
               lost   <= 1'b1;
               locked <= 1'b0;

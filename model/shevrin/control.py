@@ -24,11 +24,11 @@ STATE_NAMES = ["IDLE", "BIAS", "RANGE_ISSUE", "RANGE_WAIT", "RANGE_DONE", "SEARC
                "SEARCH_WAIT", "NEIGHBOUR_ISSUE", "NEIGHBOUR_WAIT", "SETTLE_WAIT", "STEP_ISSUE",
                "STEP_WAIT", "STEP_DIVIDE", "STEP_QUOTIENT", "LOCK_START", "LOCK_RUN", "GAIN_FIRST",
                "GAIN_DWELL", "GAIN_RAMP", "GAIN_DIVIDE", "GAIN_CALC", "GAIN_QUOTIENT", "FINISH",
-               "PRESET", "OPERATE"]
+               "PRESET", "OPERATE", "PRESET_STEP"]
 (IDLE, BIAS, RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
  NEIGHBOUR_WAIT, SETTLE_WAIT, STEP_ISSUE, STEP_WAIT, STEP_DIVIDE, STEP_QUOTIENT, LOCK_START,
  LOCK_RUN, GAIN_FIRST, GAIN_DWELL, GAIN_RAMP, GAIN_DIVIDE, GAIN_CALC, GAIN_QUOTIENT, FINISH,
- PRESET, OPERATE) = range(len(STATE_NAMES))
+ PRESET, OPERATE, PRESET_STEP) = range(len(STATE_NAMES))
 
 # Sequence constants, as in the RTL
 COUNT_TARGET = 128
@@ -43,7 +43,8 @@ DRIFT_LOW = 64
 GAIN_NUMERATOR = 1124500528
 GAIN_OFFSET = 16
 SETTLE_WAIT_RESET = 1024
-TABLES = ("table_band", "table_integ", "table_gain", "table_down", "table_up")
+INTEG_NEAR_TOP = 510 << 10
+TABLES = ("table_band", "table_integ", "table_gain", "table_down", "table_up", "table_offset")
 
 
 @dataclass
@@ -167,12 +168,14 @@ class Controller:
         r.table_gain = [64] * 6
         r.table_down = [0] * 6
         r.table_up = [0] * 6
+        r.table_offset = [0] * 6
         # Sequencer
         for name in ("state", "timer", "range_index", "best_range", "low", "high", "trial",
                      "best_band", "best_error", "count_mid", "count_zero", "count_top", "count_down",
                      "count_up", "retried", "rerun", "pass_", "rising", "started", "ramp", "period",
                      "rate_sum", "lock_count", "saturated_run", "end_run", "blank", "hold",
-                     "failures", "searched", "halted", "lost", "fail_mask", "drift", "anchor", "locked",
+                     "failures", "searched", "halted", "lost", "fail_mask", "drift", "anchor",
+                     "step_level", "step_band", "locked",
                      "cal_done", "cal_fail", "seq_bias", "seq_dco", "seq_settle", "seq_div_run",
                      "seq_run", "band_load", "band_value", "jump", "jump_value", "adjust", "offset",
                      "count_start", "count_long", "divide_start", "numerator", "denominator"):
@@ -387,6 +390,7 @@ class Controller:
             n.halted = 0
             n.rerun = 0
             n.drift = 0
+            n.table_offset = [0] * 6
         elif stop or not o.auto:
             n.state = IDLE
             n.seq_bias = 0
@@ -666,6 +670,7 @@ class Controller:
                 n.table_integ[cal] = o.integ
                 n.table_band[cal] = o.band
                 if o.rerun:
+                    n.table_offset[cal] = -o.drift
                     n.state = FINISH
                 else:
                     n.seq_run = 0
@@ -771,47 +776,71 @@ class Controller:
 
         elif state == FINISH:
             n.cal_done = 1
-            n.drift = 0
             n.rerun = 0
-            n.failures = 0
-            n.searched = 0
             n.state = PRESET
 
-        elif state == PRESET:
-            base = o.table_integ[target] + o.drift
-            band = o.table_band[target]
+        elif state in (PRESET, PRESET_STEP):
+            if state == PRESET:
+                band = o.table_band[target]
+                level = o.table_integ[target] + o.table_offset[target] + o.drift
+            else:
+                band = o.step_band
+                level = o.step_level
             down = o.table_down[target]
             up = o.table_up[target]
-            if base > DRIFT_HIGH << 10 and band != 0 and down != 0:
+            again = False
+            if level > DRIFT_HIGH << 10 and band != 0 and down != 0:
                 band -= 1
-                base -= down << 10
-            elif base < DRIFT_LOW << 10 and band != 31 and up != 0:
+                level -= down << 10
+                again = level > DRIFT_HIGH << 10 and band != 0
+            elif level < DRIFT_LOW << 10 and band != 31 and up != 0:
                 band += 1
-                base += up << 10
-            integ = min(max(base, 0), INTEG_TOP)
-            n.band_load = 1
-            n.band_value = band
-            n.jump = 1
-            n.jump_value = integ
-            n.anchor = integ - o.drift
-            n.gain = o.table_gain[target]
-            n.n_sel = o.target_n
-            n.seq_div_run = 0
-            n.seq_run = 0
-            n.hold = 3
-            n.timer = 0
-            n.blank = BLANK_CYCLES
-            n.locked = 0
-            n.lock_count = 0
-            n.saturated_run = 0
-            n.end_run = 0
-            n.state = OPERATE
+                level += up << 10
+                again = level < DRIFT_LOW << 10 and band != 31
+            integ = min(max(level, 0), INTEG_TOP)
+            if write_ndiv or write_preset:
+                n.state = PRESET
+            elif again:
+                n.step_band = band
+                n.step_level = level
+                n.state = PRESET_STEP
+            else:
+                n.band_load = 1
+                n.band_value = band
+                n.jump = 1
+                n.jump_value = integ
+                n.anchor = integ - o.drift
+                n.gain = o.table_gain[target]
+                n.n_sel = o.target_n
+                n.seq_div_run = 0
+                n.seq_run = 0
+                n.hold = 3
+                n.timer = 0
+                n.blank = BLANK_CYCLES
+                n.locked = 0
+                n.lock_count = 0
+                n.saturated_run = 0
+                n.end_run = 0
+                n.state = OPERATE
 
         elif state == OPERATE:
             self._operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
 
         else:
             n.state = IDLE
+
+    @staticmethod
+    def _search_again(o, n):
+        """Open the loop and rerun the band search, band steps and lock for the target N."""
+        n.timer = 0
+        n.failures = 1
+        n.searched = 1
+        n.rerun = 1
+        n.cal_n = o.target_n
+        n.low = 0
+        n.high = 31
+        n.seq_run = 0
+        n.state = SEARCH_ISSUE
 
     @staticmethod
     def _operate(o, n, in_window, saturated, write_ndiv, write_preset, live):
@@ -823,9 +852,9 @@ class Controller:
             n.blank = o.blank - 1
         if o.failures and not o.halted:
             n.timer = (o.timer + 1) & 0xFFFF
-        fine_at_end = o.fine == 0 or o.fine == 511
+        integ_at_end = o.integ < 1024 or o.integ >= INTEG_NEAR_TOP
         loss_saturated = saturated and o.saturated_run == 7
-        loss_end = fine_at_end and o.end_run == 15
+        loss_end = integ_at_end and o.end_run == 15
 
         # Lock detect
         if o.seq_run:
@@ -841,7 +870,7 @@ class Controller:
         # Count saturated codes and fine words at an end
         if o.blank == 0 and o.seq_run:
             n.saturated_run = (o.saturated_run if o.saturated_run == 7 else o.saturated_run + 1) if saturated else 0
-            n.end_run = (o.end_run if o.end_run == 15 else o.end_run + 1) if fine_at_end else 0
+            n.end_run = (o.end_run if o.end_run == 15 else o.end_run + 1) if integ_at_end else 0
 
         integer = o.integ >> 10
         step_down = o.table_down[live]
@@ -854,9 +883,12 @@ class Controller:
             n.halted = 0
             n.state = PRESET
         elif o.failures and not o.halted and o.timer == LOCK_CYCLES - 1:
-            n.cal_fail = 1
-            n.fail_mask = o.fail_mask | (1 << live)
-            n.halted = 1
+            if o.searched:
+                n.cal_fail = 1
+                n.fail_mask = o.fail_mask | (1 << live)
+                n.halted = 1
+            else:
+                Controller._search_again(o, n)
         elif o.blank == 0 and o.seq_run and not o.halted and (loss_end or (loss_saturated and not o.failures)):
             n.lost = 1
             n.locked = 0
@@ -868,14 +900,7 @@ class Controller:
                 n.fail_mask = o.fail_mask | (1 << live)
                 n.halted = 1
             elif loss_end:
-                n.failures = 1
-                n.searched = 1
-                n.rerun = 1
-                n.cal_n = o.target_n
-                n.low = 0
-                n.high = 31
-                n.seq_run = 0
-                n.state = SEARCH_ISSUE
+                Controller._search_again(o, n)
             else:
                 n.failures = 1
                 n.state = PRESET

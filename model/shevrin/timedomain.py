@@ -44,6 +44,11 @@ class PlantParams:
     reference_period: float = REFERENCE_PERIOD
     note: str = ""
 
+    def __post_init__(self):
+        # Keep array copies of the bias curves, since np.interp converts a list on every call
+        self.start_curve = (np.asarray(self.start_times, dtype=float), np.asarray(self.start_shares, dtype=float))
+        self.settle_curve = (np.asarray(self.settle_times, dtype=float), np.asarray(self.settle_shares, dtype=float))
+
     def check(self):
         """Refuse parameters that no block run could give."""
         if len(self.range_scale) != 4 or len(self.band_frequencies) != 32 or len(self.thresholds) != 12:
@@ -192,11 +197,11 @@ class Plant:
         p = self.params
         if not words.bias_en or self.bias_on is None:
             return 0.0
-        share = float(np.interp(when - self.bias_on, p.start_times, p.start_shares, left=0.0))
+        share = float(np.interp(when - self.bias_on, *p.start_curve, left=0.0))
         if not words.settle and self.settle_off is not None:
             since = when - self.settle_off
             if since <= p.settle_times[-1]:
-                share *= float(np.interp(since, p.settle_times, p.settle_shares))
+                share *= float(np.interp(since, *p.settle_curve))
             else:
                 tail = p.settle_shares[-1] - 1.0
                 share *= 1.0 + tail * math.exp(-(since - p.settle_times[-1]) / p.filter_tau)

@@ -43,7 +43,7 @@ A failed check is counted in `failures` and printed with the case's name. The co
 
 ## Results
 
-The last run of the bench on the RTL in this tree gave `failures = 10`, `cases = 11`, `cal_fail_flagged = 1` and `reset_unknowns = 0` (RTL in Icarus, plant from the model).
+The last run of the bench on the RTL in this tree gave `failures = 1`, `cases = 11`, `cal_fail_flagged = 1` and `reset_unknowns = 0` (RTL in Icarus, plant from the model).
 
 | Case | Result | Note |
 |---|---|---|
@@ -53,8 +53,8 @@ The last run of the bench on the RTL in this tree gave `failures = 10`, `cases =
 | `hop` | pass | within 0.1% 0.70 µs after the write down and 0.46 µs after the write up |
 | `loss_of_lock` | pass | lost after 9 cycles, locked again 73 cycles later |
 | `drift_step` | pass | band 5 to 6 over 20 °C, lock held |
-| `hop_after_drift` | fail | see below |
-| `temperature_jump` | fail | see below |
+| `hop_after_drift` | fail | down: within 0.1% after 3.29 µs (limit 2 µs), locked 2.76 µs after the write. Up: within 0.1% after 0.75 µs |
+| `temperature_jump` | pass | lost after 36 cycles, locked again 194 µs after the jump through a rerun of the band search |
 | `band_residual` | pass | band 5 left 3.4% below 1.0 GHz |
 | `cal_fail` | pass | failure mask holds N = 10 alone |
 | `registers` | pass | 67 checks |
@@ -63,10 +63,14 @@ The slowest of the hops to every N in the cold start cases reaches 0.1% in 1.47 
 
 ### Known misses
 
-In `hop_after_drift`, after 20 °C the live drift is -431 LSB, while the band steps stored for N = 6 are 147 and 177 LSB. The hop's preset moves the stored band by one step at most, so the preset integrator clamps at 0 and the loop still runs fast with the fine word at its end. Lock is lost and the band search reruns for N = 6, which locks 80 µs after the write. That rerun sets the drift record back to zero, so the hop back to N = 10 presets the band stored at calibration with no correction, about 10% fast. After the blanking the saturation rule sees loss of lock and the logic re-acquires from the same preset. The pull-in slips cycles: the code alternates between its two saturated ends with a linear code every five or six cycles on average, so the fine word never sits at an end and the band search is not rerun. The re-acquisition time-out of 8,192 cycles then sets `cal_fail` (85 µs after the write), and the loop stays unlocked, 12% fast on average.
+In `hop_after_drift`, after 20 °C the live drift is -431 LSB, while the band steps stored for N = 6 are 147 and 177 LSB. The preset of N = 6 therefore moves two bands, and the second step reuses the stored step of the calibrated band. The real step of the next band differs from it by about 19 LSB, so the preset lands about 0.5% from the lock point and the pull-in takes 3.29 µs to reach 0.1%. The loop locks without a loss of lock, and the hop back to N = 10 is within 0.1% after 0.75 µs.
 
-In `temperature_jump`, the 15 °C jump moves the ring about 10%. The saturation rule sees loss of lock after 36 cycles, the logic re-acquires from the preset, and the pull-in slips cycles in the same way, so the time-out sets `cal_fail` without a band search and the loop stays unlocked, 11% fast.
+`temperature_jump` passes, but with little margin. A pull-in from 10% off slips cycles, so the re-acquisition runs to its time-out of 8,192 cycles before the band search reruns, and lock returns 194 µs after the jump against the case's 200 µs.
+
+### Fault
+
+The fault `drift_wrong_band` makes drift tracking step to the faster band when the integrator falls below its low threshold. On that RTL the bench gave `failures = 4`, with `drift_step` unlocked for 4,514 cycles and `hop_after_drift` 5.3% off after the hop down (RTL in Icarus, plant from the model).
 
 ## Cost
 
-The whole bench took 152 s of simulation CPU and 59 s of wall time on the 8-core machine with other work running (108 s of CPU on a lighter load). A reference cycle costs 0.2 to 0.3 ms, of which the plant takes about a third. The cold starts take most of it, since every process calibrates every N.
+The whole bench took 115 to 140 s of simulation CPU on the 8-core machine with other work running. A reference cycle costs 0.2 to 0.3 ms. The cold starts take most of it, since every process calibrates every N.

@@ -56,16 +56,24 @@ clamped to 1 to 255, sets g a kp to 0.09. A ramp of 16 LSB ends within about 0.4
 
 ### Presets
 
-A preset loads the band, integrator and g of the target N, corrected by the drift record D (in 2^-10 LSB). The corrected integrator is E = stored integrator + D. If E is above 447.0, the preset takes the next faster band and subtracts that band's step down. If E is below 64.0, it takes the next slower band and adds the step up. The result clamps to 0 to 511.0. As in lock and store, the divider is held for one cycle and the filter for three updates. Both loss-of-lock rules are blanked for 256 cycles and `locked` falls.
+A preset loads the band, integrator and g of the target N, corrected by the drift record D (in 2^-10 LSB). The corrected integrator is E = stored integrator + C + D, where C is the N's own correction (zero after calibration, see below). While E is above 447.0, the preset takes the next faster band and subtracts the N's step down. While E is below 64.0, it takes the next slower band and adds the step up. Every step reuses the step stored for the calibrated band, as drift tracking does, and the stepping stops at band 0 or 31 or at a stored step of 0. The result clamps to 0 to 511.0. As in lock and store, the divider is held for one cycle and the filter for three updates. Both loss-of-lock rules are blanked for 256 cycles and `locked` falls.
+
+The first band step is taken in the cycle of the preset itself. Each further step takes one more cycle in the preset step state, so a preset that moves k bands loads the loop k - 1 cycles later. A write of NDIV or PRESET during those cycles starts the preset again for the new target.
+
+The steps of bands further out are not measured, so a preset across several bands carries their difference. After a drift of -431 LSB (20 °C at the typical corner), the preset of N = 6 moves two bands and lands about 19 LSB (0.5%) from the lock point, and the hop then takes 3.3 µs to settle within 0.1% (logic bench, RTL in Icarus).
 
 ### Lock detect and loss of lock
 
-`locked` rises after 64 consecutive codes of ±1 half step. After the blanking, lock is lost after 8 consecutive saturated codes (count 0 or 12) or 16 consecutive fine words at 0 or 511. The logic then records the live drift in D and re-acquires.
+`locked` rises after 64 consecutive codes of ±1 half step. After the blanking, lock is lost after 8 consecutive saturated codes (count 0 or 12) or 16 consecutive cycles with the integrator at an end (below 1.0 or at 510.0 and above). The end rule looks at the integrator and not at the fine word, because the proportional kick moves the fine word off its end on every code of the other sign. When lock is lost while `locked` is high, the logic records the live drift in D. It then re-acquires:
 
 - After the saturation rule it re-acquires from the preset of the target N.
-- After the fine-word rule it opens the loop, runs the band search and band steps for the target N, and locks and stores it. D then restarts at zero.
+- After the end rule it opens the loop, runs the band search and band steps for the target N, and locks and stores it (a rerun).
 
-While the loop re-acquires, a pull-in saturates the code for thousands of cycles, so only the fine-word rule and a time-out of 8,192 cycles judge it. A time-out, or the fine word at an end after the band search has already run, sets `cal_fail` and the N's failure bit, and the logic stops judging loss of lock until the next write of NDIV or PRESET. The status bit LOST stays high once lock has been lost.
+While the loop re-acquires, a pull-in saturates the code for thousands of cycles, so only the end rule and a time-out of 8,192 cycles judge it. A pull-in from far off frequency slips cycles, and the code then spends about as long at each saturated end. The integrator does not reach an end in that case, so the first time-out of a re-acquisition starts a rerun. A time-out, or the integrator at an end, after a rerun sets `cal_fail` and the N's failure bit, and the logic stops judging loss of lock until the next write of NDIV or PRESET. The status bit LOST stays high once lock has been lost.
+
+A rerun keeps D, because the other N's tables still hold their calibration. It stores the fresh band, integrator and steps for the target N and sets that N's correction C to -D, so that the N's next preset gives the fresh integrator and a hop from it carries D on. A drift that the loop did not follow (a jump) is learnt by the rerun N alone. A hop to another N after such a jump can lose lock and rerun that N as well. The corrections are cleared when calibration starts and cannot be read.
+
+After a jump of 15 °C at the fast corner (about 10% of f), lock is lost after 36 cycles and found again 194 µs after the jump, through the time-out and a rerun (logic bench, RTL in Icarus).
 
 ### Hop
 
@@ -119,7 +127,7 @@ INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a c
 | 5, 6 | binary search | 22 | calibration done |
 | 7, 8 | neighbours | 23 | preset |
 | 9 | settle wait | 24 | operation |
-| 10 to 12 | band step counts | | |
+| 10 to 12 | band step counts | 25 | preset step |
 
 ## Word formats
 
