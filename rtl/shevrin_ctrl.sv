@@ -50,6 +50,8 @@ module shevrin_ctrl (
   localparam logic [3:0] VIEW_DRIFT  = 4'd5;
   localparam logic [3:0] VIEW_LIVE   = 4'd6;
   localparam logic [3:0] VIEW_COUNT  = 4'd7;
+  localparam logic [3:0] VIEW_FAR_DOWN = 4'd8;
+  localparam logic [3:0] VIEW_FAR_UP   = 4'd9;
 
   // Sequencer states
   localparam logic [4:0] IDLE            = 5'd0;
@@ -119,6 +121,8 @@ module shevrin_ctrl (
   logic [7:0]         table_gain [5:0];
   logic [8:0]         table_down [5:0];
   logic [8:0]         table_up [5:0];
+  logic [8:0]         table_far_down [5:0];
+  logic [8:0]         table_far_up [5:0];
   logic signed [23:0] table_offset [5:0];
   logic [7:0]         gain;
   logic [7:0]         kp;
@@ -143,6 +147,8 @@ module shevrin_ctrl (
   logic [12:0]        count_top;
   logic [12:0]        count_down;
   logic [12:0]        count_up;
+  logic [12:0]        count_far_down;
+  logic [12:0]        count_far_up;
   logic               retried;
   logic               rerun;
   logic [2:0]         pass;
@@ -232,6 +238,8 @@ module shevrin_ctrl (
   logic [18:0]        preset_integ;
   logic [8:0]         step_down;
   logic [8:0]         step_up;
+  logic [8:0]         preset_down;
+  logic [8:0]         preset_up;
   logic [15:0]        view_value;
   logic [15:0]        read_value;
 
@@ -243,6 +251,25 @@ module shevrin_ctrl (
       return 4'd10;
     else
       return value[3:0];
+  endfunction
+
+  // Pick the steps to the faster and the slower band of a band, from the four measured around
+  // the calibrated band. A band further out reuses the outermost measured step.
+  function automatic logic [17:0] band_steps(input logic [4:0] current, input logic [4:0] calibrated,
+                                             input logic [8:0] down, input logic [8:0] up,
+                                             input logic [8:0] far_down, input logic [8:0] far_up);
+    logic signed [5:0] distance;
+    distance = $signed({1'b0, current}) - $signed({1'b0, calibrated});
+    if (distance <= -6'sd2)
+      return {far_down, far_down};
+    else if (distance == -6'sd1)
+      return {far_down, down};
+    else if (distance == 6'sd0)
+      return {down, up};
+    else if (distance == 6'sd1)
+      return {up, far_up};
+    else
+      return {far_up, far_up};
   endfunction
 
   // Synchronise the reset release to the falling edge
@@ -280,12 +307,14 @@ module shevrin_ctrl (
     count_error = (count >= COUNT_TARGET) ? count - COUNT_TARGET : COUNT_TARGET - count;
     candidate = $signed({1'b0, low}) + $signed({3'b0, trial}) - 6'sd1;
 
-    // Band steps from the five long counts
+    // Band steps from the seven long counts
     span = $signed({1'b0, count_top}) - $signed({1'b0, count_zero});
-    if (trial == 3'd0)
-      difference = $signed({1'b0, count_down}) - $signed({1'b0, count_mid});
-    else
-      difference = $signed({1'b0, count_mid}) - $signed({1'b0, count_up});
+    case (trial)
+      3'd0:    difference = $signed({1'b0, count_down}) - $signed({1'b0, count_mid});
+      3'd1:    difference = $signed({1'b0, count_mid}) - $signed({1'b0, count_up});
+      3'd2:    difference = $signed({1'b0, count_far_down}) - $signed({1'b0, count_down});
+      default: difference = $signed({1'b0, count_up}) - $signed({1'b0, count_far_up});
+    endcase
     rate_product = rate_sum * kp;
 
     // Lock and loss of lock
@@ -295,11 +324,12 @@ module shevrin_ctrl (
     loss_saturated = saturated && saturated_run == 4'd7;
     loss_end = integ_at_end && end_run == 5'd15;
     live_drift = $signed({5'b0, integ}) - anchor;
-    step_down = table_down[live_index];
-    step_up = table_up[live_index];
+    {step_down, step_up} = band_steps(band, table_band[live_index], table_down[live_index],
+                                      table_up[live_index], table_far_down[live_index],
+                                      table_far_up[live_index]);
 
     // Preset of the target N, moved by the drift and by one band a cycle until it is inside the
-    // margins. Every step reuses the stored step of the N's own band, as drift tracking does.
+    // margins
     if (state == PRESET) begin
       source_band = table_band[target_index];
       source_level = $signed({5'b0, table_integ[target_index]}) + table_offset[target_index] + drift;
@@ -307,15 +337,18 @@ module shevrin_ctrl (
       source_band = step_band;
       source_level = step_level;
     end
+    {preset_down, preset_up} = band_steps(source_band, table_band[target_index],
+                                          table_down[target_index], table_up[target_index],
+                                          table_far_down[target_index], table_far_up[target_index]);
     if (source_level > $signed({5'b0, DRIFT_HIGH, 10'b0}) && source_band != 5'd0
-        && table_down[target_index] != 9'd0) begin
+        && preset_down != 9'd0) begin
       preset_band = source_band - 5'd1;
-      preset_shifted = source_level - $signed({5'b0, table_down[target_index], 10'b0});
+      preset_shifted = source_level - $signed({5'b0, preset_down, 10'b0});
       preset_again = preset_shifted > $signed({5'b0, DRIFT_HIGH, 10'b0}) && preset_band != 5'd0;
     end else if (source_level < $signed({5'b0, DRIFT_LOW, 10'b0}) && source_band != 5'd31
-                 && table_up[target_index] != 9'd0) begin
+                 && preset_up != 9'd0) begin
       preset_band = source_band + 5'd1;
-      preset_shifted = source_level + $signed({5'b0, table_up[target_index], 10'b0});
+      preset_shifted = source_level + $signed({5'b0, preset_up, 10'b0});
       preset_again = preset_shifted < $signed({5'b0, DRIFT_LOW, 10'b0}) && preset_band != 5'd31;
     end else begin
       preset_band = source_band;
@@ -352,6 +385,8 @@ module shevrin_ctrl (
         table_gain[k]  <= 8'd64;
         table_down[k]  <= '0;
         table_up[k]    <= '0;
+        table_far_down[k] <= '0;
+        table_far_up[k] <= '0;
         table_offset[k] <= '0;
       end
       state          <= IDLE;
@@ -369,6 +404,8 @@ module shevrin_ctrl (
       count_top      <= '0;
       count_down     <= '0;
       count_up       <= '0;
+      count_far_down <= '0;
+      count_far_up   <= '0;
       retried        <= 1'b0;
       rerun          <= 1'b0;
       pass           <= '0;
@@ -450,6 +487,10 @@ module shevrin_ctrl (
               table_down[select_index] <= reg_wdata[8:0];
             else if (view == VIEW_UP)
               table_up[select_index] <= reg_wdata[8:0];
+            else if (view == VIEW_FAR_DOWN)
+              table_far_down[select_index] <= reg_wdata[8:0];
+            else if (view == VIEW_FAR_UP)
+              table_far_up[select_index] <= reg_wdata[8:0];
           default: ;
         endcase
       end
@@ -620,9 +661,10 @@ module shevrin_ctrl (
               timer <= timer + 16'd1;
             end
 
-          // Count the stored band at fine 256, 0 and 511, then its neighbours at 256
+          // Count the stored band at fine 256, 0 and 511, then the bands one and two away at 256.
+          // A rerun skips the second neighbours to keep the re-acquisition short.
           STEP_ISSUE:
-            if (trial == 3'd5) begin
+            if (trial == 3'd7) begin
               trial <= '0;
               state <= STEP_DIVIDE;
             end else if (trial == 3'd3 && table_band[cal_index] == 5'd0) begin
@@ -631,6 +673,12 @@ module shevrin_ctrl (
             end else if (trial == 3'd4 && table_band[cal_index] == 5'd31) begin
               count_up <= count_mid;
               trial    <= trial + 3'd1;
+            end else if (trial == 3'd5 && (table_band[cal_index] <= 5'd1 || rerun)) begin
+              count_far_down <= count_down;
+              trial          <= trial + 3'd1;
+            end else if (trial == 3'd6 && (table_band[cal_index] >= 5'd30 || rerun)) begin
+              count_far_up <= count_up;
+              trial        <= trial + 3'd1;
             end else begin
               band_load   <= 1'b1;
               band_value  <= table_band[cal_index];
@@ -645,6 +693,8 @@ module shevrin_ctrl (
                 3'd2: jump_value <= INTEG_TOP;
                 3'd3: band_value <= table_band[cal_index] - 5'd1;
                 3'd4: band_value <= table_band[cal_index] + 5'd1;
+                3'd5: band_value <= table_band[cal_index] - 5'd2;
+                3'd6: band_value <= table_band[cal_index] + 5'd2;
                 default: ;
               endcase
             end
@@ -656,17 +706,26 @@ module shevrin_ctrl (
                 3'd1: count_zero <= count;
                 3'd2: count_top <= count;
                 3'd3: count_down <= count;
-                default: count_up <= count;
+                3'd4: count_up <= count;
+                3'd5: count_far_down <= count;
+                default: count_far_up <= count;
               endcase
               trial <= trial + 3'd1;
               state <= STEP_ISSUE;
             end
 
-          // Divide each step by the fine span, in fine LSB rounded
+          // Divide each step by the fine span, in fine LSB rounded. A rerun copies the first
+          // steps to the second ones.
           STEP_DIVIDE:
-            if (trial == 3'd2) begin
+            if (trial == 3'd4) begin
               retried <= 1'b0;
               state   <= LOCK_START;
+            end else if (trial >= 3'd2 && rerun) begin
+              if (trial == 3'd2)
+                table_far_down[cal_index] <= table_down[cal_index];
+              else
+                table_far_up[cal_index] <= table_up[cal_index];
+              trial <= trial + 3'd1;
             end else if (span > 0 && difference > 0) begin
               numerator    <= 32'(difference) * 32'd1022 + 32'(span);
               denominator  <= 32'(span) << 1;
@@ -674,19 +733,23 @@ module shevrin_ctrl (
               timer        <= '0;
               state        <= STEP_QUOTIENT;
             end else begin
-              if (trial == 3'd0)
-                table_down[cal_index] <= '0;
-              else
-                table_up[cal_index] <= '0;
+              case (trial)
+                3'd0:    table_down[cal_index] <= '0;
+                3'd1:    table_up[cal_index] <= '0;
+                3'd2:    table_far_down[cal_index] <= '0;
+                default: table_far_up[cal_index] <= '0;
+              endcase
               trial <= trial + 3'd1;
             end
 
           STEP_QUOTIENT:
             if (timer == DIVIDE_CYCLES) begin
-              if (trial == 3'd0)
-                table_down[cal_index] <= (quotient > 32'd511) ? 9'd511 : quotient[8:0];
-              else
-                table_up[cal_index] <= (quotient > 32'd511) ? 9'd511 : quotient[8:0];
+              case (trial)
+                3'd0:    table_down[cal_index] <= (quotient > 32'd511) ? 9'd511 : quotient[8:0];
+                3'd1:    table_up[cal_index] <= (quotient > 32'd511) ? 9'd511 : quotient[8:0];
+                3'd2:    table_far_down[cal_index] <= (quotient > 32'd511) ? 9'd511 : quotient[8:0];
+                default: table_far_up[cal_index] <= (quotient > 32'd511) ? 9'd511 : quotient[8:0];
+              endcase
               trial <= trial + 3'd1;
               state <= STEP_DIVIDE;
             end else begin
@@ -1094,6 +1157,8 @@ module shevrin_ctrl (
       VIEW_DRIFT:  view_value = 16'(drift >>> 10);
       VIEW_LIVE:   view_value = 16'(live_drift >>> 10);
       VIEW_COUNT:  view_value = {3'b0, count};
+      VIEW_FAR_DOWN: view_value = {7'b0, table_far_down[select_index]};
+      VIEW_FAR_UP: view_value = {7'b0, table_far_up[select_index]};
       default:     view_value = '0;
     endcase
 

@@ -108,6 +108,14 @@ def test_filter_commands():
     assert loop.next(-1, -1, 64, 23, 7, run=True, adjust=10 * 1024) == (272390, 267)
 
 
+@pytest.mark.parametrize("band, expected", [
+    (12, (150, 180)), (11, (140, 150)), (13, (180, 190)), (10, (140, 140)), (9, (140, 140)),
+    (14, (190, 190)), (20, (190, 190))])
+def test_band_steps_around_the_calibrated_band(band, expected):
+    # Check each band against the steps measured around band 12
+    assert control.band_steps(band, 12, 150, 180, 140, 190) == expected
+
+
 def test_reset_state():
     controller = control.Controller()
     outputs = controller.step(control.INVERTED_TAPS, 0)

@@ -17,7 +17,8 @@ RESET_SYNC_CYCLES = 2
 CTRL_AUTO = 0x100
 
 # Items behind the view register
-VIEW_FINE, VIEW_STATUS, VIEW_WAIT, VIEW_DOWN, VIEW_UP, VIEW_DRIFT, VIEW_LIVE, VIEW_COUNT = range(8)
+(VIEW_FINE, VIEW_STATUS, VIEW_WAIT, VIEW_DOWN, VIEW_UP, VIEW_DRIFT, VIEW_LIVE, VIEW_COUNT, VIEW_FAR_DOWN,
+ VIEW_FAR_UP) = range(10)
 
 # Sequencer states
 STATE_NAMES = ["IDLE", "BIAS", "RANGE_ISSUE", "RANGE_WAIT", "RANGE_DONE", "SEARCH_ISSUE",
@@ -44,7 +45,8 @@ GAIN_NUMERATOR = 1124500528
 GAIN_OFFSET = 16
 SETTLE_WAIT_RESET = 1024
 INTEG_NEAR_TOP = 510 << 10
-TABLES = ("table_band", "table_integ", "table_gain", "table_down", "table_up", "table_offset")
+TABLES = ("table_band", "table_integ", "table_gain", "table_down", "table_up", "table_far_down",
+          "table_far_up", "table_offset")
 
 
 @dataclass
@@ -128,6 +130,20 @@ def clamp_n(value):
     return value & 15
 
 
+def band_steps(band, calibrated, down, up, far_down, far_up):
+    """Steps to the faster and the slower band of a band, from the four measured around the calibrated one."""
+    distance = band - calibrated
+    if distance <= -2:
+        return far_down, far_down
+    if distance == -1:
+        return far_down, down
+    if distance == 0:
+        return down, up
+    if distance == 1:
+        return up, far_up
+    return far_up, far_up
+
+
 def divide(numerator, denominator):
     """The 32-bit sequential divider's quotient."""
     if denominator == 0:
@@ -168,11 +184,13 @@ class Controller:
         r.table_gain = [64] * 6
         r.table_down = [0] * 6
         r.table_up = [0] * 6
+        r.table_far_down = [0] * 6
+        r.table_far_up = [0] * 6
         r.table_offset = [0] * 6
         # Sequencer
         for name in ("state", "timer", "range_index", "best_range", "low", "high", "trial",
                      "best_band", "best_error", "count_mid", "count_zero", "count_top", "count_down",
-                     "count_up", "retried", "rerun", "pass_", "rising", "started", "ramp", "period",
+                     "count_up", "count_far_down", "count_far_up", "retried", "rerun", "pass_", "rising", "started", "ramp", "period",
                      "rate_sum", "lock_count", "saturated_run", "end_run", "blank", "hold",
                      "failures", "searched", "halted", "lost", "fail_mask", "drift", "anchor",
                      "step_level", "step_band", "locked",
@@ -265,6 +283,10 @@ class Controller:
                 return ((o.integ - o.anchor) >> 10) & 0xFFFF
             if view == VIEW_COUNT:
                 return o.count
+            if view == VIEW_FAR_DOWN:
+                return o.table_far_down[select]
+            if view == VIEW_FAR_UP:
+                return o.table_far_up[select]
             return 0
         if address == ADDR_CODE:
             return o.last_code & 0xFFFF
@@ -361,6 +383,10 @@ class Controller:
                     n.table_down[select] = data & 511
                 elif o.view == VIEW_UP:
                     n.table_up[select] = data & 511
+                elif o.view == VIEW_FAR_DOWN:
+                    n.table_far_down[select] = data & 511
+                elif o.view == VIEW_FAR_UP:
+                    n.table_far_up[select] = data & 511
 
         # Carry out last cycle's band command, clear the one-cycle commands
         if o.band_load:
@@ -581,7 +607,7 @@ class Controller:
 
         elif state == STEP_ISSUE:
             stored = o.table_band[cal]
-            if o.trial == 5:
+            if o.trial == 7:
                 n.trial = 0
                 n.state = STEP_DIVIDE
             elif o.trial == 3 and stored == 0:
@@ -589,6 +615,12 @@ class Controller:
                 n.trial = o.trial + 1
             elif o.trial == 4 and stored == 31:
                 n.count_up = o.count_mid
+                n.trial = o.trial + 1
+            elif o.trial == 5 and (stored <= 1 or o.rerun):
+                n.count_far_down = o.count_down
+                n.trial = o.trial + 1
+            elif o.trial == 6 and (stored >= 30 or o.rerun):
+                n.count_far_up = o.count_up
                 n.trial = o.trial + 1
             else:
                 n.band_load = 1
@@ -607,20 +639,33 @@ class Controller:
                     n.band_value = stored - 1
                 elif o.trial == 4:
                     n.band_value = stored + 1
+                elif o.trial == 5:
+                    n.band_value = stored - 2
+                elif o.trial == 6:
+                    n.band_value = stored + 2
 
         elif state == STEP_WAIT:
             if o.count_done:
-                name = ("count_mid", "count_zero", "count_top", "count_down", "count_up")[min(o.trial, 4)]
+                name = ("count_mid", "count_zero", "count_top", "count_down", "count_up", "count_far_down",
+                        "count_far_up")[min(o.trial, 6)]
                 setattr(n, name, o.count)
                 n.trial = o.trial + 1
                 n.state = STEP_ISSUE
 
         elif state == STEP_DIVIDE:
             span = o.count_top - o.count_zero
-            difference = (o.count_down - o.count_mid) if o.trial == 0 else (o.count_mid - o.count_up)
-            if o.trial == 2:
+            difference = (o.count_down - o.count_mid, o.count_mid - o.count_up, o.count_far_down - o.count_down,
+                          o.count_up - o.count_far_up)[min(o.trial, 3)]
+            tables = (n.table_down, n.table_up, n.table_far_down, n.table_far_up)
+            if o.trial == 4:
                 n.retried = 0
                 n.state = LOCK_START
+            elif o.trial >= 2 and o.rerun:
+                if o.trial == 2:
+                    n.table_far_down[cal] = o.table_down[cal]
+                else:
+                    n.table_far_up[cal] = o.table_up[cal]
+                n.trial = o.trial + 1
             elif span > 0 and difference > 0:
                 n.numerator = (difference * 1022 + span) & 0xFFFFFFFF
                 n.denominator = (span << 1) & 0xFFFFFFFF
@@ -628,19 +673,13 @@ class Controller:
                 n.timer = 0
                 n.state = STEP_QUOTIENT
             else:
-                if o.trial == 0:
-                    n.table_down[cal] = 0
-                else:
-                    n.table_up[cal] = 0
+                tables[min(o.trial, 3)][cal] = 0
                 n.trial = o.trial + 1
 
         elif state == STEP_QUOTIENT:
             if o.timer == DIVIDE_CYCLES:
-                step = min(o.quotient, 511)
-                if o.trial == 0:
-                    n.table_down[cal] = step
-                else:
-                    n.table_up[cal] = step
+                tables = (n.table_down, n.table_up, n.table_far_down, n.table_far_up)
+                tables[min(o.trial, 3)][cal] = min(o.quotient, 511)
                 n.trial = o.trial + 1
                 n.state = STEP_DIVIDE
             else:
@@ -786,8 +825,8 @@ class Controller:
             else:
                 band = o.step_band
                 level = o.step_level
-            down = o.table_down[target]
-            up = o.table_up[target]
+            down, up = band_steps(band, o.table_band[target], o.table_down[target], o.table_up[target],
+                                  o.table_far_down[target], o.table_far_up[target])
             again = False
             if level > DRIFT_HIGH << 10 and band != 0 and down != 0:
                 band -= 1
@@ -873,8 +912,8 @@ class Controller:
             n.end_run = (o.end_run if o.end_run == 15 else o.end_run + 1) if integ_at_end else 0
 
         integer = o.integ >> 10
-        step_down = o.table_down[live]
-        step_up = o.table_up[live]
+        step_down, step_up = band_steps(o.band, o.table_band[live], o.table_down[live], o.table_up[live],
+                                        o.table_far_down[live], o.table_far_up[live])
         if write_ndiv or write_preset:
             if write_ndiv and o.locked:
                 n.drift = o.integ - o.anchor

@@ -48,7 +48,7 @@ class Recorder:
             index = len(self.lines)
             write = None
             if browse and index % 1000 == 500:
-                write = (control.ADDR_VIEW, (index // 1000) % 8)
+                write = (control.ADDR_VIEW, (index // 1000) % 10)
             elif browse and index % 1000 == 700:
                 write = (control.ADDR_TSEL, 5 + (index // 1000) % 6)
             self.step(write)
@@ -93,8 +93,8 @@ def operation_case(params):
     recorder.step((control.ADDR_NDIV, 10))
     recorder.run(600)
 
-    # Jump 8 C, then 5 C. The first is found again from the presets, the second leaves the fine
-    # word at an end and reruns the band search.
+    # Jump 8 C, then 5 C. The first is found again from the presets, the second leaves the
+    # integrator at an end and reruns the band search.
     for change in (8.0, 5.0):
         recorder.plant.temperature += change
         if not recorder.until(lambda out: not out.locked, 1000):

@@ -27,7 +27,7 @@ OUTPUT_FIELDS = [field.name for field in dataclasses.fields(control.Outputs)]
 # Registers
 CTRL, NDIV, RANGE, BAND, TSEL, TBAND, TINTEG, TFRAC, TGAIN, KP, SAT, PRESET, VIEW = range(13)
 AUTO = 0x100
-VIEW_STATUS, VIEW_WAIT, VIEW_DOWN, VIEW_UP = 1, 2, 3, 4
+VIEW_STATUS, VIEW_WAIT, VIEW_DOWN, VIEW_UP, VIEW_FAR_DOWN, VIEW_FAR_UP = 1, 2, 3, 4, 8, 9
 VIEW_WRITE = 0x8000
 
 # Cycle limits
@@ -481,7 +481,8 @@ PLAIN = (
 )
 TABLE = ((TBAND, "TBAND", 0x1F), (TINTEG, "TINTEG", 0x1FF), (TFRAC, "TFRAC", 0x3FF),
          (TGAIN, "TGAIN", 0xFF))
-VIEW_TABLE = ((VIEW_DOWN, "DOWN", 0x1FF), (VIEW_UP, "UP", 0x1FF))
+VIEW_TABLE = ((VIEW_DOWN, "DOWN", 0x1FF), (VIEW_UP, "UP", 0x1FF), (VIEW_FAR_DOWN, "DOWN2", 0x1FF),
+              (VIEW_FAR_UP, "UP2", 0x1FF))
 PATTERNS = (0xA5A5, 0x5A5A, 0xFFFF, 0x0000)
 
 

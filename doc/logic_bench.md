@@ -43,34 +43,34 @@ A failed check is counted in `failures` and printed with the case's name. The co
 
 ## Results
 
-The last run of the bench on the RTL in this tree gave `failures = 1`, `cases = 11`, `cal_fail_flagged = 1` and `reset_unknowns = 0` (RTL in Icarus, plant from the model).
+The last run of the bench on the RTL in this tree gave `failures = 0`, `cases = 11`, `cal_fail_flagged = 1` and `reset_unknowns = 0` (RTL in Icarus, plant from the model).
 
 | Case | Result | Note |
 |---|---|---|
-| `cold_start_typical` | pass | `cal_done` after 59,235 cycles (592 µs) and lock 77 cycles later, the same counts as the Python copy of the logic on the same plant |
-| `cold_start_slow` | pass | `cal_done` after 715 µs |
-| `cold_start_fast` | pass | `cal_done` after 618 µs |
-| `hop` | pass | within 0.1% 0.70 µs after the write down and 0.46 µs after the write up |
+| `cold_start_typical` | pass | `cal_done` after 72,064 cycles (721 µs) and lock 74 cycles later, the same counts as the Python copy of the logic on the same plant |
+| `cold_start_slow` | pass | `cal_done` after 844 µs |
+| `cold_start_fast` | pass | `cal_done` after 747 µs |
+| `hop` | pass | within 0.1% 0.85 µs after the write down and 0.46 µs after the write up |
 | `loss_of_lock` | pass | lost after 9 cycles, locked again 73 cycles later |
 | `drift_step` | pass | band 5 to 6 over 20 °C, lock held |
-| `hop_after_drift` | fail | down: within 0.1% after 3.29 µs (limit 2 µs), locked 2.76 µs after the write. Up: within 0.1% after 0.75 µs |
-| `temperature_jump` | pass | lost after 36 cycles, locked again 194 µs after the jump through a rerun of the band search |
+| `hop_after_drift` | pass | down: within 0.1% after 0.52 µs, locked 6.51 µs after the write. Up: within 0.1% after 0.84 µs, locked 6.19 µs after the write |
+| `temperature_jump` | pass | lost after 46 cycles, locked again 193 µs after the jump through a rerun of the band search |
 | `band_residual` | pass | band 5 left 3.4% below 1.0 GHz |
 | `cal_fail` | pass | failure mask holds N = 10 alone |
-| `registers` | pass | 67 checks |
+| `registers` | pass | 79 checks |
 
-The slowest of the hops to every N in the cold start cases reaches 0.1% in 1.47 µs (fast corner, N = 8). Calibration of every N takes 592 to 715 µs at the three corners, so the specification's stretch row for cold start (200 µs) is missed by the logic's sequence itself.
+The slowest of the hops to every N in the cold start cases reaches 0.1% in 1.47 µs (fast corner, N = 8). Calibration of every N takes 721 to 844 µs at the three corners, so the specification's stretch row for cold start (200 µs) is missed by the logic's sequence itself. The counts of the second band neighbours add about 2,150 cycles for each N to it.
 
 ### Known misses
 
-In `hop_after_drift`, after 20 °C the live drift is -431 LSB, while the band steps stored for N = 6 are 147 and 177 LSB. The preset of N = 6 therefore moves two bands, and the second step reuses the stored step of the calibrated band. The real step of the next band differs from it by about 19 LSB, so the preset lands about 0.5% from the lock point and the pull-in takes 3.29 µs to reach 0.1%. The loop locks without a loss of lock, and the hop back to N = 10 is within 0.1% after 0.75 µs.
+None of the cases fails. `temperature_jump` passes with little margin. A pull-in from 10% off slips cycles, so the re-acquisition runs to its time-out of 8,192 cycles before the band search reruns, and lock returns 193 µs after the jump against the case's 200 µs. The rerun skips the counts of the second band neighbours for that reason, since they would add about 21 µs.
 
-`temperature_jump` passes, but with little margin. A pull-in from 10% off slips cycles, so the re-acquisition runs to its time-out of 8,192 cycles before the band search reruns, and lock returns 194 µs after the jump against the case's 200 µs.
+In `hop_after_drift`, the preset of N = 6 after 20 °C moves two bands, and the second step now comes from the counts of the second neighbours. The frequency is within 0.1% after 0.52 µs, but `locked` rises only after 6.51 µs, within the case's 20 µs.
 
 ### Fault
 
-The fault `drift_wrong_band` makes drift tracking step to the faster band when the integrator falls below its low threshold. On that RTL the bench gave `failures = 4`, with `drift_step` unlocked for 4,514 cycles and `hop_after_drift` 5.3% off after the hop down (RTL in Icarus, plant from the model).
+The fault `drift_wrong_band` makes drift tracking step to the faster band when the integrator falls below its low threshold. On that RTL the bench gave `failures = 2`, both in `drift_step`, which was unlocked for 4,496 cycles and visited bands 4, 5 and 6 (RTL in Icarus, plant from the model). `hop_after_drift` passed on that RTL.
 
 ## Cost
 
-The whole bench took 115 to 140 s of simulation CPU on the 8-core machine with other work running. A reference cycle costs 0.2 to 0.3 ms. The cold starts take most of it, since every process calibrates every N.
+The last run of the whole bench took 150 s of simulation CPU on the 8-core machine with other work running. A reference cycle costs 0.2 to 0.3 ms. The cold starts take most of it, since every process calibrates every N.

@@ -12,7 +12,7 @@ To start the PLL, write CTRL with bit 8 (AUTO) set. The sequencer then owns `bia
 
 ## Start-up and calibration
 
-The sequencer runs the phases below in order. The cycle counts come from the replay case `replay_operation.txt`, a model run of the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 59,312 reference cycles (593 µs).
+The sequencer runs the phases below in order. The cycle counts come from the replay case `replay_operation.txt`, a model run of the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 72,138 reference cycles (721 µs).
 
 | Phase | What the logic does | Reference cycles |
 |---|---|---|
@@ -20,7 +20,7 @@ The sequencer runs the phases below in order. The cycle counts come from the rep
 | Range | `dco_en` high, divider released. For each range from `crange` 0 (lowest current) to 3, count band 16 at fine word 256 and N = 6, and keep the range whose count is nearest 128 (the lower range on a tie). | 574 |
 | Band search | For each N from 5 to 10 at fine word 256, binary search over the band (a count above 128 means the band is too fast, so the search moves to higher codes). Then count the result and both neighbours, and store the band nearest 128. | about 1,146 for each N |
 | Settle | `settle` falls, then the logic waits WAIT + 1 cycles for the bias filter | 1,025 |
-| Band steps | For each N, long counts of the stored band at fine words 256, 0 and 511, and of both neighbours at 256. The steps are stored in fine LSB. | 5,268 for each N |
+| Band steps | For each N, long counts of the stored band at fine words 256, 0 and 511, and of the bands one and two away at 256. The steps are stored in fine LSB. | 7,415 for each N |
 | Lock and store | For each N, close the loop at the stored band with g = 1 and store the integrator and band once locked | 64 cycles after pull-in, at most 2 × 8,192 |
 | Gain | For each N, time the fine-word ramps and store g | about 1,980 for each N |
 | Operation | Preset the target N and run the loop (`cal_done` high) | |
@@ -33,12 +33,28 @@ The sequencer sets the band and fine word, and the counter waits 8 cycles before
 
 ### Band steps
 
-With counts c at the stored band b and fine words 0, 256 and 511, and counts at b - 1 and b + 1 at fine word 256, the stored steps are
+With counts c at the stored band b and fine words 0, 256 and 511, and counts at b - 2, b - 1, b + 1 and b + 2 at fine word 256, the fine span is s = c(b, 511) - c(b, 0) and the stored steps are
 
-- step down (to the faster band b - 1) = round(511 (c(b - 1) - c(b, 256)) / (c(b, 511) - c(b, 0))),
-- step up (to the slower band b + 1) = round(511 (c(b, 256) - c(b + 1)) / (c(b, 511) - c(b, 0))).
+| Step | From | To | Value in fine LSB |
+|---|---|---|---|
+| TSTEPDN | b | b - 1 | round(511 (c(b - 1) - c(b, 256)) / s) |
+| TSTEPUP | b | b + 1 | round(511 (c(b, 256) - c(b + 1)) / s) |
+| TSTEPDN2 | b - 1 | b - 2 | round(511 (c(b - 2) - c(b - 1)) / s) |
+| TSTEPUP2 | b + 1 | b + 2 | round(511 (c(b + 1) - c(b + 2)) / s) |
 
-A step is 0 when the neighbour does not exist, the difference is not positive or the fine span is not positive, and clamps at 511. A division runs on a 32-cycle sequential divider.
+Each second step is the step between the two outer bands, not the sum from b. A step is 0 when one of its bands does not exist (below band 0 or above band 31), the difference is not positive or the fine span is not positive, and it clamps at 511. A division runs on a 32-cycle sequential divider.
+
+The four steps set the step from any band to its neighbour, by the band's distance from b:
+
+| Band | Step to the faster band | Step to the slower band |
+|---|---|---|
+| b - 2 and faster | TSTEPDN2 | TSTEPDN2 |
+| b - 1 | TSTEPDN2 | TSTEPDN |
+| b | TSTEPDN | TSTEPUP |
+| b + 1 | TSTEPUP | TSTEPUP2 |
+| b + 2 and slower | TSTEPUP2 | TSTEPUP2 |
+
+A band further out than b ± 2 therefore reuses the outermost measured step. The presets and drift tracking both use this table, with b the stored band of the N.
 
 ### Lock and store
 
@@ -56,11 +72,11 @@ clamped to 1 to 255, sets g a kp to 0.09. A ramp of 16 LSB ends within about 0.4
 
 ### Presets
 
-A preset loads the band, integrator and g of the target N, corrected by the drift record D (in 2^-10 LSB). The corrected integrator is E = stored integrator + C + D, where C is the N's own correction (zero after calibration, see below). While E is above 447.0, the preset takes the next faster band and subtracts the N's step down. While E is below 64.0, it takes the next slower band and adds the step up. Every step reuses the step stored for the calibrated band, as drift tracking does, and the stepping stops at band 0 or 31 or at a stored step of 0. The result clamps to 0 to 511.0. As in lock and store, the divider is held for one cycle and the filter for three updates. Both loss-of-lock rules are blanked for 256 cycles and `locked` falls.
+A preset loads the band, integrator and g of the target N, corrected by the drift record D (in 2^-10 LSB). The corrected integrator is E = stored integrator + C + D, where C is the N's own correction (zero after calibration, see below). While E is above 447.0, the preset takes the next faster band and subtracts the step to it. While E is below 64.0, it takes the next slower band and adds the step to it. The steps come from the table in Band steps, so the first step is TSTEPDN or TSTEPUP, the second is TSTEPDN2 or TSTEPUP2, and any later one repeats the second. The stepping stops at band 0 or 31 or at a step of 0. The result clamps to 0 to 511.0. As in lock and store, the divider is held for one cycle and the filter for three updates. Both loss-of-lock rules are blanked for 256 cycles and `locked` falls.
 
 The first band step is taken in the cycle of the preset itself. Each further step takes one more cycle in the preset step state, so a preset that moves k bands loads the loop k - 1 cycles later. A write of NDIV or PRESET during those cycles starts the preset again for the new target.
 
-The steps of bands further out are not measured, so a preset across several bands carries their difference. After a drift of -431 LSB (20 °C at the typical corner), the preset of N = 6 moves two bands and lands about 19 LSB (0.5%) from the lock point, and the hop then takes 3.3 µs to settle within 0.1% (logic bench, RTL in Icarus).
+A preset across three or more bands carries the difference between the outermost measured step and the real ones. After a drift of -431 LSB (20 °C at the typical corner), the preset of N = 6 moves two bands, and the hop settles within 0.1% in 0.52 µs (logic bench, RTL in Icarus).
 
 ### Lock detect and loss of lock
 
@@ -71,9 +87,9 @@ The steps of bands further out are not measured, so a preset across several band
 
 While the loop re-acquires, a pull-in saturates the code for thousands of cycles, so only the end rule and a time-out of 8,192 cycles judge it. A pull-in from far off frequency slips cycles, and the code then spends about as long at each saturated end. The integrator does not reach an end in that case, so the first time-out of a re-acquisition starts a rerun. A time-out, or the integrator at an end, after a rerun sets `cal_fail` and the N's failure bit, and the logic stops judging loss of lock until the next write of NDIV or PRESET. The status bit LOST stays high once lock has been lost.
 
-A rerun keeps D, because the other N's tables still hold their calibration. It stores the fresh band, integrator and steps for the target N and sets that N's correction C to -D, so that the N's next preset gives the fresh integrator and a hop from it carries D on. A drift that the loop did not follow (a jump) is learnt by the rerun N alone. A hop to another N after such a jump can lose lock and rerun that N as well. The corrections are cleared when calibration starts and cannot be read.
+A rerun keeps D, because the other N's tables still hold their calibration. It skips the counts of b - 2 and b + 2 to keep the re-acquisition short (they would add about 2,100 cycles) and copies TSTEPDN and TSTEPUP into TSTEPDN2 and TSTEPUP2. It stores the fresh band, integrator and steps for the target N and sets that N's correction C to -D, so that the N's next preset gives the fresh integrator and a hop from it carries D on. A drift that the loop did not follow (a jump) is learnt by the rerun N alone. A hop to another N after such a jump can lose lock and rerun that N as well. The corrections are cleared when calibration starts and cannot be read.
 
-After a jump of 15 °C at the fast corner (about 10% of f), lock is lost after 36 cycles and found again 194 µs after the jump, through the time-out and a rerun (logic bench, RTL in Icarus).
+After a jump of 15 °C at the fast corner (about 10% of f), lock is lost after 46 cycles and found again 193 µs after the jump, through the time-out and a rerun (logic bench, RTL in Icarus).
 
 ### Hop
 
@@ -81,7 +97,7 @@ A write of NDIV in operation is a hop. If the loop is locked, the logic records 
 
 ### Drift tracking
 
-While locked and outside a blanking, an integrator at or above 447.0 moves the loop one band faster and subtracts that band's step down in the same update, and an integrator below 64.0 moves it one band slower and adds the step up. The band and fine word change on the same falling edge, and both loss-of-lock rules are blanked for 256 cycles. The thresholds come from the model's cold starts on the plants fitted at the three corners. The margin of 64 LSB holds the proportional kick of any unsaturated code at the largest g they gave (28 LSB at g = 3.6, slow corner). The 383 LSB between the thresholds hold the largest band step they gave (326 LSB at N = 10, slow corner), so a step never lands past the other threshold. Further steps in the same direction reuse the stored step. The band search never follows drift.
+While locked and outside a blanking, an integrator at or above 447.0 moves the loop one band faster and subtracts the step to that band in the same update, and an integrator below 64.0 moves it one band slower and adds the step to that band. The step is picked from the table in Band steps by the live band's distance from the stored band of the live N, so a return towards the stored band takes back the step it added. The band and fine word change on the same falling edge, and both loss-of-lock rules are blanked for 256 cycles. The thresholds come from the model's cold starts on the plants fitted at the three corners. The margin of 64 LSB holds the proportional kick of any unsaturated code at the largest g they gave (28 LSB at g = 3.6, slow corner). The 383 LSB between the thresholds hold the largest band step they gave (326 LSB at N = 10, slow corner), so a step never lands past the other threshold. The band search never follows drift.
 
 ## Register map
 
@@ -91,7 +107,7 @@ While locked and outside a blanking, an integrator at or above 447.0 moves the l
 | 0x1 | NDIV | 3:0 | 10 | Target N. A write outside 5 to 10 is clamped to the nearer end. In manual mode it drives `n_sel` at once, and in operation it is a hop. |
 | 0x2 | RANGE | 1:0 | 0 | Coarse current range on `crange`. The range pick overwrites it. |
 | 0x3 | BAND | 4:0 | 16 | Live band word on `band`. |
-| 0x4 | TSEL | 3:0 | 5 | N of the table entry that TBAND, TINTEG, TFRAC, TGAIN and the step items address, clamped to 5 to 10. |
+| 0x4 | TSEL | 3:0 | 5 | N of the table entry that TBAND, TINTEG, TFRAC, TGAIN and the four step items address, clamped to 5 to 10. |
 | 0x5 | TBAND | 4:0 | 16 | Stored band of the selected N. |
 | 0x6 | TINTEG | 8:0 | 256 | Integer part of the stored integrator of the selected N. |
 | 0x7 | TFRAC | 9:0 | 0 | Fraction of the stored integrator, in 1/1024 LSB. |
@@ -113,11 +129,13 @@ INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a c
 | 0 | FINE | 8:0 | 256 | Live fine word (read only). |
 | 1 | STATUS | 4:0 state, 5 LOCKED, 6 CAL_DONE, 7 CAL_FAIL, 8 LOST, 14:9 failure mask | 0 | Sequencer state (below) and status. Mask bit k is set when N = 5 + k failed (read only). |
 | 2 | WAIT | 14:0 | 1,024 | Cycles to wait after `settle` falls, less one. |
-| 3 | TSTEPDN | 8:0 | 0 | Step to the faster band of the selected N, in fine LSB. |
-| 4 | TSTEPUP | 8:0 | 0 | Step to the slower band of the selected N, in fine LSB. |
+| 3 | TSTEPDN | 8:0 | 0 | Step from the stored band b to the faster band b - 1 of the selected N, in fine LSB. |
+| 4 | TSTEPUP | 8:0 | 0 | Step from b to the slower band b + 1 of the selected N, in fine LSB. |
 | 5 | DRIFT | 15:0 | 0 | Drift record D in whole LSB, signed (read only). |
 | 6 | LIVE | 15:0 | 0 | Live drift of the current N in whole LSB, signed (read only). |
 | 7 | COUNT | 12:0 | 0 | Last frequency count (read only). |
+| 8 | TSTEPDN2 | 8:0 | 0 | Step from band b - 1 to b - 2 of the selected N, in fine LSB. |
+| 9 | TSTEPUP2 | 8:0 | 0 | Step from band b + 1 to b + 2 of the selected N, in fine LSB. |
 
 | State | Name | State | Name |
 |---|---|---|---|
