@@ -34,7 +34,7 @@ STATE_NAMES = ["IDLE", "BIAS", "RANGE_ISSUE", "RANGE_WAIT", "RANGE_DONE", "SEARC
 # Sequence constants, as in the RTL
 COUNT_TARGET = 128
 COUNT_MAX = 8191
-BIAS_CYCLES = 200
+BIAS_CYCLES = 400
 LOCK_CYCLES = 8192
 RAMP_CYCLES = 1024
 DIVIDE_CYCLES = 33
@@ -43,7 +43,7 @@ DRIFT_HIGH = 447
 DRIFT_LOW = 64
 GAIN_NUMERATOR = 1124500528
 GAIN_OFFSET = 16
-SETTLE_WAIT_RESET = 1024
+SETTLE_WAIT_RESET = 2048
 INTEG_NEAR_TOP = 510 << 10
 TABLES = ("table_band", "table_integ", "table_gain", "table_down", "table_up", "table_far_down",
           "table_far_up", "table_offset")

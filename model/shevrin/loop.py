@@ -31,10 +31,11 @@ RESPONSE_CYCLES = 45
 SETTLING_MAX_STEP = "50p"
 
 # transistor cycles: the DCO starts once its words are set, and runs this long before the
-# divider is released
+# divider is released. The ring still speeds up by about 0.3% from 60 to 130 ns after its
+# start, so it runs 120 ns, so that the cycles do not carry its start.
 CYCLES = 10
 WORDS_SET = 152e-9
-RING_START = 30e-9
+RING_START = 120e-9
 CYCLES_MAX_STEP = "20p"
 
 # XSPICE devices lower trtol to 1 for the whole circuit. Both runs keep ngspice's default of 7,
@@ -414,15 +415,6 @@ def corrections(trace, samples, codes):
     return np.array(result)
 
 
-def ring_frequency(t, clk, level, sample):
-    """The ring's frequency from its rising edges in the 4.5 ns after a sample."""
-    edges = measure.crossings(t, clk, level, "rise")
-    inside = edges[(edges >= sample) & (edges <= sample + 0.45 * REFERENCE_PERIOD)]
-    if inside.size < 3:
-        raise ValueError(f"the ring shows {inside.size} edges after the sample at {sample * 1e9:.2f} ns")
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
 def cycles_figures(t, columns, trace, vdd, runs, start):
     """Count, sign, spur, power and duty of the transistor cycles, and the model from their start."""
     level = vdd / 2
@@ -443,11 +435,8 @@ def cycles_figures(t, columns, trace, vdd, runs, start):
         raise ValueError(f"only {samples.size} samples in the transistor cycles")
     fine_corrections = corrections(trace, samples[:CYCLES], codes[:CYCLES])
 
-    # Run the model from the first sample through the same reference step. The ring's frequency
-    # there is part of the state, since it is still settling from its start, so it is read from
-    # its own edges in the half cycle before the fine word first changes.
+    # run the model from the first sample through the same reference step
     state = model_state(runs, trace, samples[0], offsets[0])
-    state["f_fit"], state["fine_fit"] = ring_frequency(t, clk, level, samples[0]), state["fine"]
     lock = float(np.mean(offsets + errors * step))
     predicted = timedomain.step_response(model_params(runs), state, CYCLES, STEP_STEPS, lock)
     print("cycles against the model, steps: " + " ".join(f"{measured:.2f}/{model:.2f}" for measured, model
