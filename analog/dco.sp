@@ -16,12 +16,8 @@ Xlate2_n en_b_late en_late avss avss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0
 * The input diode, the main mirror and the DAC use one unit device, so their
 * ratios hold in weak inversion at every corner.
 Xn_in ibias ibias avss avss sg13_lv_nmos w=0.3u l=0.7u m=500 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* The gate capacitor holds most of the filter's charge, so the resistor can be
-* short and its thermal noise stays low. Five time constants still fit in the
-* settle wait at the slow corner.
-Xr_filter ibias nbias avss rppd w=0.5u l=48u
+Xr_filter ibias nbias avss rppd w=0.5u l=480u
 Xc_filter nbias avss cap_cmim w=36.5u l=36.5u
-Xc_gate avss nbias avss avss sg13_lv_nmos w=10u l=10u m=80 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 Xs_settle ibias settle nbias avss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * main mirror
@@ -80,12 +76,10 @@ Xs_footer vss_ring en avss avss sg13_lv_nmos w=30u l=0.13u ad=10.2p as=10.2p pd=
 * summing diode in range segments
 * Segments b, c and d are on below ranges 3, 2 and 1, which sets the ratio to
 * the starving devices to 1, 1.26, 1.59 and 2. PMOS pairs decode crange directly.
-* The segments are 1 um long, because the starving devices multiply their
-* flicker noise into the ring.
-Xp_sum_a psum psum avdd avdd sg13_lv_pmos w=13.6u l=1u ng=2 ad=4.624p as=4.624p pd=27.88u ps=27.88u
-Xp_sum_b seg_b psum avdd avdd sg13_lv_pmos w=3.502u l=1u ad=1.191p as=1.191p pd=7.684u ps=7.684u
-Xp_sum_c seg_c psum avdd avdd sg13_lv_pmos w=4.488u l=1u ad=1.526p as=1.526p pd=9.656u ps=9.656u
-Xp_sum_d seg_d psum avdd avdd sg13_lv_pmos w=5.61u l=1u ad=1.907p as=1.907p pd=11.9u ps=11.9u
+Xp_sum_a psum psum avdd avdd sg13_lv_pmos w=4u l=0.26u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xp_sum_b seg_b psum avdd avdd sg13_lv_pmos w=1.03u l=0.26u ad=0.3502p as=0.3502p pd=2.74u ps=2.74u
+Xp_sum_c seg_c psum avdd avdd sg13_lv_pmos w=1.32u l=0.26u ad=0.4488p as=0.4488p pd=3.32u ps=3.32u
+Xp_sum_d seg_d psum avdd avdd sg13_lv_pmos w=1.65u l=0.26u ad=0.561p as=0.561p pd=3.98u ps=3.98u
 Xs_seg_b0 psum crange0 seg_b avdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 Xs_seg_b1 psum crange1 seg_b avdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 Xs_seg_c psum crange1 seg_c avdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u

@@ -86,7 +86,7 @@ module shevrin_ctrl (
   localparam logic [18:0] INTEG_TOP      = 19'd523264;
   localparam logic [18:0] INTEG_NEAR_TOP = 19'd522240;
   localparam logic [12:0] COUNT_TARGET   = 13'd128;
-  localparam logic [15:0] BIAS_CYCLES    = 16'd400;
+  localparam logic [15:0] BIAS_CYCLES    = 16'd200;
   localparam logic [15:0] LOCK_CYCLES    = 16'd8192;
   localparam logic [10:0] RAMP_CYCLES    = 11'd1024;
   localparam logic [15:0] DIVIDE_CYCLES  = 16'd33;

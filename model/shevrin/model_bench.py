@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import blocks, loopgain, noise, timedomain
@@ -15,8 +16,12 @@ def model(folder):
     print(f"tdc_step_ps = {runs['step'] * 1e12:.2f}")
     print(f"lsb_share_ppm = {runs['lsb_share'] * 1e6:.1f}")
 
-    # time-domain plant, cold start and hops
-    params, gains = timedomain.bench(folder, runs)
+    # Run the noise part's ngspice runs beside the plant's block runs and sequence runs, since
+    # neither needs the other until the jitter is estimated
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        simulated = pool.submit(noise.simulate, folder, runs)
+        params, gains = timedomain.bench(folder, runs)
+        simulated = simulated.result()
 
     # Take the loop gain from the g that calibration stored for N = 10 and the fine gain that the
     # DCO shows within a cycle with settle low. The rest of a fine step arrives over the bias
@@ -33,7 +38,7 @@ def model(folder):
     print(f"phase_margin_deg = {margin:.2f}", flush=True)
 
     # jitter estimate from the DCO's sensitivity and device noise
-    noise.jitter(folder, {**runs, "gain": gain, "lsb_share": share}, a)
+    noise.jitter(folder, {**runs, "gain": gain, "lsb_share": share}, a, simulated)
 
 
 def main():

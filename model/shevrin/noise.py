@@ -614,10 +614,9 @@ def write_table(path, frequency, columns):
             handle.write(f"{f:.6e} " + " ".join(f"{columns[name][i]:.6e}" for name in names) + "\n")
 
 
-def jitter(folder, runs, a):
-    """Phase noise of the DCO at this corner and the loop's jitter, both estimates, printed as figures."""
-    folder = Path(folder)
-    runs_folder = folder / "noise"
+def simulate(folder, runs):
+    """The DCO's impulse sensitivity, rail sensitivities and device noise at this corner (ngspice)."""
+    runs_folder = Path(folder) / "noise"
 
     # sensitivity and bias points
     print("noise: free and kicked DCO runs for the impulse sensitivity", flush=True)
@@ -635,7 +634,18 @@ def jitter(folder, runs, a):
 
     # device noise at each bias point
     print(f"noise: held ring at {BIAS_POINTS} bias points", flush=True)
-    (frequency, spectra, admittance), used = noise_runs(runs_folder, runs, kicks["points"])
+    spectra, used = noise_runs(runs_folder, runs, kicks["points"])
+    return {"kicks": kicks, "gains": gains, "spectra": spectra, "cpu": kicks["cpu"] + injected + used}
+
+
+def jitter(folder, runs, a, simulated):
+    """Phase noise of the DCO at this corner and the loop's jitter, both estimates, printed as figures.
+
+    simulated holds the ngspice runs of simulate at the same corner."""
+    folder = Path(folder)
+    runs_folder = folder / "noise"
+    kicks, gains = simulated["kicks"], simulated["gains"]
+    frequency, spectra, admittance = simulated["spectra"]
     capacitance = -float(np.mean(admittance.imag)) / (2 * np.pi * NODE_FREQUENCY)
     charge = capacitance * kicks["swing"]
     f0 = 1.0 / kicks["period"]
@@ -657,7 +667,7 @@ def jitter(folder, runs, a):
     write_table(runs_folder / "loop_noise.txt", grid,
                 {name: 10 * np.log10(value * (2 * np.pi * f0) ** 2 / 2) for name, value in parts.items()})
 
-    print(f"noise_cpu_s = {kicks['cpu'] + injected + used:.0f}")
+    print(f"noise_cpu_s = {simulated['cpu']:.0f}")
     print(f"isf_kicks = {int(np.count_nonzero(kicks['single']))}")
     print(f"isf_gamma_rms = {kicks['rms'] * charge:.4f}")
     print(f"isf_gamma_dc = {kicks['dc'] * charge:.4f}")

@@ -44,14 +44,16 @@ The project needs the sign-off command `signoff`, which judges every figure agai
 
 ## Getting started
 
-You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11. The Python packages (NumPy, SciPy, Matplotlib, pytest) are installed by the make targets from `requirements.txt`.
+You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11. The Python packages (NumPy, SciPy, Matplotlib, pytest and cocotb) are installed by the make targets from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 25 minutes of CPU and 15 of wall time on an idle machine) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
 | `make signoff` | Runs `signoff run signoff/shevrin.toml`, every bench at every corner |
+| `make logic` | Runs the logic bench: the RTL in Icarus under cocotb around the model's plant at each corner, and the reset test |
 | `make design-benches` | Runs the bias, output buffer and divider design benches at the typical, slow and fast corners |
+| `make crossings` | Runs every block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `build/crossings/crossings.md` |
 | `make plots` | Redraws the plots in `doc/` from the last sign-off run |
 
 CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.

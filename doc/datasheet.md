@@ -6,7 +6,7 @@ Shevrin multiplies a 100 MHz reference by N = 5 to 10 and delivers 0.5 to 1.0 GH
 
 The divided clock runs down a line of 24 inverters, and on every rising edge of the reference twelve TSPC flops sample every second inverter's output. The logic un-inverts the taps that arrive inverted, counts ones, and forms the code as the count minus 6.5 in half steps, so the loop locks on the edge between six and seven taps and has no dead zone. A count of 0 or 12 gives the saturated code ±S to the proportional path, while the integrator takes the largest unsaturated code (-11 or +9 half steps), so a saturated pull-in does not wind it up. A positive code means that the divided clock is early, so the DCO is fast and the filter lowers the fine word.
 
-The logic captures the TDC word on the falling edge of the reference, half a cycle after the sample. The filter multiplies the code by the normalisation gain g, adds a proportional term kp·g·code to an integrator that accumulates kp·g·code/2^kshift, and drives the fine word on the next falling edge, 1.5 reference cycles after the sample. With r the fine LSB as a share of f, Tref = 10 ns and Δt the TDC step, the loop gain per cycle is a = g·r·Tref/Δt, and g is chosen so that a·kp = 0.09 with kp = 1.4375 and kshift = 7. That gives 1.94 MHz of bandwidth, 0.57 dB of peaking and 75° of phase margin (model).
+The logic captures the TDC word on the falling edge of the reference, half a cycle after the sample. The filter multiplies the code by the normalisation gain g, adds a proportional term kp·g·code to an integrator that accumulates kp·g·code/2^kshift, and drives the fine word on the next falling edge, 1.5 reference cycles after the sample. With r the fine LSB as a share of f, Tref = 10 ns and Δt the TDC step, the loop gain per cycle is a = g·r·Tref/Δt, and gain normalisation sets g so that a·kp = 0.09 with kp = 1.4375 and kshift = 7, which gives 1.94 MHz of bandwidth, 0.6 dB of peaking and 75° of phase margin in the loop-gain model. The rows below give the bandwidth that the model reaches at each corner after its own run of the calibration.
 
 ## Ports
 
@@ -22,9 +22,9 @@ The analog part is `shevrin_top` in `analog/top.sp`. The logic is `shevrin_ctrl`
 | `ref_d`, `div_clk_d` | out | Reference and divided clock after one kit cell input each, for the logic |
 | `clk_out` | out | Tile clock into 200 fF |
 
-## Blocks
+## Whole loop
 
-| Block | Figure | Typical | Slow | Fast | Run |
+| Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
 | Lock error, last 30 cycles (lock_typical, lock_corners) | 0.58 steps | 0.83 steps | 0.99 steps | settling run |
 | Lock error, 30 cycles before the step | 0.86 steps | 0.42 steps | 0.30 steps | settling run |
@@ -41,19 +41,35 @@ Both runs are transistor schematics with junction areas and estimated wire loads
 
 ![Phase error of the settling run](loop_lock.png)
 
-## Calibration and sequences
+## Start-up and calibration
 
-The sequencer and calibrations are not built yet. Until they are, the register port sets the enables, the presets and the status outputs, and the loop bench finds its presets from its own block runs with the same search that the logic will carry. The logic must follow these rules.
+After reset the logic waits in manual mode. A write of CTRL with AUTO set starts the sequencer, which enables the bias with `settle` high, waits 2 µs, enables the DCO, picks the range and runs the band search for every N from 5 to 10. `settle` then falls, and after 2,049 cycles, five time constants of the bias filter, the logic measures the steps to the first and second band neighbours of every stored band, locks and stores the integrator of every N, and normalises the loop gain of every N with ramps of ±16 LSB. It then presets the N in NDIV, closes the loop and raises `cal_done`, and `locked` follows after 64 cycles within ±1 half step. The [register guide](registers.md) gives every register, the cycle count of each phase and the rules of each sequence.
 
 | Sequence | Rule |
 |---|---|
-| Start-up | Enable the bias with `settle` high, wait 2 µs, enable the DCO with the divider held, pick the range and run the band search for every N from 5 to 10. `settle` then falls, and after five filter time constants lock-and-store and gain normalisation run in the operating state. |
 | Range | With band 16 and fine word 256, count at N = 6 in each range from the lowest current up, and keep the range whose count is nearest 128 (band 16 nearest 600 MHz). |
-| Band search | Fine word 256. Binary search over the band code (a higher code is slower), waiting 8 cycles for each trial and counting `div_clk` over 128 reference cycles. Count both neighbours of the result and keep the band nearest 128. |
-| Lock and store | Close the loop with g = 1 and store the integrator once locked. With no lock within 8,192 cycles, try the adjacent band once, then set `cal_fail`. |
-| Gain normalisation | Freeze the integrator, switch the proportional path off, add K = 4 LSB and count cycles while the code runs from one saturation to the other, then repeat with -K. Average eight passes with staggered starts and set g so that g·a equals the design value. No crossing within 1,024 cycles sets `cal_fail`. |
-| Drift | Before the fine word reaches either end, step one band and shift the integrator by that band's measured step in the same update. The band search never follows drift. |
-| Hop | Store the integrator under the old N. Correct the new N's stored integrator by the old N's relative drift since calibration, preset band, integrator and g, write `n_sel`, and hold `div_rst_n` low for one cycle. The divider synchronises the release to its own clock. |
-| Lock detect | Locked after 64 consecutive cycles with the code within ±1 step. Loss of lock after 8 saturated cycles in a row, or the fine word at either end for 16 cycles. Both rules are blanked for 256 cycles after an N write, and the saturation rule after a preset until first lock or 4,096 cycles. |
+| Band search | Fine word 256. Binary search over the band code (a higher code is slower), 8 cycles of settling and a 128-cycle count for each trial, then both neighbours counted and the band nearest 128 kept. |
+| Band steps | With `settle` low, 1,024-cycle counts of the stored band at fine words 0, 256 and 511 and of the bands one and two away at 256 give the band steps in fine LSB. |
+| Lock and store | Loop closed with g = 1. With no lock within 8,192 cycles the adjacent band is tried once, then `cal_fail` is set and the N recorded. |
+| Gain normalisation | Integrator frozen, proportional path off, ±16 LSB ramps timed between the saturated codes in eight staggered passes, and g set from the sum of the two rates so that g·a·kp = 0.09. No crossing within 1,024 cycles sets `cal_fail`. |
+| Hop | A write of NDIV while locked records the old N's drift since calibration and presets the new N's band, integrator and g, corrected by that drift with as many band steps as it needs. The divider is held for one cycle and released on a rising reference edge. |
+| Drift | While locked, an integrator at 447 LSB or above steps one band faster, and one below 64 LSB one band slower, with the stored step taken off or added in the same update. |
+| Lock detect | Locked after 64 consecutive codes within ±1 half step. Lock is lost after 8 saturated codes in a row, or the integrator at an end for 16 cycles, with both rules blanked for 256 cycles after an N write, a preset or a drift step. A loss re-acquires from the presets, and a time-out or an integrator at an end reruns the band search for that N. A second failure sets `cal_fail`. |
 
-Drift matters because the ring follows the constant-gm current. At band 16 and fine word 256 the DCO runs at 640.0 MHz at 25 °C and 689.5 MHz at 38 °C (transistors, schematic, typical process), 7.7% faster, which is more than a centred fine word can absorb.
+The DCO moves by 0.3 to 0.7% a degree, so a tile that warms by 10 to 20 °C after calibration needs a band step or more. The logic bench runs the RTL through every sequence above around the model's plant at each corner, and its cases and results are in [the logic bench guide](logic_bench.md).
+
+## Model
+
+The model in `model/shevrin/` takes its parameters from block runs made at the same corner by the model bench: the DCO's band table from one run that steps through every band, its fine gain with `settle` high and low and the part of a fine step that arrives within a cycle, a point 20 °C away for the temperature coefficient, the bias and filter start, the TDC's twelve thresholds and the divider's delay. Its time-domain part steps once a reference cycle with a bit-exact copy of the logic, held to the RTL cycle by cycle on recorded sequences, and runs the cold start, the calibration of every N and the hops. Its phase-domain part builds the loop gain from the g that the calibration stores for N = 10 and the fine gain within a cycle, and gives bandwidth, peaking and phase margin.
+
+## Phase noise and jitter
+
+Jitter is an estimate from simulated sensitivities and device noise, never from a noiseless transient. The DCO's impulse sensitivity comes from 24 charge kicks of 1 fC in one transient at 1.0 GHz. Its device noise comes from `.noise` at 16 bias points of one period, each with the ring held at its node voltages there, and the noise of the bias rails is weighted by their measured sensitivities, from small currents injected in short transients. The phase-domain estimate adds TDC quantisation, the fine DAC's quantisation and a reference at -150 dBc/Hz through the loop's transfer functions, and the time-domain estimate runs 2^18 reference cycles of the loop with the real quantiser and seeded device noise sized from those densities. `jitter_ps` is the larger of the two. The estimate leaves out the noise of the bank switches and the supply, and the divider's, TDC's and output buffer's own device noise.
+
+![Phase noise by source at the slow corner](phase_noise.png)
+
+The flicker noise of the devices on the DCO's PMOS bias rail sets the phase noise, and the jitter row is missed at every corner. [Design failures](failures.md) records the attempts to bring it down.
+
+## Crossings
+
+Every block's shortest bench has run at the crossings of the specification's ranges (slow process at -40 °C, fast process at 125 °C and 1.14 V, and passives against transistors), outside CI. The DCO misses dco_high at ss and -40 °C and dco_low at ff, 125 °C and 1.14 V, because the constant-gm current swings 2.6:1 between them and the coarse range spans 2:1. Every other block holds its rows there. The results and the proposed mends are in [the crossings page](crossings.md).

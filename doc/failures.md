@@ -32,6 +32,18 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 
 **Bench ran past its time-out.** Each point cost far more CPU than planned, about 2.3 ms per Newton iteration for 200 devices. The points now measure fewer cycles and the settling runs are shorter. The fine span is still short of the planned 12.8% at the typical and slow corners (9.4% and 7.4%).
 
+**Phase noise 14 dB over budget, so jitter missed (jitter, attempt 1).** The model's noise part gave L(1 MHz) = -81.3 dBc/Hz free-running at the slow corner with a 1/f³ corner of 16.9 MHz, against the budget's -95 dBc/Hz and 3 MHz, and jitter_ps of 30.8 ps at the slow corner and 50.6 ps at typical against 15 ps (model estimate). Separating the sources on the PMOS bias rail `psum`, which dominated, showed the bias filter resistor's thermal noise at about half of the rail's noise at 1 MHz and three quarters at 100 kHz, and the summing diode segments (about 2 µm² in all, at l = 0.26 µm) at 36 to 39%.
+
+**Jitter, attempt 2 (16.5 ps at the slow corner).** The summing diode segments went to l = 1 µm with their widths 3.4 times larger, so the range ratios hold, and the filter resistor was cut from 480 to 90 µm with an NMOS gate capacitor (m = 40) taking most of the filter's charge. The model gave L(1 MHz) = -86.9 dBc/Hz, a corner of 2.2 MHz and 16.5 ps (DCO 15.4, TDC 5.9, DAC 1.2 ps), and the DCO bench met its three rows at every corner.
+
+**Jitter, attempt 3 (15.3 ps at the slow corner, reverted).** The resistor went to 48 µm and the gate capacitor to m = 80. In a sign-off run this gave L(1 MHz) = -87.5 dBc/Hz at the slow corner with a corner of 1.9 MHz, and jitter_ps of 21.2, 15.3 and 29.1 ps at the typical, slow and fast corners (model estimate), so the row was still missed. The same run showed why the change cannot stay. With `settle` high the filter node is held only through the input diode and the settle switch, about 2 to 3.5 kΩ, and with some 70 pF on it that path now has a time constant of 150 to 250 ns where it had about 20 ns (estimated from the diode's transconductance and the switch's resistance). The ring then drifted by 0.8% over the 140 ns after its start at the fast corner, the ten transistor cycles left the TDC's range, and lock_corners, lock_count and lock_sign gave no value there. The bias also needed 1.8 to 2.0 µs to reach 99.9% of its current at the slow corner against the sequencer's 2 µs wait. The DCO went back to its earlier bias filter and summing diode. A lower-noise bias path needs its settle-high path kept fast, for example a filter whose capacitor is switched in only when `settle` falls, and the core inverters alone give -91.8 dBc/Hz at 1 MHz, so the architecture's -95 dBc/Hz also needs longer core devices, which slow the ring. The best figure so far is 15.3 ps at the slow corner, from this attempt.
+
+**The bias filter needs more than 1,024 cycles to settle.** Its time constant is 1.7 to 2.2 µs over the corners (model fit and an AC check), so five time constants take up to 10.9 µs, against the 10.24 µs that the settle wait gave. The wait after `settle` falls is now 2,048 cycles.
+
+**The kit's PMOS model gives far less current in one wide finger.** At Vsg = 0.7 V and Vsd = 0.4 V, a single sg13_lv_pmos finger of 50 µm carries 71 µA at typical, while five fingers of 10 µm carry 694 µA (one twelfth at slow, one sixth at fast). NMOS devices scale normally. The three starving PMOS (50 µm), the ring's supply switch (60 µm) and the range switches (16 µm) are single fingers, so their current and noise are computed where the model departs from a finger sum. They are to be split into fingers of 10 µm or less and the ring re-centred.
+
+**The fine DAC settles in 6.5 to 10 ns, not 2 ns.** A 64-LSB step on `psum` settles to half an LSB in about 11 ns at the slow corner with the ring held (DCO schematic, deck run), and the ring's frequency within 0.1% in 6.5 to 9.9 ns (DCO bench). The loop acts on the word 1.5 reference cycles after a sample, so a few nanoseconds of the cycle run on a partial step, which the model's fine gain within a cycle carries.
+
 ## TDC
 
 **Alternating DNL and crossed thresholds on a 12-inverter line.** A TSPC flop needs about 80 ps more setup for falling data than for rising data, so alternate taps fired out of order and DNL alternated by ±0.4 LSB. The line is now 24 inverters with every second one sampled, so every flop sees a rising edge.
@@ -73,6 +85,12 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 **Behavioural loop too slow at a 5 ps step.** The kit buffers' transistors dominated, 4.5 ms per step, about 30 minutes for 2 µs. The loop runs at a 20 ps maximum step, 50 a DCO cycle.
 
 **Singular matrix on the DCO stand-in's phase node.** Its phase source used a conditional expression. The two branches are now blended by the enable level.
+
+**A hop after 20 °C of drift fell back to a band search (logic bench).** A preset moved the stored band by one band step at most, while the drift since calibration was -431 LSB against N = 6's steps of 147 and 177 LSB, so the integrator clamped at 0 and lock was lost. A preset now steps one band a cycle until the corrected integrator lies between 64 and 447 LSB. The second step then landed about 0.5% off, because the step past the first neighbour differed from the stored one by 19 LSB, and the hop took 3.29 µs to settle within 0.1%. Calibration now also counts the second neighbours and stores the steps between the first and second neighbours, and the same hop settles in 0.52 µs.
+
+**The next hop after a band-search rerun was 10% off (logic bench).** The rerun cleared the drift record, while the other N's tables still held their calibration values. Each N now has its own correction, which a rerun sets so that the rerun N's next preset gives its fresh integrator, and the drift record stays.
+
+**A large frequency error never reran the band search (logic bench).** While the loop slipped cycles the code alternated between its ends, so the fine word never sat at an end for 16 cycles and the 8,192-cycle time-out set `cal_fail` with the DCO 11 to 12% fast. The end rule now judges the integrator, and a first re-acquisition time-out reruns the band search. Only a time-out or an end after a rerun sets `cal_fail`.
 
 ## Model and calibration
 

@@ -12,14 +12,14 @@ To start the PLL, write CTRL with bit 8 (AUTO) set. The sequencer then owns `bia
 
 ## Start-up and calibration
 
-The sequencer runs the phases below in order. The cycle counts come from the replay case `replay_operation.txt`, a model run of the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 72,138 reference cycles (721 µs).
+The sequencer runs the phases below in order. The cycle counts come from the model's cold start, the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 73,210 reference cycles (732 µs), and 85,469 and 75,812 cycles on the plants fitted at the slow and fast corners.
 
 | Phase | What the logic does | Reference cycles |
 |---|---|---|
 | Bias | `bias_en` and `settle` high | 200 |
 | Range | `dco_en` high, divider released. For each range from `crange` 0 (lowest current) to 3, count band 16 at fine word 256 and N = 6, and keep the range whose count is nearest 128 (the lower range on a tie). | 574 |
 | Band search | For each N from 5 to 10 at fine word 256, binary search over the band (a count above 128 means the band is too fast, so the search moves to higher codes). Then count the result and both neighbours, and store the band nearest 128. | about 1,146 for each N |
-| Settle | `settle` falls, then the logic waits WAIT + 1 cycles for the bias filter | 1,025 |
+| Settle | `settle` falls, then the logic waits WAIT + 1 cycles for the bias filter, five of its time constants of up to 2.2 µs | 2,049 |
 | Band steps | For each N, long counts of the stored band at fine words 256, 0 and 511, and of the bands one and two away at 256. The steps are stored in fine LSB. | 7,415 for each N |
 | Lock and store | For each N, close the loop at the stored band with g = 1 and store the integrator and band once locked | 64 cycles after pull-in, at most 2 × 8,192 |
 | Gain | For each N, time the fine-word ramps and store g | about 1,980 for each N |
@@ -128,7 +128,7 @@ INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a c
 |---|---|---|---|---|
 | 0 | FINE | 8:0 | 256 | Live fine word (read only). |
 | 1 | STATUS | 4:0 state, 5 LOCKED, 6 CAL_DONE, 7 CAL_FAIL, 8 LOST, 14:9 failure mask | 0 | Sequencer state (below) and status. Mask bit k is set when N = 5 + k failed (read only). |
-| 2 | WAIT | 14:0 | 1,024 | Cycles to wait after `settle` falls, less one. |
+| 2 | WAIT | 14:0 | 2,048 | Cycles to wait after `settle` falls, less one. |
 | 3 | TSTEPDN | 8:0 | 0 | Step from the stored band b to the faster band b - 1 of the selected N, in fine LSB. |
 | 4 | TSTEPUP | 8:0 | 0 | Step from b to the slower band b + 1 of the selected N, in fine LSB. |
 | 5 | DRIFT | 15:0 | 0 | Drift record D in whole LSB, signed (read only). |
@@ -139,13 +139,13 @@ INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a c
 
 | State | Name | State | Name |
 |---|---|---|---|
-| 0 | idle (manual mode) | 13 | band step division |
+| 0 | idle (manual mode) | 12, 13 | band step division |
 | 1 | bias | 14, 15 | lock and store |
 | 2 to 4 | range | 16 to 21 | gain |
 | 5, 6 | binary search | 22 | calibration done |
 | 7, 8 | neighbours | 23 | preset |
 | 9 | settle wait | 24 | operation |
-| 10 to 12 | band step counts | 25 | preset step |
+| 10, 11 | band step counts | 25 | preset step |
 
 ## Word formats
 
