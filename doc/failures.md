@@ -119,3 +119,11 @@ The entries below run in the order they were met. The loop bench now runs the tw
 **Operating point failed at the fast corner with the bias on.** The ten transistor cycles start from the operating point with the bias running (review R10). At the fast corner gmin stepping and source stepping both failed after 5 minutes. Without the divider the operating point converged, and raising the step counts or the iteration limits did not help. With `.options klu` it converged, so both loop runs use KLU, which the tool notes also found 13% faster.
 
 **Lock, attempt 2 (lock_typical and lock_corners met).** The settling run starts from presets with the first divided edge about 10 steps late, so the code saturates for three cycles. The integrator now takes the largest unsaturated code (-11 or +9 half steps) on a saturated code instead of ±S, so the pull-in no longer winds it up (review R11, R19). In the sign-off run the loop locked within about 10 cycles at every corner, and the largest phase error over the last 30 cycles was 0.58, 0.83 and 0.99 steps at the typical, slow and fast corners (settling run, schematic).
+
+**Model against the ten transistor cycles, attempt 1 (model_transistor missed, 96% at typical).** The model started from the first transistor sample, with the logic's word, integrator and pending code from its trace and the DCO's straight line from the block run, and left 1.05 steps after ten cycles where the transistors left -0.58 (loop bench, typical). The ring's own edges showed why. It had run only 30 ns before the divider's release, and at a fixed fine word it still sped up by 0.6% over the next 60 ns, which the model's DCO does not carry.
+
+**Attempt 2 (61% at typical).** The ring now runs 120 ns before the divider's release, so its start is over before the cycles, and the model took the ring's frequency from its own edges in the half cycle after the first sample. That read 0.08% above the DCO's block run, and the model then corrected more slowly than the transistors.
+
+**Attempt 3 (462% at the slow corner).** The model takes the DCO's frequency from the block run at the word it starts from, as it does everywhere else. Recomputed from attempt 2's waveforms the error is 12% at typical, and loop bench runs gave 6.6% at the fast corner and 462% at the slow corner. There the transistors left 0.35 steps after ten cycles and the model 2.0, so the transistor loop corrects much faster than a static fine gain allows. A fine step with `settle` high reaches the ring partly within the cycle and partly over the next 40 ns (a 64-LSB step moved the ring by 1.09% at first and 1.52% 40 ns later at typical, DCO schematic), and the model does not carry that yet.
+
+**Model against the settling run at the fast corner (model_settling missed, 29%).** The model settles within 1.5 steps after 10 cycles and the settling run after 14, with no overshoot in either (loop bench, fast). At typical both settle after 11 cycles. At the fast corner the TDC step is 42 ps and the loop's short ramp, which gives the model its thresholds, steps 16 ps, so each threshold is known only to about 0.2 steps, and the settling time is decided by the last excursion past 1.5 steps of a limit cycle about 1 step high. A finer ramp for the thresholds is the next attempt.
