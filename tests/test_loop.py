@@ -241,3 +241,38 @@ def test_run_ngspice_returns_its_log_and_fails_on_an_error(tmp_path):
     assert "v(b) = 7.5" in log and used >= 0
     with pytest.raises(RuntimeError):
         blocks.run_ngspice(deck.replace("R2 b 0 3k", "R2 b 0 3k badparam=(("), tmp_path, "bad")
+
+
+def test_relative_error_known_answers():
+    print("relative error of the model against the transistors")
+    assert loop.relative_error(12.0, 10.0) == pytest.approx(20.0)
+    assert loop.relative_error(8.0, 10.0) == pytest.approx(20.0)
+    assert loop.relative_error(10.0, 8.0) == pytest.approx(25.0)
+    assert loop.relative_error(-1.0, 2.0) == pytest.approx(150.0)
+    assert loop.relative_error(0.0, 0.0) == 0.0
+    with pytest.raises(ValueError):
+        loop.relative_error(2.0, 0.0)
+
+
+def trace_rows(rows):
+    """A logic trace as read_trace returns it: time (s), cycle, code, fine word, integrator (LSB)."""
+    return np.array([[time, cycle, code, fine, integ] for time, cycle, code, fine, integ in rows], dtype=float)
+
+
+def test_logic_state_reads_the_rows_after_the_sample():
+    print("filter state at a sample from the logic's trace")
+    trace = trace_rows([(5e-9, 1, 3, 250, 250.5), (15e-9, 2, -1, 251, 250.75), (25e-9, 3, 5, 249, 250.25)])
+    state = loop.logic_state(trace, 10e-9)
+    assert state == {"fine": 251, "integ": int(round(250.75 * 1024)), "code": 5}
+
+    # an integrator that did not move means that the loop was open at that edge
+    still = trace_rows([(5e-9, 1, 3, 250, 250.5), (15e-9, 2, -1, 251, 250.75), (25e-9, 3, 5, 251, 250.75)])
+    assert loop.logic_state(still, 10e-9)["code"] == 0
+
+
+def test_logic_state_needs_one_row_and_its_successor():
+    trace = trace_rows([(5e-9, 1, 3, 250, 250.5), (15e-9, 2, -1, 251, 250.75)])
+    with pytest.raises(ValueError):
+        loop.logic_state(trace, 10e-9)
+    with pytest.raises(ValueError):
+        loop.logic_state(trace, 40e-9)

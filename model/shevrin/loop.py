@@ -31,8 +31,8 @@ RESPONSE_CYCLES = 45
 SETTLING_MAX_STEP = "50p"
 
 # transistor cycles: the DCO starts once its words are set, and runs this long before the
-# divider is released. The ring still speeds up by about 0.3% from 60 to 130 ns after its
-# start, so it runs 120 ns, so that the cycles do not carry its start.
+# divider is released. The ring speeds up by about 0.7% over the first 70 ns after its start
+# (typical), which the ten cycles must not carry.
 CYCLES = 10
 WORDS_SET = 152e-9
 RING_START = 120e-9

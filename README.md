@@ -13,11 +13,11 @@ Shevrin is an integer-N all-digital PLL that clocks one compute tile of a many-t
                                                          └─────► output buffer ─► clk_out (200 fF)
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file, joined by `analog/top.sp`. The logic is in `rtl/`, and it runs inside the ngspice loop deck through `d_cosim` and Icarus Verilog. The model in `model/shevrin/` builds the loop gain from block simulations at each corner. The [datasheet](doc/datasheet.md) gives the ports, registers and figures per corner, and [the simulation cost page](doc/run_times.md) the CPU time of every bench.
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file, joined by `analog/top.sp`. The logic is in `rtl/`, and it runs inside the ngspice loop deck through `d_cosim` and Icarus Verilog. The model in `model/shevrin/` takes its parameters from block simulations at each corner, runs the logic's calibration and hops cycle by cycle, and estimates the loop gain and jitter. The [datasheet](doc/datasheet.md) gives the ports, registers and figures per corner, and [the simulation cost page](doc/run_times.md) the CPU time of every bench.
 
 ## Results
 
-Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN with every failed item on `signoff/pending`. Every analog block is a transistor schematic (junction areas, estimated wire loads), and no block is drawn yet. The loop is judged in the specification's two runs at every corner: a settling run with the oscillator and divider as one stand-in fitted to their block runs at that corner (TDC as transistors, logic co-simulated), and ten reference cycles with every analog block as transistors, started in lock.
+Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN with every failed item on `signoff/pending`. Every analog block is a transistor schematic (junction areas, estimated wire loads), and no block is drawn yet. The loop is judged in the specification's two runs at every corner: a settling run with the oscillator and divider as one stand-in fitted to their block runs at that corner (TDC as transistors, logic co-simulated), and ten reference cycles with every analog block as transistors, started in lock. The model takes its parameters from block runs at the same corner, runs the logic's own calibration and hops through a bit-exact copy of it, and estimates jitter from simulated sensitivities and device noise.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -25,18 +25,25 @@ Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN w
 | dco_high, fastest band at fine word 511 | ≥ 1.0 GHz | 1.358 GHz | 1.204 GHz | 1.465 GHz | transistors, DCO bench |
 | dco_overlap, least band overlap | ≥ 10% | 37.0% | 31.2% | 47.8% | transistors, DCO bench |
 | tdc_step | ≤ 100 ps | 61.1 ps | 85.1 ps | 42.2 ps | transistors, TDC bench |
-| tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.305 LSB | | transistors, TDC bench |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.936 MHz | 1.942 MHz | 1.957 MHz | model, from block runs at the corner |
-| loop_peaking | ≤ 1.5 dB | 0.57 dB | 0.57 dB | 0.57 dB | model, from block runs at the corner |
-| phase_margin (stretch) | ≥ 60° | 74.7° | 74.7° | 74.7° | model, from block runs at the corner |
-| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.58 steps | 0.83 steps | 0.99 steps | settling run: TDC as transistors, oscillator and divider fitted |
+| tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.328 LSB | | transistors, TDC bench |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.842 MHz | @BW_SLOW@ MHz | @BW_FAST@ MHz | model, after its own calibration |
+| loop_peaking | ≤ 1.5 dB | 0.59 dB | @PK_SLOW@ dB | @PK_FAST@ dB | model, after its own calibration |
+| phase_margin (stretch) | ≥ 60° | 74.9° | @PM_SLOW@° | @PM_FAST@° | model, after its own calibration |
+| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.77 µs | @HOP_SLOW@ µs | @HOP_FAST@ µs | model, worst of ten start phases |
+| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 50.9 ps (missed) | @JIT_SLOW@ ps (missed) | @JIT_FAST@ ps (missed) | model estimate |
+| cold_start (stretch) | ≤ 200 µs | 732 µs (missed) | @COLD_SLOW@ µs (missed) | @COLD_FAST@ µs (missed) | model |
+| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.60 steps | 0.69 steps | 0.99 steps | settling run: TDC as transistors, oscillator and divider fitted |
+| model_overshoot, against the settling run | ≤ 20% | 0% | 0% | 0% | model and settling run, from the same state |
+| model_settling, against the settling run | ≤ 20% | 0% | 9.1% | 28.6% (missed) | model and settling run, from the same state |
 | lock_count, divided periods that are not 10 clocks | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
-| ref_spur | ≤ -32 dBc | -49.5 dBc | | | transistors, ten loop cycles |
-| power_analog | ≤ 9 mW | 1.77 mW | | | transistors, ten loop cycles |
-| out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.6% (missed) | 71.4% (missed) | transistors, ten loop cycles |
+| model_transistor, phase left after ten cycles | ≤ 20% | 12.0% | 462% (missed) | 6.6% | model and ten transistor cycles, from the same state |
+| ref_spur | ≤ -32 dBc | -47.7 dBc | | | transistors, ten loop cycles |
+| power_analog | ≤ 9 mW | 1.78 mW | | | transistors, ten loop cycles |
+| out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.6% (missed) | 71.3% (missed) | transistors, ten loop cycles |
+| logic_failures, logic_cases, logic_cal_fail, logic_reset | 0, ≥ 5, ≥ 1, 0 | 0, 11, 1, 0 | | | RTL in Icarus around the model's plant |
 
-The model's time-domain and noise parts, the logic's sequences and calibrations, its bench and its flow are not built yet, so the rows that need them (hop_time, jitter, the three model agreement rows, the logic and flow rows) are open. The model rows use g as gain normalisation will set it, from the measured TDC step and DCO gain. The [datasheet](doc/datasheet.md) describes the two loop runs, and [design failures](doc/failures.md) records how the loop came to lock.
+The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise, and the model misses the transistor cycles at the slow corner and the settling run's settling time at the fast corner. The OpenROAD flow is not built yet, so its rows and the logic's power are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
 
 ## Sign-off
 
@@ -48,7 +55,7 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 25 minutes of CPU and 15 of wall time on an idle machine) |
+| `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 25 minutes of CPU and 16 of wall time on an idle machine) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
 | `make signoff` | Runs `signoff run signoff/shevrin.toml`, every bench at every corner |
 | `make logic` | Runs the logic bench: the RTL in Icarus under cocotb around the model's plant at each corner, and the reset test |

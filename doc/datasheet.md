@@ -24,20 +24,21 @@ The analog part is `shevrin_top` in `analog/top.sp`. The logic is `shevrin_ctrl`
 
 ## Whole loop
 
+The loop bench runs the specification's two runs in place of the whole transistor loop, which would take about 80 minutes a corner. The settling run replaces the DCO and the divider by one stand-in that integrates phase from the fine word and emits only the divided clock, fitted to DCO points and a divider run at the same corner, with the TDC, the control-line buffers and the output buffer as transistors and the logic co-simulated. It starts from presets with the first divided edge about 8 steps late, runs 40 cycles, steps the reference 4 TDC steps later and runs 45 more. The ten transistor cycles run every analog block as transistors. The ring runs 120 ns before the divider's release, the run stops to read its period and move the later reference edges so that the first divided edge lands near lock, and the same 4-step step comes at their start. The model is started from each run's own state (the phase from edge times, the logic's fine word, integrator and pending code) and held to its phase.
+
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Lock error, last 30 cycles (lock_typical, lock_corners) | 0.58 steps | 0.83 steps | 0.99 steps | settling run |
-| Lock error, 30 cycles before the step | 0.86 steps | 0.42 steps | 0.30 steps | settling run |
-| First divided edge from lock | -8.0 steps | -8.8 steps | -7.2 steps | settling run |
-| Cycles from the step until within 1.5 steps | 11 | 12 | 14 | settling run |
-| First sample from lock | 0.68 steps | 0.27 steps | 0.74 steps | ten transistor cycles |
+| Lock error, last 30 cycles (lock_typical, lock_corners) | 0.60 steps | 0.69 steps | 0.99 steps | settling run |
+| Cycles from the step until within 1.5 steps, settling run and model | 11 and 11 | 11 and 12 | 14 and 10 | settling run, model |
+| First sample from lock | 0.24 steps | 0.15 steps | -1.12 steps | ten transistor cycles |
 | Divided periods that are not 10 clocks (lock_count) | 0 | 0 | 0 | ten transistor cycles |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | ten transistor cycles |
-| Reference spur (ref_spur) | -49.5 dBc | -40.0 dBc | -44.1 dBc | ten transistor cycles |
-| Power of the analog blocks and control-line buffers (power_analog) | 1.77 mW | 1.63 mW | 1.93 mW | ten transistor cycles |
-| Tile clock duty (out_duty, stretch) | 61.5% | 57.6% | 71.4% | ten transistor cycles |
+| Model against the phase left after ten cycles (model_transistor) | 12.0% | 462% | 6.6% | ten transistor cycles, model |
+| Reference spur (ref_spur) | -47.7 dBc | -40.5 dBc | -43.0 dBc | ten transistor cycles |
+| Power of the analog blocks and control-line buffers (power_analog) | 1.78 mW | 1.63 mW | 1.93 mW | ten transistor cycles |
+| Tile clock duty (out_duty, stretch) | 61.5% | 57.6% | 71.3% | ten transistor cycles |
 
-Both runs are transistor schematics with junction areas and estimated wire loads, from one sign-off run at each corner. The response to the step did not overshoot at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. The model's runs from the same states (model_overshoot, model_settling and model_transistor) are not built yet.
+Both runs are transistor schematics with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. At the slow corner the transistor loop corrects the step much faster than the model, whose DCO has a static fine gain, and [design failures](failures.md) records the attempts.
 
 ![Phase error of the settling run](loop_lock.png)
 
