@@ -49,7 +49,7 @@ First review
      - The CPU budget left out the reruns of block benches, about 223 CPU minutes in all.
      - medium
      - Short DCO points, only the block runs that each bench needs, and ``minutes`` on every bench.
-     - The measured times are in the simulation cost page. They are well above the plan's, because the kit's PSP model costs about 10 µs per transistor and Newton iteration, so the loop runs as the specification's two runs (R12). The last CI run took 33 minutes on 8 cores. The logic bench's own cost is in the Logic bench page.
+     - The measured times are in the simulation cost page. They are well above the plan's, because the kit's PSP model costs about 10 µs per transistor and Newton iteration, so the loop runs as the specification's two runs (R12). The last CI run took 42.2 minutes on 8 cores, over the 40 it is held to, and is on the pending list. The logic bench's own cost is in the Logic bench page.
    * - R8
      - Whole-cycle counts in gain normalisation err by ±7% at the fast corner.
      - low

@@ -26,12 +26,12 @@ Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN w
 | dco_overlap, least band overlap | ≥ 10% | 37.0% | 31.2% | 47.8% | transistors, DCO bench |
 | tdc_step | ≤ 100 ps | 61.1 ps | 85.1 ps | 42.2 ps | transistors, TDC bench |
 | tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.328 LSB | | transistors, TDC bench |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.842 MHz | @BW_SLOW@ MHz | @BW_FAST@ MHz | model, after its own calibration |
-| loop_peaking | ≤ 1.5 dB | 0.59 dB | @PK_SLOW@ dB | @PK_FAST@ dB | model, after its own calibration |
-| phase_margin (stretch) | ≥ 60° | 74.9° | @PM_SLOW@° | @PM_FAST@° | model, after its own calibration |
-| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.77 µs | @HOP_SLOW@ µs | @HOP_FAST@ µs | model, worst of ten start phases |
-| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 50.9 ps (missed) | @JIT_SLOW@ ps (missed) | @JIT_FAST@ ps (missed) | model estimate |
-| cold_start (stretch) | ≤ 200 µs | 732 µs (missed) | @COLD_SLOW@ µs (missed) | @COLD_FAST@ µs (missed) | model |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.842 MHz | 1.922 MHz | 1.644 MHz | model, after its own calibration |
+| loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.64 dB | model, after its own calibration |
+| phase_margin (stretch) | ≥ 60° | 74.9° | 74.8° | 75.3° | model, after its own calibration |
+| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.77 µs | 0.21 µs | 0.78 µs | model, worst of ten start phases |
+| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 50.9 ps (missed) | 31.0 ps (missed) | 84.0 ps (missed) | model estimate |
+| cold_start (stretch) | ≤ 200 µs | 732 µs (missed) | 855 µs (missed) | 758 µs (missed) | model |
 | lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.60 steps | 0.69 steps | 0.99 steps | settling run: TDC as transistors, oscillator and divider fitted |
 | model_overshoot, against the settling run | ≤ 20% | 0% | 0% | 0% | model and settling run, from the same state |
 | model_settling, against the settling run | ≤ 20% | 0% | 9.1% | 28.6% (missed) | model and settling run, from the same state |

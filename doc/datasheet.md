@@ -63,13 +63,35 @@ The DCO moves by 0.3 to 0.7% a degree, so a tile that warms by 10 to 20 °C afte
 
 The model in `model/shevrin/` takes its parameters from block runs made at the same corner by the model bench: the DCO's band table from one run that steps through every band, its fine gain with `settle` high and low and the part of a fine step that arrives within a cycle, a point 20 °C away for the temperature coefficient, the bias and filter start, the TDC's twelve thresholds and the divider's delay. Its time-domain part steps once a reference cycle with a bit-exact copy of the logic, held to the RTL cycle by cycle on recorded sequences, and runs the cold start, the calibration of every N and the hops. Its phase-domain part builds the loop gain from the g that the calibration stores for N = 10 and the fine gain within a cycle, and gives bandwidth, peaking and phase margin.
 
+| Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| g stored for N = 10 | 177 | 185 | 119 | model, its own calibration |
+| a·kp after calibration | 0.086 | 0.089 | 0.078 | model |
+| Bandwidth (loop_bandwidth) | 1.84 MHz | 1.92 MHz | 1.64 MHz | model |
+| Peaking (loop_peaking) | 0.59 dB | 0.58 dB | 0.64 dB | model |
+| Phase margin (stretch) | 74.9° | 74.8° | 75.3° | model |
+| Hop from 0.6 to 1.0 GHz, worst of ten start phases (hop_time) | 0.77 µs | 0.21 µs | 0.78 µs | model |
+| The same hop 20 °C after calibration | 0.78 µs | 0.23 µs | 0.40 µs | model |
+| Reset release to lock with calibration of every N (cold_start, stretch) | 732 µs | 855 µs | 758 µs | model |
+| DCO temperature coefficient | 0.49%/°C | 0.31%/°C | 0.67%/°C | DCO block runs |
+
+Calibration takes 73,000 to 85,000 reference cycles, most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
+
 ## Phase noise and jitter
 
 Jitter is an estimate from simulated sensitivities and device noise, never from a noiseless transient. The DCO's impulse sensitivity comes from 24 charge kicks of 1 fC in one transient at 1.0 GHz. Its device noise comes from `.noise` at 16 bias points of one period, each with the ring held at its node voltages there, and the noise of the bias rails is weighted by their measured sensitivities, from small currents injected in short transients. The phase-domain estimate adds TDC quantisation, the fine DAC's quantisation and a reference at -150 dBc/Hz through the loop's transfer functions, and the time-domain estimate runs 2^18 reference cycles of the loop with the real quantiser and seeded device noise sized from those densities. `jitter_ps` is the larger of the two. The estimate leaves out the noise of the bank switches and the supply, and the divider's, TDC's and output buffer's own device noise.
 
 ![Phase noise by source at the slow corner](phase_noise.png)
 
-The flicker noise of the devices on the DCO's PMOS bias rail sets the phase noise, and the jitter row is missed at every corner. [Design failures](failures.md) records the attempts to bring it down.
+| Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| DCO L(1 MHz), free-running at 1.0 GHz | -77.5 dBc/Hz | -81.3 dBc/Hz | -73.9 dBc/Hz | model estimate |
+| 1/f³ corner | 38 MHz | 16.9 MHz | above 100 MHz | model estimate |
+| Jitter, phase domain | 50.9 ps | 31.0 ps | 84.0 ps | model estimate |
+| Jitter, cycle run with the real quantiser | 40.3 ps | 19.2 ps | 59.4 ps | model estimate |
+| jitter_ps, the larger | 50.9 ps | 31.0 ps | 84.0 ps | model estimate |
+
+The flicker noise on the DCO's PMOS bias rail sets the phase noise, so the jitter row (15 ps) is missed at every corner. The filter resistor's thermal noise and the summing diode's flicker noise are its main parts at the slow corner. [Design failures](failures.md) records the three attempts to bring it down, the best of which reached 15.3 ps at the slow corner and was reverted.
 
 ## Crossings
 
