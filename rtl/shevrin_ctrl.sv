@@ -363,6 +363,17 @@ module shevrin_ctrl (
       preset_integ = preset_shifted[18:0];
   end
 
+  // Move calibration on to the next N, or finish after N = 10
+  task automatic next_n();
+    if (cal_n == 4'd10) begin
+      state <= FINISH;
+    end else begin
+      cal_n <= cal_n + 4'd1;
+      trial <= '0;
+      state <= STEP_ISSUE;
+    end
+  endtask
+
   // Registers and sequencer
   always_ff @(negedge clk_ref or negedge reset_n) begin
     if (!reset_n) begin
@@ -804,15 +815,10 @@ module shevrin_ctrl (
               end else begin
                 cal_fail             <= 1'b1;
                 fail_mask[cal_index] <= 1'b1;
-                if (rerun) begin
+                if (rerun)
                   state <= FINISH;
-                end else if (cal_n == 4'd10) begin
-                  state <= FINISH;
-                end else begin
-                  cal_n <= cal_n + 4'd1;
-                  trial <= '0;
-                  state <= STEP_ISSUE;
-                end
+                else
+                  next_n();
               end
             end else if (seq_run) begin
               lock_count <= in_window ? lock_count + 7'd1 : 7'd0;
@@ -831,13 +837,7 @@ module shevrin_ctrl (
               cal_fail             <= 1'b1;
               fail_mask[cal_index] <= 1'b1;
               offset               <= '0;
-              if (cal_n == 4'd10) begin
-                state <= FINISH;
-              end else begin
-                cal_n <= cal_n + 4'd1;
-                trial <= '0;
-                state <= STEP_ISSUE;
-              end
+              next_n();
             end
           end
 
@@ -865,13 +865,7 @@ module shevrin_ctrl (
               cal_fail             <= 1'b1;
               fail_mask[cal_index] <= 1'b1;
               offset               <= '0;
-              if (cal_n == 4'd10) begin
-                state <= FINISH;
-              end else begin
-                cal_n <= cal_n + 4'd1;
-                trial <= '0;
-                state <= STEP_ISSUE;
-              end
+              next_n();
             end else if (started) begin
               period <= period + 11'd1;
             end else if (rising ? !saturated_low : !saturated_high) begin
@@ -902,13 +896,7 @@ module shevrin_ctrl (
             if (rate_product == '0) begin
               cal_fail             <= 1'b1;
               fail_mask[cal_index] <= 1'b1;
-              if (cal_n == 4'd10) begin
-                state <= FINISH;
-              end else begin
-                cal_n <= cal_n + 4'd1;
-                trial <= '0;
-                state <= STEP_ISSUE;
-              end
+              next_n();
             end else begin
               numerator    <= GAIN_NUMERATOR + 32'(rate_product);
               denominator  <= 32'(rate_product) << 1;
@@ -925,13 +913,7 @@ module shevrin_ctrl (
                 table_gain[cal_index] <= 8'd1;
               else
                 table_gain[cal_index] <= quotient[7:0];
-              if (cal_n == 4'd10) begin
-                state <= FINISH;
-              end else begin
-                cal_n <= cal_n + 4'd1;
-                trial <= '0;
-                state <= STEP_ISSUE;
-              end
+              next_n();
             end else begin
               timer <= timer + 16'd1;
             end
