@@ -22,19 +22,20 @@ Xw_div div 0 cparasitic c=4f
 
 Xdut avdd 0 ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 shevrin_tdc
 
-* one kit cell input on every output, as in the loop
-Xload0 load0 q0 dvdd 0 sg13g2_buf_1
-Xload1 load1 q1 dvdd 0 sg13g2_buf_1
-Xload2 load2 q2 dvdd 0 sg13g2_buf_1
-Xload3 load3 q3 dvdd 0 sg13g2_buf_1
-Xload4 load4 q4 dvdd 0 sg13g2_buf_1
-Xload5 load5 q5 dvdd 0 sg13g2_buf_1
-Xload6 load6 q6 dvdd 0 sg13g2_buf_1
-Xload7 load7 q7 dvdd 0 sg13g2_buf_1
-Xload8 load8 q8 dvdd 0 sg13g2_buf_1
-Xload9 load9 q9 dvdd 0 sg13g2_buf_1
-Xload10 load10 q10 dvdd 0 sg13g2_buf_1
-Xload11 load11 q11 dvdd 0 sg13g2_buf_1
+* one kit buffer's input on every output, as in the loop, as the 2.3 fF of the kit's
+* typical Liberty. Twelve load cells would take a fifth of the run's time.
+Xin_q0 q0 0 cparasitic c=2.3f
+Xin_q1 q1 0 cparasitic c=2.3f
+Xin_q2 q2 0 cparasitic c=2.3f
+Xin_q3 q3 0 cparasitic c=2.3f
+Xin_q4 q4 0 cparasitic c=2.3f
+Xin_q5 q5 0 cparasitic c=2.3f
+Xin_q6 q6 0 cparasitic c=2.3f
+Xin_q7 q7 0 cparasitic c=2.3f
+Xin_q8 q8 0 cparasitic c=2.3f
+Xin_q9 q9 0 cparasitic c=2.3f
+Xin_q10 q10 0 cparasitic c=2.3f
+Xin_q11 q11 0 cparasitic c=2.3f
 Xw_q0 q0 0 cparasitic c=2f
 Xw_q1 q1 0 cparasitic c=2f
 Xw_q2 q2 0 cparasitic c=2f
