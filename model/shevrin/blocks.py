@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,6 +23,9 @@ TARGET = 1.0e9
 FINE_POINTS = (192, 320)
 # reference edge to the divider's release: adc bridge, the logic's 200 ps, dac bridge and kit buffer
 LOGIC_DELAY = 0.4e-9
+# band runs ahead of the search
+BAND_ROUNDS = 2
+BAND_WIDTH = 4
 
 
 def corner_includes():
@@ -115,25 +119,41 @@ def dco_fixture():
     return "\n".join(lines)
 
 
-def dco_frequencies(points, folder, name="dco_points"):
-    """Frequency of the DCO at each (range, band, fine) point, one run of the ring a point."""
+def dco_frequencies(points, folder, name="dco_points", records=None):
+    """Frequency of the DCO at each (range, band, fine) point, one run of the ring a point.
+
+    Each point's record is named after the run and the point's index, or as records gives it."""
     points = list(points)
+    records = [f"{name}{index}" for index in range(len(points))] if records is None else list(records)
+    if len(records) != len(points):
+        raise ValueError(f"{len(points)} points need as many record names, not {len(records)}")
     vdd = supply()
     control = [".control", "set wr_singlescale"]
     for index, (crange, band, fine) in enumerate(points):
         for pin, level in word_levels(crange, band, fine).items():
             control.append(f"alter v{pin} dc = {vdd * level}")
-        control += [f"tran 10p {DCO_RUN_NS}n 0 20p", f"wrdata {name}{index}.txt v(clk)", "destroy all"]
+        control += [f"tran 10p {DCO_RUN_NS}n 0 20p", f"wrdata {records[index]}.txt v(clk)", "destroy all"]
     control += ["quit", ".endc"]
     deck = "\n".join([f"DCO frequency at {len(points)} points", dco_fixture(),
                       ".options method=trap", *control, ".end", ""])
     _, used = run_ngspice(deck, folder, name)
     frequencies = []
-    for index in range(len(points)):
-        t, columns = measure.read_wrdata(Path(folder) / f"{name}{index}.txt")
+    for record in records:
+        t, columns = measure.read_wrdata(Path(folder) / f"{record}.txt")
         edges = measure.crossings(t, columns[:, 0], vdd / 2, "rise")
         frequencies.append(measure.frequency(edges[edges > DCO_SKIP_NS * 1e-9]))
     return np.array(frequencies), used
+
+
+def dco_points_apart(points, folder, names):
+    """Frequency at each point, every point its own run side by side, its record named as its run."""
+    points, names = list(points), list(names)
+    if len(points) != len(names):
+        raise ValueError(f"{len(points)} points need as many run names, not {len(names)}")
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        jobs = [pool.submit(dco_frequencies, [point], folder, name, [name]) for point, name in zip(points, names)]
+        results = [job.result() for job in jobs]
+    return np.array([frequencies[0] for frequencies, _ in results]), sum(used for _, used in results)
 
 
 def divider_run(folder, frequency, ratio=10):
@@ -236,18 +256,112 @@ def tdc_ramp(folder):
     return result
 
 
+class MissingBand(Exception):
+    """A band the search asks for whose frequency is not known yet."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band} has not been run")
+        self.band = band
+
+
+def next_band(known, target):
+    """The first band the search asks for that known does not hold, or None once it can finish."""
+    def lookup(band):
+        if band not in known:
+            raise MissingBand(band)
+        return known[band]
+
+    try:
+        calibration.search_band(lookup, target)
+    except MissingBand as missing:
+        return missing.band
+    return None
+
+
+def likely_bands(known, target, hint=None):
+    """Bands still to run for the search, the band it asks for next first.
+
+    The rest are ranked by how many banks would ask for them, among the banks that cross
+    the target once as the code rises and agree with the known frequencies and the estimates
+    in hint. The estimates only choose which bands run ahead, and never reach the search."""
+    first = next_band(known, target)
+    if first is None:
+        return []
+    answers = {band: value > target for band, value in {**(hint or {}), **known}.items()}
+
+    # keep the steps that agree with the answers, dropping the estimates if none does
+    def steps(answers):
+        return [step for step in range(calibration.BANDS + 1)
+                if all((band < step) == above for band, above in answers.items())]
+
+    agreeing = steps(answers) or steps({band: known[band] > target for band in known})
+
+    # count the bands each agreeing bank would ask for
+    counts = Counter()
+    for step in agreeing:
+        def lookup(band, step=step):
+            if band in known:
+                return known[band]
+            return 2 * target if band < step else target / 2
+
+        _, seen = calibration.search_band(lookup, target)
+        counts.update(band for band in seen if band not in known)
+    ranked = sorted(counts, key=lambda band: (-counts[band], band))
+    return [first] + [band for band in ranked if band != first]
+
+
+def band_search(run_bands, target, hint=None, rounds=BAND_ROUNDS, width=BAND_WIDTH):
+    """The band calibration.search_band picks, with the bands it asks for run ahead in rounds.
+
+    run_bands(bands) runs the given bands side by side and returns their frequencies by band.
+    Each round runs up to width of likely_bands, and every band the search asks for after
+    the rounds is run on its own, so the search sees only frequencies that were run.
+    Returns the band, the frequencies the search read, and every frequency that was run."""
+    known = {}
+
+    def run(bands):
+        found = {int(band): float(value) for band, value in run_bands(bands).items()}
+        if sorted(found) != sorted(bands):
+            raise ValueError(f"bands {sorted(bands)} were run but {sorted(found)} came back")
+        known.update(found)
+
+    for _ in range(rounds):
+        bands = likely_bands(known, target, hint)[:width]
+        if not bands:
+            break
+        run(bands)
+
+    def frequency_of(band):
+        if band not in known:
+            run([band])
+        return known[band]
+
+    band, seen = calibration.search_band(frequency_of, target)
+    return band, seen, known
+
+
 def dco_presets(folder):
     """Range, band and fine word for the target, found as calibration finds them."""
     folder = Path(folder)
-    frequencies, _ = dco_frequencies([(code, 16, 256) for code in range(4)], folder, "range")
+    frequencies, _ = dco_points_apart([(code, 16, 256) for code in range(4)], folder,
+                                      [f"range{code}" for code in range(4)])
     crange = calibration.pick_range(frequencies)
     print(f"range {crange}: band 16 at {frequencies[crange] / 1e6:.1f} MHz", flush=True)
 
-    def band_frequency(band):
-        return dco_frequencies([(crange, band, 256)], folder, f"band{band}")[0][0]
+    # run the bands the search will likely ask for side by side, band 16's range run guiding the choice
+    def run_bands(bands):
+        listed = " ".join(str(band) for band in bands)
+        print(f"band search: bands {listed} side by side" if len(bands) > 1 else f"band search: band {listed}",
+              flush=True)
+        with ThreadPoolExecutor(max_workers=len(bands)) as pool:
+            jobs = {band: pool.submit(dco_frequencies, [(crange, band, 256)], folder, f"band{band}")
+                    for band in bands}
+            return {band: job.result()[0][0] for band, job in jobs.items()}
 
-    band, seen = calibration.search_band(band_frequency, TARGET)
-    fine_frequencies, _ = dco_frequencies([(crange, band, fine) for fine in FINE_POINTS], folder, "fine")
+    band, seen, known = band_search(run_bands, TARGET, {16: frequencies[crange]})
+    print(f"band search: {len(known)} bands run, {len(seen)} read by the search", flush=True)
+    fine_frequencies, _ = dco_points_apart([(crange, band, fine) for fine in FINE_POINTS], folder,
+                                           [f"fine{index}" for index in range(len(FINE_POINTS))])
     fines = [FINE_POINTS[0], 256, FINE_POINTS[1]]
     word, share = calibration.fine_fit(fines, [fine_frequencies[0], seen[band], fine_frequencies[1]], TARGET)
 

@@ -25,6 +25,7 @@ GATE_SHIFT = 1e-3
 GATES = ["gp1", "gn1"]
 INJECTION_STOP = 44e-9
 INJECTION_WINDOW = (24e-9, 43e-9)
+INJECTION_WORKERS = 4
 
 # Bias points and noise sweeps
 BIAS_POINTS = 16
@@ -581,10 +582,10 @@ def isf(folder, runs):
 
 
 def injections(folder, runs, free):
-    """Fractional frequency change per ampere into each injection node, two runs at a time."""
+    """Fractional frequency change per ampere into each injection node, INJECTION_WORKERS runs at a time."""
     level = blocks.supply() / 2
     nodes = INJECTION_NODES + GATES
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=INJECTION_WORKERS) as pool:
         jobs = {node: pool.submit(blocks.run_ngspice, injection_deck(runs, node), folder, f"inject_{node}")
                 for node in nodes}
         used = sum(job.result()[1] for job in jobs.values())

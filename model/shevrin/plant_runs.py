@@ -23,6 +23,7 @@ DIVIDER_RATIO = 5
 BIAS_ON_NS = 100.0
 SETTLE_FALL_NS = 2100.0
 BIAS_RUN_NS = 10100.0
+PLANT_WORKERS = 5
 
 
 def sweep_deck(crange, fine, vdd, name):
@@ -236,7 +237,7 @@ def bias_curves(t, current, gate):
 
 
 def plant_runs(folder, runs):
-    """Band table, settle state, temperature, bias filter and divider at this corner, two runs at a time.
+    """Band table, settle state, temperature, bias filter and divider at this corner, run side by side.
 
     runs holds blocks.block_runs' figures. Its range and band place the fine and settle points,
     and its DCO and TDC records in the same folder are read again for the points it does not return."""
@@ -247,22 +248,17 @@ def plant_runs(folder, runs):
     if other > 125:
         other = temperature - TEMPERATURE_STEP
     low_points = [(crange, band, fine) for fine in SETTLE_LOW_POINTS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+
+    # start the longest runs first, since none needs another
+    with ThreadPoolExecutor(max_workers=PLANT_WORKERS) as pool:
         sweep = pool.submit(band_sweep, folder / "sweep", crange)
-
-        def settle_low():
-            return dco_points(folder / "settle", low_points, "low", False), fine_step(folder / "step", crange, band)
-
-        low = pool.submit(settle_low)
-        sweep_result, (low_result, step_result) = sweep.result(), low.result()
-
-        def warm_and_divider():
-            warm = dco_points(folder / "temperature", [(crange, band, 256)], "temperature", True, other)
-            return warm, blocks.divider_run(folder / "divider", blocks.TARGET, DIVIDER_RATIO)
-
-        second = pool.submit(warm_and_divider)
-        bias_result = bias_run(folder / "bias")
-        warm_result, divider = second.result()
+        division = pool.submit(blocks.divider_run, folder / "divider", blocks.TARGET, DIVIDER_RATIO)
+        step = pool.submit(fine_step, folder / "step", crange, band)
+        warm = pool.submit(dco_points, folder / "temperature", [(crange, band, 256)], "temperature", True, other)
+        low = pool.submit(dco_points, folder / "settle", low_points, "low", False)
+        bias = pool.submit(bias_run, folder / "bias")
+        sweep_result, divider, step_result = sweep.result(), division.result(), step.result()
+        warm_result, low_result, bias_result = warm.result(), low.result(), bias.result()
     thresholds = tdc_thresholds(folder / "tdc")
     high = [[fine, record_frequency(folder / "dco" / f"{name}.txt")]
             for fine, name in [(192, "fine0"), (256, f"band{band}0"), (320, "fine1")]]
