@@ -259,3 +259,20 @@ def test_probe_splits_the_ring():
         noise.probe_subckt(NETLIST.replace("Xn_core2 ring2 ring1", "Xn_core2 ring2 ring3"), split=True)
     with pytest.raises(ValueError):
         noise.probe_subckt(NETLIST.replace("nring", "nleg"), split=False)
+
+
+def test_injection_decks_share_their_time_steps(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    presets = {"range": 2, "band": 5, "fine": 280.0, "fine_fit": 280}
+    decks = {node: noise.injection_deck(presets, node) for node in (None, "psum", "gp1")}
+    for deck in decks.values():
+        assert f"0 {noise.INJECTION_MAX_STEP}\n" in deck
+    assert "Iinject" not in decks[None] and "wrdata inject_none.txt" in decks[None]
+    assert f"Iinject 0 psum dc {noise.INJECTION:g}" in decks["psum"] and "wrdata inject_psum.txt" in decks["psum"]
+    assert f"Vgp1 gp1 ring3 dc {noise.GATE_SHIFT:g}" in decks["gp1"] and "Iinject" not in decks["gp1"]

@@ -340,30 +340,28 @@ def band_search(run_bands, target, hint=None, rounds=BAND_ROUNDS, width=BAND_WID
     return band, seen, known
 
 
-def dco_presets(folder):
-    """Range, band and fine word for the target, found as calibration finds them."""
-    folder = Path(folder)
+def range_pick(folder):
+    """The range whose band 16 at fine word 256 runs nearest 600 MHz, from four runs side by side."""
     frequencies, _ = dco_points_apart([(code, 16, 256) for code in range(4)], folder,
                                       [f"range{code}" for code in range(4)])
     crange = calibration.pick_range(frequencies)
     print(f"range {crange}: band 16 at {frequencies[crange] / 1e6:.1f} MHz", flush=True)
+    return crange, frequencies[crange]
 
-    # run the bands the search will likely ask for side by side, band 16's range run guiding the choice
-    def run_bands(bands):
-        listed = " ".join(str(band) for band in bands)
-        print(f"band search: bands {listed} side by side" if len(bands) > 1 else f"band search: band {listed}",
-              flush=True)
-        with ThreadPoolExecutor(max_workers=len(bands)) as pool:
-            jobs = {band: pool.submit(dco_frequencies, [(crange, band, 256)], folder, f"band{band}")
-                    for band in bands}
-            return {band: job.result()[0][0] for band, job in jobs.items()}
 
-    band, seen, known = band_search(run_bands, TARGET, {16: frequencies[crange]})
-    print(f"band search: {len(known)} bands run, {len(seen)} read by the search", flush=True)
-    fine_frequencies, _ = dco_points_apart([(crange, band, fine) for fine in FINE_POINTS], folder,
-                                           [f"fine{index}" for index in range(len(FINE_POINTS))])
+def fine_word(folder, crange, band, centre=None):
+    """Fine word and LSB share for the target in one band, from fine words 192, 256 and 320.
+
+    centre is the band's frequency at 256 where a band run has given it already."""
+    points = [(crange, band, fine) for fine in FINE_POINTS]
+    names = [f"fine{index}" for index in range(len(FINE_POINTS))]
+    if centre is None:
+        points.append((crange, band, 256))
+        names.append(f"band{band}0")
+    frequencies, _ = dco_points_apart(points, folder, names)
+    centre = frequencies[2] if centre is None else centre
     fines = [FINE_POINTS[0], 256, FINE_POINTS[1]]
-    word, share = calibration.fine_fit(fines, [fine_frequencies[0], seen[band], fine_frequencies[1]], TARGET)
+    word, share = calibration.fine_fit(fines, [frequencies[0], centre, frequencies[1]], TARGET)
 
     # refine the word once on the DAC's own step near it, since the integrator is slow to absorb an error
     near = int(round(min(max(word, 0), 511)))
@@ -376,13 +374,34 @@ def dco_presets(folder):
             "f_fit": float(nearest_frequency)}
 
 
-def block_runs(folder, divider=False):
+def dco_presets(folder):
+    """Range, band and fine word for the target, found as calibration finds them."""
+    folder = Path(folder)
+    crange, band16 = range_pick(folder)
+
+    # run the bands the search will likely ask for side by side, band 16's range run guiding the choice
+    def run_bands(bands):
+        listed = " ".join(str(band) for band in bands)
+        print(f"band search: bands {listed} side by side" if len(bands) > 1 else f"band search: band {listed}",
+              flush=True)
+        with ThreadPoolExecutor(max_workers=len(bands)) as pool:
+            jobs = {band: pool.submit(dco_frequencies, [(crange, band, 256)], folder, f"band{band}")
+                    for band in bands}
+            return {band: job.result()[0][0] for band, job in jobs.items()}
+
+    band, seen, known = band_search(run_bands, TARGET, {16: band16})
+    print(f"band search: {len(known)} bands run, {len(seen)} read by the search", flush=True)
+    return fine_word(folder, crange, band, seen[band])
+
+
+def block_runs(folder, divider=False, presets=dco_presets):
     """The DCO and TDC figures the model and the loop need at this corner, run side by side.
 
-    With divider, the divider's delay that the oscillator's stand-in carries is run too."""
+    With divider, the divider's delay that the oscillator's stand-in carries is run too.
+    presets finds the DCO's words in the folder it is given."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        dco_job = pool.submit(dco_presets, folder / "dco")
+        dco_job = pool.submit(presets, folder / "dco")
         tdc_job = pool.submit(tdc_ramp, folder / "tdc")
         divider_job = pool.submit(divider_run, folder / "divider", TARGET) if divider else None
         dco, tdc = dco_job.result(), tdc_job.result()

@@ -5,14 +5,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import blocks, loopgain, noise, timedomain
+from . import blocks, loopgain, noise, plant_runs, timedomain
 
 TARGET_N = 10
 
 
 def model(folder):
     """Plant fit, sequence runs, loop gain after calibration, and jitter at this corner."""
-    runs = blocks.block_runs(folder)
+    runs = blocks.block_runs(folder, presets=plant_runs.swept_presets)
     print(f"tdc_step_ps = {runs['step'] * 1e12:.2f}")
     print(f"lsb_share_ppm = {runs['lsb_share'] * 1e6:.1f}")
 

@@ -10,12 +10,14 @@ import numpy as np
 from . import blocks, control, loopgain, measure, tdc_bench
 
 # Charge kicks into ring1, one every KICK_SPACING periods
-KICKS = 24
-DOUBLE_KICKS = 6
+KICKS = 20
+DOUBLE_KICKS = 4
 KICK_CHARGE = 1e-15
 KICK_EDGE = 5e-12
 KICK_SPACING = 4
 KICK_START = 8e-9
+# the longest time step, as a share of the period; the kicks' own corners are breakpoints
+ISF_STEPS = 100
 HARMONICS = 6
 
 # Steady currents into the rails and inner nodes, against the free run's frequency
@@ -26,6 +28,8 @@ GATES = ["gp1", "gn1"]
 INJECTION_STOP = 44e-9
 INJECTION_WINDOW = (24e-9, 43e-9)
 INJECTION_WORKERS = 4
+# a third of the runs' cost at 5 ps, and within 1% of it on psum at typical
+INJECTION_MAX_STEP = "20p"
 
 # Bias points and noise sweeps
 BIAS_POINTS = 16
@@ -175,7 +179,7 @@ def isf_deck(presets, period, kicked):
     if kicked:
         lines.append(kick_source(times, charges))
     lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
-              f"tran 1p {stop * 1e9:.4f}n 0 {period / 200 * 1e12:.3f}p",
+              f"tran 1p {stop * 1e9:.4f}n 0 {period / ISF_STEPS * 1e12:.3f}p",
               f"wrdata {name}.txt {NODE_VECTORS}", "quit", ".endc", ".end", ""]
     return "\n".join(lines), times, charges
 
@@ -183,18 +187,24 @@ def isf_deck(presets, period, kicked):
 NODE_VECTORS = " ".join(f"v({node})" for node in ["ring1", "ring2", "ring3"] + COMMON + STARVED)
 
 
-def injection_deck(presets, node):
-    """The free run with a steady current into one node, or a steady shift of one core gate."""
+def injection_deck(presets, node=None):
+    """The ring with a steady current into one node, a steady shift of one core gate, or neither.
+
+    Every injection is read against the run with neither, which takes the same time steps, so
+    the steps' own small error in frequency cancels."""
     fixture = probe_fixture(presets, split=False, settle=True)
-    if node in GATES:
+    if node is None:
+        name, title = "inject_none", "DCO without an injection"
+    elif node in GATES:
         fixture = replace_once(fixture, f"V{node} {node} ring3 dc 0", f"V{node} {node} ring3 dc {GATE_SHIFT:g}")
-        title = f"DCO with {node} shifted by {GATE_SHIFT * 1e3:g} mV"
+        name, title = f"inject_{node}", f"DCO with {node} shifted by {GATE_SHIFT * 1e3:g} mV"
     else:
         fixture += f"\nIinject 0 {node} dc {INJECTION:g}"
-        title = f"DCO with {INJECTION * 1e6:g} uA into {node}"
+        name, title = f"inject_{node}", f"DCO with {INJECTION * 1e6:g} uA into {node}"
     return "\n".join([title, fixture, ".options method=trap", ".control",
-                      "set num_threads=1", "set wr_singlescale", f"tran 1p {INJECTION_STOP * 1e9:g}n 0 5p",
-                      f"wrdata inject_{node}.txt v(ring1)", "quit", ".endc", ".end", ""])
+                      "set num_threads=1", "set wr_singlescale",
+                      f"tran 1p {INJECTION_STOP * 1e9:g}n 0 {INJECTION_MAX_STEP}",
+                      f"wrdata {name}.txt v(ring1)", "quit", ".endc", ".end", ""])
 
 
 def injection_gain(t_free, v_free, t_injected, v_injected, level, size=INJECTION):
@@ -581,19 +591,21 @@ def isf(folder, runs):
             "swing": float(np.ptp(free[t_free > t_free[-1] - period, 0])), "cpu": used}
 
 
-def injections(folder, runs, free):
+def injections(folder, runs):
     """Fractional frequency change per ampere into each injection node, INJECTION_WORKERS runs at a time."""
     level = blocks.supply() / 2
-    nodes = INJECTION_NODES + GATES
+    nodes = [None] + INJECTION_NODES + GATES
     with ThreadPoolExecutor(max_workers=INJECTION_WORKERS) as pool:
-        jobs = {node: pool.submit(blocks.run_ngspice, injection_deck(runs, node), folder, f"inject_{node}")
+        jobs = {node: pool.submit(blocks.run_ngspice, injection_deck(runs, node), folder,
+                                  f"inject_{node or 'none'}")
                 for node in nodes}
         used = sum(job.result()[1] for job in jobs.values())
+    t_none, none = measure.read_wrdata(Path(folder) / "inject_none.txt")
     gains = {}
-    for node in nodes:
+    for node in nodes[1:]:
         t, columns = measure.read_wrdata(Path(folder) / f"inject_{node}.txt")
         size = GATE_SHIFT if node in GATES else INJECTION
-        gains[node] = injection_gain(*free, t, columns[:, 0], level, size)
+        gains[node] = injection_gain(t_none, none[:, 0], t, columns[:, 0], level, size)
     return gains, used
 
 
@@ -627,8 +639,9 @@ def simulate(folder, runs):
 
     # frequency change per current into the rails and inner nodes
     print(f"noise: {len(INJECTION_NODES)} runs with {INJECTION * 1e6:g} uA into " + ", ".join(INJECTION_NODES)
-          + f", and {len(GATES)} with a {GATE_SHIFT * 1e3:g} mV shift of " + ", ".join(GATES), flush=True)
-    gains, injected = injections(runs_folder, runs, kicks["free"])
+          + f", and {len(GATES)} with a {GATE_SHIFT * 1e3:g} mV shift of " + ", ".join(GATES)
+          + ", against one without", flush=True)
+    gains, injected = injections(runs_folder, runs)
     for node, gain in gains.items():
         unit = "mv" if node in GATES else "ua"
         print(f"inject_{node}_ppm_per_{unit} = {gain * (1e3 if node in GATES else 1.0):.1f}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure
+from . import blocks, calibration, measure
 
 SWEEP_START_NS = 40.0
 BAND_DWELL_NS = 7.5
@@ -57,6 +57,19 @@ def band_sweep(folder, crange, fine=256):
     blocks.run_ngspice(sweep_deck(crange, fine, vdd, "sweep"), folder, "sweep")
     t, columns = measure.read_wrdata(Path(folder) / "sweep.txt")
     return sweep_frequencies(t, columns[:, 0], vdd)
+
+
+def swept_presets(folder):
+    """Range, band and fine word for the target, the band found as calibration finds it in the band sweep.
+
+    The sweep runs in the folder beside the DCO's own and is returned with the presets, so that
+    the plant's band table comes from the same run."""
+    folder = Path(folder)
+    crange, _ = blocks.range_pick(folder)
+    table = band_sweep(folder.parent / "sweep", crange)
+    band, seen = calibration.search_band(lambda band: float(table[band]), blocks.TARGET)
+    print(f"band search in the sweep: band {band}, {len(seen)} bands read", flush=True)
+    return {**blocks.fine_word(folder, crange, band), "band_frequencies": table.tolist()}
 
 
 def sweep_frequencies(t, clk, vdd):
@@ -251,13 +264,15 @@ def plant_runs(folder, runs):
 
     # start the longest runs first, since none needs another
     with ThreadPoolExecutor(max_workers=PLANT_WORKERS) as pool:
-        sweep = pool.submit(band_sweep, folder / "sweep", crange)
+        swept = "band_frequencies" in runs
+        sweep = None if swept else pool.submit(band_sweep, folder / "sweep", crange)
         division = pool.submit(blocks.divider_run, folder / "divider", blocks.TARGET, DIVIDER_RATIO)
         step = pool.submit(fine_step, folder / "step", crange, band)
         warm = pool.submit(dco_points, folder / "temperature", [(crange, band, 256)], "temperature", True, other)
         low = pool.submit(dco_points, folder / "settle", low_points, "low", False)
         bias = pool.submit(bias_run, folder / "bias")
-        sweep_result, divider, step_result = sweep.result(), division.result(), step.result()
+        sweep_result = np.asarray(runs["band_frequencies"]) if swept else sweep.result()
+        divider, step_result = division.result(), step.result()
         warm_result, low_result, bias_result = warm.result(), low.result(), bias.result()
     thresholds = tdc_thresholds(folder / "tdc")
     high = [[fine, record_frequency(folder / "dco" / f"{name}.txt")]
