@@ -1,5 +1,6 @@
 """Closed-loop measurements and the alignment of the transistor cycles"""
 
+import math
 import subprocess
 
 import numpy as np
@@ -102,6 +103,44 @@ def test_missing_tap_fails():
     t, ref, div, taps = record(steady(0.3, 0.3))
     with pytest.raises(ValueError):
         loop.cycle_errors(t, ref, div, taps[:, :11], VDD / 2, STEP)
+
+
+def test_resting_offset_known_answers():
+    print("resting point of a locked loop from its offsets and tap counts")
+    offsets = np.array([-244, -256, -247, -253, -100, -420]) * 1e-12
+    counts = [6, 7, 6, 7, 3, 10]
+    assert loop.resting_offset(offsets, counts) == pytest.approx(-250e-12, abs=1e-18)
+    assert loop.resting_offset(offsets[::-1], counts[::-1]) == pytest.approx(-250e-12, abs=1e-18)
+    assert loop.resting_offset([-240e-12, -262e-12], [6, 7]) == pytest.approx(-251e-12, abs=1e-18)
+    assert loop.resting_offset([-262e-12, -240e-12], [7, 6]) == pytest.approx(-251e-12, abs=1e-18)
+
+    # dither that overlaps still gives the midpoint of the nearest samples
+    assert loop.resting_offset([-248e-12, -251e-12, -253e-12], [7, 6, 7]) == pytest.approx(-249.5e-12, abs=1e-18)
+
+
+def test_resting_offset_needs_samples_on_both_sides():
+    with pytest.raises(ValueError):
+        loop.resting_offset([-250e-12, -260e-12], [7, 8])
+    with pytest.raises(ValueError):
+        loop.resting_offset([-200e-12, -240e-12], [5, 6])
+    with pytest.raises(ValueError):
+        loop.resting_offset([-240e-12, -260e-12], [6])
+    with pytest.raises(ValueError):
+        loop.resting_offset([math.nan, -260e-12], [6, 7])
+    with pytest.raises(ValueError):
+        loop.resting_offset([], [])
+
+
+def test_sampled_counts_read_each_cycle_at_its_falling_edge():
+    print("tap counts read at the falling reference edge after each sample")
+    deviations = [0.5, -0.5, 2.3, -3.2, 0.0, 5.8]
+    t, ref, div, taps = record(deviations)
+    samples = 1e-9 + PERIOD * np.arange(len(deviations))
+    expected = np.clip(np.floor(-np.array(deviations)).astype(int) + 7, 0, 12)
+    counts = loop.sampled_counts(t, ref, taps, VDD / 2, samples)
+    assert counts.tolist() == expected.tolist() == [6, 7, 4, 10, 7, 1]
+    with pytest.raises(ValueError):
+        loop.sampled_counts(t, ref, taps, VDD / 2, [t[-1] - 1e-9])
 
 
 def test_step_response_known_answers():

@@ -192,6 +192,37 @@ def test_step_response_starts_at_the_step_and_settles():
     assert late[0] == pytest.approx(3.5, abs=0.05)
 
 
+def test_lock_moved_shifts_every_threshold_by_one_amount():
+    print("step response: every threshold moved by -0.4 steps")
+    params = synthetic()
+    target = params.thresholds[6] - 0.4 * STEP
+    moved = timedomain.lock_moved(params, target)
+    assert moved.thresholds[6] == pytest.approx(target, abs=1e-18)
+    assert np.diff(moved.thresholds) == pytest.approx(np.diff(params.thresholds), abs=1e-18)
+    assert moved.thresholds[0] == pytest.approx(params.thresholds[0] - 0.4 * STEP, abs=1e-18)
+    assert dataclasses.replace(moved, thresholds=params.thresholds) == params
+    with pytest.raises(ValueError):
+        timedomain.lock_moved(params, math.nan)
+
+
+def test_step_response_on_moved_thresholds_is_the_same_response():
+    print("step response: thresholds, state and lock moved together give the same errors")
+    params = synthetic()
+    errors = timedomain.step_response(params, locked_state(params), 45)
+
+    # The word still changes at its own time while the edges move, which leaves a few thousandths of a step
+    for shift in (0.4, -0.7):
+        lock = params.thresholds[6] + shift * STEP
+        moved = timedomain.lock_moved(params, lock)
+        assert timedomain.step_response(moved, locked_state(moved), 45, 4.0, lock) == pytest.approx(errors, abs=0.005)
+
+    # the same state read against that lock on unmoved thresholds rests elsewhere
+    lock = params.thresholds[6] - 0.4 * STEP
+    state = locked_state(timedomain.lock_moved(params, lock))
+    unmoved = timedomain.step_response(params, state, 45, 4.0, lock)
+    assert np.max(np.abs(unmoved - errors)) > 0.3
+
+
 def test_settle_time_reads_the_last_cycle_outside():
     frequencies = [1.01e9, 1.002e9, 1.0005e9, 0.9985e9, 1.0002e9, 1.0e9]
     assert timedomain.settle_time(frequencies, 1e9) == 4

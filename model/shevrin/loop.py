@@ -173,21 +173,35 @@ def settling_run(folder, runs):
                 reference_source(edges, vdd), end, SETTLING_MAX_STEP, SETTLING_VECTORS, trtol=TRTOL)
     _, cpu = blocks.run_ngspice(text, folder, "settling")
     print(f"settling_cpu_s = {cpu:.0f}")
+    return settling_comparison(folder, runs, vdd, edge_at_node(step_at, runs, edges))
+
+
+def settling_comparison(folder, runs, vdd, step_time):
+    """Figures of the settling run's record, and the model's response from its state before the step."""
+    folder = Path(folder)
+    step = runs["step"]
     t, columns = measure.read_wrdata(folder / "loop.txt")
     if columns.shape[1] != len(SETTLING_VECTORS):
         raise ValueError(f"the settling record holds {columns.shape[1]} vectors, not {len(SETTLING_VECTORS)}")
     errors, samples, offsets = cycle_errors(t, columns[:, 0], columns[:, 1], columns[:, 2:14], vdd / 2, step)
     np.savetxt(folder / "lock_errors.txt", np.column_stack([samples, errors]), fmt="%.6g")
-    step_time = edge_at_node(step_at, runs, edges)
     figures = settling_figures(errors, samples, step_time)
 
-    # run the model from the state at the last sample before the step
+    # rest the model's TDC where the loop rested over the cycles before the step
     last = int(np.nonzero(samples < step_time)[0][-1])
+    locked = slice(last + 1 - LOCK_CYCLES, last + 1)
+    rest = resting_offset(offsets[locked], sampled_counts(t, columns[:, 0], columns[:, 2:14], vdd / 2,
+                                                          samples[locked]))
+    print(f"model: TDC lock threshold moved by {(rest - runs['lock_offset']) * 1e12:+.1f} ps from the ramp's "
+          f"to where the loop rests", flush=True)
+
+    # run the model from the state at the last sample before the step
     after = errors[last + 1:]
     trace = read_trace(folder / "cosim_trace.txt")
     state = model_state(runs, trace, samples[last], offsets[last])
     lock = float(np.mean(offsets + errors * step))
-    predicted = timedomain.step_response(model_params(runs), state, after.size, STEP_STEPS, lock)
+    params = timedomain.lock_moved(model_params(runs), rest)
+    predicted = timedomain.step_response(params, state, after.size, STEP_STEPS, lock)
     np.savetxt(folder / "model_errors.txt", np.column_stack([samples[last + 1:], after, predicted]), fmt="%.6g")
     overshoot, settling = step_response(predicted, STEP_STEPS, after.size - LOCK_CYCLES)
     print(f"model from the state before the step: overshoot {overshoot:.1f}%, {settling} cycles", flush=True)
@@ -273,6 +287,31 @@ def step_response(errors, size, cycles=None):
     if outside.size and outside[-1] == errors.size - 1:
         raise ValueError("the response has not settled by the end of the run")
     return 100.0 * overshoot, int(outside[-1] + 1) if outside.size else 0
+
+
+def resting_offset(offsets, counts):
+    """Offset of the lock threshold from samples of a loop that rests on it.
+
+    The threshold lies midway between the latest offset that passed more than LOCK_COUNT
+    taps and the earliest that passed LOCK_COUNT or fewer."""
+    offsets = np.asarray(offsets, dtype=float)
+    counts = np.asarray(counts)
+    if offsets.shape != counts.shape or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("a resting point needs offsets and counts of equal length")
+    passed = counts > LOCK_COUNT
+    if passed.all() or not passed.any():
+        raise ValueError(f"the samples do not fall on both sides of the threshold after {LOCK_COUNT} taps, "
+                         "so the loop did not rest on it")
+    return 0.5 * (float(offsets[passed].max()) + float(offsets[~passed].min()))
+
+
+def sampled_counts(t, ref, taps, level, samples):
+    """Taps passed at each sample, read at the falling reference edge after it, where the logic captures them."""
+    ref_falls = measure.crossings(t, ref, level, "fall")
+    following = np.searchsorted(ref_falls, samples)
+    if np.any(following >= ref_falls.size):
+        raise ValueError("a sample has no falling reference edge after it in the record")
+    return measure.tap_counts(t, taps, ref_falls[following], level, INVERTED)
 
 
 def cycle_errors(t, ref, div, taps, level, step):
@@ -426,8 +465,7 @@ def cycles_figures(t, columns, trace, vdd, runs, start):
 
     # phase errors and the taps each sample read
     errors, samples, offsets = cycle_errors(t[keep], ref[keep], div[keep], taps[keep], level, step)
-    ref_falls = measure.crossings(t, ref, level, "fall")
-    counts = measure.tap_counts(t, taps, ref_falls[np.searchsorted(ref_falls, samples)], level, INVERTED)
+    counts = sampled_counts(t, ref, taps, level, samples)
     codes = np.where(counts == 0, np.nan, np.where(counts == 12, np.nan, 2 * counts - 13))
     if np.any(np.isnan(codes)):
         raise ValueError("a transistor cycle saturated the TDC, so it did not start in lock")

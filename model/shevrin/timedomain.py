@@ -316,6 +316,14 @@ def state_params(params, state):
                           "start_shares": [1.0, 1.0], "settle_times": [0.0, 1.0], "settle_shares": [1.0, 1.0]})
 
 
+def lock_moved(params, lock_offset):
+    """The plant with every TDC threshold moved by one amount, so that the lock threshold sits at lock_offset."""
+    if not math.isfinite(lock_offset):
+        raise ValueError(f"the lock offset {lock_offset!r} is not a number")
+    shift = lock_offset - params.thresholds[LOCK_TAPS]
+    return PlantParams(**{**asdict(params), "thresholds": [value + shift for value in params.thresholds]})
+
+
 def step_response(params, state, cycles=45, step_steps=4.0, lock_offset=None):
     """Phase error in TDC steps of every sample after a reference phase step, from a loop state.
 

@@ -63,7 +63,7 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 | `make crossings` | Runs every block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `build/crossings/crossings.md` |
 | `make plots` | Redraws the plots in `doc/` from the last sign-off run |
 
-CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+CI (`.ci/run`) installs the Python packages, runs `make test` beside `signoff run` on every configuration in `signoff/`, prints the tests' log, and prints `signoff/pending`.
 
 ## Layout of the repository
 
