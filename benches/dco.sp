@@ -8,55 +8,60 @@ Rbias_vdd bias_vdd_in bias_vdd 2
 Vdvdd dvdd_in 0 {vdd}
 Rdvdd dvdd_in dvdd 2
 
-* enables, with real edges through kit buffers
+* enables, settle and the stepped fine bit, through kit buffers
 Vbias_en bias_en_in 0 {vdd}
 Ven en_in 0 pwl(0 0 0.2n 0 0.25n {vdd})
 Vsettle settle_in 0 {vdd}
+Vfine_t4 fine_t4_in 0 pulse(0 0 0 50p 50p 1u 2u)
 Xb_bias_en bias_en bias_en_in dvdd 0 sg13g2_buf_1
 Xb_en en en_in dvdd 0 sg13g2_buf_1
 Xb_settle settle settle_in dvdd 0 sg13g2_buf_1
-
-* control words, levels set by the control section
-Vcrange0 crange0_in 0 0
-Vcrange1 crange1_in 0 0
-Vband0 band0_in 0 0
-Vband1 band1_in 0 0
-Vband2 band2_in 0 0
-Vband3 band3_in 0 0
-Vband4 band4_in 0 0
-Vfine_t0 fine_t0_in 0 0
-Vfine_t1 fine_t1_in 0 0
-Vfine_t2 fine_t2_in 0 0
-Vfine_t3 fine_t3_in 0 0
-Vfine_t4 fine_t4_in 0 pulse(0 0 0 50p 50p 1u 2u)
-Vfine_t5 fine_t5_in 0 0
-Vfine_t6 fine_t6_in 0 0
-Vfine_b0 fine_b0_in 0 0
-Vfine_b1 fine_b1_in 0 0
-Vfine_b2 fine_b2_in 0 0
-Vfine_b3 fine_b3_in 0 0
-Vfine_b4 fine_b4_in 0 0
-Vfine_b5 fine_b5_in 0 0
-Xb_crange0 crange0 crange0_in dvdd 0 sg13g2_buf_1
-Xb_crange1 crange1 crange1_in dvdd 0 sg13g2_buf_1
-Xb_band0 band0 band0_in dvdd 0 sg13g2_buf_1
-Xb_band1 band1 band1_in dvdd 0 sg13g2_buf_1
-Xb_band2 band2 band2_in dvdd 0 sg13g2_buf_1
-Xb_band3 band3 band3_in dvdd 0 sg13g2_buf_1
-Xb_band4 band4 band4_in dvdd 0 sg13g2_buf_1
-Xb_fine_t0 fine_t0 fine_t0_in dvdd 0 sg13g2_buf_1
-Xb_fine_t1 fine_t1 fine_t1_in dvdd 0 sg13g2_buf_1
-Xb_fine_t2 fine_t2 fine_t2_in dvdd 0 sg13g2_buf_1
-Xb_fine_t3 fine_t3 fine_t3_in dvdd 0 sg13g2_buf_1
 Xb_fine_t4 fine_t4 fine_t4_in dvdd 0 sg13g2_buf_1
-Xb_fine_t5 fine_t5 fine_t5_in dvdd 0 sg13g2_buf_1
-Xb_fine_t6 fine_t6 fine_t6_in dvdd 0 sg13g2_buf_1
-Xb_fine_b0 fine_b0 fine_b0_in dvdd 0 sg13g2_buf_1
-Xb_fine_b1 fine_b1 fine_b1_in dvdd 0 sg13g2_buf_1
-Xb_fine_b2 fine_b2 fine_b2_in dvdd 0 sg13g2_buf_1
-Xb_fine_b3 fine_b3 fine_b3_in dvdd 0 sg13g2_buf_1
-Xb_fine_b4 fine_b4 fine_b4_in dvdd 0 sg13g2_buf_1
-Xb_fine_b5 fine_b5 fine_b5_in dvdd 0 sg13g2_buf_1
+
+* static control words, levels set by the control section
+* A static bit is driven by a buffer's output stage alone (sg13g2_inv_1 holds the
+* same two devices), which halves the cost of these drivers. Each source hangs from
+* the supply, so the inverter's output takes the level that the source is given.
+* The bias enable and settle keep whole buffers, because the filtered bias gate
+* feels their drivers.
+Vcrange0 dvdd_in crange0_in 0
+Vcrange1 dvdd_in crange1_in 0
+Vband0 dvdd_in band0_in 0
+Vband1 dvdd_in band1_in 0
+Vband2 dvdd_in band2_in 0
+Vband3 dvdd_in band3_in 0
+Vband4 dvdd_in band4_in 0
+Vfine_t0 dvdd_in fine_t0_in 0
+Vfine_t1 dvdd_in fine_t1_in 0
+Vfine_t2 dvdd_in fine_t2_in 0
+Vfine_t3 dvdd_in fine_t3_in 0
+Vfine_t5 dvdd_in fine_t5_in 0
+Vfine_t6 dvdd_in fine_t6_in 0
+Vfine_b0 dvdd_in fine_b0_in 0
+Vfine_b1 dvdd_in fine_b1_in 0
+Vfine_b2 dvdd_in fine_b2_in 0
+Vfine_b3 dvdd_in fine_b3_in 0
+Vfine_b4 dvdd_in fine_b4_in 0
+Vfine_b5 dvdd_in fine_b5_in 0
+Xb_crange0 crange0 crange0_in dvdd 0 sg13g2_inv_1
+Xb_crange1 crange1 crange1_in dvdd 0 sg13g2_inv_1
+Xb_band0 band0 band0_in dvdd 0 sg13g2_inv_1
+Xb_band1 band1 band1_in dvdd 0 sg13g2_inv_1
+Xb_band2 band2 band2_in dvdd 0 sg13g2_inv_1
+Xb_band3 band3 band3_in dvdd 0 sg13g2_inv_1
+Xb_band4 band4 band4_in dvdd 0 sg13g2_inv_1
+Xb_fine_t0 fine_t0 fine_t0_in dvdd 0 sg13g2_inv_1
+Xb_fine_t1 fine_t1 fine_t1_in dvdd 0 sg13g2_inv_1
+Xb_fine_t2 fine_t2 fine_t2_in dvdd 0 sg13g2_inv_1
+Xb_fine_t3 fine_t3 fine_t3_in dvdd 0 sg13g2_inv_1
+Xb_fine_t5 fine_t5 fine_t5_in dvdd 0 sg13g2_inv_1
+Xb_fine_t6 fine_t6 fine_t6_in dvdd 0 sg13g2_inv_1
+Xb_fine_b0 fine_b0 fine_b0_in dvdd 0 sg13g2_inv_1
+Xb_fine_b1 fine_b1 fine_b1_in dvdd 0 sg13g2_inv_1
+Xb_fine_b2 fine_b2 fine_b2_in dvdd 0 sg13g2_inv_1
+Xb_fine_b3 fine_b3 fine_b3_in dvdd 0 sg13g2_inv_1
+Xb_fine_b4 fine_b4 fine_b4_in dvdd 0 sg13g2_inv_1
+Xb_fine_b5 fine_b5 fine_b5_in dvdd 0 sg13g2_inv_1
 
 * bias and oscillator
 Xbias bias_vdd 0 bias_en ibias shevrin_bias
@@ -71,7 +76,9 @@ Xout_load out_in clk dvdd 0 sg13g2_inv_1
 Xout_next out_out out_in dvdd 0 sg13g2_inv_2
 
 .csparam supply = {vdd}
-.options method=trap
+* Every operating point here fails the direct Newton solve and converges by gmin
+* stepping, so the direct attempt is skipped.
+.options method=trap noopiter
 
 .control
 save v(clk) i(vavdd)
@@ -157,9 +164,13 @@ while pass < 2
     alter vband2 dc = $&level2
     alter vband3 dc = $&level3
     alter vband4 dc = $&level4
-    let tstep = period / 50
+    * A band point reads only its mean frequency, so it runs at 25 steps a period.
+    * Against 50 steps, that lowers the band frequencies by up to 0.35% and the least
+    * overlap by up to 1.5 points. The range pick keeps 50, because its period also
+    * times the settling runs.
+    let tstep = period / 25
     let tstop = 3.5n + 9 * period
-    tran $&tstep $&tstop
+    tran $&tstep $&tstop 0 $&tstep
     meas tran cycles4 trig v(clk) val=$&const.half rise=3 targ v(clk) val=$&const.half rise=7
     set measured = "$&cycles4"
     set name = "$&const.band"
