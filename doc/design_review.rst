@@ -49,7 +49,7 @@ First review
      - The CPU budget left out the reruns of block benches, about 223 CPU minutes in all.
      - medium
      - Short DCO points, only the block runs that each bench needs, and ``minutes`` on every bench.
-     - The measured times are in the simulation cost page. They are well above the plan's, because the kit's PSP model costs about 10 µs per transistor and Newton iteration, so the loop runs as the specification's two runs (R12). The last CI run took 42.2 minutes on 8 cores, over the 40 it is held to, and is on the pending list. The logic bench's own cost is in the Logic bench page.
+     - The measured times are in the simulation cost page. They are well above the plan's, because the kit's PSP model costs about 10 µs per transistor and Newton iteration, so the loop runs as the specification's two runs (R12). The last CI run took 48.9 minutes on 8 cores, over the 40 it is held to, and is on the pending list. The logic bench's own cost is in the Logic bench page.
    * - R8
      - Whole-cycle counts in gain normalisation err by ±7% at the fast corner.
      - low
@@ -201,7 +201,7 @@ The first landed loop was reviewed with its netlists, logic, benches, pending li
    * - R20
      - Calibration starts while the bias filter still moves, and the sum of the two counts reads the gain low by e²/K².
      - high
-     - After ``settle`` falls the logic waits WAIT + 1 cycles, 1,025 by default, about five of the bias filter's 2 µs time constants. It takes a from the sum of the rates 2^18/T of the rising and falling ramps.
+     - After ``settle`` falls the logic waits WAIT + 1 cycles, 2,049 by default (20.5 µs), about ten of the bias filter's time constants of 1.7 to 2.2 µs. It takes a from the sum of the rates 2^18/T of the rising and falling ramps.
      - The logic bench's cold starts, on plants that carry the filter's settling after ``settle`` falls. ``tests/test_control.py`` (``test_replay_operation``) holds the RTL to its Python copy through the wait and the gain ramps.
    * - R21
      - A band step known only to 0.78% keeps the clock over 0.1% off for 4.6 µs after a drift step.

@@ -21,20 +21,20 @@ Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN w
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| dco_low, slowest band at fine word 0 | ≤ 0.5 GHz | 0.398 GHz | 0.409 GHz | 0.329 GHz | transistors, DCO bench |
-| dco_high, fastest band at fine word 511 | ≥ 1.0 GHz | 1.358 GHz | 1.204 GHz | 1.465 GHz | transistors, DCO bench |
-| dco_overlap, least band overlap | ≥ 10% | 37.0% | 31.2% | 47.8% | transistors, DCO bench |
+| dco_low, slowest band at fine word 0 | ≤ 0.5 GHz | 0.398 GHz | 0.408 GHz | 0.329 GHz | transistors, DCO bench |
+| dco_high, fastest band at fine word 511 | ≥ 1.0 GHz | 1.357 GHz | 1.201 GHz | 1.460 GHz | transistors, DCO bench |
+| dco_overlap, least band overlap | ≥ 10% | 36.9% | 29.7% | 47.7% | transistors, DCO bench |
 | tdc_step | ≤ 100 ps | 61.1 ps | 85.1 ps | 42.2 ps | transistors, TDC bench |
 | tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.328 LSB | | transistors, TDC bench |
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.842 MHz | 1.922 MHz | 1.644 MHz | model, after its own calibration |
 | loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.64 dB | model, after its own calibration |
 | phase_margin (stretch) | ≥ 60° | 74.9° | 74.8° | 75.3° | model, after its own calibration |
 | hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.77 µs | 0.21 µs | 0.78 µs | model, worst of ten start phases |
-| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 50.9 ps (missed) | 31.0 ps (missed) | 84.0 ps (missed) | model estimate |
+| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 50.5 ps (missed) | 31.1 ps (missed) | 83.2 ps (missed) | model estimate |
 | cold_start (stretch) | ≤ 200 µs | 732 µs (missed) | 855 µs (missed) | 758 µs (missed) | model |
 | lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.60 steps | 0.69 steps | 0.99 steps | settling run: TDC as transistors, oscillator and divider fitted |
 | model_overshoot, against the settling run | ≤ 20% | 0% | 0% | 0% | model and settling run, from the same state |
-| model_settling, against the settling run | ≤ 20% | 0% | 9.1% | 28.6% (missed) | model and settling run, from the same state |
+| model_settling, against the settling run | ≤ 20% | 0% | 0% | 21.4% (missed) | model and settling run, from the same state |
 | lock_count, divided periods that are not 10 clocks | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
 | model_transistor, phase left after ten cycles | ≤ 20% | 12.0% | 462% (missed) | 6.6% | model and ten transistor cycles, from the same state |

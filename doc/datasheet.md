@@ -29,7 +29,7 @@ The loop bench runs the specification's two runs in place of the whole transisto
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
 | Lock error, last 30 cycles (lock_typical, lock_corners) | 0.60 steps | 0.69 steps | 0.99 steps | settling run |
-| Cycles from the step until within 1.5 steps, settling run and model | 11 and 11 | 11 and 12 | 14 and 10 | settling run, model |
+| Cycles from the step until within 1.5 steps, settling run and model | 11 and 11 | 11 and 11 | 14 and 11 | settling run, model |
 | First sample from lock | 0.24 steps | 0.15 steps | -1.12 steps | ten transistor cycles |
 | Divided periods that are not 10 clocks (lock_count) | 0 | 0 | 0 | ten transistor cycles |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | ten transistor cycles |
@@ -38,13 +38,13 @@ The loop bench runs the specification's two runs in place of the whole transisto
 | Power of the analog blocks and control-line buffers (power_analog) | 1.78 mW | 1.63 mW | 1.93 mW | ten transistor cycles |
 | Tile clock duty (out_duty, stretch) | 61.5% | 57.6% | 71.3% | ten transistor cycles |
 
-Both runs are transistor schematics with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. At the slow corner the transistor loop corrects the step much faster than the model, whose DCO has a static fine gain, and [design failures](failures.md) records the attempts.
+Both runs are transistor schematics with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. At the slow corner the transistor loop corrects the step much faster than the model, whose DCO has a static fine gain. At the fast corner the model settles three cycles before the settling run, whose 50 ps time step moves the TDC's thresholds by 7 to 23 ps. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows.
 
 ![Phase error of the settling run](loop_lock.png)
 
 ## Start-up and calibration
 
-After reset the logic waits in manual mode. A write of CTRL with AUTO set starts the sequencer, which enables the bias with `settle` high, waits 2 µs, enables the DCO, picks the range and runs the band search for every N from 5 to 10. `settle` then falls, and after 2,049 cycles, five time constants of the bias filter, the logic measures the steps to the first and second band neighbours of every stored band, locks and stores the integrator of every N, and normalises the loop gain of every N with ramps of ±16 LSB. It then presets the N in NDIV, closes the loop and raises `cal_done`, and `locked` follows after 64 cycles within ±1 half step. The [register guide](registers.md) gives every register, the cycle count of each phase and the rules of each sequence.
+After reset the logic waits in manual mode. A write of CTRL with AUTO set starts the sequencer, which enables the bias with `settle` high, waits 2 µs, enables the DCO, picks the range and runs the band search for every N from 5 to 10. `settle` then falls, and after 2,049 cycles, about ten time constants of the bias filter, the logic measures the steps to the first and second band neighbours of every stored band, locks and stores the integrator of every N, and normalises the loop gain of every N with ramps of ±16 LSB. It then presets the N in NDIV, closes the loop and raises `cal_done`, and `locked` follows after 64 cycles within ±1 half step. The [register guide](registers.md) gives every register, the cycle count of each phase and the rules of each sequence.
 
 | Sequence | Rule |
 |---|---|
@@ -61,7 +61,7 @@ The DCO moves by 0.3 to 0.7% a degree, so a tile that warms by 10 to 20 °C afte
 
 ## Model
 
-The model in `model/shevrin/` takes its parameters from block runs made at the same corner by the model bench: the DCO's band table from one run that steps through every band, its fine gain with `settle` high and low and the part of a fine step that arrives within a cycle, a point 20 °C away for the temperature coefficient, the bias and filter start, the TDC's twelve thresholds and the divider's delay. Its time-domain part steps once a reference cycle with a bit-exact copy of the logic, held to the RTL cycle by cycle on recorded sequences, and runs the cold start, the calibration of every N and the hops. Its phase-domain part builds the loop gain from the g that the calibration stores for N = 10 and the fine gain within a cycle, and gives bandwidth, peaking and phase margin.
+The model in `model/shevrin/` takes its parameters from block runs made at the same corner by the model bench: the DCO's band table from one run that steps through every band, in which the model's band search picks the band for 1.0 GHz, its fine gain with `settle` high and low and the part of a fine step that arrives within a cycle, a point 20 °C away for the temperature coefficient, the bias and filter start, the TDC's twelve thresholds and the divider's delay. Its time-domain part steps once a reference cycle with a bit-exact copy of the logic, held to the RTL cycle by cycle on recorded sequences, and runs the cold start, the calibration of every N and the hops. Its phase-domain part builds the loop gain from the g that the calibration stores for N = 10 and the fine gain within a cycle, and gives bandwidth, peaking and phase margin.
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
@@ -79,17 +79,17 @@ Calibration takes 73,000 to 85,000 reference cycles, most of them in the 1,024-c
 
 ## Phase noise and jitter
 
-Jitter is an estimate from simulated sensitivities and device noise, never from a noiseless transient. The DCO's impulse sensitivity comes from 24 charge kicks of 1 fC in one transient at 1.0 GHz. Its device noise comes from `.noise` at 16 bias points of one period, each with the ring held at its node voltages there, and the noise of the bias rails is weighted by their measured sensitivities, from small currents injected in short transients. The phase-domain estimate adds TDC quantisation, the fine DAC's quantisation and a reference at -150 dBc/Hz through the loop's transfer functions, and the time-domain estimate runs 2^18 reference cycles of the loop with the real quantiser and seeded device noise sized from those densities. `jitter_ps` is the larger of the two. The estimate leaves out the noise of the bank switches and the supply, and the divider's, TDC's and output buffer's own device noise.
+Jitter is an estimate from simulated sensitivities and device noise, never from a noiseless transient. The DCO's impulse sensitivity comes from 20 charge kicks of 1 fC and 4 of 2 fC in one transient at 1.0 GHz, against a run without kicks. Its device noise comes from `.noise` at 16 bias points of one period, each with the ring held at its node voltages there, and the noise of the bias rails is weighted by their measured sensitivities, from small currents injected in short transients and read against one transient without an injection. The phase-domain estimate adds TDC quantisation, the fine DAC's quantisation and a reference at -150 dBc/Hz through the loop's transfer functions, and the time-domain estimate runs 2^18 reference cycles of the loop with the real quantiser and seeded device noise sized from those densities. `jitter_ps` is the larger of the two. The estimate leaves out the noise of the bank switches and the supply, and the divider's, TDC's and output buffer's own device noise.
 
 ![Phase noise by source at the slow corner](phase_noise.png)
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
 | DCO L(1 MHz), free-running at 1.0 GHz | -77.5 dBc/Hz | -81.3 dBc/Hz | -73.9 dBc/Hz | model estimate |
-| 1/f³ corner | 38 MHz | 16.9 MHz | above 100 MHz | model estimate |
-| Jitter, phase domain | 50.9 ps | 31.0 ps | 84.0 ps | model estimate |
-| Jitter, cycle run with the real quantiser | 40.3 ps | 19.2 ps | 59.4 ps | model estimate |
-| jitter_ps, the larger | 50.9 ps | 31.0 ps | 84.0 ps | model estimate |
+| 1/f³ corner | 37 MHz | 16.5 MHz | above 100 MHz | model estimate |
+| Jitter, phase domain | 50.5 ps | 31.1 ps | 83.2 ps | model estimate |
+| Jitter, cycle run with the real quantiser | 40.0 ps | 19.4 ps | 59.0 ps | model estimate |
+| jitter_ps, the larger | 50.5 ps | 31.1 ps | 83.2 ps | model estimate |
 
 The flicker noise on the DCO's PMOS bias rail sets the phase noise, so the jitter row (15 ps) is missed at every corner. The filter resistor's thermal noise and the summing diode's flicker noise are its main parts at the slow corner. [Design failures](failures.md) records the three attempts to bring it down, the best of which reached 15.3 ps at the slow corner and was reverted.
 

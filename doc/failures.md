@@ -130,4 +130,4 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 2 (23% at the fast corner).** The loop bench took its thresholds from the TDC bench's own 8 ps ramp, run as two halves of 76 cycles side by side, which moved the lock offset from -243.3 to -239.7 ps. In a loop bench run at the fast corner the settling run settled after 13 cycles and the model after 10 (23%). The same run gave 14% for model_transistor at the fast corner, against 6.6% with the short ramp. The finer thresholds did not close the gap and cost about 160 s of CPU a corner, so the loop went back to the short ramp. With the thresholds known to 0.2 steps the model still settled three cycles sooner, so most of the difference does not come from where they sit.
 
-**Attempt 3 (21% at the fast corner, recomputed).** The model's TDC rested on the ramp's lock threshold, while both responses are read against the loop's own lock. The model now moves every threshold by one amount so that its lock threshold sits where the settling run rested over the 30 cycles before the step, read from the taps the logic captured. Recomputed with the bench's code from the records of the last sign-off run, the settling error became 0% at typical (11 cycles in both), 0% at slow (11 in both) and 21% at the fast corner (11 against 14). The rest of the fast corner's gap comes from the settling run itself. Between codes 6 and 10 its thresholds lay 8 to 31 ps lower in offset than the ramp's, and a TDC run driven with the settling run's divided edge gave thresholds 7 to 23 ps lower with a 50 ps maximum step than with a 5 ps one, which matched the ramp (fast corner, schematic). The stand-in's divided edge carries no breakpoint, so the 50 ps step crosses its 80 ps edge in one to three points. A settling run with a finer step at the divided edges would be the next attempt, at the cost of a longer loop bench.
+**Attempt 3 (21% at the fast corner).** The model's TDC rested on the ramp's lock threshold, while both responses are read against the loop's own lock. The model now moves every threshold by one amount so that its lock threshold sits where the settling run rested over the 30 cycles before the step, read from the taps the logic captured. Recomputed with the bench's code from the records of an earlier sign-off run, the settling error became 0% at typical (11 cycles in both), 0% at slow (11 in both) and 21% at the fast corner (11 against 14), and the next sign-off run gave the same figures. The rest of the fast corner's gap comes from the settling run itself. Between codes 6 and 10 its thresholds lay 8 to 31 ps lower in offset than the ramp's, and a TDC run driven with the settling run's divided edge gave thresholds 7 to 23 ps lower with a 50 ps maximum step than with a 5 ps one, which matched the ramp (fast corner, schematic). The stand-in's divided edge carries no breakpoint, so the 50 ps step crosses its 80 ps edge in one to three points. A settling run with a finer step at the divided edges would be the next attempt, at the cost of a longer loop bench.

@@ -19,7 +19,7 @@ The sequencer runs the phases below in order. The cycle counts come from the mod
 | Bias | `bias_en` and `settle` high | 200 |
 | Range | `dco_en` high, divider released. For each range from `crange` 0 (lowest current) to 3, count band 16 at fine word 256 and N = 6, and keep the range whose count is nearest 128 (the lower range on a tie). | 574 |
 | Band search | For each N from 5 to 10 at fine word 256, binary search over the band (a count above 128 means the band is too fast, so the search moves to higher codes). Then count the result and both neighbours, and store the band nearest 128. | about 1,146 for each N |
-| Settle | `settle` falls, then the logic waits WAIT + 1 cycles for the bias filter, five of its time constants of up to 2.2 µs | 2,049 |
+| Settle | `settle` falls, then the logic waits WAIT + 1 cycles for the bias filter, about ten of its time constants of 1.7 to 2.2 µs | 2,049 |
 | Band steps | For each N, long counts of the stored band at fine words 256, 0 and 511, and of the bands one and two away at 256. The steps are stored in fine LSB. | 7,415 for each N |
 | Lock and store | For each N, close the loop at the stored band with g = 1 and store the integrator and band once locked | 64 cycles after pull-in, at most 2 × 8,192 |
 | Gain | For each N, time the fine-word ramps and store g | about 1,980 for each N |

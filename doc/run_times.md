@@ -4,31 +4,28 @@ Every bench runs single-threaded ngspice, one process for each corner, mismatch 
 
 ## A sign-off run
 
-The figures below come from one whole CI run (`.ci/run` in a fresh clone with an empty home folder: `make test`, then `signoff run signoff/shevrin.toml`) on this 8-core machine, which took 42.2 minutes of wall time and ended SIGNOFF OPEN. `make test` took 1.2 minutes, the specification's rows 34.6 minutes and the faults 6.3 minutes. signoff kept eight runs going at once. It started the TDC and DCO benches first, the model bench at minute 12, the loop bench at minute 15 and the logic bench at minute 18, and the faults after every row.
+The figures below come from one whole CI run (`.ci/run` in a fresh clone with an empty home folder) on this 8-core machine, which took 48.9 minutes of wall time and ended SIGNOFF OPEN. `make test` ran beside the sign-off and took 1.6 minutes. The specification's rows took 39.0 minutes and the three faults 9.8 minutes. signoff starts the benches in the order of the specification's rows: the DCO and TDC benches at the start, the model bench at minute 14, the loop bench at minutes 15 to 16 and the logic bench at minute 24, and the faults after every row.
 
 A deck bench is one ngspice process, so its CPU time is close to its wall time, which is given for it. The model and loop benches run their block runs side by side, and their CPU minutes are the sums that their ngspice runs report.
 
 | Bench | What runs | Wall minutes a corner | CPU minutes in all |
 |---|---|---|---|
-| `dco` | 4 range points, 64 band points and 4 settling runs | 6.5 to 6.7 | about 20 |
-| `tdc` | 151-cycle ramp at 8 ps increments, one sample every 5 ns, at three corners | 4.3 to 5.0 | about 14 |
-| `tdc`, mismatch | the same ramp in 20 samples at the slow corner | 3.6 to 6.4 a sample | about 86 |
-| `model` | DCO presets and a 76-cycle TDC ramp, the plant's block runs, then the sequence runs beside the noise part's ISF, rail injections and `.noise` runs, then the jitter estimate | 13.7 to 14.9 | 54 |
-| `loop` | the model's DCO presets and TDC ramp and a divider run side by side, then the settling run and the ten transistor cycles side by side | 17.6 to 18.9 | 72 |
-| `logic` | eleven cases in Icarus around the model's plant, three at a time, and the reset test | 2.6 | 2.8 |
-| faults | the DCO bench at three corners with a bank bit drawn too small, and the logic bench with drift tracking stepping the wrong way | 6.3 (wall, in all) | about 23 |
-| Total | | | about 270 |
+| `dco` | 4 range points, 64 band points at 25 steps a period and 4 settling runs | 4.9 to 5.4 | 15.5 |
+| `tdc` | 151-cycle ramp at 8 ps increments, one sample every 5 ns, at three corners | 4.1 to 5.3 | 13.9 |
+| `tdc`, mismatch | the same ramp in 20 samples at the slow corner | 4.2 to 10.6 a sample | 110 |
+| `model` | range points and the band sweep, the fine points and a 76-cycle TDC ramp, the plant's block runs side by side, then the sequence runs beside the noise part's impulse sensitivity, rail injections and `.noise` runs, then the jitter estimate | 13.0 to 13.3 | 45 |
+| `loop` | the DCO's range points, band search and fine points, the TDC ramp and a divider run side by side, then the settling run and the ten transistor cycles side by side | 21.5 to 23.0 | 91 |
+| `logic` | eleven cases in Icarus around the model's plant, three at a time, and the reset test | 3.3 | 3.3 |
+| faults | the DCO bench at three corners with a bank bit drawn too small, the model bench at three corners with the DCO's filter resistor drawn a tenth as long, and the logic bench with drift tracking stepping the wrong way | 9.8 (wall, in all) | 53 |
+| Total | | | about 330 |
 
 | Run | Typical | Slow | Fast |
 |---|---|---|---|
-| Loop: DCO points (range, band search, fine fit) | 219 s | 188 s | 223 s |
-| Loop: TDC ramp, 76 cycles | 147 s | 139 s | 157 s |
-| Loop: divider | 97 s | 93 s | 97 s |
-| Loop: settling run, 103 reference cycles | 366 s | 333 s | 389 s |
-| Loop: ten transistor cycles, about 230 ns of ring | 613 s | 582 s | 652 s |
-| Model: every ngspice run, of which the noise part | 1,100 s, 555 s | 1,061 s, 557 s | 1,102 s, 529 s |
+| Loop: settling run, 103 reference cycles | 478 s | 423 s | 516 s |
+| Loop: ten transistor cycles, about 230 ns of ring | 770 s | 739 s | 805 s |
+| Model: every ngspice run, of which the noise part | 918 s, 344 s | 872 s, 333 s | 924 s, 339 s |
 
-The whole run took 2.2 minutes more than the 40 minutes that CI is held to on this machine. The TDC's mismatch samples are a third of its CPU, and sampling the ramp every 5 ns instead of every 10 ns saved only about a fifth of their time, because the cost follows the edges of the ramp more than the time between them. The faults start only after every row is judged, so the DCO fault's three DCO runs add their own wall time at the end. On a 2-core machine the whole run would take about two and a quarter hours.
+The whole run took 8.9 minutes more than the 40 minutes that CI is held to. Three changes since the run before cut the CPU of single runs: the TDC bench loads its outputs with a kit buffer's input capacitance in place of twelve load cells (a fifth of a ramp's time on an idle machine), the DCO bench drives its static words through kit inverters and runs its band points at 25 steps a period (41 to 42% of its CPU, with its figures within 0.35%), and the model bench finds its band in its own band sweep, reads its rail injections against one run with the same 20 ps steps and runs its impulse sensitivity at period/100 (from 1,479 to 911 s of ngspice CPU at typical). The fault that moves a row of the model added the model bench at three corners, and the model and loop benches now run more of their block runs side by side. With those runs and the TDC's samples together, the machine carried more ngspice processes than cores from minute 14 on, so the runs' CPU and wall times grew. The TDC's last two samples took over 10 minutes each, and the loop bench, which starts behind the TDC's 20 samples because signoff keeps the order of the rows, ran 22 minutes against 18 in the run before. On a 2-core machine the whole run would take about two and three quarter hours.
 
 ## Why the loop runs in two parts
 
