@@ -152,10 +152,6 @@ def test_plant_runs_place_every_result(monkeypatch, tmp_path):
         with lock:
             folders.append(folder.name)
 
-    def sweep(folder, crange):
-        seen(folder)
-        return np.linspace(1.3e9, 0.45e9, 32) * (crange + 1)
-
     def divider(folder, frequency, ratio):
         seen(folder)
         return {"delay": 3.7e-10, "edge": 5e-11, "first_count": ratio}
@@ -177,16 +173,16 @@ def test_plant_runs_place_every_result(monkeypatch, tmp_path):
     def record(path):
         return {"fine0": 0.98e9, "band50": 0.995e9, "fine1": 1.01e9}.get(path.stem, 1e8 * int(path.stem[-1]))
 
-    monkeypatch.setattr(plant_runs, "band_sweep", sweep)
     monkeypatch.setattr(blocks, "divider_run", divider)
     monkeypatch.setattr(plant_runs, "fine_step", step)
     monkeypatch.setattr(plant_runs, "dco_points", points)
     monkeypatch.setattr(plant_runs, "bias_run", bias)
     monkeypatch.setattr(plant_runs, "record_frequency", record)
     monkeypatch.setattr(plant_runs, "tdc_thresholds", lambda folder: np.arange(12.0))
-    runs = {"range": 0, "band": 5, "fine_fit": 280, "f_fit": 1.0001e9, "step": 6e-11, "ref_delay": 9e-11}
+    runs = {"range": 0, "band": 5, "fine_fit": 280, "f_fit": 1.0001e9, "step": 6e-11, "ref_delay": 9e-11,
+            "band_frequencies": np.linspace(1.3e9, 0.45e9, 32).tolist()}
     numbers = plant_runs.plant_runs(tmp_path, runs)
-    assert sorted(folders) == ["bias", "divider", "settle", "step", "sweep", "temperature"]
+    assert sorted(folders) == ["bias", "divider", "settle", "step", "temperature"]
     assert numbers["band_frequencies"][0] == 1.3e9
     assert numbers["step_frequencies"] == [0.99e9, 1.01e9]
     assert numbers["low_points"] == [[256, 0.99e9], [320, 1.1e9]]
@@ -195,3 +191,8 @@ def test_plant_runs_place_every_result(monkeypatch, tmp_path):
     assert numbers["range_frequencies"] == [0.0, 1e8, 2e8, 3e8]
     assert numbers["div_delay"] == 3.7e-10 and numbers["div_first_count"] == plant_runs.DIVIDER_RATIO
     assert numbers["filter_tau"] == 1.9e-6 and numbers["thresholds"] == list(range(12))
+
+    # a plant without the presets' band table fails
+    del runs["band_frequencies"]
+    with pytest.raises(ValueError, match="band table"):
+        plant_runs.plant_runs(tmp_path, runs)

@@ -20,7 +20,7 @@ KICK_START = 8e-9
 ISF_STEPS = 100
 HARMONICS = 6
 
-# Steady currents into the rails and inner nodes, against the free run's frequency
+# Steady currents into the rails and inner nodes, against a run without one
 INJECTION = 1e-6
 INJECTION_NODES = ["psum", "nring", "vp1", "vn1", "ring1"]
 GATE_SHIFT = 1e-3

@@ -252,10 +252,13 @@ def bias_curves(t, current, gate):
 def plant_runs(folder, runs):
     """Band table, settle state, temperature, bias filter and divider at this corner, run side by side.
 
-    runs holds blocks.block_runs' figures. Its range and band place the fine and settle points,
-    and its DCO and TDC records in the same folder are read again for the points it does not return."""
+    runs holds blocks.block_runs' figures with swept_presets' band table. Its range and band place
+    the fine and settle points, and its DCO and TDC records in the same folder are read again for the
+    points it does not return."""
     folder = Path(folder)
     crange, band = runs["range"], runs["band"]
+    if len(runs.get("band_frequencies", [])) != 32:
+        raise ValueError("the plant needs the band table of the presets' band sweep")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "25"))
     other = temperature + TEMPERATURE_STEP
     if other > 125:
@@ -264,14 +267,11 @@ def plant_runs(folder, runs):
 
     # start the longest runs first, since none needs another
     with ThreadPoolExecutor(max_workers=PLANT_WORKERS) as pool:
-        swept = "band_frequencies" in runs
-        sweep = None if swept else pool.submit(band_sweep, folder / "sweep", crange)
         division = pool.submit(blocks.divider_run, folder / "divider", blocks.TARGET, DIVIDER_RATIO)
         step = pool.submit(fine_step, folder / "step", crange, band)
         warm = pool.submit(dco_points, folder / "temperature", [(crange, band, 256)], "temperature", True, other)
         low = pool.submit(dco_points, folder / "settle", low_points, "low", False)
         bias = pool.submit(bias_run, folder / "bias")
-        sweep_result = np.asarray(runs["band_frequencies"]) if swept else sweep.result()
         divider, step_result = division.result(), step.result()
         warm_result, low_result, bias_result = warm.result(), low.result(), bias.result()
     thresholds = tdc_thresholds(folder / "tdc")
@@ -279,7 +279,7 @@ def plant_runs(folder, runs):
             for fine, name in [(192, "fine0"), (256, f"band{band}0"), (320, "fine1")]]
     high.append([runs["fine_fit"], runs["f_fit"]])
     return {"range": crange, "band": band, "temperature": temperature, "vdd": blocks.supply(),
-            "band_frequencies": sweep_result.tolist(),
+            "band_frequencies": [float(value) for value in runs["band_frequencies"]],
             "range_frequencies": [record_frequency(folder / "dco" / f"range{k}.txt") for k in range(4)],
             "high_points": high,
             "low_points": [[256, step_result[0]]] + [[fine, float(value)] for fine, value in
