@@ -384,10 +384,9 @@ def dco_presets(folder):
         listed = " ".join(str(band) for band in bands)
         print(f"band search: bands {listed} side by side" if len(bands) > 1 else f"band search: band {listed}",
               flush=True)
-        with ThreadPoolExecutor(max_workers=len(bands)) as pool:
-            jobs = {band: pool.submit(dco_frequencies, [(crange, band, 256)], folder, f"band{band}")
-                    for band in bands}
-            return {band: job.result()[0][0] for band, job in jobs.items()}
+        frequencies, _ = dco_points_apart([(crange, band, 256) for band in bands], folder,
+                                          [f"band{band}0" for band in bands])
+        return dict(zip(bands, frequencies))
 
     band, seen, known = band_search(run_bands, TARGET, {16: band16})
     print(f"band search: {len(known)} bands run, {len(seen)} read by the search", flush=True)
