@@ -2,12 +2,10 @@
 
 .include tspc.sp
 
-* line inverter
+* line inverter, two fingers each around a shared drain
 .subckt shevrin_tdc_stage vdd vss in out
-Xp out in vdd vdd sg13_lv_pmos w=5.4u l=0.13u ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Xn out in vss vss sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-* wire to the next stage and its sampler, estimated
-Xw out vss cparasitic c=1f
+Xp out in vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=2
+Xn out in vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2
 .ends
 
 * output inverter for the taps that the loop reads inverted
@@ -18,8 +16,8 @@ Xn out in vss vss sg13_lv_nmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps
 
 .subckt shevrin_tdc avdd avss ref div q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
 
-* local supply decoupling, about 1 pF
-Xdecouple avdd avss cap_cmim w=25u l=25u
+* local supply decoupling, about 1 pF, folded to the block's height
+Xdecouple avdd avss cap_cmim w=56.8u l=11u
 
 * shape the divided clock's edge like the line's own
 Xdiv_in1 avdd avss div div_1 shevrin_tdc_stage
@@ -55,14 +53,11 @@ Xline23 avdd avss mid11 tap11 shevrin_tdc_stage
 * dummy stage, so the last tap sees the same load as the others
 Xline_end avdd avss tap11 line_end shevrin_tdc_stage
 
-* sampling clock, one driver for all twelve flops
-Xclk_p1 clk_b ref avdd avdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-Xclk_n1 clk_b ref avss avss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-Xw_clk_b clk_b avss cparasitic c=1f
-Xclk_p2 clk clk_b avdd avdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-Xclk_n2 clk clk_b avss avss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* clock spine along the twelve flops, estimated
-Xw_clk clk avss cparasitic c=10f
+* sampling clock, one driver for all twelve flops, in fingers that fit the sampler row
+Xclk_p1 clk_b ref avdd avdd sg13_lv_pmos w=6u l=0.13u ng=6
+Xclk_n1 clk_b ref avss avss sg13_lv_nmos w=3u l=0.13u ng=6
+Xclk_p2 clk clk_b avdd avdd sg13_lv_pmos w=16u l=0.13u ng=16
+Xclk_n2 clk clk_b avss avss sg13_lv_nmos w=8u l=0.13u ng=16
 
 * samplers, with even q inverted as the loop's decode expects
 Xflop0 avdd avss clk tap0 sample0 shevrin_tspc
