@@ -1,10 +1,12 @@
 # Shevrin
 
 PYTHON ?= python3
+# klayout.db and the kit's PCells run under the EDA Python where there is one
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/shevrin.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup loop logic test signoff plots design-benches crossings clean
+.PHONY: all setup layout layout-plot loop logic test signoff plots design-benches crossings clean
 
 all: loop
 
@@ -15,8 +17,16 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
+# draw the TDC into build/layout
+layout: setup
+	$(KLAYOUT_PYTHON) layout/tdc.py
+
+# redraw doc/tdc_layout.png from the built layout
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py
+
 # loop bench at the typical corner, printing its figures
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner typical
 
 # logic bench around the time-domain plant, with the reset test
@@ -26,7 +36,8 @@ logic: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
+	signoff run signoff/tdc.toml
 	signoff run $(CONFIG)
 
 # bias, output buffer and divider design benches at three corners

@@ -196,3 +196,24 @@ def test_plant_runs_place_every_result(monkeypatch, tmp_path):
     del runs["band_frequencies"]
     with pytest.raises(ValueError, match="band table"):
         plant_runs.plant_runs(tmp_path, runs)
+
+
+# the divider's load, read from the TDC's schematic
+def test_tdc_first_stage_is_the_line_stage_renamed():
+    print("read the line stage from analog/tdc.sp")
+    text = blocks.tdc_first_stage()
+    lines = text.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "shevrin_tdc_load"]
+    assert lines[-1] == ".ends"
+    devices = [line.split()[5] for line in lines if line.startswith("X")]
+    assert sorted(devices) == ["sg13_lv_nmos", "sg13_lv_pmos"]
+    assert "shevrin_tdc_stage" not in text
+
+
+def test_tdc_first_stage_fails_without_the_stage(tmp_path, monkeypatch):
+    print("refuse a TDC schematic with no line stage")
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog" / "tdc.sp").write_text("* TDC\n.subckt shevrin_tdc avdd avss\n.ends\n")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="shevrin_tdc_stage"):
+        blocks.tdc_first_stage()

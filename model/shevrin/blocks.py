@@ -156,6 +156,16 @@ def dco_points_apart(points, folder, names):
     return np.array([frequencies[0] for frequencies, _ in results]), sum(used for _, used in results)
 
 
+def tdc_first_stage():
+    """The TDC's line stage from its schematic, renamed, since a drawn TDC reaches the
+    netlist flattened and without its stage subcircuit."""
+    text = (ROOT / "analog" / "tdc.sp").read_text()
+    match = re.search(r"^\.subckt shevrin_tdc_stage .*?^\.ends", text, re.M | re.S)
+    if match is None:
+        raise ValueError("analog/tdc.sp holds no shevrin_tdc_stage")
+    return match.group(0).replace("shevrin_tdc_stage", "shevrin_tdc_load", 1)
+
+
 def divider_run(folder, frequency, ratio=10):
     """Clock-to-output delay, output edge and first-edge count of the divider at this corner.
 
@@ -179,7 +189,8 @@ def divider_run(folder, frequency, ratio=10):
         lines += [f"V{pin} {pin}_in 0 {vdd * level}", f"R{pin} {pin}_in {pin} 1k"]
     lines += ["Xdiv avdd 0 clk rst_n n0 n1 n2 n3 out shevrin_div",
               "* the loop's loads on the divided clock",
-              "Xtdc_first avdd 0 out tdc_next shevrin_tdc_stage",
+              tdc_first_stage(),
+              "Xtdc_first avdd 0 out tdc_next shevrin_tdc_load",
               "Xlogic_in logic_in out dvdd 0 sg13g2_buf_1",
               "Xw_out out 0 cparasitic c=4f",
               ".options method=trap",
