@@ -60,6 +60,10 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 
 **A TDC with a longer step voids its bench instead of missing tdc_step.** With the line's inverters drawn at twice their length on a copy, the step grew past the ramp, whose divided clock leads the reference by 1.05 ns and covers about 12 steps of 87 ps. The q delay measure then found no edge on four taps and the run stopped. A voided run still fails the row, but it prints no figure. The circuit fault for the DCO bench (a bank bit drawn at the size of the bit below) is used instead, and the ramp stays as it is until the TDC is drawn.
 
+**Tap diffusion ran out of its well at the drawn TDC's ends.** The first drawing ran the rails' tap diffusion to both ends of the block, where the well and the p implant ended with it, so the kit's deck reported NW.e (well enclosure of the n tap) and pSD.c1 (implant enclosure of the p tap) at both ends. The taps now stop 0.3 µm inside the block.
+
+**Two vias 0.21 µm apart in every sampler.** The gate pad of node `a` and the via of the diffusion beside it sat on one track 0.4 µm apart, so their vias were 0.21 µm apart against V1.b's 0.22 µm. The gate pad now reaches that via through Metal1 and has no via of its own.
+
 ## Divider
 
 **Internal clock swung only 0.08 to 0.86 V at 2.1 GHz at the slow corner.** The clock buffer was too weak. It is now 3/1.5 µm then 8/4 µm.
