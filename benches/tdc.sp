@@ -49,10 +49,10 @@ Xw_q9 q9 0 cparasitic c=2f
 Xw_q10 q10 0 cparasitic c=2f
 Xw_q11 q11 0 cparasitic c=2f
 
-* Hold the truncation error to trtol=3, not ngspice's 7. On the drawn line, whose inverters
-* switch in about 22 ps, the default step read the step 28% long at typical (56.8 ps against
-* 44.5 ps at a 2 ps step); trtol=3 reads 48 ps for a quarter more CPU.
-.options method=trap trtol=3
+* Hold the truncation error to trtol=2, not ngspice's 7. On the drawn line the default read
+* the step 28% long at typical and a DNL of 0.30 LSB at slow where a 2 ps step or trtol=1
+* shows none beyond the ramp's own 8 ps, and trtol=2 costs about half as much again.
+.options method=trap trtol=2
 
 .control
 * keep one point every 5 ns, each just before a falling edge of ref, and cap the

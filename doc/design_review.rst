@@ -213,3 +213,28 @@ The first landed loop was reviewed with its netlists, logic, benches, pending li
      - medium
      - The ten transistor cycles start with the 4-step reference step, and the model started from the state at their first sample is held to their edge-time phase (model_transistor).
      - The loop bench runs the cycles and the model from their state at every corner. The figures are in the datasheet.
+
+Review of the first calibrated loop
+-----------------------------------
+
+The calibrated loop was reviewed with its netlists, logic, model, pending list and last sign-off run, and with new runs of a single kit device, a ten-stage TDC line with estimated extraction loads, the noise part and the loop bench. The findings on the DCO, the fine DAC, the model and CI's time belong to later parts of the design, and only those that the drawn TDC answers are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Kit devices wider than 10 µm a finger leave the model's valid range. Among them the TDC's second clock driver stage (16 µm and 8 µm single fingers).
+     - high
+     - In the TDC every device is at most 10 µm a finger. The line's inverters are two fingers each around a shared drain, and the clock driver is drawn as 6 and 16 fingers of 1.0 µm (p) and 0.5 µm (n). The DCO's wide devices are not changed yet.
+     - LVS of the drawn TDC matches the schematic's fingers (sign-off run of the TDC configuration). The DCO's devices are on the pending list with the DCO rows.
+   * - R27
+     - Drawn, the TDC step was estimated at 94.5 to 101 ps at the slow corner against 100 ps, with about 2.5 fF on inner nodes and 5 fF on taps.
+     - high
+     - The line and samplers are drawn at pitches of 4 and 8 µm, so every tap reaches its sampler by one straight Metal3 drop and every node carries less than the estimate. The inverters were not upsized.
+     - TDC bench on the extracted layout at every corner (tdc_step and tdc_step_drawn), figures in the datasheet.

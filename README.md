@@ -13,7 +13,7 @@ Shevrin is an integer-N all-digital PLL that clocks one compute tile of a many-t
                                                          └─────► output buffer ─► clk_out (200 fF)
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file, joined by `analog/top.sp`. The logic is in `rtl/`, and it runs inside the ngspice loop deck through `d_cosim` and Icarus Verilog. The model in `model/shevrin/` takes its parameters from block simulations at each corner, runs the logic's calibration and hops cycle by cycle, and estimates the loop gain and jitter. The [datasheet](doc/datasheet.md) gives the ports, registers and figures per corner, and [the simulation cost page](doc/run_times.md) the CPU time of every bench.
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file, joined by `analog/top.sp`. The TDC is also drawn, by the klayout.db script `layout/tdc.py` on the kit's layers, and signed off alone as a drawn block (DRC in the kit's KLayout deck, LVS, extraction and its step), and every TDC row and the loop run on its extracted netlist. The logic is in `rtl/`, and it runs inside the ngspice loop deck through `d_cosim` and Icarus Verilog. The model in `model/shevrin/` takes its parameters from block simulations at each corner, runs the logic's calibration and hops cycle by cycle, and estimates the loop gain and jitter. The [datasheet](doc/datasheet.md) gives the ports, registers and figures per corner, and [the simulation cost page](doc/run_times.md) the CPU time of every bench.
 
 ## Results
 
@@ -51,19 +51,21 @@ The project needs the sign-off command `signoff`, which judges every figure agai
 
 ## Getting started
 
-You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11. The Python packages (NumPy, SciPy, Matplotlib, pytest and cocotb) are installed by the make targets from `requirements.txt`.
+You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11. The Python packages (NumPy, SciPy, Matplotlib, the klayout module, pytest and cocotb) are installed by the make targets from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws the TDC into `build/layout/shevrin_tdc.gds` (about a second) |
 | `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 25 minutes of CPU and 16 of wall time on an idle machine) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
-| `make signoff` | Runs `signoff run signoff/shevrin.toml`, every bench at every corner |
+| `make signoff` | Runs `signoff run` on the drawn TDC's configuration `signoff/tdc.toml` and then on `signoff/shevrin.toml`, every bench at every corner |
 | `make logic` | Runs the logic bench: the RTL in Icarus under cocotb around the model's plant at each corner, and the reset test |
 | `make design-benches` | Runs the bias, output buffer and divider design benches at the typical, slow and fast corners |
 | `make crossings` | Runs every block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `build/crossings/crossings.md` |
 | `make plots` | Redraws the plots in `doc/` from the last sign-off run |
+| `make layout-plot` | Redraws `doc/tdc_layout.png` from the drawn TDC |
 
-CI (`.ci/run`) installs the Python packages, runs `make test` beside `signoff run` on every configuration in `signoff/`, prints the tests' log, and prints `signoff/pending`.
+CI (`.ci/run`) installs the Python packages, draws the TDC, runs `make test` and `signoff run signoff/tdc.toml` beside `signoff run signoff/shevrin.toml`, prints their logs, and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -71,6 +73,7 @@ CI (`.ci/run`) installs the Python packages, runs `make test` beside `signoff ru
 |---|---|
 | `analog/` | Block subcircuits and the loop netlist `top.sp` |
 | `rtl/` | Loop control logic, top `shevrin_ctrl` |
+| `layout/` | The TDC's klayout.db script and its plot |
 | `benches/` | ngspice decks, the co-simulation wrapper and the fitted oscillator and divider |
 | `model/shevrin/` | Measurements, the loop model and the bench scripts |
 | `tests/` | Unit tests and logic testbenches |
