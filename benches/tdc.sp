@@ -50,8 +50,8 @@ Xw_q10 q10 0 cparasitic c=2f
 Xw_q11 q11 0 cparasitic c=2f
 
 * Hold the truncation error to trtol=2, not ngspice's 7. On the drawn line the default read
-* the step 28% long at typical and a DNL of 0.30 LSB at slow where a 2 ps step or trtol=1
-* shows none beyond the ramp's own 8 ps, and trtol=2 costs about half as much again.
+* the step 28% long at typical, and trtol=3 still read a DNL of 0.30 LSB at slow where
+* trtol=1 shows none beyond the ramp's own 8 ps. trtol=2 costs about half as much again.
 .options method=trap trtol=2
 
 .control
