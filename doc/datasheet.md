@@ -1,6 +1,6 @@
 # Shevrin datasheet
 
-Shevrin multiplies a 100 MHz reference by N = 5 to 10 and delivers 0.5 to 1.0 GHz to one tile's 200 fF clock input. It runs from 1.2 V ±5% between -40 and 125 °C on IHP SG13G2. Every figure on this page names the run that made it: the model, or a transistor schematic simulated with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout.
+Shevrin multiplies a 100 MHz reference by N = 5 to 10 and delivers 0.5 to 1.0 GHz to one tile's 200 fF clock input. It runs from 1.2 V ±5% between -40 and 125 °C on IHP SG13G2. Every figure on this page names the run that made it: the model, a transistor schematic simulated with junction areas and estimated wire loads, or the extracted layout. The TDC is the one drawn block, and every TDC row and both loop runs simulate its extracted netlist.
 
 ## Loop
 
@@ -38,7 +38,7 @@ The loop bench runs the specification's two runs in place of the whole transisto
 | Power of the analog blocks and control-line buffers (power_analog) | 1.78 mW | 1.63 mW | 1.93 mW | ten transistor cycles |
 | Tile clock duty (out_duty, stretch) | 61.5% | 57.6% | 71.3% | ten transistor cycles |
 
-Both runs are transistor schematics with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. At the slow corner the transistor loop corrects the step much faster than the model, whose DCO has a static fine gain. At the fast corner the model settles three cycles before the settling run, whose 50 ps time step moves the TDC's thresholds by 7 to 23 ps. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows.
+Both runs carry the TDC as its extracted layout and every other block as a transistor schematic with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. At the slow corner the transistor loop corrects the step much faster than the model, whose DCO has a static fine gain. At the fast corner the model settles three cycles before the settling run, whose 50 ps time step moves the TDC's thresholds by 7 to 23 ps. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows.
 
 ![Phase error of the settling run](loop_lock.png)
 

@@ -64,6 +64,8 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 
 **Two vias 0.21 µm apart in every sampler.** The gate pad of node `a` and the via of the diffusion beside it sat on one track 0.4 µm apart, so their vias were 0.21 µm apart against V1.b's 0.22 µm. The gate pad now reaches that via through Metal1 and has no via of its own.
 
+**The TDC bench read the drawn line's step 28% long, and part of its DNL came from the time step.** On the extracted layout at ngspice's default trtol of 7 the ramp read 56.8 ps at typical, while the same line timed with a 2 ps maximum step gives 44.5 ps a tap, evenly along the line. The ten transistor cycles, whose maximum step is 20 ps, saw 46.5 ps, so the loop bench's 4-step reference step, sized from the ramp, moved the count from 7 to 12 and the run stopped with the TDC saturated (loop bench, typical, extracted TDC). trtol=3 read 48 ps at typical and let the loop run, but at the slow corner it read a DNL of 0.30 LSB in the same pattern in the nominal run and in every mismatch sample, where trtol=2 and trtol=1 read 0.14 and 0.11 LSB, no more than the ramp's 8 ps increments give. The bench now runs at trtol=2, for about 1.5 times its CPU. The schematic's figures in earlier runs were read at the default and were not read again.
+
 ## Divider
 
 **Internal clock swung only 0.08 to 0.86 V at 2.1 GHz at the slow corner.** The clock buffer was too weak. It is now 3/1.5 µm then 8/4 µm.
