@@ -274,6 +274,18 @@ def test_short_ramp_edits_the_bench_deck():
         blocks.short_ramp(deck + "meas tran extra avg v(ref) from=5n to=760n\n")
 
 
+def test_loop_time_step_edits_the_short_ramp():
+    print("give the short ramp the loop runs' time step")
+    short = blocks.short_ramp((blocks.ROOT / "benches" / "tdc.sp").read_text())
+    edited = blocks.loop_time_step(short)
+    assert f".options method=trap trtol={blocks.LOOP_TRTOL}\n" in edited and ".options method=trap trtol=2" not in edited
+    assert f"tran 5n 386n 0 {blocks.LOOP_MAX_STEP}\n" in edited and "tran 5n 386n 0 1n" not in edited
+    with pytest.raises(ValueError, match="trtol"):
+        blocks.loop_time_step(short.replace("trtol=2", "trtol=3"))
+    with pytest.raises(ValueError, match="tran"):
+        blocks.loop_time_step(short + "tran 5n 386n 0 1n\n")
+
+
 def test_run_ngspice_returns_its_log_and_fails_on_an_error(tmp_path):
     deck = "Divider of two resistors\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
     log, used = blocks.run_ngspice(deck, tmp_path, "good")

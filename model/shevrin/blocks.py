@@ -250,11 +250,30 @@ def short_ramp(text):
     return text
 
 
+# The loop's transistor runs step at most 20 ps with trtol=7, and on the drawn TDC that time
+# step moves its thresholds by up to about a step against the TDC bench's trtol=2. The
+# short ramp that plans and judges those runs takes the same time step, so that its
+# thresholds are the ones they see.
+LOOP_MAX_STEP = "20p"
+LOOP_TRTOL = 7
+LOOP_STEP_EDITS = {".options method=trap trtol=2\n": f".options method=trap trtol={LOOP_TRTOL}\n",
+                   "tran 5n 386n 0 1n\n": f"tran 5n 386n 0 {LOOP_MAX_STEP}\n"}
+
+
+def loop_time_step(text):
+    """The short ramp's deck with the loop runs' time step."""
+    for old, new in LOOP_STEP_EDITS.items():
+        if text.count(old) != 1:
+            raise ValueError(f"the TDC bench's deck no longer holds {old.strip()!r} once")
+        text = text.replace(old, new)
+    return text
+
+
 def tdc_ramp(folder):
     """Step, thresholds and reference buffer delay at this corner, from a short TDC bench ramp."""
     from . import tdc_bench
 
-    lines = short_ramp((ROOT / "benches" / "tdc.sp").read_text()).splitlines()
+    lines = loop_time_step(short_ramp((ROOT / "benches" / "tdc.sp").read_text())).splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     log, _ = run_ngspice("\n".join([lines[0], corner_includes(), *body, ""]), folder, "tdc")
     offsets, samples, _ = tdc_bench.ramp_samples(folder, SHORT_RAMP_CYCLES)

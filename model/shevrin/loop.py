@@ -36,11 +36,11 @@ SETTLING_MAX_STEP = "50p"
 CYCLES = 10
 WORDS_SET = 152e-9
 RING_START = 120e-9
-CYCLES_MAX_STEP = "20p"
+CYCLES_MAX_STEP = blocks.LOOP_MAX_STEP
 
 # XSPICE devices lower trtol to 1 for the whole circuit. Both runs keep ngspice's default of 7,
-# as the block benches have it, which takes a third less time.
-TRTOL = 7
+# which takes a third less time.
+TRTOL = blocks.LOOP_TRTOL
 # the kit buffer on a control line, from the start of its input ramp to half the supply
 BUFFER_DELAY = 60e-12
 

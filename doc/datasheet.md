@@ -93,6 +93,28 @@ Jitter is an estimate from simulated sensitivities and device noise, never from 
 
 The flicker noise on the DCO's PMOS bias rail sets the phase noise, so the jitter row (15 ps) is missed at every corner. The filter resistor's thermal noise and the summing diode's flicker noise are its main parts at the slow corner. [Design failures](failures.md) records the three attempts to bring it down, the best of which reached 15.3 ps at the slow corner and was reverted.
 
+## TDC layout
+
+The TDC is drawn by `layout/tdc.py`, a klayout.db script that places every device of `analog/tdc.sp` on the kit's layers and routes it with explicit shapes. Run `make layout` to write `build/layout/shevrin_tdc.gds` and `make layout-plot` to redraw the picture below. Two rows share one ground rail. The upper row holds the two shaping stages, the 24-stage line and the dummy load, each stage a 5.4/2.4 µm inverter in two fingers around a shared drain. The lower row holds the clock driver and the twelve samplers. The line runs at 4 µm a stage and the samplers at 8 µm, so every tap sits at the same offset over its sampler and reaches its `d` pad by one straight Metal3 drop of the same length. Every sampler is the same cell, placed by translation, and its three clock pins sit on one Metal2 track that runs the length of the row as the clock spine, so every clock branch is the same. The output inverters of the even taps sit in the same place in every even sampler's slot, and the odd slots leave that place empty. The 0.94 pF MIM decoupling capacitor (56.8 by 11 µm) sits beside the line, with its bottom plate stacked down to the ground rail and its top plate taken out on TopMetal1 to a strap that joins both supply rails.
+
+![TDC layout](tdc_layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 177.1 by 13.1 µm | layout script |
+| Area (`shevrin_tdc.area_um2`) | 2,316.5 µm² | sign-off, TDC configuration |
+| Wiring capacitance (`shevrin_tdc.wiring_fF`) | 168.5 fF | extraction, capacitance only |
+| DRC, kit's KLayout deck | 0 errors | sign-off, TDC configuration |
+| LVS | match, 203 devices and 16 ports | sign-off, TDC configuration |
+
+Each tap carries about 2.9 fF of extracted capacitance and each inner node of the line about 2.0 fF, read from the extracted netlist by adding up each net's capacitors. The antenna and density rules are not run on the block.
+
+The table compares the schematic, which carried estimated wire loads (1 fF on every line node and 10 fF on the clock spine), with the extracted layout. The schematic's figures come from the last sign-off run before the TDC was drawn, whose TDC bench ran at ngspice's default truncation tolerance. The bench now runs at trtol=2, because on the drawn line the default read the step 28% long, so the two columns differ by the bench as well as by the loads. The loop's own runs read their TDC at the time step that the transistor cycles use (see [design failures](failures.md)).
+
+| Figure | Corner | Schematic, estimated loads | Extracted layout |
+|---|---|---|---|
+{comparison}
+
 ## Crossings
 
 Every block's shortest bench has run at the crossings of the specification's ranges (slow process at -40 °C, fast process at 125 °C and 1.14 V, and passives against transistors), outside CI. The DCO misses dco_high at ss and -40 °C and dco_low at ff, 125 °C and 1.14 V, because the constant-gm current swings 2.6:1 between them and the coarse range spans 2:1. Every other block holds its rows there. The results and the proposed mends are in [the crossings page](crossings.md).
