@@ -68,6 +68,17 @@ The coefficient is positive everywhere, so the ring speeds up as it warms, and i
 
 The TDC meets tdc_step (100 ps or less) at every crossing, and a late divided clock gives a negative code. The bias settles within its 1 µs budget, also when the supply ramps with `en` high (at most 499 ns). The output buffer's edges stay within the 80 ps budget. The divider counts every N and holds its duty within 40 to 60% at 1.2 times each crossing's fastest DCO point. At `slow_cold` that point is only 0.621 GHz, so the divider was also run there at the slow corner's 2.1 GHz. It counts every N, but its duty reaches 67.9% (N = 5), as it does at the slow corner.
 
+### Drawn TDC
+
+Since the TDC was drawn, its schematic carries no wire loads, so the TDC job of `make crossings` runs a schematic that is lighter than the block. The TDC bench was run once on the extracted layout at the two crossings that the sign-off corners reach with a changed temperature and supply (`signoff sim signoff/tdc.toml tdc --corner slow --at temp=-40`, and `--corner fast --at temp=125 --at vdd=1.14`). The other two crossings pair a process corner with the other passives' corner, which `signoff sim` cannot set, and were not run on the layout.
+
+| Crossing | Step (ps) | DNL (LSB) | Late code | q valid after `ref` (ps) | Run |
+|---|---|---|---|---|---|
+| `slow_cold` | 62.6 | 0.15 | -6.5 | 313 | TDC bench, extracted layout |
+| `fast_hot` | 42.2 | 0.14 | -6.5 | 197 | TDC bench, extracted layout |
+
+The drawn TDC meets tdc_step at both crossings, and a late divided clock still gives a negative code.
+
 ## Misses and proposed mends
 
 ### DCO range at `slow_cold` and `fast_hot`

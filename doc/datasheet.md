@@ -113,7 +113,25 @@ The table compares the schematic, which carried estimated wire loads (1 fF on ev
 
 | Figure | Corner | Schematic, estimated loads | Extracted layout |
 |---|---|---|---|
-{comparison}
+| TDC step (tdc_step, tdc_step_drawn) | typical | 61.1 ps | 45.8 ps |
+| | slow | 85.1 ps | 64.8 ps |
+| | fast | 42.2 ps | 32.8 ps |
+| TDC DNL, 20 mismatch samples (tdc_dnl) | slow | 0.328 LSB | {dnl} |
+| Lock error, last 30 cycles (lock_typical, lock_corners) | typical | 0.60 steps | 1.12 steps |
+| | slow | 0.69 steps | 0.93 steps |
+| | fast | 0.99 steps | 0.64 steps |
+| Divided periods that are not 10 clocks (lock_count) | every corner | 0 | 0 |
+| Corrections of the wrong sign (lock_sign) | every corner | 0 | 0 |
+| Model against the ten transistor cycles (model_transistor) | typical | 12.0% | 60.1% |
+| | slow | 462% | 95.8% |
+| | fast | 6.6% | 44.9% |
+| Model against the settling run's settling time (model_settling) | typical | 0% | 14.3% |
+| | slow | 0% | 23.1% |
+| | fast | 21.4% | 0% |
+| Reference spur (ref_spur) | typical | -47.7 dBc | -49.8 dBc |
+| Power of the analog blocks and control-line buffers (power_analog) | typical | 1.78 mW | 1.75 mW |
+
+The drawn line is faster than the schematic, because its two-finger inverters share their drains, which halves the drain junction that the schematic's single fingers carried, and because every drawn node carries less wire than the estimate. Rise and fall delays of one line stage now differ by 7%, 9% and 0.4% at the typical, slow and fast corners, and `q` is valid 219, 316 and 156 ps after `ref` rises (TDC bench, extracted). The lock rows hold at every corner. The model rows moved, because the transistor cycles now settle towards a zero about a step from the one that the model takes from the short ramp, and the settling run's 50 ps time step moves its own thresholds (see [design failures](failures.md)). Both rows are on the pending list.
 
 ## Crossings
 
