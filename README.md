@@ -17,14 +17,16 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 
 ## Results
 
-Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN with every failed item on `signoff/pending`. Every analog block is a transistor schematic (junction areas, estimated wire loads), and no block is drawn yet. The loop is judged in the specification's two runs at every corner: a settling run with the oscillator and divider as one stand-in fitted to their block runs at that corner (TDC as transistors, logic co-simulated), and ten reference cycles with every analog block as transistors, started in lock. The model takes its parameters from block runs at the same corner, runs the logic's own calibration and hops through a bit-exact copy of it, and estimates jitter from simulated sensitivities and device noise.
+Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN with every failed item on `signoff/pending`. The TDC runs as its extracted layout, and every other analog block as a transistor schematic (junction areas, estimated wire loads). The loop is judged in the specification's two runs at every corner: a settling run with the oscillator and divider as one stand-in fitted to their block runs at that corner (TDC extracted, logic co-simulated), and ten reference cycles with every analog block as transistors, started in lock. The model takes its parameters from block runs at the same corner, runs the logic's own calibration and hops through a bit-exact copy of it, and estimates jitter from simulated sensitivities and device noise.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
 | dco_low, slowest band at fine word 0 | ≤ 0.5 GHz | 0.398 GHz | 0.408 GHz | 0.329 GHz | transistors, DCO bench |
 | dco_high, fastest band at fine word 511 | ≥ 1.0 GHz | 1.357 GHz | 1.201 GHz | 1.460 GHz | transistors, DCO bench |
 | dco_overlap, least band overlap | ≥ 10% | 36.9% | 29.7% | 47.7% | transistors, DCO bench |
-| tdc_step | ≤ 100 ps | 61.1 ps | 85.1 ps | 42.2 ps | transistors, TDC bench |
+| dco_low_hot and dco_overlap_hot, at ff, 1.14 V, 125 °C | ≤ 0.5 GHz, ≥ 10% | | | 0.664 GHz (missed), 29.8% | transistors, DCO bench |
+| dco_high_cold and dco_overlap_cold, at ss, 1.14 V, -40 °C | ≥ 1.0 GHz, ≥ 10% | | no value (missed) | | transistors, DCO bench |
+| tdc_step and tdc_step_drawn | ≤ 100 ps | 45.8 ps | 64.8 ps | 32.8 ps | transistors, TDC bench, extracted layout |
 | tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.328 LSB | | transistors, TDC bench |
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.842 MHz | 1.922 MHz | 1.644 MHz | model, after its own calibration |
 | loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.64 dB | model, after its own calibration |
@@ -32,18 +34,18 @@ Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN w
 | hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.77 µs | 0.21 µs | 0.78 µs | model, worst of ten start phases |
 | jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 50.5 ps (missed) | 31.1 ps (missed) | 83.2 ps (missed) | model estimate |
 | cold_start (stretch) | ≤ 200 µs | 732 µs (missed) | 855 µs (missed) | 758 µs (missed) | model |
-| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.60 steps | 0.69 steps | 0.99 steps | settling run: TDC as transistors, oscillator and divider fitted |
+| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 1.12 steps | 0.93 steps | 0.64 steps | settling run: TDC extracted, oscillator and divider fitted |
 | model_overshoot, against the settling run | ≤ 20% | 0% | 0% | 0% | model and settling run, from the same state |
-| model_settling, against the settling run | ≤ 20% | 0% | 0% | 21.4% (missed) | model and settling run, from the same state |
+| model_settling, against the settling run | ≤ 20% | 14.3% | 23.1% (missed) | 0% | model and settling run, from the same state |
 | lock_count, divided periods that are not 10 clocks | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
-| model_transistor, phase left after ten cycles | ≤ 20% | 12.0% | 462% (missed) | 6.6% | model and ten transistor cycles, from the same state |
-| ref_spur | ≤ -32 dBc | -47.7 dBc | | | transistors, ten loop cycles |
-| power_analog | ≤ 9 mW | 1.78 mW | | | transistors, ten loop cycles |
-| out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.6% (missed) | 71.3% (missed) | transistors, ten loop cycles |
+| model_transistor, phase left after ten cycles | ≤ 20% | 60.1% (missed) | 95.8% (missed) | 44.9% (missed) | model and ten transistor cycles, from the same state |
+| ref_spur | ≤ -32 dBc | -49.8 dBc | | | transistors, ten loop cycles |
+| power_analog | ≤ 9 mW | 1.75 mW | | | transistors, ten loop cycles |
+| out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.5% (missed) | 71.4% (missed) | transistors, ten loop cycles |
 | logic_failures, logic_cases, logic_cal_fail, logic_reset | 0, ≥ 5, ≥ 1, 0 | 0, 11, 1, 0 | | | RTL in Icarus around the model's plant |
 
-The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise, and the model misses the transistor cycles at the slow corner and the settling run's settling time at the fast corner. The OpenROAD flow is not built yet, so its rows and the logic's power are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
+The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner and the settling run's settling time at the slow corner. The DCO misses its range at both crossings. The OpenROAD flow, the fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows and the logic's power are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
 
 ## Sign-off
 

@@ -28,17 +28,17 @@ The loop bench runs the specification's two runs in place of the whole transisto
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Lock error, last 30 cycles (lock_typical, lock_corners) | 0.60 steps | 0.69 steps | 0.99 steps | settling run |
-| Cycles from the step until within 1.5 steps, settling run and model | 11 and 11 | 11 and 11 | 14 and 11 | settling run, model |
-| First sample from lock | 0.24 steps | 0.15 steps | -1.12 steps | ten transistor cycles |
+| Lock error, last 30 cycles (lock_typical, lock_corners) | 1.12 steps | 0.93 steps | 0.64 steps | settling run |
+| Cycles from the step until within 1.5 steps, settling run and model | 14 and 12 | 13 and 10 | 10 and 10 | settling run, model |
+| First sample from lock | -1.39 steps | -0.45 steps | -1.36 steps | ten transistor cycles |
 | Divided periods that are not 10 clocks (lock_count) | 0 | 0 | 0 | ten transistor cycles |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | ten transistor cycles |
-| Model against the phase left after ten cycles (model_transistor) | 12.0% | 462% | 6.6% | ten transistor cycles, model |
-| Reference spur (ref_spur) | -47.7 dBc | -40.5 dBc | -43.0 dBc | ten transistor cycles |
-| Power of the analog blocks and control-line buffers (power_analog) | 1.78 mW | 1.63 mW | 1.93 mW | ten transistor cycles |
-| Tile clock duty (out_duty, stretch) | 61.5% | 57.6% | 71.3% | ten transistor cycles |
+| Model against the phase left after ten cycles (model_transistor) | 60.1% | 95.8% | 44.9% | ten transistor cycles, model |
+| Reference spur (ref_spur) | -49.8 dBc | -41.6 dBc | -44.5 dBc | ten transistor cycles |
+| Power of the analog blocks and control-line buffers (power_analog) | 1.75 mW | 1.61 mW | 1.90 mW | ten transistor cycles |
+| Tile clock duty (out_duty, stretch) | 61.5% | 57.5% | 71.4% | ten transistor cycles |
 
-Both runs carry the TDC as its extracted layout and every other block as a transistor schematic with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. At the slow corner the transistor loop corrects the step much faster than the model, whose DCO has a static fine gain. At the fast corner the model settles three cycles before the settling run, whose 50 ps time step moves the TDC's thresholds by 7 to 23 ps. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows.
+Both runs carry the TDC as its extracted layout and every other block as a transistor schematic with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. With the TDC drawn, the transistor cycles start up to 1.4 steps from the lock offset that the short ramp gives, and after the step they settle towards a zero about a step from the model's, so the model leaves them by 45 to 96%. At the slow corner the model settles three cycles before the settling run, whose 50 ps time step moves the TDC's thresholds. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows.
 
 ![Phase error of the settling run](loop_lock.png)
 

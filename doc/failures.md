@@ -132,7 +132,7 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 3 (462% at the slow corner).** The model takes the DCO's frequency from the block run at the word it starts from, as it does everywhere else. Recomputed from attempt 2's waveforms the error is 12% at typical, and loop bench runs gave 6.6% at the fast corner and 462% at the slow corner. There the transistors left 0.35 steps after ten cycles and the model 2.0, so the transistor loop corrects much faster than a static fine gain allows. A fine step with `settle` high reaches the ring partly within the cycle and partly over the next 40 ns (a 64-LSB step moved the ring by 1.09% at first and 1.52% 40 ns later at typical, DCO schematic), and the model does not carry that yet.
 
-**With the TDC drawn, the transistor cycles settle towards a zero about a step from the ramp's (model_transistor, 60% at typical and 45% at fast).** On the extracted TDC the ten transistor cycles start 1.4 steps from the lock offset that the loop bench's short ramp gives, and after the 4-step step they fall from 2.70 to 1.51 steps over ten cycles at typical, where the model started from the same state falls from 2.69 to 0.60 (loop bench, typical, extracted TDC). An exponential with the model's rate fits the transistors' errors if their zero lies about 1.2 steps from the ramp's, so the two loops appear to correct at the same rate towards different zeros. The short ramp already runs at the transistor cycles' time step, so the gap is not that of R31 alone, and its cause was not isolated. The ramp's divided clock comes from a kit buffer at 200 MHz and the loop's from the divider at 100 MHz, which is one candidate. The locked row now holds the model on the record's own zero, which the loop bench does not do yet.
+**With the TDC drawn, the transistor cycles settle towards a zero about a step from the ramp's (model_transistor, 60% at typical and 45% at fast).** On the extracted TDC the ten transistor cycles start 1.4 steps from the lock offset that the loop bench's short ramp gives, and after the 4-step step they fall from 2.68 to 1.51 steps over ten cycles at typical, where the model started from the same state falls from 2.62 to 0.60 (loop bench, typical, extracted TDC). An exponential with the model's rate fits the transistors' errors if their zero lies about 1.2 steps from the ramp's, so the two loops appear to correct at the same rate towards different zeros. The short ramp already runs at the transistor cycles' time step, so the gap is not that of R31 alone, and its cause was not isolated. The ramp's divided clock comes from a kit buffer at 200 MHz and the loop's from the divider at 100 MHz, which is one candidate. The locked row now holds the model on the record's own zero, which the loop bench does not do yet.
 
 **Model against the settling run at the fast corner, attempt 1 (model_settling missed, 29%).** The model settles within 1.5 steps after 10 cycles and the settling run after 14, with no overshoot in either (loop bench, fast). At typical both settle after 11 cycles. At the fast corner the TDC step is 42 ps and the loop's short ramp, which gives the model its thresholds, steps 16 ps, so each threshold is known only to about 0.2 steps, and the settling time is decided by the last excursion past 1.5 steps of a limit cycle about 1 step high. A finer ramp for the thresholds is the next attempt.
 

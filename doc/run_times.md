@@ -2,7 +2,15 @@
 
 Every bench runs single-threaded ngspice, one process for each corner, mismatch sample or block run, with the kit's PSP model compiled through OSDI. Each Newton iteration costs about 10 µs for every transistor on an idle core and about twice that with every core busy, so the cost of a run follows its transistor count and its time points.
 
-## A sign-off run
+## The drawn TDC
+
+`make layout` draws the TDC in about a second. Its configuration (`signoff/tdc.toml`) runs the kit's KLayout DRC deck in 11 s on an idle machine and 94 to 112 s in CI, LVS and the extraction in 2 s each, the layout fault's LVS in about 5 s, and the TDC bench at three corners. CI runs it beside `signoff/shevrin.toml`.
+
+The TDC bench now holds ngspice's truncation error to trtol=2, which the drawn line needs, and a run costs about 1.5 times what it did at the default. On an idle machine a typical run of the extracted TDC took 192 s at the default, 237 s at trtol=3 and 370 s at trtol=1 (CPU, one run each, 13,177, 19,846 and 35,203 time points). Under the load of a sign-off run a run at trtol=2 takes 5 to 15 minutes, so the bench's time-out is 30 minutes. The loop's short ramp runs at the transistor cycles' own time step (20 ps at most, trtol=7).
+
+{ci_run}
+
+## The last run before the TDC was drawn
 
 The figures below come from one whole CI run (`.ci/run` in a fresh clone with an empty home folder) on this 8-core machine, which took 48.9 minutes of wall time and ended SIGNOFF OPEN. `make test` ran beside the sign-off and took 1.6 minutes. The specification's rows took 39.0 minutes and the three faults 9.8 minutes. signoff starts the benches in the order of the specification's rows: the DCO and TDC benches at the start, the model bench at minute 14, the loop bench at minutes 15 to 16 and the logic bench at minute 24, and the faults after every row.
 
