@@ -28,12 +28,13 @@ Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN w
 | dco_high_cold and dco_overlap_cold, at ss, 1.14 V, -40 °C | ≥ 1.0 GHz, ≥ 10% | | no value (missed) | | transistors, DCO bench |
 | tdc_step and tdc_step_drawn | ≤ 100 ps | 45.8 ps | 64.8 ps | 32.8 ps | transistors, TDC bench, extracted layout |
 | tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.328 LSB | | transistors, TDC bench |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.842 MHz | 1.922 MHz | 1.644 MHz | model, after its own calibration |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.859 MHz | 1.921 MHz | 1.651 MHz | model, after its own calibration |
 | loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.64 dB | model, after its own calibration |
 | phase_margin (stretch) | ≥ 60° | 74.9° | 74.8° | 75.3° | model, after its own calibration |
-| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.77 µs | 0.21 µs | 0.78 µs | model, worst of ten start phases |
-| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 50.5 ps (missed) | 31.1 ps (missed) | 83.2 ps (missed) | model estimate |
-| cold_start (stretch) | ≤ 200 µs | 732 µs (missed) | 855 µs (missed) | 758 µs (missed) | model |
+| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.81 µs | 0.20 µs | 0.96 µs | model, worst of ten start phases |
+| hop_drift, the same hop 20 °C after calibration | ≤ 2 µs | 0.98 µs | 0.25 µs | 0.18 µs | model, worst of ten start phases; one case of the row's set |
+| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 50.0 ps (missed) | 30.8 ps (missed) | 82.9 ps (missed) | model estimate |
+| cold_start (stretch) | ≤ 200 µs | 724 µs (missed) | 849 µs (missed) | 754 µs (missed) | model |
 | lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 1.12 steps | 0.93 steps | 0.64 steps | settling run: TDC extracted, oscillator and divider fitted |
 | model_overshoot, against the settling run | ≤ 20% | 0% | 0% | 0% | model and settling run, from the same state |
 | model_settling, against the settling run | ≤ 20% | 14.3% | 23.1% (missed) | 0% | model and settling run, from the same state |

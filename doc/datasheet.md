@@ -65,14 +65,14 @@ The model in `model/shevrin/` takes its parameters from block runs made at the s
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| g stored for N = 10 | 177 | 185 | 119 | model, its own calibration |
-| a·kp after calibration | 0.086 | 0.089 | 0.078 | model |
-| Bandwidth (loop_bandwidth) | 1.84 MHz | 1.92 MHz | 1.64 MHz | model |
+| g stored for N = 10 | 136 | 141 | 103 | model, its own calibration |
+| a·kp after calibration | 0.087 | 0.089 | 0.078 | model |
+| Bandwidth (loop_bandwidth) | 1.86 MHz | 1.92 MHz | 1.65 MHz | model |
 | Peaking (loop_peaking) | 0.59 dB | 0.58 dB | 0.64 dB | model |
 | Phase margin (stretch) | 74.9° | 74.8° | 75.3° | model |
-| Hop from 0.6 to 1.0 GHz, worst of ten start phases (hop_time) | 0.77 µs | 0.21 µs | 0.78 µs | model |
-| The same hop 20 °C after calibration | 0.78 µs | 0.23 µs | 0.40 µs | model |
-| Reset release to lock with calibration of every N (cold_start, stretch) | 732 µs | 855 µs | 758 µs | model |
+| Hop from 0.6 to 1.0 GHz, worst of ten start phases (hop_time) | 0.81 µs | 0.20 µs | 0.96 µs | model |
+| The same hop 20 °C after calibration (hop_drift_us) | 0.98 µs | 0.25 µs | 0.18 µs | model |
+| Reset release to lock with calibration of every N (cold_start, stretch) | 724 µs | 849 µs | 754 µs | model |
 | DCO temperature coefficient | 0.49%/°C | 0.31%/°C | 0.67%/°C | DCO block runs |
 
 Calibration takes 73,000 to 85,000 reference cycles, most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
@@ -87,9 +87,9 @@ Jitter is an estimate from simulated sensitivities and device noise, never from 
 |---|---|---|---|---|
 | DCO L(1 MHz), free-running at 1.0 GHz | -77.5 dBc/Hz | -81.3 dBc/Hz | -73.9 dBc/Hz | model estimate |
 | 1/f³ corner | 37 MHz | 16.5 MHz | above 100 MHz | model estimate |
-| Jitter, phase domain | 50.5 ps | 31.1 ps | 83.2 ps | model estimate |
-| Jitter, cycle run with the real quantiser | 40.0 ps | 19.4 ps | 59.0 ps | model estimate |
-| jitter_ps, the larger | 50.5 ps | 31.1 ps | 83.2 ps | model estimate |
+| Jitter, phase domain | 50.0 ps | 30.8 ps | 82.9 ps | model estimate |
+| Jitter, cycle run with the real quantiser | 34.9 ps | 25.4 ps | 58.8 ps | model estimate |
+| jitter_ps, the larger | 50.0 ps | 30.8 ps | 82.9 ps | model estimate |
 
 The flicker noise on the DCO's PMOS bias rail sets the phase noise, so the jitter row (15 ps) is missed at every corner. The filter resistor's thermal noise and the summing diode's flicker noise are its main parts at the slow corner. [Design failures](failures.md) records the three attempts to bring it down, the best of which reached 15.3 ps at the slow corner and was reverted.
 
