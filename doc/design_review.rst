@@ -236,5 +236,5 @@ The calibrated loop was reviewed with its netlists, logic, model, pending list a
    * - R27
      - Drawn, the TDC step was estimated at 94.5 to 101 ps at the slow corner against 100 ps, with about 2.5 fF on inner nodes and 5 fF on taps.
      - high
-     - The line and samplers are drawn at pitches of 4 and 8 µm, so every tap reaches its sampler by one straight Metal3 drop and every node carries less than the estimate. The inverters were not upsized.
-     - TDC bench on the extracted layout at every corner (tdc_step and tdc_step_drawn), figures in the datasheet.
+     - The line and samplers are drawn at pitches of 4 and 8 µm, so every tap reaches its sampler by one straight Metal3 drop. A tap carries about 2.9 fF and an inner node about 2.0 fF in the extracted netlist, and the two-finger inverters share their drains. The inverters were not upsized.
+     - TDC bench on the extracted layout at every corner (tdc_step and tdc_step_drawn): 45.8, 64.8 and 32.8 ps at the typical, slow and fast corners, and 62.6 ps at ss, -40 °C. The figures are in the datasheet.

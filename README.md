@@ -59,7 +59,7 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the TDC into `build/layout/shevrin_tdc.gds` (about a second) |
-| `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 25 minutes of CPU and 16 of wall time on an idle machine) |
+| `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 16 minutes of wall time on this 8-core machine with one other loop bench beside it) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
 | `make signoff` | Runs `signoff run` on the drawn TDC's configuration `signoff/tdc.toml` and then on `signoff/shevrin.toml`, every bench at every corner |
 | `make logic` | Runs the logic bench: the RTL in Icarus under cocotb around the model's plant at each corner, and the reset test |
