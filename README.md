@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 
 ## Results
 
-Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN with every failed item on `signoff/pending`. The TDC runs as its extracted layout, and every other analog block as a transistor schematic (junction areas, estimated wire loads). The loop is judged in the specification's two runs at every corner: a settling run with the oscillator and divider as one stand-in fitted to their block runs at that corner (TDC extracted, logic co-simulated), and ten reference cycles with every analog block as transistors, started in lock. The model takes its parameters from block runs at the same corner, runs the logic's own calibration and hops through a bit-exact copy of it, and estimates jitter from simulated sensitivities and device noise.
+Figures from the benches of this configuration on the drawn TDC. No whole `signoff run` has finished on it yet, so the DCO, TDC and model figures come from sign-off runs stopped after those benches, and the loop's from `signoff sim` at each corner, which runs the same bench. The TDC's own configuration ended SIGNOFF PASS. The TDC runs as its extracted layout, and every other analog block as a transistor schematic (junction areas, estimated wire loads). The loop is judged in the specification's two runs at every corner: a settling run with the oscillator and divider as one stand-in fitted to their block runs at that corner (TDC extracted, logic co-simulated), and ten reference cycles with every analog block as transistors, started in lock. The model takes its parameters from block runs at the same corner, runs the logic's own calibration and hops through a bit-exact copy of it, and estimates jitter from simulated sensitivities and device noise.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Figures from one `signoff run` of this configuration, which ended SIGNOFF OPEN w
 | dco_low_hot and dco_overlap_hot, at ff, 1.14 V, 125 °C | ≤ 0.5 GHz, ≥ 10% | | | 0.664 GHz (missed), 29.8% | transistors, DCO bench |
 | dco_high_cold and dco_overlap_cold, at ss, 1.14 V, -40 °C | ≥ 1.0 GHz, ≥ 10% | | no value (missed) | | transistors, DCO bench |
 | tdc_step and tdc_step_drawn | ≤ 100 ps | 45.8 ps | 64.8 ps | 32.8 ps | transistors, TDC bench, extracted layout |
-| tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.328 LSB | | transistors, TDC bench |
+| tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | at most 0.27 LSB in the samples of a stopped run | | transistors, TDC bench, extracted layout |
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.859 MHz | 1.921 MHz | 1.651 MHz | model, after its own calibration |
 | loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.64 dB | model, after its own calibration |
 | phase_margin (stretch) | ≥ 60° | 74.9° | 74.8° | 75.3° | model, after its own calibration |

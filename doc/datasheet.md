@@ -116,7 +116,7 @@ The table compares the schematic, which carried estimated wire loads (1 fF on ev
 | TDC step (tdc_step, tdc_step_drawn) | typical | 61.1 ps | 45.8 ps |
 | | slow | 85.1 ps | 64.8 ps |
 | | fast | 42.2 ps | 32.8 ps |
-| TDC DNL, 20 mismatch samples (tdc_dnl) | slow | 0.328 LSB | {dnl} |
+| TDC DNL, 20 mismatch samples (tdc_dnl) | slow | 0.328 LSB | not read in a whole run yet; at most 0.27 LSB in the samples that finished in a stopped run |
 | Lock error, last 30 cycles (lock_typical, lock_corners) | typical | 0.60 steps | 1.12 steps |
 | | slow | 0.69 steps | 0.93 steps |
 | | fast | 0.99 steps | 0.64 steps |

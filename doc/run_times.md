@@ -8,7 +8,7 @@ Every bench runs single-threaded ngspice, one process for each corner, mismatch 
 
 The TDC bench now holds ngspice's truncation error to trtol=2, which the drawn line needs, and a run costs about 1.5 times what it did at the default. On an idle machine a typical run of the extracted TDC took 192 s at the default, 237 s at trtol=3 and 370 s at trtol=1 (CPU, one run each, 13,177, 19,846 and 35,203 time points). Under the load of a sign-off run a run at trtol=2 takes 5 to 15 minutes, so the bench's time-out is 30 minutes. The loop's short ramp runs at the transistor cycles' own time step (20 ps at most, trtol=7).
 
-{ci_run}
+No whole CI run has finished since the TDC was drawn, so the table below still comes from the last run before it. In the last run that was stopped before its end, with both configurations side by side and eight jobs at a time, the drawn TDC's configuration ended SIGNOFF PASS (its TDC bench took 1,134 s of wall for three corners, its DRC 110 s). The loop bench passed its 30 minutes at all three corners there. Its block runs took 11 minutes under the load of every other bench, the short TDC ramp at the transistor cycles' time step last, the settling run ended 25 minutes in, and the ten transistor cycles had not finished. The model bench took 17 to 18 minutes a corner beside it. CI now runs the TDC's configuration first and the models' configuration four jobs at a time, so that the loop bench shares the cores with one model bench at most. That run's times are not recorded here yet.
 
 ## The last run before the TDC was drawn
 
