@@ -40,7 +40,7 @@ The loop bench runs the specification's two runs in place of the whole transisto
 
 Both runs carry the TDC as its extracted layout and every other block as a transistor schematic with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. With the TDC drawn, the transistor cycles start up to 1.4 steps from the lock offset that the short ramp gives, and after the step they settle towards a zero about a step from the model's, so the model leaves them by 45 to 96%. At the slow corner the model settles three cycles before the settling run, whose 50 ps time step moves the TDC's thresholds. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows.
 
-![Phase error of the settling run](loop_lock.png)
+![Phase error of the settling run, from the last whole sign-off run, before the TDC was drawn](loop_lock.png)
 
 ## Start-up and calibration
 
@@ -81,7 +81,7 @@ Calibration takes 73,000 to 85,000 reference cycles, most of them in the 1,024-c
 
 Jitter is an estimate from simulated sensitivities and device noise, never from a noiseless transient. The DCO's impulse sensitivity comes from 20 charge kicks of 1 fC and 4 of 2 fC in one transient at 1.0 GHz, against a run without kicks. Its device noise comes from `.noise` at 16 bias points of one period, each with the ring held at its node voltages there, and the noise of the bias rails is weighted by their measured sensitivities, from small currents injected in short transients and read against one transient without an injection. The phase-domain estimate adds TDC quantisation, the fine DAC's quantisation and a reference at -150 dBc/Hz through the loop's transfer functions, and the time-domain estimate runs 2^18 reference cycles of the loop with the real quantiser and seeded device noise sized from those densities. `jitter_ps` is the larger of the two. The estimate leaves out the noise of the bank switches and the supply, and the divider's, TDC's and output buffer's own device noise.
 
-![Phase noise by source at the slow corner](phase_noise.png)
+![Phase noise by source at the slow corner, from the last whole sign-off run, before the TDC was drawn](phase_noise.png)
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ The flicker noise on the DCO's PMOS bias rail sets the phase noise, so the jitte
 
 The TDC is drawn by `layout/tdc.py`, a klayout.db script that places every device of `analog/tdc.sp` on the kit's layers and routes it with explicit shapes. Run `make layout` to write `build/layout/shevrin_tdc.gds` and `make layout-plot` to redraw the picture below. Two rows share one ground rail. The upper row holds the two shaping stages, the 24-stage line and the dummy load, each stage a 5.4/2.4 µm inverter in two fingers around a shared drain. The lower row holds the clock driver and the twelve samplers. The line runs at 4 µm a stage and the samplers at 8 µm, so every tap sits at the same offset over its sampler and reaches its `d` pad by one straight Metal3 drop of the same length. Every sampler is the same cell, placed by translation, and its three clock pins sit on one Metal2 track that runs the length of the row as the clock spine, so every clock branch is the same. The output inverters of the even taps sit in the same place in every even sampler's slot, and the odd slots leave that place empty. The 0.94 pF MIM decoupling capacitor (56.8 by 11 µm) sits beside the line, with its bottom plate stacked down to the ground rail and its top plate taken out on TopMetal1 to a strap that joins both supply rails.
 
-![TDC layout](tdc_layout.png)
+![TDC layout, drawn by layout/plot.py from the GDS that layout/tdc.py writes](tdc_layout.png)
 
 | Figure | Value | Run |
 |---|---|---|
