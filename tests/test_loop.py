@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from shevrin import blocks, loop, measure
+from shevrin import blocks, loop, measure, tdc_bench
 
 VDD = 1.2
 STEP = 40e-12
@@ -198,12 +198,28 @@ def test_garbled_trace_fails(tmp_path):
 def test_cycles_plan_stops_ahead_of_the_first_edge():
     runs = {"f_fit": 1e9, "lock_offset": -0.4e-9, "div_delay": 0.12e-9, "ref_delay": 40e-12}
     plan = loop.cycles_plan(runs)
-    edge = loop.edge_at_node(plan["first"], runs, loop.reference_edges(plan["first"] + 1))
+    edge = loop.edge_at_node(plan["first"], runs, loop.reference_edges(plan["first"] + 1, fast=loop.PRESET_EDGES))
     assert plan["target"] == pytest.approx(edge - 0.4e-9 - 0.12e-9, abs=1e-15)
     assert plan["stop"] == pytest.approx(plan["target"] - 12e-9, abs=1e-15)
     assert loop.WORDS_SET + loop.RING_START <= plan["stop"] < loop.WORDS_SET + loop.RING_START + 10e-9
     later = loop.cycles_plan({**runs, "div_delay": 0.62e-9})
     assert later["first"] == plan["first"] + 1 or later["target"] < plan["target"]
+
+
+def test_reference_edges_run_fast_through_the_presets():
+    print("the first PRESET_EDGES edges 2.5 ns apart, then 10 ns; each edge high for half its period")
+    edges = loop.reference_edges(25, 22, 1e-10, fast=loop.PRESET_EDGES)
+    assert np.diff(edges)[: loop.PRESET_EDGES] == pytest.approx(np.full(loop.PRESET_EDGES, 2.5e-9))
+    assert np.diff(edges)[loop.PRESET_EDGES:21] == pytest.approx(np.full(21 - loop.PRESET_EDGES, 10e-9))
+    assert edges[22] - edges[21] == pytest.approx(10.1e-9)
+    periods = loop.edge_periods(edges)
+    assert periods[0] == pytest.approx(2.5e-9) and periods[21] == pytest.approx(10e-9)
+    assert periods[-1] == pytest.approx(10e-9)
+    assert loop.reference_edges(4).tolist() == pytest.approx([5e-9, 15e-9, 25e-9, 35e-9])
+
+    # the writes end at cycle 13, whose falling edge comes half a fast period after its rise
+    last_write = edges[13] + loop.PRESET_PERIOD / 2
+    assert last_write + 10e-9 <= loop.WORDS_SET <= edges[loop.PRESET_EDGES] + 5e-9
 
 
 def test_divider_figures_known_delay():
@@ -230,7 +246,7 @@ def test_alignment_puts_a_ring_edge_on_the_target(tmp_path, phase):
     vdd, period = 1.2, 1.003e-9
     runs = {"f_fit": 1e9, "lock_offset": -0.4e-9, "div_delay": 0.12e-9, "ref_delay": 40e-12}
     plan = loop.cycles_plan(runs)
-    edges = loop.reference_edges(plan["first"] + 4, plan["first"] + 1, 4 * 60e-12)
+    edges = loop.reference_edges(plan["first"] + 4, plan["first"] + 1, 4 * 60e-12, loop.PRESET_EDGES)
     end = edges[-1] + 2e-9
     deck = "\n".join([
         "Alignment of the reference to a running ring",
@@ -263,27 +279,27 @@ def test_alignment_puts_a_ring_edge_on_the_target(tmp_path, phase):
     assert ref[plan["first"] + 1] - ref[plan["first"]] == pytest.approx(10e-9 + 4 * 60e-12, abs=1e-12)
 
 
-def test_short_ramp_edits_the_bench_deck():
-    deck = (blocks.ROOT / "benches" / "tdc.sp").read_text()
-    short = blocks.short_ramp(deck)
-    assert "5.016n)" in short and "tran 5n 386n" in short and "rise=152" not in short
-    assert "ref_last when v(ref)=half rise=77\n" in short and "div_middle when v(div)=half rise=38\n" in short
-    with pytest.raises(ValueError):
-        blocks.short_ramp(deck.replace("rise=151", "rise=150"))
-    with pytest.raises(ValueError):
-        blocks.short_ramp(deck + "meas tran extra avg v(ref) from=5n to=760n\n")
+def test_tdc_ramp_runs_passes_at_the_loop_time_step(tmp_path, monkeypatch):
+    print("the loop's TDC passes take the loop runs' trtol and largest step, and write their thresholds")
+    seen = {}
 
+    def passes(folder, schedule, vdd, run, trtol, max_step):
+        seen.update(resolution=schedule.resolution, trtol=trtol, max_step=max_step, vdd=vdd)
+        counts = np.array([12, 12, 11, 9, 7, 5, 3, 1, 0, 0])
+        offsets = -np.linspace(700e-12, 0, counts.size)
+        return {"offsets": offsets, "counts": counts, "ref_first": tdc_bench.REF_SECOND_EDGE + 80e-12,
+                "cycles": [10]}
 
-def test_loop_time_step_edits_the_short_ramp():
-    print("give the short ramp the loop runs' time step")
-    short = blocks.short_ramp((blocks.ROOT / "benches" / "tdc.sp").read_text())
-    edited = blocks.loop_time_step(short)
-    assert f".options method=trap trtol={blocks.LOOP_TRTOL}\n" in edited and ".options method=trap trtol=2" not in edited
-    assert f"tran 5n 386n 0 {blocks.LOOP_MAX_STEP}\n" in edited and "tran 5n 386n 0 1n" not in edited
-    with pytest.raises(ValueError, match="trtol"):
-        blocks.loop_time_step(short.replace("trtol=2", "trtol=3"))
-    with pytest.raises(ValueError, match="tran"):
-        blocks.loop_time_step(short + "tran 5n 386n 0 1n\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setattr(tdc_bench, "run_passes", passes)
+    monkeypatch.setattr(tdc_bench, "analyse", lambda offsets, counts: {"thresholds": np.arange(12.0) * 1e-11})
+    result = blocks.tdc_ramp(tmp_path)
+    assert seen == {"resolution": 10e-12, "trtol": blocks.LOOP_TRTOL, "max_step": blocks.LOOP_MAX_STEP, "vdd": 1.14}
+    assert result["ref_delay"] == pytest.approx(80e-12)
+    assert blocks.ramp_thresholds(tmp_path) == pytest.approx(np.arange(12.0) * 1e-11)
+    (tmp_path / blocks.THRESHOLDS).write_text("1e-11\n2e-11\n")
+    with pytest.raises(ValueError, match="2 thresholds"):
+        blocks.ramp_thresholds(tmp_path)
 
 
 def test_run_ngspice_returns_its_log_and_fails_on_an_error(tmp_path):
@@ -292,6 +308,35 @@ def test_run_ngspice_returns_its_log_and_fails_on_an_error(tmp_path):
     assert "v(b) = 7.5" in log and used >= 0
     with pytest.raises(RuntimeError):
         blocks.run_ngspice(deck.replace("R2 b 0 3k", "R2 b 0 3k badparam=(("), tmp_path, "bad")
+
+
+def test_run_ngspice_runs_at_most_side_by_side(tmp_path, monkeypatch):
+    print("eight runs asked for at once: no more than SIDE_BY_SIDE ngspice processes run together")
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    from types import SimpleNamespace
+
+    lock, active, most = threading.Lock(), [0], [0]
+
+    class Process:
+        def __init__(self, *args, **kwargs):
+            with lock:
+                active[0] += 1
+                most[0] = max(most[0], active[0])
+            self.pid = 1
+
+    def wait4(pid, options):
+        time.sleep(0.05)
+        with lock:
+            active[0] -= 1
+        return pid, 0, SimpleNamespace(ru_utime=0.0, ru_stime=0.0)
+
+    monkeypatch.setattr(blocks.subprocess, "Popen", Process)
+    monkeypatch.setattr(blocks.os, "wait4", wait4)
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        list(pool.map(lambda k: blocks.run_ngspice("run\n.end\n", tmp_path / str(k), "run"), range(8)))
+    assert most[0] == blocks.SIDE_BY_SIDE
 
 
 def test_relative_error_known_answers():

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,6 +27,10 @@ LOGIC_DELAY = 0.4e-9
 # band runs ahead of the search
 BAND_ROUNDS = 2
 BAND_WIDTH = 4
+# A bench runs at most this many ngspice processes side by side, however many of its runs are
+# ready, so that the benches that signoff starts together share the cores by count.
+SIDE_BY_SIDE = 3
+_side_by_side = threading.BoundedSemaphore(SIDE_BY_SIDE)
 
 
 def corner_includes():
@@ -57,7 +62,7 @@ def run_ngspice(deck, folder, name):
     log_path = folder / f"{name}.log"
 
     # Wait for this process alone, so that its CPU time is its own while other runs go on beside it
-    with open(log_path, "w") as handle:
+    with _side_by_side, open(log_path, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
@@ -226,64 +231,47 @@ def divider_figures(t, clk, rst_n, out, vdd, ratio):
     return {"delay": float(np.mean(delays)), "edge": float(np.mean(high - low)), "first_count": first}
 
 
-# The loop and the model read only the step and the thresholds, so they run the TDC bench's
-# ramp at twice the increment over half the cycles. Each edit must match the bench's deck.
-SHORT_RAMP = {"5.008n)": ("5.016n)", 1), "tran 5n 761n": ("tran 5n 386n", 1), "to=760n": ("to=385n", 2),
-              "rise=77\n": ("rise=39\n", 1), "rise=76\n": ("rise=38\n", 1), "rise=152\n": ("rise=77\n", 1),
-              "rise=151\n": ("rise=76\n", 1), "/ 150\n": ("/ 75\n", 1), "- 75 * increment": ("- 37 * increment", 1)}
-SHORT_RAMP_CYCLES = 76
-
-
-def short_ramp(text):
-    """The TDC bench's deck with the ramp cut to SHORT_RAMP_CYCLES cycles of 16 ps."""
-    pattern = re.compile("|".join(re.escape(key) for key in SHORT_RAMP))
-    found = {key: 0 for key in SHORT_RAMP}
-
-    def replace(match):
-        found[match.group(0)] += 1
-        return SHORT_RAMP[match.group(0)][0]
-
-    text = pattern.sub(replace, text)
-    wrong = [key.strip() for key, (_, count) in SHORT_RAMP.items() if found[key] != count]
-    if wrong:
-        raise ValueError(f"the TDC bench's deck no longer matches the short ramp at {wrong}")
-    return text
+def run_bench_deck(deck, folder, name):
+    """Run a bench deck with the corner's models and cells in place of its own includes; return its log."""
+    lines = deck.splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    log, _ = run_ngspice("\n".join([lines[0], corner_includes(), *body, ""]), folder, name)
+    return log
 
 
 # The loop's transistor runs step at most 20 ps with trtol=7, and on the drawn TDC that time
-# step moves its thresholds by up to about a step against the TDC bench's trtol=2. The
-# short ramp that plans and judges those runs takes the same time step, so that its
-# thresholds are the ones they see.
+# step moved its thresholds by up to about a step against the TDC bench at trtol=2. The TDC
+# passes that plan and judge those runs take the same time step, so that their thresholds are
+# the ones they see. They read the thresholds to 10 ps, in passes of about 31, 12 and 12 cycles.
 LOOP_MAX_STEP = "20p"
 LOOP_TRTOL = 7
-LOOP_STEP_EDITS = {".options method=trap trtol=2\n": f".options method=trap trtol={LOOP_TRTOL}\n",
-                   "tran 5n 386n 0 1n\n": f"tran 5n 386n 0 {LOOP_MAX_STEP}\n"}
-
-
-def loop_time_step(text):
-    """The short ramp's deck with the loop runs' time step."""
-    for old, new in LOOP_STEP_EDITS.items():
-        if text.count(old) != 1:
-            raise ValueError(f"the TDC bench's deck no longer holds {old.strip()!r} once")
-        text = text.replace(old, new)
-    return text
+LOOP_SCHEDULE = {"spacing": 40e-12, "splits": (2,), "resolution": 10e-12, "passes": 6}
+THRESHOLDS = "thresholds.txt"
 
 
 def tdc_ramp(folder):
-    """Step, thresholds and reference buffer delay at this corner, from a short TDC bench ramp."""
+    """Step, thresholds and reference buffer delay at this corner, from the TDC bench's passes at
+    the loop runs' time step. The thresholds are also written to the folder, one a line."""
     from . import tdc_bench
 
-    lines = loop_time_step(short_ramp((ROOT / "benches" / "tdc.sp").read_text())).splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    log, _ = run_ngspice("\n".join([lines[0], corner_includes(), *body, ""]), folder, "tdc")
-    offsets, samples, _ = tdc_bench.ramp_samples(folder, SHORT_RAMP_CYCLES)
-    counts = tdc_bench.decode(samples, supply() / 2)
-    result = tdc_bench.analyse(offsets, counts)
-    match = re.search(r"^ref_first\s*=\s*(\S+)", log, re.M)
-    if match is None:
-        raise ValueError("the TDC run printed no ref_first")
-    result["ref_delay"] = float(match.group(1)) - tdc_bench.REF_SECOND_EDGE
+    schedule = tdc_bench.Schedule(**LOOP_SCHEDULE)
+    found = tdc_bench.run_passes(folder, schedule, supply(), run_bench_deck, LOOP_TRTOL, LOOP_MAX_STEP)
+    result = tdc_bench.analyse(found["offsets"], found["counts"])
+    result["ref_delay"] = found["ref_first"] - tdc_bench.REF_SECOND_EDGE
+    print(f"TDC passes of {', '.join(str(n) for n in found['cycles'])} cycles", flush=True)
+    (Path(folder) / THRESHOLDS).write_text(
+        "# thresholds (s) of the TDC passes, written by blocks.tdc_ramp\n"
+        + "".join(f"{value:.6e}\n" for value in result["thresholds"]))
     return result
+
+
+def ramp_thresholds(folder):
+    """The twelve thresholds that tdc_ramp wrote in its folder."""
+    path = Path(folder) / THRESHOLDS
+    values = [float(line) for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if len(values) != 12:
+        raise ValueError(f"{path}: {len(values)} thresholds, not 12")
+    return np.array(values)
 
 
 class MissingBand(Exception):

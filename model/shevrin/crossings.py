@@ -124,13 +124,19 @@ def dco_job(name, out):
 
 
 def tdc_job(name, out):
-    """The short TDC ramp of the loop's block runs."""
+    """The TDC passes of the loop's block runs, at the TDC bench's own time step."""
     from . import blocks, tdc_bench
 
-    text = blocks.short_ramp((ROOT / "benches" / "tdc.sp").read_text())
-    folder, _ = design_benches.run_signoff_deck("tdc", ALL[name], out, text, name)
-    offsets, samples, _ = tdc_bench.ramp_samples(folder, blocks.SHORT_RAMP_CYCLES)
-    result = tdc_bench.analyse(offsets, tdc_bench.decode(samples, ALL[name][2] / 2))
+    corner = ALL[name]
+    folder = design_benches.prepare(Path(out) / f"tdc_{name}", corner)
+
+    def run(deck, where, label):
+        path = Path(where) / f"{label}.sp"
+        path.write_text(design_benches.signoff_deck(deck))
+        return design_benches.ngspice(path, where, f"tdc {label} at {name}")
+
+    found = tdc_bench.run_passes(folder, tdc_bench.Schedule(**blocks.LOOP_SCHEDULE), corner[2], run)
+    result = tdc_bench.analyse(found["offsets"], found["counts"])
     return {"step_ps": result["step_ps"], "late_code": result["late_code"], "bubbles": result["bubbles"]}
 
 

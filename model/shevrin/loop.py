@@ -30,11 +30,16 @@ SETTLING_CYCLES = 40
 RESPONSE_CYCLES = 45
 SETTLING_MAX_STEP = "50p"
 
-# transistor cycles: the DCO starts once its words are set, and runs this long before the
-# divider is released. The ring speeds up by about 0.7% over the first 70 ns after its start
-# (typical), which the ten cycles must not carry.
+# transistor cycles: the logic takes its presets through the register port, a write each reference
+# cycle up to cycle 13, so the reference runs at PRESET_PERIOD over its first PRESET_EDGES edges,
+# which ends the writes by 39 ns where the product's 10 ns would take until 140 ns and a quarter of
+# the run. The DCO starts once its words are set, after the load at cycle 12 (36 ns), and runs
+# RING_START before the divider is released. The ring speeds up by about 0.7% over the first 70 ns
+# after its start (typical), which the ten cycles must not carry.
 CYCLES = 10
-WORDS_SET = 152e-9
+PRESET_PERIOD = 2.5e-9
+PRESET_EDGES = 18
+WORDS_SET = 52e-9
 RING_START = 120e-9
 CYCLES_MAX_STEP = blocks.LOOP_MAX_STEP
 
@@ -49,23 +54,33 @@ CYCLES_VECTORS = SETTLING_VECTORS + ["v(xtop.clk)", "v(clk_out)", "i(vavdd)", "i
 BENCH_DRIVEN = ("bias_en", "dco_en", "settle", "div_rst_n")
 
 
-def reference_edges(cycles, shift_from=None, shift=0.0):
-    """Rising edges of the reference source, later by shift from the cycle shift_from on."""
-    edges = FIRST_EDGE + REFERENCE_PERIOD * np.arange(cycles)
+def reference_edges(cycles, shift_from=None, shift=0.0, fast=0):
+    """Rising edges of the reference source, the first fast of them PRESET_PERIOD apart and the
+    rest REFERENCE_PERIOD apart, later by shift from the cycle shift_from on."""
+    spacing = np.full(max(cycles - 1, 0), REFERENCE_PERIOD)
+    spacing[:fast] = PRESET_PERIOD
+    edges = FIRST_EDGE + np.concatenate(([0.0], np.cumsum(spacing)))
     if shift_from is not None:
         edges[shift_from:] += shift
     return edges
 
 
-def edge_points(edge, vdd):
+def edge_periods(edges):
+    """The period that each reference edge starts: the time to the next edge, at most REFERENCE_PERIOD."""
+    edges = np.asarray(edges, dtype=float)
+    return np.minimum(np.diff(edges, append=edges[-1] + REFERENCE_PERIOD), REFERENCE_PERIOD)
+
+
+def edge_points(edge, vdd, period=REFERENCE_PERIOD):
     """Times and levels of one reference period with 50 ps edges, high for half of it."""
-    fall = edge + REFERENCE_PERIOD / 2
+    fall = edge + period / 2
     return [(edge, 0), (edge + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
 
 
 def reference_source(edges, vdd):
     """A PWL reference source, one period a rising edge."""
-    points = ["0 0"] + [f"{time * 1e9:.6f}n {level}" for edge in edges for time, level in edge_points(edge, vdd)]
+    points = ["0 0"] + [f"{time * 1e9:.6f}n {level}" for edge, period in zip(edges, edge_periods(edges))
+                        for time, level in edge_points(edge, vdd, period)]
     return "Vref ref_in 0 pwl(" + " ".join(points) + ")"
 
 
@@ -100,8 +115,9 @@ def settling_netlist(folder, runs, phase0):
     return "\n".join([f'.include "{ROOT / "benches" / "osc_behav.sp"}"', f'.include "{path}"'])
 
 
-def deck(title, netlist, reference, end, max_step, vectors, driven=(), before=(), during=(), trtol=None):
-    """The closed loop with the logic co-simulated.
+def deck(title, netlist, reference, end, max_step, vectors, driven=(), before=(), during=(), trtol=None,
+         reset=RESET_RELEASE):
+    """The closed loop with the logic co-simulated, its reset released at reset.
 
     driven lists control lines that the bench holds; before and during are control
     lines run before the transient and at a stop within it."""
@@ -119,7 +135,7 @@ def deck(title, netlist, reference, end, max_step, vectors, driven=(), before=()
         "Vrefvdd refvdd 0 {vdd}",
         reference,
         "Xref_buffer ref ref_in refvdd 0 sg13g2_buf_1",
-        f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE * 1e9:g}n 0 {RESET_RELEASE * 1e9 + 0.05:g}n {{vdd}})",
+        f"Vrst rst_n 0 pwl(0 0 {reset * 1e9:g}n 0 {reset * 1e9 + 0.05:g}n {{vdd}})",
         *[f"Rlogic_{name} logic_{name} 0 1meg" for name in driven],
         f"Xtop avdd 0 dvdd 0 ref ref_d {' '.join(controls)} {taps} div_clk_d clk_out shevrin_top",
         "* the tile's clock input, as the specification gives it",
@@ -336,11 +352,14 @@ def cycles_plan(runs):
     """The reference edge that samples the first divided edge, and when the run stops to align.
 
     The ring starts once its words are set and runs RING_START before the stop, which
-    comes N + 2 oscillator periods ahead of the first divided edge, before the release."""
+    comes N + 2 oscillator periods ahead of the first divided edge, before the release.
+    The reference runs at its own period from edge PRESET_EDGES on."""
     period = 1.0 / runs["f_fit"]
     lead = runs["lock_offset"] - runs["div_delay"] + EDGE / 2 + runs["ref_delay"]
-    first = int(np.ceil((WORDS_SET + RING_START + (N + 2) * period - lead - FIRST_EDGE) / REFERENCE_PERIOD))
-    target = FIRST_EDGE + first * REFERENCE_PERIOD + lead
+    regular = FIRST_EDGE + PRESET_EDGES * PRESET_PERIOD
+    first = PRESET_EDGES + int(np.ceil((WORDS_SET + RING_START + (N + 2) * period - lead - regular)
+                                       / REFERENCE_PERIOD))
+    target = regular + (first - PRESET_EDGES) * REFERENCE_PERIOD + lead
     return {"first": first, "target": target, "stop": target - (N + 2) * period}
 
 
@@ -364,8 +383,8 @@ def alignment(plan, runs, edges, vdd):
              "let release_end = release + 50p",
              'echo "alignment: shift $&shift s, release $&release s, period $&ring_period s"']
     points = ["0 0"]
-    for index, edge in enumerate(edges):
-        for number, (time, level) in enumerate(edge_points(edge, vdd)):
+    for index, (edge, spacing) in enumerate(zip(edges, edge_periods(edges))):
+        for number, (time, level) in enumerate(edge_points(edge, vdd, spacing)):
             if index < first:
                 points.append(f"{time:.6e} {level}")
             else:
@@ -393,7 +412,7 @@ def transistor_cycles(folder, runs):
     plan = cycles_plan(runs)
     first = plan["first"]
     total = first + CYCLES + 1
-    edges = reference_edges(total + 2, first + 1, STEP_STEPS * step)
+    edges = reference_edges(total + 2, first + 1, STEP_STEPS * step, PRESET_EDGES)
     print(f"cycles: DCO on at {WORDS_SET * 1e9:.1f} ns, reference aligned at {plan['stop'] * 1e9:.2f} ns, "
           f"first divided edge sampled by reference edge {first}", flush=True)
 
@@ -404,7 +423,8 @@ def transistor_cycles(folder, runs):
     end = edges[total] + 0.6 * REFERENCE_PERIOD
     text = deck(f"Shevrin at N = {N}, ten cycles on transistors", f'.include "{ROOT / "analog" / "top.sp"}"',
                 "\n".join([reference_source(edges, vdd), *sources]), end, CYCLES_MAX_STEP, CYCLES_VECTORS,
-                BENCH_DRIVEN, [f"stop when time > {plan['stop'] * 1e9:.4f}n"], alignment(plan, runs, edges, vdd), TRTOL)
+                BENCH_DRIVEN, [f"stop when time > {plan['stop'] * 1e9:.4f}n"], alignment(plan, runs, edges, vdd), TRTOL,
+                edges[1])
     log, cpu = blocks.run_ngspice(text, folder, "cycles")
     print(f"cycles_cpu_s = {cpu:.0f}")
     aligned = re.search(r"alignment: shift (\S+) s, release (\S+) s", log)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, control, loopgain, measure, tdc_bench
+from . import blocks, control, loopgain, measure
 
 # Charge kicks into ring1, one every KICK_SPACING periods
 KICKS = 20
@@ -557,10 +557,8 @@ def time_domain(thresholds, lsb_share, fine, gain, white, flicker, cycles=CYCLES
 
 
 def tdc_thresholds(folder):
-    """The twelve thresholds of the corner's TDC run, read again from its samples."""
-    offsets, samples, _ = tdc_bench.ramp_samples(folder, blocks.SHORT_RAMP_CYCLES)
-    counts = tdc_bench.decode(samples, blocks.supply() / 2)
-    return tdc_bench.analyse(offsets, counts)["thresholds"]
+    """The twelve thresholds of the corner's TDC passes, as blocks.tdc_ramp wrote them."""
+    return blocks.ramp_thresholds(folder)
 
 
 def isf(folder, runs):

@@ -301,9 +301,5 @@ def record_frequency(path):
 
 
 def tdc_thresholds(folder):
-    """The twelve thresholds of the short ramp that blocks.tdc_ramp ran in this folder."""
-    from . import tdc_bench
-
-    offsets, samples, _ = tdc_bench.ramp_samples(folder, blocks.SHORT_RAMP_CYCLES)
-    counts = tdc_bench.decode(samples, blocks.supply() / 2)
-    return np.asarray(tdc_bench.analyse(offsets, counts)["thresholds"], dtype=float)
+    """The twelve thresholds of the TDC passes that blocks.tdc_ramp ran in this folder."""
+    return blocks.ramp_thresholds(folder)

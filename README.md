@@ -59,16 +59,16 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the TDC into `build/layout/shevrin_tdc.gds` (about a second) |
-| `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 16 minutes of wall time on this 8-core machine with one other loop bench beside it) |
+| `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 20 minutes of wall time on this 8-core machine with a model bench and three TDC runs beside it) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
-| `make signoff` | Runs `signoff run` on the drawn TDC's configuration `signoff/tdc.toml` and then, four jobs at a time, on `signoff/shevrin.toml`, every bench at every corner |
+| `make signoff` | Runs `signoff run` on the drawn TDC's configuration `signoff/tdc.toml` and then, eight jobs at a time, on `signoff/shevrin.toml`, every bench at every corner |
 | `make logic` | Runs the logic bench: the RTL in Icarus under cocotb around the model's plant at each corner, and the reset test |
 | `make design-benches` | Runs the bias, output buffer and divider design benches at the typical, slow and fast corners |
 | `make crossings` | Runs every block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `build/crossings/crossings.md` |
 | `make plots` | Redraws the plots in `doc/` from the last sign-off run |
 | `make layout-plot` | Redraws `doc/tdc_layout.png` from the drawn TDC |
 
-CI (`.ci/run`) installs the Python packages, draws the TDC, runs `make test` beside `signoff run signoff/tdc.toml` and then `signoff run -j 4 signoff/shevrin.toml`, prints the tests' log, and prints `signoff/pending`. Four jobs at a time leave the loop bench enough of the cores to finish within its 30 minutes a corner.
+CI (`.ci/run`) installs the Python packages, draws the TDC, runs `make test`, `signoff run -j 3 signoff/tdc.toml` and `signoff run -j 8 signoff/shevrin.toml` side by side, prints the tests' log and the TDC configuration's, and prints `signoff/pending`. Each bench runs at most three ngspice processes at once, so that the loop bench keeps enough of the cores to finish within its 30 minutes a corner.
 
 ## Layout of the repository
 

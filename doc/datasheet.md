@@ -109,7 +109,7 @@ The TDC is drawn by `layout/tdc.py`, a klayout.db script that places every devic
 
 Each tap carries about 2.9 fF of extracted capacitance and each inner node of the line about 2.0 fF, read from the extracted netlist by adding up each net's capacitors. The antenna and density rules are not run on the block.
 
-The table compares the schematic, which carried estimated wire loads (1 fF on every line node and 10 fF on the clock spine), with the extracted layout. The schematic's figures come from the last sign-off run before the TDC was drawn, whose TDC bench ran at ngspice's default truncation tolerance. The bench now runs at trtol=2, because on the drawn line the default read the step 28% long, so the two columns differ by the bench as well as by the loads. The loop's own runs read their TDC at the time step that the transistor cycles use (see [design failures](failures.md)).
+The table compares the schematic, which carried estimated wire loads (1 fF on every line node and 10 fF on the clock spine), with the extracted layout. The schematic's figures come from the last sign-off run before the TDC was drawn, whose TDC bench read one ramp of 8 ps increments at ngspice's default truncation tolerance. The bench now reads every threshold to 6.5 ps (0.10 LSB at the slow corner) in passes, a coarse ramp and then offsets only where a threshold lies, at trtol=1.5, because on the drawn line the default read the step 28% long and trtol=2 still 1.4% long, so the two columns differ by the bench as well as by the loads. The loop's own runs read their TDC in passes at the time step that the transistor cycles use (see [design failures](failures.md)).
 
 | Figure | Corner | Schematic, estimated loads | Extracted layout |
 |---|---|---|---|

@@ -66,6 +66,8 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 
 **The TDC bench read the drawn line's step 28% long, and part of its DNL came from the time step.** On the extracted layout at ngspice's default trtol of 7 the ramp read 56.8 ps at typical, while the same line timed with a 2 ps maximum step gives 44.5 ps a tap, evenly along the line. The ten transistor cycles, whose maximum step is 20 ps, saw 46.5 ps, so the loop bench's 4-step reference step, sized from the ramp, moved the count from 7 to 12 and the run stopped with the TDC saturated (loop bench, typical, extracted TDC). trtol=3 read 48 ps at typical and let the loop run, but at the slow corner it read a DNL of 0.30 LSB in the same pattern in the nominal run and in every mismatch sample, where trtol=2 and trtol=1 read 0.14 and 0.11 LSB, no more than the ramp's 8 ps increments give. The bench now runs at trtol=2, for about 1.5 times its CPU. The schematic's figures in earlier runs were read at the default and were not read again.
 
+**The TDC bench's ramp cost a third of CI, and trtol=2 was not enough in passes.** The bench read the thresholds from one ramp of 151 cycles at 8 ps, about 390 s of CPU a run at the slow corner with two runs beside it, and CI runs it 26 times (three corners in each configuration and the 20 mismatch samples); the loop and model benches ran a 76-cycle ramp at the loop's 20 ps step, 270 s, at the head of their block runs. The bench now reads the thresholds in passes: a ramp of 32 cycles at 39 ps, then offsets only inside the intervals that still hold a threshold, three ways and then two ways, until every interval is 6.5 ps or narrower (32, 24 and 12 cycles, and two or three more where two thresholds shared an interval). At trtol=2 the passes read the slow corner's step 66.1 ps where the ramp had read 64.8 ps, and against trtol=1 their thresholds lay 2 to 17 ps apart, growing along the line, so the ramp's smooth cycle-to-cycle history had hidden part of the time step's error. At trtol=1.5 the thresholds lay 1 to 5 ps from trtol=1's, nearly all by one amount, and every code's width within the 6.5 ps resolution, so the bench runs at trtol=1.5 (extracted TDC, slow corner, one run each). The loop's and the model's passes stop at 10 ps (31, 12 and 12 cycles) at the loop's own time step.
+
 ## Divider
 
 **Internal clock swung only 0.08 to 0.86 V at 2.1 GHz at the slow corner.** The clock buffer was too weak. It is now 3/1.5 µm then 8/4 µm.
