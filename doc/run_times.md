@@ -4,11 +4,16 @@ Every bench runs single-threaded ngspice, one process for each corner, mismatch 
 
 ## The drawn TDC
 
-`make layout` draws the TDC in about a second. Its configuration (`signoff/tdc.toml`) runs the kit's KLayout DRC deck in 11 s on an idle machine and 94 to 112 s in CI, LVS and the extraction in 2 s each, the layout fault's LVS in about 5 s, and the TDC bench at three corners. CI runs it beside `signoff/shevrin.toml`.
+`make layout` draws the TDC in about a second. Its configuration (`signoff/tdc.toml`) runs the kit's KLayout DRC deck in 11 s on an idle machine and 94 to 112 s in CI, LVS and the extraction in 2 s each, the layout fault's LVS in about 5 s, and the TDC bench at three corners.
 
-The TDC bench now holds ngspice's truncation error to trtol=2, which the drawn line needs, and a run costs about 1.5 times what it did at the default. On an idle machine a typical run of the extracted TDC took 192 s at the default, 237 s at trtol=3 and 370 s at trtol=1 (CPU, one run each, 13,177, 19,846 and 35,203 time points). Under the load of a sign-off run a run at trtol=2 takes 5 to 15 minutes, so the bench's time-out is 30 minutes. The loop's short ramp runs at the transistor cycles' own time step (20 ps at most, trtol=7).
+The first whole CI run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 76.8 minutes (4,608 s). Three things made it long. The TDC bench read its thresholds from one ramp of 151 cycles at trtol=2, about 390 s of CPU a run at the slow corner with two runs beside it, and CI runs it 26 times. Four jobs at a time let the three loop benches and one model bench start, so the other two model benches ran one after the other behind them. And the ten transistor cycles spent their first 152 ns, 38% of the run, at the 20 ps step with the ring off, while the logic took its presets one write a 10 ns cycle.
 
-No whole CI run has finished since the TDC was drawn, so the table below still comes from the last run before it. In the last run that was stopped before its end, with both configurations side by side and eight jobs at a time, the drawn TDC's configuration ended SIGNOFF PASS (its TDC bench took 1,134 s of wall for three corners, its DRC 110 s). The loop bench passed its 30 minutes at all three corners there. Its block runs took 11 minutes under the load of every other bench, the short TDC ramp at the transistor cycles' time step last, the settling run ended 25 minutes in, and the ten transistor cycles had not finished. The model bench took 17 to 18 minutes a corner beside it. CI now runs the TDC's configuration first and the models' configuration four jobs at a time, so that the loop bench shares the cores with one model bench at most. That run's times are not recorded here yet.
+Since then:
+
+- The TDC bench reads the thresholds in passes (a ramp of 32 cycles at 39 ps, then offsets only inside the intervals that still hold a threshold) to 6.5 ps at trtol=1.5, in about 70 cycles. A run at the slow corner took 216 to 242 s of CPU with eight runs side by side (20 mismatch samples and the nominal run, `signoff sim signoff/shevrin.toml tdc --corner slow`).
+- The loop's and the model's TDC runs use the same passes to 10 ps at the loop's time step, 55 to 57 cycles against the short ramp's 76, 217 to 219 s of CPU with their other block runs beside them.
+- The ten transistor cycles run the reference at 2.5 ns through the logic's preset writes, so the ring starts at 52 ns and the run holds 16,092 time points against 20,832 (typical).
+- Each bench runs at most three ngspice processes at once (`blocks.SIDE_BY_SIDE`), and CI runs both configurations side by side, the models' eight jobs at a time.
 
 ## The last run before the TDC was drawn
 
