@@ -334,9 +334,13 @@ def test_run_ngspice_runs_at_most_side_by_side(tmp_path, monkeypatch):
 
     monkeypatch.setattr(blocks.subprocess, "Popen", Process)
     monkeypatch.setattr(blocks.os, "wait4", wait4)
-    with ThreadPoolExecutor(max_workers=8) as pool:
-        list(pool.map(lambda k: blocks.run_ngspice("run\n.end\n", tmp_path / str(k), "run"), range(8)))
-    assert most[0] == blocks.SIDE_BY_SIDE
+    for count in (3, 2):
+        monkeypatch.setattr(blocks, "SIDE_BY_SIDE", count)
+        monkeypatch.setattr(blocks, "_side_by_side", None)
+        most[0] = 0
+        with ThreadPoolExecutor(max_workers=8) as pool:
+            list(pool.map(lambda k: blocks.run_ngspice("run\n.end\n", tmp_path / str(k), "run"), range(8)))
+        assert most[0] == count
 
 
 def test_relative_error_known_answers():

@@ -28,9 +28,20 @@ LOGIC_DELAY = 0.4e-9
 BAND_ROUNDS = 2
 BAND_WIDTH = 4
 # A bench runs at most this many ngspice processes side by side, however many of its runs are
-# ready, so that the benches that signoff starts together share the cores by count.
+# ready, so that the benches that signoff starts together share the cores by count. A bench
+# may set a lower count before its first run.
 SIDE_BY_SIDE = 3
-_side_by_side = threading.BoundedSemaphore(SIDE_BY_SIDE)
+_side_by_side = None
+_side_by_side_lock = threading.Lock()
+
+
+def side_by_side():
+    """The semaphore that holds a bench to SIDE_BY_SIDE ngspice processes, made at its first run."""
+    global _side_by_side
+    with _side_by_side_lock:
+        if _side_by_side is None:
+            _side_by_side = threading.BoundedSemaphore(SIDE_BY_SIDE)
+        return _side_by_side
 
 
 def corner_includes():
@@ -62,7 +73,7 @@ def run_ngspice(deck, folder, name):
     log_path = folder / f"{name}.log"
 
     # Wait for this process alone, so that its CPU time is its own while other runs go on beside it
-    with _side_by_side, open(log_path, "w") as handle:
+    with side_by_side(), open(log_path, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)

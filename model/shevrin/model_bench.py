@@ -8,6 +8,9 @@ from pathlib import Path
 from . import blocks, loopgain, noise, plant_runs, timedomain
 
 TARGET_N = 10
+# The model bench runs two ngspice processes at a time, so that the three loop benches that
+# start beside it keep most of the cores for their longer runs.
+SIDE_BY_SIDE = 2
 
 
 def model(folder):
@@ -43,6 +46,7 @@ def model(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    blocks.SIDE_BY_SIDE = SIDE_BY_SIDE
     print(f"model bench at corner {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}", flush=True)
     model(folder)
     return 0

@@ -253,12 +253,18 @@ def logged(log, name):
     return float(match.group(1))
 
 
+# The bench's 23 runs in the models' configuration (three corners and 20 mismatch samples) run at
+# a lower priority, so that they fill the cores that the loop benches' longer runs leave.
+NICE = 10
+
+
 def main():
     from shevrin import blocks
 
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("tdc_bench: no run folder (SIGNOFF_DIR)")
+    os.nice(NICE)
     vdd = blocks.supply()
     found = run_passes(folder, BENCH_SCHEDULE, vdd, blocks.run_bench_deck)
     offsets, counts = found["offsets"], found["counts"]

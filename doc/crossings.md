@@ -16,7 +16,7 @@ Run `make crossings`. It runs the jobs below at every crossing, two at a time wi
 | Block | Run | Figures |
 |---|---|---|
 | DCO | The loop's DCO points (56 ns each, the first 40 ns skipped) with the bias, the divider's input and the output buffer as loads. Band 16 at fine word 256 in each range, and the range nearest 600 MHz is kept. In that range band 31 at fine word 0, bands 0 and 1 at fine words 0 and 511, and band 16 at fine word 256 again 20 °C inside the temperature range. Band 0 at fine word 511 in range 3. | `f_low_ghz`, `f_high_ghz`, `overlap_pct` (bands 0 and 1 only), `f_max_ghz` (range 3), `tc_pct_per_c` |
-| TDC | The TDC bench's deck with its ramp cut to 76 cycles at twice the increment, as the loop's block runs use it | `step_ps` |
+| TDC | The TDC bench's deck with its ramp cut to 76 cycles at twice the increment, as the loop's block runs used it when these runs were made (the tool now runs the loop's TDC passes at the bench's time step) | `step_ps` |
 | Divider | The divider's design bench (N = 5 to 10, three releases each), clocked at 1.2 times that crossing's `f_max_ghz` | worst count error and duty |
 | Bias | The bias design bench | `ibias_ua`, settling after `en` |
 | Output buffer | The output buffer's design bench at 1 GHz into 200 fF | 20 to 80% edges, duty, power |

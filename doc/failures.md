@@ -134,10 +134,12 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 3 (462% at the slow corner).** The model takes the DCO's frequency from the block run at the word it starts from, as it does everywhere else. Recomputed from attempt 2's waveforms the error is 12% at typical, and loop bench runs gave 6.6% at the fast corner and 462% at the slow corner. There the transistors left 0.35 steps after ten cycles and the model 2.0, so the transistor loop corrects much faster than a static fine gain allows. A fine step with `settle` high reaches the ring partly within the cycle and partly over the next 40 ns (a 64-LSB step moved the ring by 1.09% at first and 1.52% 40 ns later at typical, DCO schematic), and the model does not carry that yet.
 
-**With the TDC drawn, the transistor cycles settle towards a zero about a step from the ramp's (model_transistor, 60% at typical and 45% at fast).** On the extracted TDC the ten transistor cycles start 1.4 steps from the lock offset that the loop bench's short ramp gives, and after the 4-step step they fall from 2.68 to 1.51 steps over ten cycles at typical, where the model started from the same state falls from 2.62 to 0.60 (loop bench, typical, extracted TDC). An exponential with the model's rate fits the transistors' errors if their zero lies about 1.2 steps from the ramp's, so the two loops appear to correct at the same rate towards different zeros. The short ramp already runs at the transistor cycles' time step, so the gap is not that of R31 alone, and its cause was not isolated. The ramp's divided clock comes from a kit buffer at 200 MHz and the loop's from the divider at 100 MHz, which is one candidate. The locked row now holds the model on the record's own zero, which the loop bench does not do yet.
+**With the TDC drawn, the transistor cycles settle towards a zero about a step from the ramp's (model_transistor, 60% at typical and 45% at fast).** On the extracted TDC the ten transistor cycles start 1.4 steps from the lock offset that the loop bench's short ramp gives, and after the 4-step step they fall from 2.68 to 1.51 steps over ten cycles at typical, where the model started from the same state falls from 2.62 to 0.60 (loop bench, typical, extracted TDC). An exponential with the model's rate fits the transistors' errors if their zero lies about 1.2 steps from the ramp's, so the two loops appear to correct at the same rate towards different zeros. The short ramp already runs at the transistor cycles' time step, so the gap is not that of R31 alone, and its cause was not isolated. The ramp's divided clock comes from a kit buffer at 200 MHz and the loop's from the divider at 100 MHz, which is one candidate. The locked row now holds the model on the record's own zero, which the loop bench does not do yet. With the loop's TDC read in passes to 10 ps and the preset writes on a fast reference, the row reads 57.8%, 51.5% and 45.9% at the typical, slow and fast corners (loop bench at each corner, extracted TDC), against 60.1%, 95.8% and 44.9% before; the cycles start 1.36, 0.59 and 1.38 steps from the lock offset.
 
 **Model against the settling run at the fast corner, attempt 1 (model_settling missed, 29%).** The model settles within 1.5 steps after 10 cycles and the settling run after 14, with no overshoot in either (loop bench, fast). At typical both settle after 11 cycles. At the fast corner the TDC step is 42 ps and the loop's short ramp, which gives the model its thresholds, steps 16 ps, so each threshold is known only to about 0.2 steps, and the settling time is decided by the last excursion past 1.5 steps of a limit cycle about 1 step high. A finer ramp for the thresholds is the next attempt.
 
 **Attempt 2 (23% at the fast corner).** The loop bench took its thresholds from the TDC bench's own 8 ps ramp, run as two halves of 76 cycles side by side, which moved the lock offset from -243.3 to -239.7 ps. In a loop bench run at the fast corner the settling run settled after 13 cycles and the model after 10 (23%). The same run gave 14% for model_transistor at the fast corner, against 6.6% with the short ramp. The finer thresholds did not close the gap and cost about 160 s of CPU a corner, so the loop went back to the short ramp. With the thresholds known to 0.2 steps the model still settled three cycles sooner, so most of the difference does not come from where they sit.
 
 **Attempt 3 (21% at the fast corner).** The model's TDC rested on the ramp's lock threshold, while both responses are read against the loop's own lock. The model now moves every threshold by one amount so that its lock threshold sits where the settling run rested over the 30 cycles before the step, read from the taps the logic captured. Recomputed with the bench's code from the records of an earlier sign-off run, the settling error became 0% at typical (11 cycles in both), 0% at slow (11 in both) and 21% at the fast corner (11 against 14), and the next sign-off run gave the same figures. The rest of the fast corner's gap comes from the settling run itself. Between codes 6 and 10 its thresholds lay 8 to 31 ps lower in offset than the ramp's, and a TDC run driven with the settling run's divided edge gave thresholds 7 to 23 ps lower with a 50 ps maximum step than with a 5 ps one, which matched the ramp (fast corner, schematic). The stand-in's divided edge carries no breakpoint, so the 50 ps step crosses its 80 ps edge in one to three points. A settling run with a finer step at the divided edges would be the next attempt, at the cost of a longer loop bench.
+
+**With the TDC drawn and read in passes, model_settling is met (7.7%, 7.7% and 0%).** On the drawn TDC the row had missed at the slow corner (23.1%: the model settled after 10 cycles, the settling run after 13). The loop's TDC runs now read the thresholds in passes to 10 ps at the loop's time step, where the short ramp stepped 16 ps. In loop bench runs at each corner (`signoff sim signoff/shevrin.toml loop --corner ...`, extracted TDC) the settling run settled after 13, 13 and 10 cycles at the typical, slow and fast corners and the model after 12, 12 and 10. Nothing else in the settling run changed, so the finer thresholds moved the model's settling, not the transistors'.
