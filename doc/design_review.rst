@@ -132,7 +132,7 @@ The TDC line differs from the plan. A TSPC flop needs about 80 ps more setup for
      - Ramp increments of 8 ps are 0.09 to 0.19 LSB, so the DNL resolution cannot show the plan's 0.1 LSB sigma, and 4 of the 20 mismatch samples have run.
      - low
      - Bisect each threshold to 1 or 2 ps, and run the twenty samples.
-     - The twenty samples run in every sign-off run at the slow corner. The finer ramp is not built yet.
+     - The twenty samples run in every sign-off run at the slow corner. The TDC bench now places offsets in passes only where a threshold lies and reads each threshold to 6.5 ps, 0.10 LSB at the slow corner (0.14 and 0.20 LSB at the typical and fast corners), not the 1 to 2 ps of the fix.
 
 Review of the first loop
 ------------------------
@@ -217,7 +217,7 @@ The first landed loop was reviewed with its netlists, logic, benches, pending li
 Review of the first calibrated loop
 -----------------------------------
 
-The calibrated loop was reviewed with its netlists, logic, model, pending list and last sign-off run, and with new runs of a single kit device, a ten-stage TDC line with estimated extraction loads, the noise part and the loop bench. The findings on the DCO, the fine DAC, the model and CI's time belong to later parts of the design, and only those that the drawn TDC answers are listed here.
+The calibrated loop was reviewed with its netlists, logic, model, pending list and last sign-off run, and with new runs of a single kit device, a ten-stage TDC line with estimated extraction loads, the noise part and the loop bench. The findings on the DCO, the fine DAC, the model and CI's time belong to later parts of the design, and only those that the drawn TDC answers are listed here, with the part of R32 that the TDC bench answers.
 
 .. list-table::
    :header-rows: 1
@@ -237,4 +237,9 @@ The calibrated loop was reviewed with its netlists, logic, model, pending list a
      - Drawn, the TDC step was estimated at 94.5 to 101 ps at the slow corner against 100 ps, with about 2.5 fF on inner nodes and 5 fF on taps.
      - high
      - The line and samplers are drawn at pitches of 4 and 8 µm, so every tap reaches its sampler by one straight Metal3 drop. A tap carries about 2.9 fF and an inner node about 2.0 fF in the extracted netlist, and the two-finger inverters share their drains. The inverters were not upsized.
-     - TDC bench on the extracted layout at every corner (tdc_step and tdc_step_drawn): 45.8, 64.8 and 32.8 ps at the typical, slow and fast corners, and 62.6 ps at ss, -40 °C. The figures are in the datasheet.
+     - TDC bench on the extracted layout at every corner (tdc_step and tdc_step_drawn): 46.4, 64.5 and 33.0 ps at the typical, slow and fast corners in CI's sign-off run, and 62.6 ps at ss, -40 °C in a run of the bench before it read its thresholds in passes. The figures are in the datasheet.
+   * - R32 (in part)
+     - CI costs 330 CPU minutes and 44 to 49 minutes of wall on 8 cores; the TDC's 20 mismatch samples take a third of it.
+     - medium
+     - The TDC bench reads its thresholds in passes, a coarse ramp and then offsets only inside the intervals that still hold a threshold, to 6.5 ps (0.10 LSB at the slow corner) in about 70 cycles where its ramp took 151 at 8 ps. Each bench runs at most three ngspice processes at once (the model bench two), and the TDC bench runs at a lower priority, so that the loop benches keep the cores for their long runs. The rest of the fix (the benches' CPU table and the whole run within 40 minutes) is not built.
+     - CI's sign-off run of both configurations: tdc_dnl reads 0.074 to 0.212 LSB over the 20 samples, and the run's times are in the simulation cost page.

@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a f
 
 ## Results
 
-Figures from the benches of this configuration on the drawn TDC. No whole `signoff run` has finished on it yet, so the DCO, TDC and model figures come from sign-off runs stopped after those benches, and the loop's from `signoff sim` at each corner, which runs the same bench. The TDC's own configuration ended SIGNOFF PASS. The TDC runs as its extracted layout, and every other analog block as a transistor schematic (junction areas, estimated wire loads). The loop is judged in the specification's two runs at every corner: a settling run with the oscillator and divider as one stand-in fitted to their block runs at that corner (TDC extracted, logic co-simulated), and ten reference cycles with every analog block as transistors, started in lock. The model takes its parameters from block runs at the same corner, runs the logic's own calibration and hops through a bit-exact copy of it, and estimates jitter from simulated sensitivities and device noise.
+Figures from CI's whole `signoff run` of both configurations on the drawn TDC. The TDC's own configuration ended SIGNOFF PASS, and the models' SIGNOFF OPEN, with every failure on the pending list. The TDC runs as its extracted layout, and every other analog block as a transistor schematic (junction areas, estimated wire loads). The loop is judged in the specification's two runs at every corner: a settling run with the oscillator and divider as one stand-in fitted to their block runs at that corner (TDC extracted, logic co-simulated), and ten reference cycles with every analog block as transistors, started in lock. The model takes its parameters from block runs at the same corner, runs the logic's own calibration and hops through a bit-exact copy of it, and estimates jitter from simulated sensitivities and device noise.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -26,27 +26,27 @@ Figures from the benches of this configuration on the drawn TDC. No whole `signo
 | dco_overlap, least band overlap | ≥ 10% | 36.9% | 29.7% | 47.7% | transistors, DCO bench |
 | dco_low_hot and dco_overlap_hot, at ff, 1.14 V, 125 °C | ≤ 0.5 GHz, ≥ 10% | | | 0.664 GHz (missed), 29.8% | transistors, DCO bench |
 | dco_high_cold and dco_overlap_cold, at ss, 1.14 V, -40 °C | ≥ 1.0 GHz, ≥ 10% | | no value (missed) | | transistors, DCO bench |
-| tdc_step and tdc_step_drawn | ≤ 100 ps | 45.8 ps | 64.8 ps | 32.8 ps | transistors, TDC bench, extracted layout |
-| tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | at most 0.27 LSB in the samples of a stopped run | | transistors, TDC bench, extracted layout |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.859 MHz | 1.921 MHz | 1.651 MHz | model, after its own calibration |
-| loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.64 dB | model, after its own calibration |
-| phase_margin (stretch) | ≥ 60° | 74.9° | 74.8° | 75.3° | model, after its own calibration |
-| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.81 µs | 0.20 µs | 0.96 µs | model, worst of ten start phases |
-| hop_drift, the same hop 20 °C after calibration | ≤ 2 µs | 0.98 µs | 0.25 µs | 0.18 µs | model, worst of ten start phases; one case of the row's set |
-| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 50.0 ps (missed) | 30.8 ps (missed) | 82.9 ps (missed) | model estimate |
-| cold_start (stretch) | ≤ 200 µs | 724 µs (missed) | 849 µs (missed) | 754 µs (missed) | model |
-| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 1.12 steps | 0.93 steps | 0.64 steps | settling run: TDC extracted, oscillator and divider fitted |
+| tdc_step and tdc_step_drawn | ≤ 100 ps | 46.4 ps | 64.5 ps | 33.0 ps | transistors, TDC bench, extracted layout |
+| tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.212 LSB, the largest | | transistors, TDC bench, extracted layout, thresholds to 6.5 ps |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.883 MHz | 1.933 MHz | 1.674 MHz | model, after its own calibration |
+| loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.63 dB | model, after its own calibration |
+| phase_margin (stretch) | ≥ 60° | 74.8° | 74.7° | 75.3° | model, after its own calibration |
+| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.95 µs | 0.18 µs | 0.95 µs | model, worst of ten start phases |
+| hop_drift, the same hop 20 °C after calibration | ≤ 2 µs | 0.99 µs | 0.24 µs | 0.18 µs | model, worst of ten start phases; one case of the row's set |
+| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 49.5 ps (missed) | 30.7 ps (missed) | 82.0 ps (missed) | model estimate |
+| cold_start (stretch) | ≤ 200 µs | 724 µs (missed) | 848 µs (missed) | 754 µs (missed) | model |
+| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.94 steps | 1.00 steps | 0.73 steps | settling run: TDC extracted, oscillator and divider fitted |
 | model_overshoot, against the settling run | ≤ 20% | 0% | 0% | 0% | model and settling run, from the same state |
-| model_settling, against the settling run | ≤ 20% | 14.3% | 23.1% (missed) | 0% | model and settling run, from the same state |
+| model_settling, against the settling run | ≤ 20% | 7.7% | 7.7% | 0% | model and settling run, from the same state |
 | lock_count, divided periods that are not 10 clocks | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
-| model_transistor, phase left after ten cycles | ≤ 20% | 60.1% (missed) | 95.8% (missed) | 44.9% (missed) | model and ten transistor cycles, from the same state |
-| ref_spur | ≤ -32 dBc | -49.8 dBc | | | transistors, ten loop cycles |
+| model_transistor, phase left after ten cycles | ≤ 20% | 57.3% (missed) | 51.5% (missed) | 45.9% (missed) | model and ten transistor cycles, from the same state |
+| ref_spur | ≤ -32 dBc | -49.7 dBc | | | transistors, ten loop cycles |
 | power_analog | ≤ 9 mW | 1.75 mW | | | transistors, ten loop cycles |
 | out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.5% (missed) | 71.4% (missed) | transistors, ten loop cycles |
 | logic_failures, logic_cases, logic_cal_fail, logic_reset | 0, ≥ 5, ≥ 1, 0 | 0, 11, 1, 0 | | | RTL in Icarus around the model's plant |
 
-The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner and the settling run's settling time at the slow corner. The DCO misses its range at both crossings. The OpenROAD flow, the fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows and the logic's power are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
+The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The OpenROAD flow, the fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows and the logic's power are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
 
 ## Sign-off
 

@@ -28,17 +28,17 @@ The loop bench runs the specification's two runs in place of the whole transisto
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Lock error, last 30 cycles (lock_typical, lock_corners) | 1.12 steps | 0.93 steps | 0.64 steps | settling run |
-| Cycles from the step until within 1.5 steps, settling run and model | 14 and 12 | 13 and 10 | 10 and 10 | settling run, model |
-| First sample from lock | -1.39 steps | -0.45 steps | -1.36 steps | ten transistor cycles |
+| Lock error, last 30 cycles (lock_typical, lock_corners) | 0.94 steps | 1.00 steps | 0.73 steps | settling run |
+| Cycles from the step until within 1.5 steps, settling run and model (model_settling) | 13 and 12 | 13 and 12 | 10 and 10 | settling run, model |
+| First sample from lock | -1.35 steps | -0.59 steps | -1.38 steps | ten transistor cycles |
 | Divided periods that are not 10 clocks (lock_count) | 0 | 0 | 0 | ten transistor cycles |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | ten transistor cycles |
-| Model against the phase left after ten cycles (model_transistor) | 60.1% | 95.8% | 44.9% | ten transistor cycles, model |
-| Reference spur (ref_spur) | -49.8 dBc | -41.6 dBc | -44.5 dBc | ten transistor cycles |
+| Model against the phase left after ten cycles (model_transistor) | 57.3% | 51.5% | 45.9% | ten transistor cycles, model |
+| Reference spur (ref_spur) | -49.7 dBc | -42.6 dBc | -44.4 dBc | ten transistor cycles |
 | Power of the analog blocks and control-line buffers (power_analog) | 1.75 mW | 1.61 mW | 1.90 mW | ten transistor cycles |
 | Tile clock duty (out_duty, stretch) | 61.5% | 57.5% | 71.4% | ten transistor cycles |
 
-Both runs carry the TDC as its extracted layout and every other block as a transistor schematic with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. With the TDC drawn, the transistor cycles start up to 1.4 steps from the lock offset that the short ramp gives, and after the step they settle towards a zero about a step from the model's, so the model leaves them by 45 to 96%. At the slow corner the model settles three cycles before the settling run, whose 50 ps time step moves the TDC's thresholds. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows.
+Both runs carry the TDC as its extracted layout and every other block as a transistor schematic with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. With the TDC drawn, the transistor cycles start up to 1.4 steps from the lock offset that the loop's TDC passes give, and after the step they settle towards a zero about a step from the model's, so the model leaves them by 46 to 57% (model_transistor, pending). The model settles within a cycle of the settling run at every corner (model_settling, 7.7%, 7.7% and 0%), since the loop's TDC passes read the thresholds to 10 ps. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows. The figures come from the loop bench in CI's sign-off run on the drawn TDC.
 
 ![Phase error of the settling run, from the last whole sign-off run, before the TDC was drawn](loop_lock.png)
 
@@ -65,17 +65,17 @@ The model in `model/shevrin/` takes its parameters from block runs made at the s
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| g stored for N = 10 | 136 | 141 | 103 | model, its own calibration |
-| a·kp after calibration | 0.087 | 0.089 | 0.078 | model |
-| Bandwidth (loop_bandwidth) | 1.86 MHz | 1.92 MHz | 1.65 MHz | model |
-| Peaking (loop_peaking) | 0.59 dB | 0.58 dB | 0.64 dB | model |
-| Phase margin (stretch) | 74.9° | 74.8° | 75.3° | model |
-| Hop from 0.6 to 1.0 GHz, worst of ten start phases (hop_time) | 0.81 µs | 0.20 µs | 0.96 µs | model |
-| The same hop 20 °C after calibration (hop_drift_us) | 0.98 µs | 0.25 µs | 0.18 µs | model |
-| Reset release to lock with calibration of every N (cold_start, stretch) | 724 µs | 849 µs | 754 µs | model |
+| g stored for N = 10 | 137 | 140 | 104 | model, its own calibration |
+| a·kp after calibration | 0.088 | 0.090 | 0.079 | model |
+| Bandwidth (loop_bandwidth) | 1.88 MHz | 1.93 MHz | 1.67 MHz | model |
+| Peaking (loop_peaking) | 0.59 dB | 0.58 dB | 0.63 dB | model |
+| Phase margin (stretch) | 74.8° | 74.7° | 75.3° | model |
+| Hop from 0.6 to 1.0 GHz, worst of ten start phases (hop_time) | 0.95 µs | 0.18 µs | 0.95 µs | model |
+| The same hop 20 °C after calibration (hop_drift_us) | 0.99 µs | 0.24 µs | 0.18 µs | model |
+| Reset release to lock with calibration of every N (cold_start, stretch) | 724 µs | 848 µs | 754 µs | model |
 | DCO temperature coefficient | 0.49%/°C | 0.31%/°C | 0.67%/°C | DCO block runs |
 
-Calibration takes 73,000 to 85,000 reference cycles, most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
+The figures come from the model bench in CI's sign-off run, with the TDC's thresholds read in passes on its extracted layout. Calibration takes 73,000 to 85,000 reference cycles, most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
 
 ## Phase noise and jitter
 
@@ -87,9 +87,9 @@ Jitter is an estimate from simulated sensitivities and device noise, never from 
 |---|---|---|---|---|
 | DCO L(1 MHz), free-running at 1.0 GHz | -77.5 dBc/Hz | -81.3 dBc/Hz | -73.9 dBc/Hz | model estimate |
 | 1/f³ corner | 37 MHz | 16.5 MHz | above 100 MHz | model estimate |
-| Jitter, phase domain | 50.0 ps | 30.8 ps | 82.9 ps | model estimate |
-| Jitter, cycle run with the real quantiser | 34.9 ps | 25.4 ps | 58.8 ps | model estimate |
-| jitter_ps, the larger | 50.0 ps | 30.8 ps | 82.9 ps | model estimate |
+| Jitter, phase domain | 49.5 ps | 30.7 ps | 82.0 ps | model estimate |
+| Jitter, cycle run with the real quantiser | 37.6 ps | 23.9 ps | 57.4 ps | model estimate |
+| jitter_ps, the larger | 49.5 ps | 30.7 ps | 82.0 ps | model estimate |
 
 The flicker noise on the DCO's PMOS bias rail sets the phase noise, so the jitter row (15 ps) is missed at every corner. The filter resistor's thermal noise and the summing diode's flicker noise are its main parts at the slow corner. [Design failures](failures.md) records the three attempts to bring it down, the best of which reached 15.3 ps at the slow corner and was reverted.
 
@@ -113,25 +113,25 @@ The table compares the schematic, which carried estimated wire loads (1 fF on ev
 
 | Figure | Corner | Schematic, estimated loads | Extracted layout |
 |---|---|---|---|
-| TDC step (tdc_step, tdc_step_drawn) | typical | 61.1 ps | 45.8 ps |
-| | slow | 85.1 ps | 64.8 ps |
-| | fast | 42.2 ps | 32.8 ps |
-| TDC DNL, 20 mismatch samples (tdc_dnl) | slow | 0.328 LSB | not read in a whole run yet; at most 0.27 LSB in the samples that finished in a stopped run |
-| Lock error, last 30 cycles (lock_typical, lock_corners) | typical | 0.60 steps | 1.12 steps |
-| | slow | 0.69 steps | 0.93 steps |
-| | fast | 0.99 steps | 0.64 steps |
+| TDC step (tdc_step, tdc_step_drawn) | typical | 61.1 ps | 46.4 ps |
+| | slow | 85.1 ps | 64.5 ps |
+| | fast | 42.2 ps | 33.0 ps |
+| TDC DNL, 20 mismatch samples (tdc_dnl) | slow | 0.328 LSB | 0.212 LSB, the largest; 0.074 to 0.212 LSB |
+| Lock error, last 30 cycles (lock_typical, lock_corners) | typical | 0.60 steps | 0.94 steps |
+| | slow | 0.69 steps | 1.00 steps |
+| | fast | 0.99 steps | 0.73 steps |
 | Divided periods that are not 10 clocks (lock_count) | every corner | 0 | 0 |
 | Corrections of the wrong sign (lock_sign) | every corner | 0 | 0 |
-| Model against the ten transistor cycles (model_transistor) | typical | 12.0% | 60.1% |
-| | slow | 462% | 95.8% |
-| | fast | 6.6% | 44.9% |
-| Model against the settling run's settling time (model_settling) | typical | 0% | 14.3% |
-| | slow | 0% | 23.1% |
+| Model against the ten transistor cycles (model_transistor) | typical | 12.0% | 57.3% |
+| | slow | 462% | 51.5% |
+| | fast | 6.6% | 45.9% |
+| Model against the settling run's settling time (model_settling) | typical | 0% | 7.7% |
+| | slow | 0% | 7.7% |
 | | fast | 21.4% | 0% |
-| Reference spur (ref_spur) | typical | -47.7 dBc | -49.8 dBc |
+| Reference spur (ref_spur) | typical | -47.7 dBc | -49.7 dBc |
 | Power of the analog blocks and control-line buffers (power_analog) | typical | 1.78 mW | 1.75 mW |
 
-The drawn line is faster than the schematic, because its two-finger inverters share their drains, which halves the drain junction that the schematic's single fingers carried, and because every drawn node carries less wire than the estimate. Rise and fall delays of one line stage now differ by 7%, 9% and 0.4% at the typical, slow and fast corners, and `q` is valid 219, 316 and 156 ps after `ref` rises (TDC bench, extracted). The lock rows hold at every corner. The model rows moved, because the transistor cycles now settle towards a zero about a step from the one that the model takes from the short ramp, and the settling run's 50 ps time step moves its own thresholds (see [design failures](failures.md)). Both rows are on the pending list.
+The drawn line is faster than the schematic, because its two-finger inverters share their drains, which halves the drain junction that the schematic's single fingers carried, and because every drawn node carries less wire than the estimate. Rise and fall delays of one line stage differ by 5.6%, 6.7% and 7.7% at the typical, slow and fast corners, and `q` is valid 221, 316 and 155 ps after `ref` rises (TDC bench, extracted, first pass). The lock rows hold at every corner. model_transistor moved, because the transistor cycles now settle towards a zero about a step from the one that the model takes from the loop's TDC passes, and it is on the pending list; model_settling is met at every corner (see [design failures](failures.md)). The extracted column comes from CI's sign-off run of both configurations on the drawn TDC.
 
 ## Crossings
 

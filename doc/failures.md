@@ -134,7 +134,7 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 3 (462% at the slow corner).** The model takes the DCO's frequency from the block run at the word it starts from, as it does everywhere else. Recomputed from attempt 2's waveforms the error is 12% at typical, and loop bench runs gave 6.6% at the fast corner and 462% at the slow corner. There the transistors left 0.35 steps after ten cycles and the model 2.0, so the transistor loop corrects much faster than a static fine gain allows. A fine step with `settle` high reaches the ring partly within the cycle and partly over the next 40 ns (a 64-LSB step moved the ring by 1.09% at first and 1.52% 40 ns later at typical, DCO schematic), and the model does not carry that yet.
 
-**With the TDC drawn, the transistor cycles settle towards a zero about a step from the ramp's (model_transistor, 60% at typical and 45% at fast).** On the extracted TDC the ten transistor cycles start 1.4 steps from the lock offset that the loop bench's short ramp gives, and after the 4-step step they fall from 2.68 to 1.51 steps over ten cycles at typical, where the model started from the same state falls from 2.62 to 0.60 (loop bench, typical, extracted TDC). An exponential with the model's rate fits the transistors' errors if their zero lies about 1.2 steps from the ramp's, so the two loops appear to correct at the same rate towards different zeros. The short ramp already runs at the transistor cycles' time step, so the gap is not that of R31 alone, and its cause was not isolated. The ramp's divided clock comes from a kit buffer at 200 MHz and the loop's from the divider at 100 MHz, which is one candidate. The locked row now holds the model on the record's own zero, which the loop bench does not do yet. With the loop's TDC read in passes to 10 ps and the preset writes on a fast reference, the row reads 57.8%, 51.5% and 45.9% at the typical, slow and fast corners (loop bench at each corner, extracted TDC), against 60.1%, 95.8% and 44.9% before; the cycles start 1.36, 0.59 and 1.38 steps from the lock offset.
+**With the TDC drawn, the transistor cycles settle towards a zero about a step from the ramp's (model_transistor, 60% at typical and 45% at fast).** On the extracted TDC the ten transistor cycles start 1.4 steps from the lock offset that the loop bench's short ramp gives, and after the 4-step step they fall from 2.68 to 1.51 steps over ten cycles at typical, where the model started from the same state falls from 2.62 to 0.60 (loop bench, typical, extracted TDC). An exponential with the model's rate fits the transistors' errors if their zero lies about 1.2 steps from the ramp's, so the two loops appear to correct at the same rate towards different zeros. The short ramp already runs at the transistor cycles' time step, so the gap is not that of R31 alone, and its cause was not isolated. The ramp's divided clock comes from a kit buffer at 200 MHz and the loop's from the divider at 100 MHz, which is one candidate. The locked row now holds the model on the record's own zero, which the loop bench does not do yet. With the loop's TDC read in passes to 10 ps and the preset writes on a fast reference, the row reads 57.3%, 51.5% and 45.9% at the typical, slow and fast corners (loop bench in CI, extracted TDC), against 60.1%, 95.8% and 44.9% before; the cycles start 1.35, 0.59 and 1.38 steps from the lock offset.
 
 **Model against the settling run at the fast corner, attempt 1 (model_settling missed, 29%).** The model settles within 1.5 steps after 10 cycles and the settling run after 14, with no overshoot in either (loop bench, fast). At typical both settle after 11 cycles. At the fast corner the TDC step is 42 ps and the loop's short ramp, which gives the model its thresholds, steps 16 ps, so each threshold is known only to about 0.2 steps, and the settling time is decided by the last excursion past 1.5 steps of a limit cycle about 1 step high. A finer ramp for the thresholds is the next attempt.
 
@@ -142,4 +142,13 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 3 (21% at the fast corner).** The model's TDC rested on the ramp's lock threshold, while both responses are read against the loop's own lock. The model now moves every threshold by one amount so that its lock threshold sits where the settling run rested over the 30 cycles before the step, read from the taps the logic captured. Recomputed with the bench's code from the records of an earlier sign-off run, the settling error became 0% at typical (11 cycles in both), 0% at slow (11 in both) and 21% at the fast corner (11 against 14), and the next sign-off run gave the same figures. The rest of the fast corner's gap comes from the settling run itself. Between codes 6 and 10 its thresholds lay 8 to 31 ps lower in offset than the ramp's, and a TDC run driven with the settling run's divided edge gave thresholds 7 to 23 ps lower with a 50 ps maximum step than with a 5 ps one, which matched the ramp (fast corner, schematic). The stand-in's divided edge carries no breakpoint, so the 50 ps step crosses its 80 ps edge in one to three points. A settling run with a finer step at the divided edges would be the next attempt, at the cost of a longer loop bench.
 
-**With the TDC drawn and read in passes, model_settling is met (7.7%, 7.7% and 0%).** On the drawn TDC the row had missed at the slow corner (23.1%: the model settled after 10 cycles, the settling run after 13). The loop's TDC runs now read the thresholds in passes to 10 ps at the loop's time step, where the short ramp stepped 16 ps. In loop bench runs at each corner (`signoff sim signoff/shevrin.toml loop --corner ...`, extracted TDC) the settling run settled after 13, 13 and 10 cycles at the typical, slow and fast corners and the model after 12, 12 and 10. Nothing else in the settling run changed, so the finer thresholds moved the model's settling, not the transistors'.
+**With the TDC drawn and read in passes, model_settling is met (7.7%, 7.7% and 0%).** On the drawn TDC the row had missed at the slow corner (23.1%: the model settled after 10 cycles, the settling run after 13). The loop's TDC runs now read the thresholds in passes to 10 ps at the loop's time step, where the short ramp stepped 16 ps. In the loop bench at each corner (CI's sign-off run, extracted TDC) the settling run settled after 13, 13 and 10 cycles at the typical, slow and fast corners and the model after 12, 12 and 10. Nothing else in the settling run changed, so the finer thresholds moved the model's settling, not the transistors'.
+
+## CI time
+
+**CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.
+
+**Attempt 2 (stopped: two loop benches passed their 30 minutes).** The TDC bench read its thresholds in passes, the transistor cycles took the presets on a 2.5 ns reference (16,092 time points against 20,832 at typical), every bench ran at most three ngspice processes, and both configurations ran side by side, the models' eight jobs at a time. The run started 23 ngspice processes on the 8 cores, the loop benches' block runs took 11.5 minutes, and the typical and fast loop benches passed their 30 minutes, while the slow one ended at 29.5.
+
+**Attempt 3 (50.5 minutes, every bench within its time).** The model bench now runs two ngspice processes at a time and the TDC bench at nice 10, so that the loop benches keep the cores: their block runs took 7 minutes and the benches ended 21 to 22 minutes in. The specification's rows took 34.0 minutes, because the TDC's 26 runs waited behind the loop benches, and the faults 16.4 minutes after them, because each fault ran its typical and slow corners together and its fast corner after them, as the run's folders show, and the model bench under its fault took 8.1 to 8.4 minutes a corner (doc/run_times.md). CI stays on the pending list.
+
