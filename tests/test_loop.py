@@ -279,7 +279,7 @@ def test_alignment_puts_a_ring_edge_on_the_target(tmp_path, phase):
     assert ref[plan["first"] + 1] - ref[plan["first"]] == pytest.approx(10e-9 + 4 * 60e-12, abs=1e-12)
 
 
-def test_tdc_ramp_runs_passes_at_the_loop_time_step(tmp_path, monkeypatch):
+def test_tdc_passes_run_at_the_loop_time_step(tmp_path, monkeypatch):
     print("the loop's TDC passes take the loop runs' trtol and largest step, and write their thresholds")
     seen = {}
 
@@ -293,13 +293,13 @@ def test_tdc_ramp_runs_passes_at_the_loop_time_step(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.14")
     monkeypatch.setattr(tdc_bench, "run_passes", passes)
     monkeypatch.setattr(tdc_bench, "analyse", lambda offsets, counts: {"thresholds": np.arange(12.0) * 1e-11})
-    result = blocks.tdc_ramp(tmp_path)
+    result = blocks.tdc_passes(tmp_path)
     assert seen == {"resolution": 10e-12, "trtol": blocks.LOOP_TRTOL, "max_step": blocks.LOOP_MAX_STEP, "vdd": 1.14}
     assert result["ref_delay"] == pytest.approx(80e-12)
-    assert blocks.ramp_thresholds(tmp_path) == pytest.approx(np.arange(12.0) * 1e-11)
+    assert blocks.pass_thresholds(tmp_path) == pytest.approx(np.arange(12.0) * 1e-11)
     (tmp_path / blocks.THRESHOLDS).write_text("1e-11\n2e-11\n")
     with pytest.raises(ValueError, match="2 thresholds"):
-        blocks.ramp_thresholds(tmp_path)
+        blocks.pass_thresholds(tmp_path)
 
 
 def test_run_ngspice_returns_its_log_and_fails_on_an_error(tmp_path):

@@ -260,7 +260,7 @@ LOOP_SCHEDULE = {"spacing": 40e-12, "splits": (2,), "resolution": 10e-12, "passe
 THRESHOLDS = "thresholds.txt"
 
 
-def tdc_ramp(folder):
+def tdc_passes(folder):
     """Step, thresholds and reference buffer delay at this corner, from the TDC bench's passes at
     the loop runs' time step. The thresholds are also written to the folder, one a line."""
     from . import tdc_bench
@@ -271,13 +271,13 @@ def tdc_ramp(folder):
     result["ref_delay"] = found["ref_first"] - tdc_bench.REF_SECOND_EDGE
     print(f"TDC passes of {', '.join(str(n) for n in found['cycles'])} cycles", flush=True)
     (Path(folder) / THRESHOLDS).write_text(
-        "# thresholds (s) of the TDC passes, written by blocks.tdc_ramp\n"
+        "# thresholds (s) of the TDC passes, written by blocks.tdc_passes\n"
         + "".join(f"{value:.6e}\n" for value in result["thresholds"]))
     return result
 
 
-def ramp_thresholds(folder):
-    """The twelve thresholds that tdc_ramp wrote in its folder."""
+def pass_thresholds(folder):
+    """The twelve thresholds that tdc_passes wrote in its folder."""
     path = Path(folder) / THRESHOLDS
     values = [float(line) for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     if len(values) != 12:
@@ -430,7 +430,7 @@ def block_runs(folder, divider=False, presets=dco_presets):
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=3) as pool:
         dco_job = pool.submit(presets, folder / "dco")
-        tdc_job = pool.submit(tdc_ramp, folder / "tdc")
+        tdc_job = pool.submit(tdc_passes, folder / "tdc")
         divider_job = pool.submit(divider_run, folder / "divider", TARGET) if divider else None
         dco, tdc = dco_job.result(), tdc_job.result()
         timing = divider_job.result() if divider else None

@@ -208,7 +208,7 @@ def settling_comparison(folder, runs, vdd, step_time):
     locked = slice(last + 1 - LOCK_CYCLES, last + 1)
     rest = resting_offset(offsets[locked], sampled_counts(t, columns[:, 0], columns[:, 2:14], vdd / 2,
                                                           samples[locked]))
-    print(f"model: TDC lock threshold moved by {(rest - runs['lock_offset']) * 1e12:+.1f} ps from the ramp's "
+    print(f"model: TDC lock threshold moved by {(rest - runs['lock_offset']) * 1e12:+.1f} ps from the TDC passes' "
           f"to where the loop rests", flush=True)
 
     # run the model from the state at the last sample before the step

@@ -557,8 +557,8 @@ def time_domain(thresholds, lsb_share, fine, gain, white, flicker, cycles=CYCLES
 
 
 def tdc_thresholds(folder):
-    """The twelve thresholds of the corner's TDC passes, as blocks.tdc_ramp wrote them."""
-    return blocks.ramp_thresholds(folder)
+    """The twelve thresholds of the corner's TDC passes, as blocks.tdc_passes wrote them."""
+    return blocks.pass_thresholds(folder)
 
 
 def isf(folder, runs):

@@ -301,5 +301,5 @@ def record_frequency(path):
 
 
 def tdc_thresholds(folder):
-    """The twelve thresholds of the TDC passes that blocks.tdc_ramp ran in this folder."""
-    return blocks.ramp_thresholds(folder)
+    """The twelve thresholds of the TDC passes that blocks.tdc_passes ran in this folder."""
+    return blocks.pass_thresholds(folder)
