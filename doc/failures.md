@@ -150,5 +150,5 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 2 (stopped: two loop benches passed their 30 minutes).** The TDC bench read its thresholds in passes, the transistor cycles took the presets on a 2.5 ns reference (16,092 time points against 20,832 at typical), every bench ran at most three ngspice processes, and both configurations ran side by side, the models' eight jobs at a time. The run started 23 ngspice processes on the 8 cores, the loop benches' block runs took 11.5 minutes, and the typical and fast loop benches passed their 30 minutes, while the slow one ended at 29.5.
 
-**Attempt 3 (50.5 minutes, every bench within its time).** The model bench now runs two ngspice processes at a time and the TDC bench at nice 10, so that the loop benches keep the cores: their block runs took 7 minutes and the benches ended 21 to 22 minutes in. The specification's rows took 34.0 minutes, because the TDC's 26 runs waited behind the loop benches, and the faults 16.4 minutes after them, because each fault ran its typical and slow corners together and its fast corner after them, as the run's folders show, and the model bench under its fault took 8.1 to 8.4 minutes a corner (doc/run_times.md). CI stays on the pending list.
+**Attempt 3 (50.5 minutes, every bench within its time).** The model bench now runs two ngspice processes at a time and the TDC bench at nice 10, so that the loop benches keep the cores: their block runs took 7 minutes and the benches ended 21 to 22 minutes in. The specification's rows took 34.0 minutes, because the TDC's 26 runs waited behind the loop benches, and the faults 16.4 minutes after them, because each fault ran its typical and slow corners together and its fast corner after them, as the run's folders show, and the model bench under its fault took 8.1 to 8.4 minutes a corner (doc/run_times.md). A second run of the final commit took 53.0 minutes, every run about a fifth slower, and its loop benches ended 24.7 to 26.5 minutes after their start. CI stays on the pending list.
 

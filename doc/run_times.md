@@ -37,6 +37,8 @@ A deck bench is one ngspice process, so its CPU time is close to its wall time. 
 
 The loop benches ended 21 to 22 minutes in; their block runs took 7 minutes under the load of the three model benches and two DCO runs, and the ten transistor cycles then ran with the other benches' runs beside them. The TDC bench's runs, at a lower priority, waited behind the loop benches and ran mostly after them, to minute 34. Each fault ran its typical and slow corners together and its fast corner after them, as the run's folders show, so the model bench under its fault ran twice in a row, 8.1 to 8.4 minutes each, and that fault alone took 16.3 minutes. The whole run is 10.5 minutes over the 40 minutes that CI is held to: the fault phase and the TDC's 26 runs are the largest parts left.
 
+A second whole CI run, of commit e87c74f (the same benches, with two functions renamed and the documents brought up to date), gave the same figures and took 53.0 minutes (3,183 s) and 333 minutes of CPU: the specification's rows 37.4 minutes and the faults 15.5. Every run took about a fifth more CPU than in the first (the ten transistor cycles 715 to 822 s, the model benches 16.2 to 16.7 minutes of wall), and the loop benches ended 24.7 to 26.5 minutes after their start, within their 30 minutes by 3.5 minutes at the fast corner. The loop bench's margin on its time-out therefore moves with the machine's own speed.
+
 Before the TDC was drawn, the last whole CI run took 48.9 minutes, with a TDC bench read at ngspice's default truncation tolerance on the schematic and no crossing runs.
 
 ## Why the loop runs in two parts
