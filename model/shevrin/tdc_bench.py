@@ -253,8 +253,9 @@ def logged(log, name):
     return float(match.group(1))
 
 
-# The bench's 23 runs in the models' configuration (three corners and 20 mismatch samples) run at
-# a lower priority, so that they fill the cores that the loop benches' longer runs leave.
+# Every run of the bench, in either configuration, runs at a lower priority, so that the 23 runs
+# of the models' configuration (three corners and 20 mismatch samples) fill the cores that the
+# loop benches' longer runs leave.
 NICE = 10
 
 
