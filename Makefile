@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/shevrin.toml
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all setup layout layout-plot loop logic test signoff plots design-benches crossings clean
+.PHONY: all setup layout layout-plot loop logic flow test signoff plots design-benches crossings clean
 
 all: loop
 
@@ -26,12 +26,21 @@ layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py
 
 # loop bench at the typical corner, printing its figures
+LOOP_LOG := build/signoff/shevrin.sim.loop/spec/loop/typical/command.log
+
 loop: setup layout
+	@echo "make: running the loop bench at the typical corner: its block runs, the settling run and ten transistor cycles"
+	@echo "make: it takes about 15 minutes on an idle 8-core machine and prints its figures at the end"
+	@echo "make: follow its progress with: tail -f $(LOOP_LOG)"
 	signoff sim $(CONFIG) loop --corner typical
 
 # logic bench around the time-domain plant, with the reset test
 logic: setup
 	$(PYTHON) -m shevrin.logic_bench
+
+# stock OpenROAD flow on the loop logic, timed at the slow and fast corners, power in lock
+flow: setup
+	signoff sim $(CONFIG) flow --corner typical
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@
 
 module shevrin_freq_counter (
   input  logic        clk_ref,
+  input  logic        clk_inverted,
   input  logic        reset_n,
   input  logic        div_clk,
   input  logic        start,
@@ -23,27 +24,48 @@ module shevrin_freq_counter (
   logic [1:0]  done_sync;
   logic [1:0]  window_sync;
   logic [12:0] edges;
+  logic        counting;
+  logic        reference_clk;
+  logic        divided_clk;
+
+  // Clock the reference side from the start until the done pulse has cleared
+  shevrin_clock_gate reference_gate (
+    .clk       (clk_inverted),
+    .enable    (start || phase != IDLE || done),
+    .gated_clk (reference_clk)
+  );
+
+  // The enable of the edge counter's gate comes from the reference domain, asynchronously to
+  // div_clk. It rises eight reference cycles before the window opens and falls only once the
+  // count has been read, and at both moments the counter holds its value, so a gate pulse cut
+  // short by a changing enable can only clock flops that hold. The two synchronisers stay on
+  // their clocks, so that a divided clock that stops inside a window leaves the same state.
+  shevrin_clock_gate divided_gate (
+    .clk       (div_clk),
+    .enable    (counting),
+    .gated_clk (divided_clk)
+  );
 
   // Open the window eight cycles after the start, for 128 or 1,024 cycles
-  always_ff @(negedge clk_ref or negedge reset_n) begin
+  always_ff @(posedge reference_clk or negedge reset_n) begin
     if (!reset_n) begin
+      counting  <= 1'b0;
       phase     <= IDLE;
       timer     <= '0;
       last      <= '0;
       window    <= 1'b0;
       seen      <= 1'b0;
-      done_sync <= '0;
       done      <= 1'b0;
       count     <= '0;
     end else begin
-      done_sync <= {done_sync[0], window_sync[1]};
-      done      <= 1'b0;
+      done <= 1'b0;
       case (phase)
         IDLE:
           if (start) begin
-            phase <= SETTLE;
-            timer <= '0;
-            last  <= long_window ? 11'd1023 : 11'd127;
+            counting <= 1'b1;
+            phase    <= SETTLE;
+            timer    <= '0;
+            last     <= long_window ? 11'd1023 : 11'd127;
           end
         SETTLE:
           if (timer == 11'd7) begin
@@ -69,9 +91,10 @@ module shevrin_freq_counter (
           // Read the count once the window's fall has crossed back. A divided clock that
           // never opened the window, or stopped inside it, reads zero.
           if (!done_sync[1] || timer == 11'd63) begin
-            phase <= IDLE;
-            done  <= 1'b1;
-            count <= (seen && !done_sync[1]) ? edges : '0;
+            counting <= 1'b0;
+            phase    <= IDLE;
+            done     <= 1'b1;
+            count    <= (seen && !done_sync[1]) ? edges : '0;
           end else begin
             timer <= timer + 11'd1;
           end
@@ -80,19 +103,31 @@ module shevrin_freq_counter (
     end
   end
 
-  // Count divided clock edges inside the synchronised window. The reset is released without
-  // regard to div_clk, which is safe because the DCO stays off until the sequencer enables it.
+  // Bring the window's fall back to the reference
+  always_ff @(negedge clk_ref or negedge reset_n) begin
+    if (!reset_n)
+      done_sync <= '0;
+    else
+      done_sync <= {done_sync[0], window_sync[1]};
+  end
+
+  // Synchronise the window to the divided clock. The reset is released without regard to
+  // div_clk, which is safe because the DCO stays off until the sequencer enables it.
   always_ff @(posedge div_clk or negedge reset_n) begin
-    if (!reset_n) begin
+    if (!reset_n)
       window_sync <= '0;
-      edges       <= '0;
-    end else begin
+    else
       window_sync <= {window_sync[0], window};
-      if (window_sync[1])
-        edges <= (edges == 13'h1fff) ? edges : edges + 13'd1;
-      else if (window_sync[0])
-        edges <= '0;
-    end
+  end
+
+  // Count divided clock edges inside the synchronised window
+  always_ff @(posedge divided_clk or negedge reset_n) begin
+    if (!reset_n)
+      edges <= '0;
+    else if (window_sync[1])
+      edges <= (edges == 13'h1fff) ? edges : edges + 13'd1;
+    else if (window_sync[0])
+      edges <= '0;
   end
 
 endmodule

@@ -24,9 +24,9 @@ module shevrin_loop_filter (
   localparam logic signed [25:0] INTEG_TOP = 26'sd523264;
   localparam logic [18:0]        INTEG_RESET = 19'd262144;
 
-  logic signed [15:0] error;
+  logic [15:0]        loop_gain;
+  logic signed [4:0]  linear_short;
   logic signed [24:0] proportional;
-  logic signed [15:0] linear_error;
   logic signed [24:0] integral;
   logic signed [24:0] increment;
   logic signed [25:0] integ_sum;
@@ -36,13 +36,14 @@ module shevrin_loop_filter (
   logic [8:0]         fine_next;
 
   always_comb begin
-    // Scale the code by g (2^-7 steps), then by kp (2^-11 LSB)
-    error = code * $signed({1'b0, gain});
-    proportional = -(error * $signed({1'b0, kp}));
+    // Scale the code by g (2^-7 steps) and kp (2^-11 LSB), formed once as an exact product
+    loop_gain = gain * kp;
+    proportional = -25'(code * $signed({1'b0, loop_gain}));
 
-    // Integrate kp / 2^kshift on the unsaturated code, rounded to the integrator's 2^-10 LSB
-    linear_error = linear_code * $signed({1'b0, gain});
-    integral = -(linear_error * $signed({1'b0, kp}));
+    // Integrate kp / 2^kshift on the unsaturated code, rounded to the integrator's 2^-10 LSB.
+    // The linear code runs from -11 to 9, so five bits carry it into the product.
+    linear_short = linear_code[4:0];
+    integral = -25'(linear_short * $signed({1'b0, loop_gain}));
     increment = (integral + (25'sd1 <<< kshift)) >>> ({1'b0, kshift} + 5'd1);
 
     // Replace or shift the integrator, then clamp it at the fine word's ends

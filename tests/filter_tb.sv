@@ -1,4 +1,4 @@
-// Loop filter and decode testbench
+// Loop filter, decode and divider testbench
 
 `timescale 1ns/1ps
 
@@ -19,6 +19,14 @@ module filter_tb;
   logic [3:0]  n_sel;
   int          failures = 0;
   int          checks = 0;
+  logic        unit_start = 1'b0;
+  logic [1:0]  unit_operation = '0;
+  logic [31:0] unit_numerator = '0;
+  logic [31:0] unit_denominator = '0;
+  logic [21:0] unit_rate_sum = '0;
+  logic [7:0]  unit_kp = '0;
+  logic [31:0] unit_quotient;
+  logic        unit_done;
 
   shevrin_ctrl dut (
     .clk_ref, .rst_n, .tdc_q, .div_clk(1'b0), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
@@ -27,6 +35,20 @@ module filter_tb;
   );
 
   always #5 clk_ref = ~clk_ref;
+
+  // The shared arithmetic unit on its own, started by this testbench
+  shevrin_divider unit (
+    .clk_inverted (~clk_ref),
+    .reset_n      (rst_n),
+    .start        (unit_start),
+    .operation    (unit_operation),
+    .numerator    (unit_numerator),
+    .denominator  (unit_denominator),
+    .rate_sum     (unit_rate_sum),
+    .kp           (unit_kp),
+    .quotient     (unit_quotient),
+    .done         (unit_done)
+  );
 
   // Taps passed, as the TDC delivers them with even taps inverted
   function automatic logic [11:0] taps(input int count);
@@ -100,6 +122,42 @@ module filter_tb;
     check({name, ": fine word"}, fine_pins(), expected_fine);
     read_integ(word);
     check({name, ": integrator"}, word, expected_integ);
+  endtask
+
+  // Start one operation of the unit and return its quotient as the calibration clamps it, and
+  // the falling edge after the start that first sees it done
+  task automatic divide(input int operation, input longint numerator, input longint denominator,
+                        input int rate_sum, input int kp, output int result, output int edges);
+    @(posedge clk_ref);
+    unit_start = 1'b1;
+    unit_operation = 2'(operation);
+    unit_numerator = 32'(numerator);
+    unit_denominator = 32'(denominator);
+    unit_rate_sum = 22'(rate_sum);
+    unit_kp = 8'(kp);
+    @(negedge clk_ref);
+    #1 unit_start = 1'b0;
+    edges = 1;
+    @(posedge clk_ref);
+    while (!unit_done && edges < 100) begin
+      @(negedge clk_ref);
+      edges++;
+      @(posedge clk_ref);
+    end
+    case (operation)
+      0:       result = int'(unit_quotient[18:0]);
+      1:       result = (unit_quotient > 511) ? 511 : int'(unit_quotient);
+      default: result = (unit_quotient > 255) ? 255 : ((unit_quotient == 0) ? 1 : int'(unit_quotient));
+    endcase
+  endtask
+
+  task automatic check_division(input string name, input int operation, input longint numerator,
+                                input longint denominator, input int rate_sum, input int kp,
+                                input int expected);
+    int result, edges;
+    divide(operation, numerator, denominator, rate_sum, kp, result, edges);
+    check({name, ": quotient"}, result, expected);
+    check({name, ": done on the 34th edge"}, edges, 34);
   endtask
 
   initial begin
@@ -184,6 +242,19 @@ module filter_tb;
     write(4'h0, 16'h08);
     check("divider held at the falling edge", div_rst_n, 0);
     @(posedge clk_ref) #1 check("divider released at the rising edge", div_rst_n, 1);
+
+    // Check the shared unit's rates, band steps and g against full divisions, clamped
+    check_division("rate of T = 1", 0, 262144, 1, 0, 0, 262144);
+    check_division("rate of T = 1023", 0, 262144, 1023, 0, 0, 256);
+    check_division("rate of T = 700", 0, 262144, 700, 0, 0, 374);
+    check_division("step of 170", 1, 1022 * 100 + 300, 600, 0, 0, 170);
+    check_division("step clamped at 511", 1, 1022 * 8000 + 10, 20, 0, 0, 511);
+    check_division("step of 511.5", 1, 1022 * 1000 + 1000, 2000, 0, 0, 511);
+    check_division("step of 256", 1, 1022 * 500 + 1000, 2000, 0, 0, 256);
+    check_division("g of 100", 2, 1124500528, 0, 28253, 200, 100);
+    check_division("g of 1", 2, 1124500528, 0, 2109497, 255, 1);
+    check_division("g clamped at 255", 2, 1124500528, 0, 5000, 23, 255);
+    check_division("g of 255", 2, 1124500528, 0, 88127, 25, 255);
 
     if (failures == 0)
       $display("ALL PASS, %0d checks", checks);

@@ -20,8 +20,11 @@ module replay_tb;
   logic [6:0]  fine_t;
   logic [5:0]  fine_b;
   logic [3:0]  n_sel;
-  string       inputs_path, outputs_path, line;
-  int          inputs, outputs, fields, cycle;
+  string       inputs_path, outputs_path, gates_path, line;
+  int          inputs, outputs, gates, fields, cycle;
+  logic [53:0] field_open;
+  logic [6:0]  count_open;
+  logic [13:0] block_open;
   int          value_tdc, value_rises, value_we, value_addr, value_data, value_read;
 
   shevrin_ctrl dut (.*);
@@ -43,6 +46,25 @@ module replay_tb;
     end
   endtask
 
+  // Collect the clock gates that are open for the next falling edge
+  for (genvar k = 0; k < 6; k++) begin : entry
+    for (genvar f = 0; f < 9; f++) begin : field
+      assign field_open[k * 9 + f] = dut.registers.entry[k].field[f].gate.enable;
+    end
+  end
+
+  for (genvar k = 0; k < 7; k++) begin : long_count
+    assign count_open[k] = dut.band_search.long_count[k].gate.enable;
+  end
+
+  assign block_open = {dut.registers.fields_gate.enable, dut.registers.moved_gate.enable,
+                       dut.band_search.gate.enable, dut.gain_cal.gate.enable,
+                       dut.drift_tracking.state_gate.enable, dut.drift_tracking.drift_gate.enable,
+                       dut.drift_tracking.anchor_gate.enable, dut.drift_tracking.step_gate.enable,
+                       dut.divider.gate.enable, dut.counter.reference_gate.enable,
+                       dut.counter.divided_gate.enable, dut.command_gate.enable,
+                       dut.sequencer.timer_gate.enable, dut.lock_detect.timer_gate.enable};
+
   // Record every output once the rising-edge flop has taken div_rst_n
   task automatic record();
     fork
@@ -51,6 +73,8 @@ module replay_tb;
         $fdisplay(outputs, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                   bias_en, dco_en, settle, crange, band, fine_t, fine_b, n_sel, div_rst_n, locked,
                   cal_done, cal_fail, reg_rdata, dut.fine, dut.integ, dut.last_code);
+        if (gates != 0)
+          $fdisplay(gates, "%0d", $countones(field_open) + $countones(count_open) + $countones(block_open));
       end
     join_none
   endtask
@@ -62,6 +86,7 @@ module replay_tb;
     end
     inputs = $fopen(inputs_path, "r");
     outputs = $fopen(outputs_path, "w");
+    gates = $value$plusargs("gates=%s", gates_path) ? $fopen(gates_path, "w") : 0;
     if (inputs == 0 || outputs == 0) begin
       $display("FAIL  cannot open %s or %s", inputs_path, outputs_path);
       $finish;
@@ -104,6 +129,8 @@ module replay_tb;
     end
     #(PERIOD);
     $fclose(outputs);
+    if (gates != 0)
+      $fclose(gates);
     $display("replayed %0d cycles", cycle);
     $finish;
   end

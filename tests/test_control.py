@@ -32,8 +32,10 @@ def read_case(path):
     return steps
 
 
-def replay_rtl(case, folder):
-    """Run the replay testbench on a case and return the RTL's outputs, one row a step."""
+def replay_rtl(case, folder, gates=False):
+    """Run the replay testbench on a case and return the RTL's outputs, one row a step.
+
+    With gates, also return the count of clock gates open for the edge after each step."""
     compiler, runner = shutil.which("iverilog"), shutil.which("vvp")
     if compiler is None or runner is None:
         pytest.fail("iverilog and vvp must be on PATH")
@@ -42,7 +44,9 @@ def replay_rtl(case, folder):
                                *SOURCES], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     outputs = folder / "outputs.txt"
-    result = subprocess.run([runner, "-n", str(image), f"+inputs={case}", f"+outputs={outputs}"],
+    gate_counts = folder / "gates.txt"
+    extra = [f"+gates={gate_counts}"] if gates else []
+    result = subprocess.run([runner, "-n", str(image), f"+inputs={case}", f"+outputs={outputs}", *extra],
                             capture_output=True, text=True, timeout=300)
     print(result.stdout.strip().splitlines()[0] if result.stdout.strip() else "no output", flush=True)
     assert result.returncode == 0 and "FAIL" not in result.stdout, result.stdout + result.stderr
@@ -51,6 +55,10 @@ def replay_rtl(case, folder):
         row = [int(word) for word in line.split()]
         row[-1] -= 256 if row[-1] > 127 else 0
         rows.append(row)
+    if gates:
+        counts = [int(word) for word in gate_counts.read_text().split()]
+        assert len(counts) == len(rows), f"{len(counts)} gate counts for {len(rows)} steps"
+        return rows, counts
     return rows
 
 
@@ -64,17 +72,30 @@ def replay_python(steps):
     return rows, states
 
 
-def compare(case, folder):
+def compare(case, folder, gates=False):
     steps = read_case(case)
     print(f"{case.name}: {len(steps)} steps", flush=True)
-    rtl = replay_rtl(case, folder)
+    rtl = replay_rtl(case, folder, gates)
+    if gates:
+        rtl, counts = rtl
     python, states = replay_python(steps)
     assert len(rtl) == len(python), f"the RTL gave {len(rtl)} steps of {len(python)}"
     mismatches = [(index, NAMES[column], a, b) for index, (row_rtl, row_python) in enumerate(zip(rtl, python))
                   for column, (a, b) in enumerate(zip(row_rtl, row_python)) if a != b]
     print(f"{case.name}: {len(mismatches)} mismatched outputs", flush=True)
     assert not mismatches, f"first mismatches (step, output, RTL, Python): {mismatches[:5]}"
-    return states
+    return (states, counts) if gates else states
+
+
+def quiet_lock(steps, states, ratio):
+    """Steps locked in operation at ratio whose next edge carries no write, band step or failure count."""
+    quiet = []
+    for index, (now, after) in enumerate(zip(states, states[1:])):
+        held = all(state.state == control.OPERATE and state.locked and state.n_sel == ratio
+                   and not state.failures and not state.band_load and not state.adjust for state in (now, after))
+        if held and steps[index + 1][2] is None:
+            quiet.append(index)
+    return quiet
 
 
 def test_decode_known_codes():
@@ -161,7 +182,7 @@ def test_manual_mode_hands_over_the_enables():
 
 
 def test_replay_operation(tmp_path):
-    states = compare(CASES / "replay_operation.txt", tmp_path)
+    states, gates = compare(CASES / "replay_operation.txt", tmp_path, gates=True)
 
     # Check that the case holds what it claims
     names = {control.STATE_NAMES[state.state] for state in states}
@@ -178,6 +199,16 @@ def test_replay_operation(tmp_path):
     assert steps >= 1
     assert states[-1].lost
     assert any(state.rerun for state in states)
+
+    # Check that every clock gate stays shut in lock at N = 10
+    quiet = quiet_lock(read_case(CASES / "replay_operation.txt"), states, 10)
+    open_steps = [index for index in quiet if gates[index]]
+    print(f"quiet lock at N = 10: {len(quiet)} steps, {len(open_steps)} with a gate open")
+    assert len(quiet) >= 500
+    assert not open_steps, f"gates open in lock at steps {open_steps[:5]}"
+    searching = [index for index, (now, after) in enumerate(zip(states, states[1:]))
+                 if now.state in control.BAND_SEARCH_STATES and after.state in control.BAND_SEARCH_STATES]
+    assert searching and all(gates[index] for index in searching)
 
 
 def test_replay_failure(tmp_path):

@@ -1,5 +1,6 @@
 """Icarus and Yosys checks of the loop control logic"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -48,14 +49,26 @@ def test_reset(tmp_path):
 def test_filter_arithmetic(tmp_path):
     output = simulate("filter_tb", tmp_path)
     assert "FAIL" not in output
-    assert "ALL PASS, 32 checks" in output
+    assert "ALL PASS, 54 checks" in output
 
 
-def test_yosys_reads(tmp_path):
-    script = f"read_slang {' '.join(SOURCES)}; synth -top shevrin_ctrl"
+LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+           / "sg13g2_stdcell_typ_1p20V_25C.lib")
+
+
+# read_slang defines SYNTHESIS itself, so the behavioural clock gate is read with it undefined,
+# and the kit's clock-gate cell is read from the typical Liberty
+@pytest.mark.parametrize("reading", ["behavioural", "kit_cells"])
+def test_yosys_reads(tmp_path, reading):
+    if reading == "behavioural":
+        script = f"read_slang -U SYNTHESIS {' '.join(SOURCES)}; synth -top shevrin_ctrl"
+    else:
+        if not LIBERTY.is_file():
+            pytest.fail(f"no Liberty at {LIBERTY}")
+        script = f"read_liberty -lib {LIBERTY}; read_slang -D SYNTHESIS {' '.join(SOURCES)}; synth -top shevrin_ctrl"
     result = subprocess.run([tool("yosys"), "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
                             capture_output=True, text=True, timeout=300)
-    print(f"yosys: exit {result.returncode}")
+    print(f"yosys, {reading}: exit {result.returncode}")
     assert result.returncode == 0, result.stderr
     assert "error" not in result.stderr.lower()
     log = (tmp_path / "yosys.log").read_text()
@@ -63,6 +76,8 @@ def test_yosys_reads(tmp_path):
     problems = re.findall(r"Found and reported (\d+) problems", log)
     assert problems and all(count == "0" for count in problems)
     assert not re.findall(r"^Warning:", log, re.MULTILINE)
+    if reading == "kit_cells":
+        assert re.search(r"sg13g2_lgcp_1", log), "the clock gates did not reach the kit's cell"
 
 
 def wrapper_vectors(folder, presets):

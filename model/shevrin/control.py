@@ -45,6 +45,9 @@ GAIN_NUMERATOR = 1124500528
 GAIN_OFFSET = 16
 SETTLE_WAIT_RESET = 2048
 INTEG_NEAR_TOP = 510 << 10
+BAND_SEARCH_STATES = (RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
+                      NEIGHBOUR_WAIT, STEP_ISSUE, STEP_WAIT, STEP_DIVIDE, STEP_QUOTIENT)
+GAIN_STATES = (GAIN_FIRST, GAIN_DWELL, GAIN_RAMP, GAIN_DIVIDE, GAIN_CALC, GAIN_QUOTIENT)
 TABLES = ("table_band", "table_integ", "table_gain", "table_down", "table_up", "table_far_down",
           "table_far_up", "table_offset")
 
@@ -152,7 +155,7 @@ def divide(numerator, denominator):
 
 
 class Registers:
-    """Every flop of the logic, by its RTL name."""
+    """The logic's state, named after the RTL's registers, with one timer for the waits of the sequence."""
 
 
 class Controller:
@@ -196,10 +199,11 @@ class Controller:
                      "step_level", "step_band", "locked",
                      "cal_done", "cal_fail", "seq_bias", "seq_dco", "seq_settle", "seq_div_run",
                      "seq_run", "band_load", "band_value", "jump", "jump_value", "adjust", "offset",
-                     "count_start", "count_long", "divide_start", "numerator", "denominator"):
+                     "count_start", "count_long"):
             setattr(r, name, 0)
         r.cal_n = 5
-        # Frequency counter, divider, data path
+        # Frequency counter, shared arithmetic unit, data path
+        r.counting = 0
         r.phase = 0
         r.counter_timer = 0
         r.last = 0
@@ -308,17 +312,7 @@ class Controller:
         for name in TABLES:
             setattr(n, name, list(getattr(o, name)))
 
-        # Count the divided clock edges of the interval, which see the window of the last edge
-        window = o.window
-        sync0, sync1, edges = o.window_sync0, o.window_sync1, o.edges
-        for _ in range(div_rises):
-            if sync1:
-                if edges != COUNT_MAX:
-                    edges += 1
-            elif sync0:
-                edges = 0
-            sync0, sync1 = window, sync0
-        n.window_sync0, n.window_sync1, n.edges = sync0, sync1, edges
+        edges = self._divided_count(o, n, div_rises)
 
         # Decode the captured TDC word
         count_ones = bin((o.capture ^ INVERTED_TAPS) & 0xFFF).count("1")
@@ -342,51 +336,8 @@ class Controller:
         target = o.target_n - 5
         cal = o.cal_n - 5
 
-        # Write the registers
         if we:
-            if address == ADDR_CTRL:
-                n.control = data & 31
-                n.auto = (data >> 8) & 1
-            elif address == ADDR_NDIV:
-                n.target_n = written_n
-                if not o.auto:
-                    n.n_sel = written_n
-            elif address == ADDR_RANGE:
-                n.crange = data & 3
-            elif address == ADDR_BAND:
-                n.band = data & 31
-            elif address == ADDR_TSEL:
-                n.table_select = clamp_n(data)
-            elif address == ADDR_TBAND:
-                n.table_band[select] = data & 31
-            elif address == ADDR_TINTEG:
-                n.table_integ[select] = ((data & 511) << 10) | (o.table_integ[select] & 1023)
-            elif address == ADDR_TFRAC:
-                n.table_integ[select] = (o.table_integ[select] & ~1023) | (data & 1023)
-            elif address == ADDR_TGAIN:
-                n.table_gain[select] = data & 255
-            elif address == ADDR_KP:
-                n.kp = data & 255
-                n.kshift = (data >> 8) & 15
-            elif address == ADDR_SAT:
-                n.saturation = min(data & 63, SATURATION_MAX)
-            elif address == ADDR_PRESET:
-                if not o.auto:
-                    n.band = o.table_band[live]
-                    n.gain = o.table_gain[live]
-            elif address == ADDR_VIEW:
-                if not data & 0x8000:
-                    n.view = data & 15
-                elif o.view == VIEW_WAIT:
-                    n.settle_wait = data & 0x7FFF
-                elif o.view == VIEW_DOWN:
-                    n.table_down[select] = data & 511
-                elif o.view == VIEW_UP:
-                    n.table_up[select] = data & 511
-                elif o.view == VIEW_FAR_DOWN:
-                    n.table_far_down[select] = data & 511
-                elif o.view == VIEW_FAR_UP:
-                    n.table_far_up[select] = data & 511
+            self._write(o, n, address, data, written_n, select, live)
 
         # Carry out last cycle's band command, clear the one-cycle commands
         if o.band_load:
@@ -395,7 +346,6 @@ class Controller:
         n.jump = 0
         n.adjust = 0
         n.count_start = 0
-        n.divide_start = 0
 
         if start:
             n.state = BIAS
@@ -427,16 +377,108 @@ class Controller:
             n.offset = 0
             n.locked = 0
         else:
-            self._sequence(o, n, code, in_window, saturated, saturated_low, saturated_high,
-                           write_ndiv, write_preset, live, target, cal)
+            self._sequence(o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
+                           live, target, cal)
 
-        # Frequency counter, reference side, on the divided clock domain as it is at this edge
+        self._reference_count(o, n, n.window_sync1, edges)
+
+        # Filter
+        run = o.seq_run if o.auto else (o.control >> 4) & 1
+        n.integ, n.fine = filter_next(o.integ, code, linear_code, o.gain, o.kp, o.kshift, run,
+                                      o.offset, o.jump_value if o.jump else None, o.adjust)
+        if not o.auto and write_preset:
+            n.integ = min(o.table_integ[live], INTEG_TOP)
+
+        # Capture, read back and the divider release
+        n.capture = tdc_q & 0xFFF
+        n.last_code = code
+        n.rdata = self._read(o, address)
+        n.div_rst_n = n.seq_div_run if n.auto else (n.control >> 3) & 1
+
+        self.r = n
+        self.outputs = self._outputs(n)
+        return self.outputs
+
+    # Register file (shevrin_registers)
+
+    @staticmethod
+    def _write(o, n, address, data, written_n, select, live):
+        """A write from the register port; the sequence's own updates follow it and win."""
+        if address == ADDR_CTRL:
+            n.control = data & 31
+            n.auto = (data >> 8) & 1
+        elif address == ADDR_NDIV:
+            n.target_n = written_n
+            if not o.auto:
+                n.n_sel = written_n
+        elif address == ADDR_RANGE:
+            n.crange = data & 3
+        elif address == ADDR_BAND:
+            n.band = data & 31
+        elif address == ADDR_TSEL:
+            n.table_select = clamp_n(data)
+        elif address == ADDR_TBAND:
+            n.table_band[select] = data & 31
+        elif address == ADDR_TINTEG:
+            n.table_integ[select] = ((data & 511) << 10) | (o.table_integ[select] & 1023)
+        elif address == ADDR_TFRAC:
+            n.table_integ[select] = (o.table_integ[select] & ~1023) | (data & 1023)
+        elif address == ADDR_TGAIN:
+            n.table_gain[select] = data & 255
+        elif address == ADDR_KP:
+            n.kp = data & 255
+            n.kshift = (data >> 8) & 15
+        elif address == ADDR_SAT:
+            n.saturation = min(data & 63, SATURATION_MAX)
+        elif address == ADDR_PRESET:
+            if not o.auto:
+                n.band = o.table_band[live]
+                n.gain = o.table_gain[live]
+        elif address == ADDR_VIEW:
+            if not data & 0x8000:
+                n.view = data & 15
+            elif o.view == VIEW_WAIT:
+                n.settle_wait = data & 0x7FFF
+            elif o.view == VIEW_DOWN:
+                n.table_down[select] = data & 511
+            elif o.view == VIEW_UP:
+                n.table_up[select] = data & 511
+            elif o.view == VIEW_FAR_DOWN:
+                n.table_far_down[select] = data & 511
+            elif o.view == VIEW_FAR_UP:
+                n.table_far_up[select] = data & 511
+
+    # Frequency counter (shevrin_freq_counter)
+
+    @staticmethod
+    def _divided_count(o, n, div_rises):
+        """Count the divided clock edges of the interval, which see the window and the gate of the last edge.
+
+        The edge counter is clocked only while the counter runs, its synchroniser always."""
+        sync0, sync1, edges = o.window_sync0, o.window_sync1, o.edges
+        for _ in range(div_rises):
+            if o.counting:
+                if sync1:
+                    if edges != COUNT_MAX:
+                        edges += 1
+                elif sync0:
+                    edges = 0
+            sync0, sync1 = o.window, sync0
+        n.window_sync0, n.window_sync1, n.edges = sync0, sync1, edges
+        return edges
+
+    @staticmethod
+    def _reference_count(o, n, sync1, edges):
+        """The reference side, clocked from a start until its done pulse has cleared, beside its synchroniser."""
         n.done_sync0 = sync1
         n.done_sync1 = o.done_sync0
+        if not (o.count_start or o.phase != 0 or o.count_done):
+            return
         n.count_done = 0
         phase = o.phase
         if phase == 0:
             if o.count_start:
+                n.counting = 1
                 n.phase = 1
                 n.counter_timer = 0
                 n.last = 1023 if o.count_long else 127
@@ -459,32 +501,20 @@ class Controller:
                 n.counter_timer = o.counter_timer + 1
         else:
             if not o.done_sync1 or o.counter_timer == 63:
+                n.counting = 0
                 n.phase = 0
                 n.count_done = 1
                 n.count = edges if (o.seen and not o.done_sync1) else 0
             else:
                 n.counter_timer = o.counter_timer + 1
 
-        # Divider, whose quotient is read only once it is final
-        if o.divide_start:
-            n.quotient = divide(o.numerator, o.denominator)
+    # Shared arithmetic unit (shevrin_divider)
 
-        # Filter
-        run = o.seq_run if o.auto else (o.control >> 4) & 1
-        n.integ, n.fine = filter_next(o.integ, code, linear_code, o.gain, o.kp, o.kshift, run,
-                                      o.offset, o.jump_value if o.jump else None, o.adjust)
-        if not o.auto and write_preset:
-            n.integ = min(o.table_integ[live], INTEG_TOP)
-
-        # Capture, read back and the divider release
-        n.capture = tdc_q & 0xFFF
-        n.last_code = code
-        n.rdata = self._read(o, address)
-        n.div_rst_n = n.seq_div_run if n.auto else (n.control >> 3) & 1
-
-        self.r = n
-        self.outputs = self._outputs(n)
-        return self.outputs
+    @staticmethod
+    def _divide(n, numerator, denominator):
+        """Start a division, whose quotient is read only once it is final, 34 cycles on."""
+        n.quotient = divide(numerator & 0xFFFFFFFF, denominator & 0xFFFFFFFF)
+        n.timer = 0
 
     @staticmethod
     def _next_n(n, o):
@@ -496,12 +526,22 @@ class Controller:
             n.trial = 0
             n.state = STEP_ISSUE
 
-    def _sequence(self, o, n, code, in_window, saturated, saturated_low, saturated_high,
-                  write_ndiv, write_preset, live, target, cal):
-        state = o.state
-        count_error = abs(o.count - COUNT_TARGET)
+    # Sequencer (shevrin_sequencer)
 
-        if state == BIAS:
+    def _sequence(self, o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
+                  live, target, cal):
+        """The sequencer's own states; the modules' states go to their groups."""
+        state = o.state
+        if state in BAND_SEARCH_STATES:
+            self._band_search(o, n, cal)
+        elif state in GAIN_STATES:
+            self._gain_cal(o, n, saturated_low, saturated_high, cal)
+        elif state in (PRESET, PRESET_STEP):
+            self._preset(o, n, write_ndiv, write_preset, target)
+        elif state == OPERATE:
+            self._operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
+
+        elif state == BIAS:
             if o.timer == BIAS_CYCLES - 1:
                 n.seq_dco = 1
                 n.range_index = 0
@@ -509,7 +549,81 @@ class Controller:
             else:
                 n.timer = o.timer + 1
 
-        elif state == RANGE_ISSUE:
+        elif state == SETTLE_WAIT:
+            if o.timer >= o.settle_wait:
+                n.cal_n = 5
+                n.trial = 0
+                n.state = STEP_ISSUE
+            else:
+                n.timer = o.timer + 1
+
+        elif state == LOCK_START:
+            n.band_load = 1
+            n.band_value = o.best_band if o.retried else o.table_band[cal]
+            n.jump = 1
+            n.jump_value = INTEG_CENTRE
+            n.gain = 64
+            n.n_sel = o.cal_n
+            n.seq_div_run = 0
+            n.seq_run = 0
+            n.hold = 3
+            n.timer = 0
+            n.lock_count = 0
+            n.state = LOCK_RUN
+
+        elif state == LOCK_RUN:
+            n.seq_div_run = 1
+            n.seq_run = int(o.hold <= 1)
+            if o.hold:
+                n.hold = o.hold - 1
+            n.timer = (o.timer + 1) & 0xFFFF
+            if o.seq_run and in_window and o.lock_count == 63:
+                n.table_integ[cal] = o.integ
+                n.table_band[cal] = o.band
+                if o.rerun:
+                    n.table_offset[cal] = -o.drift
+                    n.state = FINISH
+                else:
+                    n.seq_run = 0
+                    n.offset = -4
+                    n.ramp = 0
+                    n.pass_ = 0
+                    n.rate_sum = 0
+                    n.state = GAIN_FIRST
+            elif o.timer == LOCK_CYCLES - 1:
+                if not o.retried:
+                    n.retried = 1
+                    if o.integ >> 18:
+                        n.best_band = o.band if o.band == 0 else o.band - 1
+                    else:
+                        n.best_band = o.band if o.band == 31 else o.band + 1
+                    n.state = LOCK_START
+                else:
+                    n.cal_fail = 1
+                    n.fail_mask = o.fail_mask | (1 << cal)
+                    if o.rerun:
+                        n.state = FINISH
+                    else:
+                        self._next_n(n, o)
+            elif o.seq_run:
+                n.lock_count = o.lock_count + 1 if in_window else 0
+
+        elif state == FINISH:
+            n.cal_done = 1
+            n.rerun = 0
+            n.state = PRESET
+
+        else:
+            n.state = IDLE
+
+    # Band search (shevrin_band_search)
+
+    def _band_search(self, o, n, cal):
+        """Range pick, binary search, neighbour counts and the band steps with their division."""
+        state = o.state
+        count_error = abs(o.count - COUNT_TARGET)
+
+        if state == RANGE_ISSUE:
             n.crange = o.range_index
             n.band_load = 1
             n.band_value = 16
@@ -597,14 +711,6 @@ class Controller:
                 n.trial = o.trial + 1
                 n.state = NEIGHBOUR_ISSUE
 
-        elif state == SETTLE_WAIT:
-            if o.timer >= o.settle_wait:
-                n.cal_n = 5
-                n.trial = 0
-                n.state = STEP_ISSUE
-            else:
-                n.timer = o.timer + 1
-
         elif state == STEP_ISSUE:
             stored = o.table_band[cal]
             if o.trial == 7:
@@ -667,10 +773,7 @@ class Controller:
                     n.table_far_up[cal] = o.table_up[cal]
                 n.trial = o.trial + 1
             elif span > 0 and difference > 0:
-                n.numerator = (difference * 1022 + span) & 0xFFFFFFFF
-                n.denominator = (span << 1) & 0xFFFFFFFF
-                n.divide_start = 1
-                n.timer = 0
+                self._divide(n, (difference << 10) - (difference << 1) + span, span << 1)
                 n.state = STEP_QUOTIENT
             else:
                 tables[min(o.trial, 3)][cal] = 0
@@ -685,58 +788,13 @@ class Controller:
             else:
                 n.timer = o.timer + 1
 
-        elif state == LOCK_START:
-            n.band_load = 1
-            n.band_value = o.best_band if o.retried else o.table_band[cal]
-            n.jump = 1
-            n.jump_value = INTEG_CENTRE
-            n.gain = 64
-            n.n_sel = o.cal_n
-            n.seq_div_run = 0
-            n.seq_run = 0
-            n.hold = 3
-            n.timer = 0
-            n.lock_count = 0
-            n.state = LOCK_RUN
+    # Gain normalisation (shevrin_gain_cal)
 
-        elif state == LOCK_RUN:
-            n.seq_div_run = 1
-            n.seq_run = int(o.hold <= 1)
-            if o.hold:
-                n.hold = o.hold - 1
-            n.timer = (o.timer + 1) & 0xFFFF
-            if o.seq_run and in_window and o.lock_count == 63:
-                n.table_integ[cal] = o.integ
-                n.table_band[cal] = o.band
-                if o.rerun:
-                    n.table_offset[cal] = -o.drift
-                    n.state = FINISH
-                else:
-                    n.seq_run = 0
-                    n.offset = -4
-                    n.ramp = 0
-                    n.pass_ = 0
-                    n.rate_sum = 0
-                    n.state = GAIN_FIRST
-            elif o.timer == LOCK_CYCLES - 1:
-                if not o.retried:
-                    n.retried = 1
-                    if o.integ >> 18:
-                        n.best_band = o.band if o.band == 0 else o.band - 1
-                    else:
-                        n.best_band = o.band if o.band == 31 else o.band + 1
-                    n.state = LOCK_START
-                else:
-                    n.cal_fail = 1
-                    n.fail_mask = o.fail_mask | (1 << cal)
-                    if o.rerun:
-                        n.state = FINISH
-                    else:
-                        self._next_n(n, o)
-            elif o.seq_run:
-                n.lock_count = o.lock_count + 1 if in_window else 0
+    def _gain_cal(self, o, n, saturated_low, saturated_high, cal):
+        """The ramps, the rate sum and the g word."""
+        state = o.state
 
-        elif state == GAIN_FIRST:
+        if state == GAIN_FIRST:
             n.ramp = (o.ramp + 1) & 0x7FF
             if saturated_low:
                 n.rising = 1
@@ -762,10 +820,7 @@ class Controller:
         elif state == GAIN_RAMP:
             n.ramp = (o.ramp + 1) & 0x7FF
             if o.started and (saturated_high if o.rising else saturated_low):
-                n.numerator = 262144
-                n.denominator = o.period + 1
-                n.divide_start = 1
-                n.timer = 0
+                self._divide(n, 262144, o.period + 1)
                 n.state = GAIN_DIVIDE
             elif o.ramp == RAMP_CYCLES - 1:
                 n.cal_fail = 1
@@ -800,10 +855,7 @@ class Controller:
                 n.fail_mask = o.fail_mask | (1 << cal)
                 self._next_n(n, o)
             else:
-                n.numerator = (GAIN_NUMERATOR + product) & 0xFFFFFFFF
-                n.denominator = (product << 1) & 0xFFFFFFFF
-                n.divide_start = 1
-                n.timer = 0
+                self._divide(n, GAIN_NUMERATOR + product, product << 1)
                 n.state = GAIN_QUOTIENT
 
         elif state == GAIN_QUOTIENT:
@@ -813,60 +865,54 @@ class Controller:
             else:
                 n.timer = o.timer + 1
 
-        elif state == FINISH:
-            n.cal_done = 1
-            n.rerun = 0
-            n.state = PRESET
+    # Hop presets (shevrin_drift)
 
-        elif state in (PRESET, PRESET_STEP):
-            if state == PRESET:
-                band = o.table_band[target]
-                level = o.table_integ[target] + o.table_offset[target] + o.drift
-            else:
-                band = o.step_band
-                level = o.step_level
-            down, up = band_steps(band, o.table_band[target], o.table_down[target], o.table_up[target],
-                                  o.table_far_down[target], o.table_far_up[target])
-            again = False
-            if level > DRIFT_HIGH << 10 and band != 0 and down != 0:
-                band -= 1
-                level -= down << 10
-                again = level > DRIFT_HIGH << 10 and band != 0
-            elif level < DRIFT_LOW << 10 and band != 31 and up != 0:
-                band += 1
-                level += up << 10
-                again = level < DRIFT_LOW << 10 and band != 31
-            integ = min(max(level, 0), INTEG_TOP)
-            if write_ndiv or write_preset:
-                n.state = PRESET
-            elif again:
-                n.step_band = band
-                n.step_level = level
-                n.state = PRESET_STEP
-            else:
-                n.band_load = 1
-                n.band_value = band
-                n.jump = 1
-                n.jump_value = integ
-                n.anchor = integ - o.drift
-                n.gain = o.table_gain[target]
-                n.n_sel = o.target_n
-                n.seq_div_run = 0
-                n.seq_run = 0
-                n.hold = 3
-                n.timer = 0
-                n.blank = BLANK_CYCLES
-                n.locked = 0
-                n.lock_count = 0
-                n.saturated_run = 0
-                n.end_run = 0
-                n.state = OPERATE
-
-        elif state == OPERATE:
-            self._operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
-
+    @staticmethod
+    def _preset(o, n, write_ndiv, write_preset, target):
+        """Preset band, integrator and g of the target N, moved by the drift one band a cycle."""
+        state = o.state
+        if state == PRESET:
+            band = o.table_band[target]
+            level = o.table_integ[target] + o.table_offset[target] + o.drift
         else:
-            n.state = IDLE
+            band = o.step_band
+            level = o.step_level
+        down, up = band_steps(band, o.table_band[target], o.table_down[target], o.table_up[target],
+                              o.table_far_down[target], o.table_far_up[target])
+        again = False
+        if level > DRIFT_HIGH << 10 and band != 0 and down != 0:
+            band -= 1
+            level -= down << 10
+            again = level > DRIFT_HIGH << 10 and band != 0
+        elif level < DRIFT_LOW << 10 and band != 31 and up != 0:
+            band += 1
+            level += up << 10
+            again = level < DRIFT_LOW << 10 and band != 31
+        integ = min(max(level, 0), INTEG_TOP)
+        if write_ndiv or write_preset:
+            n.state = PRESET
+        elif again:
+            n.step_band = band
+            n.step_level = level
+            n.state = PRESET_STEP
+        else:
+            n.band_load = 1
+            n.band_value = band
+            n.jump = 1
+            n.jump_value = integ
+            n.anchor = integ - o.drift
+            n.gain = o.table_gain[target]
+            n.n_sel = o.target_n
+            n.seq_div_run = 0
+            n.seq_run = 0
+            n.hold = 3
+            n.timer = 0
+            n.blank = BLANK_CYCLES
+            n.locked = 0
+            n.lock_count = 0
+            n.saturated_run = 0
+            n.end_run = 0
+            n.state = OPERATE
 
     @staticmethod
     def _search_again(o, n):
@@ -881,12 +927,20 @@ class Controller:
         n.seq_run = 0
         n.state = SEARCH_ISSUE
 
+    # Lock detect (shevrin_lock_detect)
+
     @staticmethod
     def _operate(o, n, in_window, saturated, write_ndiv, write_preset, live):
         n.seq_div_run = 1
         n.seq_run = int(o.hold <= 1)
         if o.hold:
             n.hold = o.hold - 1
+        if not Controller._lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
+            Controller._drift_step(o, n, live)
+
+    @staticmethod
+    def _lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
+        """Lock, blanking and loss of lock in operation; True when a hop, time-out or loss took the cycle."""
         if o.blank:
             n.blank = o.blank - 1
         if o.failures and not o.halted:
@@ -895,7 +949,7 @@ class Controller:
         loss_saturated = saturated and o.saturated_run == 7
         loss_end = integ_at_end and o.end_run == 15
 
-        # Lock detect
+        # Count the lock run
         if o.seq_run:
             if in_window:
                 n.lock_count = o.lock_count if o.lock_count == 64 else o.lock_count + 1
@@ -911,9 +965,6 @@ class Controller:
             n.saturated_run = (o.saturated_run if o.saturated_run == 7 else o.saturated_run + 1) if saturated else 0
             n.end_run = (o.end_run if o.end_run == 15 else o.end_run + 1) if integ_at_end else 0
 
-        integer = o.integ >> 10
-        step_down, step_up = band_steps(o.band, o.table_band[live], o.table_down[live], o.table_up[live],
-                                        o.table_far_down[live], o.table_far_up[live])
         if write_ndiv or write_preset:
             if write_ndiv and o.locked:
                 n.drift = o.integ - o.anchor
@@ -943,7 +994,19 @@ class Controller:
             else:
                 n.failures = 1
                 n.state = PRESET
-        elif o.locked and o.blank == 0 and integer >= DRIFT_HIGH and o.band != 0 and step_down != 0:
+        else:
+            return False
+        return True
+
+    # Drift tracking (shevrin_drift)
+
+    @staticmethod
+    def _drift_step(o, n, live):
+        """Step one band before the fine word reaches an end, and shift the integrator by that band's step."""
+        integer = o.integ >> 10
+        step_down, step_up = band_steps(o.band, o.table_band[live], o.table_down[live], o.table_up[live],
+                                        o.table_far_down[live], o.table_far_up[live])
+        if o.locked and o.blank == 0 and integer >= DRIFT_HIGH and o.band != 0 and step_down != 0:
             n.band_load = 1
             n.band_value = o.band - 1
             n.adjust = -(step_down << 10)

@@ -1,0 +1,68 @@
+# Shevrin loop control on IHP SG13G2
+
+PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))/..)
+SHEVRIN_FLOW_DIR := $(PROJECT_DIR)/flow
+
+export DESIGN_NAME = shevrin_ctrl
+export DESIGN_NICKNAME = shevrin_ctrl
+export PLATFORM = ihp-sg13g2
+
+# Run output
+# Keep every result under build/, never beside the configuration or in the flow's own tree.
+export WORK_HOME ?= $(PROJECT_DIR)/build/flow
+
+# Sources
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SDC_FILE = $(SHEVRIN_FLOW_DIR)/shevrin_ctrl.sdc
+
+# The RTL is SystemVerilog with packed structs and unpacked arrays, which only slang reads whole.
+export SYNTH_HDL_FRONTEND = slang
+
+# The clock gates instantiate the kit's sg13g2_lgcp_1 under SYNTHESIS. The slang front end
+# defines it as well; naming it here keeps the gates if the front end is changed.
+export VERILOG_DEFINES = -D SYNTHESIS
+
+# Cores
+# Four of the machine's eight, since the other benches run beside the flow.
+export NUM_CORES ?= 4
+
+# Corners
+# The stock flow repairs the one corner it loads, so both extremes are loaded for repair.
+export CORNERS = slow fast
+
+# Floorplan
+# A square core at 45% leaves room for the tree, hold buffers and routing on five layers.
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+
+# Place
+# Spread the cells wider than the platform's 0.65 to keep global routing clear of overflow.
+export PLACE_DENSITY = 0.60
+
+# Tracks on the cells' grid
+# The platform's tracks miss the 0.48 by 0.42 um site grid, which slows detailed routing.
+export MAKE_TRACKS = $(SHEVRIN_FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(SHEVRIN_FLOW_DIR)/fastroute.tcl
+
+# Clock tree
+# Liberty's fanout limit of 8 binds clock nets too, at the leaves and along the root.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Timing repair
+# Repair runs after the tree with the SDC sourced again, so the port budgets count from the
+# built tree. The margins cover the sign-off derate of 5% on a 2.4 ns path and on hold.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(SHEVRIN_FLOW_DIR)/post_cts.tcl
+export SHEVRIN_SDC = $(SDC_FILE)
+export SETUP_SLACK_MARGIN = 0.15
+export HOLD_SLACK_MARGIN = 0.08
+
+# Fill
+# Decap cells placed after detailed routing break the routing, so only plain fill is used.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Reports
+# The bench times both corners itself, and the flow's own report_checks on the gated clocks
+# can run without end.
+export SKIP_REPORT_METRICS = 1
