@@ -55,11 +55,12 @@ set_input_delay -clock clk_ref -max 0.4 $tdc_inputs
 set_input_delay -clock clk_ref -min 0.1 $tdc_inputs
 
 # Register port
-# The bus launches on the falling edge and leaves 4 ns of the cycle to the logic's inputs,
-# and takes the read data within 4 ns of the next falling edge.
-set_input_delay -clock clk_ref -clock_fall {*}$bus_reference -max 6.0 $bus_inputs
+# The tile's bus launches from registers on the falling edge of the same reference and takes
+# the read data on its next falling edge. 3 ns each way covers those registers, the wire
+# across the tile and the skew between the two clock trees.
+set_input_delay -clock clk_ref -clock_fall {*}$bus_reference -max 3.0 $bus_inputs
 set_input_delay -clock clk_ref -clock_fall {*}$bus_reference -min 0.2 $bus_inputs
-set_output_delay -clock clk_ref -clock_fall {*}$bus_reference -max 6.0 $bus_outputs
+set_output_delay -clock clk_ref -clock_fall {*}$bus_reference -max 3.0 $bus_outputs
 set_output_delay -clock clk_ref -clock_fall {*}$bus_reference -min 0.0 $bus_outputs
 
 # DCO words and control lines

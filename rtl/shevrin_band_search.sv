@@ -195,16 +195,16 @@ module shevrin_band_search (
 
     shevrin_clock_gate gate (
       .clk       (clk_inverted),
-      .enable    (count_write[k]),
+      .enable    (trial == 3'(k) && (state == STEP_WAIT || state == STEP_ISSUE)),
       .gated_clk (count_clk[k])
     );
 
     always_ff @(posedge count_clk[k] or negedge reset_n) begin
       if (!reset_n)
         counts[k] <= '0;
-      else if (state == STEP_WAIT)
+      else if (count_write[k] && state == STEP_WAIT)
         counts[k] <= count;
-      else
+      else if (count_write[k])
         counts[k] <= counts[REUSED];
     end
   end

@@ -39,6 +39,7 @@ module shevrin_ctrl (
   logic [3:0]         target_n;
   logic [7:0]         gain;
   logic [7:0]         kp;
+  logic [15:0]        loop_gain;
   logic [3:0]         kshift;
   logic [5:0]         saturation;
   logic [14:0]        settle_wait;
@@ -63,6 +64,14 @@ module shevrin_ctrl (
   logic [2:0]         live_index;
   logic [2:0]         target_index;
   logic [2:0]         cal_index;
+  logic               restart_state;
+  logic               operate_state;
+  logic               drift_armed;
+  logic               loss_near;
+  logic               sequence_moves;
+  logic               timer_enable;
+  logic               command_enable;
+  logic               drift_near;
 
   // Sequencer
   logic [3:0]         cal_n;
@@ -135,6 +144,7 @@ module shevrin_ctrl (
   logic               record_drift;
   logic               drift_allowed;
   logic               lost;
+  logic               lock_failures;
 
   // Hop and drift
   logic               presetting;
@@ -163,7 +173,7 @@ module shevrin_ctrl (
   logic               count_long;
 
   // Data path
-  logic [11:0]        tdc_capture;
+  logic [3:0]         tap_count;
   logic signed [7:0]  code;
   logic signed [7:0]  linear_code;
   logic signed [7:0]  last_code;
@@ -212,13 +222,27 @@ module shevrin_ctrl (
   assign target_index = 3'(target_n - 4'd5);
   assign cal_index    = 3'(cal_n - 4'd5);
 
+  // Decode the sequencer's own state, without the register port's start and stop
+  assign restart_state = seq_state == 5'd14;
+  assign operate_state = seq_state == 5'd24;
+
   // One table port serves calibration, the preset and operation, which never overlap. In
-  // operation n_sel equals target_n, and manual mode reads the live N.
-  assign port_index = !auto_mode ? live_index : ((presetting || operating) ? target_index : cal_index);
+  // operation n_sel equals target_n, and manual mode reads the live N. The index is taken from
+  // registers alone, to keep the register port off the table's read paths.
+  assign port_index = !auto_mode ? live_index : ((presetting || operate_state) ? target_index : cal_index);
+
+  // Open the gates for every state that may load their registers. Each register keeps its own
+  // load enable, so an enable that opens early costs only a clock pulse.
+  assign sequence_moves = band_load || restart_state || search_state != 5'd0 || presetting;
+  assign timer_enable   = restart_state || seq_state == 5'd15 || presetting
+                          || (operate_state && (lock_failures || loss_near));
+  assign command_enable = band_load || jump || count_start || adjust_step != '0 || restart_state
+                          || search_state != 5'd0 || presetting || drift_near;
 
   shevrin_registers registers (
     .clk_ref, .clk_inverted, .reset_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .control, .auto_mode, .target_n, .n_sel, .crange, .band, .gain, .kp, .kshift, .saturation,
+    .control, .auto_mode, .target_n, .n_sel, .crange, .band, .gain, .kp, .loop_gain, .kshift,
+    .saturation,
     .settle_wait,
     .crange_load   (search_crange_request),
     .crange_value  (search_crange_value),
@@ -227,6 +251,8 @@ module shevrin_ctrl (
     .n_value       (preset_done ? target_n : (search_n_request ? search_n_value : cal_n)),
     .gain_load     (seq_gain_request || preset_done),
     .gain_value    (preset_done ? port_gain : 8'd64),
+    .gain_refresh  (jump),
+    .sequence_moves,
     .cal_index,
     .band_write    (search_band_write || seq_table_write),
     .band_entry    (search_band_write ? best_band : band),
@@ -306,15 +332,20 @@ module shevrin_ctrl (
     .hop, .write_ndiv, .drift_step, .seq_run, .code,
     .saturated (saturated_low || saturated_high),
     .integ,
+    .timer_enable,
     .lock_reached, .lock_timeout, .search_again, .preset_again, .live_fail, .record_drift,
-    .drift_allowed, .locked, .lost
+    .drift_allowed, .locked, .lost,
+    .failures (lock_failures),
+    .drift_armed, .loss_near
   );
 
   shevrin_drift drift_tracking (
     .clk_inverted, .reset_n, .start, .active, .preset_start, .hop, .record_drift,
-    .drift_allowed, .band, .integ,
+    .drift_allowed,
+    .drift_armed (operate_state && drift_armed),
+    .band, .integ,
     .port_band, .port_integ, .port_down, .port_up, .port_far_down, .port_far_up, .port_offset,
-    .presetting, .preset_done, .drift_step,
+    .presetting, .preset_done, .drift_step, .drift_near,
     .band_request         (drift_band_request),
     .band_request_value   (drift_band_value),
     .jump_request         (drift_jump_request),
@@ -331,8 +362,7 @@ module shevrin_ctrl (
 
   shevrin_clock_gate command_gate (
     .clk       (clk_inverted),
-    .enable    (band_request || jump_request || adjust_request || count_request || band_load || jump
-                || count_start || adjust_step != '0),
+    .enable    (command_enable),
     .gated_clk (command_clk)
   );
 
@@ -365,20 +395,20 @@ module shevrin_ctrl (
   // A band step moves the integrator by whole fine LSB, so only the shift's high bits are held
   assign adjust = {adjust_step, 10'b0};
 
-  // Capture the TDC half a cycle after its sample
+  // Keep the last code for the read-back
   always_ff @(negedge clk_ref or negedge reset_n) begin
-    if (!reset_n) begin
-      tdc_capture <= 12'h555;
-      last_code   <= '0;
-    end else begin
-      tdc_capture <= tdc_q;
-      last_code   <= code;
-    end
+    if (!reset_n)
+      last_code <= '0;
+    else
+      last_code <= code;
   end
 
   shevrin_tdc_decode decode (
-    .tdc_q          (tdc_capture),
+    .clk_ref        (clk_ref),
+    .reset_n        (reset_n),
+    .tdc_q          (tdc_q),
     .saturation     (saturation),
+    .count          (tap_count),
     .code           (code),
     .linear_code    (linear_code),
     .saturated_low  (saturated_low),
@@ -386,24 +416,25 @@ module shevrin_ctrl (
   );
 
   shevrin_loop_filter filter (
-    .clk_ref     (clk_ref),
-    .reset_n     (reset_n),
-    .run         (run),
-    .load        (preset_load),
-    .load_value  (port_integ),
-    .jump        (jump),
-    .jump_value  (jump_value),
-    .adjust      (adjust),
-    .offset      (offset),
-    .code        (code),
-    .linear_code (linear_code),
-    .gain        (gain),
-    .kp          (kp),
-    .kshift      (kshift),
-    .integ       (integ),
-    .fine        (fine),
-    .fine_t      (fine_t),
-    .fine_b      (fine_b)
+    .clk_ref        (clk_ref),
+    .reset_n        (reset_n),
+    .run            (run),
+    .load           (preset_load),
+    .load_value     (port_integ),
+    .jump           (jump),
+    .jump_value     (jump_value),
+    .adjust         (adjust),
+    .offset         (offset),
+    .count          (tap_count),
+    .saturated_low  (saturated_low),
+    .saturated_high (saturated_high),
+    .saturation     (saturation),
+    .loop_gain      (loop_gain),
+    .kshift         (kshift),
+    .integ          (integ),
+    .fine           (fine),
+    .fine_t         (fine_t),
+    .fine_b         (fine_b)
   );
 
   shevrin_freq_counter counter (

@@ -9,6 +9,7 @@ module shevrin_drift (
   input  logic               hop,
   input  logic               record_drift,
   input  logic               drift_allowed,
+  input  logic               drift_armed,
   input  logic [4:0]         band,
   input  logic [18:0]        integ,
 
@@ -24,6 +25,7 @@ module shevrin_drift (
   output logic               presetting,
   output logic               preset_done,
   output logic               drift_step,
+  output logic               drift_near,
   output logic               band_request,
   output logic [4:0]         band_request_value,
   output logic               jump_request,
@@ -136,6 +138,10 @@ module shevrin_drift (
                   && step_up != 9'd0;
     drift_step  = step_faster || step_slower;
 
+    // Superset of a step from the registers alone, for the anchor's gate
+    drift_near = drift_armed && ((integ[18:10] >= DRIFT_HIGH && band != 5'd0 && step_down != 9'd0)
+                                 || (integ[18:10] < DRIFT_LOW && band != 5'd31 && step_up != 9'd0));
+
     band_request         = preset_done || drift_step;
     band_request_value   = preset_done ? preset_band : (step_faster ? band - 5'd1 : band + 5'd1);
     jump_request         = preset_done;
@@ -158,13 +164,13 @@ module shevrin_drift (
 
   shevrin_clock_gate anchor_gate (
     .clk       (clk_inverted),
-    .enable    (preset_done || drift_step),
+    .enable    (presetting || drift_near),
     .gated_clk (anchor_clk)
   );
 
   shevrin_clock_gate step_gate (
     .clk       (clk_inverted),
-    .enable    (hold_step),
+    .enable    (presetting),
     .gated_clk (step_clk)
   );
 
@@ -197,7 +203,7 @@ module shevrin_drift (
       anchor <= $signed({5'b0, preset_integ}) - drift;
     else if (step_faster)
       anchor <= anchor - $signed({5'b0, step_down, 10'b0});
-    else
+    else if (step_slower)
       anchor <= anchor + $signed({5'b0, step_up, 10'b0});
   end
 
@@ -206,7 +212,7 @@ module shevrin_drift (
     if (!reset_n) begin
       step_band  <= '0;
       step_level <= '0;
-    end else begin
+    end else if (hold_step) begin
       step_band  <= preset_band;
       step_level <= preset_shifted;
     end

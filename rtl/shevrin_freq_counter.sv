@@ -25,6 +25,7 @@ module shevrin_freq_counter (
   logic [1:0]  window_sync;
   logic [12:0] edges;
   logic        counting;
+  logic [12:0] edges_next;
   logic        reference_clk;
   logic        divided_clk;
 
@@ -120,12 +121,20 @@ module shevrin_freq_counter (
       window_sync <= {window_sync[0], window};
   end
 
-  // Count divided clock edges inside the synchronised window
+  // Increment with each bit's carry formed as a tree of the bits below, to keep the count
+  // inside the divided clock's 2.4 ns
+  always_comb begin
+    for (int k = 0; k < 13; k++)
+      edges_next[k] = edges[k] ^ ((edges & 13'((1 << k) - 1)) == 13'((1 << k) - 1));
+  end
+
+  // Count divided clock edges inside the synchronised window. The count needs no saturation,
+  // since 1,024 reference cycles at 0.42 GHz give about 4,300 edges, well short of 8,191.
   always_ff @(posedge divided_clk or negedge reset_n) begin
     if (!reset_n)
       edges <= '0;
     else if (window_sync[1])
-      edges <= (edges == 13'h1fff) ? edges : edges + 13'd1;
+      edges <= edges_next;
     else if (window_sync[0])
       edges <= '0;
   end

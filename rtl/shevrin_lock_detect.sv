@@ -17,6 +17,7 @@ module shevrin_lock_detect (
   input  logic signed [7:0] code,
   input  logic              saturated,
   input  logic [18:0]       integ,
+  input  logic              timer_enable,
 
   output logic              lock_reached,
   output logic              lock_timeout,
@@ -26,7 +27,10 @@ module shevrin_lock_detect (
   output logic              record_drift,
   output logic              drift_allowed,
   output logic              locked,
-  output logic              lost
+  output logic              lost,
+  output logic              failures,
+  output logic              drift_armed,
+  output logic              loss_near
 );
 
   localparam logic [12:0] LOCK_CYCLES    = 13'd8191;
@@ -41,7 +45,6 @@ module shevrin_lock_detect (
   logic [3:0]  saturated_run;
   logic [4:0]  end_run;
   logic [8:0]  blank;
-  logic        failures;
   logic        searched;
   logic        halted;
 
@@ -77,10 +80,14 @@ module shevrin_lock_detect (
     drift_allowed = operating && locked && blank == 9'd0 && !hop && !timed_out && !loss;
   end
 
+  // Flag from the registers alone when a drift step or a loss of lock can come next
+  assign drift_armed = locked && blank == 9'd0;
+  assign loss_near   = saturated_run == 4'd7 || end_run == 5'd15;
+
   // Clock the time-out only while it counts or clears
   shevrin_clock_gate timer_gate (
     .clk       (clk_inverted),
-    .enable    (lock_restart || lock_running || preset_done || (operating && (failures || loss))),
+    .enable    (timer_enable),
     .gated_clk (timer_clk)
   );
 

@@ -10,10 +10,11 @@ module shevrin_loop_filter (
   input  logic [18:0]        jump_value,
   input  logic signed [19:0] adjust,
   input  logic signed [5:0]  offset,
-  input  logic signed [7:0]  code,
-  input  logic signed [7:0]  linear_code,
-  input  logic [7:0]         gain,
-  input  logic [7:0]         kp,
+  input  logic [3:0]         count,
+  input  logic               saturated_low,
+  input  logic               saturated_high,
+  input  logic [5:0]         saturation,
+  input  logic [15:0]        loop_gain,
   input  logic [3:0]         kshift,
   output logic [18:0]        integ,
   output logic [8:0]         fine,
@@ -24,51 +25,126 @@ module shevrin_loop_filter (
   localparam logic signed [25:0] INTEG_TOP = 26'sd523264;
   localparam logic [18:0]        INTEG_RESET = 19'd262144;
 
-  logic [15:0]        loop_gain;
-  logic signed [4:0]  linear_short;
+  localparam int WIDTH = 45;
+
+  logic [3:0]         linear_count;
+  logic signed [5:0]  slope;
+  logic signed [21:0] integral;
+  logic [22:0]        saturated_term;
   logic signed [24:0] proportional;
-  logic signed [24:0] integral;
-  logic signed [24:0] increment;
-  logic signed [25:0] integ_sum;
+  logic               closed;
+  logic signed [24:0] kick;
+  logic [18:0]        base;
+  logic signed [19:0] shift;
+  logic [19:0]        gain_13;
+  logic [WIDTH-1:0]   scaled;
+  logic [WIDTH-1:0]   scaled_13;
+  logic [WIDTH-1:0]   terms [8];
+  logic [WIDTH-1:0]   sum_1, carry_1, sum_2, carry_2, sum_3, carry_3, sum_4, carry_4;
+  logic [WIDTH-1:0]   sum_5, carry_5, sum_6, carry_6;
+  logic [16:0]        low_sum;
+  logic               low_carry;
+  logic signed [28:0] integ_sum;
+  logic               integ_low;
+  logic               integ_high;
   logic [18:0]        integ_next;
-  logic signed [27:0] total;
-  logic signed [16:0] rounded;
+  logic signed [28:0] rounding;
+  logic signed [28:0] total_free;
+  logic signed [28:0] total_low;
+  logic signed [28:0] total_high;
+  logic [8:0]         fine_free;
+  logic [8:0]         fine_low;
+  logic [8:0]         fine_high;
   logic [8:0]         fine_next;
 
-  always_comb begin
-    // Scale the code by g (2^-7 steps) and kp (2^-11 LSB), formed once as an exact product
-    loop_gain = gain * kp;
-    proportional = -25'(code * $signed({1'b0, loop_gain}));
-
-    // Integrate kp / 2^kshift on the unsaturated code, rounded to the integrator's 2^-10 LSB.
-    // The linear code runs from -11 to 9, so five bits carry it into the product.
-    linear_short = linear_code[4:0];
-    integral = -25'(linear_short * $signed({1'b0, loop_gain}));
-    increment = (integral + (25'sd1 <<< kshift)) >>> ({1'b0, kshift} + 5'd1);
-
-    // Replace or shift the integrator, then clamp it at the fine word's ends
-    if (jump)
-      integ_sum = $signed({7'b0, jump_value});
-    else if (run)
-      integ_sum = $signed({7'b0, integ}) + 26'(increment) + 26'(adjust);
+  // Clamp a total to the fine word after rounding away its 2^-11 LSB
+  function automatic logic [8:0] fine_word(input logic signed [28:0] total);
+    logic signed [17:0] rounded;
+    rounded = 18'(total >>> 11);
+    if (rounded < 0)
+      return '0;
+    else if (rounded > 18'sd511)
+      return 9'd511;
     else
-      integ_sum = $signed({7'b0, integ}) + 26'(adjust);
-    if (integ_sum < 0)
+      return rounded[8:0];
+  endfunction
+
+  // Add three words in carry-save form
+  task automatic compress(input logic [WIDTH-1:0] a, input logic [WIDTH-1:0] b, input logic [WIDTH-1:0] c,
+                          output logic [WIDTH-1:0] sum, output logic [WIDTH-1:0] carry);
+    sum   = a ^ b ^ c;
+    carry = ((a & b) | (a & c) | (b & c)) << 1;
+  endtask
+
+  always_comb begin
+    // The code is 2c - 13 inside the line, and its negation scales g x kp (2^-7 steps, 2^-11
+    // LSB). The integrator sees the count clamped to 1..11, the proportional path +-2S at the ends.
+    linear_count = saturated_low ? 4'd1 : (saturated_high ? 4'd11 : count);
+    slope = 6'sd13 - $signed({1'b0, linear_count, 1'b0});
+    integral = slope * $signed({1'b0, loop_gain});
+    saturated_term = {saturation, 1'b0} * loop_gain;
+    if (saturated_low)
+      proportional = $signed({2'b0, saturated_term});
+    else if (saturated_high)
+      proportional = -$signed({2'b0, saturated_term});
+    else
+      proportional = 25'(integral);
+    closed = run && !jump;
+    kick   = closed ? proportional : 25'sd0;
+    base   = jump ? jump_value : integ;
+    shift  = jump ? 20'sd0 : adjust;
+
+    // The increment is (13 - 2c) g kp + 2^k shifted down by k + 1. Scaling g kp up by 15 - k
+    // turns that into a fixed shift of 16, so the increment joins the integrator's sum in
+    // carry-save form, as 13 g kp less the count's partial products of 2 g kp.
+    gain_13   = 20'(loop_gain) * 20'd13;
+    scaled    = closed ? (WIDTH'(loop_gain) << (4'd15 - kshift)) : '0;
+    scaled_13 = closed ? (WIDTH'(gain_13) << (4'd15 - kshift)) : '0;
+    terms[0] = WIDTH'({base, 16'b0});
+    terms[1] = WIDTH'(shift) << 16;
+    terms[2] = scaled_13;
+    for (int k = 0; k < 4; k++)
+      terms[3 + k] = ~(linear_count[k] ? (scaled << (k + 1)) : WIDTH'(0));
+    terms[7] = (closed ? WIDTH'(1 << 15) : WIDTH'(0)) + WIDTH'(4);
+
+    // Reduce the eight terms to two
+    compress(terms[0], terms[1], terms[2], sum_1, carry_1);
+    compress(terms[3], terms[4], terms[5], sum_2, carry_2);
+    compress(sum_1, carry_1, sum_2, sum_3, carry_3);
+    compress(carry_2, terms[6], terms[7], sum_4, carry_4);
+    compress(sum_3, carry_3, sum_4, sum_5, carry_5);
+    compress(sum_5, carry_5, carry_4, sum_6, carry_6);
+
+    // Take the integrator's sum above the 16 scaled bits, with their carry
+    low_sum   = {1'b0, sum_6[15:0]} + {1'b0, carry_6[15:0]};
+    low_carry = low_sum[16];
+    integ_sum = $signed(sum_6[44:16] + carry_6[44:16] + 29'(low_carry));
+
+    // Clamp the integrator at the fine word's ends
+    integ_low  = integ_sum < 0;
+    integ_high = integ_sum > 29'(INTEG_TOP);
+    if (integ_low)
       integ_next = '0;
-    else if (integ_sum > INTEG_TOP)
+    else if (integ_high)
       integ_next = INTEG_TOP[18:0];
     else
       integ_next = integ_sum[18:0];
 
-    // Add the proportional term, round, offset and clamp
-    total = $signed({8'b0, integ_next, 1'b0}) + ((run && !jump) ? proportional : 25'sd0);
-    rounded = 17'((total + 28'sd1024) >>> 11) + 17'(offset);
-    if (rounded < 0)
-      fine_next = '0;
-    else if (rounded > 17'sd511)
-      fine_next = 9'd511;
+    // Form the rounded and offset total for each clamp case in parallel, and pick one at the end
+    rounding   = 29'sd1024 + (29'(offset) <<< 11);
+    total_free = $signed({sum_6[43:16], 1'b0}) + $signed({carry_6[43:16], 1'b0})
+                 + $signed(29'({low_carry, 1'b0})) + 29'(kick) + rounding;
+    total_low  = 29'(kick) + rounding;
+    total_high = $signed({9'b0, INTEG_TOP[18:0], 1'b0}) + 29'(kick) + rounding;
+    fine_free  = fine_word(total_free);
+    fine_low   = fine_word(total_low);
+    fine_high  = fine_word(total_high);
+    if (integ_low)
+      fine_next = fine_low;
+    else if (integ_high)
+      fine_next = fine_high;
     else
-      fine_next = rounded[8:0];
+      fine_next = fine_free;
   end
 
   // Update on the falling edge, one cycle after the capture

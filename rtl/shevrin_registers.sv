@@ -17,6 +17,7 @@ module shevrin_registers (
   output logic [4:0]         band,
   output logic [7:0]         gain,
   output logic [7:0]         kp,
+  output logic [15:0]        loop_gain,
   output logic [3:0]         kshift,
   output logic [5:0]         saturation,
   output logic [14:0]        settle_wait,
@@ -30,6 +31,8 @@ module shevrin_registers (
   input  logic [3:0]         n_value,
   input  logic               gain_load,
   input  logic [7:0]         gain_value,
+  input  logic               gain_refresh,
+  input  logic               sequence_moves,
 
   // Table writes at the N under calibration
   input  logic [2:0]         cal_index,
@@ -116,6 +119,12 @@ module shevrin_registers (
 
   logic               fields_clk;
   logic               moved_clk;
+  logic               product_clk;
+  logic               write_kp;
+  logic               write_preset;
+  logic [15:0]        product_held;
+  logic [15:0]        product_written;
+  logic [15:0]        product_preset;
   logic [2:0]         select_index;
   logic               step_view;
   logic [3:0]         written_n;
@@ -182,7 +191,7 @@ module shevrin_registers (
   // Fields that the sequence also moves
   shevrin_clock_gate moved_gate (
     .clk       (clk_inverted),
-    .enable    (reg_we || crange_load || band_load || n_load || gain_load),
+    .enable    (reg_we || sequence_moves),
     .gated_clk (moved_clk)
   );
 
@@ -217,6 +226,33 @@ module shevrin_registers (
       if (gain_load)
         gain <= gain_value;
     end
+  end
+
+  // Keep g x kp as a register, so that the filter never waits for the multiplier. It is
+  // formed from the words that g and kp take on the same edge. A g loaded by the sequence
+  // is always followed by an update that jumps the integrator and skips both products, so
+  // the product catches up on that update, whose gate the jump opens.
+  assign write_kp        = reg_we && reg_addr == ADDR_KP;
+  assign write_preset    = reg_we && reg_addr == ADDR_PRESET && !auto_mode;
+  assign product_held    = gain * kp;
+  assign product_written = gain * reg_wdata[7:0];
+  assign product_preset  = port_gain * kp;
+
+  shevrin_clock_gate product_gate (
+    .clk       (clk_inverted),
+    .enable    (reg_we || gain_refresh),
+    .gated_clk (product_clk)
+  );
+
+  always_ff @(posedge product_clk or negedge reset_n) begin
+    if (!reset_n)
+      loop_gain <= 16'd1472;
+    else if (write_preset)
+      loop_gain <= product_preset;
+    else if (write_kp)
+      loop_gain <= product_written;
+    else
+      loop_gain <= product_held;
   end
 
   // Gate every field of every entry on its own writes, so that a field needs no hold path.

@@ -1,8 +1,11 @@
-// TDC code decode
+// TDC capture and code decode
 
 module shevrin_tdc_decode (
+  input  logic              clk_ref,
+  input  logic              reset_n,
   input  logic [11:0]       tdc_q,
   input  logic [5:0]        saturation,
+  output logic [3:0]        count,
   output logic signed [7:0] code,
   output logic signed [7:0] linear_code,
   output logic              saturated_low,
@@ -13,33 +16,44 @@ module shevrin_tdc_decode (
   localparam logic [11:0] INVERTED_TAPS = 12'h555;
 
   logic [11:0] passed;
-  logic [3:0]  count;
+  logic [3:0]  passed_count;
 
+  // Count ones, so that a bubble costs nothing. The taps are valid from 0.4 ns after the rising
+  // edge, so the count is formed in the half cycle before the falling edge that captures it.
   always_comb begin
     passed = tdc_q ^ INVERTED_TAPS;
-
-    // Count ones, so that a bubble costs nothing
-    count = '0;
+    passed_count = '0;
     for (int k = 0; k < 12; k++)
-      count = count + {3'b000, passed[k]};
+      passed_count = passed_count + {3'b000, passed[k]};
+  end
 
-    // Flag the ends of the line
-    saturated_low  = count == 4'd0;
-    saturated_high = count == 4'd12;
+  // Capture half a cycle after the sample, with the ends of the line flagged
+  always_ff @(negedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      count          <= '0;
+      saturated_low  <= 1'b1;
+      saturated_high <= 1'b0;
+    end else begin
+      count          <= passed_count;
+      saturated_low  <= passed_count == 4'd0;
+      saturated_high <= passed_count == 4'd12;
+    end
+  end
 
+  always_comb begin
     // Code in half steps, lock on the edge between six and seven taps
-    if (count == 4'd0)
+    if (saturated_low)
       code = -$signed({1'b0, saturation, 1'b0});
-    else if (count == 4'd12)
+    else if (saturated_high)
       code = $signed({1'b0, saturation, 1'b0});
     else
       code = $signed({3'b000, count, 1'b0}) - 8'sd13;
 
     // Give the integrator the largest unsaturated code instead of S. With ki = kp/128 an
     // integrator wound up by S takes some 300 cycles to unwind.
-    if (count == 4'd0)
+    if (saturated_low)
       linear_code = -8'sd11;
-    else if (count == 4'd12)
+    else if (saturated_high)
       linear_code = 8'sd9;
     else
       linear_code = code;

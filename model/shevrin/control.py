@@ -459,8 +459,7 @@ class Controller:
         for _ in range(div_rises):
             if o.counting:
                 if sync1:
-                    if edges != COUNT_MAX:
-                        edges += 1
+                    edges = (edges + 1) & COUNT_MAX
                 elif sync0:
                     edges = 0
             sync0, sync1 = o.window, sync0

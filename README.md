@@ -54,7 +54,7 @@ The project needs the sign-off command `signoff`, which judges every figure agai
 
 ## Getting started
 
-You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11. The Python packages (NumPy, SciPy, Matplotlib, the klayout module, pytest and cocotb) are installed by the make targets from `requirements.txt`.
+You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, and Python 3.11. The Python packages (NumPy, SciPy, Matplotlib, the klayout module, pytest and cocotb) are installed by the make targets from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
@@ -62,6 +62,7 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 | `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 20 minutes of wall time on this 8-core machine with a model bench and three TDC runs beside it) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
 | `make signoff` | Runs `signoff run` on the drawn TDC's configuration `signoff/tdc.toml` and then, eight jobs at a time, on `signoff/shevrin.toml`, every bench at every corner |
+| `make flow` | Runs the flow bench: the logic through the kit's stock OpenROAD flow, then OpenSTA at the slow and fast Liberty corners and power in lock at typical, with its run in `build/flow` |
 | `make logic` | Runs the logic bench: the RTL in Icarus under cocotb around the model's plant at each corner, and the reset test |
 | `make design-benches` | Runs the bias, output buffer and divider design benches at the typical, slow and fast corners |
 | `make crossings` | Runs every block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `build/crossings/crossings.md` |
