@@ -40,7 +40,7 @@ module shevrin_ctrl (
   logic [7:0]         gain;
   logic [7:0]         kp;
   logic [15:0]        loop_gain;
-  logic [3:0]         kshift;
+  logic [30:0]        gain_scaled;
   logic [5:0]         saturation;
   logic [14:0]        settle_wait;
   logic [2:0]         port_index;
@@ -173,7 +173,7 @@ module shevrin_ctrl (
   logic               count_long;
 
   // Data path
-  logic [3:0]         tap_count;
+  logic [3:0]         linear_count;
   logic signed [7:0]  code;
   logic signed [7:0]  linear_code;
   logic signed [7:0]  last_code;
@@ -241,7 +241,7 @@ module shevrin_ctrl (
 
   shevrin_registers registers (
     .clk_ref, .clk_inverted, .reset_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .control, .auto_mode, .target_n, .n_sel, .crange, .band, .gain, .kp, .loop_gain, .kshift,
+    .control, .auto_mode, .target_n, .n_sel, .crange, .band, .gain, .kp, .loop_gain, .gain_scaled,
     .saturation,
     .settle_wait,
     .crange_load   (search_crange_request),
@@ -408,7 +408,7 @@ module shevrin_ctrl (
     .reset_n        (reset_n),
     .tdc_q          (tdc_q),
     .saturation     (saturation),
-    .count          (tap_count),
+    .linear_count   (linear_count),
     .code           (code),
     .linear_code    (linear_code),
     .saturated_low  (saturated_low),
@@ -425,12 +425,12 @@ module shevrin_ctrl (
     .jump_value     (jump_value),
     .adjust         (adjust),
     .offset         (offset),
-    .count          (tap_count),
+    .linear_count   (linear_count),
     .saturated_low  (saturated_low),
     .saturated_high (saturated_high),
     .saturation     (saturation),
     .loop_gain      (loop_gain),
-    .kshift         (kshift),
+    .gain_scaled    (gain_scaled),
     .integ          (integ),
     .fine           (fine),
     .fine_t         (fine_t),

@@ -68,6 +68,17 @@ module shevrin_drift (
   logic signed [23:0] preset_shifted;
   logic               preset_repeat;
   logic [18:0]        preset_integ;
+  logic signed [23:0] level_down;
+  logic signed [23:0] level_up;
+  logic signed [23:0] anchor_level;
+  logic signed [23:0] anchor_down;
+  logic signed [23:0] anchor_up;
+  logic signed [23:0] anchor_shifted;
+  logic signed [23:0] anchor_next;
+  logic               step_down_taken;
+  logic               shifted_low;
+  logic               shifted_high;
+  logic               step_up_taken;
   logic               step_faster;
   logic               step_slower;
 
@@ -108,14 +119,26 @@ module shevrin_drift (
     steps_band = presetting ? source_band : band;
     {step_down, step_up} = band_steps(steps_band, port_band, port_down, port_up, port_far_down, port_far_up);
 
-    if (source_level > $signed({5'b0, DRIFT_HIGH, 10'b0}) && source_band != 5'd0 && step_down != 9'd0) begin
+    // Form both stepped levels beside the level itself, each as one sum of the table words
+    if (state == PRESET) begin
+      level_down = $signed({5'b0, port_integ}) + port_offset + drift - $signed({5'b0, step_down, 10'b0});
+      level_up   = $signed({5'b0, port_integ}) + port_offset + drift + $signed({5'b0, step_up, 10'b0});
+    end else begin
+      level_down = step_level - $signed({5'b0, step_down, 10'b0});
+      level_up   = step_level + $signed({5'b0, step_up, 10'b0});
+    end
+
+    step_down_taken = source_level > $signed({5'b0, DRIFT_HIGH, 10'b0}) && source_band != 5'd0
+                      && step_down != 9'd0;
+    step_up_taken   = !step_down_taken && source_level < $signed({5'b0, DRIFT_LOW, 10'b0})
+                      && source_band != 5'd31 && step_up != 9'd0;
+    if (step_down_taken) begin
       preset_band    = source_band - 5'd1;
-      preset_shifted = source_level - $signed({5'b0, step_down, 10'b0});
+      preset_shifted = level_down;
       preset_repeat  = preset_shifted > $signed({5'b0, DRIFT_HIGH, 10'b0}) && preset_band != 5'd0;
-    end else if (source_level < $signed({5'b0, DRIFT_LOW, 10'b0}) && source_band != 5'd31
-                 && step_up != 9'd0) begin
+    end else if (step_up_taken) begin
       preset_band    = source_band + 5'd1;
-      preset_shifted = source_level + $signed({5'b0, step_up, 10'b0});
+      preset_shifted = level_up;
       preset_repeat  = preset_shifted < $signed({5'b0, DRIFT_LOW, 10'b0}) && preset_band != 5'd31;
     end else begin
       preset_band    = source_band;
@@ -128,6 +151,36 @@ module shevrin_drift (
       preset_integ = INTEG_TOP;
     else
       preset_integ = preset_shifted[18:0];
+
+    // Anchor the preset's integrator less the drift. The drift cancels in an unclamped level,
+    // so that case skips the sum's last adder and each clamp case needs only the drift.
+    anchor_level = (state == PRESET) ? $signed({5'b0, port_integ}) + port_offset : step_level - drift;
+    anchor_down  = anchor_level - $signed({5'b0, step_down, 10'b0});
+    anchor_up    = anchor_level + $signed({5'b0, step_up, 10'b0});
+    if (step_down_taken)
+      anchor_shifted = anchor_down;
+    else if (step_up_taken)
+      anchor_shifted = anchor_up;
+    else
+      anchor_shifted = anchor_level;
+
+    // Compare each level with the clamp's ends before the pick, so that the pick comes last
+    if (step_down_taken) begin
+      shifted_low  = level_down < 0;
+      shifted_high = level_down > $signed({5'b0, INTEG_TOP});
+    end else if (step_up_taken) begin
+      shifted_low  = level_up < 0;
+      shifted_high = level_up > $signed({5'b0, INTEG_TOP});
+    end else begin
+      shifted_low  = source_level < 0;
+      shifted_high = source_level > $signed({5'b0, INTEG_TOP});
+    end
+    if (shifted_low)
+      anchor_next = -drift;
+    else if (shifted_high)
+      anchor_next = $signed({5'b0, INTEG_TOP}) - drift;
+    else
+      anchor_next = anchor_shifted;
 
     preset_done = active && presetting && !hop && !preset_repeat;
     hold_step   = active && presetting && !hop && preset_repeat;
@@ -200,7 +253,7 @@ module shevrin_drift (
     if (!reset_n)
       anchor <= '0;
     else if (preset_done)
-      anchor <= $signed({5'b0, preset_integ}) - drift;
+      anchor <= anchor_next;
     else if (step_faster)
       anchor <= anchor - $signed({5'b0, step_down, 10'b0});
     else if (step_slower)

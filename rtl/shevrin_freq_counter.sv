@@ -24,8 +24,12 @@ module shevrin_freq_counter (
   logic [1:0]  done_sync;
   logic [1:0]  window_sync;
   logic [12:0] edges;
+  logic [3:0]  edges_low;
+  logic [3:0]  edges_middle;
+  logic [4:0]  edges_high;
+  logic        low_full;
+  logic        middle_full;
   logic        counting;
-  logic [12:0] edges_next;
   logic        reference_clk;
   logic        divided_clk;
 
@@ -121,22 +125,34 @@ module shevrin_freq_counter (
       window_sync <= {window_sync[0], window};
   end
 
-  // Increment with each bit's carry formed as a tree of the bits below, to keep the count
-  // inside the divided clock's 2.4 ns
-  always_comb begin
-    for (int k = 0; k < 13; k++)
-      edges_next[k] = edges[k] ^ ((edges & 13'((1 << k) - 1)) == 13'((1 << k) - 1));
+  // Count divided clock edges inside the synchronised window, in three parts. A part steps
+  // when every part below it is full, and the flags that say so are registered one edge ahead,
+  // so no carry runs further than five bits inside the divided clock's 2.4 ns. The count needs
+  // no saturation, since 1,024 reference cycles at 0.42 GHz give about 4,300 edges.
+  always_ff @(posedge divided_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      edges_low    <= '0;
+      edges_middle <= '0;
+      edges_high   <= '0;
+      low_full     <= 1'b0;
+      middle_full  <= 1'b0;
+    end else if (window_sync[1]) begin
+      edges_low   <= edges_low + 4'd1;
+      low_full    <= edges_low == 4'd14;
+      middle_full <= edges_low == 4'd14 && edges_middle == 4'd15;
+      if (low_full)
+        edges_middle <= edges_middle + 4'd1;
+      if (middle_full)
+        edges_high <= edges_high + 5'd1;
+    end else if (window_sync[0]) begin
+      edges_low    <= '0;
+      edges_middle <= '0;
+      edges_high   <= '0;
+      low_full     <= 1'b0;
+      middle_full  <= 1'b0;
+    end
   end
 
-  // Count divided clock edges inside the synchronised window. The count needs no saturation,
-  // since 1,024 reference cycles at 0.42 GHz give about 4,300 edges, well short of 8,191.
-  always_ff @(posedge divided_clk or negedge reset_n) begin
-    if (!reset_n)
-      edges <= '0;
-    else if (window_sync[1])
-      edges <= edges_next;
-    else if (window_sync[0])
-      edges <= '0;
-  end
+  assign edges = {edges_high, edges_middle, edges_low};
 
 endmodule

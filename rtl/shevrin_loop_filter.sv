@@ -10,12 +10,12 @@ module shevrin_loop_filter (
   input  logic [18:0]        jump_value,
   input  logic signed [19:0] adjust,
   input  logic signed [5:0]  offset,
-  input  logic [3:0]         count,
+  input  logic [3:0]         linear_count,
   input  logic               saturated_low,
   input  logic               saturated_high,
   input  logic [5:0]         saturation,
   input  logic [15:0]        loop_gain,
-  input  logic [3:0]         kshift,
+  input  logic [30:0]        gain_scaled,
   output logic [18:0]        integ,
   output logic [8:0]         fine,
   output logic [6:0]         fine_t,
@@ -27,21 +27,20 @@ module shevrin_loop_filter (
 
   localparam int WIDTH = 45;
 
-  logic [3:0]         linear_count;
-  logic signed [5:0]  slope;
-  logic signed [21:0] integral;
   logic [22:0]        saturated_term;
-  logic signed [24:0] proportional;
   logic               closed;
-  logic signed [24:0] kick;
   logic [18:0]        base;
   logic signed [19:0] shift;
-  logic [19:0]        gain_13;
   logic [WIDTH-1:0]   scaled;
-  logic [WIDTH-1:0]   scaled_13;
-  logic [WIDTH-1:0]   terms [8];
+  logic [WIDTH-1:0]   terms [9];
   logic [WIDTH-1:0]   sum_1, carry_1, sum_2, carry_2, sum_3, carry_3, sum_4, carry_4;
-  logic [WIDTH-1:0]   sum_5, carry_5, sum_6, carry_6;
+  logic [WIDTH-1:0]   sum_5, carry_5, sum_6, carry_6, sum_7, carry_7;
+  logic [WIDTH-1:0]   total_sum, total_carry;
+  logic [WIDTH-1:0]   gain_closed;
+  logic [WIDTH-1:0]   kicks [8];
+  logic [WIDTH-1:0]   kick_sum_1, kick_carry_1, kick_sum_2, kick_carry_2, kick_sum_3, kick_carry_3;
+  logic [WIDTH-1:0]   kick_sum_4, kick_carry_4, kick_sum_5, kick_carry_5, kick_sum_6, kick_carry_6;
+  logic [WIDTH-1:0]   total_sum_1, total_carry_1;
   logic [16:0]        low_sum;
   logic               low_carry;
   logic signed [28:0] integ_sum;
@@ -79,46 +78,38 @@ module shevrin_loop_filter (
   always_comb begin
     // The code is 2c - 13 inside the line, and its negation scales g x kp (2^-7 steps, 2^-11
     // LSB). The integrator sees the count clamped to 1..11, the proportional path +-2S at the ends.
-    linear_count = saturated_low ? 4'd1 : (saturated_high ? 4'd11 : count);
-    slope = 6'sd13 - $signed({1'b0, linear_count, 1'b0});
-    integral = slope * $signed({1'b0, loop_gain});
     saturated_term = {saturation, 1'b0} * loop_gain;
-    if (saturated_low)
-      proportional = $signed({2'b0, saturated_term});
-    else if (saturated_high)
-      proportional = -$signed({2'b0, saturated_term});
-    else
-      proportional = 25'(integral);
     closed = run && !jump;
-    kick   = closed ? proportional : 25'sd0;
     base   = jump ? jump_value : integ;
     shift  = jump ? 20'sd0 : adjust;
 
     // The increment is (13 - 2c) g kp + 2^k shifted down by k + 1. Scaling g kp up by 15 - k
     // turns that into a fixed shift of 16, so the increment joins the integrator's sum in
-    // carry-save form, as 13 g kp less the count's partial products of 2 g kp.
-    gain_13   = 20'(loop_gain) * 20'd13;
-    scaled    = closed ? (WIDTH'(loop_gain) << (4'd15 - kshift)) : '0;
-    scaled_13 = closed ? (WIDTH'(gain_13) << (4'd15 - kshift)) : '0;
-    terms[0] = WIDTH'({base, 16'b0});
-    terms[1] = WIDTH'(shift) << 16;
-    terms[2] = scaled_13;
+    // carry-save form, as 8, 4 and 1 times the scaled g kp less the count's partial products of
+    // 2 g kp. The rounding 2^15 and the partial products' +4 sit in the integrator's empty
+    // low bits.
+    scaled   = closed ? WIDTH'(gain_scaled) : '0;
+    terms[0] = WIDTH'({base, 16'b0}) | (closed ? WIDTH'(1 << 15) : WIDTH'(0));
+    terms[1] = (WIDTH'(shift) << 16) | WIDTH'(4);
+    terms[2] = scaled << 3;
+    terms[3] = scaled << 2;
+    terms[4] = scaled;
     for (int k = 0; k < 4; k++)
-      terms[3 + k] = ~(linear_count[k] ? (scaled << (k + 1)) : WIDTH'(0));
-    terms[7] = (closed ? WIDTH'(1 << 15) : WIDTH'(0)) + WIDTH'(4);
+      terms[5 + k] = ~(linear_count[k] ? (scaled << (k + 1)) : WIDTH'(0));
 
-    // Reduce the eight terms to two
-    compress(terms[0], terms[1], terms[2], sum_1, carry_1);
-    compress(terms[3], terms[4], terms[5], sum_2, carry_2);
-    compress(sum_1, carry_1, sum_2, sum_3, carry_3);
-    compress(carry_2, terms[6], terms[7], sum_4, carry_4);
-    compress(sum_3, carry_3, sum_4, sum_5, carry_5);
-    compress(sum_5, carry_5, carry_4, sum_6, carry_6);
+    // Reduce the nine terms to two, with the count's terms on the shortest branches
+    compress(terms[5], terms[6], terms[7], sum_1, carry_1);
+    compress(terms[8], terms[0], terms[1], sum_2, carry_2);
+    compress(terms[2], terms[3], terms[4], sum_3, carry_3);
+    compress(sum_1, carry_1, sum_2, sum_4, carry_4);
+    compress(carry_2, sum_3, carry_3, sum_5, carry_5);
+    compress(sum_4, carry_4, sum_5, sum_6, carry_6);
+    compress(sum_6, carry_6, carry_5, sum_7, carry_7);
 
     // Take the integrator's sum above the 16 scaled bits, with their carry
-    low_sum   = {1'b0, sum_6[15:0]} + {1'b0, carry_6[15:0]};
+    low_sum   = {1'b0, sum_7[15:0]} + {1'b0, carry_7[15:0]};
     low_carry = low_sum[16];
-    integ_sum = $signed(sum_6[44:16] + carry_6[44:16] + 29'(low_carry));
+    integ_sum = $signed(sum_7[44:16] + carry_7[44:16] + 29'(low_carry));
 
     // Clamp the integrator at the fine word's ends
     integ_low  = integ_sum < 0;
@@ -131,11 +122,37 @@ module shevrin_loop_filter (
       integ_next = integ_sum[18:0];
 
     // Form the rounded and offset total for each clamp case in parallel, and pick one at the end
-    rounding   = 29'sd1024 + (29'(offset) <<< 11);
-    total_free = $signed({sum_6[43:16], 1'b0}) + $signed({carry_6[43:16], 1'b0})
-                 + $signed(29'({low_carry, 1'b0})) + 29'(kick) + rounding;
-    total_low  = 29'(kick) + rounding;
-    total_high = $signed({9'b0, INTEG_TOP[18:0], 1'b0}) + 29'(kick) + rounding;
+    rounding = 29'sd1024 + (29'(offset) <<< 11);
+
+    // Form the kick and rounding in carry-save form beside the integrator's sum: 8, 4 and 1
+    // times g kp less the count's partial products of 2 g kp, or +-2S g kp at the ends
+    gain_closed = closed ? WIDTH'(loop_gain) : '0;
+    if (closed && saturated_low)
+      kicks[0] = WIDTH'(saturated_term);
+    else if (closed && saturated_high)
+      kicks[0] = ~WIDTH'(saturated_term);
+    else
+      kicks[0] = (saturated_low || saturated_high) ? '0 : gain_closed << 3;
+    kicks[1] = (saturated_low || saturated_high) ? '0 : gain_closed << 2;
+    kicks[2] = (saturated_low || saturated_high) ? '0 : gain_closed;
+    for (int k = 0; k < 4; k++)
+      kicks[3 + k] = ~((linear_count[k] && !saturated_low && !saturated_high) ? (gain_closed << (k + 1))
+                                                                           : WIDTH'(0));
+    kicks[7] = WIDTH'(rounding) + WIDTH'(4) + WIDTH'(closed && saturated_high);
+
+    // Reduce the kick to two terms, then add the integrator's sum twice
+    compress(kicks[3], kicks[4], kicks[5], kick_sum_1, kick_carry_1);
+    compress(kicks[6], kicks[0], kicks[1], kick_sum_2, kick_carry_2);
+    compress(kicks[2], kicks[7], kick_sum_1, kick_sum_3, kick_carry_3);
+    compress(kick_carry_1, kick_sum_2, kick_carry_2, kick_sum_4, kick_carry_4);
+    compress(kick_sum_3, kick_carry_3, kick_sum_4, kick_sum_5, kick_carry_5);
+    compress(kick_sum_5, kick_carry_5, kick_carry_4, kick_sum_6, kick_carry_6);
+    compress(WIDTH'({sum_7[43:16], 1'b0}), WIDTH'({carry_7[43:16], 1'b0}), kick_sum_6,
+             total_sum_1, total_carry_1);
+    compress(total_sum_1, total_carry_1, kick_carry_6, total_sum, total_carry);
+    total_free = $signed(total_sum[28:0] + total_carry[28:0] + 29'({low_carry, 1'b0}));
+    total_low  = $signed(kick_sum_6[28:0] + kick_carry_6[28:0]);
+    total_high = $signed({9'b0, INTEG_TOP[18:0], 1'b0}) + total_low;
     fine_free  = fine_word(total_free);
     fine_low   = fine_word(total_low);
     fine_high  = fine_word(total_high);

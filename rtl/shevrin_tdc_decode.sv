@@ -5,7 +5,7 @@ module shevrin_tdc_decode (
   input  logic              reset_n,
   input  logic [11:0]       tdc_q,
   input  logic [5:0]        saturation,
-  output logic [3:0]        count,
+  output logic [3:0]        linear_count,
   output logic signed [7:0] code,
   output logic signed [7:0] linear_code,
   output logic              saturated_low,
@@ -27,14 +27,15 @@ module shevrin_tdc_decode (
       passed_count = passed_count + {3'b000, passed[k]};
   end
 
-  // Capture half a cycle after the sample, with the ends of the line flagged
+  // Capture half a cycle after the sample, with the ends of the line flagged and the count
+  // clamped to 1..11 for the integrator
   always_ff @(negedge clk_ref or negedge reset_n) begin
     if (!reset_n) begin
-      count          <= '0;
+      linear_count   <= 4'd1;
       saturated_low  <= 1'b1;
       saturated_high <= 1'b0;
     end else begin
-      count          <= passed_count;
+      linear_count   <= passed_count == 4'd0 ? 4'd1 : (passed_count == 4'd12 ? 4'd11 : passed_count);
       saturated_low  <= passed_count == 4'd0;
       saturated_high <= passed_count == 4'd12;
     end
@@ -47,16 +48,11 @@ module shevrin_tdc_decode (
     else if (saturated_high)
       code = $signed({1'b0, saturation, 1'b0});
     else
-      code = $signed({3'b000, count, 1'b0}) - 8'sd13;
+      code = $signed({3'b000, linear_count, 1'b0}) - 8'sd13;
 
     // Give the integrator the largest unsaturated code instead of S. With ki = kp/128 an
     // integrator wound up by S takes some 300 cycles to unwind.
-    if (saturated_low)
-      linear_code = -8'sd11;
-    else if (saturated_high)
-      linear_code = 8'sd9;
-    else
-      linear_code = code;
+    linear_code = $signed({3'b000, linear_count, 1'b0}) - 8'sd13;
   end
 
 endmodule
