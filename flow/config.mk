@@ -56,6 +56,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SHEVRIN_FLOW_DIR)/post_cts.tcl
 export SHEVRIN_SDC = $(SDC_FILE)
 export SETUP_SLACK_MARGIN = 0.15
+# Bound the repair by passes, so that a logic that misses ends in a fixed amount of work, and
+# skip the second repair after global routing, which would grind through the same misses.
+export SHEVRIN_REPAIR_PASSES = 10
+export SKIP_INCREMENTAL_REPAIR = 1
 export HOLD_SLACK_MARGIN = 0.08
 
 # Fill

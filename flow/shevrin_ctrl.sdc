@@ -18,8 +18,10 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 set tdc_inputs [get_ports {tdc_q[*]}]
 set bus_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set bus_outputs [get_ports {reg_rdata[*]}]
-set line_outputs [get_ports {bias_en dco_en settle crange[*] band[*] fine_t[*] fine_b[*] n_sel[*]
-                             div_rst_n locked cal_done cal_fail}]
+set word_outputs [get_ports {crange[*] band[*] fine_t[*] fine_b[*] div_rst_n}]
+set control_outputs [get_ports {bias_en dco_en settle n_sel[*]}]
+set status_outputs [get_ports {locked cal_done cal_fail}]
+set line_outputs [concat $word_outputs $control_outputs $status_outputs]
 
 # Drivers and loads
 # The TDC's TSPC flops drive their outputs about as weakly as the kit's smallest buffer.
@@ -31,8 +33,10 @@ set_load 0.010 $bus_outputs
 
 # Register port reference
 # The tile's bus runs from its own tree of the reference, so once the tree is built the
-# register port counts from the clock at a falling-edge register, not from the port.
-set bus_reference {}
+# register port counts from the clock at a falling-edge register, not from the port. That
+# pin sees the reference inverted, so its own rising edge is the reference's falling edge,
+# and -clock_fall is given only while the clock is ideal.
+set bus_reference [list -clock_fall]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set clock_pins [all_registers -fall_clock clk_ref -edge_triggered -clock_pins]
   if {[llength $clock_pins] == 0} {
@@ -56,19 +60,26 @@ set_input_delay -clock clk_ref -min 0.1 $tdc_inputs
 
 # Register port
 # The tile's bus launches from registers on the falling edge of the same reference and takes
-# the read data on its next falling edge. 3 ns each way covers those registers, the wire
-# across the tile and the skew between the two clock trees.
-set_input_delay -clock clk_ref -clock_fall {*}$bus_reference -max 3.0 $bus_inputs
-set_input_delay -clock clk_ref -clock_fall {*}$bus_reference -min 0.2 $bus_inputs
-set_output_delay -clock clk_ref -clock_fall {*}$bus_reference -max 3.0 $bus_outputs
-set_output_delay -clock clk_ref -clock_fall {*}$bus_reference -min 0.0 $bus_outputs
+# the read data and the status lines on its next falling edge. 3 ns each way covers those
+# registers, the wire across the tile and the skew between the two clock trees.
+set_input_delay -clock clk_ref {*}$bus_reference -max 3.0 $bus_inputs
+set_input_delay -clock clk_ref {*}$bus_reference -min 0.2 $bus_inputs
+set_output_delay -clock clk_ref {*}$bus_reference -max 3.0 [concat $bus_outputs $status_outputs]
+set_output_delay -clock clk_ref {*}$bus_reference -min 0.0 [concat $bus_outputs $status_outputs]
 
-# DCO words and control lines
+# DCO words
 # The words leave on the falling edge through kit buffers (0.5 ns into the line) and the fine
 # DAC settles within 2 ns, so they must be at the port 2.5 ns before the rising edge on which
-# the TDC samples. The other control lines are held to the same budget.
-set_output_delay -clock clk_ref -max 2.5 $line_outputs
-set_output_delay -clock clk_ref -min 0.0 $line_outputs
+# the TDC samples. The divider's release is held to the same budget.
+set_output_delay -clock clk_ref -max 2.5 $word_outputs
+set_output_delay -clock clk_ref -min 0.0 $word_outputs
+
+# Enables, settle and N
+# The enables and settle act on the bias filter and the ring's start over microseconds, and
+# the divider takes a new N only once div_rst_n releases it on a later rising edge, so these
+# lines have the cycle to the next falling edge less 3 ns for their buffers and wires.
+set_output_delay -clock clk_ref -clock_fall -max 3.0 $control_outputs
+set_output_delay -clock clk_ref -clock_fall -min 0.0 $control_outputs
 
 # Reset
 # rst_n is asynchronous and only clears the two-stage reset synchroniser, so it is bound in
