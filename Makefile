@@ -30,7 +30,7 @@ LOOP_LOG := build/signoff/shevrin.sim.loop/spec/loop/typical/command.log
 
 loop: setup layout
 	@echo "make: running the loop bench at the typical corner: its block runs, the settling run and ten transistor cycles"
-	@echo "make: it takes about 15 minutes on an idle 8-core machine and prints its figures at the end"
+	@echo "make: it takes about 20 minutes on an 8-core machine and prints its figures only at the end"
 	@echo "make: follow its progress with: tail -f $(LOOP_LOG)"
 	signoff sim $(CONFIG) loop --corner typical
 
@@ -40,7 +40,9 @@ logic: setup
 
 # stock OpenROAD flow on the loop logic, timed at the slow and fast corners, power in lock
 flow: setup
-	signoff sim $(CONFIG) flow --corner typical
+	@echo "make: running the logic through the stock OpenROAD flow on four cores, then timing and power"
+	@echo "make: its detailed routing takes over 12 minutes a pass on four cores; each stage logs to build/flow/bench"
+	$(PYTHON) -m shevrin.flow_bench
 
 test: setup
 	$(PYTHON) -m pytest -q tests

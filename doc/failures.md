@@ -144,6 +144,14 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **With the TDC drawn and read in passes, model_settling is met (7.7%, 7.7% and 0%).** On the drawn TDC the row had missed at the slow corner (23.1%: the model settled after 10 cycles, the settling run after 13). The loop's TDC runs now read the thresholds in passes to 10 ps at the loop's time step, where the short ramp stepped 16 ps. In the loop bench at each corner (CI's sign-off run, extracted TDC) the settling run settled after 13, 13 and 10 cycles at the typical, slow and fast corners and the model after 12, 12 and 10. Nothing else in the settling run changed, so the finer thresholds moved the model's settling, not the transistors'.
 
+## Logic and flow
+
+**The first logic was ten times the analog blocks (review R38).** Yosys with the kit's typical Liberty mapped the control logic, one module then, to 15,847 cells, 0.20 mm² and 1,280 flip-flops, and every flop took the reference in lock, about 1.3 mW of clock alone. Split into one module a function, with one table port shared by calibration, preset and operation (which never overlap), g·kp formed once, rate_sum·kp formed by shift and add in the shared arithmetic unit, and a clock gate on every table field and on every group of registers that is idle in lock, it mapped to 10,324 cells and 156,398 µm², with 132 flops (and the 75 gate cells) still on the reference in lock at N = 10 (Yosys with the typical Liberty, before the flow; the replay test's gate check).
+
+**Setup at the slow corner, attempt 1 (missed by up to 9 ns).** After the flow's synthesis and before placement, OpenSTA at the slow Liberty corner with the 5% derate found the filter's path from the TDC capture to the fine word 5.5 ns too long, the drift anchor 3.6 ns, the integrator 2.1 ns and the arithmetic unit's remainder 2.0 ns. The clock-gate enables missed by up to 5.4 ns, because they came from the same next-state logic as the data, and paths from the register port missed by up to 9 ns, because the shared table port's index depended on the bus's write decode. The flow's timing repair after the clock tree was still running at a worst slack of -13.3 ns when that run was stopped.
+
+**Attempt 2 (within 0.9 ns before placement).** The tap count is now formed ahead of the capture flops, g·kp is a register loaded on the same edges as g and kp, the filter's sums are carry-save with the integrator's clamp cases computed side by side, the clock-gate enables come from registered state with every register keeping its own load enable, and the table port's index no longer depends on the bus. The divided-clock count no longer saturates, since 1,024 reference cycles at 0.42 GHz give about 4,300 edges of its 8,191. The register port's budget was set to 3 ns after the falling edge, where it had been 6. The same probe then gave -0.02 ns on the fine word, -0.84 ns on the anchor, +0.86 ns on the remainder and -0.46 ns on the divided-clock count at 2.4 ns, and the area after the flow's synthesis grew from 193,312 to 216,816 µm².
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.
