@@ -217,7 +217,7 @@ The first landed loop was reviewed with its netlists, logic, benches, pending li
 Review of the first calibrated loop
 -----------------------------------
 
-The calibrated loop was reviewed with its netlists, logic, model, pending list and last sign-off run, and with new runs of a single kit device, a ten-stage TDC line with estimated extraction loads, the noise part and the loop bench. The findings on the DCO, the fine DAC, the model and CI's time belong to later parts of the design, and only those that the drawn TDC answers are listed here, with the part of R32 that the TDC bench answers.
+The calibrated loop was reviewed with its netlists, logic, model, pending list and last sign-off run, and with new runs of a single kit device, a ten-stage TDC line with estimated extraction loads, the noise part and the loop bench. The findings on the DCO, the fine DAC, the model and CI's time belong to later parts of the design, and only those that the drawn TDC answers are listed here, with the part of R32 that the TDC bench answers and R38, which the logic's split into modules answers.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,8 @@ The calibrated loop was reviewed with its netlists, logic, model, pending list a
      - medium
      - The TDC bench reads its thresholds in passes, a coarse ramp and then offsets only inside the intervals that still hold a threshold, to 6.5 ps (0.10 LSB at the slow corner) in about 70 cycles where its ramp took 151 at 8 ps. Each bench runs at most three ngspice processes at once (the model bench two), and the TDC bench runs at a lower priority, so that the loop benches keep the cores for their long runs. The rest of the fix (the benches' CPU table and the whole run within 40 minutes) is not built.
      - CI's sign-off run of both configurations: tdc_dnl reads 0.074 to 0.212 LSB over the 20 samples, and the run's times are in the simulation cost page.
+   * - R38
+     - Yosys with the kit's typical Liberty mapped the logic to 15,847 cells, 0.20 mm² and 1,280 flip-flops, ten times the analog blocks, and with every flop on the reference its clock alone would take about 1.3 mW against the plan's 1.0 mW for all the logic.
+     - medium
+     - The logic is split into one module a function. One table port serves calibration, preset and operation, g·kp is held in a register, rate_sum·kp is formed by shift and add in the shared arithmetic unit, and 76 of the kit's clock gates (``sg13g2_lgcp_1``) stop every table field and every register group that is idle in lock, so 126 of the 1,295 flops take the reference in lock at N = 10. The paths that then missed setup at the slow corner were shortened, which cost area back. Narrower words from the noise budget and latch tables would change the logic's behaviour and are not made. The logic's power in lock is not yet read with its gates closed (power_logic, pending).
+     - Yosys with the typical Liberty: 12,604 cells and 181,912 µm² (table by module in the datasheet). The replay test's gate check: no gate opens over 907 locked cycles at N = 10. The flow bench (``make flow``, outside CI) is in the simulation cost page and the datasheet.

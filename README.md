@@ -13,7 +13,7 @@ Shevrin is an integer-N all-digital PLL that clocks one compute tile of a many-t
                                                          └─────► output buffer ─► clk_out (200 fF)
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file, joined by `analog/top.sp`. The TDC is also drawn, by the klayout.db script `layout/tdc.py` on the kit's layers, and signed off alone as a drawn block (DRC in the kit's KLayout deck, LVS, extraction and its step), and every TDC row and the loop run on its extracted netlist. The logic is in `rtl/`, and it runs inside the ngspice loop deck through `d_cosim` and Icarus Verilog. The model in `model/shevrin/` takes its parameters from block simulations at each corner, runs the logic's calibration and hops cycle by cycle, and estimates the loop gain and jitter. The [datasheet](doc/datasheet.md) gives the ports, registers and figures per corner, and [the simulation cost page](doc/run_times.md) the CPU time of every bench.
+The analog blocks are hand-written SPICE subcircuits in `analog/`, one block a file, joined by `analog/top.sp`. The TDC is also drawn, by the klayout.db script `layout/tdc.py` on the kit's layers, and signed off alone as a drawn block (DRC in the kit's KLayout deck, LVS, extraction and its step), and every TDC row and the loop run on its extracted netlist. The logic is in `rtl/`, one module a function with the registers that are idle in lock behind the kit's clock gates, and it runs inside the ngspice loop deck through `d_cosim` and Icarus Verilog. `flow/` holds its OpenROAD configuration and constraints, and the flow bench runs the kit's stock flow on it. The flow's own `make lvs` fails as installed, so the bench does not use it. The model in `model/shevrin/` takes its parameters from block simulations at each corner, runs the logic's calibration and hops cycle by cycle, and estimates the loop gain and jitter. The [datasheet](doc/datasheet.md) gives the ports, registers and figures per corner, and [the simulation cost page](doc/run_times.md) the CPU time of every bench.
 
 ## Results
 
@@ -45,8 +45,12 @@ Figures from CI's whole `signoff run` of both configurations on the drawn TDC. T
 | power_analog | ≤ 9 mW | 1.75 mW | | | transistors, ten loop cycles |
 | out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.5% (missed) | 71.4% (missed) | transistors, ten loop cycles |
 | logic_failures, logic_cases, logic_cal_fail, logic_reset | 0, ≥ 5, ≥ 1, 0 | 0, 11, 1, 0 | | | RTL in Icarus around the model's plant |
+| flow_setup_slow and flow_setup_fast, 5% derate | ≥ 0 ns | | -0.51 ns (missed) | +1.25 ns | OpenSTA on the flow bench's placed database after the clock tree, outside CI |
+| flow_hold_slow and flow_hold_fast, 5% derate | ≥ 0 ns | | +0.24 ns | +0.07 ns | OpenSTA on the flow bench's placed database after the clock tree, outside CI |
+| flow_drc and flow_antenna | 0 | routing not finished | | | flow bench, outside CI |
+| power_logic, in lock at 100 MHz | ≤ 9 mW | 6.74 mW, gated clocks carried at full rate | | | OpenSTA on the placed netlist, outside CI |
 
-The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The OpenROAD flow, the fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows and the logic's power are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
+The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the logic through the stock OpenROAD flow, but its detailed routing is too long for CI, so it runs by `make flow` and its rows are open. The fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
 
 ## Sign-off
 
@@ -77,6 +81,7 @@ CI (`.ci/run`) installs the Python packages, draws the TDC, runs `make test`, `s
 |---|---|
 | `analog/` | Block subcircuits and the loop netlist `top.sp` |
 | `rtl/` | Loop control logic, top `shevrin_ctrl` |
+| `flow/` | OpenROAD configuration, constraints and the scripts that the flow bench runs |
 | `layout/` | The TDC's klayout.db script and its plot |
 | `benches/` | ngspice decks, the co-simulation wrapper and the fitted oscillator and divider |
 | `model/shevrin/` | Measurements, the loop model and the bench scripts |

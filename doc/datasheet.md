@@ -93,6 +93,57 @@ Jitter is an estimate from simulated sensitivities and device noise, never from 
 
 The flicker noise on the DCO's PMOS bias rail sets the phase noise, so the jitter row (15 ps) is missed at every corner. The filter resistor's thermal noise and the summing diode's flicker noise are its main parts at the slow corner. [Design failures](failures.md) records the three attempts to bring it down, the best of which reached 15.3 ps at the slow corner and was reverted.
 
+## Logic
+
+The logic is `shevrin_ctrl` in `rtl/`, one module a function. The sequencer runs start-up, calibration over every N and the hand-over to operation, and it starts the band search, the gain normalisation and the presets as engines that share one frequency counter and one arithmetic unit. Every register but the divider's release and the divided-clock counter takes the falling edge of the reference. The tap count is formed ahead of the capture flops, so the filter has the whole cycle for its carry-save sums. 76 of the kit's clock gates (`sg13g2_lgcp_1`) stop every table field and every register group that is idle in lock, so 126 of the 1,295 flops take the reference in lock at N = 10 (count on the flow's synthesised netlist). The divided-clock counter stands behind a gate of its own, which opens only for a count, and only its two synchroniser flops take `div_clk` in lock.
+
+| Module | Function | Cells | Flip-flops | Area |
+|---|---|---|---|---|
+| `shevrin_registers` | register file, the six N's tables, read-back, loop gain | 3,706 | 685 | 69,203 µm² |
+| `shevrin_loop_filter` | proportional and integral paths, fine word | 3,060 | 34 | 31,671 µm² |
+| `shevrin_band_search` | range pick, band search, long counts for the band steps | 1,390 | 130 | 18,847 µm² |
+| `shevrin_drift` | hop presets, drift record, drift band steps | 1,507 | 80 | 18,707 µm² |
+| `shevrin_divider` | shared arithmetic unit, division and shift-and-add | 909 | 117 | 13,326 µm² |
+| `shevrin_gain_cal` | gain normalisation ramps and the g word | 462 | 60 | 6,615 µm² |
+| `shevrin_ctrl` | joins the modules, TDC capture, one-cycle commands | 348 | 49 | 5,704 µm² |
+| `shevrin_sequencer` | start-up and calibration order | 425 | 40 | 5,374 µm² |
+| `shevrin_lock_detect` | lock, loss of lock, time-outs | 377 | 43 | 5,091 µm² |
+| `shevrin_freq_counter` | divided-clock count and its synchronisers | 237 | 51 | 4,082 µm² |
+| `shevrin_tdc_decode` | tap count and code | 107 | 6 | 1,225 µm² |
+| 76 clock gates | | 76 | | 2,068 µm² |
+| Total | | 12,604 | 1,295 | 181,912 µm² |
+
+The table comes from Yosys (`read_slang` with `--keep-hierarchy`, `synth`, then `dfflibmap` and `abc` with the kit's typical Liberty), before the flow. The first logic, one module then, mapped to 15,847 cells and 0.20 mm² with every one of its 1,280 flops on the reference. The flow's own synthesis, which maps for speed, gives 17,119 cells and 221,167 µm².
+
+Run `make flow` to take the logic through the kit's stock OpenROAD flow with both Liberty extremes loaded for repair, then OpenSTA at the slow and at the fast Liberty corner with a 5% derate and power in lock at typical. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked. Its last run is still in detailed routing, so the timing below is read after the clock tree, on placement parasitics.
+
+| Figure | Value | Run |
+|---|---|---|
+| Worst setup slack, slow Liberty corner, 5% derate (flow_setup_slow) | -0.51 ns (missed) | OpenSTA on the flow bench's placed database after the clock tree |
+| Worst hold slack, slow corner (flow_hold_slow) | +0.24 ns | OpenSTA on the flow bench's placed database after the clock tree |
+| Worst setup slack, fast corner (flow_setup_fast) | +1.25 ns | OpenSTA on the flow bench's placed database after the clock tree |
+| Worst hold slack, fast corner (flow_hold_fast) | +0.07 ns | OpenSTA on the flow bench's placed database after the clock tree |
+| Core area at 45% utilisation (logic_area) | 490,069 µm² | flow bench, floorplan |
+| Cells after the clock tree | 17,756 | flow bench |
+| Routing violations after the first pass of detailed routing | 8,259, then 3,929 after the second | flow bench |
+| Power in lock, typical, 100 MHz (power_logic) | 6.74 mW, of which 4.60 mW clock, with every gated clock carried at the reference's rate | OpenSTA on the placed netlist with the logic bench's trace of the RTL in lock |
+
+The slowest paths left at the slow corner run into the preset's integrator and drift words and into the sequencer's run flag. OpenSTA takes the clock activity of every clock pin from the clock itself, so neither the closed gates nor annotations behind them change its clock power, and the figure above overstates the logic in lock, where no gate opens (replay test, 907 locked cycles at N = 10). The trace annotates 51.5% of the register outputs, since Icarus does not dump the tables' unpacked arrays. A power figure with the gates closed needs a trace of the netlist itself, which is not built yet.
+
+## Area
+
+| Block | Area | Run |
+|---|---|---|
+| TDC, drawn | 2,316.5 µm² | sign-off, TDC configuration |
+| DCO, devices only | 2,710 µm² | device areas from the schematic |
+| Bias, devices only | 101 µm² | device areas from the schematic |
+| Divider, devices only | 44 µm² | device areas from the schematic |
+| Output buffer, devices only | 8 µm² | device areas from the schematic |
+| Logic, cells | 181,912 µm² | Yosys with the typical Liberty |
+| Logic, core at 45% utilisation | 490,069 µm² | flow bench, floorplan |
+
+The analog blocks other than the TDC are not drawn. Their figures are the sums of their devices' gate, MIM and resistor areas (`python3 -m shevrin.device_area`), which omit wiring and spacing. The drawn TDC is 3.4 times its own device sum of 673 µm². The logic's cells take some fifty times the analog blocks' device area.
+
 ## TDC layout
 
 The TDC is drawn by `layout/tdc.py`, a klayout.db script that places every device of `analog/tdc.sp` on the kit's layers and routes it with explicit shapes. Run `make layout` to write `build/layout/shevrin_tdc.gds` and `make layout-plot` to redraw the picture below. Two rows share one ground rail. The upper row holds the two shaping stages, the 24-stage line and the dummy load, each stage a 5.4/2.4 µm inverter in two fingers around a shared drain. The lower row holds the clock driver and the twelve samplers. The line runs at 4 µm a stage and the samplers at 8 µm, so every tap sits at the same offset over its sampler and reaches its `d` pad by one straight Metal3 drop of the same length. Every sampler is the same cell, placed by translation, and its three clock pins sit on one Metal2 track that runs the length of the row as the clock spine, so every clock branch is the same. The output inverters of the even taps sit in the same place in every even sampler's slot, and the odd slots leave that place empty. The 0.94 pF MIM decoupling capacitor (56.8 by 11 µm) sits beside the line, with its bottom plate stacked down to the ground rail and its top plate taken out on TopMetal1 to a strap that joins both supply rails.

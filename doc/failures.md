@@ -152,6 +152,12 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 2 (within 0.9 ns before placement).** The tap count is now formed ahead of the capture flops, g·kp is a register loaded on the same edges as g and kp, the filter's sums are carry-save with the integrator's clamp cases computed side by side, the clock-gate enables come from registered state with every register keeping its own load enable, and the table port's index no longer depends on the bus. The divided-clock count no longer saturates, since 1,024 reference cycles at 0.42 GHz give about 4,300 edges of its 8,191. The register port's budget was set to 3 ns after the falling edge, where it had been 6. The same probe then gave -0.02 ns on the fine word, -0.84 ns on the anchor, +0.86 ns on the remainder and -0.46 ns on the divided-clock count at 2.4 ns, and the area after the flow's synthesis grew from 193,312 to 216,816 µm².
 
+**Attempt 3 (-0.51 ns after the clock tree).** A register holds g·kp shifted by 15 - kshift beside the loop gain, the filter's increment and proportional kick enter one carry-save tree, the captured count is already clamped for the integrator, the anchor skips the drift's subtraction where it cancels, and the divided-clock count is split into 4, 4 and 5 bits with the carries registered one edge ahead. The probe then gave at least +0.88 ns on every reference path and +0.90 ns on the divided clock. In the flow the register port first missed by 3.8 ns after the tree, because its budget was counted from a falling-edge register's clock pin with `-clock_fall`, which that pin's inverted clock turned into the rising edge. With the budget counted from the pin's own edge, and the enables, `settle` and N given the cycle to the next falling edge, the flow's bounded repair after the tree left -0.51 ns at the slow corner with the 5% derate (OpenSTA on the placed netlist), in the preset's integrator and drift words and the sequencer's run flag, and hold met at both corners. The next attempt is to compute the preset over two cycles.
+
+**Routing takes longer than a bench may run.** The flow's first pass of detailed routing took 12.6 minutes and 48.5 CPU minutes on four cores for the logic's 17,653 nets and left 8,259 violations (3,929 after the second pass), so the flow bench runs by `make flow` outside CI's sign-off run, and its rows stay open until the logic is smaller.
+
+**The logic's power read with its gates open.** OpenSTA gave 6.74 mW in lock at typical with the logic bench's trace of the RTL, of which 4.60 mW clock, because it takes every clock pin's activity from the clock, through the closed gates and whatever the trace or `set_power_activity` says behind them. A trace of the placed netlist in lock is the next attempt.
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.

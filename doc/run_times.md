@@ -41,6 +41,22 @@ A second whole CI run, of commit e87c74f (the same benches, with two functions r
 
 Before the TDC was drawn, the last whole CI run took 48.9 minutes, with a TDC bench read at ngspice's default truncation tolerance on the schematic and no crossing runs.
 
+## The flow bench
+
+The flow bench takes the logic through the kit's stock OpenROAD flow on four cores (`make flow`). Its last run, of commit 5c8c53a on this machine with one test run beside it, took these times, with the logic bench's activity case (47 s in Icarus) running beside synthesis.
+
+| Stage | Wall time | Notes |
+|---|---|---|
+| Synthesis | 85 s | one core, 17,119 cells |
+| Floorplan | 17 s | |
+| Placement | 99 s | |
+| Clock tree and timing repair | 41 s | repair bounded to 10 passes, 20 s of it |
+| Global routing | 121 s | 455 s of CPU, 99 s of it pin access |
+| Detailed routing, first pass | 12.6 minutes | 48.5 minutes of CPU, 8,259 violations left |
+| Detailed routing, second pass | not timed | 3,929 violations left |
+
+Detailed routing dominates. Its first pass alone costs about 49 CPU minutes for the logic's 17,653 nets, so beside CI's other benches the flow would not end within the 30 minutes that a bench may run, and its four cores would push the loop benches past theirs. The flow bench therefore runs by `make flow` and not in CI's sign-off run, and its rows stay open until the logic is smaller.
+
 ## Why the loop runs in two parts
 
 0.5 µs of the whole transistor loop (about 620 kit devices) took 2,471 s of CPU in CI, and a run that settles from a phase error and through a 4-step reference step needs about 1 µs, so the whole loop would take about 80 minutes a corner. The settling run carries the TDC, the control-line buffers and the output buffer as transistors but draws no 1 GHz clock, so its time step grows between the divided edges. The ten transistor cycles run the whole loop for about 230 ns of ring time, of which the first 120 ns let the ring settle after its start.
