@@ -115,20 +115,21 @@ The logic is `shevrin_ctrl` in `rtl/`, one module a function. The sequencer runs
 
 The table comes from Yosys (`read_slang` with `--keep-hierarchy`, `synth`, then `dfflibmap` and `abc` with the kit's typical Liberty), before the flow. The first logic, one module then, mapped to 15,847 cells and 0.20 mm² with every one of its 1,280 flops on the reference. The flow's own synthesis, which maps for speed, gives 17,119 cells and 221,167 µm².
 
-Run `make flow` to take the logic through the kit's stock OpenROAD flow with both Liberty extremes loaded for repair, then OpenSTA at the slow and at the fast Liberty corner with a 5% derate and power in lock at typical. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked. Its last run is still in detailed routing, so the timing below is read after the clock tree, on placement parasitics.
+Run `make flow` to take the logic through the kit's stock OpenROAD flow with both Liberty extremes loaded for repair, then OpenSTA at the slow and at the fast Liberty corner with a 5% derate and power in lock at typical. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked. Its last run, of commit 5c8c53a, routed the logic and then stopped before printing its figures, because 81 drivers carried no extracted parasitics, so the figures below are read from its logs.
 
 | Figure | Value | Run |
 |---|---|---|
-| Worst setup slack, slow Liberty corner, 5% derate (flow_setup_slow) | -0.51 ns (missed) | OpenSTA on the flow bench's placed database after the clock tree |
-| Worst hold slack, slow corner (flow_hold_slow) | +0.24 ns | OpenSTA on the flow bench's placed database after the clock tree |
-| Worst setup slack, fast corner (flow_setup_fast) | +1.25 ns | OpenSTA on the flow bench's placed database after the clock tree |
-| Worst hold slack, fast corner (flow_hold_fast) | +0.07 ns | OpenSTA on the flow bench's placed database after the clock tree |
-| Core area at 45% utilisation (logic_area) | 490,069 µm² | flow bench, floorplan |
-| Cells after the clock tree | 17,756 | flow bench |
-| Routing violations after the first pass of detailed routing | 8,259, then 3,929 after the second | flow bench |
-| Power in lock, typical, 100 MHz (power_logic) | 6.74 mW, of which 4.60 mW clock, with every gated clock carried at the reference's rate | OpenSTA on the placed netlist with the logic bench's trace of the RTL in lock |
+| Routing violations after detailed routing (flow_drc) | 0, after five passes | flow bench |
+| Antenna violations after routing (flow_antenna) | 0 | flow bench |
+| Worst setup slack, slow Liberty corner, 5% derate (flow_setup_slow) | -1.02 ns (missed); -0.51 ns after the clock tree | flow bench, routed and extracted, R and C scaled by 1.1 |
+| Worst hold slack, slow corner (flow_hold_slow) | +0.24 ns | flow bench, routed and extracted |
+| Worst setup slack, fast corner (flow_setup_fast) | +1.32 ns | flow bench, routed and extracted, R and C scaled by 0.9 |
+| Worst hold slack, fast corner (flow_hold_fast) | +0.07 ns | flow bench, routed and extracted |
+| Core area at 45% utilisation (logic_area) | 490,069 µm² | flow bench |
+| Cells, routed | 17,760 | flow bench |
+| Power in lock, typical, 100 MHz (power_logic) | 6.73 mW, of which 4.62 mW clock, with every gated clock carried at the reference's rate | flow bench, routed and extracted, with the logic bench's trace of the RTL in lock |
 
-The slowest paths left at the slow corner run into the preset's integrator and drift words and into the sequencer's run flag. OpenSTA takes the clock activity of every clock pin from the clock itself, so neither the closed gates nor annotations behind them change its clock power, and the figure above overstates the logic in lock, where no gate opens (replay test, 907 locked cycles at N = 10). The trace annotates 51.5% of the register outputs, since Icarus does not dump the tables' unpacked arrays. A power figure with the gates closed needs a trace of the netlist itself, which is not built yet.
+The slowest paths left at the slow corner run into the preset's integrator word and into N. OpenSTA takes the clock activity of every clock pin from the clock itself, so neither the closed gates nor annotations behind them change its clock power, and the figure above overstates the logic in lock, where no gate opens (replay test, 907 locked cycles at N = 10). The trace annotates 51.5% of the register outputs, since Icarus does not dump the tables' unpacked arrays. A power figure with the gates closed needs a trace of the netlist itself, which is not built yet.
 
 ## Area
 

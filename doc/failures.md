@@ -154,7 +154,9 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 3 (-0.51 ns after the clock tree).** A register holds g·kp shifted by 15 - kshift beside the loop gain, the filter's increment and proportional kick enter one carry-save tree, the captured count is already clamped for the integrator, the anchor skips the drift's subtraction where it cancels, and the divided-clock count is split into 4, 4 and 5 bits with the carries registered one edge ahead. The probe then gave at least +0.88 ns on every reference path and +0.90 ns on the divided clock. In the flow the register port first missed by 3.8 ns after the tree, because its budget was counted from a falling-edge register's clock pin with `-clock_fall`, which that pin's inverted clock turned into the rising edge. With the budget counted from the pin's own edge, and the enables, `settle` and N given the cycle to the next falling edge, the flow's bounded repair after the tree left -0.51 ns at the slow corner with the 5% derate (OpenSTA on the placed netlist), in the preset's integrator and drift words and the sequencer's run flag, and hold met at both corners. The next attempt is to compute the preset over two cycles.
 
-**Routing takes longer than a bench may run.** The flow's first pass of detailed routing took 12.6 minutes and 48.5 CPU minutes on four cores for the logic's 17,653 nets and left 8,259 violations (3,929 after the second pass), so the flow bench runs by `make flow` outside CI's sign-off run, and its rows stay open until the logic is smaller.
+**Routing takes longer than a bench may run.** The flow's first pass of detailed routing took 12.6 minutes and 48.5 CPU minutes on four cores for the logic's 17,653 nets and left 8,259 violations, and all five passes, which left none, took 168 CPU minutes. So the flow bench runs by `make flow` outside CI's sign-off run, and its rows stay open until the logic is smaller. Routed and extracted, the logic missed setup at the slow corner by 1.02 ns (into the preset's integrator word and into N) and met hold at both corners and setup at the fast one.
+
+**The routed netlist had 81 drivers without parasitics.** The flow bench stops when any driver carries no extracted parasitics, and after its last run's extraction 81 did, at both corners, so it printed no figure. The figures above are read from its logs. Which nets these are was not looked into.
 
 **The logic's power read with its gates open.** OpenSTA gave 6.74 mW in lock at typical with the logic bench's trace of the RTL, of which 4.60 mW clock, because it takes every clock pin's activity from the clock, through the closed gates and whatever the trace or `set_power_activity` says behind them. A trace of the placed netlist in lock is the next attempt.
 

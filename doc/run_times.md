@@ -53,9 +53,10 @@ The flow bench takes the logic through the kit's stock OpenROAD flow on four cor
 | Clock tree and timing repair | 41 s | repair bounded to 10 passes, 20 s of it |
 | Global routing | 121 s | 455 s of CPU, 99 s of it pin access |
 | Detailed routing, first pass | 12.6 minutes | 48.5 minutes of CPU, 8,259 violations left |
-| Detailed routing, second pass | not timed | 3,929 violations left |
+| Detailed routing, all five passes | 73.8 minutes | 168 minutes of CPU, no violation left; after the first pass it ran at nice 19 beside a whole CI run |
+| Fill, final report and the bench's timing and power sessions | about 3 minutes | |
 
-Detailed routing dominates. Its first pass alone costs about 49 CPU minutes for the logic's 17,653 nets, so beside CI's other benches the flow would not end within the 30 minutes that a bench may run, and its four cores would push the loop benches past theirs. The flow bench therefore runs by `make flow` and not in CI's sign-off run, and its rows stay open until the logic is smaller.
+Detailed routing dominates. Its first pass alone costs about 49 CPU minutes for the logic's 17,653 nets and all five 168, so beside CI's other benches the flow would not end within the 30 minutes that a bench may run, and its four cores would push the loop benches past theirs. The flow bench therefore runs by `make flow` and not in CI's sign-off run, and its rows stay open until the logic is smaller.
 
 ## Why the loop runs in two parts
 
