@@ -115,7 +115,7 @@ The logic is `shevrin_ctrl` in `rtl/`, one module a function. The sequencer runs
 
 The table comes from Yosys (`read_slang` with `--keep-hierarchy`, `synth`, then `dfflibmap` and `abc` with the kit's typical Liberty), before the flow. The first logic, one module then, mapped to 15,847 cells and 0.20 mm² with every one of its 1,280 flops on the reference. The flow's own synthesis, which maps for speed, gives 17,119 cells and 221,167 µm².
 
-Run `make flow` to take the logic through the kit's stock OpenROAD flow with both Liberty extremes loaded for repair, then OpenSTA at the slow and at the fast Liberty corner with a 5% derate and power in lock at typical. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked. Its last run, of commit 5c8c53a, routed the logic and then stopped before printing its figures, because 81 drivers carried no extracted parasitics, so the figures below are read from its logs.
+Run `make flow` to take the logic through the kit's stock OpenROAD flow with both Liberty extremes loaded for repair, then OpenSTA at the slow and at the fast Liberty corner with a 5% derate and power in lock at typical. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked. Its last run, of commit 5c8c53a, routed the logic and then stopped before printing its figures, because 81 drivers carried no extracted parasitics (the clock tree's load cells, whose outputs drive nothing), so the figures below are read from its logs.
 
 | Figure | Value | Run |
 |---|---|---|

@@ -156,7 +156,7 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Routing takes longer than a bench may run.** The flow's first pass of detailed routing took 12.6 minutes and 48.5 CPU minutes on four cores for the logic's 17,653 nets and left 8,259 violations, and all five passes, which left none, took 168 CPU minutes. So the flow bench runs by `make flow` outside CI's sign-off run, and its rows stay open until the logic is smaller. Routed and extracted, the logic missed setup at the slow corner by 1.02 ns (into the preset's integrator word and into N) and met hold at both corners and setup at the fast one.
 
-**The routed netlist had 81 drivers without parasitics.** The flow bench stops when any driver carries no extracted parasitics, and after its last run's extraction 81 did, at both corners, so it printed no figure. The figures above are read from its logs. Which nets these are was not looked into.
+**The routed netlist had 81 drivers without parasitics.** The flow bench stops when any driver carries no extracted parasitics, and after its last run's extraction 81 did, at both corners, so it printed no figure. The figures above are read from its logs. All 81 are outputs of the clock tree's load cells (`clkload0` to `clkload80`), which the tree builder places for balance and whose outputs drive nothing, so the check must count only drivers that have a load.
 
 **The logic's power read with its gates open.** OpenSTA gave 6.74 mW in lock at typical with the logic bench's trace of the RTL, of which 4.60 mW clock, because it takes every clock pin's activity from the clock, through the closed gates and whatever the trace or `set_power_activity` says behind them. A trace of the placed netlist in lock is the next attempt.
 
