@@ -45,10 +45,10 @@ Figures from CI's whole `signoff run` of both configurations on the drawn TDC. T
 | power_analog | ≤ 9 mW | 1.75 mW | | | transistors, ten loop cycles |
 | out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.5% (missed) | 71.4% (missed) | transistors, ten loop cycles |
 | logic_failures, logic_cases, logic_cal_fail, logic_reset | 0, ≥ 5, ≥ 1, 0 | 0, 11, 1, 0 | | | RTL in Icarus around the model's plant |
-| flow_setup_slow and flow_setup_fast, 5% derate | ≥ 0 ns | | -1.02 ns (missed) | +1.32 ns | flow bench, routed and extracted, outside CI |
-| flow_hold_slow and flow_hold_fast, 5% derate | ≥ 0 ns | | +0.24 ns | +0.07 ns | flow bench, routed and extracted, outside CI |
-| flow_drc and flow_antenna | 0 | 0 and 0 | | | flow bench, outside CI |
-| power_logic, in lock at 100 MHz | ≤ 9 mW | 6.73 mW, gated clocks carried at full rate | | | flow bench, routed and extracted, outside CI |
+| flow_setup_slow and flow_setup_fast, 5% derate | ≥ 0 ns | | -1.02 ns (missed) | +1.32 ns | flow bench logs, routed and extracted, outside CI |
+| flow_hold_slow and flow_hold_fast, 5% derate | ≥ 0 ns | | +0.24 ns | +0.07 ns | flow bench logs, routed and extracted, outside CI |
+| flow_drc and flow_antenna | 0 | 0 and 0 | | | flow bench logs, outside CI |
+| power_logic, in lock at 100 MHz | ≤ 9 mW | 6.73 mW, gated clocks carried at full rate | | | flow bench logs, routed and extracted, outside CI |
 
 The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the logic through the stock OpenROAD flow, but its detailed routing is too long for CI, so it runs by `make flow` and its rows are open. The fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
 
