@@ -41,6 +41,8 @@ A second whole CI run, of commit e87c74f (the same benches, with two functions r
 
 Before the TDC was drawn, the last whole CI run took 48.9 minutes, with a TDC bench read at ngspice's default truncation tolerance on the schematic and no crossing runs.
 
+A whole CI run of commit 46ba323, with the logic split into modules and without the flow bench, took 45.9 minutes (2,753 s): the specification's rows 33.1 minutes and the three faults 12.6 minutes after them, and it ended SIGNOFF PASS for the TDC's configuration and SIGNOFF OPEN for the models'. The run before it, of commit 8620758, took 57.2 minutes and failed, because the logic fault's patch no longer applied to the split logic.
+
 ## The flow bench
 
 The flow bench takes the logic through the kit's stock OpenROAD flow on four cores (`make flow`). Its last run, of commit 5c8c53a on this machine with one test run beside it, took these times, with the logic bench's activity case (47 s in Icarus) running beside synthesis.
