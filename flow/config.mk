@@ -23,7 +23,7 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES = -D SYNTHESIS
 
 # Cores
-# Four of the machine's eight, since the other benches run beside the flow.
+# Four of the machine's eight. The flow bench passes its own count.
 export NUM_CORES ?= 4
 
 # Corners
@@ -56,11 +56,12 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SHEVRIN_FLOW_DIR)/post_cts.tcl
 export SHEVRIN_SDC = $(SDC_FILE)
 export SETUP_SLACK_MARGIN = 0.15
+export HOLD_SLACK_MARGIN = 0.08
+
 # Bound the repair by passes, so that a logic that misses ends in a fixed amount of work, and
 # skip the second repair after global routing, which would grind through the same misses.
 export SHEVRIN_REPAIR_PASSES = 10
 export SKIP_INCREMENTAL_REPAIR = 1
-export HOLD_SLACK_MARGIN = 0.08
 
 # Fill
 # Decap cells placed after detailed routing break the routing, so only plain fill is used.
