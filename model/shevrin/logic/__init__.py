@@ -1,0 +1,1 @@
+"""The loop control logic, one module a block of the RTL"""
