@@ -73,6 +73,8 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 | `make plots` | Redraws the plots in `doc/` from the last sign-off run |
 | `make layout-plot` | Redraws `doc/tdc_layout.png` from the drawn TDC |
 
+`make` prints three lines on what it runs and where the bench's log is, and once the bench has ended `signoff sim` prints its figures against their rows. It exits non-zero while a row that the loop bench runs is missed (model_transistor and out_duty today), so `make` then ends in a make error after the figures. Every missed row is listed with its reason in `signoff/pending`, which CI prints at the end of its run.
+
 CI (`.ci/run`) installs the Python packages, draws the TDC, runs `make test`, `signoff run -j 3 signoff/tdc.toml` and `signoff run -j 8 signoff/shevrin.toml` side by side, prints the tests' log and the TDC configuration's, and prints `signoff/pending`. Each bench runs at most three ngspice processes at once, so that the loop bench keeps enough of the cores to finish within its 30 minutes a corner.
 
 ## Layout of the repository
