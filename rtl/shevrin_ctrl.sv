@@ -25,6 +25,8 @@ module shevrin_ctrl (
 
   localparam logic [3:0]  ADDR_CTRL    = 4'h0;
   localparam logic [3:0]  ADDR_NDIV    = 4'h1;
+  localparam logic [3:0]  ADDR_KP      = 4'h9;
+  localparam logic [3:0]  ADDR_SAT     = 4'hA;
   localparam logic [3:0]  ADDR_PRESET  = 4'hB;
   localparam logic [18:0] INTEG_CENTRE = 19'd262144;
 
@@ -39,8 +41,9 @@ module shevrin_ctrl (
   logic [3:0]         target_n;
   logic [7:0]         gain;
   logic [7:0]         kp;
+  logic [3:0]         kshift;
   logic [15:0]        loop_gain;
-  logic [30:0]        gain_scaled;
+  logic [19:0]        kick_saturated;
   logic [5:0]         saturation;
   logic [14:0]        settle_wait;
   logic [2:0]         port_index;
@@ -61,6 +64,7 @@ module shevrin_ctrl (
   logic               write_ndiv;
   logic               write_preset;
   logic               hop;
+  logic               write_gain_word;
   logic [2:0]         live_index;
   logic [2:0]         target_index;
   logic [2:0]         cal_index;
@@ -218,6 +222,7 @@ module shevrin_ctrl (
   assign write_ndiv   = reg_we && reg_addr == ADDR_NDIV;
   assign write_preset = reg_we && reg_addr == ADDR_PRESET;
   assign hop          = write_ndiv || write_preset;
+  assign write_gain_word = reg_we && (reg_addr == ADDR_KP || reg_addr == ADDR_SAT || reg_addr == ADDR_PRESET);
   assign live_index   = 3'(n_sel - 4'd5);
   assign target_index = 3'(target_n - 4'd5);
   assign cal_index    = 3'(cal_n - 4'd5);
@@ -241,8 +246,7 @@ module shevrin_ctrl (
 
   shevrin_registers registers (
     .clk_ref, .clk_inverted, .reset_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .control, .auto_mode, .target_n, .n_sel, .crange, .band, .gain, .kp, .loop_gain, .gain_scaled,
-    .saturation,
+    .control, .auto_mode, .target_n, .n_sel, .crange, .band, .gain, .kp, .kshift, .saturation,
     .settle_wait,
     .crange_load   (search_crange_request),
     .crange_value  (search_crange_value),
@@ -251,7 +255,6 @@ module shevrin_ctrl (
     .n_value       (preset_done ? target_n : (search_n_request ? search_n_value : cal_n)),
     .gain_load     (seq_gain_request || preset_done),
     .gain_value    (preset_done ? port_gain : 8'd64),
-    .gain_refresh  (jump),
     .sequence_moves,
     .cal_index,
     .band_write    (search_band_write || seq_table_write),
@@ -415,6 +418,18 @@ module shevrin_ctrl (
     .saturated_high (saturated_high)
   );
 
+  shevrin_loop_gain loop_gain_product (
+    .clk_inverted   (clk_inverted),
+    .reset_n        (reset_n),
+    .refresh        (write_gain_word),
+    .jump           (jump),
+    .gain           (gain),
+    .kp             (kp),
+    .saturation     (saturation),
+    .loop_gain      (loop_gain),
+    .kick_saturated (kick_saturated)
+  );
+
   shevrin_loop_filter filter (
     .clk_ref        (clk_ref),
     .reset_n        (reset_n),
@@ -428,9 +443,9 @@ module shevrin_ctrl (
     .linear_count   (linear_count),
     .saturated_low  (saturated_low),
     .saturated_high (saturated_high),
-    .saturation     (saturation),
+    .kshift         (kshift),
     .loop_gain      (loop_gain),
-    .gain_scaled    (gain_scaled),
+    .kick_saturated (kick_saturated),
     .integ          (integ),
     .fine           (fine),
     .fine_t         (fine_t),

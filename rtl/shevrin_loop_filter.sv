@@ -13,155 +13,111 @@ module shevrin_loop_filter (
   input  logic [3:0]         linear_count,
   input  logic               saturated_low,
   input  logic               saturated_high,
-  input  logic [5:0]         saturation,
+  input  logic [3:0]         kshift,
   input  logic [15:0]        loop_gain,
-  input  logic [30:0]        gain_scaled,
+  input  logic [19:0]        kick_saturated,
   output logic [18:0]        integ,
   output logic [8:0]         fine,
   output logic [6:0]         fine_t,
   output logic [5:0]         fine_b
 );
 
-  localparam logic signed [25:0] INTEG_TOP = 26'sd523264;
-  localparam logic [18:0]        INTEG_RESET = 19'd262144;
+  localparam logic [18:0] INTEG_TOP   = 19'd523264;
+  localparam logic [18:0] INTEG_RESET = 19'd262144;
 
-  localparam int WIDTH = 45;
-
-  logic [22:0]        saturated_term;
   logic               closed;
-  logic [18:0]        base;
-  logic signed [19:0] shift;
-  logic [WIDTH-1:0]   scaled;
-  logic [WIDTH-1:0]   terms [9];
-  logic [WIDTH-1:0]   sum_1, carry_1, sum_2, carry_2, sum_3, carry_3, sum_4, carry_4;
-  logic [WIDTH-1:0]   sum_5, carry_5, sum_6, carry_6, sum_7, carry_7;
-  logic [WIDTH-1:0]   total_sum, total_carry;
-  logic [WIDTH-1:0]   gain_closed;
-  logic [WIDTH-1:0]   kicks [8];
-  logic [WIDTH-1:0]   kick_sum_1, kick_carry_1, kick_sum_2, kick_carry_2, kick_sum_3, kick_carry_3;
-  logic [WIDTH-1:0]   kick_sum_4, kick_carry_4, kick_sum_5, kick_carry_5, kick_sum_6, kick_carry_6;
-  logic [WIDTH-1:0]   total_sum_1, total_carry_1;
-  logic [16:0]        low_sum;
-  logic               low_carry;
-  logic signed [28:0] integ_sum;
-  logic               integ_low;
-  logic               integ_high;
+  logic               negative;
+  logic [2:0]         digit;
+  logic [15:0]        gain_closed;
+  logic [19:0]        magnitude;
+  logic [19:0]        shifted;
+  logic [20:0]        increment;
+  logic               increment_carry;
+  logic [10:0]        moved;
+  logic [20:0]        base;
+  logic signed [21:0] integ_sum;
   logic [18:0]        integ_next;
-  logic signed [28:0] rounding;
-  logic signed [28:0] total_free;
-  logic signed [28:0] total_low;
-  logic signed [28:0] total_high;
-  logic [8:0]         fine_free;
-  logic [8:0]         fine_low;
-  logic [8:0]         fine_high;
+  logic [18:0]        level;
+  logic [10:0]        level_high;
+  logic [21:0]        level_word;
+  logic [19:0]        kick;
+  logic [21:0]        kick_word;
+  logic [21:0]        partial_sum;
+  logic [21:0]        partial_carry;
+  logic [21:0]        total;
+  logic               overflow;
   logic [8:0]         fine_next;
 
-  // Clamp a total to the fine word after rounding away its 2^-11 LSB
-  function automatic logic [8:0] fine_word(input logic signed [28:0] total);
-    logic signed [17:0] rounded;
-    rounded = 18'(total >>> 11);
-    if (rounded < 0)
-      return '0;
-    else if (rounded > 18'sd511)
-      return 9'd511;
-    else
-      return rounded[8:0];
-  endfunction
-
-  // Add three words in carry-save form
-  task automatic compress(input logic [WIDTH-1:0] a, input logic [WIDTH-1:0] b, input logic [WIDTH-1:0] c,
-                          output logic [WIDTH-1:0] sum, output logic [WIDTH-1:0] carry);
-    sum   = a ^ b ^ c;
-    carry = ((a & b) | (a & c) | (b & c)) << 1;
-  endtask
-
+  // Word widths, in 2^-11 LSB for the kick and 2^-10 LSB for the integrator:
+  //   magnitude  20 bits, since |code| g kp is at most 11 x 255 x 255 = 715,275
+  //   base       21 bits signed, the integrator's 19 bits shifted by a band step of up to 512 LSB
+  //   integ_sum  22 bits signed, the base plus an increment of at most 357,638 (kshift of 0)
+  //   total      22 bits signed, twice the clamped base with rounding and offset (-64,512 to
+  //              1,111,040) plus twice the increment and a kick of at most 2^20 - 1 of the
+  //              same sign, which can pass 2^21 only upwards
   always_comb begin
-    // The code is 2c - 13 inside the line, and its negation scales g x kp (2^-7 steps, 2^-11
-    // LSB). The integrator sees the count clamped to 1..11, the proportional path +-2S at the ends.
-    saturated_term = {saturation, 1'b0} * loop_gain;
     closed = run && !jump;
-    base   = jump ? jump_value : integ;
-    shift  = jump ? 20'sd0 : adjust;
 
-    // The increment is (13 - 2c) g kp + 2^k shifted down by k + 1. Scaling g kp up by 15 - k
-    // turns that into a fixed shift of 16, so the increment joins the integrator's sum in
-    // carry-save form, as 8, 4 and 1 times the scaled g kp less the count's partial products of
-    // 2 g kp. The rounding 2^15 and the partial products' +4 sit in the integrator's empty
-    // low bits.
-    scaled   = closed ? WIDTH'(gain_scaled) : '0;
-    terms[0] = WIDTH'({base, 16'b0}) | (closed ? WIDTH'(1 << 15) : WIDTH'(0));
-    terms[1] = (WIDTH'(shift) << 16) | WIDTH'(4);
-    terms[2] = scaled << 3;
-    terms[3] = scaled << 2;
-    terms[4] = scaled;
-    for (int k = 0; k < 4; k++)
-      terms[5 + k] = ~(linear_count[k] ? (scaled << (k + 1)) : WIDTH'(0));
+    // Split the code 2c - 13 into its sign and an odd magnitude 2 digit + 1
+    negative = closed && linear_count > 4'd6;
+    digit    = linear_count > 4'd6 ? 3'(linear_count - 4'd7) : 3'(4'd6 - linear_count);
 
-    // Reduce the nine terms to two, with the count's terms on the shortest branches
-    compress(terms[5], terms[6], terms[7], sum_1, carry_1);
-    compress(terms[8], terms[0], terms[1], sum_2, carry_2);
-    compress(terms[2], terms[3], terms[4], sum_3, carry_3);
-    compress(sum_1, carry_1, sum_2, sum_4, carry_4);
-    compress(carry_2, sum_3, carry_3, sum_5, carry_5);
-    compress(sum_4, carry_4, sum_5, sum_6, carry_6);
-    compress(sum_6, carry_6, carry_5, sum_7, carry_7);
+    // Form the shared product |code| g kp from three partial products, the digit being 0 to 5
+    gain_closed = closed ? loop_gain : '0;
+    magnitude   = 20'(gain_closed) + (digit[0] ? 20'(gain_closed) << 1 : 20'd0)
+                  + (digit[2] ? 20'(gain_closed) << 3 : (digit[1] ? 20'(gain_closed) << 2 : 20'd0));
 
-    // Take the integrator's sum above the 16 scaled bits, with their carry
-    low_sum   = {1'b0, sum_7[15:0]} + {1'b0, carry_7[15:0]};
-    low_carry = low_sum[16];
-    integ_sum = $signed(sum_7[44:16] + carry_7[44:16] + 29'(low_carry));
+    // Shift the product down by kshift + 1 for the integrator, rounding half away from zero. A
+    // negative increment is the shifted one's complement, which mirrors the positive one exactly.
+    shifted         = magnitude >> kshift;
+    increment       = negative ? ~21'(shifted >> 1) : 21'(shifted >> 1);
+    increment_carry = shifted[0] ^ negative;
 
-    // Clamp the integrator at the fine word's ends
-    integ_low  = integ_sum < 0;
-    integ_high = integ_sum > 29'(INTEG_TOP);
-    if (integ_low)
+    // Shift the integrator by a band step in whole LSB, or jump
+    moved = {2'b00, integ[18:10]} + {adjust[19], adjust[19:10]};
+    base  = jump ? {2'b00, jump_value} : {moved, integ[9:0]};
+
+    // Integrate and clamp at the fine word's ends
+    integ_sum = $signed({base[20], base} + {increment[20], increment} + 22'(increment_carry));
+    if (integ_sum < 0)
       integ_next = '0;
-    else if (integ_high)
-      integ_next = INTEG_TOP[18:0];
+    else if (integ_sum > $signed({3'b000, INTEG_TOP}))
+      integ_next = INTEG_TOP;
     else
       integ_next = integ_sum[18:0];
 
-    // Form the rounded and offset total for each clamp case in parallel, and pick one at the end
-    rounding = 29'sd1024 + (29'(offset) <<< 11);
-
-    // Form the kick and rounding in carry-save form beside the integrator's sum: 8, 4 and 1
-    // times g kp less the count's partial products of 2 g kp, or +-2S g kp at the ends
-    gain_closed = closed ? WIDTH'(loop_gain) : '0;
-    if (closed && saturated_low)
-      kicks[0] = WIDTH'(saturated_term);
-    else if (closed && saturated_high)
-      kicks[0] = ~WIDTH'(saturated_term);
+    // Clamp the base the same way for the fine word. The fine word takes the new integrator
+    // before its clamp, which gives the same word with the offset at 0, since the increment
+    // and the kick share their sign.
+    if (base[20])
+      level = '0;
+    else if (base > {2'b00, INTEG_TOP})
+      level = INTEG_TOP;
     else
-      kicks[0] = (saturated_low || saturated_high) ? '0 : gain_closed << 3;
-    kicks[1] = (saturated_low || saturated_high) ? '0 : gain_closed << 2;
-    kicks[2] = (saturated_low || saturated_high) ? '0 : gain_closed;
-    for (int k = 0; k < 4; k++)
-      kicks[3 + k] = ~((linear_count[k] && !saturated_low && !saturated_high) ? (gain_closed << (k + 1))
-                                                                           : WIDTH'(0));
-    kicks[7] = WIDTH'(rounding) + WIDTH'(4) + WIDTH'(closed && saturated_high);
+      level = base[18:0];
 
-    // Reduce the kick to two terms, then add the integrator's sum twice
-    compress(kicks[3], kicks[4], kicks[5], kick_sum_1, kick_carry_1);
-    compress(kicks[6], kicks[0], kicks[1], kick_sum_2, kick_carry_2);
-    compress(kicks[2], kicks[7], kick_sum_1, kick_sum_3, kick_carry_3);
-    compress(kick_carry_1, kick_sum_2, kick_carry_2, kick_sum_4, kick_carry_4);
-    compress(kick_sum_3, kick_carry_3, kick_sum_4, kick_sum_5, kick_carry_5);
-    compress(kick_sum_5, kick_carry_5, kick_carry_4, kick_sum_6, kick_carry_6);
-    compress(WIDTH'({sum_7[43:16], 1'b0}), WIDTH'({carry_7[43:16], 1'b0}), kick_sum_6,
-             total_sum_1, total_carry_1);
-    compress(total_sum_1, total_carry_1, kick_carry_6, total_sum, total_carry);
-    total_free = $signed(total_sum[28:0] + total_carry[28:0] + 29'({low_carry, 1'b0}));
-    total_low  = $signed(kick_sum_6[28:0] + kick_carry_6[28:0]);
-    total_high = $signed({9'b0, INTEG_TOP[18:0], 1'b0}) + total_low;
-    fine_free  = fine_word(total_free);
-    fine_low   = fine_word(total_low);
-    fine_high  = fine_word(total_high);
-    if (integ_low)
-      fine_next = fine_low;
-    else if (integ_high)
-      fine_next = fine_high;
+    // Double the level and add the rounding 2^10 and the offset in whole LSB. Bit 0 carries
+    // the kick's negation and the carry word's bit 0 the increment's.
+    level_high = {2'b00, level[18:10]} + 11'($signed(offset)) + 11'(level[9]);
+    level_word = {level_high, ~level[9], level[8:0], negative};
+
+    // Take the saturated kick at the line's ends, and the product inside it
+    kick      = (closed && (saturated_low || saturated_high)) ? kick_saturated : magnitude;
+    kick_word = negative ? ~{2'b00, kick} : {2'b00, kick};
+
+    // Add twice the new integrator and the kick in carry-save form, then clamp to 0 to 511
+    partial_sum   = level_word ^ {increment, increment_carry} ^ kick_word;
+    partial_carry = {(level_word[20:0] & {increment[19:0], increment_carry})
+                     | (level_word[20:0] & kick_word[20:0])
+                     | ({increment[19:0], increment_carry} & kick_word[20:0]), increment_carry};
+    total         = partial_sum + partial_carry;
+    overflow = !level_high[10] && !negative && total[21];
+    if (overflow || (!total[21] && total[20]))
+      fine_next = 9'd511;
+    else if (total[21])
+      fine_next = '0;
     else
-      fine_next = fine_free;
+      fine_next = total[19:11];
   end
 
   // Update on the falling edge, one cycle after the capture
@@ -173,7 +129,7 @@ module shevrin_loop_filter (
       fine_b <= '0;
     end else begin
       if (load)
-        integ <= (load_value > INTEG_TOP[18:0]) ? INTEG_TOP[18:0] : load_value;
+        integ <= (load_value > INTEG_TOP) ? INTEG_TOP : load_value;
       else
         integ <= integ_next;
       fine   <= fine_next;

@@ -17,8 +17,7 @@ module shevrin_registers (
   output logic [4:0]         band,
   output logic [7:0]         gain,
   output logic [7:0]         kp,
-  output logic [15:0]        loop_gain,
-  output logic [30:0]        gain_scaled,
+  output logic [3:0]         kshift,
   output logic [5:0]         saturation,
   output logic [14:0]        settle_wait,
 
@@ -31,7 +30,6 @@ module shevrin_registers (
   input  logic [3:0]         n_value,
   input  logic               gain_load,
   input  logic [7:0]         gain_value,
-  input  logic               gain_refresh,
   input  logic               sequence_moves,
 
   // Table writes at the N under calibration
@@ -117,17 +115,8 @@ module shevrin_registers (
   logic [8:0]         table_far_up [6];
   logic signed [23:0] table_offset [6];
 
-  logic [3:0]         kshift;
   logic               fields_clk;
   logic               moved_clk;
-  logic               product_clk;
-  logic               write_kp;
-  logic               write_preset;
-  logic [15:0]        product_held;
-  logic [15:0]        product_written;
-  logic [15:0]        product_preset;
-  logic [15:0]        product_next;
-  logic [3:0]         shift_next;
   logic [2:0]         select_index;
   logic               step_view;
   logic [3:0]         written_n;
@@ -228,35 +217,6 @@ module shevrin_registers (
         n_sel <= n_value;
       if (gain_load)
         gain <= gain_value;
-    end
-  end
-
-  // Keep g x kp as a register, so that the filter never waits for the multiplier. It is
-  // formed from the words that g and kp take on the same edge. A g loaded by the sequence
-  // is always followed by an update that jumps the integrator and skips both products, so
-  // the product catches up on that update, whose gate the jump opens. The product scaled up
-  // by 15 - kshift for the integrator is kept beside it on the same edges.
-  assign write_kp        = reg_we && reg_addr == ADDR_KP;
-  assign write_preset    = reg_we && reg_addr == ADDR_PRESET && !auto_mode;
-  assign product_held    = gain * kp;
-  assign product_written = gain * reg_wdata[7:0];
-  assign product_preset  = port_gain * kp;
-  assign product_next    = write_preset ? product_preset : (write_kp ? product_written : product_held);
-  assign shift_next      = 4'd15 - (write_kp ? reg_wdata[11:8] : kshift);
-
-  shevrin_clock_gate product_gate (
-    .clk       (clk_inverted),
-    .enable    (reg_we || gain_refresh),
-    .gated_clk (product_clk)
-  );
-
-  always_ff @(posedge product_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      loop_gain   <= 16'd1472;
-      gain_scaled <= 31'(16'd1472) << 8;
-    end else begin
-      loop_gain   <= product_next;
-      gain_scaled <= 31'(product_next) << shift_next;
     end
   end
 

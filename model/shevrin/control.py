@@ -2,9 +2,11 @@
 
 from dataclasses import dataclass
 
-INVERTED_TAPS = 0x555
-INTEG_TOP = 523264
-INTEG_RESET = 262144
+from .logic import loop_filter, loop_gain, tdc_decode
+from .logic.loop_filter import INTEG_RESET, INTEG_TOP, LoopFilter, filter_next, thermometer  # noqa: F401
+from .logic.loop_gain import KICK_MAX  # noqa: F401
+from .logic.tdc_decode import INVERTED_TAPS, decode  # noqa: F401
+
 INTEG_CENTRE = 262144
 SATURATION_MAX = 56
 
@@ -70,58 +72,6 @@ class Outputs:
     fine: int
     integ: int
     code: int
-
-
-def decode(tdc_q, saturation):
-    """The code and the integrator's linear code, in half steps, of one TDC word."""
-    count = bin((tdc_q ^ INVERTED_TAPS) & 0xFFF).count("1")
-    if count == 0:
-        return -2 * saturation, -11
-    if count == 12:
-        return 2 * saturation, 9
-    code = 2 * count - 13
-    return code, code
-
-
-def thermometer(fine):
-    """fine_t of a fine word: one bit for each whole 64 below it."""
-    return (1 << (fine >> 6)) - 1
-
-
-def filter_next(integ, code, linear_code, gain, kp, kshift, run, offset, jump, adjust):
-    """Integrator and fine word of one filter update; jump is None or the integrator to set."""
-    proportional = -(code * gain * kp)
-    integral = -(linear_code * gain * kp)
-    increment = (integral + (1 << kshift)) >> (kshift + 1)
-    if jump is not None:
-        integ_sum = jump
-    elif run:
-        integ_sum = integ + increment + adjust
-    else:
-        integ_sum = integ + adjust
-    integ = min(max(integ_sum, 0), INTEG_TOP)
-    total = 2 * integ + (proportional if run and jump is None else 0)
-    fine = ((total + 1024) >> 11) + offset
-    return integ, min(max(fine, 0), 511)
-
-
-class LoopFilter:
-    """The proportional-integral filter, one update a falling edge."""
-
-    def __init__(self):
-        self.integ = INTEG_RESET
-        self.fine = 256
-
-    def next(self, code, linear_code, gain, kp, kshift, run=True, offset=0, jump=None, adjust=0):
-        """Integrator and fine word after one update, without storing them."""
-        return filter_next(self.integ, code, linear_code, gain, kp, kshift, run, offset, jump, adjust)
-
-    def update(self, code, linear_code, gain, kp, kshift, run=True, offset=0, jump=None, adjust=0,
-               load=None):
-        """Apply one update; load replaces the integrator after the fine word is formed."""
-        integ, self.fine = self.next(code, linear_code, gain, kp, kshift, run, offset, jump, adjust)
-        self.integ = integ if load is None else min(load, INTEG_TOP)
-        return self.integ, self.fine
 
 
 def clamp_n(value):
@@ -218,6 +168,7 @@ class Controller:
         r.edges = 0
         r.quotient = 0
         r.capture = INVERTED_TAPS
+        loop_gain.reset(r)
         r.last_code = 0
         r.integ = INTEG_RESET
         r.fine = 256
@@ -315,10 +266,7 @@ class Controller:
         edges = self._divided_count(o, n, div_rises)
 
         # Decode the captured TDC word
-        count_ones = bin((o.capture ^ INVERTED_TAPS) & 0xFFF).count("1")
-        code, linear_code = decode(o.capture, o.saturation)
-        saturated_low = count_ones == 0
-        saturated_high = count_ones == 12
+        code, linear_code, saturated_low, saturated_high = tdc_decode.captured(o)
         saturated = saturated_low or saturated_high
         in_window = code == 1 or code == -1
 
@@ -382,15 +330,15 @@ class Controller:
 
         self._reference_count(o, n, n.window_sync1, edges)
 
-        # Filter
+        # Filter and loop gain
         run = o.seq_run if o.auto else (o.control >> 4) & 1
-        n.integ, n.fine = filter_next(o.integ, code, linear_code, o.gain, o.kp, o.kshift, run,
-                                      o.offset, o.jump_value if o.jump else None, o.adjust)
+        loop_filter.update(o, n, linear_code, saturated, run)
         if not o.auto and write_preset:
             n.integ = min(o.table_integ[live], INTEG_TOP)
+        loop_gain.update(o, n, we and address in (ADDR_KP, ADDR_SAT, ADDR_PRESET))
 
         # Capture, read back and the divider release
-        n.capture = tdc_q & 0xFFF
+        tdc_decode.capture(n, tdc_q)
         n.last_code = code
         n.rdata = self._read(o, address)
         n.div_rst_n = n.seq_div_run if n.auto else (n.control >> 3) & 1
