@@ -124,6 +124,18 @@ module filter_tb;
     check({name, ": integrator"}, word, expected_integ);
   endtask
 
+  // Give g kp and the saturated kick the three edges they take after a preset
+  task automatic run_settled_case(input string name, input int integ, input int gain, input int count,
+                                  input int expected_integ, input int expected_fine);
+    int word;
+    preset(integ, gain);
+    repeat (3) @(negedge clk_ref);
+    update(count);
+    check({name, ": fine word"}, fine_pins(), expected_fine);
+    read_integ(word);
+    check({name, ": integrator"}, word, expected_integ);
+  endtask
+
   // Start one operation of the unit and return its quotient as the calibration clamps it, and
   // the falling edge after the start that first sees it done
   task automatic divide(input int operation, input longint numerator, input longint denominator,
@@ -219,6 +231,27 @@ module filter_tb;
     write(4'hA, 32);
     write(4'h9, 16'h0417);
     run_case("kshift of 4", 262144, 64, 3, 262466, 261);
+
+    // Check kshift at both ends
+    write(4'h9, 16'h0017);
+    run_case("kshift of 0", 262144, 64, 3, 267296, 266);
+    write(4'h9, 16'h0F17);
+    run_settled_case("kshift of 15, count 0", 262144, 255, 0, 262145, 439);
+    run_settled_case("kshift of 15, count 12", 262144, 255, 12, 262143, 73);
+    write(4'h9, 16'h0717);
+
+    // Check that the first update after a new g still kicks a saturated code with the old g kp
+    run_settled_case("g of one", 262144, 64, 9, 262115, 252);
+    run_case("old saturated kick", 262144, 128, 0, 262271, 302);
+
+    // Check the largest kick the port accepts, S = 56, g = 255 and kp = 255, at both ends
+    write(4'hA, 63);
+    read(4'hA, value);
+    check("saturation 63 clamps at 56", value, 56);
+    write(4'h9, 16'h07FF);
+    run_settled_case("largest kick at the top", 523264, 255, 0, 523264, 511);
+    run_settled_case("largest kick at zero", 0, 255, 12, 0, 0);
+    write(4'hA, 32);
     write(4'h9, 16'h0717);
 
     // Check that an open loop holds the rounded preset

@@ -129,6 +129,63 @@ def test_filter_commands():
     assert loop.next(-1, -1, 64, 23, 7, run=True, adjust=10 * 1024) == (272390, 267)
 
 
+def test_filter_clamps_the_largest_kick():
+    # S = 56, g = 255 and kp = 255 at the integrator's ends, where a 22-bit sum would wrap
+    loop = control.LoopFilter()
+    loop.integ = control.INTEG_TOP
+    assert loop.update(-112, -11, 255, 255, 7) == (control.INTEG_TOP, 511)
+    loop.integ = 0
+    assert loop.update(112, 9, 255, 255, 7) == (0, 0)
+    loop.integ = 262144
+    assert loop.update(-112, -11, 255, 255, 7) == (264938, 511)
+    assert control.KICK_MAX == (1 << 20) - 1
+
+
+def test_filter_kshift_at_both_ends():
+    loop = control.LoopFilter()
+    assert loop.next(-7, -7, 64, 23, 0) == (267296, 266)
+    assert loop.next(-64, -11, 255, 23, 15) == (262145, 439)
+    assert loop.next(64, 9, 255, 23, 15) == (262143, 73)
+
+
+def test_filter_rounds_half_away_from_zero():
+    # g kp = 1472 = 23 x 2^6, so a code of one half step gives an increment of exactly 11.5 at kshift 6
+    loop = control.LoopFilter()
+    assert loop.next(-1, -1, 64, 23, 6) == (262156, 257)
+    assert loop.next(1, 1, 64, 23, 6) == (262132, 255)
+
+
+def test_filter_rejects_a_garbled_update():
+    loop = control.LoopFilter()
+    for code, linear_code, kshift in ((0, 0, 7), (-13, -13, 7), (5, 5, 16), (5, 5, -1)):
+        with pytest.raises(ValueError):
+            loop.next(code, linear_code, 64, 23, kshift)
+
+
+def test_loop_gain_follows_a_write():
+    controller = control.Controller()
+    idle = control.INVERTED_TAPS
+    controller.step(idle, 0, (control.ADDR_KP, 0x0732))
+    assert (controller.r.kp, controller.r.loop_gain) == (50, 1472)
+
+    # Form g kp on the next edge, and the saturated kick 2S g kp over the two after it
+    controller.step(idle, 0)
+    assert (controller.r.loop_gain, controller.r.kick_saturated) == (3200, 94208)
+    controller.step(idle, 0)
+    assert controller.r.kick_saturated == 94208
+    controller.step(idle, 0)
+    assert controller.r.kick_saturated == 2 * 32 * 3200
+
+    # Saturate 2S g kp at the fine word's whole span, after a preset of g = 255 at N = 10
+    for write in ((control.ADDR_SAT, 63), (control.ADDR_KP, 0x07FF), (control.ADDR_TSEL, 10),
+                  (control.ADDR_TGAIN, 255), (control.ADDR_PRESET, 0)):
+        controller.step(idle, 0, write)
+    assert (controller.r.gain, controller.r.saturation, controller.r.loop_gain) == (255, 56, 64 * 255)
+    for _ in range(3):
+        controller.step(idle, 0)
+    assert (controller.r.loop_gain, controller.r.kick_saturated) == (65025, control.KICK_MAX)
+
+
 @pytest.mark.parametrize("band, expected", [
     (12, (150, 180)), (11, (140, 150)), (13, (180, 190)), (10, (140, 140)), (9, (140, 140)),
     (14, (190, 190)), (20, (190, 190))])

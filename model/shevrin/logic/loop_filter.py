@@ -8,6 +8,9 @@ INTEG_RESET = 262144
 # Signed sums of the integrator and of the fine word, as in the RTL
 SUM_BITS = 22
 
+# Codes of counts 1 to 11, in half steps
+LINEAR_CODES = frozenset(range(-11, 12, 2))
+
 
 def thermometer(fine):
     """fine_t of a fine word: one bit for each whole 64 below it."""
@@ -32,6 +35,8 @@ def filter_next(integ, linear_code, saturated, loop_gain, kick_saturated, kshift
     integrator takes the same product shifted down by kshift + 1, rounded half away from zero,
     and the fine word adds the kick to the new integrator before its clamp."""
     closed = run and jump is None
+    if (closed and linear_code not in LINEAR_CODES) or not 0 <= kshift <= 15:
+        raise ValueError(f"no filter update for linear code {linear_code!r} and kshift {kshift!r}")
     magnitude = abs(linear_code) * loop_gain if closed else 0
     negative = closed and linear_code > 0
 
