@@ -177,9 +177,9 @@ module shevrin_ctrl (
   logic               count_long;
 
   // Data path
-  logic [3:0]         linear_count;
+  logic [2:0]         digit;
+  logic               positive;
   logic signed [7:0]  code;
-  logic signed [7:0]  linear_code;
   logic signed [7:0]  last_code;
   logic               saturated_low;
   logic               saturated_high;
@@ -411,9 +411,9 @@ module shevrin_ctrl (
     .reset_n        (reset_n),
     .tdc_q          (tdc_q),
     .saturation     (saturation),
-    .linear_count   (linear_count),
+    .digit          (digit),
+    .positive       (positive),
     .code           (code),
-    .linear_code    (linear_code),
     .saturated_low  (saturated_low),
     .saturated_high (saturated_high)
   );
@@ -440,7 +440,8 @@ module shevrin_ctrl (
     .jump_value     (jump_value),
     .adjust         (adjust),
     .offset         (offset),
-    .linear_count   (linear_count),
+    .digit          (digit),
+    .positive       (positive),
     .saturated_low  (saturated_low),
     .saturated_high (saturated_high),
     .kshift         (kshift),

@@ -10,7 +10,8 @@ module shevrin_loop_filter (
   input  logic [18:0]        jump_value,
   input  logic signed [19:0] adjust,
   input  logic signed [5:0]  offset,
-  input  logic [3:0]         linear_count,
+  input  logic [2:0]         digit,
+  input  logic               positive,
   input  logic               saturated_low,
   input  logic               saturated_high,
   input  logic [3:0]         kshift,
@@ -27,8 +28,6 @@ module shevrin_loop_filter (
 
   logic               closed;
   logic               negative;
-  logic [2:0]         digit;
-  logic [15:0]        gain_closed;
   logic [19:0]        magnitude;
   logic [19:0]        shifted;
   logic [20:0]        increment;
@@ -58,20 +57,20 @@ module shevrin_loop_filter (
   always_comb begin
     closed = run && !jump;
 
-    // Split the code 2c - 13 into its sign and an odd magnitude 2 digit + 1
-    negative = closed && linear_count > 4'd6;
-    digit    = linear_count > 4'd6 ? 3'(linear_count - 4'd7) : 3'(4'd6 - linear_count);
+    negative = closed && positive;
 
-    // Form the shared product |code| g kp from three partial products, the digit being 0 to 5
-    gain_closed = closed ? loop_gain : '0;
-    magnitude   = 20'(gain_closed) + (digit[0] ? 20'(gain_closed) << 1 : 20'd0)
-                  + (digit[2] ? 20'(gain_closed) << 3 : (digit[1] ? 20'(gain_closed) << 2 : 20'd0));
+    // Form the shared product |code| g kp = (2 digit + 1) g kp from three partial products, the
+    // digit being 0 to 5
+    magnitude = 20'(loop_gain) + (digit[0] ? 20'(loop_gain) << 1 : 20'd0)
+                + (digit[2] ? 20'(loop_gain) << 3 : (digit[1] ? 20'(loop_gain) << 2 : 20'd0));
 
     // Shift the product down by kshift + 1 for the integrator, rounding half away from zero. A
     // negative increment is the shifted one's complement, which mirrors the positive one exactly.
+    // The open loop zeroes the product's uses rather than its inputs, to keep run and jump off
+    // the product's path.
     shifted         = magnitude >> kshift;
-    increment       = negative ? ~21'(shifted >> 1) : 21'(shifted >> 1);
-    increment_carry = shifted[0] ^ negative;
+    increment       = !closed ? '0 : (negative ? ~21'(shifted >> 1) : 21'(shifted >> 1));
+    increment_carry = closed && (shifted[0] ^ negative);
 
     // Shift the integrator by a band step in whole LSB, or jump
     moved = {2'b00, integ[18:10]} + {adjust[19], adjust[19:10]};
@@ -102,7 +101,7 @@ module shevrin_loop_filter (
     level_word = {level_high, ~level[9], level[8:0], negative};
 
     // Take the saturated kick at the line's ends, and the product inside it
-    kick      = (closed && (saturated_low || saturated_high)) ? kick_saturated : magnitude;
+    kick      = !closed ? '0 : ((saturated_low || saturated_high) ? kick_saturated : magnitude);
     kick_word = negative ? ~{2'b00, kick} : {2'b00, kick};
 
     // Add twice the new integrator and the kick in carry-save form, then clamp to 0 to 511
