@@ -160,6 +160,8 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The logic's power read with its gates open.** OpenSTA gave 6.74 mW in lock at typical with the logic bench's trace of the RTL, of which 4.60 mW clock, because it takes every clock pin's activity from the clock, through the closed gates and whatever the trace or `set_power_activity` says behind them. A trace of the placed netlist in lock is the next attempt.
 
+**The filter, decode and loop gain take 1,603 cells against 1,000 (attempt 1).** With one product shared by the kick and the integrator, sums of at most 22 bits and g·kp formed by one 8 × 8 multiplier after a write, they map to 1,022, 98 and 483 cells (Yosys with the typical Liberty, hierarchy kept), where the carry-save filter, the decode and the three products of g·kp took 4,228. The 8 × 8 multiplier alone is about 310 cells, the filter's product about 225, its shift by kshift about 110 and the saturated kick's two passes through the multiplier about 155. The fine word must take this update's increment to match manual mode's reference vectors, and the carry-save row that adds it costs about 100 cells. Zeroing the product's uses rather than its inputs, which keeps run and jump off the path to the integrator, cost another 50. A probe of the filter alone before placement, at the slow Liberty corner with the 5% derate, ideal clocks and no repair, gave -0.5 to -1.0 ns into the integrator, so the flow's repair has to close that path. No form found so far brings the three under 1,000 cells while g·kp is formed on the cycle after a write.
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.
