@@ -222,7 +222,7 @@ module shevrin_ctrl (
   assign write_ndiv   = reg_we && reg_addr == ADDR_NDIV;
   assign write_preset = reg_we && reg_addr == ADDR_PRESET;
   assign hop          = write_ndiv || write_preset;
-  assign write_gain_word = reg_we && (reg_addr == ADDR_KP || reg_addr == ADDR_SAT || reg_addr == ADDR_PRESET);
+  assign write_gain_word = reg_we && (reg_addr == ADDR_KP || reg_addr == ADDR_SAT || write_preset);
   assign live_index   = 3'(n_sel - 4'd5);
   assign target_index = 3'(target_n - 4'd5);
   assign cal_index    = 3'(cal_n - 4'd5);

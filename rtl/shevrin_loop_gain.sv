@@ -30,12 +30,18 @@ module shevrin_loop_gain (
   logic [12:0] kick_high;
   logic [12:0] kick_upper;
 
+  // Word widths:
+  //   loop_gain       16 bits, g x kp being at most 255 x 255 = 65,025
+  //   kick_high       13 bits, 2S times the high byte (at most 112 x 254) with bit 12 set once
+  //                   the kick passes 2^20
+  //   kick_saturated  20 bits, the kick of a saturated code in 2^-11 LSB up to KICK_MAX
+
   // Start on the cycle after a port write of g, kp or S, or on a jump. A g loaded by the sequence
   // always comes with a jump, which skips both products, and the loop stays open for two more
   // updates after it, so the kick is ready when the loop closes.
   assign start = requested || jump;
 
-  // Share one 8 x 8 multiplier: g x kp first, then 2S times each byte of g x kp
+  // Share one 8 x 8 multiplier between g x kp and 2S times each byte of it
   assign factor_a = start ? gain : {1'b0, saturation, 1'b0};
   assign factor_b = start ? kp : (high_due ? loop_gain[15:8] : loop_gain[7:0]);
   assign product  = factor_a * factor_b;
@@ -80,7 +86,7 @@ module shevrin_loop_gain (
     .gated_clk (high_clk)
   );
 
-  // Keep 2S times the high byte, with bit 12 flagging a kick past 2^20
+  // Keep 2S times the high byte
   always_ff @(posedge high_clk or negedge reset_n) begin
     if (!reset_n)
       kick_high <= '0;

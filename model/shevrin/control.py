@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from .logic import loop_filter, loop_gain, tdc_decode
-from .logic.loop_filter import INTEG_RESET, INTEG_TOP, LoopFilter, filter_next, thermometer  # noqa: F401
-from .logic.loop_gain import KICK_MAX  # noqa: F401
-from .logic.tdc_decode import INVERTED_TAPS, decode  # noqa: F401
+from .logic.loop_filter import INTEG_RESET, INTEG_TOP, LoopFilter, filter_next, thermometer
+from .logic.loop_gain import KICK_MAX
+from .logic.tdc_decode import INVERTED_TAPS, decode
 
 INTEG_CENTRE = 262144
 SATURATION_MAX = 56
