@@ -168,12 +168,12 @@ The TDC outputs are captured on the falling edge half a cycle after the rising e
 
 On the next falling edge the filter computes, in this order:
 
-1. p = -code · g · kp, in units of 2^-11 fine LSB. On a saturated code p takes the largest unsaturated code instead (-11 or +9 half steps).
+1. p = -code · g · kp, in units of 2^-11 fine LSB, where a saturated code counts as the largest unsaturated code (-11 or +9 half steps).
 2. The integrator adds p / 2^(kshift+1), rounded half away from zero to its 2^-10 LSB, then clamps to 0 and 511.0.
 3. The kick is p, or the saturated kick ±2S · g · kp on a saturated code.
 4. The fine word is the new integrator plus the kick, rounded half up to a whole LSB and clamped to 0 to 511.
 
-One product serves the kick and the integrator, and every sum has at most 22 bits. The fine word takes the integrator's sum ahead of the integrator's own clamp, which gives the same word whenever the offset is 0, because the increment and the kick have the same sign. A sum past 2^21 can only be a large positive one, so the fine word clamps at 511 there.
+One product serves the kick and the integrator, and every sum has at most 22 bits. The fine word takes the integrator's sum ahead of the clamp that follows the increment, which gives the same word whenever the offset is 0, because the increment and the kick have the same sign. A sum past 2^21 can only be a large positive one, so the fine word clamps at 511 there.
 
 g · kp and the saturated kick are registers, formed by one 8 × 8 multiplier after every write of KP, SAT or PRESET and on every jump of the integrator. g · kp is formed on the next edge and the saturated kick over the two edges after that. Note that the first update after a write of KP or a manual PRESET therefore still uses the previous g · kp, and that a saturated code takes the previous kick for three updates. A g that the sequence loads always comes with a jump and two more updates with the loop open, so the loop closes on the new words.
 
