@@ -129,9 +129,8 @@ module shevrin_ctrl (
   logic               gain_done;
   logic [7:0]         gain_entry;
   logic               gain_divide;
-  logic               divide_gain;
-  logic [21:0]        rate_sum;
-  logic [31:0]        gain_denominator;
+  logic [19:0]        gain_numerator;
+  logic [17:0]        gain_denominator;
   logic signed [5:0]  offset;
   logic [4:0]         gain_state;
 
@@ -183,7 +182,7 @@ module shevrin_ctrl (
   logic [8:0]         fine;
   logic               count_done;
   logic [12:0]        count;
-  logic [31:0]        quotient;
+  logic [19:0]        quotient;
   logic               divide_done;
   logic               run;
   logic               preset_load;
@@ -292,7 +291,8 @@ module shevrin_ctrl (
 
   shevrin_band_search band_search (
     .clk_inverted, .reset_n, .active, .range_start, .search_start, .steps_start,
-    .retry_load, .retry_band, .cal_n, .rerun, .band, .count_done, .count, .quotient, .divide_done,
+    .retry_load, .retry_band, .cal_n, .rerun, .band, .count_done, .count,
+    .quotient (32'(quotient)), .divide_done,
     .port_band, .port_down, .port_up,
     .range_done, .search_done, .steps_done,
     .div_run              (search_div_run),
@@ -320,9 +320,8 @@ module shevrin_ctrl (
     .quotient, .divide_done, .kp,
     .gain_fail, .gain_done, .gain_entry,
     .divide_request (gain_divide),
-    .divide_gain,
+    .numerator      (gain_numerator),
     .denominator    (gain_denominator),
-    .rate_sum,
     .offset,
     .state          (gain_state)
   );
@@ -452,11 +451,8 @@ module shevrin_ctrl (
     .clk_inverted (clk_inverted),
     .reset_n      (reset_n),
     .start        (search_divide || gain_divide),
-    .operation    (search_divide ? 2'd1 : (divide_gain ? 2'd2 : 2'd0)),
-    .numerator    (search_numerator),
-    .denominator  (search_divide ? search_denominator : gain_denominator),
-    .rate_sum     (rate_sum),
-    .kp           (kp),
+    .numerator    (search_divide ? 20'(search_numerator) : gain_numerator),
+    .denominator  (search_divide ? 18'(search_denominator) : gain_denominator),
     .quotient     (quotient),
     .done         (divide_done)
   );

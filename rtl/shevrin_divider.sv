@@ -1,48 +1,41 @@
-// Shared divider and multiplier
+// Shared divider
 
 module shevrin_divider (
   input  logic        clk_inverted,
   input  logic        reset_n,
   input  logic        start,
-  input  logic [1:0]  operation,
-  input  logic [31:0] numerator,
-  input  logic [31:0] denominator,
-  input  logic [21:0] rate_sum,
-  input  logic [7:0]  kp,
-  output logic [31:0] quotient,
+  input  logic [19:0] numerator,
+  input  logic [17:0] denominator,
+  output logic [19:0] quotient,
   output logic        done
 );
 
-  // A rate is 2^18 / T, a band step the numerator (1022 d + s) over 2 s clamped at 511, and g
-  // the quotient (GAIN_NUMERATOR + P) / 2 P clamped at 255, with P = rate sum x kp
-  localparam logic [1:0] RATE = 2'd0;
-  localparam logic [1:0] STEP = 2'd1;
-  localparam logic [1:0] GAIN = 2'd2;
-
-  // Twice the g word's numerator for a design a kp of 0.09, with the sum of sixteen 2^18 / T
-  // rates, K = 16 LSB and eleven TDC steps between the saturated ends
-  localparam logic [31:0] GAIN_NUMERATOR = 32'd1124500528;
+  // Every division takes 20 quotient bits, the first 20 of its 34 cycles
+  localparam logic [5:0] CYCLES    = 6'd34;
+  localparam logic [5:0] LAST_STEP = 6'd15;
 
   logic        gated_clk;
+  logic        data_clk;
+  logic        divisor_clk;
   logic [5:0]  steps;
-  logic [4:0]  bits;
-  logic        multiplying;
-  logic        loading;
-  logic [7:0]  multiplier;
-  logic [31:0] remainder;
-  logic [31:0] divisor;
-  logic [32:0] shifted;
-  logic [32:0] addend;
-  logic [33:0] total;
-  logic        bit_set;
-  logic [31:0] sum;
+  logic        dividing;
 
-  // Share one adder between the division's trial subtraction and the multiplication's add
-  assign shifted = {remainder, multiplying ? 1'b0 : quotient[31]};
-  assign addend  = multiplying ? (multiplier[7] ? {1'b0, divisor} : 33'd0) : ~{1'b0, divisor};
-  assign total   = {1'b0, shifted} + {1'b0, addend} + 34'(!multiplying);
-  assign bit_set = total[33];
-  assign sum     = GAIN_NUMERATOR + remainder;
+  // The widest divisor is the gain normalisation's rate sum / 16, below 2^18. A band step's
+  // 2 s takes 14 bits and a ramp's T 10. The remainder carries a sign, since the division
+  // does not restore. A zero divisor gives no defined quotient, so every caller checks its own.
+  logic [17:0] divisor;
+  logic [18:0] remainder;
+  logic        negative;
+  logic [19:0] shifted;
+  logic [19:0] total;
+
+  // Add the divisor back after a negative remainder and subtract it otherwise, so every step
+  // takes one add without a restoring multiplexer. The quotient bits are those of a
+  // restoring division, and only the remainder, which is never read, would need a correction.
+  assign negative = remainder[18];
+  assign shifted  = {remainder, quotient[19]};
+  assign total    = shifted + {{2{!negative}}, divisor ^ {18{!negative}}} + 20'(!negative);
+  assign dividing = steps >= LAST_STEP;
 
   // Flag the quotient 34 cycles after the start. The calibration's cycle counts are built on
   // that wait, so the cycles after the last step stay idle.
@@ -54,71 +47,47 @@ module shevrin_divider (
     .gated_clk (gated_clk)
   );
 
-  // Start each division at the first quotient bit that its clamp reads. The steps skipped
-  // before it subtract nothing, so the remainder there is the numerator's top bits. A rate
-  // takes 19 bits from 2^18, a band step 10 and g 9, the top one flagging a clamped quotient.
+  // Clock the remainder and quotient only while they move, and the divisor only at a start,
+  // so that they hold without a feedback path
+  shevrin_clock_gate data_gate (
+    .clk       (clk_inverted),
+    .enable    (start || dividing),
+    .gated_clk (data_clk)
+  );
+
+  shevrin_clock_gate divisor_gate (
+    .clk       (clk_inverted),
+    .enable    (start),
+    .gated_clk (divisor_clk)
+  );
+
   always_ff @(posedge gated_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      steps       <= '0;
-      bits        <= '0;
-      multiplying <= 1'b0;
-      loading     <= 1'b0;
-      multiplier  <= '0;
-      remainder   <= '0;
-      divisor     <= '0;
-      quotient    <= '0;
-    end else if (start) begin
-      steps <= 6'd34;
-      case (operation)
-        RATE: begin
-          bits      <= 5'd19;
-          remainder <= '0;
-          quotient  <= 32'h8000_0000;
-          divisor   <= denominator;
-        end
-        STEP: begin
-          bits      <= 5'd10;
-          remainder <= numerator >> 10;
-          quotient  <= numerator << 22;
-          divisor   <= denominator;
-        end
-        default: begin
-          // Form P by shift and add over the bits of kp
-          bits        <= 5'd8;
-          multiplying <= 1'b1;
-          multiplier  <= kp;
-          remainder   <= '0;
-          divisor     <= 32'(rate_sum);
-        end
-      endcase
-    end else if (steps != 6'd0) begin
+    if (!reset_n)
+      steps <= '0;
+    else if (start)
+      steps <= CYCLES;
+    else
       steps <= steps - 6'd1;
-      if (multiplying) begin
-        remainder  <= total[31:0];
-        multiplier <= multiplier << 1;
-        bits       <= bits - 5'd1;
-        if (bits == 5'd1) begin
-          multiplying <= 1'b0;
-          loading     <= 1'b1;
-        end
-      end else if (loading) begin
-        // Divide GAIN_NUMERATOR + P by 2 P
-        loading   <= 1'b0;
-        bits      <= 5'd9;
-        remainder <= sum >> 9;
-        quotient  <= sum << 23;
-        divisor   <= remainder << 1;
-      end else if (bits != 5'd0) begin
-        bits <= bits - 5'd1;
-        if (bit_set) begin
-          remainder <= total[31:0];
-          quotient  <= {quotient[30:0], 1'b1};
-        end else begin
-          remainder <= shifted[31:0];
-          quotient  <= {quotient[30:0], 1'b0};
-        end
-      end
+  end
+
+  always_ff @(posedge data_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      remainder <= '0;
+      quotient  <= '0;
+    end else if (start) begin
+      remainder <= '0;
+      quotient  <= numerator;
+    end else begin
+      remainder <= total[18:0];
+      quotient  <= {quotient[18:0], !total[19]};
     end
+  end
+
+  always_ff @(posedge divisor_clk or negedge reset_n) begin
+    if (!reset_n)
+      divisor <= '0;
+    else
+      divisor <= denominator;
   end
 
 endmodule

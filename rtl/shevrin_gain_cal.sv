@@ -7,7 +7,7 @@ module shevrin_gain_cal (
   input  logic               gain_start,
   input  logic               saturated_low,
   input  logic               saturated_high,
-  input  logic [31:0]        quotient,
+  input  logic [19:0]        quotient,
   input  logic               divide_done,
   input  logic [7:0]         kp,
 
@@ -15,9 +15,8 @@ module shevrin_gain_cal (
   output logic               gain_done,
   output logic [7:0]         gain_entry,
   output logic               divide_request,
-  output logic               divide_gain,
-  output logic [31:0]        denominator,
-  output logic [21:0]        rate_sum,
+  output logic [19:0]        numerator,
+  output logic [17:0]        denominator,
   output logic signed [5:0]  offset,
   output logic [4:0]         state
 );
@@ -30,7 +29,8 @@ module shevrin_gain_cal (
   localparam logic [4:0] GAIN_CALC     = 5'd20;
   localparam logic [4:0] GAIN_QUOTIENT = 5'd21;
 
-  // A ramp is abandoned at 1,023 cycles, so ten bits hold the ramp and the period
+  // A ramp is abandoned at 1,023 cycles, so ten bits hold the ramp and its period T. The dwell
+  // before a pass counts on the ramp's bits, since it never overlaps a ramp.
   localparam logic [9:0] RAMP_LAST = 10'd1023;
 
   // Ramp the fine word by K = 16 LSB in gain normalisation. A ramp then ends within about
@@ -38,135 +38,172 @@ module shevrin_gain_cal (
   // and not the part of a fine step that arrives through the filtered mirror gate.
   localparam logic signed [5:0] GAIN_OFFSET = 6'sd16;
 
+  // Twice the g word's numerator over the rate sum / 16, for a design a kp of 0.09 with sixteen
+  // rates of kp x 2^10 / T, K = 16 LSB and eleven TDC steps between the saturated ends. It is
+  // 1124500528 / 2^12 rounded, the value for 2^18 / T rates in a 32-bit divider. The narrowing
+  // moves the unrounded g by at most 0.22% over the corners' ramps of 18 to 34 cycles and every
+  // kp whose g fits the word, well inside the 10% that calibration must hold the loop gain to.
+  localparam logic [19:0] GAIN_NUMERATOR = 20'd274536;
+
   logic        gated_clk;
+  logic        sum_clk;
+  logic [4:0]  next_state;
   logic [2:0]  pass;
-  logic [2:0]  timer;
   logic        rising;
   logic        started;
   logic [9:0]  ramp;
   logic [9:0]  period;
   logic        ramp_end;
   logic        ramp_out;
+  logic        rate_done;
+  logic        divide_gain;
+  logic        sum_empty;
+  logic [7:0]  rounded;
+  logic        adding;
+  logic [3:0]  pair;
+  logic [1:0]  rate_bits;
+  logic [1:0]  sum_bits;
+  logic [2:0]  pair_sum;
+  logic        carry;
 
-  assign ramp_end = started && (rising ? saturated_high : saturated_low);
-  assign ramp_out = ramp == RAMP_LAST;
+  // Sixteen rates of at most 255 x 2^10 stay below 2^22, so the sum never wraps. Its top 18
+  // bits are the divisor of g, zero only if kp was zero through the ramps.
+  logic [21:0] rate_sum;
+
+  assign ramp_end  = started && (rising ? saturated_high : saturated_low);
+  assign ramp_out  = ramp == RAMP_LAST;
+  assign rate_done = state == GAIN_DIVIDE && divide_done;
+  assign sum_empty = rate_sum[21:4] == '0 || kp == '0;
+
+  // Add each rate to the sum two bits a cycle, lowest first, in the eleven cycles after the
+  // quotient is final and before the divider flags it. The sum rotates through its own bits,
+  // and the first rate of a calibration replaces it.
+  assign adding    = state == GAIN_DIVIDE && ramp >= 10'd20 && ramp <= 10'd30;
+  assign pair      = 4'(ramp - 10'd20);
+  assign rate_bits = (pair <= 4'd9) ? quotient[2 * pair +: 2] : 2'b0;
+  assign sum_bits  = (pass == '0 && rising) ? 2'b0 : rate_sum[1:0];
+  assign pair_sum  = 3'(sum_bits) + 3'(rate_bits) + 3'(carry);
+
+  // Round the quotient, twice g, by its last bit
+  assign rounded = quotient[8:1] + 8'(quotient[0]);
 
   always_comb begin
     gain_fail = active && ((state == GAIN_FIRST && !saturated_low && ramp_out)
                            || (state == GAIN_RAMP && !ramp_end && ramp_out)
-                           || (state == GAIN_CALC && (rate_sum == '0 || kp == '0)));
+                           || (state == GAIN_CALC && sum_empty));
     gain_done = active && state == GAIN_QUOTIENT && divide_done;
 
-    if (quotient > 32'd255)
+    if (quotient > 20'd510)
       gain_entry = 8'd255;
-    else if (quotient == 32'd0)
+    else if (quotient == 20'd0)
       gain_entry = 8'd1;
     else
-      gain_entry = quotient[7:0];
+      gain_entry = rounded;
 
-    // Divide for each rate 2^18 / T, then for g from the rate sum and kp
-    divide_request = active && ((state == GAIN_RAMP && ramp_end)
-                                || (state == GAIN_CALC && rate_sum != '0 && kp != '0));
+    // Divide for each rate kp x 2^10 / T, then for twice g from the rate sum / 16. Taking kp into
+    // the rates leaves the divider without a multiplier.
+    divide_request = active && ((state == GAIN_RAMP && ramp_end) || (state == GAIN_CALC && !sum_empty));
     divide_gain    = state == GAIN_CALC;
-    denominator    = 32'(period) + 32'd1;
+    numerator      = divide_gain ? GAIN_NUMERATOR : {2'b0, kp, 10'b0};
+    denominator    = divide_gain ? rate_sum[21:4] : 18'(period);
+
+    // Drive the code to the low end, then ramp by +K and -K LSB, each after a dwell at 1 LSB
+    case (state)
+      GAIN_FIRST:  offset = -6'sd4;
+      GAIN_DWELL:  offset = rising ? -6'sd1 : 6'sd1;
+      GAIN_RAMP,
+      GAIN_DIVIDE: offset = rising ? GAIN_OFFSET : -GAIN_OFFSET;
+      default:     offset = '0;
+    endcase
+
+    next_state = state;
+    case (state)
+      GAIN_FIRST:
+        if (saturated_low)
+          next_state = GAIN_DWELL;
+        else if (ramp_out)
+          next_state = IDLE;
+
+      // Stagger the start of each pass by a dwell of one cycle more
+      GAIN_DWELL:
+        if (ramp[2:0] == pass)
+          next_state = GAIN_RAMP;
+
+      GAIN_RAMP:
+        if (ramp_end)
+          next_state = GAIN_DIVIDE;
+        else if (ramp_out)
+          next_state = IDLE;
+
+      // Add each rate to the sum while the ramp runs on past the end
+      GAIN_DIVIDE:
+        if (divide_done)
+          next_state = (!rising && pass == 3'd7) ? GAIN_CALC : GAIN_DWELL;
+
+      GAIN_CALC:
+        next_state = sum_empty ? IDLE : GAIN_QUOTIENT;
+
+      GAIN_QUOTIENT:
+        if (divide_done)
+          next_state = IDLE;
+
+      default: next_state = IDLE;
+    endcase
+    if (!active)
+      next_state = IDLE;
+    else if (gain_start)
+      next_state = GAIN_FIRST;
   end
 
   shevrin_clock_gate gate (
     .clk       (clk_inverted),
-    .enable    (gain_start || state != IDLE || offset != '0),
+    .enable    (gain_start || state != IDLE),
     .gated_clk (gated_clk)
   );
 
+  // Clock the sum only while it takes a rate, so that it holds without a feedback path
+  shevrin_clock_gate sum_gate (
+    .clk       (clk_inverted),
+    .enable    (adding),
+    .gated_clk (sum_clk)
+  );
+
+  // Count the ramp, the dwell and the time-outs from every change of state, and T from the
+  // cycle that leaves the starting end
   always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) begin
-      state    <= IDLE;
-      pass     <= '0;
-      timer    <= '0;
-      rising   <= 1'b0;
-      started  <= 1'b0;
-      ramp     <= '0;
-      period   <= '0;
-      rate_sum <= '0;
-      offset   <= '0;
-    end else if (!active) begin
-      state  <= IDLE;
-      offset <= '0;
-    end else if (gain_start) begin
-      offset   <= -6'sd4;
-      ramp     <= '0;
-      pass     <= '0;
-      rate_sum <= '0;
-      state    <= GAIN_FIRST;
+      state   <= IDLE;
+      pass    <= '0;
+      rising  <= 1'b0;
+      started <= 1'b0;
+      ramp    <= '0;
+      period  <= '0;
+      carry   <= 1'b0;
     end else begin
-      case (state)
-
-        // Drive the code to the low end, then time ramps of +K and -K LSB
-        GAIN_FIRST: begin
-          ramp <= ramp + 10'd1;
-          if (saturated_low) begin
-            rising <= 1'b1;
-            timer  <= '0;
-            offset <= -6'sd1;
-            state  <= GAIN_DWELL;
-          end else if (ramp_out) begin
-            offset <= '0;
-            state  <= IDLE;
-          end
-        end
-
-        // Stagger the start of each pass by a dwell of one cycle more at 1 LSB
-        GAIN_DWELL:
-          if (timer == pass) begin
-            offset  <= rising ? GAIN_OFFSET : -GAIN_OFFSET;
-            ramp    <= '0;
-            period  <= '0;
-            started <= 1'b0;
-            state   <= GAIN_RAMP;
-          end else begin
-            timer <= timer + 3'd1;
-          end
-
-        GAIN_RAMP: begin
-          ramp <= ramp + 10'd1;
-          if (ramp_end) begin
-            state <= GAIN_DIVIDE;
-          end else if (ramp_out) begin
-            offset <= '0;
-            state  <= IDLE;
-          end else if (started) begin
-            period <= period + 10'd1;
-          end else if (rising ? !saturated_low : !saturated_high) begin
-            started <= 1'b1;
-          end
-        end
-
-        // Add 2^18 / T to the sum while the ramp runs on past the end
-        GAIN_DIVIDE:
-          if (divide_done) begin
-            rate_sum <= rate_sum + 22'(quotient[18:0]);
-            if (!rising && pass == 3'd7) begin
-              offset <= '0;
-              state  <= GAIN_CALC;
-            end else begin
-              if (!rising)
-                pass <= pass + 3'd1;
-              rising <= !rising;
-              offset <= rising ? 6'sd1 : -6'sd1;
-              timer  <= '0;
-              state  <= GAIN_DWELL;
-            end
-          end
-
-        GAIN_CALC:
-          state <= (rate_sum == '0 || kp == '0) ? IDLE : GAIN_QUOTIENT;
-
-        GAIN_QUOTIENT:
-          if (divide_done)
-            state <= IDLE;
-
-        default: state <= IDLE;
-      endcase
+      carry  <= adding && pair_sum[2];
+      state  <= next_state;
+      ramp   <= (next_state != state || gain_start) ? 10'd0 : ramp + 10'd1;
+      period <= started ? period + 10'd1 : 10'd1;
+      if (gain_start)
+        pass <= '0;
+      else if (rate_done && !rising)
+        pass <= pass + 3'd1;
+      if (state == GAIN_FIRST)
+        rising <= 1'b1;
+      else if (rate_done)
+        rising <= !rising;
+      if (state == GAIN_DWELL)
+        started <= 1'b0;
+      else if (state == GAIN_RAMP && (rising ? !saturated_low : !saturated_high))
+        started <= 1'b1;
     end
+  end
+
+  always_ff @(posedge sum_clk or negedge reset_n) begin
+    if (!reset_n)
+      rate_sum <= '0;
+    else
+      rate_sum <= {pair_sum[1:0], rate_sum[21:2]};
   end
 
 endmodule

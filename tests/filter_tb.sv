@@ -20,12 +20,9 @@ module filter_tb;
   int          failures = 0;
   int          checks = 0;
   logic        unit_start = 1'b0;
-  logic [1:0]  unit_operation = '0;
-  logic [31:0] unit_numerator = '0;
-  logic [31:0] unit_denominator = '0;
-  logic [21:0] unit_rate_sum = '0;
-  logic [7:0]  unit_kp = '0;
-  logic [31:0] unit_quotient;
+  logic [19:0] unit_numerator = '0;
+  logic [17:0] unit_denominator = '0;
+  logic [19:0] unit_quotient;
   logic        unit_done;
 
   shevrin_ctrl dut (
@@ -36,16 +33,13 @@ module filter_tb;
 
   always #5 clk_ref = ~clk_ref;
 
-  // The shared arithmetic unit on its own, started by this testbench
+  // The shared divider on its own, started by this testbench
   shevrin_divider unit (
     .clk_inverted (~clk_ref),
     .reset_n      (rst_n),
     .start        (unit_start),
-    .operation    (unit_operation),
     .numerator    (unit_numerator),
     .denominator  (unit_denominator),
-    .rate_sum     (unit_rate_sum),
-    .kp           (unit_kp),
     .quotient     (unit_quotient),
     .done         (unit_done)
   );
@@ -124,19 +118,17 @@ module filter_tb;
     check({name, ": integrator"}, word, expected_integ);
   endtask
 
-  // Start one operation of the unit and return its quotient as the calibration clamps it, and
-  // the falling edge after the start that first sees it done
-  task automatic divide(input int operation, input longint numerator, input longint denominator,
-                        input int rate_sum, input int kp, output int result, output int edges);
+  // Start one division and return its quotient, and the falling edge after the start that
+  // first sees it done
+  task automatic divide(input int numerator, input int denominator, output int result, output int edges);
     @(posedge clk_ref);
     unit_start = 1'b1;
-    unit_operation = 2'(operation);
-    unit_numerator = 32'(numerator);
-    unit_denominator = 32'(denominator);
-    unit_rate_sum = 22'(rate_sum);
-    unit_kp = 8'(kp);
+    unit_numerator = 20'(numerator);
+    unit_denominator = 18'(denominator);
     @(negedge clk_ref);
     #1 unit_start = 1'b0;
+    unit_numerator = '0;
+    unit_denominator = '0;
     edges = 1;
     @(posedge clk_ref);
     while (!unit_done && edges < 100) begin
@@ -144,18 +136,13 @@ module filter_tb;
       edges++;
       @(posedge clk_ref);
     end
-    case (operation)
-      0:       result = int'(unit_quotient[18:0]);
-      1:       result = (unit_quotient > 511) ? 511 : int'(unit_quotient);
-      default: result = (unit_quotient > 255) ? 255 : ((unit_quotient == 0) ? 1 : int'(unit_quotient));
-    endcase
+    result = int'(unit_quotient);
   endtask
 
-  task automatic check_division(input string name, input int operation, input longint numerator,
-                                input longint denominator, input int rate_sum, input int kp,
+  task automatic check_division(input string name, input int numerator, input int denominator,
                                 input int expected);
     int result, edges;
-    divide(operation, numerator, denominator, rate_sum, kp, result, edges);
+    divide(numerator, denominator, result, edges);
     check({name, ": quotient"}, result, expected);
     check({name, ": done on the 34th edge"}, edges, 34);
   endtask
@@ -243,18 +230,22 @@ module filter_tb;
     check("divider held at the falling edge", div_rst_n, 0);
     @(posedge clk_ref) #1 check("divider released at the rising edge", div_rst_n, 1);
 
-    // Check the shared unit's rates, band steps and g against full divisions, clamped
-    check_division("rate of T = 1", 0, 262144, 1, 0, 0, 262144);
-    check_division("rate of T = 1023", 0, 262144, 1023, 0, 0, 256);
-    check_division("rate of T = 700", 0, 262144, 700, 0, 0, 374);
-    check_division("step of 170", 1, 1022 * 100 + 300, 600, 0, 0, 170);
-    check_division("step clamped at 511", 1, 1022 * 8000 + 10, 20, 0, 0, 511);
-    check_division("step of 511.5", 1, 1022 * 1000 + 1000, 2000, 0, 0, 511);
-    check_division("step of 256", 1, 1022 * 500 + 1000, 2000, 0, 0, 256);
-    check_division("g of 100", 2, 1124500528, 0, 28253, 200, 100);
-    check_division("g of 1", 2, 1124500528, 0, 2109497, 255, 1);
-    check_division("g clamped at 255", 2, 1124500528, 0, 5000, 23, 255);
-    check_division("g of 255", 2, 1124500528, 0, 88127, 25, 255);
+    // Check the divider's rates kp 2^10 / T, band steps (1022 d + s) / 2 s and twice g,
+    // 274536 over the rate sum / 16, against full divisions
+    check_division("rate of kp 23 at T = 30", 23 << 10, 30, 785);
+    check_division("rate of kp 255 at T = 1", 255 << 10, 1, 261120);
+    check_division("rate of kp 1 at T = 1023", 1 << 10, 1023, 1);
+    check_division("rate of kp 200 at T = 7", 200 << 10, 7, 29257);
+    check_division("step of 170", 1022 * 100 + 300, 600, 170);
+    check_division("step of 511.5", 1022 * 1000 + 1000, 2000, 511);
+    check_division("step of 256", 1022 * 500 + 1000, 2000, 256);
+    check_division("step past the clamp", 1022 * 1023 + 1022, 2, 523264);
+    check_division("twice g of 175", 274536, 785, 349);
+    check_division("twice g at the top", 274536, 538, 510);
+    check_division("twice g of 1", 274536, 183024, 1);
+    check_division("twice g below 1", 274536, 262143, 1);
+    check_division("every bit", 20'hFFFFF, 3, 349525);
+    check_division("by the widest divisor", 20'hFFFFF, 18'h3FFFF, 4);
 
     if (failures == 0)
       $display("ALL PASS, %0d checks", checks);

@@ -2,6 +2,10 @@
 
 from dataclasses import dataclass
 
+from .logic import divider, gain_cal
+from .logic.divider import DIVIDE_CYCLES, divide  # noqa: F401
+from .logic.gain_cal import GAIN_NUMERATOR, GAIN_OFFSET, RAMP_CYCLES  # noqa: F401
+
 INVERTED_TAPS = 0x555
 INTEG_TOP = 523264
 INTEG_RESET = 262144
@@ -36,13 +40,9 @@ COUNT_TARGET = 128
 COUNT_MAX = 8191
 BIAS_CYCLES = 200
 LOCK_CYCLES = 8192
-RAMP_CYCLES = 1024
-DIVIDE_CYCLES = 33
 BLANK_CYCLES = 255
 DRIFT_HIGH = 447
 DRIFT_LOW = 64
-GAIN_NUMERATOR = 1124500528
-GAIN_OFFSET = 16
 SETTLE_WAIT_RESET = 2048
 INTEG_NEAR_TOP = 510 << 10
 BAND_SEARCH_STATES = (RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
@@ -145,13 +145,6 @@ def band_steps(band, calibrated, down, up, far_down, far_up):
     if distance == 1:
         return up, far_up
     return far_up, far_up
-
-
-def divide(numerator, denominator):
-    """The 32-bit sequential divider's quotient."""
-    if denominator == 0:
-        return 0xFFFFFFFF
-    return (numerator // denominator) & 0xFFFFFFFF
 
 
 class Registers:
@@ -507,13 +500,11 @@ class Controller:
             else:
                 n.counter_timer = o.counter_timer + 1
 
-    # Shared arithmetic unit (shevrin_divider)
+    # Shared divider (shevrin_divider)
 
-    @staticmethod
-    def _divide(n, numerator, denominator):
-        """Start a division, whose quotient is read only once it is final, 34 cycles on."""
-        n.quotient = divide(numerator & 0xFFFFFFFF, denominator & 0xFFFFFFFF)
-        n.timer = 0
+    _divide = staticmethod(divider.start)
+
+    # Sequencer (shevrin_sequencer)
 
     @staticmethod
     def _next_n(n, o):
@@ -525,8 +516,6 @@ class Controller:
             n.trial = 0
             n.state = STEP_ISSUE
 
-    # Sequencer (shevrin_sequencer)
-
     def _sequence(self, o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
                   live, target, cal):
         """The sequencer's own states; the modules' states go to their groups."""
@@ -534,7 +523,8 @@ class Controller:
         if state in BAND_SEARCH_STATES:
             self._band_search(o, n, cal)
         elif state in GAIN_STATES:
-            self._gain_cal(o, n, saturated_low, saturated_high, cal)
+            if gain_cal.gain_cal(o, n, saturated_low, saturated_high, cal):
+                self._next_n(n, o)
         elif state in (PRESET, PRESET_STEP):
             self._preset(o, n, write_ndiv, write_preset, target)
         elif state == OPERATE:
@@ -784,83 +774,6 @@ class Controller:
                 tables[min(o.trial, 3)][cal] = min(o.quotient, 511)
                 n.trial = o.trial + 1
                 n.state = STEP_DIVIDE
-            else:
-                n.timer = o.timer + 1
-
-    # Gain normalisation (shevrin_gain_cal)
-
-    def _gain_cal(self, o, n, saturated_low, saturated_high, cal):
-        """The ramps, the rate sum and the g word."""
-        state = o.state
-
-        if state == GAIN_FIRST:
-            n.ramp = (o.ramp + 1) & 0x7FF
-            if saturated_low:
-                n.rising = 1
-                n.timer = 0
-                n.offset = -1
-                n.state = GAIN_DWELL
-            elif o.ramp == RAMP_CYCLES - 1:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << cal)
-                n.offset = 0
-                self._next_n(n, o)
-
-        elif state == GAIN_DWELL:
-            if o.timer == o.pass_:
-                n.offset = GAIN_OFFSET if o.rising else -GAIN_OFFSET
-                n.ramp = 0
-                n.period = 0
-                n.started = 0
-                n.state = GAIN_RAMP
-            else:
-                n.timer = o.timer + 1
-
-        elif state == GAIN_RAMP:
-            n.ramp = (o.ramp + 1) & 0x7FF
-            if o.started and (saturated_high if o.rising else saturated_low):
-                self._divide(n, 262144, o.period + 1)
-                n.state = GAIN_DIVIDE
-            elif o.ramp == RAMP_CYCLES - 1:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << cal)
-                n.offset = 0
-                self._next_n(n, o)
-            elif o.started:
-                n.period = (o.period + 1) & 0x7FF
-            elif (not saturated_low) if o.rising else (not saturated_high):
-                n.started = 1
-
-        elif state == GAIN_DIVIDE:
-            if o.timer == DIVIDE_CYCLES:
-                n.rate_sum = (o.rate_sum + (o.quotient & 0x7FFFF)) & 0x3FFFFF
-                if not o.rising and o.pass_ == 7:
-                    n.offset = 0
-                    n.state = GAIN_CALC
-                else:
-                    if not o.rising:
-                        n.pass_ = o.pass_ + 1
-                    n.rising = 1 - o.rising
-                    n.offset = 1 if o.rising else -1
-                    n.timer = 0
-                    n.state = GAIN_DWELL
-            else:
-                n.timer = o.timer + 1
-
-        elif state == GAIN_CALC:
-            product = (o.rate_sum * o.kp) & 0x3FFFFFFF
-            if product == 0:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << cal)
-                self._next_n(n, o)
-            else:
-                self._divide(n, GAIN_NUMERATOR + product, product << 1)
-                n.state = GAIN_QUOTIENT
-
-        elif state == GAIN_QUOTIENT:
-            if o.timer == DIVIDE_CYCLES:
-                n.table_gain[cal] = min(max(o.quotient, 1), 255)
-                self._next_n(n, o)
             else:
                 n.timer = o.timer + 1
 
