@@ -2,9 +2,11 @@
 
 from dataclasses import dataclass
 
-from .logic import divider, gain_cal
+from .logic import divider, freq_counter, gain_cal, lock_detect
 from .logic.divider import DIVIDE_CYCLES, divide  # noqa: F401
+from .logic.freq_counter import COUNT_MAX  # noqa: F401
 from .logic.gain_cal import GAIN_NUMERATOR, GAIN_OFFSET, RAMP_CYCLES  # noqa: F401
+from .logic.lock_detect import BLANK_CYCLES, INTEG_NEAR_TOP, LOCK_CYCLES  # noqa: F401
 
 INVERTED_TAPS = 0x555
 INTEG_TOP = 523264
@@ -37,14 +39,10 @@ STATE_NAMES = ["IDLE", "BIAS", "RANGE_ISSUE", "RANGE_WAIT", "RANGE_DONE", "SEARC
 
 # Sequence constants, as in the RTL
 COUNT_TARGET = 128
-COUNT_MAX = 8191
 BIAS_CYCLES = 200
-LOCK_CYCLES = 8192
-BLANK_CYCLES = 255
 DRIFT_HIGH = 447
 DRIFT_LOW = 64
 SETTLE_WAIT_RESET = 2048
-INTEG_NEAR_TOP = 510 << 10
 BAND_SEARCH_STATES = (RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
                       NEIGHBOUR_WAIT, STEP_ISSUE, STEP_WAIT, STEP_DIVIDE, STEP_QUOTIENT)
 GAIN_STATES = (GAIN_FIRST, GAIN_DWELL, GAIN_RAMP, GAIN_DIVIDE, GAIN_CALC, GAIN_QUOTIENT)
@@ -305,7 +303,7 @@ class Controller:
         for name in TABLES:
             setattr(n, name, list(getattr(o, name)))
 
-        edges = self._divided_count(o, n, div_rises)
+        edges = freq_counter.divided_count(o, n, div_rises)
 
         # Decode the captured TDC word
         count_ones = bin((o.capture ^ INVERTED_TAPS) & 0xFFF).count("1")
@@ -373,7 +371,7 @@ class Controller:
             self._sequence(o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
                            live, target, cal)
 
-        self._reference_count(o, n, n.window_sync1, edges)
+        freq_counter.reference_count(o, n, n.window_sync1, edges)
 
         # Filter
         run = o.seq_run if o.auto else (o.control >> 4) & 1
@@ -441,65 +439,6 @@ class Controller:
             elif o.view == VIEW_FAR_UP:
                 n.table_far_up[select] = data & 511
 
-    # Frequency counter (shevrin_freq_counter)
-
-    @staticmethod
-    def _divided_count(o, n, div_rises):
-        """Count the divided clock edges of the interval, which see the window and the gate of the last edge.
-
-        The edge counter is clocked only while the counter runs, its synchroniser always."""
-        sync0, sync1, edges = o.window_sync0, o.window_sync1, o.edges
-        for _ in range(div_rises):
-            if o.counting:
-                if sync1:
-                    edges = (edges + 1) & COUNT_MAX
-                elif sync0:
-                    edges = 0
-            sync0, sync1 = o.window, sync0
-        n.window_sync0, n.window_sync1, n.edges = sync0, sync1, edges
-        return edges
-
-    @staticmethod
-    def _reference_count(o, n, sync1, edges):
-        """The reference side, clocked from a start until its done pulse has cleared, beside its synchroniser."""
-        n.done_sync0 = sync1
-        n.done_sync1 = o.done_sync0
-        if not (o.count_start or o.phase != 0 or o.count_done):
-            return
-        n.count_done = 0
-        phase = o.phase
-        if phase == 0:
-            if o.count_start:
-                n.counting = 1
-                n.phase = 1
-                n.counter_timer = 0
-                n.last = 1023 if o.count_long else 127
-        elif phase == 1:
-            if o.counter_timer == 7:
-                n.phase = 2
-                n.counter_timer = 0
-                n.window = 1
-                n.seen = 0
-            else:
-                n.counter_timer = o.counter_timer + 1
-        elif phase == 2:
-            if o.done_sync1:
-                n.seen = 1
-            if o.counter_timer == o.last:
-                n.phase = 3
-                n.counter_timer = 0
-                n.window = 0
-            else:
-                n.counter_timer = o.counter_timer + 1
-        else:
-            if not o.done_sync1 or o.counter_timer == 63:
-                n.counting = 0
-                n.phase = 0
-                n.count_done = 1
-                n.count = edges if (o.seen and not o.done_sync1) else 0
-            else:
-                n.counter_timer = o.counter_timer + 1
-
     # Shared divider (shevrin_divider)
 
     _divide = staticmethod(divider.start)
@@ -528,7 +467,8 @@ class Controller:
         elif state in (PRESET, PRESET_STEP):
             self._preset(o, n, write_ndiv, write_preset, target)
         elif state == OPERATE:
-            self._operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
+            lock_detect.operate(o, n, in_window, saturated, write_ndiv, write_preset, live, self._search_again,
+                                self._drift_step)
 
         elif state == BIAS:
             if o.timer == BIAS_CYCLES - 1:
@@ -838,77 +778,6 @@ class Controller:
         n.high = 31
         n.seq_run = 0
         n.state = SEARCH_ISSUE
-
-    # Lock detect (shevrin_lock_detect)
-
-    @staticmethod
-    def _operate(o, n, in_window, saturated, write_ndiv, write_preset, live):
-        n.seq_div_run = 1
-        n.seq_run = int(o.hold <= 1)
-        if o.hold:
-            n.hold = o.hold - 1
-        if not Controller._lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
-            Controller._drift_step(o, n, live)
-
-    @staticmethod
-    def _lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
-        """Lock, blanking and loss of lock in operation; True when a hop, time-out or loss took the cycle."""
-        if o.blank:
-            n.blank = o.blank - 1
-        if o.failures and not o.halted:
-            n.timer = (o.timer + 1) & 0xFFFF
-        integ_at_end = o.integ < 1024 or o.integ >= INTEG_NEAR_TOP
-        loss_saturated = saturated and o.saturated_run == 7
-        loss_end = integ_at_end and o.end_run == 15
-
-        # Count the lock run
-        if o.seq_run:
-            if in_window:
-                n.lock_count = o.lock_count if o.lock_count == 64 else o.lock_count + 1
-            else:
-                n.lock_count = 0
-            if in_window and o.lock_count == 63:
-                n.locked = 1
-                n.failures = 0
-                n.searched = 0
-
-        # Count saturated codes and fine words at an end
-        if o.blank == 0 and o.seq_run:
-            n.saturated_run = (o.saturated_run if o.saturated_run == 7 else o.saturated_run + 1) if saturated else 0
-            n.end_run = (o.end_run if o.end_run == 15 else o.end_run + 1) if integ_at_end else 0
-
-        if write_ndiv or write_preset:
-            if write_ndiv and o.locked:
-                n.drift = o.integ - o.anchor
-            n.failures = 0
-            n.searched = 0
-            n.halted = 0
-            n.state = PRESET
-        elif o.failures and not o.halted and o.timer == LOCK_CYCLES - 1:
-            if o.searched:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << live)
-                n.halted = 1
-            else:
-                Controller._search_again(o, n)
-        elif o.blank == 0 and o.seq_run and not o.halted and (loss_end or (loss_saturated and not o.failures)):
-            n.lost = 1
-            n.locked = 0
-            n.timer = 0
-            if o.locked:
-                n.drift = o.integ - o.anchor
-            if o.failures and o.searched:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << live)
-                n.halted = 1
-            elif loss_end:
-                Controller._search_again(o, n)
-            else:
-                n.failures = 1
-                n.state = PRESET
-        else:
-            return False
-        return True
 
     # Drift tracking (shevrin_drift)
 
