@@ -16,9 +16,10 @@ module shevrin_freq_counter (
   localparam logic [1:0] WINDOW = 2'd2;
   localparam logic [1:0] DRAIN  = 2'd3;
 
+  // The window is the longest wait, 1,024 cycles, so ten bits count every phase
   logic [1:0]  phase;
-  logic [10:0] timer;
-  logic [10:0] last;
+  logic [9:0]  timer;
+  logic        long_held;
   logic        window;
   logic        seen;
   logic [1:0]  done_sync;
@@ -32,6 +33,9 @@ module shevrin_freq_counter (
   logic        counting;
   logic        reference_clk;
   logic        divided_clk;
+  logic        count_clk;
+  logic [1:0]  next_phase;
+  logic        reading;
 
   // Clock the reference side from the start until the done pulse has cleared
   shevrin_clock_gate reference_gate (
@@ -51,61 +55,60 @@ module shevrin_freq_counter (
     .gated_clk (divided_clk)
   );
 
-  // Open the window eight cycles after the start, for 128 or 1,024 cycles
+  // Open the window eight cycles after the start, for 128 or 1,024 cycles, then read the count
+  // once the window's fall has crossed back
+  always_comb begin
+    next_phase = phase;
+    case (phase)
+      IDLE:    if (start) next_phase = SETTLE;
+      SETTLE:  if (timer == 10'd7) next_phase = WINDOW;
+      WINDOW:  if (timer == (long_held ? 10'd1023 : 10'd127)) next_phase = DRAIN;
+      default: if (!done_sync[1] || timer == 10'd63) next_phase = IDLE;
+    endcase
+  end
+
+  assign reading = phase == DRAIN && next_phase == IDLE;
+
   always_ff @(posedge reference_clk or negedge reset_n) begin
     if (!reset_n) begin
       counting  <= 1'b0;
       phase     <= IDLE;
       timer     <= '0;
-      last      <= '0;
+      long_held <= 1'b0;
       window    <= 1'b0;
       seen      <= 1'b0;
       done      <= 1'b0;
-      count     <= '0;
     end else begin
-      done <= 1'b0;
-      case (phase)
-        IDLE:
-          if (start) begin
-            counting <= 1'b1;
-            phase    <= SETTLE;
-            timer    <= '0;
-            last     <= long_window ? 11'd1023 : 11'd127;
-          end
-        SETTLE:
-          if (timer == 11'd7) begin
-            phase  <= WINDOW;
-            timer  <= '0;
-            window <= 1'b1;
-            seen   <= 1'b0;
-          end else begin
-            timer <= timer + 11'd1;
-          end
-        WINDOW: begin
-          if (done_sync[1])
-            seen <= 1'b1;
-          if (timer == last) begin
-            phase  <= DRAIN;
-            timer  <= '0;
-            window <= 1'b0;
-          end else begin
-            timer <= timer + 11'd1;
-          end
-        end
-        default: begin
-          // Read the count once the window's fall has crossed back. A divided clock that
-          // never opened the window, or stopped inside it, reads zero.
-          if (!done_sync[1] || timer == 11'd63) begin
-            counting <= 1'b0;
-            phase    <= IDLE;
-            done     <= 1'b1;
-            count    <= (seen && !done_sync[1]) ? edges : '0;
-          end else begin
-            timer <= timer + 11'd1;
-          end
-        end
-      endcase
+      phase  <= next_phase;
+      timer  <= (next_phase != phase) ? 10'd0 : timer + 10'd1;
+      window <= next_phase == WINDOW;
+      done   <= reading;
+      if (phase == IDLE && start) begin
+        counting  <= 1'b1;
+        long_held <= long_window;
+      end else if (reading) begin
+        counting <= 1'b0;
+      end
+      if (phase == SETTLE)
+        seen <= 1'b0;
+      else if (phase == WINDOW && done_sync[1])
+        seen <= 1'b1;
     end
+  end
+
+  // Take the count on its own gate, so that it holds without a feedback path. A divided clock
+  // that never opened the window, or stopped inside it, reads zero.
+  shevrin_clock_gate count_gate (
+    .clk       (clk_inverted),
+    .enable    (reading),
+    .gated_clk (count_clk)
+  );
+
+  always_ff @(posedge count_clk or negedge reset_n) begin
+    if (!reset_n)
+      count <= '0;
+    else
+      count <= (seen && !done_sync[1]) ? edges : '0;
   end
 
   // Bring the window's fall back to the reference

@@ -33,18 +33,20 @@ module shevrin_lock_detect (
   output logic              loss_near
 );
 
-  localparam logic [12:0] LOCK_CYCLES    = 13'd8191;
-  localparam logic [8:0]  BLANK_CYCLES   = 9'd255;
+  // Count the time-out in a 14-bit linear feedback shift register, which needs no carry. From
+  // zero it passes 8,191 steps at LOCK_CYCLES and repeats only after 16,383.
+  localparam logic [13:0] LOCK_CYCLES    = 14'd8149;
+  localparam logic [7:0]  BLANK_CYCLES   = 8'd255;
   localparam logic [18:0] INTEG_NEAR_TOP = 19'd522240;
 
-  // The time-out counts to 8,191 in the lock run and in a re-acquisition, and stops there
-  // once a second failure halts the loop, so 13 bits hold every value that is compared.
+  // Each count stops at the value that it is compared with: 63 codes within +-1 before the one
+  // that locks, 7 saturated codes, 15 fine words at an end and 255 blanked cycles
   logic        timer_clk;
-  logic [12:0] timer;
-  logic [6:0]  lock_count;
-  logic [3:0]  saturated_run;
-  logic [4:0]  end_run;
-  logic [8:0]  blank;
+  logic [13:0] timer;
+  logic [5:0]  lock_count;
+  logic [2:0]  saturated_run;
+  logic [3:0]  end_run;
+  logic [7:0]  blank;
   logic        searched;
   logic        halted;
 
@@ -59,15 +61,15 @@ module shevrin_lock_detect (
   always_comb begin
     in_window      = code == 8'sd1 || code == -8'sd1;
     integ_at_end   = integ < 19'd1024 || integ >= INTEG_NEAR_TOP;
-    loss_saturated = saturated && saturated_run == 4'd7;
-    loss_end       = integ_at_end && end_run == 5'd15;
+    loss_saturated = saturated && saturated_run == 3'd7;
+    loss_end       = integ_at_end && end_run == 4'd15;
 
-    lock_reached = seq_run && in_window && lock_count == 7'd63;
+    lock_reached = seq_run && in_window && lock_count == 6'd63;
     lock_timeout = timer == LOCK_CYCLES;
 
     // Events in operation, in priority order: a hop, the re-acquisition time-out, loss of lock
     timed_out = operating && !hop && failures && !halted && lock_timeout;
-    loss = operating && !hop && !timed_out && blank == 9'd0 && seq_run && !halted
+    loss = operating && !hop && !timed_out && blank == 8'd0 && seq_run && !halted
            && (loss_end || (loss_saturated && !failures));
     second_failure = failures && searched;
 
@@ -77,14 +79,16 @@ module shevrin_lock_detect (
     preset_again  = (operating && hop) || (loss && !second_failure && !loss_end);
     live_fail     = (timed_out && searched) || (loss && second_failure);
     record_drift  = locked && ((operating && write_ndiv) || loss);
-    drift_allowed = operating && locked && blank == 9'd0 && !hop && !timed_out && !loss;
+    drift_allowed = operating && locked && blank == 8'd0 && !hop && !timed_out && !loss;
   end
 
   // Flag from the registers alone when a drift step or a loss of lock can come next
-  assign drift_armed = locked && blank == 9'd0;
-  assign loss_near   = saturated_run == 4'd7 || end_run == 5'd15;
+  assign drift_armed = locked && blank == 8'd0;
+  assign loss_near   = saturated_run == 3'd7 || end_run == 4'd15;
 
-  // Clock the time-out only while it counts or clears
+  // Clock the time-out only where it may count or clear. It starts from zero at every lock run
+  // and every preset, and every failure that it times leads through one of them, so it may run
+  // on freely elsewhere.
   shevrin_clock_gate timer_gate (
     .clk       (clk_inverted),
     .enable    (timer_enable),
@@ -94,10 +98,10 @@ module shevrin_lock_detect (
   always_ff @(posedge timer_clk or negedge reset_n) begin
     if (!reset_n)
       timer <= '0;
-    else if (lock_restart || preset_done || (!hop && timed_out && !searched) || loss)
+    else if (lock_restart || preset_done)
       timer <= '0;
-    else if (lock_running || (operating && failures && !halted))
-      timer <= timer + 13'd1;
+    else
+      timer <= {timer[12:0], !(timer[13] ^ timer[12] ^ timer[11] ^ timer[1])};
   end
 
   always_ff @(negedge clk_ref or negedge reset_n) begin
@@ -120,13 +124,11 @@ module shevrin_lock_detect (
     end else if (!active) begin
       locked <= 1'b0;
     end else begin
-      // Count the lock run from its start
+      // Count the codes within +-1 in a row, in the lock run and in operation
       if (lock_restart)
         lock_count <= '0;
-      if (lock_running) begin
-        if (!lock_reached && !lock_timeout && seq_run)
-          lock_count <= in_window ? lock_count + 7'd1 : 7'd0;
-      end
+      else if ((lock_running || operating) && seq_run)
+        lock_count <= in_window ? ((lock_count == 6'd63) ? lock_count : lock_count + 6'd1) : 6'd0;
 
       // Start operation blanked after a preset
       if (preset_done) begin
@@ -138,23 +140,20 @@ module shevrin_lock_detect (
       end
 
       if (operating) begin
-        if (blank != 9'd0)
-          blank <= blank - 9'd1;
+        if (blank != 8'd0)
+          blank <= blank - 8'd1;
 
         // Lock detect
-        if (seq_run) begin
-          lock_count <= in_window ? ((lock_count == 7'd64) ? lock_count : lock_count + 7'd1) : 7'd0;
-          if (in_window && lock_count == 7'd63) begin
-            locked   <= 1'b1;
-            failures <= 1'b0;
-            searched <= 1'b0;
-          end
+        if (lock_reached) begin
+          locked   <= 1'b1;
+          failures <= 1'b0;
+          searched <= 1'b0;
         end
 
         // Count saturated codes and fine words at an end
-        if (blank == 9'd0 && seq_run) begin
-          saturated_run <= saturated ? ((saturated_run == 4'd7) ? saturated_run : saturated_run + 4'd1) : 4'd0;
-          end_run <= integ_at_end ? ((end_run == 5'd15) ? end_run : end_run + 5'd1) : 5'd0;
+        if (blank == 8'd0 && seq_run) begin
+          saturated_run <= saturated ? ((saturated_run == 3'd7) ? saturated_run : saturated_run + 3'd1) : 3'd0;
+          end_run <= integ_at_end ? ((end_run == 4'd15) ? end_run : end_run + 4'd1) : 4'd0;
         end
 
         if (hop) begin

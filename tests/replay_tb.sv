@@ -24,7 +24,7 @@ module replay_tb;
   int          inputs, outputs, gates, fields, cycle;
   logic [53:0] field_open;
   logic [6:0]  count_open;
-  logic [17:0] block_open;
+  logic [18:0] block_open;
   int          value_tdc, value_rises, value_we, value_addr, value_data, value_read;
 
   shevrin_ctrl dut (.*);
@@ -64,7 +64,7 @@ module replay_tb;
                        dut.drift_tracking.anchor_gate.enable, dut.drift_tracking.step_gate.enable,
                        dut.divider.gate.enable, dut.divider.data_gate.enable,
                        dut.divider.divisor_gate.enable, dut.gain_cal.sum_gate.enable,
-                       dut.counter.reference_gate.enable,
+                       dut.counter.reference_gate.enable, dut.counter.count_gate.enable,
                        dut.counter.divided_gate.enable, dut.command_gate.enable,
                        dut.sequencer.timer_gate.enable, dut.lock_detect.timer_gate.enable};
 

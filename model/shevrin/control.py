@@ -197,7 +197,7 @@ class Controller:
         r.counting = 0
         r.phase = 0
         r.counter_timer = 0
-        r.last = 0
+        r.long_held = 0
         r.window = 0
         r.seen = 0
         r.done_sync0 = 0

@@ -38,7 +38,7 @@ def reference_count(o, n, sync1, edges):
             n.counting = 1
             n.phase = 1
             n.counter_timer = 0
-            n.last = WINDOW_LAST[o.count_long]
+            n.long_held = o.count_long
     elif phase == 1:
         if o.counter_timer == SETTLE_LAST:
             n.phase = 2
@@ -50,7 +50,7 @@ def reference_count(o, n, sync1, edges):
     elif phase == 2:
         if o.done_sync1:
             n.seen = 1
-        if o.counter_timer == o.last:
+        if o.counter_timer == WINDOW_LAST[o.long_held]:
             n.phase = 3
             n.counter_timer = 0
             n.window = 0

@@ -6,9 +6,9 @@ LOCK_CYCLES = 8192
 BLANK_CYCLES = 255
 INTEG_NEAR_TOP = 510 << 10
 
-# Consecutive codes within +-1 for lock, saturated codes and fine words at an end for a loss;
-# each count stops at its value
-LOCK_RUN = 64
+# Codes within +-1 in a row before the one that locks, saturated codes and fine words at an end
+# for a loss; each count stops at its value
+LOCK_RUN = 63
 SATURATED_RUN = 7
 END_RUN = 15
 
@@ -36,7 +36,7 @@ def lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live, sear
     # Count the lock run
     if o.seq_run:
         n.lock_count = min(o.lock_count + 1, LOCK_RUN) if in_window else 0
-        if in_window and o.lock_count == LOCK_RUN - 1:
+        if in_window and o.lock_count == LOCK_RUN:
             n.locked = 1
             n.failures = 0
             n.searched = 0

@@ -160,6 +160,12 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The logic's power read with its gates open.** OpenSTA gave 6.74 mW in lock at typical with the logic bench's trace of the RTL, of which 4.60 mW clock, because it takes every clock pin's activity from the clock, through the closed gates and whatever the trace or `set_power_activity` says behind them. A trace of the placed netlist in lock is the next attempt.
 
+**The narrowed divider and gain normalisation missed their sizes, attempt 1 (477 and 377 cells against 250 and 300).** A 20-bit divider that still formed the rate sum times kp by shift and add, over rates of 2^15 / T, mapped to 477 cells and 65 flops (plain Yosys, typical Liberty, hierarchy kept), because the product's right shift, the loads of three operations and the restoring step each put a multiplexer on every bit. The gain normalisation's 22-bit sum of the rates took about 120 of its 377 cells in its adder and clear.
+
+**Attempt 2 (229 and 289 cells).** Each rate now carries kp (kp x 2^10 / T), so g is one division of a constant by the rate sum / 16, and the divider is a plain non-restoring divider of the numerator and denominator that its caller gives, its remainder, quotient and divisor clocked by gates instead of held through multiplexers. The sum takes each rate two bits a cycle in the eleven cycles between the final quotient and the divider's flag, rotating through its own register, and the first rate of a calibration replaces it. The unrounded g moves by at most 0.22% against the 32-bit divider's exact value over ramps of 18 to 34 cycles and every kp that leaves g inside its word, and its word by at most 1 LSB (the divider test).
+
+**Lock detect missed its size (385 cells against 300).** The time-out's binary counter and its five clear terms, one of them the loss rule, took about 50 cells. The time-out now clears only at a lock run's start and at a preset, since every failure it times passes through one of them, and it counts in a 14-bit linear feedback shift register. With the counts narrowed to the values they are compared with, lock detect maps to 284 cells.
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.
