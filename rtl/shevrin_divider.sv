@@ -10,7 +10,7 @@ module shevrin_divider (
   output logic        done
 );
 
-  // Every division takes 20 quotient bits, the first 20 of its 34 cycles
+  // Every division takes 20 quotient bits, the first 20 of its 34 cycles, which six bits count
   localparam logic [5:0] CYCLES    = 6'd34;
   localparam logic [5:0] LAST_STEP = 6'd15;
 

@@ -131,7 +131,8 @@ module shevrin_freq_counter (
   // Count divided clock edges inside the synchronised window, in three parts. A part steps
   // when every part below it is full, and the flags that say so are registered one edge ahead,
   // so no carry runs further than five bits inside the divided clock's 2.4 ns. The count needs
-  // no saturation, since 1,024 reference cycles at 0.42 GHz give about 4,300 edges.
+  // no saturation, since 1,024 reference cycles at 0.42 GHz give about 4,300 edges of the
+  // 8,191 that 13 bits hold.
   always_ff @(posedge divided_clk or negedge reset_n) begin
     if (!reset_n) begin
       edges_low    <= '0;

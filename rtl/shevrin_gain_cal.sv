@@ -48,6 +48,8 @@ module shevrin_gain_cal (
   logic        gated_clk;
   logic        sum_clk;
   logic [4:0]  next_state;
+
+  // Three bits count the eight passes
   logic [2:0]  pass;
   logic        rising;
   logic        started;
