@@ -2,7 +2,11 @@
 
 from dataclasses import dataclass
 
-from .logic import loop_filter, loop_gain, tdc_decode
+from .logic import divider, freq_counter, gain_cal, lock_detect, loop_filter, loop_gain, tdc_decode
+from .logic.divider import DIVIDE_CYCLES, divide  # noqa: F401
+from .logic.freq_counter import COUNT_MAX  # noqa: F401
+from .logic.gain_cal import GAIN_NUMERATOR, GAIN_OFFSET, RAMP_CYCLES  # noqa: F401
+from .logic.lock_detect import BLANK_CYCLES, INTEG_NEAR_TOP, LOCK_CYCLES  # noqa: F401
 from .logic.loop_filter import INTEG_RESET, INTEG_TOP, LoopFilter, filter_next, thermometer
 from .logic.loop_gain import KICK_MAX
 from .logic.tdc_decode import INVERTED_TAPS, decode
@@ -35,18 +39,10 @@ STATE_NAMES = ["IDLE", "BIAS", "RANGE_ISSUE", "RANGE_WAIT", "RANGE_DONE", "SEARC
 
 # Sequence constants, as in the RTL
 COUNT_TARGET = 128
-COUNT_MAX = 8191
 BIAS_CYCLES = 200
-LOCK_CYCLES = 8192
-RAMP_CYCLES = 1024
-DIVIDE_CYCLES = 33
-BLANK_CYCLES = 255
 DRIFT_HIGH = 447
 DRIFT_LOW = 64
-GAIN_NUMERATOR = 1124500528
-GAIN_OFFSET = 16
 SETTLE_WAIT_RESET = 2048
-INTEG_NEAR_TOP = 510 << 10
 BAND_SEARCH_STATES = (RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
                       NEIGHBOUR_WAIT, STEP_ISSUE, STEP_WAIT, STEP_DIVIDE, STEP_QUOTIENT)
 GAIN_STATES = (GAIN_FIRST, GAIN_DWELL, GAIN_RAMP, GAIN_DIVIDE, GAIN_CALC, GAIN_QUOTIENT)
@@ -95,13 +91,6 @@ def band_steps(band, calibrated, down, up, far_down, far_up):
     if distance == 1:
         return up, far_up
     return far_up, far_up
-
-
-def divide(numerator, denominator):
-    """The 32-bit sequential divider's quotient."""
-    if denominator == 0:
-        return 0xFFFFFFFF
-    return (numerator // denominator) & 0xFFFFFFFF
 
 
 class Registers:
@@ -156,7 +145,7 @@ class Controller:
         r.counting = 0
         r.phase = 0
         r.counter_timer = 0
-        r.last = 0
+        r.long_held = 0
         r.window = 0
         r.seen = 0
         r.done_sync0 = 0
@@ -263,7 +252,7 @@ class Controller:
         for name in TABLES:
             setattr(n, name, list(getattr(o, name)))
 
-        edges = self._divided_count(o, n, div_rises)
+        edges = freq_counter.divided_count(o, n, div_rises)
 
         # Decode the captured TDC word
         code, linear_code, saturated_low, saturated_high = tdc_decode.captured(o)
@@ -328,7 +317,7 @@ class Controller:
             self._sequence(o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
                            live, target, cal)
 
-        self._reference_count(o, n, n.window_sync1, edges)
+        freq_counter.reference_count(o, n, n.window_sync1, edges)
 
         # Filter and loop gain
         run = o.seq_run if o.auto else (o.control >> 4) & 1
@@ -396,72 +385,11 @@ class Controller:
             elif o.view == VIEW_FAR_UP:
                 n.table_far_up[select] = data & 511
 
-    # Frequency counter (shevrin_freq_counter)
+    # Shared divider (shevrin_divider)
 
-    @staticmethod
-    def _divided_count(o, n, div_rises):
-        """Count the divided clock edges of the interval, which see the window and the gate of the last edge.
+    _divide = staticmethod(divider.start)
 
-        The edge counter is clocked only while the counter runs, its synchroniser always."""
-        sync0, sync1, edges = o.window_sync0, o.window_sync1, o.edges
-        for _ in range(div_rises):
-            if o.counting:
-                if sync1:
-                    edges = (edges + 1) & COUNT_MAX
-                elif sync0:
-                    edges = 0
-            sync0, sync1 = o.window, sync0
-        n.window_sync0, n.window_sync1, n.edges = sync0, sync1, edges
-        return edges
-
-    @staticmethod
-    def _reference_count(o, n, sync1, edges):
-        """The reference side, clocked from a start until its done pulse has cleared, beside its synchroniser."""
-        n.done_sync0 = sync1
-        n.done_sync1 = o.done_sync0
-        if not (o.count_start or o.phase != 0 or o.count_done):
-            return
-        n.count_done = 0
-        phase = o.phase
-        if phase == 0:
-            if o.count_start:
-                n.counting = 1
-                n.phase = 1
-                n.counter_timer = 0
-                n.last = 1023 if o.count_long else 127
-        elif phase == 1:
-            if o.counter_timer == 7:
-                n.phase = 2
-                n.counter_timer = 0
-                n.window = 1
-                n.seen = 0
-            else:
-                n.counter_timer = o.counter_timer + 1
-        elif phase == 2:
-            if o.done_sync1:
-                n.seen = 1
-            if o.counter_timer == o.last:
-                n.phase = 3
-                n.counter_timer = 0
-                n.window = 0
-            else:
-                n.counter_timer = o.counter_timer + 1
-        else:
-            if not o.done_sync1 or o.counter_timer == 63:
-                n.counting = 0
-                n.phase = 0
-                n.count_done = 1
-                n.count = edges if (o.seen and not o.done_sync1) else 0
-            else:
-                n.counter_timer = o.counter_timer + 1
-
-    # Shared arithmetic unit (shevrin_divider)
-
-    @staticmethod
-    def _divide(n, numerator, denominator):
-        """Start a division, whose quotient is read only once it is final, 34 cycles on."""
-        n.quotient = divide(numerator & 0xFFFFFFFF, denominator & 0xFFFFFFFF)
-        n.timer = 0
+    # Sequencer (shevrin_sequencer)
 
     @staticmethod
     def _next_n(n, o):
@@ -473,8 +401,6 @@ class Controller:
             n.trial = 0
             n.state = STEP_ISSUE
 
-    # Sequencer (shevrin_sequencer)
-
     def _sequence(self, o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
                   live, target, cal):
         """The sequencer's own states; the modules' states go to their groups."""
@@ -482,11 +408,13 @@ class Controller:
         if state in BAND_SEARCH_STATES:
             self._band_search(o, n, cal)
         elif state in GAIN_STATES:
-            self._gain_cal(o, n, saturated_low, saturated_high, cal)
+            if gain_cal.gain_cal(o, n, saturated_low, saturated_high, cal):
+                self._next_n(n, o)
         elif state in (PRESET, PRESET_STEP):
             self._preset(o, n, write_ndiv, write_preset, target)
         elif state == OPERATE:
-            self._operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
+            lock_detect.operate(o, n, in_window, saturated, write_ndiv, write_preset, live, self._search_again,
+                                self._drift_step)
 
         elif state == BIAS:
             if o.timer == BIAS_CYCLES - 1:
@@ -735,83 +663,6 @@ class Controller:
             else:
                 n.timer = o.timer + 1
 
-    # Gain normalisation (shevrin_gain_cal)
-
-    def _gain_cal(self, o, n, saturated_low, saturated_high, cal):
-        """The ramps, the rate sum and the g word."""
-        state = o.state
-
-        if state == GAIN_FIRST:
-            n.ramp = (o.ramp + 1) & 0x7FF
-            if saturated_low:
-                n.rising = 1
-                n.timer = 0
-                n.offset = -1
-                n.state = GAIN_DWELL
-            elif o.ramp == RAMP_CYCLES - 1:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << cal)
-                n.offset = 0
-                self._next_n(n, o)
-
-        elif state == GAIN_DWELL:
-            if o.timer == o.pass_:
-                n.offset = GAIN_OFFSET if o.rising else -GAIN_OFFSET
-                n.ramp = 0
-                n.period = 0
-                n.started = 0
-                n.state = GAIN_RAMP
-            else:
-                n.timer = o.timer + 1
-
-        elif state == GAIN_RAMP:
-            n.ramp = (o.ramp + 1) & 0x7FF
-            if o.started and (saturated_high if o.rising else saturated_low):
-                self._divide(n, 262144, o.period + 1)
-                n.state = GAIN_DIVIDE
-            elif o.ramp == RAMP_CYCLES - 1:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << cal)
-                n.offset = 0
-                self._next_n(n, o)
-            elif o.started:
-                n.period = (o.period + 1) & 0x7FF
-            elif (not saturated_low) if o.rising else (not saturated_high):
-                n.started = 1
-
-        elif state == GAIN_DIVIDE:
-            if o.timer == DIVIDE_CYCLES:
-                n.rate_sum = (o.rate_sum + (o.quotient & 0x7FFFF)) & 0x3FFFFF
-                if not o.rising and o.pass_ == 7:
-                    n.offset = 0
-                    n.state = GAIN_CALC
-                else:
-                    if not o.rising:
-                        n.pass_ = o.pass_ + 1
-                    n.rising = 1 - o.rising
-                    n.offset = 1 if o.rising else -1
-                    n.timer = 0
-                    n.state = GAIN_DWELL
-            else:
-                n.timer = o.timer + 1
-
-        elif state == GAIN_CALC:
-            product = (o.rate_sum * o.kp) & 0x3FFFFFFF
-            if product == 0:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << cal)
-                self._next_n(n, o)
-            else:
-                self._divide(n, GAIN_NUMERATOR + product, product << 1)
-                n.state = GAIN_QUOTIENT
-
-        elif state == GAIN_QUOTIENT:
-            if o.timer == DIVIDE_CYCLES:
-                n.table_gain[cal] = min(max(o.quotient, 1), 255)
-                self._next_n(n, o)
-            else:
-                n.timer = o.timer + 1
-
     # Hop presets (shevrin_drift)
 
     @staticmethod
@@ -873,77 +724,6 @@ class Controller:
         n.high = 31
         n.seq_run = 0
         n.state = SEARCH_ISSUE
-
-    # Lock detect (shevrin_lock_detect)
-
-    @staticmethod
-    def _operate(o, n, in_window, saturated, write_ndiv, write_preset, live):
-        n.seq_div_run = 1
-        n.seq_run = int(o.hold <= 1)
-        if o.hold:
-            n.hold = o.hold - 1
-        if not Controller._lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
-            Controller._drift_step(o, n, live)
-
-    @staticmethod
-    def _lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
-        """Lock, blanking and loss of lock in operation; True when a hop, time-out or loss took the cycle."""
-        if o.blank:
-            n.blank = o.blank - 1
-        if o.failures and not o.halted:
-            n.timer = (o.timer + 1) & 0xFFFF
-        integ_at_end = o.integ < 1024 or o.integ >= INTEG_NEAR_TOP
-        loss_saturated = saturated and o.saturated_run == 7
-        loss_end = integ_at_end and o.end_run == 15
-
-        # Count the lock run
-        if o.seq_run:
-            if in_window:
-                n.lock_count = o.lock_count if o.lock_count == 64 else o.lock_count + 1
-            else:
-                n.lock_count = 0
-            if in_window and o.lock_count == 63:
-                n.locked = 1
-                n.failures = 0
-                n.searched = 0
-
-        # Count saturated codes and fine words at an end
-        if o.blank == 0 and o.seq_run:
-            n.saturated_run = (o.saturated_run if o.saturated_run == 7 else o.saturated_run + 1) if saturated else 0
-            n.end_run = (o.end_run if o.end_run == 15 else o.end_run + 1) if integ_at_end else 0
-
-        if write_ndiv or write_preset:
-            if write_ndiv and o.locked:
-                n.drift = o.integ - o.anchor
-            n.failures = 0
-            n.searched = 0
-            n.halted = 0
-            n.state = PRESET
-        elif o.failures and not o.halted and o.timer == LOCK_CYCLES - 1:
-            if o.searched:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << live)
-                n.halted = 1
-            else:
-                Controller._search_again(o, n)
-        elif o.blank == 0 and o.seq_run and not o.halted and (loss_end or (loss_saturated and not o.failures)):
-            n.lost = 1
-            n.locked = 0
-            n.timer = 0
-            if o.locked:
-                n.drift = o.integ - o.anchor
-            if o.failures and o.searched:
-                n.cal_fail = 1
-                n.fail_mask = o.fail_mask | (1 << live)
-                n.halted = 1
-            elif loss_end:
-                Controller._search_again(o, n)
-            else:
-                n.failures = 1
-                n.state = PRESET
-        else:
-            return False
-        return True
 
     # Drift tracking (shevrin_drift)
 
