@@ -58,8 +58,7 @@ module shevrin_cosim (
       4:  begin reg_addr = 4'h1; reg_wdata = 16'(`PRESET_N); end
       5:  begin reg_addr = 4'h4; reg_wdata = 16'(`PRESET_N); end
       6:  begin reg_addr = 4'h5; reg_wdata = 16'(`PRESET_BAND); end
-      7:  begin reg_addr = 4'h6; reg_wdata = 16'((`PRESET_INTEG) >> 10); end
-      8:  begin reg_addr = 4'h7; reg_wdata = 16'((`PRESET_INTEG) & 1023); end
+      7:  begin reg_addr = 4'h6; reg_wdata = 16'((`PRESET_INTEG) >> 9); end
       9:  begin reg_addr = 4'h8; reg_wdata = 16'(`PRESET_GAIN); end
       10: begin reg_addr = 4'h9; reg_wdata = 16'((`PRESET_KSHIFT << 8) | `PRESET_KP); end
       11: begin reg_addr = 4'hA; reg_wdata = 16'(`PRESET_SATURATION); end

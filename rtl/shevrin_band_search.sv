@@ -17,10 +17,8 @@ module shevrin_band_search (
   input  logic [31:0] quotient,
   input  logic        divide_done,
 
-  // Table entry of the N under calibration
+  // Stored band of the N under calibration
   input  logic [4:0]  port_band,
-  input  logic [8:0]  port_down,
-  input  logic [8:0]  port_up,
 
   output logic        range_done,
   output logic        search_done,
@@ -41,7 +39,8 @@ module shevrin_band_search (
   output logic [31:0] numerator,
   output logic [31:0] denominator,
   output logic        band_write,
-  output logic [3:0]  step_write,
+  output logic        step_write,
+  output logic [4:0]  step_index,
   output logic [8:0]  step_entry,
   output logic [4:0]  state
 );
@@ -56,73 +55,95 @@ module shevrin_band_search (
   localparam logic [4:0] NEIGHBOUR_WAIT  = 5'd8;
   localparam logic [4:0] STEP_ISSUE      = 5'd10;
   localparam logic [4:0] STEP_WAIT       = 5'd11;
-  localparam logic [4:0] STEP_DIVIDE     = 5'd12;
+  localparam logic [4:0] STEP_SETTLE     = 5'd12;
   localparam logic [4:0] STEP_QUOTIENT   = 5'd13;
 
   localparam logic [12:0] COUNT_TARGET = 13'd128;
   localparam logic [18:0] INTEG_CENTRE = 19'd262144;
   localparam logic [18:0] INTEG_TOP    = 19'd523264;
 
+  // Count every band at N = 5, whose counts are the largest that every band keeps below the
+  // counter's top, and measure five bands past N = 10 and N = 5, about 40% of f for 40 C of
+  // drift at 1 %/C
+  localparam logic [3:0] STEP_N      = 4'd5;
+  localparam logic [4:0] STEP_REACH  = 5'd5;
+
   logic               gated_clk;
-  logic [6:0]         count_write;
-  logic [6:0]         count_clk;
-  logic [12:0]        counts [7];
   logic [1:0]         range_index;
   logic [1:0]         best_range;
   logic [4:0]         low;
   logic [4:0]         high;
-  logic [2:0]         trial;
+  logic [1:0]         trial;
   logic [12:0]        best_error;
-  logic [12:0]        count_mid;
+
+  // Wait 512 cycles after every band or fine jump, about 2.7 time constants of the bias
+  // filter, so that the slow part of a fine step has landed to within 7% before the count
+  logic [8:0]         settle_count;
+
+  // The three counts held: the first count of this band (fine word 0), and the sum and the
+  // span of the band before. At N = 5 a span stays below 512 counts for every band below
+  // 1.6 GHz at the fast corner's LSB, so the span takes 9 bits and 0 marks one not measured.
+  logic               at_top;
+  logic               first_band;
   logic [12:0]        count_zero;
-  logic [12:0]        count_top;
-  logic [12:0]        count_down;
-  logic [12:0]        count_up;
-  logic [12:0]        count_far_down;
-  logic [12:0]        count_far_up;
+  logic [13:0]        sum_before;
+  logic [8:0]         span_before;
 
   logic [12:0]        count_error;
+  logic signed [2:0]  candidate_offset;
   logic signed [5:0]  candidate;
   logic signed [13:0] span;
-  logic signed [13:0] difference;
-  logic               skip_count;
-  logic               copy_step;
-  logic               zero_step;
+  logic               span_valid;
+  logic [13:0]        sum_here;
+  logic signed [14:0] difference;
+  logic [9:0]         span_pair;
+  logic               step_counted;
+  logic               step_zero;
+  logic               step_full;
+  logic [4:0]         reach_low;
+  logic [5:0]         reach_high;
+  logic               walk_done;
 
   always_comb begin
     // Compare a count with the target
-    count_error = (count >= COUNT_TARGET) ? count - COUNT_TARGET : COUNT_TARGET - count;
-    candidate = $signed({1'b0, low}) + $signed({3'b0, trial}) - 6'sd1;
+    count_error      = (count >= COUNT_TARGET) ? count - COUNT_TARGET : COUNT_TARGET - count;
+    candidate_offset = $signed({1'b0, trial}) - 3'sd1;
+    candidate        = $signed({1'b0, low}) + 6'(candidate_offset);
 
-    // Band steps from the seven long counts
-    span = $signed({1'b0, count_top}) - $signed({1'b0, count_zero});
-    case (trial)
-      3'd0:    difference = $signed({1'b0, count_down}) - $signed({1'b0, count_mid});
-      3'd1:    difference = $signed({1'b0, count_mid}) - $signed({1'b0, count_up});
-      3'd2:    difference = $signed({1'b0, count_far_down}) - $signed({1'b0, count_down});
-      default: difference = $signed({1'b0, count_up}) - $signed({1'b0, count_far_up});
-    endcase
+    // Form the step to this band from the band before as its second count arrives. With the
+    // sums M of the counts at fine words 0 and 511 and the spans s, the step is
+    // 511 (M_before - M) / (s_before + s) in fine LSB, rounded.
+    span         = $signed({1'b0, count}) - $signed({1'b0, count_zero});
+    span_valid   = span > 0 && span < 14'sd512;
+    sum_here     = 14'(count) + 14'(count_zero);
+    difference   = $signed({1'b0, sum_before}) - $signed({1'b0, sum_here});
+    span_pair    = 10'(span_before) + 10'(span[8:0]);
+    step_counted = state == STEP_WAIT && count_done && at_top && !first_band;
+    step_zero    = !span_valid || span_before == 9'd0 || difference <= 0;
+    step_full    = difference >= $signed({5'b0, span_pair});
+    walk_done    = low == high;
+    divide_request = step_counted && !step_zero && !step_full;
 
-    // A band at an end of the bank, or a rerun's second neighbours, reuse a nearer count
-    skip_count = (trial == 3'd3 && port_band == 5'd0) || (trial == 3'd4 && port_band == 5'd31)
-                 || (trial == 3'd5 && (port_band <= 5'd1 || rerun))
-                 || (trial == 3'd6 && (port_band >= 5'd30 || rerun));
+    // Reach of the steps around the stored bands
+    reach_low  = (best_band < STEP_REACH) ? 5'd0 : best_band - STEP_REACH;
+    reach_high = 6'(port_band) + 6'(STEP_REACH);
 
     range_done  = state == RANGE_DONE;
-    search_done = state == NEIGHBOUR_ISSUE && trial == 3'd3;
-    steps_done  = state == STEP_DIVIDE && trial == 3'd4;
-    copy_step   = state == STEP_DIVIDE && trial != 3'd4 && trial >= 3'd2 && rerun;
-    zero_step   = state == STEP_DIVIDE && trial != 3'd4 && !copy_step && !(span > 0 && difference > 0);
+    search_done = state == NEIGHBOUR_ISSUE && trial == 2'd3;
+    steps_done  = (search_done && rerun)
+                  || (walk_done && ((state == STEP_WAIT && count_done && at_top && !divide_request)
+                                    || (state == STEP_QUOTIENT && divide_done)));
 
     // Commands of the issue states
     div_run              = state == RANGE_ISSUE;
     crange_request       = state == RANGE_ISSUE || state == RANGE_DONE;
     crange_request_value = (state == RANGE_ISSUE) ? range_index : best_range;
     band_request         = 1'b0;
-    band_request_value   = port_band;
+    band_request_value   = low;
     jump_request_value   = INTEG_CENTRE;
     n_request            = 1'b0;
     n_request_value      = cal_n;
+    count_request        = 1'b0;
     count_long           = 1'b0;
     case (state)
       RANGE_ISSUE: begin
@@ -130,54 +151,49 @@ module shevrin_band_search (
         band_request_value = 5'd16;
         n_request          = 1'b1;
         n_request_value    = 4'd6;
+        count_request      = 1'b1;
       end
       SEARCH_ISSUE:
         if (low < high) begin
           band_request       = 1'b1;
           band_request_value = 5'((6'(low) + 6'(high)) >> 1);
           n_request          = 1'b1;
+          count_request      = 1'b1;
         end
       NEIGHBOUR_ISSUE:
-        if (trial != 3'd3 && !(candidate < 0 || candidate > 6'sd31)) begin
+        if (trial != 2'd3 && !(candidate < 0 || candidate > 6'sd31)) begin
           band_request       = 1'b1;
           band_request_value = candidate[4:0];
+          count_request      = 1'b1;
         end
-      STEP_ISSUE:
-        if (trial != 3'd7 && !skip_count) begin
-          band_request = 1'b1;
-          n_request    = 1'b1;
-          count_long   = 1'b1;
-          case (trial)
-            3'd1: jump_request_value = '0;
-            3'd2: jump_request_value = INTEG_TOP;
-            3'd3: band_request_value = port_band - 5'd1;
-            3'd4: band_request_value = port_band + 5'd1;
-            3'd5: band_request_value = port_band - 5'd2;
-            3'd6: band_request_value = port_band + 5'd2;
-            default: ;
-          endcase
+      STEP_ISSUE: begin
+        band_request       = 1'b1;
+        jump_request_value = at_top ? INTEG_TOP : '0;
+        n_request          = 1'b1;
+        n_request_value    = STEP_N;
+      end
+      STEP_SETTLE:
+        if (settle_count == 9'd511) begin
+          count_request = 1'b1;
+          count_long    = 1'b1;
         end
       default: ;
     endcase
-    jump_request  = band_request;
-    count_request = band_request;
+    jump_request = band_request;
 
-    // Divide each step by the fine span, in fine LSB rounded: (1022 d + s) / 2 s
-    divide_request = state == STEP_DIVIDE && trial != 3'd4 && !copy_step && span > 0 && difference > 0;
-    numerator      = 32'({difference, 10'b0}) - 32'({difference, 1'b0}) + 32'(span);
-    denominator    = 32'(span) << 1;
+    // Divide by (1022 d + s) / 2 s with d = M_before - M and s = s_before + s, the divider's
+    // step form. Below a full step d < s <= 1,022, so the numerator stays within 20 bits.
+    numerator      = 32'({difference[9:0], 10'b0}) - 32'({difference[9:0], 1'b0}) + 32'(span_pair);
+    denominator    = 32'({span_pair, 1'b0});
 
     // Table writes
     band_write = search_done;
-    step_write = '0;
-    step_entry = '0;
-    if (copy_step) begin
-      step_write = (trial == 3'd2) ? 4'b0100 : 4'b1000;
-      step_entry = (trial == 3'd2) ? port_down : port_up;
-    end else if (zero_step || (state == STEP_QUOTIENT && divide_done)) begin
-      step_write = 4'b0001 << trial[1:0];
-      step_entry = zero_step ? 9'd0 : ((quotient > 32'd511) ? 9'd511 : quotient[8:0]);
-    end
+    step_write = (step_counted && (step_zero || step_full)) || (state == STEP_QUOTIENT && divide_done);
+    step_index = low - 5'd1;
+    if (state == STEP_QUOTIENT)
+      step_entry = quotient[9] ? 9'd511 : quotient[8:0];
+    else
+      step_entry = step_zero ? 9'd0 : 9'd511;
   end
 
   shevrin_clock_gate gate (
@@ -186,47 +202,22 @@ module shevrin_band_search (
     .gated_clk (gated_clk)
   );
 
-  // Take each long count, or the nearer count that a skipped one reuses, on its own gate
-  for (genvar k = 0; k < 7; k++) begin : long_count
-    localparam int REUSED = (k == 5) ? 3 : ((k == 6) ? 4 : 0);
-
-    assign count_write[k] = active && trial == 3'(k)
-                            && ((state == STEP_WAIT && count_done) || (state == STEP_ISSUE && skip_count));
-
-    shevrin_clock_gate gate (
-      .clk       (clk_inverted),
-      .enable    (trial == 3'(k) && (state == STEP_WAIT || state == STEP_ISSUE)),
-      .gated_clk (count_clk[k])
-    );
-
-    always_ff @(posedge count_clk[k] or negedge reset_n) begin
-      if (!reset_n)
-        counts[k] <= '0;
-      else if (count_write[k] && state == STEP_WAIT)
-        counts[k] <= count;
-      else if (count_write[k])
-        counts[k] <= counts[REUSED];
-    end
-  end
-
-  assign count_mid      = counts[0];
-  assign count_zero     = counts[1];
-  assign count_top      = counts[2];
-  assign count_down     = counts[3];
-  assign count_up       = counts[4];
-  assign count_far_down = counts[5];
-  assign count_far_up   = counts[6];
-
   always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) begin
-      state          <= IDLE;
-      range_index    <= '0;
-      best_range     <= '0;
-      low            <= '0;
-      high           <= '0;
-      trial          <= '0;
-      best_band      <= '0;
-      best_error     <= '0;
+      state        <= IDLE;
+      range_index  <= '0;
+      best_range   <= '0;
+      low          <= '0;
+      high         <= '0;
+      trial        <= '0;
+      best_band    <= '0;
+      best_error   <= '0;
+      settle_count <= '0;
+      at_top       <= 1'b0;
+      first_band   <= 1'b0;
+      count_zero   <= '0;
+      sum_before   <= '0;
+      span_before  <= '0;
     end else if (!active) begin
       state <= IDLE;
     end else begin
@@ -277,13 +268,14 @@ module shevrin_band_search (
             state <= SEARCH_ISSUE;
           end
 
-        // Count the result and both neighbours, keep the nearest
+        // Count the result and both neighbours, keep the nearest. The band steps serve every N,
+        // so a rerun keeps them, and those of a calibration start from five bands past N = 10.
         NEIGHBOUR_ISSUE:
-          if (trial == 3'd3) begin
+          if (trial == 2'd3) begin
             if (rerun) begin
-              trial <= '0;
-              state <= STEP_ISSUE;
+              state <= IDLE;
             end else if (cal_n == 4'd10) begin
+              low   <= reach_low;
               state <= IDLE;
             end else begin
               low   <= 5'd0;
@@ -291,7 +283,7 @@ module shevrin_band_search (
               state <= SEARCH_ISSUE;
             end
           end else if (candidate < 0 || candidate > 6'sd31) begin
-            trial <= trial + 3'd1;
+            trial <= trial + 2'd1;
           end else begin
             state <= NEIGHBOUR_WAIT;
           end
@@ -302,41 +294,55 @@ module shevrin_band_search (
               best_error <= count_error;
               best_band  <= band;
             end
-            trial <= trial + 3'd1;
+            trial <= trial + 2'd1;
             state <= NEIGHBOUR_ISSUE;
           end
 
-        // Count the stored band at fine 256, 0 and 511, then the bands one and two away at 256.
-        // A rerun skips the second neighbours to keep the re-acquisition short.
-        STEP_ISSUE:
-          if (trial == 3'd7) begin
-            trial <= '0;
-            state <= STEP_DIVIDE;
-          end else if (skip_count) begin
-            trial <= trial + 3'd1;
-          end else begin
+        // Walk the bands from fast to slow, each at fine word 0 and then 511. The end of the
+        // walk is set on its first band from the stored band of N = 5.
+        STEP_ISSUE: begin
+          if (first_band && !at_top)
+            high <= (reach_high > 6'd31) ? 5'd31 : reach_high[4:0];
+          settle_count <= '0;
+          state        <= STEP_SETTLE;
+        end
+
+        STEP_SETTLE: begin
+          settle_count <= settle_count + 9'd1;
+          if (settle_count == 9'd511)
             state <= STEP_WAIT;
-          end
+        end
 
         STEP_WAIT:
           if (count_done) begin
-            trial <= trial + 3'd1;
-            state <= STEP_ISSUE;
+            if (!at_top) begin
+              count_zero <= count;
+              at_top     <= 1'b1;
+              state      <= STEP_ISSUE;
+            end else begin
+              sum_before  <= sum_here;
+              span_before <= span_valid ? span[8:0] : 9'd0;
+              at_top      <= 1'b0;
+              first_band  <= 1'b0;
+              if (divide_request) begin
+                state <= STEP_QUOTIENT;
+              end else if (walk_done) begin
+                state <= IDLE;
+              end else begin
+                low   <= low + 5'd1;
+                state <= STEP_ISSUE;
+              end
+            end
           end
-
-        // A rerun copies the first steps to the second ones
-        STEP_DIVIDE:
-          if (trial == 3'd4)
-            state <= IDLE;
-          else if (divide_request)
-            state <= STEP_QUOTIENT;
-          else
-            trial <= trial + 3'd1;
 
         STEP_QUOTIENT:
           if (divide_done) begin
-            trial <= trial + 3'd1;
-            state <= STEP_DIVIDE;
+            if (walk_done) begin
+              state <= IDLE;
+            end else begin
+              low   <= low + 5'd1;
+              state <= STEP_ISSUE;
+            end
           end
 
         default: state <= IDLE;
@@ -353,8 +359,9 @@ module shevrin_band_search (
         state <= SEARCH_ISSUE;
       end
       if (steps_start) begin
-        trial <= '0;
-        state <= STEP_ISSUE;
+        at_top     <= 1'b0;
+        first_band <= 1'b1;
+        state      <= STEP_ISSUE;
       end
     end
   end

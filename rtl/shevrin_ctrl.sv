@@ -43,15 +43,15 @@ module shevrin_ctrl (
   logic [30:0]        gain_scaled;
   logic [5:0]         saturation;
   logic [14:0]        settle_wait;
+  logic [2:0]         select_index;
+  logic [4:0]         step_select;
   logic [2:0]         port_index;
   logic [4:0]         port_band;
-  logic [18:0]        port_integ;
+  logic [9:0]         port_integ;
   logic [7:0]         port_gain;
-  logic [8:0]         port_down;
-  logic [8:0]         port_up;
-  logic [8:0]         port_far_down;
-  logic [8:0]         port_far_up;
-  logic signed [23:0] port_offset;
+  logic signed [11:0] port_offset;
+  logic [4:0]         step_index;
+  logic [8:0]         port_step;
 
   // Decoded writes
   logic               write_ctrl;
@@ -61,7 +61,6 @@ module shevrin_ctrl (
   logic               write_ndiv;
   logic               write_preset;
   logic               hop;
-  logic [2:0]         live_index;
   logic [2:0]         target_index;
   logic [2:0]         cal_index;
   logic               restart_state;
@@ -72,6 +71,7 @@ module shevrin_ctrl (
   logic               timer_enable;
   logic               command_enable;
   logic               drift_near;
+  logic [4:0]         tracking_index;
 
   // Sequencer
   logic [3:0]         cal_n;
@@ -120,7 +120,8 @@ module shevrin_ctrl (
   logic [31:0]        search_numerator;
   logic [31:0]        search_denominator;
   logic               search_band_write;
-  logic [3:0]         step_write;
+  logic               step_write;
+  logic [4:0]         step_write_index;
   logic [8:0]         step_entry;
   logic [4:0]         search_state;
 
@@ -156,8 +157,8 @@ module shevrin_ctrl (
   logic [18:0]        drift_jump_value;
   logic               adjust_request;
   logic signed [19:0] adjust_value;
-  logic signed [23:0] drift;
-  logic signed [23:0] live_drift;
+  logic signed [11:0] drift;
+  logic signed [14:0] live_drift;
   logic [4:0]         preset_state;
 
   // Commands for the next update
@@ -218,7 +219,6 @@ module shevrin_ctrl (
   assign write_ndiv   = reg_we && reg_addr == ADDR_NDIV;
   assign write_preset = reg_we && reg_addr == ADDR_PRESET;
   assign hop          = write_ndiv || write_preset;
-  assign live_index   = 3'(n_sel - 4'd5);
   assign target_index = 3'(target_n - 4'd5);
   assign cal_index    = 3'(cal_n - 4'd5);
 
@@ -226,10 +226,13 @@ module shevrin_ctrl (
   assign restart_state = seq_state == 5'd14;
   assign operate_state = seq_state == 5'd24;
 
-  // One table port serves calibration, the preset and operation, which never overlap. In
-  // operation n_sel equals target_n, and manual mode reads the live N. The index is taken from
-  // registers alone, to keep the register port off the table's read paths.
-  assign port_index = !auto_mode ? live_index : ((presetting || operate_state) ? target_index : cal_index);
+  // One table port serves calibration and the presets, which never overlap, and the read-back
+  // sees the N that the port serves. Manual mode and operation leave it to the selected N. The
+  // band step port follows drift tracking in presets and operation and the selected band
+  // otherwise. Both indices are taken from registers alone, to keep the register port off the
+  // tables' read paths.
+  assign port_index = presetting ? target_index : ((!auto_mode || operate_state) ? select_index : cal_index);
+  assign step_index = (auto_mode && (presetting || operate_state)) ? tracking_index : step_select;
 
   // Open the gates for every state that may load their registers. Each register keeps its own
   // load enable, so an enable that opens early costs only a clock pulse.
@@ -243,7 +246,7 @@ module shevrin_ctrl (
     .clk_ref, .clk_inverted, .reset_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .control, .auto_mode, .target_n, .n_sel, .crange, .band, .gain, .kp, .loop_gain, .gain_scaled,
     .saturation,
-    .settle_wait,
+    .settle_wait, .select_index, .step_select,
     .crange_load   (search_crange_request),
     .crange_value  (search_crange_value),
     .band_load, .band_value,
@@ -257,15 +260,14 @@ module shevrin_ctrl (
     .band_write    (search_band_write || seq_table_write),
     .band_entry    (search_band_write ? best_band : band),
     .integ_write   (seq_table_write),
-    .integ_entry   (integ),
+    .integ_entry   (integ[18:9]),
     .gain_write    (gain_done),
     .gain_entry,
-    .step_write, .step_entry,
     .offset_write  (seq_table_write && rerun),
     .offset_entry  (-drift),
-    .offset_clear  (start),
-    .port_index, .port_band, .port_integ, .port_gain, .port_down, .port_up, .port_far_down,
-    .port_far_up, .port_offset,
+    .tables_clear  (start),
+    .step_write, .step_write_index, .step_entry,
+    .port_index, .port_band, .port_integ, .port_gain, .port_offset, .step_index, .port_step,
     .state         (seq_state | search_state | gain_state | preset_state),
     .fail_mask, .lost, .cal_fail, .cal_done, .locked, .drift, .live_drift, .count, .fine, .integ,
     .last_code
@@ -293,7 +295,7 @@ module shevrin_ctrl (
   shevrin_band_search band_search (
     .clk_inverted, .reset_n, .active, .range_start, .search_start, .steps_start,
     .retry_load, .retry_band, .cal_n, .rerun, .band, .count_done, .count, .quotient, .divide_done,
-    .port_band, .port_down, .port_up,
+    .port_band,
     .range_done, .search_done, .steps_done,
     .div_run              (search_div_run),
     .best_band,
@@ -311,7 +313,9 @@ module shevrin_ctrl (
     .numerator            (search_numerator),
     .denominator          (search_denominator),
     .band_write           (search_band_write),
-    .step_write, .step_entry,
+    .step_write,
+    .step_index           (step_write_index),
+    .step_entry,
     .state                (search_state)
   );
 
@@ -344,8 +348,9 @@ module shevrin_ctrl (
     .drift_allowed,
     .drift_armed (operate_state && drift_armed),
     .band, .integ,
-    .port_band, .port_integ, .port_down, .port_up, .port_far_down, .port_far_up, .port_offset,
+    .port_band, .port_integ, .port_offset, .port_step,
     .presetting, .preset_done, .drift_step, .drift_near,
+    .step_index           (tracking_index),
     .band_request         (drift_band_request),
     .band_request_value   (drift_band_value),
     .jump_request         (drift_jump_request),
@@ -420,7 +425,7 @@ module shevrin_ctrl (
     .reset_n        (reset_n),
     .run            (run),
     .load           (preset_load),
-    .load_value     (port_integ),
+    .load_value     ({port_integ, 9'b0}),
     .jump           (jump),
     .jump_value     (jump_value),
     .adjust         (adjust),

@@ -21,6 +21,8 @@ module shevrin_registers (
   output logic [30:0]        gain_scaled,
   output logic [5:0]         saturation,
   output logic [14:0]        settle_wait,
+  output logic [2:0]         select_index,
+  output logic [4:0]         step_select,
 
   // Updates from the sequence, which take priority over the register port
   input  logic               crange_load,
@@ -39,25 +41,26 @@ module shevrin_registers (
   input  logic               band_write,
   input  logic [4:0]         band_entry,
   input  logic               integ_write,
-  input  logic [18:0]        integ_entry,
+  input  logic [9:0]         integ_entry,
   input  logic               gain_write,
   input  logic [7:0]         gain_entry,
-  input  logic [3:0]         step_write,
-  input  logic [8:0]         step_entry,
   input  logic               offset_write,
-  input  logic signed [23:0] offset_entry,
-  input  logic               offset_clear,
+  input  logic signed [11:0] offset_entry,
+  input  logic               tables_clear,
 
-  // Table port shared by calibration, preset, drift tracking and manual presets
+  // Band step writes from the band search
+  input  logic               step_write,
+  input  logic [4:0]         step_write_index,
+  input  logic [8:0]         step_entry,
+
+  // Read ports shared by calibration, the presets, drift tracking and the read-back
   input  logic [2:0]         port_index,
   output logic [4:0]         port_band,
-  output logic [18:0]        port_integ,
+  output logic [9:0]         port_integ,
   output logic [7:0]         port_gain,
-  output logic [8:0]         port_down,
-  output logic [8:0]         port_up,
-  output logic [8:0]         port_far_down,
-  output logic [8:0]         port_far_up,
-  output logic signed [23:0] port_offset,
+  output logic signed [11:0] port_offset,
+  input  logic [4:0]         step_index,
+  output logic [8:0]         port_step,
 
   // Read-back
   input  logic [4:0]         state,
@@ -66,8 +69,8 @@ module shevrin_registers (
   input  logic               cal_fail,
   input  logic               cal_done,
   input  logic               locked,
-  input  logic signed [23:0] drift,
-  input  logic signed [23:0] live_drift,
+  input  logic signed [11:0] drift,
+  input  logic signed [14:0] live_drift,
   input  logic [12:0]        count,
   input  logic [8:0]         fine,
   input  logic [18:0]        integ,
@@ -82,7 +85,7 @@ module shevrin_registers (
   localparam logic [3:0] ADDR_TSEL   = 4'h4;
   localparam logic [3:0] ADDR_TBAND  = 4'h5;
   localparam logic [3:0] ADDR_TINTEG = 4'h6;
-  localparam logic [3:0] ADDR_TFRAC  = 4'h7;
+  localparam logic [3:0] ADDR_TSTEP  = 4'h7;
   localparam logic [3:0] ADDR_TGAIN  = 4'h8;
   localparam logic [3:0] ADDR_KP     = 4'h9;
   localparam logic [3:0] ADDR_SAT    = 4'hA;
@@ -92,30 +95,26 @@ module shevrin_registers (
   localparam logic [3:0] ADDR_INTEG  = 4'hE;
 
   // Items behind the view register
-  localparam logic [3:0] VIEW_FINE     = 4'd0;
-  localparam logic [3:0] VIEW_STATUS   = 4'd1;
-  localparam logic [3:0] VIEW_WAIT     = 4'd2;
-  localparam logic [3:0] VIEW_DOWN     = 4'd3;
-  localparam logic [3:0] VIEW_UP       = 4'd4;
-  localparam logic [3:0] VIEW_DRIFT    = 4'd5;
-  localparam logic [3:0] VIEW_LIVE     = 4'd6;
-  localparam logic [3:0] VIEW_COUNT    = 4'd7;
-  localparam logic [3:0] VIEW_FAR_DOWN = 4'd8;
-  localparam logic [3:0] VIEW_FAR_UP   = 4'd9;
+  localparam logic [3:0] VIEW_FINE   = 4'd0;
+  localparam logic [3:0] VIEW_STATUS = 4'd1;
+  localparam logic [3:0] VIEW_WAIT   = 4'd2;
+  localparam logic [3:0] VIEW_DRIFT  = 4'd5;
+  localparam logic [3:0] VIEW_LIVE   = 4'd6;
+  localparam logic [3:0] VIEW_COUNT  = 4'd7;
 
-  localparam logic [5:0]  SATURATION_MAX = 6'd56;
-  localparam logic [18:0] INTEG_CENTRE   = 19'd262144;
+  localparam logic [5:0] SATURATION_MAX = 6'd56;
+  localparam logic [9:0] INTEG_CENTRE   = 10'd512;
+
+  // One step a band pair, step k between band k and band k + 1, so band 31 has none
+  localparam int STEPS = 31;
 
   logic [3:0]         table_select;
   logic [3:0]         view;
   logic [4:0]         table_band [6];
-  logic [18:0]        table_integ [6];
+  logic [9:0]         table_integ [6];
   logic [7:0]         table_gain [6];
-  logic [8:0]         table_down [6];
-  logic [8:0]         table_up [6];
-  logic [8:0]         table_far_down [6];
-  logic [8:0]         table_far_up [6];
-  logic signed [23:0] table_offset [6];
+  logic signed [11:0] table_offset [6];
+  logic [8:0]         steps [STEPS];
 
   logic [3:0]         kshift;
   logic               fields_clk;
@@ -128,9 +127,18 @@ module shevrin_registers (
   logic [15:0]        product_preset;
   logic [15:0]        product_next;
   logic [3:0]         shift_next;
-  logic [2:0]         select_index;
-  logic               step_view;
   logic [3:0]         written_n;
+  logic               port_table_write;
+  logic               cal_table_write;
+  logic [2:0]         write_index;
+  logic [3:0]         field_load;
+  logic [4:0]         band_bus;
+  logic [9:0]         integ_bus;
+  logic [7:0]         gain_bus;
+  logic signed [11:0] offset_bus;
+  logic               port_step_write;
+  logic [4:0]         step_bus_index;
+  logic [8:0]         step_bus;
   logic [15:0]        view_value;
   logic [15:0]        read_value;
 
@@ -147,9 +155,6 @@ module shevrin_registers (
   assign written_n    = clamp_n(reg_wdata);
   assign select_index = 3'(table_select - 4'd5);
 
-  // Decode a write of a band step behind the view register
-  assign step_view = reg_addr == ADDR_VIEW && reg_wdata[15];
-
   // Fields that only the register port writes
   shevrin_clock_gate fields_gate (
     .clk       (clk_inverted),
@@ -163,6 +168,7 @@ module shevrin_registers (
       auto_mode    <= 1'b0;
       target_n     <= 4'd10;
       table_select <= 4'd5;
+      step_select  <= '0;
       kp           <= 8'd23;
       kshift       <= 4'd7;
       saturation   <= 6'd32;
@@ -176,6 +182,9 @@ module shevrin_registers (
         end
         ADDR_NDIV: target_n <= written_n;
         ADDR_TSEL: table_select <= written_n;
+        ADDR_TSTEP:
+          if (!reg_wdata[15])
+            step_select <= reg_wdata[4:0];
         ADDR_KP: begin
           kp     <= reg_wdata[7:0];
           kshift <= reg_wdata[11:8];
@@ -260,29 +269,34 @@ module shevrin_registers (
     end
   end
 
-  // Gate every field of every entry on its own writes, so that a field needs no hold path.
-  // Calibration writes after the register port and wins.
+  // Steer the one table write port. Calibration takes the port over the register port, whose
+  // table write in the same cycle is lost.
+  assign cal_table_write  = band_write || integ_write || gain_write || offset_write;
+  assign port_table_write = reg_we && !cal_table_write
+                            && (reg_addr == ADDR_TBAND || reg_addr == ADDR_TINTEG || reg_addr == ADDR_TGAIN);
+  assign write_index      = cal_table_write ? cal_index : select_index;
+
+  // Decode the fields written, one bus a field for every entry
+  assign field_load[0] = band_write || (port_table_write && reg_addr == ADDR_TBAND);
+  assign field_load[1] = integ_write || (port_table_write && reg_addr == ADDR_TINTEG);
+  assign field_load[2] = gain_write || (port_table_write && reg_addr == ADDR_TGAIN);
+  assign field_load[3] = offset_write;
+
+  assign band_bus   = band_write ? band_entry : reg_wdata[4:0];
+  assign integ_bus  = integ_write ? integ_entry : reg_wdata[9:0];
+  assign gain_bus   = gain_write ? gain_entry : reg_wdata[7:0];
+  assign offset_bus = tables_clear ? 12'sd0 : offset_entry;
+
+  // Gate every field of every entry on its own writes, so that a field needs no hold path
   for (genvar k = 0; k < 6; k++) begin : entry
-    logic       port_write;
-    logic       cal_write;
-    logic [8:0] field_write;
-    logic [8:0] field_clk;
+    logic       hit;
+    logic [3:0] field_write;
+    logic [3:0] field_clk;
 
-    assign port_write = reg_we && select_index == 3'(k);
-    assign cal_write  = cal_index == 3'(k);
+    assign hit         = write_index == 3'(k);
+    assign field_write = {tables_clear || (hit && field_load[3]), hit ? field_load[2:0] : 3'b000};
 
-    // Decode the writes of each field
-    assign field_write[0] = (port_write && reg_addr == ADDR_TBAND) || (cal_write && band_write);
-    assign field_write[1] = (port_write && reg_addr == ADDR_TINTEG) || (cal_write && integ_write);
-    assign field_write[2] = (port_write && reg_addr == ADDR_TFRAC) || (cal_write && integ_write);
-    assign field_write[3] = (port_write && reg_addr == ADDR_TGAIN) || (cal_write && gain_write);
-    assign field_write[4] = (port_write && step_view && view == VIEW_DOWN) || (cal_write && step_write[0]);
-    assign field_write[5] = (port_write && step_view && view == VIEW_UP) || (cal_write && step_write[1]);
-    assign field_write[6] = (port_write && step_view && view == VIEW_FAR_DOWN) || (cal_write && step_write[2]);
-    assign field_write[7] = (port_write && step_view && view == VIEW_FAR_UP) || (cal_write && step_write[3]);
-    assign field_write[8] = offset_clear || (cal_write && offset_write);
-
-    for (genvar f = 0; f < 9; f++) begin : field
+    for (genvar f = 0; f < 4; f++) begin : field
       shevrin_clock_gate gate (
         .clk       (clk_inverted),
         .enable    (field_write[f]),
@@ -294,90 +308,71 @@ module shevrin_registers (
       if (!reset_n)
         table_band[k] <= 5'd16;
       else
-        table_band[k] <= (cal_write && band_write) ? band_entry : reg_wdata[4:0];
+        table_band[k] <= band_bus;
     end
 
     always_ff @(posedge field_clk[1] or negedge reset_n) begin
       if (!reset_n)
-        table_integ[k][18:10] <= INTEG_CENTRE[18:10];
+        table_integ[k] <= INTEG_CENTRE;
       else
-        table_integ[k][18:10] <= (cal_write && integ_write) ? integ_entry[18:10] : reg_wdata[8:0];
+        table_integ[k] <= integ_bus;
     end
 
     always_ff @(posedge field_clk[2] or negedge reset_n) begin
       if (!reset_n)
-        table_integ[k][9:0] <= INTEG_CENTRE[9:0];
+        table_gain[k] <= 8'd64;
       else
-        table_integ[k][9:0] <= (cal_write && integ_write) ? integ_entry[9:0] : reg_wdata[9:0];
+        table_gain[k] <= gain_bus;
     end
 
     always_ff @(posedge field_clk[3] or negedge reset_n) begin
       if (!reset_n)
-        table_gain[k] <= 8'd64;
-      else
-        table_gain[k] <= (cal_write && gain_write) ? gain_entry : reg_wdata[7:0];
-    end
-
-    always_ff @(posedge field_clk[4] or negedge reset_n) begin
-      if (!reset_n)
-        table_down[k] <= '0;
-      else
-        table_down[k] <= (cal_write && step_write[0]) ? step_entry : reg_wdata[8:0];
-    end
-
-    always_ff @(posedge field_clk[5] or negedge reset_n) begin
-      if (!reset_n)
-        table_up[k] <= '0;
-      else
-        table_up[k] <= (cal_write && step_write[1]) ? step_entry : reg_wdata[8:0];
-    end
-
-    always_ff @(posedge field_clk[6] or negedge reset_n) begin
-      if (!reset_n)
-        table_far_down[k] <= '0;
-      else
-        table_far_down[k] <= (cal_write && step_write[2]) ? step_entry : reg_wdata[8:0];
-    end
-
-    always_ff @(posedge field_clk[7] or negedge reset_n) begin
-      if (!reset_n)
-        table_far_up[k] <= '0;
-      else
-        table_far_up[k] <= (cal_write && step_write[3]) ? step_entry : reg_wdata[8:0];
-    end
-
-    always_ff @(posedge field_clk[8] or negedge reset_n) begin
-      if (!reset_n)
         table_offset[k] <= '0;
       else
-        table_offset[k] <= offset_clear ? 24'sd0 : offset_entry;
+        table_offset[k] <= offset_bus;
     end
   end
 
-  // Read the shared port
-  assign port_band     = table_band[port_index];
-  assign port_integ    = table_integ[port_index];
-  assign port_gain     = table_gain[port_index];
-  assign port_down     = table_down[port_index];
-  assign port_up       = table_up[port_index];
-  assign port_far_down = table_far_down[port_index];
-  assign port_far_up   = table_far_up[port_index];
-  assign port_offset   = table_offset[port_index];
+  // Steer the band step write port, the band search over the register port
+  assign port_step_write = reg_we && reg_addr == ADDR_TSTEP && reg_wdata[15] && !step_write;
+  assign step_bus_index  = step_write ? step_write_index : step_select;
+  assign step_bus        = tables_clear ? 9'd0 : (step_write ? step_entry : reg_wdata[8:0]);
 
-  // Read back
+  for (genvar k = 0; k < STEPS; k++) begin : band_step
+    logic step_clk;
+
+    shevrin_clock_gate gate (
+      .clk       (clk_inverted),
+      .enable    (tables_clear || ((step_write || port_step_write) && step_bus_index == 5'(k))),
+      .gated_clk (step_clk)
+    );
+
+    always_ff @(posedge step_clk or negedge reset_n) begin
+      if (!reset_n)
+        steps[k] <= '0;
+      else
+        steps[k] <= step_bus;
+    end
+  end
+
+  // Read the shared ports
+  assign port_band   = table_band[port_index];
+  assign port_integ  = table_integ[port_index];
+  assign port_gain   = table_gain[port_index];
+  assign port_offset = table_offset[port_index];
+  assign port_step   = (step_index == 5'd31) ? 9'd0 : steps[step_index];
+
+  // Read back the table words through the shared ports, so that a read sees the N and the
+  // band that the ports serve at the time
   always_comb begin
     case (view)
-      VIEW_FINE:     view_value = {7'b0, fine};
-      VIEW_STATUS:   view_value = {1'b0, fail_mask, lost, cal_fail, cal_done, locked, state};
-      VIEW_WAIT:     view_value = {1'b0, settle_wait};
-      VIEW_DOWN:     view_value = {7'b0, table_down[select_index]};
-      VIEW_UP:       view_value = {7'b0, table_up[select_index]};
-      VIEW_DRIFT:    view_value = 16'(drift >>> 10);
-      VIEW_LIVE:     view_value = 16'(live_drift >>> 10);
-      VIEW_COUNT:    view_value = {3'b0, count};
-      VIEW_FAR_DOWN: view_value = {7'b0, table_far_down[select_index]};
-      VIEW_FAR_UP:   view_value = {7'b0, table_far_up[select_index]};
-      default:       view_value = '0;
+      VIEW_FINE:   view_value = {7'b0, fine};
+      VIEW_STATUS: view_value = {1'b0, fail_mask, lost, cal_fail, cal_done, locked, state};
+      VIEW_WAIT:   view_value = {1'b0, settle_wait};
+      VIEW_DRIFT:  view_value = 16'(drift);
+      VIEW_LIVE:   view_value = 16'(live_drift);
+      VIEW_COUNT:  view_value = {3'b0, count};
+      default:     view_value = '0;
     endcase
 
     case (reg_addr)
@@ -386,10 +381,10 @@ module shevrin_registers (
       ADDR_RANGE:  read_value = {14'b0, crange};
       ADDR_BAND:   read_value = {11'b0, band};
       ADDR_TSEL:   read_value = {12'b0, table_select};
-      ADDR_TBAND:  read_value = {11'b0, table_band[select_index]};
-      ADDR_TINTEG: read_value = {7'b0, table_integ[select_index][18:10]};
-      ADDR_TFRAC:  read_value = {6'b0, table_integ[select_index][9:0]};
-      ADDR_TGAIN:  read_value = {8'b0, table_gain[select_index]};
+      ADDR_TBAND:  read_value = {11'b0, port_band};
+      ADDR_TINTEG: read_value = {6'b0, port_integ};
+      ADDR_TSTEP:  read_value = {7'b0, port_step};
+      ADDR_TGAIN:  read_value = {8'b0, port_gain};
       ADDR_KP:     read_value = {4'b0, kshift, kp};
       ADDR_SAT:    read_value = {10'b0, saturation};
       ADDR_PRESET: read_value = {8'b0, gain};

@@ -95,7 +95,7 @@ module shevrin_sequencer (
 
   // Hand-overs to the modules, on the edge that the sequence enters their first state
   assign range_start  = active && state == BIAS && timer == 15'(BIAS_CYCLES - 8'd1);
-  assign steps_start  = active && ((state == SETTLE_WAIT && timer >= settle_wait) || (next_n && cal_n != 4'd10));
+  assign steps_start  = active && state == SETTLE_WAIT && timer >= settle_wait;
   assign search_start = active && state == OPERATE && search_again;
   assign gain_start   = active && state == LOCK_RUN && lock_reached && !rerun;
   assign preset_start = active && (state == FINISH || (state == OPERATE && preset_again));
@@ -184,8 +184,10 @@ module shevrin_sequencer (
         if (cal_n == 4'd10) begin
           state <= FINISH;
         end else begin
-          cal_n <= cal_n + 4'd1;
-          state <= ENGINE;
+          // The band steps serve every N, so the next N goes straight to its lock
+          cal_n   <= cal_n + 4'd1;
+          retried <= 1'b0;
+          state   <= LOCK_START;
         end
       end
       if (calibration_fail) begin

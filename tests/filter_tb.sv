@@ -100,8 +100,7 @@ module filter_tb;
   task automatic preset(input int integ, input int gain);
     write(4'h0, 0);
     write(4'h4, 10);
-    write(4'h6, integ >> 10);
-    write(4'h7, integ & 1023);
+    write(4'h6, integ >> 9);
     write(4'h8, gain);
     write(4'hB, 0);
   endtask

@@ -22,9 +22,9 @@ module replay_tb;
   logic [3:0]  n_sel;
   string       inputs_path, outputs_path, gates_path, line;
   int          inputs, outputs, gates, fields, cycle;
-  logic [53:0] field_open;
-  logic [6:0]  count_open;
-  logic [14:0] block_open;
+  logic [23:0] field_open;
+  logic [30:0] step_open;
+  logic [15:0] block_open;
   int          value_tdc, value_rises, value_we, value_addr, value_data, value_read;
 
   shevrin_ctrl dut (.*);
@@ -48,20 +48,21 @@ module replay_tb;
 
   // Collect the clock gates that are open for the next falling edge
   for (genvar k = 0; k < 6; k++) begin : entry
-    for (genvar f = 0; f < 9; f++) begin : field
-      assign field_open[k * 9 + f] = dut.registers.entry[k].field[f].gate.enable;
+    for (genvar f = 0; f < 4; f++) begin : field
+      assign field_open[k * 4 + f] = dut.registers.entry[k].field[f].gate.enable;
     end
   end
 
-  for (genvar k = 0; k < 7; k++) begin : long_count
-    assign count_open[k] = dut.band_search.long_count[k].gate.enable;
+  for (genvar k = 0; k < 31; k++) begin : band_step
+    assign step_open[k] = dut.registers.band_step[k].gate.enable;
   end
 
   assign block_open = {dut.registers.fields_gate.enable, dut.registers.moved_gate.enable,
                        dut.registers.product_gate.enable,
                        dut.band_search.gate.enable, dut.gain_cal.gate.enable,
                        dut.drift_tracking.state_gate.enable, dut.drift_tracking.drift_gate.enable,
-                       dut.drift_tracking.anchor_gate.enable, dut.drift_tracking.step_gate.enable,
+                       dut.drift_tracking.anchor_gate.enable, dut.drift_tracking.level_gate.enable,
+                       dut.drift_tracking.flags_gate.enable,
                        dut.divider.gate.enable, dut.counter.reference_gate.enable,
                        dut.counter.divided_gate.enable, dut.command_gate.enable,
                        dut.sequencer.timer_gate.enable, dut.lock_detect.timer_gate.enable};
@@ -75,7 +76,7 @@ module replay_tb;
                   bias_en, dco_en, settle, crange, band, fine_t, fine_b, n_sel, div_rst_n, locked,
                   cal_done, cal_fail, reg_rdata, dut.fine, dut.integ, dut.last_code);
         if (gates != 0)
-          $fdisplay(gates, "%0d", $countones(field_open) + $countones(count_open) + $countones(block_open));
+          $fdisplay(gates, "%0d", $countones(field_open) + $countones(step_open) + $countones(block_open));
       end
     join_none
   endtask

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from shevrin import control
+from shevrin.logic import registers
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -129,12 +130,133 @@ def test_filter_commands():
     assert loop.next(-1, -1, 64, 23, 7, run=True, adjust=10 * 1024) == (272390, 267)
 
 
-@pytest.mark.parametrize("band, expected", [
-    (12, (150, 180)), (11, (140, 150)), (13, (180, 190)), (10, (140, 140)), (9, (140, 140)),
-    (14, (190, 190)), (20, (190, 190))])
-def test_band_steps_around_the_calibrated_band(band, expected):
-    # Check each band against the steps measured around band 12
-    assert control.band_steps(band, 12, 150, 180, 140, 190) == expected
+def test_band_steps_of_the_shared_table():
+    steps = [100 + 7 * band for band in range(31)]
+    assert registers.band_steps(steps, 12) == (177, 184)
+    assert registers.band_steps(steps, 0) == (0, 100)
+    assert registers.band_steps(steps, 31) == (310, 0)
+
+
+def operating(band=10, integer=300, steps=None):
+    """A controller locked in operation at N = 10, past its blanking."""
+    controller = control.Controller()
+    r = controller.r
+    r.auto, r.state, r.locked, r.blank, r.seq_run, r.seq_div_run = 1, control.OPERATE, 1, 0, 1, 1
+    r.band, r.integ, r.fine = band, integer << 10, integer
+    r.anchor = integer - 40
+    if steps is not None:
+        r.steps = list(steps)
+    return controller
+
+
+def test_a_step_above_255_lsb_is_kept_and_used():
+    # Check the register port's round trip of a 9-bit step
+    controller = control.Controller()
+    controller.step(control.INVERTED_TAPS, 0, (control.ADDR_TSTEP, 9))
+    controller.step(control.INVERTED_TAPS, 0, (control.ADDR_TSTEP, 0x8000 | 350))
+    controller.step(control.INVERTED_TAPS, 0, read=control.ADDR_TSTEP)
+    read = controller.step(control.INVERTED_TAPS, 0, read=control.ADDR_TSTEP).reg_rdata
+    print(f"step 9 reads {read}")
+    assert read == 350
+
+    # Step from band 10 to band 9 with it, the integrator and the anchor on the same edge
+    steps = [0] * 31
+    steps[9], steps[10] = 350, 120
+    controller = operating(band=10, integer=450, steps=steps)
+    live = 450 - controller.r.anchor
+    controller.step(taps(7), 10)
+    r = controller.r
+    print(f"request: band {r.band_value}, shift {r.adjust / 1024:+.0f} LSB")
+    assert (r.band_load, r.band_value, r.adjust) == (1, 9, -350 << 10)
+    integ_before, anchor_before = r.integ, r.anchor
+    controller.step(taps(7), 10)
+    r = controller.r
+    print(f"landing: integrator {integ_before / 1024:.2f} to {r.integ / 1024:.2f}, anchor {anchor_before} to {r.anchor}")
+    assert r.band == 9
+    assert r.anchor == anchor_before - 350
+    assert abs((r.integ >> 10) - (integ_before >> 10) + 350) <= 1
+    assert abs((r.integ >> 10) - r.anchor - live) <= 1
+
+
+def walked_preset(steps, stored_band, stored_integ, offset, drift):
+    """Run a preset of N = 10 from its state and return (band, integrator in LSB, cycles)."""
+    controller = control.Controller()
+    r = controller.r
+    r.auto, r.state, r.target_n, r.n_sel = 1, control.PRESET, 10, 10
+    r.steps = list(steps)
+    r.table_band[5], r.table_integ[5], r.table_offset[5], r.drift = stored_band, stored_integ, offset, drift
+    for cycles in range(1, 100):
+        controller.step(control.INVERTED_TAPS, 0)
+        if controller.r.state == control.OPERATE:
+            return controller.r.band_value, controller.r.jump_value / 1024, cycles
+    raise AssertionError("the preset did not end within 100 cycles")
+
+
+def test_a_hop_after_drift_uses_each_band_s_own_step():
+    steps = [100 + 7 * band for band in range(31)]
+
+    # Walk 1,100 LSB down over bands 20, 19 and 18: 233, 226 and 219 LSB
+    band, integ, cycles = walked_preset(steps, 20, 400, 0, 900)
+    print(f"after +900 LSB: band {band}, integrator {integ:.1f}, {cycles} cycles")
+    assert (band, integ) == (17, 1100 - 233 - 226 - 219)
+    assert cycles <= 10
+
+    # Walk -300 LSB up over bands 20 and 21: 240 and 247 LSB, offset and drift in half LSB
+    band, integ, cycles = walked_preset(steps, 20, 401, -100, -300)
+    print(f"after -300 LSB with an offset of -100: band {band}, integrator {integ:.1f}, {cycles} cycles")
+    assert (band, integ) == (22, 200.5 - 400 + 240 + 247)
+
+    # Stop at a band whose step was not measured, and clamp there
+    steps[18] = 0
+    band, integ, _ = walked_preset(steps, 20, 400, 0, 900)
+    print(f"with step 18 missing: band {band}, integrator {integ:.1f}")
+    assert (band, integ) == (19, 511)
+
+
+@pytest.mark.parametrize("delay", [0, 1])
+def test_an_n_write_in_the_cycle_of_a_drift_step_records_the_drift(delay):
+    steps = [0] * 31
+    steps[9] = 177
+    controller = operating(band=10, integer=450, steps=steps)
+    live = 450 - controller.r.anchor
+    if delay:
+        controller.step(taps(7), 10)
+        assert controller.r.adjust == -177 << 10
+    controller.step(taps(7), 10, (control.ADDR_NDIV, 6))
+    for _ in range(3):
+        controller.step(taps(7), 10)
+    r = controller.r
+    print(f"write {delay} cycles after the request: live drift {live}, recorded {r.drift}, band {r.band}")
+    assert abs(r.drift - live) <= 1
+    assert r.band == (9 if delay else 10)
+
+
+@pytest.mark.parametrize("counts, expected", [
+    # previous band at fine 0 and 511, this band at fine 0 and 511, expected step
+    ((1080, 1230, 1000, 1150), 273), ((1000, 1150, 1080, 1230), 0), ((1080, 1230, 1150, 1000), 0),
+    ((2600, 2900, 1000, 1150), 511), ((1080, 1230, 1001, 1150), 272)])
+def test_band_step_from_its_counts(counts, expected):
+    before_zero, before_top, zero, top = counts
+    controller = control.Controller()
+    r = controller.r
+    r.auto, r.state, r.low, r.high, r.at_top, r.first_band = 1, control.STEP_WAIT, 12, 20, 1, 0
+    r.count_zero, r.count, r.count_done = zero, top, 1
+    r.sum_before, r.span_before = before_zero + before_top, before_top - before_zero
+    for _ in range(control.DIVIDE_CYCLES + 3):
+        controller.step(control.INVERTED_TAPS, 0)
+    print(f"counts {counts}: step {controller.r.steps[11]}, state {controller.state_name()}")
+    assert controller.r.steps[11] == expected
+    assert controller.state_name() in ("STEP_ISSUE", "STEP_SETTLE")
+    assert controller.r.low == 13
+
+
+def test_band_step_numerator_fits_20_bits():
+    # The largest pair of spans with a difference just below a full step
+    pair = 1022
+    numerator = 1022 * (pair - 1) + pair
+    print(f"largest numerator {numerator}")
+    assert numerator < 1 << 20
+    assert control.divide(numerator, 2 * pair) == 511
 
 
 def test_reset_state():

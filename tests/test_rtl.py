@@ -15,7 +15,7 @@ SOURCES = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "cases"
 
 # Presets of the second reference vector file
-PRESETS = {"range": 1, "n": 7, "band": 12, "integ": 300 * 1024 + 5, "gain": 70, "kp": 23, "loop_at": 30,
+PRESETS = {"range": 1, "n": 7, "band": 12, "integ": 300 * 1024 + 512, "gain": 70, "kp": 23, "loop_at": 30,
            "kshift": 6, "saturation": 40}
 
 

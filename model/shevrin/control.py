@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from shevrin.logic import band_search, drift, registers
+
 INVERTED_TAPS = 0x555
 INTEG_TOP = 523264
 INTEG_RESET = 262144
@@ -12,24 +14,23 @@ SATURATION_MAX = 56
 RESET_SYNC_CYCLES = 2
 
 # Register addresses
-(ADDR_CTRL, ADDR_NDIV, ADDR_RANGE, ADDR_BAND, ADDR_TSEL, ADDR_TBAND, ADDR_TINTEG, ADDR_TFRAC,
+(ADDR_CTRL, ADDR_NDIV, ADDR_RANGE, ADDR_BAND, ADDR_TSEL, ADDR_TBAND, ADDR_TINTEG, ADDR_TSTEP,
  ADDR_TGAIN, ADDR_KP, ADDR_SAT, ADDR_PRESET, ADDR_VIEW, ADDR_CODE, ADDR_INTEG, ADDR_IFRAC) = range(16)
 CTRL_AUTO = 0x100
 
 # Items behind the view register
-(VIEW_FINE, VIEW_STATUS, VIEW_WAIT, VIEW_DOWN, VIEW_UP, VIEW_DRIFT, VIEW_LIVE, VIEW_COUNT, VIEW_FAR_DOWN,
- VIEW_FAR_UP) = range(10)
+VIEW_FINE, VIEW_STATUS, VIEW_WAIT, VIEW_DRIFT, VIEW_LIVE, VIEW_COUNT = 0, 1, 2, 5, 6, 7
 
 # Sequencer states
 STATE_NAMES = ["IDLE", "BIAS", "RANGE_ISSUE", "RANGE_WAIT", "RANGE_DONE", "SEARCH_ISSUE",
                "SEARCH_WAIT", "NEIGHBOUR_ISSUE", "NEIGHBOUR_WAIT", "SETTLE_WAIT", "STEP_ISSUE",
-               "STEP_WAIT", "STEP_DIVIDE", "STEP_QUOTIENT", "LOCK_START", "LOCK_RUN", "GAIN_FIRST",
+               "STEP_WAIT", "STEP_SETTLE", "STEP_QUOTIENT", "LOCK_START", "LOCK_RUN", "GAIN_FIRST",
                "GAIN_DWELL", "GAIN_RAMP", "GAIN_DIVIDE", "GAIN_CALC", "GAIN_QUOTIENT", "FINISH",
-               "PRESET", "OPERATE", "PRESET_STEP"]
+               "PRESET", "OPERATE", "PRESET_STEP", "PRESET_DRIFT"]
 (IDLE, BIAS, RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
- NEIGHBOUR_WAIT, SETTLE_WAIT, STEP_ISSUE, STEP_WAIT, STEP_DIVIDE, STEP_QUOTIENT, LOCK_START,
+ NEIGHBOUR_WAIT, SETTLE_WAIT, STEP_ISSUE, STEP_WAIT, STEP_SETTLE, STEP_QUOTIENT, LOCK_START,
  LOCK_RUN, GAIN_FIRST, GAIN_DWELL, GAIN_RAMP, GAIN_DIVIDE, GAIN_CALC, GAIN_QUOTIENT, FINISH,
- PRESET, OPERATE, PRESET_STEP) = range(len(STATE_NAMES))
+ PRESET, OPERATE, PRESET_STEP, PRESET_DRIFT) = range(len(STATE_NAMES))
 
 # Sequence constants, as in the RTL
 COUNT_TARGET = 128
@@ -41,15 +42,17 @@ DIVIDE_CYCLES = 33
 BLANK_CYCLES = 255
 DRIFT_HIGH = 447
 DRIFT_LOW = 64
+LEVEL_HIGH = 2 * DRIFT_HIGH
+LEVEL_LOW = 2 * DRIFT_LOW
+LEVEL_TOP = 1022
 GAIN_NUMERATOR = 1124500528
 GAIN_OFFSET = 16
 SETTLE_WAIT_RESET = 2048
 INTEG_NEAR_TOP = 510 << 10
 BAND_SEARCH_STATES = (RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
-                      NEIGHBOUR_WAIT, STEP_ISSUE, STEP_WAIT, STEP_DIVIDE, STEP_QUOTIENT)
+                      NEIGHBOUR_WAIT, STEP_ISSUE, STEP_WAIT, STEP_SETTLE, STEP_QUOTIENT)
 GAIN_STATES = (GAIN_FIRST, GAIN_DWELL, GAIN_RAMP, GAIN_DIVIDE, GAIN_CALC, GAIN_QUOTIENT)
-TABLES = ("table_band", "table_integ", "table_gain", "table_down", "table_up", "table_far_down",
-          "table_far_up", "table_offset")
+PRESET_STATES = (PRESET, PRESET_DRIFT, PRESET_STEP)
 
 
 @dataclass
@@ -133,20 +136,6 @@ def clamp_n(value):
     return value & 15
 
 
-def band_steps(band, calibrated, down, up, far_down, far_up):
-    """Steps to the faster and the slower band of a band, from the four measured around the calibrated one."""
-    distance = band - calibrated
-    if distance <= -2:
-        return far_down, far_down
-    if distance == -1:
-        return far_down, down
-    if distance == 0:
-        return down, up
-    if distance == 1:
-        return up, far_up
-    return far_up, far_up
-
-
 def divide(numerator, denominator):
     """The 32-bit sequential divider's quotient."""
     if denominator == 0:
@@ -182,21 +171,14 @@ class Controller:
         r.saturation = 32
         r.view = VIEW_FINE
         r.settle_wait = SETTLE_WAIT_RESET
-        r.table_band = [16] * 6
-        r.table_integ = [INTEG_CENTRE] * 6
-        r.table_gain = [64] * 6
-        r.table_down = [0] * 6
-        r.table_up = [0] * 6
-        r.table_far_down = [0] * 6
-        r.table_far_up = [0] * 6
-        r.table_offset = [0] * 6
+        registers.reset_tables(r)
         # Sequencer
         for name in ("state", "timer", "range_index", "best_range", "low", "high", "trial",
-                     "best_band", "best_error", "count_mid", "count_zero", "count_top", "count_down",
-                     "count_up", "count_far_down", "count_far_up", "retried", "rerun", "pass_", "rising", "started", "ramp", "period",
-                     "rate_sum", "lock_count", "saturated_run", "end_run", "blank", "hold",
+                     "best_band", "best_error", "settle_count", "at_top", "first_band", "count_zero",
+                     "sum_before", "span_before", "retried", "rerun", "pass_", "rising", "started", "ramp",
+                     "period", "rate_sum", "lock_count", "saturated_run", "end_run", "blank", "hold",
                      "failures", "searched", "halted", "lost", "fail_mask", "drift", "anchor",
-                     "step_level", "step_band", "locked",
+                     "level", "level_band", "landing", "record_pending", "locked",
                      "cal_done", "cal_fail", "seq_bias", "seq_dco", "seq_settle", "seq_div_run",
                      "seq_run", "band_load", "band_value", "jump", "jump_value", "adjust", "offset",
                      "count_start", "count_long"):
@@ -240,64 +222,6 @@ class Controller:
             n_sel=r.n_sel, div_rst_n=r.div_rst_n, locked=r.locked, cal_done=r.cal_done,
             cal_fail=r.cal_fail, reg_rdata=r.rdata, fine=r.fine, integ=r.integ, code=r.last_code)
 
-    @staticmethod
-    def _read(o, address):
-        """The read multiplexer on the state before the edge."""
-        select = o.table_select - 5
-        if address == ADDR_CTRL:
-            return (o.auto << 8) | (o.cal_fail << 7) | (o.cal_done << 6) | (o.locked << 5) | o.control
-        if address == ADDR_NDIV:
-            return o.target_n
-        if address == ADDR_RANGE:
-            return o.crange
-        if address == ADDR_BAND:
-            return o.band
-        if address == ADDR_TSEL:
-            return o.table_select
-        if address == ADDR_TBAND:
-            return o.table_band[select]
-        if address == ADDR_TINTEG:
-            return o.table_integ[select] >> 10
-        if address == ADDR_TFRAC:
-            return o.table_integ[select] & 1023
-        if address == ADDR_TGAIN:
-            return o.table_gain[select]
-        if address == ADDR_KP:
-            return (o.kshift << 8) | o.kp
-        if address == ADDR_SAT:
-            return o.saturation
-        if address == ADDR_PRESET:
-            return o.gain
-        if address == ADDR_VIEW:
-            view = o.view
-            if view == VIEW_FINE:
-                return o.fine
-            if view == VIEW_STATUS:
-                return (o.fail_mask << 9) | (o.lost << 8) | (o.cal_fail << 7) | (o.cal_done << 6) \
-                    | (o.locked << 5) | o.state
-            if view == VIEW_WAIT:
-                return o.settle_wait
-            if view == VIEW_DOWN:
-                return o.table_down[select]
-            if view == VIEW_UP:
-                return o.table_up[select]
-            if view == VIEW_DRIFT:
-                return (o.drift >> 10) & 0xFFFF
-            if view == VIEW_LIVE:
-                return ((o.integ - o.anchor) >> 10) & 0xFFFF
-            if view == VIEW_COUNT:
-                return o.count
-            if view == VIEW_FAR_DOWN:
-                return o.table_far_down[select]
-            if view == VIEW_FAR_UP:
-                return o.table_far_up[select]
-            return 0
-        if address == ADDR_CODE:
-            return o.last_code & 0xFFFF
-        if address == ADDR_INTEG:
-            return o.integ >> 10
-        return o.integ & 1023
-
     def step(self, tdc_q: int, div_rises: int, write: tuple[int, int] | None = None,
              read: int = ADDR_CTRL) -> Outputs:
         """Advance one falling edge of clk_ref and return the outputs just after it.
@@ -309,8 +233,8 @@ class Controller:
 
         n = Registers()
         n.__dict__ = o.__dict__.copy()
-        for name in TABLES:
-            setattr(n, name, list(getattr(o, name)))
+        registers.copy_tables(o, n)
+        n.record = n.table_taken = n.step_taken = 0
 
         edges = self._divided_count(o, n, div_rises)
 
@@ -331,13 +255,11 @@ class Controller:
         write_ndiv = we and address == ADDR_NDIV
         write_preset = we and address == ADDR_PRESET
         written_n = clamp_n(data)
-        select = o.table_select - 5
         live = o.n_sel - 5
         target = o.target_n - 5
         cal = o.cal_n - 5
 
-        if we:
-            self._write(o, n, address, data, written_n, select, live)
+        table_write = registers.write(o, n, address, data, written_n) if we else None
 
         # Carry out last cycle's band command, clear the one-cycle commands
         if o.band_load:
@@ -346,6 +268,7 @@ class Controller:
         n.jump = 0
         n.adjust = 0
         n.count_start = 0
+        n.landing = drift.LAND_NONE
 
         if start:
             n.state = BIAS
@@ -365,8 +288,6 @@ class Controller:
             n.searched = 0
             n.halted = 0
             n.rerun = 0
-            n.drift = 0
-            n.table_offset = [0] * 6
         elif stop or not o.auto:
             n.state = IDLE
             n.seq_bias = 0
@@ -380,6 +301,13 @@ class Controller:
             self._sequence(o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
                            live, target, cal)
 
+        # Join the write ports, the anchor and the drift record of the cycle
+        registers.place_write(n, table_write, n.table_taken, n.step_taken)
+        drift.land(o, n, n.record, o.auto and not start and not stop)
+        if start:
+            n.drift = 0
+            registers.clear_tables(n)
+
         self._reference_count(o, n, n.window_sync1, edges)
 
         # Filter
@@ -387,66 +315,17 @@ class Controller:
         n.integ, n.fine = filter_next(o.integ, code, linear_code, o.gain, o.kp, o.kshift, run,
                                       o.offset, o.jump_value if o.jump else None, o.adjust)
         if not o.auto and write_preset:
-            n.integ = min(o.table_integ[live], INTEG_TOP)
+            n.integ = min(o.table_integ[registers.port_index(o)] << 9, INTEG_TOP)
 
         # Capture, read back and the divider release
         n.capture = tdc_q & 0xFFF
         n.last_code = code
-        n.rdata = self._read(o, address)
+        n.rdata = registers.read(o, address, drift.adder(o, n.record))
         n.div_rst_n = n.seq_div_run if n.auto else (n.control >> 3) & 1
 
         self.r = n
         self.outputs = self._outputs(n)
         return self.outputs
-
-    # Register file (shevrin_registers)
-
-    @staticmethod
-    def _write(o, n, address, data, written_n, select, live):
-        """A write from the register port; the sequence's own updates follow it and win."""
-        if address == ADDR_CTRL:
-            n.control = data & 31
-            n.auto = (data >> 8) & 1
-        elif address == ADDR_NDIV:
-            n.target_n = written_n
-            if not o.auto:
-                n.n_sel = written_n
-        elif address == ADDR_RANGE:
-            n.crange = data & 3
-        elif address == ADDR_BAND:
-            n.band = data & 31
-        elif address == ADDR_TSEL:
-            n.table_select = clamp_n(data)
-        elif address == ADDR_TBAND:
-            n.table_band[select] = data & 31
-        elif address == ADDR_TINTEG:
-            n.table_integ[select] = ((data & 511) << 10) | (o.table_integ[select] & 1023)
-        elif address == ADDR_TFRAC:
-            n.table_integ[select] = (o.table_integ[select] & ~1023) | (data & 1023)
-        elif address == ADDR_TGAIN:
-            n.table_gain[select] = data & 255
-        elif address == ADDR_KP:
-            n.kp = data & 255
-            n.kshift = (data >> 8) & 15
-        elif address == ADDR_SAT:
-            n.saturation = min(data & 63, SATURATION_MAX)
-        elif address == ADDR_PRESET:
-            if not o.auto:
-                n.band = o.table_band[live]
-                n.gain = o.table_gain[live]
-        elif address == ADDR_VIEW:
-            if not data & 0x8000:
-                n.view = data & 15
-            elif o.view == VIEW_WAIT:
-                n.settle_wait = data & 0x7FFF
-            elif o.view == VIEW_DOWN:
-                n.table_down[select] = data & 511
-            elif o.view == VIEW_UP:
-                n.table_up[select] = data & 511
-            elif o.view == VIEW_FAR_DOWN:
-                n.table_far_down[select] = data & 511
-            elif o.view == VIEW_FAR_UP:
-                n.table_far_up[select] = data & 511
 
     # Frequency counter (shevrin_freq_counter)
 
@@ -517,13 +396,13 @@ class Controller:
 
     @staticmethod
     def _next_n(n, o):
-        """Move on to the next N, or finish after N = 10."""
+        """Move on to the lock of the next N, or finish after N = 10."""
         if o.cal_n == 10:
             n.state = FINISH
         else:
             n.cal_n = o.cal_n + 1
-            n.trial = 0
-            n.state = STEP_ISSUE
+            n.retried = 0
+            n.state = LOCK_START
 
     # Sequencer (shevrin_sequencer)
 
@@ -532,11 +411,11 @@ class Controller:
         """The sequencer's own states; the modules' states go to their groups."""
         state = o.state
         if state in BAND_SEARCH_STATES:
-            self._band_search(o, n, cal)
+            band_search.band_search(o, n, cal, self._divide)
         elif state in GAIN_STATES:
             self._gain_cal(o, n, saturated_low, saturated_high, cal)
-        elif state in (PRESET, PRESET_STEP):
-            self._preset(o, n, write_ndiv, write_preset, target)
+        elif state in PRESET_STATES:
+            drift.preset(o, n, write_ndiv, write_preset, target, n.record)
         elif state == OPERATE:
             self._operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
 
@@ -551,8 +430,7 @@ class Controller:
         elif state == SETTLE_WAIT:
             if o.timer >= o.settle_wait:
                 n.cal_n = 5
-                n.trial = 0
-                n.state = STEP_ISSUE
+                band_search.start_steps(n)
             else:
                 n.timer = o.timer + 1
 
@@ -577,8 +455,9 @@ class Controller:
                 n.hold = o.hold - 1
             n.timer = (o.timer + 1) & 0xFFFF
             if o.seq_run and in_window and o.lock_count == 63:
-                n.table_integ[cal] = o.integ
+                n.table_integ[cal] = o.integ >> 9
                 n.table_band[cal] = o.band
+                n.table_taken = 1
                 if o.rerun:
                     n.table_offset[cal] = -o.drift
                     n.state = FINISH
@@ -614,178 +493,6 @@ class Controller:
 
         else:
             n.state = IDLE
-
-    # Band search (shevrin_band_search)
-
-    def _band_search(self, o, n, cal):
-        """Range pick, binary search, neighbour counts and the band steps with their division."""
-        state = o.state
-        count_error = abs(o.count - COUNT_TARGET)
-
-        if state == RANGE_ISSUE:
-            n.crange = o.range_index
-            n.band_load = 1
-            n.band_value = 16
-            n.jump = 1
-            n.jump_value = INTEG_CENTRE
-            n.n_sel = 6
-            n.seq_div_run = 1
-            n.count_start = 1
-            n.count_long = 0
-            n.state = RANGE_WAIT
-
-        elif state == RANGE_WAIT:
-            if o.count_done:
-                if o.range_index == 0 or count_error < o.best_error:
-                    n.best_error = count_error
-                    n.best_range = o.range_index
-                if o.range_index == 3:
-                    n.state = RANGE_DONE
-                else:
-                    n.range_index = o.range_index + 1
-                    n.state = RANGE_ISSUE
-
-        elif state == RANGE_DONE:
-            n.crange = o.best_range
-            n.cal_n = 5
-            n.low = 0
-            n.high = 31
-            n.state = SEARCH_ISSUE
-
-        elif state == SEARCH_ISSUE:
-            if o.low < o.high:
-                n.band_load = 1
-                n.band_value = (o.low + o.high) >> 1
-                n.jump = 1
-                n.jump_value = INTEG_CENTRE
-                n.n_sel = o.cal_n
-                n.count_start = 1
-                n.count_long = 0
-                n.state = SEARCH_WAIT
-            else:
-                n.trial = 0
-                n.best_error = 0x1FFF
-                n.state = NEIGHBOUR_ISSUE
-
-        elif state == SEARCH_WAIT:
-            if o.count_done:
-                if o.count > COUNT_TARGET:
-                    n.low = (o.band + 1) & 31
-                else:
-                    n.high = o.band
-                n.state = SEARCH_ISSUE
-
-        elif state == NEIGHBOUR_ISSUE:
-            candidate = o.low + o.trial - 1
-            if o.trial == 3:
-                n.table_band[cal] = o.best_band
-                if o.rerun:
-                    n.trial = 0
-                    n.state = STEP_ISSUE
-                elif o.cal_n == 10:
-                    n.seq_settle = 0
-                    n.timer = 0
-                    n.state = SETTLE_WAIT
-                else:
-                    n.cal_n = o.cal_n + 1
-                    n.low = 0
-                    n.high = 31
-                    n.state = SEARCH_ISSUE
-            elif candidate < 0 or candidate > 31:
-                n.trial = o.trial + 1
-            else:
-                n.band_load = 1
-                n.band_value = candidate
-                n.jump = 1
-                n.jump_value = INTEG_CENTRE
-                n.count_start = 1
-                n.count_long = 0
-                n.state = NEIGHBOUR_WAIT
-
-        elif state == NEIGHBOUR_WAIT:
-            if o.count_done:
-                if count_error < o.best_error:
-                    n.best_error = count_error
-                    n.best_band = o.band
-                n.trial = o.trial + 1
-                n.state = NEIGHBOUR_ISSUE
-
-        elif state == STEP_ISSUE:
-            stored = o.table_band[cal]
-            if o.trial == 7:
-                n.trial = 0
-                n.state = STEP_DIVIDE
-            elif o.trial == 3 and stored == 0:
-                n.count_down = o.count_mid
-                n.trial = o.trial + 1
-            elif o.trial == 4 and stored == 31:
-                n.count_up = o.count_mid
-                n.trial = o.trial + 1
-            elif o.trial == 5 and (stored <= 1 or o.rerun):
-                n.count_far_down = o.count_down
-                n.trial = o.trial + 1
-            elif o.trial == 6 and (stored >= 30 or o.rerun):
-                n.count_far_up = o.count_up
-                n.trial = o.trial + 1
-            else:
-                n.band_load = 1
-                n.band_value = stored
-                n.jump = 1
-                n.jump_value = INTEG_CENTRE
-                n.n_sel = o.cal_n
-                n.count_start = 1
-                n.count_long = 1
-                n.state = STEP_WAIT
-                if o.trial == 1:
-                    n.jump_value = 0
-                elif o.trial == 2:
-                    n.jump_value = INTEG_TOP
-                elif o.trial == 3:
-                    n.band_value = stored - 1
-                elif o.trial == 4:
-                    n.band_value = stored + 1
-                elif o.trial == 5:
-                    n.band_value = stored - 2
-                elif o.trial == 6:
-                    n.band_value = stored + 2
-
-        elif state == STEP_WAIT:
-            if o.count_done:
-                name = ("count_mid", "count_zero", "count_top", "count_down", "count_up", "count_far_down",
-                        "count_far_up")[min(o.trial, 6)]
-                setattr(n, name, o.count)
-                n.trial = o.trial + 1
-                n.state = STEP_ISSUE
-
-        elif state == STEP_DIVIDE:
-            span = o.count_top - o.count_zero
-            difference = (o.count_down - o.count_mid, o.count_mid - o.count_up, o.count_far_down - o.count_down,
-                          o.count_up - o.count_far_up)[min(o.trial, 3)]
-            tables = (n.table_down, n.table_up, n.table_far_down, n.table_far_up)
-            if o.trial == 4:
-                n.retried = 0
-                n.state = LOCK_START
-            elif o.trial >= 2 and o.rerun:
-                if o.trial == 2:
-                    n.table_far_down[cal] = o.table_down[cal]
-                else:
-                    n.table_far_up[cal] = o.table_up[cal]
-                n.trial = o.trial + 1
-            elif span > 0 and difference > 0:
-                self._divide(n, (difference << 10) - (difference << 1) + span, span << 1)
-                n.state = STEP_QUOTIENT
-            else:
-                tables[min(o.trial, 3)][cal] = 0
-                n.trial = o.trial + 1
-
-        elif state == STEP_QUOTIENT:
-            if o.timer == DIVIDE_CYCLES:
-                tables = (n.table_down, n.table_up, n.table_far_down, n.table_far_up)
-                tables[min(o.trial, 3)][cal] = min(o.quotient, 511)
-                n.trial = o.trial + 1
-                n.state = STEP_DIVIDE
-            else:
-                n.timer = o.timer + 1
 
     # Gain normalisation (shevrin_gain_cal)
 
@@ -860,71 +567,10 @@ class Controller:
         elif state == GAIN_QUOTIENT:
             if o.timer == DIVIDE_CYCLES:
                 n.table_gain[cal] = min(max(o.quotient, 1), 255)
+                n.table_taken = 1
                 self._next_n(n, o)
             else:
                 n.timer = o.timer + 1
-
-    # Hop presets (shevrin_drift)
-
-    @staticmethod
-    def _preset(o, n, write_ndiv, write_preset, target):
-        """Preset band, integrator and g of the target N, moved by the drift one band a cycle."""
-        state = o.state
-        if state == PRESET:
-            band = o.table_band[target]
-            level = o.table_integ[target] + o.table_offset[target] + o.drift
-        else:
-            band = o.step_band
-            level = o.step_level
-        down, up = band_steps(band, o.table_band[target], o.table_down[target], o.table_up[target],
-                              o.table_far_down[target], o.table_far_up[target])
-        again = False
-        if level > DRIFT_HIGH << 10 and band != 0 and down != 0:
-            band -= 1
-            level -= down << 10
-            again = level > DRIFT_HIGH << 10 and band != 0
-        elif level < DRIFT_LOW << 10 and band != 31 and up != 0:
-            band += 1
-            level += up << 10
-            again = level < DRIFT_LOW << 10 and band != 31
-        integ = min(max(level, 0), INTEG_TOP)
-        if write_ndiv or write_preset:
-            n.state = PRESET
-        elif again:
-            n.step_band = band
-            n.step_level = level
-            n.state = PRESET_STEP
-        else:
-            n.band_load = 1
-            n.band_value = band
-            n.jump = 1
-            n.jump_value = integ
-            n.anchor = integ - o.drift
-            n.gain = o.table_gain[target]
-            n.n_sel = o.target_n
-            n.seq_div_run = 0
-            n.seq_run = 0
-            n.hold = 3
-            n.timer = 0
-            n.blank = BLANK_CYCLES
-            n.locked = 0
-            n.lock_count = 0
-            n.saturated_run = 0
-            n.end_run = 0
-            n.state = OPERATE
-
-    @staticmethod
-    def _search_again(o, n):
-        """Open the loop and rerun the band search, band steps and lock for the target N."""
-        n.timer = 0
-        n.failures = 1
-        n.searched = 1
-        n.rerun = 1
-        n.cal_n = o.target_n
-        n.low = 0
-        n.high = 31
-        n.seq_run = 0
-        n.state = SEARCH_ISSUE
 
     # Lock detect (shevrin_lock_detect)
 
@@ -935,7 +581,7 @@ class Controller:
         if o.hold:
             n.hold = o.hold - 1
         if not Controller._lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
-            Controller._drift_step(o, n, live)
+            drift.drift_step(o, n)
 
     @staticmethod
     def _lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
@@ -966,7 +612,7 @@ class Controller:
 
         if write_ndiv or write_preset:
             if write_ndiv and o.locked:
-                n.drift = o.integ - o.anchor
+                n.record = 1
             n.failures = 0
             n.searched = 0
             n.halted = 0
@@ -977,47 +623,22 @@ class Controller:
                 n.fail_mask = o.fail_mask | (1 << live)
                 n.halted = 1
             else:
-                Controller._search_again(o, n)
+                drift.search_again(o, n)
         elif o.blank == 0 and o.seq_run and not o.halted and (loss_end or (loss_saturated and not o.failures)):
             n.lost = 1
             n.locked = 0
             n.timer = 0
             if o.locked:
-                n.drift = o.integ - o.anchor
+                n.record = 1
             if o.failures and o.searched:
                 n.cal_fail = 1
                 n.fail_mask = o.fail_mask | (1 << live)
                 n.halted = 1
             elif loss_end:
-                Controller._search_again(o, n)
+                drift.search_again(o, n)
             else:
                 n.failures = 1
                 n.state = PRESET
         else:
             return False
         return True
-
-    # Drift tracking (shevrin_drift)
-
-    @staticmethod
-    def _drift_step(o, n, live):
-        """Step one band before the fine word reaches an end, and shift the integrator by that band's step."""
-        integer = o.integ >> 10
-        step_down, step_up = band_steps(o.band, o.table_band[live], o.table_down[live], o.table_up[live],
-                                        o.table_far_down[live], o.table_far_up[live])
-        if o.locked and o.blank == 0 and integer >= DRIFT_HIGH and o.band != 0 and step_down != 0:
-            n.band_load = 1
-            n.band_value = o.band - 1
-            n.adjust = -(step_down << 10)
-            n.anchor = o.anchor - (step_down << 10)
-            n.blank = BLANK_CYCLES
-            n.saturated_run = 0
-            n.end_run = 0
-        elif o.locked and o.blank == 0 and integer < DRIFT_LOW and o.band != 31 and step_up != 0:
-            n.band_load = 1
-            n.band_value = o.band + 1
-            n.adjust = step_up << 10
-            n.anchor = o.anchor + (step_up << 10)
-            n.blank = BLANK_CYCLES
-            n.saturated_run = 0
-            n.end_run = 0

@@ -361,7 +361,7 @@ def step_response(params, state, cycles=45, step_steps=4.0, lock_offset=None):
 
 
 NDIV = 0x1
-COLD_START_CYCLES = 100000
+COLD_START_CYCLES = 200000
 LOCK_CYCLES = 20000
 HOP_CYCLES = 600
 HOP_TOLERANCE = 1e-3
@@ -464,7 +464,7 @@ def sequence_runs(params):
     tables = run.controller.r
     for index, ratio in enumerate(range(5, 11)):
         print(f"calibrated N = {ratio}: band {tables.table_band[index]}, integrator "
-              f"{tables.table_integ[index] / 1024:.2f}, g {tables.table_gain[index]}", flush=True)
+              f"{tables.table_integ[index] / 2:.1f}, g {tables.table_gain[index]}", flush=True)
 
     # hop to every N from the one before
     for ratio in range(5, 11):

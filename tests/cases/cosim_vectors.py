@@ -20,7 +20,7 @@ SOURCES = ["rtl/shevrin_ctrl.sv", "rtl/shevrin_loop_filter.sv", "rtl/shevrin_tdc
            "benches/shevrin_cosim.sv", "benches/presets.svh"]
 
 # Presets other than the defaults, so that a preset load moves every word
-PRESETS = {"range": 1, "n": 7, "band": 12, "integ": 300 * 1024 + 5, "gain": 70, "kp": 23, "loop_at": 30,
+PRESETS = {"range": 1, "n": 7, "band": 12, "integ": 300 * 1024 + 512, "gain": 70, "kp": 23, "loop_at": 30,
            "kshift": 6, "saturation": 40}
 
 

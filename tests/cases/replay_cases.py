@@ -70,8 +70,8 @@ def operation_case(params):
     recorder = Recorder(params)
     recorder.step((control.ADDR_VIEW, control.VIEW_STATUS))
     recorder.step((control.ADDR_CTRL, control.CTRL_AUTO))
-    if not recorder.until(lambda out: out.cal_done and out.locked, 80000):
-        raise RuntimeError("no calibration and lock within 80,000 steps")
+    if not recorder.until(lambda out: out.cal_done and out.locked, 160000):
+        raise RuntimeError("no calibration and lock within 160,000 steps")
     print(f"locked after calibration at step {len(recorder.lines)}", flush=True)
     recorder.run(300)
 
@@ -113,8 +113,8 @@ def failure_case(params):
     recorder = Recorder(params, stuck_tdc=((1 << 7) - 1) ^ control.INVERTED_TAPS)
     recorder.step((control.ADDR_VIEW, control.VIEW_STATUS))
     recorder.step((control.ADDR_CTRL, control.CTRL_AUTO))
-    if not recorder.until(lambda out: out.cal_fail, 40000):
-        raise RuntimeError("cal_fail did not rise within 40,000 steps")
+    if not recorder.until(lambda out: out.cal_fail, 140000):
+        raise RuntimeError("cal_fail did not rise within 140,000 steps")
     print(f"cal_fail at step {len(recorder.lines)}", flush=True)
     recorder.run(100)
     return recorder

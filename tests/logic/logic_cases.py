@@ -25,10 +25,12 @@ STATUS = (("reg_rdata", 16), ("bias_en", 1), ("dco_en", 1), ("settle", 1), ("cra
 OUTPUT_FIELDS = [field.name for field in dataclasses.fields(control.Outputs)]
 
 # Registers
-CTRL, NDIV, RANGE, BAND, TSEL, TBAND, TINTEG, TFRAC, TGAIN, KP, SAT, PRESET, VIEW = range(13)
+CTRL, NDIV, RANGE, BAND, TSEL, TBAND, TINTEG, TSTEP, TGAIN, KP, SAT, PRESET, VIEW = range(13)
 AUTO = 0x100
-VIEW_STATUS, VIEW_WAIT, VIEW_DOWN, VIEW_UP, VIEW_FAR_DOWN, VIEW_FAR_UP = 1, 2, 3, 4, 8, 9
+VIEW_STATUS, VIEW_WAIT = 1, 2
 VIEW_WRITE = 0x8000
+STEP_WRITE = 0x8000
+STEPS = 31
 
 # Cycle limits
 CALIBRATION_CYCLES = 150000
@@ -510,10 +512,7 @@ PLAIN = (
     (KP, "KP", 0xFFF, None, None),
     (SAT, "SAT", 0x3F, None, 56),
 )
-TABLE = ((TBAND, "TBAND", 0x1F), (TINTEG, "TINTEG", 0x1FF), (TFRAC, "TFRAC", 0x3FF),
-         (TGAIN, "TGAIN", 0xFF))
-VIEW_TABLE = ((VIEW_DOWN, "DOWN", 0x1FF), (VIEW_UP, "UP", 0x1FF), (VIEW_FAR_DOWN, "DOWN2", 0x1FF),
-              (VIEW_FAR_UP, "UP2", 0x1FF))
+TABLE = ((TBAND, "TBAND", 0x1F), (TINTEG, "TINTEG", 0x3FF), (TGAIN, "TGAIN", 0xFF))
 PATTERNS = (0xA5A5, 0x5A5A, 0xFFFF, 0x0000)
 
 
@@ -543,25 +542,25 @@ async def registers(dut):
             report.check(f"{name}_{pattern:04x}", read == wanted, f"read 0x{read:04x}, expected 0x{wanted:04x}")
     await bench.write(CTRL, 0)
 
-    # Fill the table of every N, then read it all back
+    # Fill the table of every N and the step of every band, then read it all back
     for ratio in range(5, 11):
         await bench.write(TSEL, ratio)
         for address, name, mask in TABLE:
             await bench.write(address, table_value(ratio, address, mask))
-        for item, name, mask in VIEW_TABLE:
-            await bench.write(VIEW, item)
-            await bench.write(VIEW, VIEW_WRITE | table_value(ratio, item, mask))
+    for band in range(STEPS):
+        await bench.write(TSTEP, band)
+        await bench.write(TSTEP, STEP_WRITE | table_value(band, TSTEP, 0x1FF))
     for ratio in range(5, 11):
         await bench.write(TSEL, ratio)
         for address, name, mask in TABLE:
             read = await bench.read(address)
             wanted = table_value(ratio, address, mask)
             report.check(f"{name}_n{ratio}", read == wanted, f"read 0x{read:04x}, expected 0x{wanted:04x}")
-        for item, name, mask in VIEW_TABLE:
-            await bench.write(VIEW, item)
-            read = await bench.read(VIEW)
-            wanted = table_value(ratio, item, mask)
-            report.check(f"{name}_n{ratio}", read == wanted, f"read 0x{read:04x}, expected 0x{wanted:04x}")
+    for band in range(STEPS):
+        await bench.write(TSTEP, band)
+        read = await bench.read(TSTEP)
+        wanted = table_value(band, TSTEP, 0x1FF)
+        report.check(f"TSTEP_b{band}", read == wanted, f"read 0x{read:04x}, expected 0x{wanted:04x}")
 
     # Settle wait behind the view register
     await bench.write(VIEW, VIEW_WAIT)
