@@ -65,15 +65,19 @@ module shevrin_band_search (
   // Count every band at N = 5, whose counts are the largest that every band keeps below the
   // counter's top, and measure five bands past N = 10 and N = 5, about 40% of f for 40 C of
   // drift at 1 %/C
-  localparam logic [3:0] STEP_N      = 4'd5;
-  localparam logic [4:0] STEP_REACH  = 5'd5;
+  localparam logic [3:0] STEP_N     = 4'd5;
+  localparam logic [4:0] STEP_REACH = 5'd5;
 
   logic               gated_clk;
   logic [1:0]         range_index;
   logic [1:0]         best_range;
+
+  // Bounds of the binary search, and the walk's band and last band in the band steps
   logic [4:0]         low;
   logic [4:0]         high;
   logic [1:0]         trial;
+
+  // Distance of a count from 128, as wide as the counter
   logic [12:0]        best_error;
 
   // Wait 512 cycles after every band or fine jump, about 2.7 time constants of the bias
@@ -97,6 +101,7 @@ module shevrin_band_search (
   logic [13:0]        sum_here;
   logic signed [14:0] difference;
   logic [9:0]         span_pair;
+  logic signed [11:0] low_part;
   logic               step_counted;
   logic               step_zero;
   logic               step_full;
@@ -106,7 +111,7 @@ module shevrin_band_search (
 
   always_comb begin
     // Compare a count with the target
-    count_error      = (count >= COUNT_TARGET) ? count - COUNT_TARGET : COUNT_TARGET - count;
+    count_error      = (count[12:7] != 6'd0) ? {count[12:7] - 6'd1, count[6:0]} : COUNT_TARGET - 13'(count[6:0]);
     candidate_offset = $signed({1'b0, trial}) - 3'sd1;
     candidate        = $signed({1'b0, low}) + 6'(candidate_offset);
 
@@ -114,13 +119,14 @@ module shevrin_band_search (
     // sums M of the counts at fine words 0 and 511 and the spans s, the step is
     // 511 (M_before - M) / (s_before + s) in fine LSB, rounded.
     span         = $signed({1'b0, count}) - $signed({1'b0, count_zero});
-    span_valid   = span > 0 && span < 14'sd512;
+    span_valid   = span[13:9] == 5'd0 && span[8:0] != 9'd0;
     sum_here     = 14'(count) + 14'(count_zero);
     difference   = $signed({1'b0, sum_before}) - $signed({1'b0, sum_here});
     span_pair    = 10'(span_before) + 10'(span[8:0]);
+    low_part     = $signed({2'b0, span_pair}) - $signed({1'b0, difference[9:0], 1'b0});
     step_counted = state == STEP_WAIT && count_done && at_top && !first_band;
     step_zero    = !span_valid || span_before == 9'd0 || difference <= 0;
-    step_full    = difference >= $signed({5'b0, span_pair});
+    step_full    = difference[13:10] != 4'd0 || difference[9:0] >= span_pair;
     walk_done    = low == high;
     divide_request = step_counted && !step_zero && !step_full;
 
@@ -183,7 +189,7 @@ module shevrin_band_search (
 
     // Divide by (1022 d + s) / 2 s with d = M_before - M and s = s_before + s, the divider's
     // step form. Below a full step d < s <= 1,022, so the numerator stays within 20 bits.
-    numerator      = 32'({difference[9:0], 10'b0}) - 32'({difference[9:0], 1'b0}) + 32'(span_pair);
+    numerator      = 32'({difference[9:0], 10'b0}) + 32'(signed'(low_part));
     denominator    = 32'({span_pair, 1'b0});
 
     // Table writes

@@ -30,6 +30,9 @@ module shevrin_drift (
   output logic [18:0]        jump_request_value,
   output logic               adjust_request,
   output logic signed [19:0] adjust_request_value,
+
+  // Drift record in whole LSB, saturated at +-2,047 so that the correction -D fits the tables'
+  // 12 bits, and the live drift as the adder forms it
   output logic signed [11:0] drift,
   output logic signed [14:0] live_drift,
   output logic [4:0]         state

@@ -110,10 +110,16 @@ module shevrin_registers (
 
   logic [3:0]         table_select;
   logic [3:0]         view;
+
+  // Tables of each N: the band code, the integrator's top 10 bits in half LSB (hops land within
+  // 0.07 us of those from all 19), g as the filter takes it, and the correction C in whole LSB,
+  // which holds the drift record's +-2,047 LSB
   logic [4:0]         table_band [6];
   logic [9:0]         table_integ [6];
   logic [7:0]         table_gain [6];
   logic signed [11:0] table_offset [6];
+
+  // Band steps in fine LSB, 9 bits because a step reaches 350 LSB at the slow corner
   logic [8:0]         steps [STEPS];
 
   logic [3:0]         kshift;

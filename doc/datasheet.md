@@ -44,13 +44,13 @@ Both runs carry the TDC as its extracted layout and every other block as a trans
 
 ## Start-up and calibration
 
-After reset the logic waits in manual mode. A write of CTRL with AUTO set starts the sequencer, which enables the bias with `settle` high, waits 2 µs, enables the DCO, picks the range and runs the band search for every N from 5 to 10. `settle` then falls, and after 2,049 cycles, about ten time constants of the bias filter, the logic measures the steps to the first and second band neighbours of every stored band, locks and stores the integrator of every N, and normalises the loop gain of every N with ramps of ±16 LSB. It then presets the N in NDIV, closes the loop and raises `cal_done`, and `locked` follows after 64 cycles within ±1 half step. The [register guide](registers.md) gives every register, the cycle count of each phase and the rules of each sequence.
+After reset the logic waits in manual mode. A write of CTRL with AUTO set starts the sequencer, which enables the bias with `settle` high, waits 2 µs, enables the DCO, picks the range and runs the band search for every N from 5 to 10. `settle` then falls, and after 2,049 cycles, about ten time constants of the bias filter, the logic measures the step between every pair of neighbouring bands that drift tracking can reach, locks and stores the integrator of every N, and normalises the loop gain of every N with ramps of ±16 LSB. It then presets the N in NDIV, closes the loop and raises `cal_done`, and `locked` follows after 64 cycles within ±1 half step. The [register guide](registers.md) gives every register, the cycle count of each phase and the rules of each sequence.
 
 | Sequence | Rule |
 |---|---|
 | Range | With band 16 and fine word 256, count at N = 6 in each range from the lowest current up, and keep the range whose count is nearest 128 (band 16 nearest 600 MHz). |
 | Band search | Fine word 256. Binary search over the band code (a higher code is slower), 8 cycles of settling and a 128-cycle count for each trial, then both neighbours counted and the band nearest 128 kept. |
-| Band steps | With `settle` low, 1,024-cycle counts of the stored band at fine words 0, 256 and 511 and of the bands one and two away at 256 give the band steps in fine LSB. |
+| Band steps | With `settle` low, 1,024-cycle counts at N = 5 of every band from five bands past the band of N = 10 to five bands past the band of N = 5, each at fine words 0 and 511 and each after 512 cycles of settling, give one step a band pair in fine LSB, shared by every N. |
 | Lock and store | Loop closed with g = 1. With no lock within 8,192 cycles the adjacent band is tried once, then `cal_fail` is set and the N recorded. |
 | Gain normalisation | Integrator frozen, proportional path off, ±16 LSB ramps timed between the saturated codes in eight staggered passes, and g set from the sum of the two rates so that g·a·kp = 0.09. No crossing within 1,024 cycles sets `cal_fail`. |
 | Hop | A write of NDIV while locked records the old N's drift since calibration and presets the new N's band, integrator and g, corrected by that drift with as many band steps as it needs. The divider is held for one cycle and released on a rising reference edge. |
@@ -75,7 +75,7 @@ The model in `model/shevrin/` takes its parameters from block runs made at the s
 | Reset release to lock with calibration of every N (cold_start, stretch) | 724 µs | 848 µs | 754 µs | model |
 | DCO temperature coefficient | 0.49%/°C | 0.31%/°C | 0.67%/°C | DCO block runs |
 
-The figures come from the model bench in CI's sign-off run, with the TDC's thresholds read in passes on its extracted layout. Calibration takes 73,000 to 85,000 reference cycles, most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
+The figures come from the model bench in CI's sign-off run, with the TDC's thresholds read in passes on its extracted layout. Calibration takes 113,000 to 138,000 reference cycles (model cold start), most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
 
 ## Phase noise and jitter
 

@@ -12,7 +12,7 @@ To start the PLL, write CTRL with bit 8 (AUTO) set. The sequencer then owns `bia
 
 ## Start-up and calibration
 
-The sequencer runs the phases below in order. The cycle counts come from the model's cold start, the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 73,210 reference cycles (732 µs), and 85,469 and 75,812 cycles on the plants fitted at the slow and fast corners.
+The sequencer runs the phases below in order. The cycle counts come from the model's cold start, the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 126,573 reference cycles (1.27 ms), and 138,202 and 113,383 cycles on the plants fitted at the slow and fast corners.
 
 | Phase | What the logic does | Reference cycles |
 |---|---|---|
@@ -20,7 +20,7 @@ The sequencer runs the phases below in order. The cycle counts come from the mod
 | Range | `dco_en` high, divider released. For each range from `crange` 0 (lowest current) to 3, count band 16 at fine word 256 and N = 6, and keep the range whose count is nearest 128 (the lower range on a tie). | 574 |
 | Band search | For each N from 5 to 10 at fine word 256, binary search over the band (a count above 128 means the band is too fast, so the search moves to higher codes). Then count the result and both neighbours, and store the band nearest 128. | about 1,146 for each N |
 | Settle | `settle` falls, then the logic waits WAIT + 1 cycles for the bias filter, about ten of its time constants of 1.7 to 2.2 µs | 2,049 |
-| Band steps | For each N, long counts of the stored band at fine words 256, 0 and 511, and of the bands one and two away at 256. The steps are stored in fine LSB. | 7,415 for each N |
+| Band steps | Once for every N, long counts at N = 5 of each band from five bands faster than the band of N = 10 to five bands slower than the band of N = 5, at fine words 0 and 511. The step between each pair of neighbours is stored in fine LSB. | about 3,150 for each band, 98,000 for the 31 bands at typical |
 | Lock and store | For each N, close the loop at the stored band with g = 1 and store the integrator and band once locked | 64 cycles after pull-in, at most 2 × 8,192 |
 | Gain | For each N, time the fine-word ramps and store g | about 1,980 for each N |
 | Operation | Preset the target N and run the loop (`cal_done` high) | |
@@ -33,28 +33,22 @@ The sequencer sets the band and fine word, and the counter waits 8 cycles before
 
 ### Band steps
 
-With counts c at the stored band b and fine words 0, 256 and 511, and counts at b - 2, b - 1, b + 1 and b + 2 at fine word 256, the fine span is s = c(b, 511) - c(b, 0) and the stored steps are
+The band steps are shared by every N, because a step in fine LSB depends on the band and not on N. Step k (0 to 30) is the change of the fine word between band k and the slower band k + 1. The walk covers every band that drift tracking can reach after 40 °C of drift at 1 %/°C (about 40% of f, or five steps of 8%): from five bands faster than the stored band of N = 10 to five bands slower than the stored band of N = 5, within the bank. Every count is taken at N = 5, where the fastest band still counts well below the counter's top.
 
-| Step | From | To | Value in fine LSB |
-|---|---|---|---|
-| TSTEPDN | b | b - 1 | round(511 (c(b - 1) - c(b, 256)) / s) |
-| TSTEPUP | b | b + 1 | round(511 (c(b, 256) - c(b + 1)) / s) |
-| TSTEPDN2 | b - 1 | b - 2 | round(511 (c(b - 2) - c(b - 1)) / s) |
-| TSTEPUP2 | b + 1 | b + 2 | round(511 (c(b + 1) - c(b + 2)) / s) |
+For each band b of the walk the logic sets the band and fine word 0, waits 512 cycles so that the slow part of the fine step has landed, and counts over 1,024 cycles. It does the same at fine word 511. With the sum M(b) = c(b, 0) + c(b, 511) and the span s(b) = c(b, 511) - c(b, 0), the step from band b - 1 to band b is
 
-Each second step is the step between the two outer bands, not the sum from b. A step is 0 when one of its bands does not exist (below band 0 or above band 31), the difference is not positive or the fine span is not positive, and it clamps at 511. A division runs on a 32-cycle sequential divider.
+step(b - 1) = round(511 (M(b - 1) - M(b)) / (s(b - 1) + s(b))),
 
-The four steps set the step from any band to its neighbour, by the band's distance from b:
+which uses the mean span of the two bands. Each step is formed as the band's second count arrives, so only three counts are held (the first count of the band and the sum and span of the band before). The division runs on the shared divider's step operation, (1022 d + s) / 2 s with d = M(b - 1) - M(b) and s = s(b - 1) + s(b).
 
-| Band | Step to the faster band | Step to the slower band |
-|---|---|---|
-| b - 2 and faster | TSTEPDN2 | TSTEPDN2 |
-| b - 1 | TSTEPDN2 | TSTEPDN |
-| b | TSTEPDN | TSTEPUP |
-| b + 1 | TSTEPUP | TSTEPUP2 |
-| b + 2 and slower | TSTEPUP2 | TSTEPUP2 |
+| Case | Stored step |
+|---|---|
+| A span outside 1 to 511 counts, in either band | 0 |
+| d of 0 or less | 0 |
+| d of s or more | 511 |
+| Otherwise | the rounded quotient, at most 511 |
 
-A band further out than b ± 2 therefore reuses the outermost measured step. The presets and drift tracking both use this table, with b the stored band of the N.
+Below a full step d is smaller than s, and s stays below 1,024 counts for every band below 1.6 GHz at the fast corner's fine LSB, so the numerator stays within 20 bits. The start of a calibration clears every step, and the bands outside the walk keep a step of 0. Drift tracking and the presets never step across a band pair whose step is 0. On the plants fitted at the three corners the stored steps lie within 4% of the plant's static steps (model cold start).
 
 ### Lock and store
 
@@ -72,11 +66,9 @@ clamped to 1 to 255, sets g a kp to 0.09. A ramp of 16 LSB ends within about 0.4
 
 ### Presets
 
-A preset loads the band, integrator and g of the target N, corrected by the drift record D (in 2^-10 LSB). The corrected integrator is E = stored integrator + C + D, where C is the N's own correction (zero after calibration, see below). While E is above 447.0, the preset takes the next faster band and subtracts the step to it. While E is below 64.0, it takes the next slower band and adds the step to it. The steps come from the table in Band steps, so the first step is TSTEPDN or TSTEPUP, the second is TSTEPDN2 or TSTEPUP2, and any later one repeats the second. The stepping stops at band 0 or 31 or at a step of 0. The result clamps to 0 to 511.0. As in lock and store, the divider is held for one cycle and the filter for three updates. Both loss-of-lock rules are blanked for 256 cycles and `locked` falls.
+A preset loads the band, integrator and g of the target N, corrected by the drift record D (in whole LSB). The corrected integrator is E = stored integrator + C + D, where C is the N's own correction (zero after calibration, see below). While E is above 447.0, the preset takes the next faster band and subtracts the step to it. While E is below 64.0, it takes the next slower band and adds the step to it. Each band uses its own step from the band step table, so a preset across several bands carries no error from a reused step. The stepping stops at a step of 0, which includes band 0 and band 31. The result clamps to 0 to 511.0. As in lock and store, the divider is held for one cycle and the filter for three updates. Both loss-of-lock rules are blanked for 256 cycles and `locked` falls.
 
-The first band step is taken in the cycle of the preset itself. Each further step takes one more cycle in the preset step state, so a preset that moves k bands loads the loop k - 1 cycles later. A write of NDIV or PRESET during those cycles starts the preset again for the new target.
-
-A preset across three or more bands carries the difference between the outermost measured step and the real ones. After a drift of -431 LSB (20 °C at the typical corner), the preset of N = 6 moves two bands, and the hop settles within 0.1% in 0.52 µs (logic bench, RTL in Icarus).
+The preset is formed through one adder, one term a cycle. The first cycle adds C to the stored integrator, the second adds D, and each band step takes one more cycle, so a preset that moves k bands loads the loop k + 3 cycles after it starts (the longest walk seen in the model was 7 bands). A write of NDIV or PRESET during those cycles starts the preset again for the new target.
 
 ### Lock detect and loss of lock
 
@@ -87,17 +79,19 @@ A preset across three or more bands carries the difference between the outermost
 
 While the loop re-acquires, a pull-in saturates the code for thousands of cycles, so only the end rule and a time-out of 8,192 cycles judge it. A pull-in from far off frequency slips cycles, and the code then spends about as long at each saturated end. The integrator does not reach an end in that case, so the first time-out of a re-acquisition starts a rerun. A time-out, or the integrator at an end, after a rerun sets `cal_fail` and the N's failure bit, and the logic stops judging loss of lock until the next write of NDIV or PRESET. The status bit LOST stays high once lock has been lost.
 
-A rerun keeps D, because the other N's tables still hold their calibration. It skips the counts of b - 2 and b + 2 to keep the re-acquisition short (they would add about 2,100 cycles) and copies TSTEPDN and TSTEPUP into TSTEPDN2 and TSTEPUP2. It stores the fresh band, integrator and steps for the target N and sets that N's correction C to -D, so that the N's next preset gives the fresh integrator and a hop from it carries D on. A drift that the loop did not follow (a jump) is learnt by the rerun N alone. A hop to another N after such a jump can lose lock and rerun that N as well. The corrections are cleared when calibration starts and cannot be read.
+A rerun keeps D, because the other N's tables still hold their calibration. It also keeps the band steps, which were measured for every band that tracking can reach, and goes from the band search straight to lock and store. It stores the fresh band and integrator for the target N and sets that N's correction C to -D, so that the N's next preset gives the fresh integrator and a hop from it carries D on. A drift that the loop did not follow (a jump) is learnt by the rerun N alone. A hop to another N after such a jump can lose lock and rerun that N as well. The corrections are cleared when calibration starts and cannot be read.
 
-After a jump of 15 °C at the fast corner (about 10% of f), lock is lost after 46 cycles and found again 193 µs after the jump, through the time-out and a rerun (logic bench, RTL in Icarus).
+After a jump of 15 °C at the fast corner (about 10% of f), lock is lost and found again 143 µs after the jump, through the time-out and a rerun (logic bench, RTL in Icarus).
 
 ### Hop
 
-A write of NDIV in operation is a hop. If the loop is locked, the logic records the old N's drift since calibration in D. That drift is the old D plus the integrator's change since the preset, not counting the shifts of drift steps. Because the fine LSB is a fixed share of f, that drift carries over to the new N as the same number of LSB. The next cycle presets the new N, drives `n_sel` and holds the divider for one cycle. A write of PRESET in operation presets the target N again without changing D.
+A write of NDIV in operation is a hop. If the loop is locked, the logic records the old N's drift since calibration in D. That drift is the old D plus the integrator's change since the preset, not counting the shifts of drift steps, in whole LSB and saturated at ±2,047 LSB. Because the fine LSB is a fixed share of f, that drift carries over to the new N as the same number of LSB. The preset of the new N starts on the next cycle, and it drives `n_sel` and holds the divider for one cycle when it loads the loop. A write of PRESET in operation presets the target N again without changing D.
+
+The drift is the integrator less an anchor, which is set when a preset loads the loop and moves by the step of each drift step. The anchor moves on the same edge as the integrator's jump or shift, so the drift read in any cycle counts both or neither. The record is taken through the preset's adder, and the anchor's move takes that adder for one cycle, so a hop written in that cycle records D one cycle later, before the preset adds it.
 
 ### Drift tracking
 
-While locked and outside a blanking, an integrator at or above 447.0 moves the loop one band faster and subtracts the step to that band in the same update, and an integrator below 64.0 moves it one band slower and adds the step to that band. The step is picked from the table in Band steps by the live band's distance from the stored band of the live N, so a return towards the stored band takes back the step it added. The band and fine word change on the same falling edge, and both loss-of-lock rules are blanked for 256 cycles. The thresholds come from the model's cold starts on the plants fitted at the three corners. The margin of 64 LSB holds the proportional kick of any unsaturated code at the largest g they gave (28 LSB at g = 3.6, slow corner). The 383 LSB between the thresholds hold the largest band step they gave (326 LSB at N = 10, slow corner), so a step never lands past the other threshold. The band search never follows drift.
+While locked and outside a blanking, an integrator at or above 447.0 moves the loop from band b one band faster and subtracts step b - 1 in the same update, and an integrator below 64.0 moves it one band slower and adds step b. A return to the band before therefore takes back exactly the step it added, and a step of 0 holds the loop in its band. The band and fine word change on the same falling edge, and both loss-of-lock rules are blanked for 256 cycles. The thresholds come from the model's cold starts on the plants fitted at the three corners. The margin of 64 LSB holds the proportional kick of any unsaturated code at the largest g they gave (28 LSB at g = 3.6, slow corner). The 383 LSB between the thresholds hold the largest band step they gave (326 LSB at N = 10, slow corner), so a step never lands past the other threshold. The band search never follows drift.
 
 ## Register map
 
@@ -107,20 +101,22 @@ While locked and outside a blanking, an integrator at or above 447.0 moves the l
 | 0x1 | NDIV | 3:0 | 10 | Target N. A write outside 5 to 10 is clamped to the nearer end. In manual mode it drives `n_sel` at once, and in operation it is a hop. |
 | 0x2 | RANGE | 1:0 | 0 | Coarse current range on `crange`. The range pick overwrites it. |
 | 0x3 | BAND | 4:0 | 16 | Live band word on `band`. |
-| 0x4 | TSEL | 3:0 | 5 | N of the table entry that TBAND, TINTEG, TFRAC, TGAIN and the four step items address, clamped to 5 to 10. |
+| 0x4 | TSEL | 3:0 | 5 | N of the table entry that TBAND, TINTEG and TGAIN address, clamped to 5 to 10. |
 | 0x5 | TBAND | 4:0 | 16 | Stored band of the selected N. |
-| 0x6 | TINTEG | 8:0 | 256 | Integer part of the stored integrator of the selected N. |
-| 0x7 | TFRAC | 9:0 | 0 | Fraction of the stored integrator, in 1/1024 LSB. |
+| 0x6 | TINTEG | 9:0 | 512 | Stored integrator of the selected N, in half LSB (bits 18:9 of the integrator). |
+| 0x7 | TSTEP | 8:0 | 0 | Band step. A write with bit 15 clear selects step k (bits 4:0, 0 to 30). A write with bit 15 set writes bits 8:0 to the selected step. A read returns the selected step in fine LSB. |
 | 0x8 | TGAIN | 7:0 | 64 | Stored g of the selected N. |
 | 0x9 | KP | 7:0 `kp`, 11:8 `kshift` | 0x0717 | Proportional gain and integrator shift. |
 | 0xA | SAT | 5:0 | 32 | Saturation code S, in steps, for the proportional path. A write above 56 stores 56. |
-| 0xB | PRESET | | | In manual mode a write loads the band, integrator and g stored for `n_sel`. In operation it presets the target N. A read returns the live g. |
+| 0xB | PRESET | | | In manual mode a write loads the band, integrator and g stored for the selected N (TSEL). In operation it presets the target N. A read returns the live g. |
 | 0xC | VIEW | 15:0 | item 0 | A write with bit 15 clear selects an item (bits 3:0). A write with bit 15 set writes bits 14:0 to the selected item if it is writable. A read returns the selected item. |
 | 0xD | CODE | 15:0 | 0 | Last TDC code in half steps, sign-extended (read only). |
 | 0xE | INTEG | 8:0 | 256 | Integer part of the live integrator (read only). |
 | 0xF | IFRAC | 9:0 | 0 | Fraction of the live integrator (read only). |
 
 INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a consistent pair in manual mode.
+
+The tables have one read port, which the sequence shares with the read-back. TBAND, TINTEG and TGAIN read the selected N in manual mode and in operation, the target N during a preset, and the N under calibration while the sequencer calibrates or reruns. TSTEP reads the selected step in manual mode and during calibration. During a preset and in operation it reads the step that drift tracking looks at (step b - 1 with the integrator at 256.0 or above, else step b). A table write from the register port in a cycle in which calibration writes the tables is lost.
 
 ### View items
 
@@ -129,23 +125,21 @@ INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a c
 | 0 | FINE | 8:0 | 256 | Live fine word (read only). |
 | 1 | STATUS | 4:0 state, 5 LOCKED, 6 CAL_DONE, 7 CAL_FAIL, 8 LOST, 14:9 failure mask | 0 | Sequencer state (below) and status. Mask bit k is set when N = 5 + k failed (read only). |
 | 2 | WAIT | 14:0 | 2,048 | Cycles to wait after `settle` falls, less one. |
-| 3 | TSTEPDN | 8:0 | 0 | Step from the stored band b to the faster band b - 1 of the selected N, in fine LSB. |
-| 4 | TSTEPUP | 8:0 | 0 | Step from b to the slower band b + 1 of the selected N, in fine LSB. |
 | 5 | DRIFT | 15:0 | 0 | Drift record D in whole LSB, signed (read only). |
-| 6 | LIVE | 15:0 | 0 | Live drift of the current N in whole LSB, signed (read only). |
+| 6 | LIVE | 15:0 | 0 | Live drift of the current N in whole LSB, signed (read only). It reads the preset's adder, which holds the live drift in every cycle but those of a preset and of an anchor's move. |
 | 7 | COUNT | 12:0 | 0 | Last frequency count (read only). |
-| 8 | TSTEPDN2 | 8:0 | 0 | Step from band b - 1 to b - 2 of the selected N, in fine LSB. |
-| 9 | TSTEPUP2 | 8:0 | 0 | Step from band b + 1 to b + 2 of the selected N, in fine LSB. |
+
+Items 3, 4, 8 and 9 read as zero.
 
 | State | Name | State | Name |
 |---|---|---|---|
-| 0 | idle (manual mode) | 12, 13 | band step division |
-| 1 | bias | 14, 15 | lock and store |
-| 2 to 4 | range | 16 to 21 | gain |
-| 5, 6 | binary search | 22 | calibration done |
-| 7, 8 | neighbours | 23 | preset |
-| 9 | settle wait | 24 | operation |
-| 10, 11 | band step counts | 25 | preset step |
+| 0 | idle (manual mode) | 14, 15 | lock and store |
+| 1 | bias | 16 to 21 | gain |
+| 2 to 4 | range | 22 | calibration done |
+| 5, 6 | binary search | 23 | preset |
+| 7, 8 | neighbours | 24 | operation |
+| 9 | settle wait | 25 | preset step |
+| 10 to 13 | band step counts and division | 26 | preset drift |
 
 ## Word formats
 
@@ -157,8 +151,11 @@ INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a c
 | kshift | 4 bits | | ki = kp / 2^kshift |
 | Integrator | 19 bits unsigned | 9 integer, 10 fractional bits | clamped to 0 and 511.0 |
 | Fine word | 9 bits unsigned | | `fine_t` is the thermometer of bits 8:6, `fine_b` is bits 5:0 |
-| Band step | 9 bits unsigned | fine LSB | |
-| Drift record | 24 bits signed | 2^-10 LSB | |
+| Stored integrator | 10 bits unsigned | half LSB | hops land within 0.07 µs of those from the whole integrator (design review) |
+| Band step | 9 bits unsigned | fine LSB | a step reaches 350 LSB at the slow corner (design review, R47) |
+| Drift record D and correction C | 12 bits signed | whole LSB | saturated at ±2,047 LSB, about 30% of f at the slow corner's LSB |
+| Drift anchor | 13 bits signed | whole LSB | a landed integrator less a drift of at most 2,047 LSB |
+| Preset level | 15 bits signed | half LSB | stored integrator plus twice C and D, up to 9,211 |
 
 ## Loop arithmetic
 
@@ -175,4 +172,4 @@ The band and fine words therefore change 1.5 reference cycles after the sample. 
 
 ## Python copy
 
-`shevrin.control.Controller` is a bit-exact copy of the logic for the model. `Controller()` is the state after the reset synchroniser, and each `step(tdc_q, div_rises, write, read)` is one falling edge. `tdc_q` is the word on the TDC outputs at that edge, `div_rises` the number of rising edges of `div_clk` since the previous falling edge, `write` an (address, data) pair presented with `reg_we` high, and `read` the address presented otherwise. The returned outputs are those just after the edge, with `div_rst_n` as the rising-edge flop takes it half a cycle later. The replay test holds the copy to the RTL on every output of every cycle.
+`shevrin.control.Controller` is a bit-exact copy of the logic for the model. The register file, the band search and the presets with drift tracking are in `shevrin.logic.registers`, `shevrin.logic.band_search` and `shevrin.logic.drift`, as functions of the registers before (o) and after (n) the edge, and `Controller` joins them. `Controller()` is the state after the reset synchroniser, and each `step(tdc_q, div_rises, write, read)` is one falling edge. `tdc_q` is the word on the TDC outputs at that edge, `div_rises` the number of rising edges of `div_clk` since the previous falling edge, `write` an (address, data) pair presented with `reg_we` high, and `read` the address presented otherwise. The returned outputs are those just after the edge, with `div_rst_n` as the rising-edge flop takes it half a cycle later. The replay test holds the copy to the RTL on every output of every cycle.
