@@ -17,9 +17,6 @@ module shevrin_band_search (
   input  logic [31:0] quotient,
   input  logic        divide_done,
 
-  // Stored band of the N under calibration
-  input  logic [4:0]  port_band,
-
   output logic        range_done,
   output logic        search_done,
   output logic        steps_done,
@@ -63,10 +60,10 @@ module shevrin_band_search (
   localparam logic [18:0] INTEG_TOP    = 19'd523264;
 
   // Count every band at N = 5, whose counts are the largest that every band keeps below the
-  // counter's top, and measure five bands past N = 10 and N = 5, about 40% of f for 40 C of
-  // drift at 1 %/C
-  localparam logic [3:0] STEP_N     = 4'd5;
-  localparam logic [4:0] STEP_REACH = 5'd5;
+  // counter's top. Tracking must reach 40% of f past the bands of N = 10 and N = 5 for 40 C
+  // of drift at 1 %/C, which covers a bank of 0.37 to 1.39 GHz from end to end, so the walk
+  // takes every band.
+  localparam logic [3:0] STEP_N = 4'd5;
 
   logic               gated_clk;
   logic [1:0]         range_index;
@@ -105,8 +102,6 @@ module shevrin_band_search (
   logic               step_counted;
   logic               step_zero;
   logic               step_full;
-  logic [4:0]         reach_low;
-  logic [5:0]         reach_high;
   logic               walk_done;
 
   always_comb begin
@@ -129,10 +124,6 @@ module shevrin_band_search (
     step_full    = difference[13:10] != 4'd0 || difference[9:0] >= span_pair;
     walk_done    = low == high;
     divide_request = step_counted && !step_zero && !step_full;
-
-    // Reach of the steps around the stored bands
-    reach_low  = (best_band < STEP_REACH) ? 5'd0 : best_band - STEP_REACH;
-    reach_high = 6'(port_band) + 6'(STEP_REACH);
 
     range_done  = state == RANGE_DONE;
     search_done = state == NEIGHBOUR_ISSUE && trial == 2'd3;
@@ -275,13 +266,12 @@ module shevrin_band_search (
           end
 
         // Count the result and both neighbours, keep the nearest. The band steps serve every N,
-        // so a rerun keeps them, and those of a calibration start from five bands past N = 10.
+        // so a rerun keeps them.
         NEIGHBOUR_ISSUE:
           if (trial == 2'd3) begin
             if (rerun) begin
               state <= IDLE;
             end else if (cal_n == 4'd10) begin
-              low   <= reach_low;
               state <= IDLE;
             end else begin
               low   <= 5'd0;
@@ -304,11 +294,8 @@ module shevrin_band_search (
             state <= NEIGHBOUR_ISSUE;
           end
 
-        // Walk the bands from fast to slow, each at fine word 0 and then 511. The end of the
-        // walk is set on its first band from the stored band of N = 5.
+        // Walk the bands from fast to slow, each at fine word 0 and then 511
         STEP_ISSUE: begin
-          if (first_band && !at_top)
-            high <= (reach_high > 6'd31) ? 5'd31 : reach_high[4:0];
           settle_count <= '0;
           state        <= STEP_SETTLE;
         end
@@ -365,6 +352,8 @@ module shevrin_band_search (
         state <= SEARCH_ISSUE;
       end
       if (steps_start) begin
+        low        <= 5'd0;
+        high       <= 5'd31;
         at_top     <= 1'b0;
         first_band <= 1'b1;
         state      <= STEP_ISSUE;

@@ -295,7 +295,6 @@ module shevrin_ctrl (
   shevrin_band_search band_search (
     .clk_inverted, .reset_n, .active, .range_start, .search_start, .steps_start,
     .retry_load, .retry_band, .cal_n, .rerun, .band, .count_done, .count, .quotient, .divide_done,
-    .port_band,
     .range_done, .search_done, .steps_done,
     .div_run              (search_div_run),
     .best_band,

@@ -97,9 +97,10 @@ module shevrin_drift (
   assign presetting   = state != IDLE;
   assign integer_part = integ[18:10];
 
-  // Walk the preset's level one band a cycle while it is outside the thresholds. Band 0 has no
-  // faster step and band 31 no slower one, and both read as a step of 0.
-  assign level_high    = level > LEVEL_HIGH;
+  // Walk the preset's level one band a cycle while it is outside the thresholds, on the same
+  // tests as drift tracking, so that a preset never lands where tracking steps at once. Band 0
+  // has no faster step and band 31 no slower one, and both read as a step of 0.
+  assign level_high    = level >= LEVEL_HIGH;
   assign level_low     = level < LEVEL_LOW;
   assign step_index    = (state == PRESET_STEP) ? (level_high ? level_band - 5'd1 : level_band)
                                                 : (integ[18] ? band - 5'd1 : band);

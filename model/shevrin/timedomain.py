@@ -429,9 +429,13 @@ def hop(run, ratio, phase=0.0, cycles=HOP_CYCLES):
 
 
 def locked_at(run, ratio):
-    """Hop to ratio and wait for lock there."""
+    """Hop to ratio and wait for lock there.
+
+    A preset keeps `locked` high until it loads the loop, some cycles after the write, so the
+    wait starts once it has fallen."""
     run.step((NDIV, ratio))
-    if run.until(lambda outputs: outputs.locked, LOCK_CYCLES) is None:
+    if run.until(lambda outputs: not outputs.locked, LOCK_CYCLES) is None \
+            or run.until(lambda outputs: outputs.locked, LOCK_CYCLES) is None:
         raise RuntimeError(f"no lock at N = {ratio} within {LOCK_CYCLES} cycles")
     return copy.deepcopy(run)
 

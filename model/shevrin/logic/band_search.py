@@ -4,13 +4,14 @@ from shevrin import control
 from shevrin.logic import registers
 
 STEP_N = 5
-STEP_REACH = 5
 STEP_SETTLE_CYCLES = 512
 SPAN_LIMIT = 512
 
 
 def start_steps(n):
-    """Start the walk over the bands from the band in low."""
+    """Start the walk over every band, from fast to slow."""
+    n.low = 0
+    n.high = 31
     n.at_top = 0
     n.first_band = 1
     n.state = control.STEP_ISSUE
@@ -103,7 +104,6 @@ def band_search(o, n, cal, divide):
                 n.retried = 0
                 n.state = control.LOCK_START
             elif o.cal_n == 10:
-                n.low = max(o.best_band - STEP_REACH, 0)
                 n.seq_settle = 0
                 n.timer = 0
                 n.state = control.SETTLE_WAIT
@@ -132,8 +132,6 @@ def band_search(o, n, cal, divide):
             n.state = control.NEIGHBOUR_ISSUE
 
     elif state == control.STEP_ISSUE:
-        if o.first_band and not o.at_top:
-            n.high = min(o.table_band[registers.port_index(o)] + STEP_REACH, 31)
         n.band_load = 1
         n.band_value = o.low
         n.jump = 1

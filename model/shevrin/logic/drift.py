@@ -38,7 +38,7 @@ def adder(o, record):
         total = o.level + 2 * o.drift
     elif o.state == control.PRESET_STEP:
         step = 2 * registers.port_step(o)
-        total = o.level - step if o.level > control.LEVEL_HIGH else o.level + step
+        total = o.level - step if o.level >= control.LEVEL_HIGH else o.level + step
     else:
         total = (o.integ >> 10) - o.anchor
     return wrap(total, 15)
@@ -78,7 +78,7 @@ def preset(o, n, write_ndiv, write_preset, target, record):
         n.state = control.PRESET_STEP
         return
     step = registers.port_step(o)
-    if step and o.level > control.LEVEL_HIGH:
+    if step and o.level >= control.LEVEL_HIGH:
         n.level = total
         n.level_band = o.level_band - 1
         return

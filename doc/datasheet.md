@@ -50,7 +50,7 @@ After reset the logic waits in manual mode. A write of CTRL with AUTO set starts
 |---|---|
 | Range | With band 16 and fine word 256, count at N = 6 in each range from the lowest current up, and keep the range whose count is nearest 128 (band 16 nearest 600 MHz). |
 | Band search | Fine word 256. Binary search over the band code (a higher code is slower), 8 cycles of settling and a 128-cycle count for each trial, then both neighbours counted and the band nearest 128 kept. |
-| Band steps | With `settle` low, 1,024-cycle counts at N = 5 of every band from five bands past the band of N = 10 to five bands past the band of N = 5, each at fine words 0 and 511 and each after 512 cycles of settling, give one step a band pair in fine LSB, shared by every N. |
+| Band steps | With `settle` low, 1,024-cycle counts at N = 5 of every band of the bank, each at fine words 0 and 511 and each after 512 cycles of settling, give one step a band pair in fine LSB, shared by every N. |
 | Lock and store | Loop closed with g = 1. With no lock within 8,192 cycles the adjacent band is tried once, then `cal_fail` is set and the N recorded. |
 | Gain normalisation | Integrator frozen, proportional path off, ±16 LSB ramps timed between the saturated codes in eight staggered passes, and g set from the sum of the two rates so that g·a·kp = 0.09. No crossing within 1,024 cycles sets `cal_fail`. |
 | Hop | A write of NDIV while locked records the old N's drift since calibration and presets the new N's band, integrator and g, corrected by that drift with as many band steps as it needs. The divider is held for one cycle and released on a rising reference edge. |

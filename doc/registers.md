@@ -20,7 +20,7 @@ The sequencer runs the phases below in order. The cycle counts come from the mod
 | Range | `dco_en` high, divider released. For each range from `crange` 0 (lowest current) to 3, count band 16 at fine word 256 and N = 6, and keep the range whose count is nearest 128 (the lower range on a tie). | 574 |
 | Band search | For each N from 5 to 10 at fine word 256, binary search over the band (a count above 128 means the band is too fast, so the search moves to higher codes). Then count the result and both neighbours, and store the band nearest 128. | about 1,146 for each N |
 | Settle | `settle` falls, then the logic waits WAIT + 1 cycles for the bias filter, about ten of its time constants of 1.7 to 2.2 µs | 2,049 |
-| Band steps | Once for every N, long counts at N = 5 of each band from five bands faster than the band of N = 10 to five bands slower than the band of N = 5, at fine words 0 and 511. The step between each pair of neighbours is stored in fine LSB. | about 3,150 for each band, 98,000 for the 31 bands at typical |
+| Band steps | Once for every N, long counts at N = 5 of every band of the bank at fine words 0 and 511. The step between each pair of neighbours is stored in fine LSB. | about 3,150 for each band, 101,000 in all |
 | Lock and store | For each N, close the loop at the stored band with g = 1 and store the integrator and band once locked | 64 cycles after pull-in, at most 2 × 8,192 |
 | Gain | For each N, time the fine-word ramps and store g | about 1,980 for each N |
 | Operation | Preset the target N and run the loop (`cal_done` high) | |
@@ -33,7 +33,7 @@ The sequencer sets the band and fine word, and the counter waits 8 cycles before
 
 ### Band steps
 
-The band steps are shared by every N, because a step in fine LSB depends on the band and not on N. Step k (0 to 30) is the change of the fine word between band k and the slower band k + 1. The walk covers every band that drift tracking can reach after 40 °C of drift at 1 %/°C (about 40% of f, or five steps of 8%): from five bands faster than the stored band of N = 10 to five bands slower than the stored band of N = 5, within the bank. Every count is taken at N = 5, where the fastest band still counts well below the counter's top.
+The band steps are shared by every N, because a step in fine LSB depends on the band and not on N. Step k (0 to 30) is the change of the fine word between band k and the slower band k + 1. The walk covers the whole bank from band 0 to band 31. Drift tracking must reach 40% of f past the bands of N = 10 and N = 5 for 40 °C of drift at 1 %/°C, and a bank of 0.37 to 1.39 GHz ends within that reach on both sides. Every count is taken at N = 5, where the fastest band still counts well below the counter's top.
 
 For each band b of the walk the logic sets the band and fine word 0, waits 512 cycles so that the slow part of the fine step has landed, and counts over 1,024 cycles. It does the same at fine word 511. With the sum M(b) = c(b, 0) + c(b, 511) and the span s(b) = c(b, 511) - c(b, 0), the step from band b - 1 to band b is
 
@@ -48,7 +48,7 @@ which uses the mean span of the two bands. Each step is formed as the band's sec
 | d of s or more | 511 |
 | Otherwise | the rounded quotient, at most 511 |
 
-Below a full step d is smaller than s, and s stays below 1,024 counts for every band below 1.6 GHz at the fast corner's fine LSB, so the numerator stays within 20 bits. The start of a calibration clears every step, and the bands outside the walk keep a step of 0. Drift tracking and the presets never step across a band pair whose step is 0. On the plants fitted at the three corners the stored steps lie within 4% of the plant's static steps (model cold start).
+Below a full step d is smaller than s, and s stays below 1,024 counts for every band below 1.6 GHz at the fast corner's fine LSB, so the numerator stays within 20 bits. The start of a calibration clears every step, so a step reads 0 until the walk has measured it. Drift tracking and the presets never step across a band pair whose step is 0. On the plants fitted at the three corners the stored steps lie within 4% of the plant's static steps (model cold start).
 
 ### Lock and store
 
@@ -66,7 +66,7 @@ clamped to 1 to 255, sets g a kp to 0.09. A ramp of 16 LSB ends within about 0.4
 
 ### Presets
 
-A preset loads the band, integrator and g of the target N, corrected by the drift record D (in whole LSB). The corrected integrator is E = stored integrator + C + D, where C is the N's own correction (zero after calibration, see below). While E is above 447.0, the preset takes the next faster band and subtracts the step to it. While E is below 64.0, it takes the next slower band and adds the step to it. Each band uses its own step from the band step table, so a preset across several bands carries no error from a reused step. The stepping stops at a step of 0, which includes band 0 and band 31. The result clamps to 0 to 511.0. As in lock and store, the divider is held for one cycle and the filter for three updates. Both loss-of-lock rules are blanked for 256 cycles and `locked` falls.
+A preset loads the band, integrator and g of the target N, corrected by the drift record D (in whole LSB). The corrected integrator is E = stored integrator + C + D, where C is the N's own correction (zero after calibration, see below). While E is at or above 447.0, the preset takes the next faster band and subtracts the step to it. While E is below 64.0, it takes the next slower band and adds the step to it. These are the thresholds of drift tracking, so a preset never lands where tracking would step at once. Each band uses its own step from the band step table, so a preset across several bands carries no error from a reused step. The stepping stops at a step of 0, which includes band 0 and band 31. The result clamps to 0 to 511.0. As in lock and store, the divider is held for one cycle and the filter for three updates. Both loss-of-lock rules are blanked for 256 cycles and `locked` falls.
 
 The preset is formed through one adder, one term a cycle. The first cycle adds C to the stored integrator, the second adds D, and each band step takes one more cycle, so a preset that moves k bands loads the loop k + 3 cycles after it starts (the longest walk seen in the model was 7 bands). A write of NDIV or PRESET during those cycles starts the preset again for the new target.
 
