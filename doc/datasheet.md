@@ -75,7 +75,7 @@ The model in `model/shevrin/` takes its parameters from block runs made at the s
 | Reset release to lock with calibration of every N (cold_start, stretch) | 724 µs | 848 µs | 754 µs | model |
 | DCO temperature coefficient | 0.49%/°C | 0.31%/°C | 0.67%/°C | DCO block runs |
 
-The figures come from the model bench in CI's sign-off run, with the TDC's thresholds read in passes on its extracted layout. Calibration takes 113,000 to 138,000 reference cycles (model cold start), most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
+The figures come from the model bench in CI's sign-off run, with the TDC's thresholds read in passes on its extracted layout. Calibration takes 130,000 to 141,000 reference cycles (model cold start), most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
 
 ## Phase noise and jitter
 

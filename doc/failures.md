@@ -160,11 +160,13 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The logic's power read with its gates open.** OpenSTA gave 6.74 mW in lock at typical with the logic bench's trace of the RTL, of which 4.60 mW clock, because it takes every clock pin's activity from the clock, through the closed gates and whatever the trace or `set_power_activity` says behind them. A trace of the placed netlist in lock is the next attempt.
 
-**The tables, the band search and the drift tracking still miss their cell budgets.** The tables of each N now hold band 5, integrator 10, g 8 and a 12-bit offset behind one write port and one read port, and one 9-bit step a band pair is shared by every N. The register file fell from 3,706 to 1,609 cells without the g·kp product, against its 1,500, and 279 of its 581 flops and most of one 31-way read port are the band steps. The band search fell from 1,390 to 964 cells against 400, since it keeps three counts where it kept seven, but its range pick, binary search and neighbour counts alone map to about 530 cells with 49 flops and the step's four sums and numerator to about 430. The drift tracking fell from 1,507 to 557 cells against 400, with one 15-bit adder for the preset, the anchor and the drift record, whose operand selection, clamps and saturation take most of the rest (Yosys with the typical Liberty, hierarchy kept, gate cells not counted). The next attempt is to form the step's sums and the count error through one adder over the cycles of the 512-cycle settling wait.
+**The tables, the band search and the drift tracking still miss their cell budgets.** The tables of each N now hold band 5, integrator 10, g 8 and a 12-bit offset behind one write port and one read port, and one 9-bit step a band pair is shared by every N. The register file fell from 3,706 to 1,609 cells without the g·kp product, against its 1,500, and 279 of its 581 flops and most of one 31-way read port are the band steps. The band search fell from 1,390 to 926 cells against 400, since it keeps three counts where it kept seven, but its range pick, binary search and neighbour counts alone map to about 530 cells with 49 flops and the step's four sums and numerator to about 430. The drift tracking fell from 1,507 to 557 cells against 400, with one 15-bit adder for the preset, the anchor and the drift record, whose operand selection, clamps and saturation take most of the rest (Yosys with the typical Liberty, hierarchy kept, gate cells not counted). The next attempt is to form the step's sums and the count error through one adder over the cycles of the 512-cycle settling wait.
 
-**Calibration grew from 73,210 to 126,573 cycles (model, typical).** The band steps now count all 32 bands at fine words 0 and 511, each count after a wait of 512 cycles for the slow part of the fine step (review R52), where they took seven counts over five bands for every N, each 8 cycles after its jump. The stored steps now lie within 4% of the plant's static steps at all three corners, where they read 23 to 38% high at typical and fast. The model's cold start now allows 200,000 cycles, and the stretch row cold_start stays missed.
+**Calibration grew from 73,210 to 129,658 cycles (model, typical).** The band steps now count all 32 bands at fine words 0 and 511, each count after a wait of 512 cycles for the slow part of the fine step (review R52), where they took seven counts over five bands for every N, each 8 cycles after its jump. The stored steps now lie within 4% of the plant's static steps at all three corners, where they read 23 to 38% high at typical and fast. The model's cold start now allows 200,000 cycles, and the stretch row cold_start stays missed.
 
-**A rerun that measured its band steps again did not relock in time (logic bench, fast).** With the steps on either side of its band counted after the band search, a rerun took six long counts and three waits more, and the loop was not locked 200 µs after a jump of 15 °C. The band steps serve every N and cover every band that tracking can reach, so a rerun now keeps them, and the loop locked again 143 µs after the jump.
+**A rerun that measured its band steps again did not relock in time (logic bench, fast).** With the steps on either side of its band counted after the band search, a rerun took six long counts and three waits more, and the loop was not locked 200 µs after a jump of 15 °C. The band steps serve every N and cover every band that tracking can reach, so a rerun now keeps them, and the loop locked again 142 µs after the jump.
+
+**A preset that stopped at 447.0 was stepped again by tracking (model, slow).** The preset walked while its level was above 447.0, and drift tracking steps at 447.0 and above, so a walk that ended on exactly 447.0 landed the loop where tracking stepped once the blanking had ended. The hop from N = 10 to 6 after 40 °C of cooling then settled after 3.31 µs (worst of ten start phases). The walk now uses the tracking's own thresholds, and the same hop settles after 0.68 µs. A preset that lands within its own error of a threshold still draws a tracking step after the blanking, as in the hop from N = 5 to 10 after 20 °C of warming at typical (4.15 µs, landed at 68.5 LSB and settled at 55 LSB).
 
 **The table read-back followed the target N in operation (logic bench).** While the one table port served the target N in operation, a read of TBAND with TSEL at another N returned the target's band, and the cold starts' band checks of N = 5 to 9 failed. Operation uses the table port only for a preset, so outside one it now serves the selected N, and the checks pass.
 

@@ -12,7 +12,7 @@ To start the PLL, write CTRL with bit 8 (AUTO) set. The sequencer then owns `bia
 
 ## Start-up and calibration
 
-The sequencer runs the phases below in order. The cycle counts come from the model's cold start, the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 126,573 reference cycles (1.27 ms), and 138,202 and 113,383 cycles on the plants fitted at the slow and fast corners.
+The sequencer runs the phases below in order. The cycle counts come from the model's cold start, the Python copy closed around the plant fitted at the typical corner. From the AUTO write to `locked` it took 129,658 reference cycles (1.30 ms), and 141,343 and 132,194 cycles on the plants fitted at the slow and fast corners.
 
 | Phase | What the logic does | Reference cycles |
 |---|---|---|
@@ -81,7 +81,7 @@ While the loop re-acquires, a pull-in saturates the code for thousands of cycles
 
 A rerun keeps D, because the other N's tables still hold their calibration. It also keeps the band steps, which were measured for every band that tracking can reach, and goes from the band search straight to lock and store. It stores the fresh band and integrator for the target N and sets that N's correction C to -D, so that the N's next preset gives the fresh integrator and a hop from it carries D on. A drift that the loop did not follow (a jump) is learnt by the rerun N alone. A hop to another N after such a jump can lose lock and rerun that N as well. The corrections are cleared when calibration starts and cannot be read.
 
-After a jump of 15 °C at the fast corner (about 10% of f), lock is lost and found again 143 µs after the jump, through the time-out and a rerun (logic bench, RTL in Icarus).
+After a jump of 15 °C at the fast corner (about 10% of f), lock is lost and found again 142 µs after the jump, through the time-out and a rerun (logic bench, RTL in Icarus).
 
 ### Hop
 
