@@ -48,7 +48,7 @@ which uses the mean span of the two bands. Each step is formed as the band's sec
 | d of s or more | 511 |
 | Otherwise | the rounded quotient, at most 511 |
 
-Below a full step d is smaller than s, and s stays below 1,024 counts for every band below 1.6 GHz at the fast corner's fine LSB, so the numerator stays within 20 bits. The start of a calibration clears every step, so a step reads 0 until the walk has measured it. Drift tracking and the presets never step across a band pair whose step is 0. On the plants fitted at the three corners the stored steps lie within 4% of the plant's static steps (model cold start).
+Below a full step d is smaller than s, which is at most 1,022 counts, so the numerator stays within 20 bits. At N = 5 a span stays below 512 counts for every band below 1.6 GHz at the fast corner's fine LSB. The start of a calibration clears every step, so a step reads 0 until the walk has measured it. Drift tracking and the presets never step across a band pair whose step is 0. On the plants fitted at the three corners the stored steps lie within 4% of the plant's static steps (model cold start).
 
 ### Lock and store
 
