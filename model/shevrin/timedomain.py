@@ -361,7 +361,7 @@ def step_response(params, state, cycles=45, step_steps=4.0, lock_offset=None):
 
 
 NDIV = 0x1
-COLD_START_CYCLES = 100000
+COLD_START_CYCLES = 200000
 LOCK_CYCLES = 20000
 HOP_CYCLES = 600
 HOP_TOLERANCE = 1e-3
@@ -429,9 +429,13 @@ def hop(run, ratio, phase=0.0, cycles=HOP_CYCLES):
 
 
 def locked_at(run, ratio):
-    """Hop to ratio and wait for lock there."""
+    """Hop to ratio and wait for lock there.
+
+    A preset keeps `locked` high until it loads the loop, some cycles after the write, so the
+    wait starts once it has fallen."""
     run.step((NDIV, ratio))
-    if run.until(lambda outputs: outputs.locked, LOCK_CYCLES) is None:
+    if run.until(lambda outputs: not outputs.locked, LOCK_CYCLES) is None \
+            or run.until(lambda outputs: outputs.locked, LOCK_CYCLES) is None:
         raise RuntimeError(f"no lock at N = {ratio} within {LOCK_CYCLES} cycles")
     return copy.deepcopy(run)
 
@@ -464,7 +468,7 @@ def sequence_runs(params):
     tables = run.controller.r
     for index, ratio in enumerate(range(5, 11)):
         print(f"calibrated N = {ratio}: band {tables.table_band[index]}, integrator "
-              f"{tables.table_integ[index] / 1024:.2f}, g {tables.table_gain[index]}", flush=True)
+              f"{tables.table_integ[index] / 2:.1f}, g {tables.table_gain[index]}", flush=True)
 
     # hop to every N from the one before
     for ratio in range(5, 11):

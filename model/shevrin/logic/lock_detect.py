@@ -1,6 +1,7 @@
 """Lock and loss-of-lock detector (shevrin_lock_detect)"""
 
 from shevrin import control
+from shevrin.logic import drift
 
 LOCK_CYCLES = 8192
 BLANK_CYCLES = 255
@@ -13,17 +14,17 @@ SATURATED_RUN = 7
 END_RUN = 15
 
 
-def operate(o, n, in_window, saturated, write_ndiv, write_preset, live, search_again, drift_step):
+def operate(o, n, in_window, saturated, write_ndiv, write_preset, live):
     """Operation: the loop runs, and lock detect or else drift tracking takes the cycle."""
     n.seq_div_run = 1
     n.seq_run = int(o.hold <= 1)
     if o.hold:
         n.hold = o.hold - 1
-    if not lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live, search_again):
-        drift_step(o, n, live)
+    if not lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
+        drift.drift_step(o, n)
 
 
-def lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live, search_again):
+def lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live):
     """Lock, blanking and loss of lock in operation; True when a hop, time-out or loss took the cycle."""
     if o.blank:
         n.blank = o.blank - 1
@@ -48,7 +49,7 @@ def lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live, sear
 
     if write_ndiv or write_preset:
         if write_ndiv and o.locked:
-            n.drift = o.integ - o.anchor
+            n.record = 1
         n.failures = 0
         n.searched = 0
         n.halted = 0
@@ -59,19 +60,19 @@ def lock_detect(o, n, in_window, saturated, write_ndiv, write_preset, live, sear
             n.fail_mask = o.fail_mask | (1 << live)
             n.halted = 1
         else:
-            search_again(o, n)
+            drift.search_again(o, n)
     elif o.blank == 0 and o.seq_run and not o.halted and (loss_end or (loss_saturated and not o.failures)):
         n.lost = 1
         n.locked = 0
         n.timer = 0
         if o.locked:
-            n.drift = o.integ - o.anchor
+            n.record = 1
         if o.failures and o.searched:
             n.cal_fail = 1
             n.fail_mask = o.fail_mask | (1 << live)
             n.halted = 1
         elif loss_end:
-            search_again(o, n)
+            drift.search_again(o, n)
         else:
             n.failures = 1
             n.state = control.PRESET
