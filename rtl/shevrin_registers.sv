@@ -101,7 +101,9 @@ module shevrin_registers (
   localparam logic [3:0] VIEW_COUNT  = 4'd7;
 
   localparam logic [5:0] SATURATION_MAX = 6'd56;
+  localparam logic [4:0] BAND_RESET     = 5'd16;
   localparam logic [9:0] INTEG_CENTRE   = 10'd512;
+  localparam logic [7:0] GAIN_RESET     = 8'd64;
 
   // One step a band pair, step k between band k and band k + 1, so band 31 has none
   localparam int STEPS = 31;
@@ -111,7 +113,8 @@ module shevrin_registers (
 
   // Tables of each N: the band code, the integrator's top 10 bits in half LSB (hops land within
   // 0.07 us of those from all 19), g as the filter takes it, and the correction C in whole LSB,
-  // which holds the drift record's +-2,047 LSB
+  // which holds the drift record's +-2,047 LSB. Each entry is held as its difference (XOR) from
+  // the reset value, because the kit's latch has only a clear.
   logic [4:0]         table_band [6];
   logic [9:0]         table_integ [6];
   logic [7:0]         table_gain [6];
@@ -134,6 +137,13 @@ module shevrin_registers (
   logic               port_step_write;
   logic [4:0]         step_bus_index;
   logic [8:0]         step_bus;
+  logic               table_bus_clk;
+  logic               step_bus_clk;
+  logic [4:0]         band_held;
+  logic [9:0]         integ_held;
+  logic [7:0]         gain_held;
+  logic signed [11:0] offset_held;
+  logic [8:0]         step_held;
   logic [15:0]        view_value;
   logic [15:0]        read_value;
 
@@ -253,7 +263,33 @@ module shevrin_registers (
   assign gain_bus   = gain_write ? gain_entry : reg_wdata[7:0];
   assign offset_bus = tables_clear ? 12'sd0 : offset_entry;
 
-  // Gate every field of every entry on its own writes, so that a field needs no hold path
+  // Hold the tables and band steps in latches. Each bus is registered on the falling edge of its
+  // write, and the field's gated clock keeps the entry's latches open from that edge to the next
+  // rising edge. The registered bus settles within a flop's delay of the opening, half a cycle
+  // before the close, and changes again only at a falling edge, half a cycle after it. Readers
+  // sample on falling edges only, and the old bus that a latch passes as it opens is a hold path
+  // like any flop's output.
+  shevrin_clock_gate table_bus_gate (
+    .clk       (clk_inverted),
+    .enable    (cal_table_write || port_table_write || tables_clear),
+    .gated_clk (table_bus_clk)
+  );
+
+  always_ff @(posedge table_bus_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      band_held   <= '0;
+      integ_held  <= '0;
+      gain_held   <= '0;
+      offset_held <= '0;
+    end else begin
+      band_held   <= band_bus ^ BAND_RESET;
+      integ_held  <= integ_bus ^ INTEG_CENTRE;
+      gain_held   <= gain_bus ^ GAIN_RESET;
+      offset_held <= offset_bus;
+    end
+  end
+
+  // Gate every field of every entry on its own writes
   for (genvar k = 0; k < 6; k++) begin : entry
     logic       hit;
     logic [3:0] field_write;
@@ -270,39 +306,40 @@ module shevrin_registers (
       );
     end
 
-    always_ff @(posedge field_clk[0] or negedge reset_n) begin
-      if (!reset_n)
-        table_band[k] <= 5'd16;
-      else
-        table_band[k] <= band_bus;
-    end
+    shevrin_latch #(.WIDTH(5)) band_latch (
+      .gate (field_clk[0]), .reset_n, .d (band_held), .q (table_band[k])
+    );
 
-    always_ff @(posedge field_clk[1] or negedge reset_n) begin
-      if (!reset_n)
-        table_integ[k] <= INTEG_CENTRE;
-      else
-        table_integ[k] <= integ_bus;
-    end
+    shevrin_latch #(.WIDTH(10)) integ_latch (
+      .gate (field_clk[1]), .reset_n, .d (integ_held), .q (table_integ[k])
+    );
 
-    always_ff @(posedge field_clk[2] or negedge reset_n) begin
-      if (!reset_n)
-        table_gain[k] <= 8'd64;
-      else
-        table_gain[k] <= gain_bus;
-    end
+    shevrin_latch #(.WIDTH(8)) gain_latch (
+      .gate (field_clk[2]), .reset_n, .d (gain_held), .q (table_gain[k])
+    );
 
-    always_ff @(posedge field_clk[3] or negedge reset_n) begin
-      if (!reset_n)
-        table_offset[k] <= '0;
-      else
-        table_offset[k] <= offset_bus;
-    end
+    shevrin_latch #(.WIDTH(12)) offset_latch (
+      .gate (field_clk[3]), .reset_n, .d (offset_held), .q (table_offset[k])
+    );
   end
 
   // Steer the band step write port, the band search over the register port
   assign port_step_write = reg_we && reg_addr == ADDR_TSTEP && reg_wdata[15] && !step_write;
   assign step_bus_index  = step_write ? step_write_index : step_select;
   assign step_bus        = tables_clear ? 9'd0 : (step_write ? step_entry : reg_wdata[8:0]);
+
+  shevrin_clock_gate step_bus_gate (
+    .clk       (clk_inverted),
+    .enable    (tables_clear || step_write || port_step_write),
+    .gated_clk (step_bus_clk)
+  );
+
+  always_ff @(posedge step_bus_clk or negedge reset_n) begin
+    if (!reset_n)
+      step_held <= '0;
+    else
+      step_held <= step_bus;
+  end
 
   for (genvar k = 0; k < STEPS; k++) begin : band_step
     logic step_clk;
@@ -313,18 +350,15 @@ module shevrin_registers (
       .gated_clk (step_clk)
     );
 
-    always_ff @(posedge step_clk or negedge reset_n) begin
-      if (!reset_n)
-        steps[k] <= '0;
-      else
-        steps[k] <= step_bus;
-    end
+    shevrin_latch #(.WIDTH(9)) step_latch (
+      .gate (step_clk), .reset_n, .d (step_held), .q (steps[k])
+    );
   end
 
   // Read the shared ports
-  assign port_band   = table_band[port_index];
-  assign port_integ  = table_integ[port_index];
-  assign port_gain   = table_gain[port_index];
+  assign port_band   = table_band[port_index] ^ BAND_RESET;
+  assign port_integ  = table_integ[port_index] ^ INTEG_CENTRE;
+  assign port_gain   = table_gain[port_index] ^ GAIN_RESET;
   assign port_offset = table_offset[port_index];
   assign port_step   = (step_index == 5'd31) ? 9'd0 : steps[step_index];
 

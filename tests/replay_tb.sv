@@ -24,7 +24,7 @@ module replay_tb;
   int          inputs, outputs, gates, fields, cycle;
   logic [23:0] field_open;
   logic [30:0] step_open;
-  logic [22:0] block_open;
+  logic [24:0] block_open;
   int          value_tdc, value_rises, value_we, value_addr, value_data, value_read;
 
   shevrin_ctrl dut (.*);
@@ -58,6 +58,7 @@ module replay_tb;
   end
 
   assign block_open = {dut.registers.fields_gate.enable, dut.registers.moved_gate.enable,
+                       dut.registers.table_bus_gate.enable, dut.registers.step_bus_gate.enable,
                        dut.loop_gain_product.step_gate.enable, dut.loop_gain_product.product_gate.enable,
                        dut.loop_gain_product.high_gate.enable, dut.loop_gain_product.kick_gate.enable,
                        dut.band_search.gate.enable, dut.gain_cal.gate.enable,

@@ -1,6 +1,6 @@
 # Loop control logic
 
-The loop control logic (`shevrin_ctrl`) decodes the TDC, runs the proportional-integral filter, and carries the start-up sequencer with its calibrations, lock detect, hops and drift tracking. Every register uses the falling edge of `clk_ref`. The exceptions are the flop that releases `div_rst_n` on the rising edge and the frequency counter, which counts on `div_clk`.
+The loop control logic (`shevrin_ctrl`) decodes the TDC, runs the proportional-integral filter, and carries the start-up sequencer with its calibrations, lock detect, hops and drift tracking. Every register uses the falling edge of `clk_ref`. The exceptions are the flop that releases `div_rst_n` on the rising edge, the frequency counter, which counts on `div_clk`, and the latches that hold the tables (see Register map).
 
 You reach the logic through sixteen 16-bit registers on a 4-bit address. A write is presented on `reg_addr` and `reg_wdata` with `reg_we` asserted and takes effect on the next falling edge. A read returns the addressed register on `reg_rdata` after the next falling edge. Bits not listed read as zero.
 
@@ -117,6 +117,8 @@ While locked and outside a blanking, an integrator at or above 447.0 moves the l
 INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a consistent pair in manual mode.
 
 The tables have one read port, which the sequence shares with the read-back. TBAND, TINTEG and TGAIN read the selected N in manual mode and in operation, the target N during a preset, and the N under calibration while the sequencer calibrates or reruns. TSTEP reads the selected step in manual mode and during calibration. During a preset and in operation it reads the step that drift tracking looks at (step b - 1 with the integrator at 256.0 or above, else step b). A table write from the register port in a cycle in which calibration writes the tables is lost.
+
+The tables of each N and the band steps are held in latches (sg13g2_dlhrq_1), which take about half the area of a flop. A write is registered on its falling edge, and the written entry's latches are open for the half cycle that follows and close on the rising edge of `clk_ref`. An entry therefore changes on the same edge as a register would, and every read on a later falling edge sees the new value. The bits that reset to 1 are stored inverted, because the kit's latch has only a clear.
 
 ### View items
 
