@@ -178,6 +178,8 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The table read-back followed the target N in operation (logic bench).** While the one table port served the target N in operation, a read of TBAND with TSEL at another N returned the target's band, and the cold starts' band checks of N = 5 to 9 failed. Operation uses the table port only for a preset, so outside one it now serves the selected N, and the checks pass.
 
+**The logic misses its area in the flow's synthesis (117,387 µm², and 110,732 µm² with the tables in latches).** With every bit in a flop, the flow's own synthesis (area mapping) gave 8,190 cells and 117,387 µm², of which 1,094 flops took 53,600 µm², against the bound of 7,000 cells and 0.10 mm². The 489 bits of the tables and band steps are now latches (sg13g2_dlhrq_1, 27.2 µm² against 49.0 µm²) behind 44 flops that register the write buses, and the same synthesis gives 8,290 cells and 110,732 µm² with 649 flops and 489 latches. The latches save 10,700 µm², the bus registers cost 2,200 µm², and the rest of the netlist came out 1,800 µm² larger, 1,230 µm² of it in buffers.
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.
