@@ -22,22 +22,27 @@ export SYNTH_HDL_FRONTEND = slang
 # defines it as well; naming it here keeps the gates if the front end is changed.
 export VERILOG_DEFINES = -D SYNTHESIS
 
+# Map for area, since no wide sum is left in one 10 ns cycle and the speed mapping costs
+# cells, nets and routing time.
+export ABC_AREA = 1
+
 # Cores
-# Four of the machine's eight. The flow bench passes its own count.
-export NUM_CORES ?= 4
+# The flow bench passes its own count, so that it fits beside the loop benches.
+export NUM_CORES ?= 3
 
 # Corners
 # The stock flow repairs the one corner it loads, so both extremes are loaded for repair.
 export CORNERS = slow fast
 
 # Floorplan
-# A square core at 45% leaves room for the tree, hold buffers and routing on five layers.
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 
 # Place
-# Spread the cells wider than the platform's 0.65 to keep global routing clear of overflow.
+# A site of padding on each side of every cell leaves Metal1 pins reachable from both sides.
 export PLACE_DENSITY = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Tracks on the cells' grid
 # The platform's tracks miss the 0.48 by 0.42 um site grid, which slows detailed routing.
@@ -48,6 +53,10 @@ export FASTROUTE_TCL = $(SHEVRIN_FLOW_DIR)/fastroute.tcl
 # Liberty's fanout limit of 8 binds clock nets too, at the leaves and along the root.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# Build the tree of small buffers. Left to itself the builder takes sg13g2_buf_16 for every
+# clock buffer, and on the reference tree that alone read most of the logic's power.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # Timing repair
 # Repair runs after the tree with the SDC sourced again, so the port budgets count from the
