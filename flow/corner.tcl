@@ -17,7 +17,7 @@ set scale $::env(SHEVRIN_RC_SCALE)
 adjust_rc -res_factor $scale -cc_factor $scale -gndc_factor $scale
 write_spef $::env(SHEVRIN_SPEF)
 read_spef $::env(SHEVRIN_SPEF)
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
 
 # Derates
 set_timing_derate -early -cell_delay 0.95

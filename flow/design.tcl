@@ -21,33 +21,33 @@ puts [format "design core_area_um2 %.1f" $area]
 puts "design cells $cells"
 puts "design flip_flops [llength [all_registers -edge_triggered -cells]]"
 
-# Pins on each net for the activity trace
-# A port is listed on the net of its own name.
-set ports {}
-foreach port [get_ports *] {
-  dict set ports [get_full_name $port] 1
-}
-set listing [open $::env(SHEVRIN_NETS) w]
-foreach net [get_nets *] {
-  set name [get_full_name $net]
-  set names [list $name]
-  foreach pin [get_pins -quiet -of_objects $net] {
-    lappend names [get_full_name $pin]
-  }
-  if {[dict exists $ports $name]} {
-    lappend names $name
-  }
-  puts $listing [join $names "\t"]
-}
-close $listing
-
-# Nets on register outputs
-set listing [open $::env(SHEVRIN_REGISTER_NETS) w]
-foreach register [all_registers -edge_triggered -cells] {
-  foreach pin [get_pins -quiet -of_objects $register -filter "direction == output"] {
-    foreach net [get_nets -quiet -of_objects $pin] {
-      puts $listing [get_full_name $net]
+# Drivers whose net has no load
+# The tree's load cells balance its branches and drive nothing, so extraction gives them no
+# parasitics. The timing sessions leave them out of the parasitics check by this list.
+set floating 0
+foreach inst [$block getInsts] {
+  foreach iterm [$inst getITerms] {
+    if {[$iterm getIoType] ne "OUTPUT" || [[$iterm getMTerm] getSigType] in {POWER GROUND}} {
+      continue
+    }
+    set net [$iterm getNet]
+    set loads 0
+    if {$net ne "NULL"} {
+      foreach other [$net getITerms] {
+        if {[$other getIoType] in {INPUT INOUT}} {
+          incr loads
+        }
+      }
+      foreach port [$net getBTerms] {
+        if {[$port getIoType] in {OUTPUT INOUT}} {
+          incr loads
+        }
+      }
+    }
+    if {$loads == 0} {
+      puts "floating [$inst getName]/[[$iterm getMTerm] getName]"
+      incr floating
     }
   }
 }
-close $listing
+puts "design floating_drivers $floating"
