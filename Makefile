@@ -38,10 +38,11 @@ loop: setup layout
 logic: setup
 	$(PYTHON) -m shevrin.logic_bench
 
-# stock OpenROAD flow on the loop logic, timed at the slow and fast corners, power in lock
+# flow bench as sign-off runs it: the stock OpenROAD flow on the loop logic, timing at the slow
+# and fast corners, and power from the routed netlist traced in lock
 flow: setup
-	@echo "make: running the logic through the stock OpenROAD flow on four cores, then timing and power"
-	@echo "make: its detailed routing takes over 12 minutes a pass on four cores; each stage logs to build/flow/bench"
+	@echo "make: running the logic through the stock OpenROAD flow on three cores, then the routed netlist in lock in Icarus, timing and power"
+	@echo "make: on today's logic its detailed routing takes most of the run; each stage logs to build/flow/bench"
 	$(PYTHON) -m shevrin.flow_bench
 
 test: setup
