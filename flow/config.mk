@@ -35,16 +35,20 @@ export NUM_CORES ?= 3
 export CORNERS = slow fast
 
 # Floorplan
+# At 35% and a density of 0.55 the first routing pass left 4% fewer violations than at 40%,
+# for 14% more core.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 
 # Place
-# A site of padding on each side of every cell leaves Metal1 pins reachable from both sides.
+# A site of padding on each side of every cell leaves its pins reachable from both sides. At
+# 45% without padding the speed-mapped logic left 8,259 violations after the first routing
+# pass, and the area-mapped one at 40% with padding 6,218.
 export PLACE_DENSITY = 0.60
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Tracks on the cells' grid
+# Tracks on the cells' grid and the layer adjustment
 # The platform's tracks miss the 0.48 by 0.42 um site grid, which slows detailed routing.
 export MAKE_TRACKS = $(SHEVRIN_FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(SHEVRIN_FLOW_DIR)/fastroute.tcl
