@@ -440,8 +440,8 @@ def main():
 
     # Routing passes
     passes = routing_passes((folders["logs"] / "5_2_route.log").read_text())
-    print(f"route: {len(passes)} passes of detailed routing, violations after each: "
-          f"{', '.join(map(str, passes))}", flush=True)
+    print(f"route: violations after each reported pass of detailed routing: {', '.join(map(str, passes))}",
+          flush=True)
 
     # Antennas, area and the drivers without a load
     print("design: antennas, area and cells", flush=True)
@@ -509,7 +509,7 @@ def main():
     figures["flow_cpu_minutes"] = flow_cpu / 60
     print(f"flow bench: {time.time() - started:.0f} s in all", flush=True)
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

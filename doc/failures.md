@@ -156,9 +156,13 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Routing takes longer than a bench may run.** The flow's first pass of detailed routing took 12.6 minutes and 48.5 CPU minutes on four cores for the logic's 17,653 nets and left 8,259 violations, and all five passes, which left none, took 168 CPU minutes. So the flow bench runs by `make flow` outside CI's sign-off run, and its rows stay open until the logic is smaller. Routed and extracted, the logic missed setup at the slow corner by 1.02 ns (into the preset's integrator word and into N) and met hold at both corners and setup at the fast one.
 
-**The routed netlist had 81 drivers without parasitics.** The flow bench stops when any driver carries no extracted parasitics, and after its last run's extraction 81 did, at both corners, so it printed no figure. The figures above are read from its logs. All 81 are outputs of the clock tree's load cells (`clkload0` to `clkload80`), which the tree builder places for balance and whose outputs drive nothing, so the check must count only drivers that have a load.
+**The first routing pass left thousands of violations (3,447 after four attempts).** Mapped for area, the flow's synthesis gives 16,554 cells where the speed mapping gave 17,119. At 40% utilisation with a site of padding on each side of every cell and a clock tree of sg13g2_buf_2 and sg13g2_buf_4, the first pass took 13.2 CPU minutes on three cores and left 6,218 violations, most of them spacing and shorts on Metal2, while global routing had left Metal4 and Metal5 under 5% used. Reserving 50% of Metal2, 40% of Metal3 and 20% of Metal4 and Metal5 for global routing left 4,290 after 8.8 CPU minutes, and the same at 35% utilisation and a density of 0.55 left 4,118 after 8.2. With 65% of Metal2, 50% of Metal3 and 10% of the two layers above reserved at 40% utilisation, the first pass took 6.8 CPU minutes and left 3,447, and the whole detailed routing reached no violation in 20.5 CPU minutes. The whole flow bench then ran in 12.5 minutes of wall and 30 CPU minutes on three cores. Routed and extracted, the logic missed setup at the slow corner by 0.62 ns (into the lock detector's count and blanking registers) and met hold at both corners (+0.19 and +0.04 ns).
+
+**The routed netlist had 81 drivers without parasitics.** The flow bench stops when any driver carries no extracted parasitics, and after its last run's extraction 81 did, at both corners, so it printed no figure. The figures above are read from its logs. All 81 are outputs of the clock tree's load cells (`clkload0` to `clkload80`), which the tree builder places for balance and whose outputs drive nothing, so the check must count only drivers that have a load. The bench's design session now lists every driver whose net has no load, the timing sessions leave those out, and any other driver without parasitics, or with only some, still stops the bench. In the next run the list held exactly the 81 load cells.
 
 **The logic's power read with its gates open.** OpenSTA gave 6.74 mW in lock at typical with the logic bench's trace of the RTL, of which 4.60 mW clock, because it takes every clock pin's activity from the clock, through the closed gates and whatever the trace or `set_power_activity` says behind them. A trace of the placed netlist in lock is the next attempt.
+
+**The logic's power in lock is 2.50 mW against the plan's 1.0.** The flow bench now runs the routed netlist itself in Icarus with the kit's cell models, from a cold start to lock on the inputs that the Python copy records when it is closed around the typical plant, and traces 2,000 reference cycles in lock for OpenSTA. On the logic as it stands (17,642 cells, 1,295 flops, clock tree of sg13g2_buf_4) the trace annotated 55,690 of the 55,703 pins and gave 2.50 mW at typical, of which 1.52 mW is the clock network and 0.74 mW the flops. The netlist took lock at the same step as the Python copy (73,207) and matched its lock flag, band and fine words in every step it compared.
 
 ## CI time
 
