@@ -42,7 +42,7 @@ logic: setup
 # and fast corners, and power from the routed netlist traced in lock
 flow: setup
 	@echo "make: running the logic through the stock OpenROAD flow on three cores, then the routed netlist in lock in Icarus, timing and power"
-	@echo "make: on today's logic its detailed routing takes most of the run; each stage logs to build/flow/bench"
+	@echo "make: it takes about 13 minutes on an 8-core machine, most of it detailed routing; each stage logs to build/flow/bench"
 	$(PYTHON) -m shevrin.flow_bench
 
 test: setup
