@@ -377,3 +377,47 @@ def test_testbench_holds_lock_on_the_rtl(stimulus, tmp_path):
     summary = flow_bench.lock_summary(run_testbench(tmp_path, path, window_start, 30))
     assert summary["mismatches"] == 0 and summary["window_unlocked"] == 0
     assert summary["first_locked"] == locked_at
+
+
+# Figures shared between the runs of one sign-off
+
+def test_fingerprint_follows_every_input(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    source = tmp_path / "rtl" / "top.sv"
+    source.write_text("module top; endmodule\n")
+    first = flow_bench.inputs_fingerprint(tmp_path, ("rtl/*.sv",))
+    assert len(first) == 64 and first == flow_bench.inputs_fingerprint(tmp_path, ("rtl/*.sv",))
+    source.write_text("module top (input a); endmodule\n")
+    assert flow_bench.inputs_fingerprint(tmp_path, ("rtl/*.sv",)) != first
+    with pytest.raises(ReportError):
+        flow_bench.inputs_fingerprint(tmp_path, ("flow/*",))
+
+
+def test_shared_figures_known_answer(tmp_path):
+    path = tmp_path / "figures.txt"
+    lines = ["drc_violations = 0", "setup_slack_slow_ns = -0.6241", "core_area_um2 = 491748"]
+    flow_bench.write_figures(path, "a" * 64, 1000.5, lines)
+    print(path.read_text())
+    assert flow_bench.shared_figures(path, "a" * 64, 1000.0) == lines
+    assert flow_bench.shared_figures(path, "a" * 64, 900.0) == lines
+
+
+def test_shared_figures_of_an_earlier_run_or_other_inputs_are_not_used(tmp_path):
+    path = tmp_path / "figures.txt"
+    flow_bench.write_figures(path, "a" * 64, 1000.5, ["drc_violations = 0"])
+    assert flow_bench.shared_figures(path, "a" * 64, 1001.0) is None
+    assert flow_bench.shared_figures(path, "b" * 64, 1000.0) is None
+    assert flow_bench.shared_figures(tmp_path / "none.txt", "a" * 64, 1000.0) is None
+
+
+def test_shared_figures_garbled(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("inputs abc finished 1000\ndrc_violations = 0\n")
+    with pytest.raises(ReportError):
+        flow_bench.shared_figures(path, "abc", 900.0)
+    flow_bench.write_figures(path, "a" * 64, 1000.5, ["drc_violations = none"])
+    with pytest.raises(ReportError):
+        flow_bench.shared_figures(path, "a" * 64, 900.0)
+    flow_bench.write_figures(path, "a" * 64, 1000.5, [])
+    with pytest.raises(ReportError):
+        flow_bench.shared_figures(path, "a" * 64, 900.0)

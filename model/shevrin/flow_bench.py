@@ -1,6 +1,7 @@
 """Flow bench: the stock OpenROAD flow, timing at two corners and power in lock"""
 
 import fcntl
+import hashlib
 import math
 import os
 import re
@@ -25,6 +26,12 @@ BENCH = WORK / "bench"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "shevrin_ctrl"
 GENERATOR = "shevrin.flow_bench.lock_stimulus"
+FIGURES = WORK / "figures.txt"
+
+# Everything the bench's figures depend on
+INPUTS = ("rtl/*.sv", "flow/*", "tests/lock_tb.sv", "tests/cases/plant_typical.json",
+          "model/shevrin/flow_bench.py", "model/shevrin/control.py", "model/shevrin/timedomain.py",
+          "model/shevrin/logic/**/*.py")
 
 # Three cores leave room for the loop benches beside the flow in CI
 CORES = 3
@@ -57,6 +64,8 @@ DESIGN_LINE = re.compile(rf"^design (\w+) ({NUMBER})\s*$")
 ANNOTATION_LINE = re.compile(r"^(vcd|unannotated|user|constant|clock|unknown)\s+(\d+)\s*$")
 UNANNOTATED = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.\s*$")
 FLOATING_LINE = re.compile(r"^floating (\S+)\s*$")
+FIGURES_TITLE = re.compile(r"^inputs ([0-9a-f]{64}) finished (\d+(?:\.\d+)?)$")
+FIGURE_LINE = re.compile(rf"^\w+ = {NUMBER}$")
 LOCK_PROGRESS = re.compile(r"^lock_tb: (step \d+|first mismatch at step \d+: .*)$")
 LOCK_STEPS = re.compile(r"^lock_tb: (\d+) steps, first locked at step (-?\d+)$")
 LOCK_WINDOW = re.compile(r"^lock_tb: window of (\d+) steps from step (\d+), (\d+) ps traced$")
@@ -312,6 +321,45 @@ def lock_summary(text):
             "window_mismatches": summary["mismatches"][1], "window_unlocked": summary["unlocked"][0]}
 
 
+# Figures shared between runs
+
+def inputs_fingerprint(root=ROOT, patterns=INPUTS):
+    """SHA-256 over the names and contents of every input file."""
+    digest = hashlib.sha256()
+    files = sorted({path for pattern in patterns for path in Path(root).glob(pattern) if path.is_file()})
+    if not files:
+        raise ReportError(f"no input file under {root}")
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def write_figures(path, fingerprint, finished, lines):
+    Path(path).write_text(f"inputs {fingerprint} finished {finished:.3f}\n" + "".join(f"{line}\n" for line in lines))
+
+
+def shared_figures(path, fingerprint, started):
+    """Figure lines of a run that finished on the same inputs after this one started, or None.
+
+    Sign-off starts a bench once for each corner, and every corner's run reads the same routed
+    logic, so the runs that waited for the first print its figures."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    lines = path.read_text().splitlines()
+    match = FIGURES_TITLE.match(lines[0]) if lines else None
+    if not match:
+        raise ReportError(f"unreadable first line in {path}")
+    for line in lines[1:]:
+        if not FIGURE_LINE.match(line):
+            raise ReportError(f"unreadable figure line in {path}: {line!r}")
+    if len(lines) < 2:
+        raise ReportError(f"no figure in {path}")
+    if match.group(1) != fingerprint or float(match.group(2)) < started:
+        return None
+    return lines[1:]
+
+
 # Runs
 
 def tool(name):
@@ -404,6 +452,7 @@ def session_environment(folders, liberty):
 def main():
     started = time.time()
     folders = flow_folders()
+    fingerprint = inputs_fingerprint()
 
     # Hold the work folder, since a second run beside this one would clear its results
     WORK.mkdir(parents=True, exist_ok=True)
@@ -411,7 +460,18 @@ def main():
     try:
         fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
     except BlockingIOError:
-        raise RuntimeError(f"another flow bench is running in {WORK}") from None
+        print(f"flow bench: waiting for the run already in {WORK}", flush=True)
+        fcntl.flock(lock, fcntl.LOCK_EX)
+
+    # Print the figures of a run on the same inputs that ended while this one waited
+    lines = shared_figures(FIGURES, fingerprint, started)
+    if lines is not None:
+        print(f"flow bench: figures of the run on the same inputs that ended {time.time() - started:.0f} s "
+              f"after this one started", flush=True)
+        for line in lines:
+            print(line)
+        return 0
+    FIGURES.unlink(missing_ok=True)
 
     for name in ("results", "logs", "reports", "objects"):
         shutil.rmtree(WORK / name, ignore_errors=True)
@@ -508,8 +568,11 @@ def main():
     figures["flip_flops"] = int(design["flip_flops"])
     figures["flow_cpu_minutes"] = flow_cpu / 60
     print(f"flow bench: {time.time() - started:.0f} s in all", flush=True)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    lines = [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+             for name, value in figures.items()]
+    write_figures(FIGURES, fingerprint, time.time(), lines)
+    for line in lines:
+        print(line)
     return 0
 
 
