@@ -1,7 +1,5 @@
 """Flow bench: the stock OpenROAD flow, timing at two corners and power in lock"""
 
-import fcntl
-import hashlib
 import math
 import os
 import re
@@ -21,17 +19,12 @@ CONFIG = FLOW_DIR / "config.mk"
 SDC = FLOW_DIR / "shevrin_ctrl.sdc"
 TESTBENCH = ROOT / "tests" / "lock_tb.sv"
 PLANT = ROOT / "tests" / "cases" / "plant_typical.json"
-WORK = ROOT / "build" / "flow"
+# Sign-off gives each run a folder of its own; make flow runs in build/flow
+WORK = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
 BENCH = WORK / "bench"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "shevrin_ctrl"
 GENERATOR = "shevrin.flow_bench.lock_stimulus"
-FIGURES = WORK / "figures.txt"
-
-# Everything the bench's figures depend on
-INPUTS = ("rtl/*.sv", "flow/*", "tests/lock_tb.sv", "tests/cases/plant_typical.json",
-          "model/shevrin/flow_bench.py", "model/shevrin/control.py", "model/shevrin/timedomain.py",
-          "model/shevrin/logic/**/*.py")
 
 # Three cores leave room for the loop benches beside the flow in CI
 CORES = 3
@@ -48,7 +41,7 @@ TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
 # Lock run
 # The read address stays on the control register, as it would with the tile's bus idle.
 REFERENCE_PS = 10000
-LOCK_LIMIT = 80000
+LOCK_LIMIT = timedomain.COLD_START_CYCLES
 SETTLE_STEPS = 1000
 WINDOW_STEPS = 2000
 READ_ADDRESS = control.ADDR_CTRL
@@ -64,8 +57,6 @@ DESIGN_LINE = re.compile(rf"^design (\w+) ({NUMBER})\s*$")
 ANNOTATION_LINE = re.compile(r"^(vcd|unannotated|user|constant|clock|unknown)\s+(\d+)\s*$")
 UNANNOTATED = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.\s*$")
 FLOATING_LINE = re.compile(r"^floating (\S+)\s*$")
-FIGURES_TITLE = re.compile(r"^inputs ([0-9a-f]{64}) finished (\d+(?:\.\d+)?)$")
-FIGURE_LINE = re.compile(rf"^\w+ = {NUMBER}$")
 LOCK_PROGRESS = re.compile(r"^lock_tb: (step \d+|first mismatch at step \d+: .*)$")
 LOCK_STEPS = re.compile(r"^lock_tb: (\d+) steps, first locked at step (-?\d+)$")
 LOCK_WINDOW = re.compile(r"^lock_tb: window of (\d+) steps from step (\d+), (\d+) ps traced$")
@@ -321,45 +312,6 @@ def lock_summary(text):
             "window_mismatches": summary["mismatches"][1], "window_unlocked": summary["unlocked"][0]}
 
 
-# Figures shared between runs
-
-def inputs_fingerprint(root=ROOT, patterns=INPUTS):
-    """SHA-256 over the names and contents of every input file."""
-    digest = hashlib.sha256()
-    files = sorted({path for pattern in patterns for path in Path(root).glob(pattern) if path.is_file()})
-    if not files:
-        raise ReportError(f"no input file under {root}")
-    for path in files:
-        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()
-
-
-def write_figures(path, fingerprint, finished, lines):
-    Path(path).write_text(f"inputs {fingerprint} finished {finished:.3f}\n" + "".join(f"{line}\n" for line in lines))
-
-
-def shared_figures(path, fingerprint, started):
-    """Figure lines of a run that finished on the same inputs after this one started, or None.
-
-    Sign-off starts a bench once for each corner, and every corner's run reads the same routed
-    logic, so the runs that waited for the first print its figures."""
-    path = Path(path)
-    if not path.exists():
-        return None
-    lines = path.read_text().splitlines()
-    match = FIGURES_TITLE.match(lines[0]) if lines else None
-    if not match:
-        raise ReportError(f"unreadable first line in {path}")
-    for line in lines[1:]:
-        if not FIGURE_LINE.match(line):
-            raise ReportError(f"unreadable figure line in {path}: {line!r}")
-    if len(lines) < 2:
-        raise ReportError(f"no figure in {path}")
-    if match.group(1) != fingerprint or float(match.group(2)) < started:
-        return None
-    return lines[1:]
-
-
 # Runs
 
 def tool(name):
@@ -449,34 +401,39 @@ def session_environment(folders, liberty):
     }
 
 
-def main():
-    started = time.time()
+def floorplan_area():
+    """Core area of the floorplan alone, the figure that the other corners' rows read."""
     folders = flow_folders()
-    fingerprint = inputs_fingerprint()
+    for stage in ("synth", "floorplan"):
+        print(f"flow: {stage} started", flush=True)
+        run_stage(stage, BENCH / f"{stage}.log")
+    environment = session_environment(folders, TYPICAL)
+    environment["SHEVRIN_ODB"] = str(folders["results"] / "2_floorplan.odb")
+    text = run_openroad(FLOW_DIR / "core_area.tcl", BENCH / "core_area.log", environment)
+    return design_figures(text, names=("core_area_um2",))["core_area_um2"]
 
-    # Hold the work folder, since a second run beside this one would clear its results
-    WORK.mkdir(parents=True, exist_ok=True)
-    lock = open(WORK / ".lock", "w")
-    try:
-        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
-        print(f"flow bench: waiting for the run already in {WORK}", flush=True)
-        fcntl.flock(lock, fcntl.LOCK_EX)
 
-    # Print the figures of a run on the same inputs that ended while this one waited
-    lines = shared_figures(FIGURES, fingerprint, started)
-    if lines is not None:
-        print(f"flow bench: figures of the run on the same inputs that ended {time.time() - started:.0f} s "
-              f"after this one started", flush=True)
-        for line in lines:
-            print(line)
-        return 0
-    FIGURES.unlink(missing_ok=True)
-
+def prepare():
+    """Empty this run's folder."""
     for name in ("results", "logs", "reports", "objects"):
         shutil.rmtree(WORK / name, ignore_errors=True)
     shutil.rmtree(BENCH, ignore_errors=True)
     BENCH.mkdir(parents=True)
+
+
+def main():
+    started = time.time()
+    folders = flow_folders()
+    corner_name = os.environ.get("SIGNOFF_CORNER", "typical")
+    prepare()
+
+    # Report the core alone at the other corners, where only the area's row reads a figure. The
+    # floorplan fixes the core, so the routed logic has the same one.
+    if corner_name != "typical":
+        print(f"flow bench in {WORK} at the {corner_name} corner: synthesis and floorplan for the core area",
+              flush=True)
+        print(f"core_area_um2 = {floorplan_area():.6g}")
+        return 0
     print(f"flow bench in {WORK}, {CORES} cores", flush=True)
 
     # Lock stimulus from the Python copy
@@ -568,11 +525,8 @@ def main():
     figures["flip_flops"] = int(design["flip_flops"])
     figures["flow_cpu_minutes"] = flow_cpu / 60
     print(f"flow bench: {time.time() - started:.0f} s in all", flush=True)
-    lines = [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
-             for name, value in figures.items()]
-    write_figures(FIGURES, fingerprint, time.time(), lines)
-    for line in lines:
-        print(line)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
