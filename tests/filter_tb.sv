@@ -118,12 +118,18 @@ module filter_tb;
     check({name, ": integrator"}, word, expected_integ);
   endtask
 
-  // Give g kp and the saturated kick the three edges they take after a preset
+  // Give g kp and the saturated kick the fourteen edges they take after a preset
   task automatic run_settled_case(input string name, input int integ, input int gain, input int count,
                                   input int expected_integ, input int expected_fine);
+    run_case_after(name, integ, gain, count, 14, expected_integ, expected_fine);
+  endtask
+
+  // Run one update a given number of edges after a preset, before the update's own two writes
+  task automatic run_case_after(input string name, input int integ, input int gain, input int count,
+                                input int edges, input int expected_integ, input int expected_fine);
     int word;
     preset(integ, gain);
-    repeat (3) @(negedge clk_ref);
+    repeat (edges) @(negedge clk_ref);
     update(count);
     check({name, ": fine word"}, fine_pins(), expected_fine);
     read_integ(word);
@@ -208,13 +214,13 @@ module filter_tb;
     run_case("count 3", 262144, 64, 3, 262184, 261);
     run_case("count 0", 262144, 64, 0, 262207, 302);
     run_case("count 12", 262144, 64, 12, 262092, 210);
-    run_case("g of one half", 262144, 32, 9, 262130, 254);
-    run_case("clamp at 511", 523264, 64, 0, 523264, 511);
+    run_settled_case("g of one half", 262144, 32, 9, 262130, 254);
+    run_settled_case("clamp at 511", 523264, 64, 0, 523264, 511);
     run_case("clamp at 0", 0, 64, 12, 0, 0);
 
     // Check a larger S and a shorter integrator shift
     write(4'hA, 56);
-    run_case("S of 56", 262144, 64, 0, 262207, 337);
+    run_settled_case("S of 56", 262144, 64, 0, 262207, 337);
     write(4'hA, 32);
     write(4'h9, 16'h0417);
     run_case("kshift of 4", 262144, 64, 3, 262466, 261);
@@ -227,9 +233,18 @@ module filter_tb;
     run_settled_case("kshift of 15, count 12", 262144, 255, 12, 262143, 73);
     write(4'h9, 16'h0717);
 
-    // Check that the first update after a new g still kicks a saturated code with the old g kp
+    // Check that a new g reaches the product from the ninth edge after the preset and the
+    // saturated kick from the fifteenth, each case from g kp and the kick of g = 1
     run_settled_case("g of one", 262144, 64, 9, 262115, 252);
-    run_case("old saturated kick", 262144, 128, 0, 262271, 302);
+    run_case("new g, old g kp", 262144, 128, 0, 262207, 302);
+    run_settled_case("g of one again", 262144, 64, 0, 262207, 302);
+    run_case_after("new g, old g kp on the eighth edge", 262144, 128, 0, 5, 262207, 302);
+    run_settled_case("g of one again", 262144, 64, 0, 262207, 302);
+    run_case_after("new g kp, old kick", 262144, 128, 0, 6, 262271, 302);
+    run_settled_case("g of one again", 262144, 64, 0, 262207, 302);
+    run_case_after("new g kp, old kick on the 14th edge", 262144, 128, 0, 11, 262271, 302);
+    run_settled_case("g of one again", 262144, 64, 0, 262207, 302);
+    run_case_after("new g kp and kick", 262144, 128, 0, 12, 262271, 348);
 
     // Check the largest kick the port accepts, S = 56, g = 255 and kp = 255, at both ends
     write(4'hA, 63);
@@ -238,6 +253,7 @@ module filter_tb;
     write(4'h9, 16'h07FF);
     run_settled_case("largest kick at the top", 523264, 255, 0, 523264, 511);
     run_settled_case("largest kick at zero", 0, 255, 12, 0, 0);
+    run_settled_case("largest kick from the centre", 262144, 255, 0, 264938, 511);
     write(4'hA, 32);
     write(4'h9, 16'h0717);
 

@@ -155,6 +155,22 @@ def test_filter_rounds_half_away_from_zero():
     assert loop.next(1, 1, 64, 23, 6) == (262132, 255)
 
 
+def test_filter_integrates_from_the_clamped_base():
+    # A band step of -300 LSB from 100 LSB clamps the base at 0 before code -11 adds 63
+    loop = control.LoopFilter()
+    loop.integ = 100 * 1024
+    assert loop.next(-11, -11, 64, 23, 7, adjust=-300 * 1024) == (63, 8)
+    loop.integ = 500 * 1024
+    assert loop.next(9, 9, 64, 23, 7, adjust=300 * 1024) == (control.INTEG_TOP - 52, 504)
+
+
+def test_filter_takes_the_offset_only_with_the_loop_open():
+    loop = control.LoopFilter()
+    assert loop.next(5, 5, 64, 23, 7, run=False, offset=-4) == (262144, 252)
+    assert loop.next(5, 5, 64, 23, 7, run=False, offset=4) == (262144, 260)
+    assert loop.next(5, 5, 64, 23, 7, offset=-4) == loop.next(5, 5, 64, 23, 7)
+
+
 def test_filter_rejects_a_garbled_update():
     loop = control.LoopFilter()
     for code, linear_code, kshift in ((0, 0, 7), (-13, -13, 7), (5, 5, 16), (5, 5, -1)):
@@ -168,22 +184,52 @@ def test_loop_gain_follows_a_write():
     controller.step(idle, 0, (control.ADDR_KP, 0x0732))
     assert (controller.r.kp, controller.r.loop_gain) == (50, 1472)
 
-    # Form g kp on the next edge, and the saturated kick 2S g kp over the two after it
-    controller.step(idle, 0)
-    assert (controller.r.loop_gain, controller.r.kick_saturated) == (3200, 94208)
-    controller.step(idle, 0)
-    assert controller.r.kick_saturated == 94208
-    controller.step(idle, 0)
-    assert controller.r.kick_saturated == 2 * 32 * 3200
+    # Form g kp on the eighth edge after the write, and 2S g kp on the fourteenth
+    for edge in range(1, 15):
+        controller.step(idle, 0)
+        print(f"edge {edge}: g kp {controller.r.loop_gain}, saturated kick {controller.r.kick_saturated}")
+        assert controller.r.loop_gain == (3200 if edge >= 8 else 1472)
+        assert controller.r.kick_saturated == (2 * 32 * 3200 if edge >= 14 else 94208)
+    assert not controller.r.gain_busy
 
     # Saturate 2S g kp at the fine word's whole span, after a preset of g = 255 at N = 10
     for write in ((control.ADDR_SAT, 63), (control.ADDR_KP, 0x07FF), (control.ADDR_TSEL, 10),
                   (control.ADDR_TGAIN, 255), (control.ADDR_PRESET, 0)):
         controller.step(idle, 0, write)
-    assert (controller.r.gain, controller.r.saturation, controller.r.loop_gain) == (255, 56, 64 * 255)
-    for _ in range(3):
+    assert (controller.r.gain, controller.r.saturation, controller.r.loop_gain) == (255, 56, 3200)
+    for _ in range(14):
         controller.step(idle, 0)
     assert (controller.r.loop_gain, controller.r.kick_saturated) == (65025, control.KICK_MAX)
+
+
+def test_loop_gain_restarts_on_a_write():
+    controller = control.Controller()
+    idle = control.INVERTED_TAPS
+    controller.step(idle, 0, (control.ADDR_KP, 0x0732))
+    for _ in range(5):
+        controller.step(idle, 0)
+
+    # Write kp again before g kp is taken, so that the first run never lands
+    controller.step(idle, 0, (control.ADDR_KP, 0x0701))
+    for edge in range(1, 15):
+        controller.step(idle, 0)
+        assert controller.r.loop_gain == (64 if edge >= 8 else 1472), edge
+    assert controller.r.kick_saturated == 2 * 32 * 64
+
+
+@pytest.mark.parametrize("gain, kp, saturation", [(0, 0, 0), (1, 1, 1), (64, 23, 32), (70, 23, 40),
+                                                  (255, 255, 56), (189, 50, 56), (255, 1, 3), (3, 255, 17)])
+def test_loop_gain_products(gain, kp, saturation):
+    # The unit's g kp and saturated kick against plain products, unequal factors in both orders
+    controller = control.Controller()
+    idle = control.INVERTED_TAPS
+    for write in ((control.ADDR_SAT, saturation), (control.ADDR_KP, 0x0700 | kp), (control.ADDR_TSEL, 10),
+                  (control.ADDR_TGAIN, gain), (control.ADDR_PRESET, 0)):
+        controller.step(idle, 0, write)
+    for _ in range(14):
+        controller.step(idle, 0)
+    assert controller.r.loop_gain == gain * kp
+    assert controller.r.kick_saturated == min(2 * saturation * gain * kp, control.KICK_MAX)
 
 
 @pytest.mark.parametrize("band, expected", [

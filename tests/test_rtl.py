@@ -49,7 +49,7 @@ def test_reset(tmp_path):
 def test_filter_arithmetic(tmp_path):
     output = simulate("filter_tb", tmp_path)
     assert "FAIL" not in output
-    assert "ALL PASS, 75 checks" in output
+    assert "ALL PASS, 93 checks" in output
 
 
 LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"

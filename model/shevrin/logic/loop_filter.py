@@ -33,7 +33,8 @@ def filter_next(integ, linear_code, saturated, loop_gain, kick_saturated, kshift
 
     The kick is -code g kp in 2^-11 LSB, with the saturated kick at the line's ends. The
     integrator takes the same product shifted down by kshift + 1, rounded half away from zero,
-    and the fine word adds the kick to the new integrator before its clamp."""
+    from the base clamped at the fine word's ends, and the fine word adds the kick to the new
+    integrator before its clamp. The offset is taken only while the loop is open."""
     closed = run and jump is None
     if (closed and linear_code not in LINEAR_CODES) or not 0 <= kshift <= 15:
         raise ValueError(f"no filter update for linear code {linear_code!r} and kshift {kshift!r}")
@@ -46,17 +47,18 @@ def filter_next(integ, linear_code, saturated, loop_gain, kick_saturated, kshift
     if negative:
         increment = -increment
 
-    # Shift by a band step, or jump, and integrate
+    # Shift by a band step, or jump, clamp, integrate and clamp again
     base = jump if jump is not None else integ + adjust
-    integ_next = clamp(wrap(base + increment), 0, INTEG_TOP)
+    integ_sum = wrap(clamp(base, 0, INTEG_TOP) + increment)
+    integ_next = clamp(integ_sum, 0, INTEG_TOP)
 
-    # Add twice the new integrator and the kick, with the rounding and offset, and clamp
+    # Add twice the new integrator before its clamp, the kick or the offset, and the rounding
     kick = kick_saturated if closed and saturated else magnitude
     if negative:
         kick = -kick
-    level = 2 * clamp(base, 0, INTEG_TOP) + 1024 + 2048 * offset
-    total = wrap(level + 2 * increment + kick)
-    if level >= 0 and not negative and total < 0:
+    opened_offset = 0 if closed else offset
+    total = wrap(2 * integ_sum + kick + 1024 + 2048 * opened_offset)
+    if not negative and opened_offset >= 0 and total < 0:
         return integ_next, 511
     return integ_next, clamp(total >> 11, 0, 511)
 

@@ -3,6 +3,12 @@
 # 2S g kp saturates at the fine word's whole span, 512 LSB in 2^-11 LSB steps
 KICK_MAX = (1 << 20) - 1
 
+# Steps of the shift-and-add unit: g x kp over the bits of kp, then S x g kp over the bits of S
+GAIN_LAST = 7
+KICK_FIRST = 8
+KICK_LAST = 13
+WORK_BITS = 24
+
 
 def saturated_kick(saturation, loop_gain):
     """The kick of a saturated code, 2S g kp, saturated."""
@@ -12,25 +18,38 @@ def saturated_kick(saturation, loop_gain):
 def reset(r):
     r.loop_gain = 64 * 23
     r.kick_saturated = saturated_kick(32, r.loop_gain)
-    r.kick_high = 0
     r.gain_requested = 0
-    r.kick_high_due = 0
-    r.kick_low_due = 0
+    r.gain_busy = 0
+    r.gain_step = 0
+    r.gain_work = 0
 
 
 def update(o, n, refresh):
-    """Form g kp on the cycle after a port write of g, kp or S, or on a jump, and 2S g kp from
-    its two bytes on the two cycles after that, through one 8 x 8 product."""
+    """One step of the unit: start on the cycle after a port write of g, kp or S, or on a jump,
+    take g kp after eight steps and the saturated kick after six more."""
     start = o.gain_requested or o.jump
     n.gain_requested = int(refresh)
-    n.kick_high_due = int(start)
-    n.kick_low_due = int(o.kick_high_due and not start)
+    if not (start or o.gain_busy):
+        return
+    step = 0 if start else o.gain_step
 
-    # Multiply g by kp, or 2S by the high byte and then the low byte of g kp. The high part keeps
-    # 12 bits, with bit 12 flagging a kick past 2^20.
+    # Clear the partial sum at the first step of each product
+    work = o.gain_work & 0xFF if start or step == KICK_FIRST else o.gain_work
+
+    # Add the multiplicand on this step's multiplier bit, then shift the pair down
+    if step < KICK_FIRST:
+        addend = o.gain if (o.kp >> step) & 1 else 0
+    else:
+        addend = o.loop_gain if (o.saturation >> (step - KICK_FIRST)) & 1 else 0
+    work = ((((work >> 8) + addend) << 7) | ((work & 0xFF) >> 1)) & ((1 << WORK_BITS) - 1)
+
+    n.gain_work = work
+    n.gain_step = step + 1
+    n.gain_busy = int(step != KICK_LAST)
     if start:
-        n.loop_gain = o.gain * o.kp
-    elif o.kick_high_due:
-        n.kick_high = min(2 * o.saturation * (o.loop_gain >> 8), 1 << 12)
-    elif o.kick_low_due:
-        n.kick_saturated = min((o.kick_high << 8) + 2 * o.saturation * (o.loop_gain & 0xFF), KICK_MAX)
+        return
+    if step == GAIN_LAST:
+        n.loop_gain = work & 0xFFFF
+    elif step == KICK_LAST:
+        product = work >> 2
+        n.kick_saturated = KICK_MAX if product >> 19 else product << 1
