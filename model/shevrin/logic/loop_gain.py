@@ -7,6 +7,8 @@ KICK_MAX = (1 << 20) - 1
 GAIN_LAST = 7
 KICK_FIRST = 8
 KICK_LAST = 13
+
+# A 16-bit partial sum above a byte that takes the product's low bits, as in the RTL
 WORK_BITS = 24
 
 

@@ -155,7 +155,7 @@ INTEG and IFRAC are read in two accesses. Clear `loop_run` first if you need a c
 | g | 8 bits unsigned | 2 integer, 6 fractional bits | 64 is a gain of 1 |
 | kp | 8 bits unsigned | 4 integer, 4 fractional bits | LSB per full TDC step at g = 1, reset 23 (1.4375) |
 | kshift | 4 bits | | ki = kp / 2^kshift |
-| g · kp | 16 bits unsigned | 2^-11 fine LSB per half step | formed from g and kp on the edge after they are written |
+| g · kp | 16 bits unsigned | 2^-11 fine LSB per half step | formed from g and kp over the eight edges after they are written |
 | Saturated kick | 20 bits unsigned | 2^-11 fine LSB | 2S · g · kp, saturated at 2^20 - 1 (the fine word's whole span) |
 | Integrator | 19 bits unsigned | 9 integer, 10 fractional bits | clamped to 0 and 511.0 |
 | Fine word | 9 bits unsigned | | `fine_t` is the thermometer of bits 8:6, `fine_b` is bits 5:0 |
@@ -169,13 +169,13 @@ The TDC outputs are captured on the falling edge half a cycle after the rising e
 On the next falling edge the filter computes, in this order:
 
 1. p = -code · g · kp, in units of 2^-11 fine LSB, where a saturated code counts as the largest unsaturated code (-11 or +9 half steps).
-2. The integrator adds p / 2^(kshift+1), rounded half away from zero to its 2^-10 LSB, then clamps to 0 and 511.0.
+2. The integrator, moved by a band step and clamped to 0 and 511.0, adds p / 2^(kshift+1), rounded half away from zero to its 2^-10 LSB, then clamps again.
 3. The kick is p, or the saturated kick ±2S · g · kp on a saturated code.
 4. The fine word is the new integrator plus the kick, rounded half up to a whole LSB and clamped to 0 to 511.
 
-One product serves the kick and the integrator, and every sum has at most 22 bits. The fine word takes the integrator's sum ahead of the clamp that follows the increment, which gives the same word whenever the offset is 0, because the increment and the kick have the same sign. A sum past 2^21 can only be a large positive one, so the fine word clamps at 511 there.
+One product serves the kick and the integrator, and every sum has at most 22 bits. The fine word takes the integrator's sum ahead of the clamp that follows the increment, which gives the same word, because the increment and the kick have the same sign. The gain calibration's offset is only given while the loop is open, so it takes the kick's place in the sum. A sum past 2^21 can only be a large positive one, so the fine word clamps at 511 there.
 
-g · kp and the saturated kick are registers, formed by one 8 × 8 multiplier after every write of KP, SAT or PRESET and on every jump of the integrator. g · kp is formed on the next edge and the saturated kick over the two edges after that. Note that the first update after a write of KP or a manual PRESET therefore still uses the previous g · kp, and that a saturated code takes the previous kick for three updates. A g that the sequence loads always comes with a jump and two more updates with the loop open, so the loop closes on the new words.
+g · kp and the saturated kick are registers, formed by one shift-and-add unit after every write of KP, SAT or PRESET and on every jump of the integrator. The unit takes one bit of kp an edge and loads g · kp on the eighth edge, then one bit of S an edge and loads the saturated kick on the fourteenth. A write or jump while it runs starts it again. Note that the eight updates after a write of KP or a manual PRESET therefore still use the previous g · kp, and that a saturated code takes the previous kick for fourteen updates. A g that the sequence loads comes with a jump and two more updates with the loop open, so the first five closed updates after a hop still use the previous N's g · kp, and the first eleven its saturated kick.
 
 The band and fine words therefore change 1.5 reference cycles after the sample. With the loop not running the integrator holds and the fine word is the integrator rounded, plus the gain calibration's offset. A higher fine word is a faster DCO.
 
