@@ -162,7 +162,7 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The filter, decode and loop gain take 1,603 cells against 1,000 (attempt 1).** With one product shared by the kick and the integrator, sums of at most 22 bits and g·kp formed by one 8 × 8 multiplier after a write, they map to 1,022, 98 and 483 cells (Yosys with the typical Liberty, hierarchy kept), where the carry-save filter, the decode and the three products of g·kp took 4,228. The 8 × 8 multiplier alone is about 310 cells, the filter's product about 225, its shift by kshift about 110 and the saturated kick's two passes through the multiplier about 155. The fine word must take this update's increment to match manual mode's reference vectors, and the carry-save row that adds it costs about 100 cells. Zeroing the product's uses rather than its inputs, which keeps run and jump off the path to the integrator, cost another 50. A probe of the filter alone before placement, at the slow Liberty corner with the 5% derate, ideal clocks and no repair, gave -0.5 to -1.0 ns into the integrator, so the flow's repair has to close that path. No form found so far brings the three under 1,000 cells while g·kp is formed on the cycle after a write.
 
-**Attempt 2 (1,284 cells).** g·kp and the saturated kick are now formed by one shift-and-add unit, over the bits of kp and then those of S through a 17-bit adder, so the loop gain needs no multiplier. The filter zeroes the product's multiplicand while the loop is open, adds the offset in the kick's place and takes the fine word from the integrator's sum, which removed the carry-save row and the offset's adder. The three map to 890, 98 and 296 cells with 34, 6 and 65 flops (plain Yosys, typical Liberty, hierarchy kept), and the loop gain's clock gates to 3 more. Taken out one at a time from the filter alone (916 cells), the product costs about 255 cells, the shift by kshift 147, the fine word's sum 173 and the band step's adder 95. A scaled integral gain in place of the shift would need a second product of the code, about as large as the first, and 12 fraction bits to hold ki within 1% at kshift 15 and g = 1 (a 27-bit register). Forming 3 g·kp in the unit as well, so that the product is one adder, brought the filter to 822 cells but the loop gain to 397, and a three-operand integrator sum in place of the band step's adder and the base's clamp cost 48 more. A hop's first five closed updates now use the previous N's g·kp and its first eleven the previous saturated kick (replay of the operation case). In the flow's own synthesis mapped for area, before placement, OpenSTA at the slow Liberty corner with the 5% derate, ideal clocks and no repair gives +1.99 ns from the captured code to the fine word, +2.54 ns to the integrator and +1.51 ns from the jump command through the product's zeroing. The same probe gives +3.07 ns on the first attempt's logic. The filter, decode and loop gain are still 284 cells over their 1,000.
+**Attempt 2 (1,284 cells).** g·kp and the saturated kick are now formed by one shift-and-add unit, over the bits of kp and then those of S through a 17-bit adder, so the loop gain needs no multiplier. The filter zeroes the product's multiplicand while the loop is open, adds the offset in the kick's place and takes the fine word from the integrator's sum, which removed the carry-save row and the offset's adder. The three map to 890, 98 and 296 cells with 34, 6 and 65 flops (plain Yosys, typical Liberty, hierarchy kept), and the loop gain's clock gates to 3 more. Taken out one at a time from the filter alone (916 cells), the product costs about 255 cells, the shift by kshift 147, the fine word's sum 173 and the band step's adder 95. A scaled integral gain in place of the shift needs a second product of the code. With 6 fraction bits, which give manual mode's reference vectors their old rounding at kshift 6 and 7, it took the filter alone to 1,022 cells before its own register and steps, and ki within 1% at kshift 15 and g = 1 needs 12 fraction bits (a 27-bit register). Forming 3 g·kp in the unit as well, so that the product is one adder, brought the filter to 822 cells but the loop gain to 397, and a three-operand integrator sum in place of the band step's adder and the base's clamp cost 48 more. A hop's first five closed updates now use the previous N's g·kp and its first eleven the previous saturated kick (replay of the operation case). In the flow's own synthesis mapped for area, before placement, OpenSTA at the slow Liberty corner with the 5% derate, ideal clocks and no repair gives +1.99 ns from the captured code to the fine word, +2.54 ns to the integrator and +1.51 ns from the jump command through the product's zeroing. The same probe gives +3.07 ns on the first attempt's logic. The filter, decode and loop gain are still 284 cells over their 1,000.
 
 **The narrowed divider and gain normalisation missed their sizes, attempt 1 (477 and 377 cells against 250 and 300).** A 20-bit divider that still formed the rate sum times kp by shift and add, over rates of 2^15 / T, mapped to 477 cells and 65 flops (plain Yosys, typical Liberty, hierarchy kept), because the product's right shift, the loads of three operations and the restoring step each put a multiplexer on every bit. The gain normalisation's 22-bit sum of the rates took about 120 of its 377 cells in its adder and clear.
 
