@@ -248,3 +248,63 @@ The calibrated loop was reviewed with its netlists, logic, model, pending list a
      - medium
      - The logic is split into one module a function. One table port serves calibration, preset and operation, g·kp is held in a register, rate_sum·kp is formed by shift and add in the shared arithmetic unit, and 76 of the kit's clock gates (``sg13g2_lgcp_1``) stop every table field and every register group that is idle in lock, so 126 of the 1,295 flops take the reference in lock at N = 10. The paths that then missed setup at the slow corner were shortened, which cost area back. Narrower words from the noise budget and latch tables would change the logic's behaviour and are not made. The logic's power in lock is not yet read with its gates closed (power_logic, pending).
      - Yosys with the typical Liberty: 12,604 cells and 181,912 µm² (table by module in the datasheet). The replay test's gate check: no gate opens over 907 locked cycles at N = 10. The flow bench (``make flow``, outside CI) is in the simulation cost page and the datasheet.
+
+Review of the drawn TDC and the logic's flow
+--------------------------------------------
+
+The drawn TDC and the logic's flow were reviewed with the RTL's modules, the flow's configuration and constraints, the flow bench, the loop bench's figures and CI's record. The findings on the model, the transistor cycles and CI's time (R40, R45) and on hops after drift (R41) belong to later parts of the design. Those that the frugal logic and the flow bench answer are listed here, with the findings of the review of the revised logic plan that followed (R47 to R51).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R42
+     - Split into modules the logic still mapped to 12,660 cells in Yosys and 17,119 in the flow's own synthesis, whose detailed routing took 168 CPU minutes, and its preset missed setup at the slow corner.
+     - high
+     - The tables of each N hold band 5, integrator 10, g 8 and a 12-bit drift offset behind one write port and one read port, in latches behind registered write buses, and one 9-bit step a band is shared by every N. The filter shares one product between kick and integrator with 22-bit sums, g·kp and the saturated kick are formed by one shift-and-add unit after a write, presets and drift run through one adder over several cycles, the band search holds three counts, and the divider is 20 bits and serial.
+     - Plain Yosys and the flow's synthesis counts by module in the datasheet (FLOW_CELLS). The replay tests hold the RTL to its Python copy cycle by cycle (``tests/test_control.py``), and the logic bench passes its eleven cases.
+   * - R43
+     - The clock tree was all sg13g2_buf_16, and that, not the gates, took 4.6 of the 6.73 mW that the documents gave for the logic.
+     - medium
+     - The tree builder's buffer list holds sg13g2_buf_2 and sg13g2_buf_4 only. power_logic is read at typical from a trace of the routed netlist itself in lock: the flow's netlist in Icarus with the kit's cell models, brought from a cold start to lock by the inputs that the Python copy records around the typical plant, then ``read_vcd``.
+     - Flow bench in CI's sign-off run (power_logic): FLOW_POWER. The bench compares the netlist's lock flag, band and fine words with the Python copy at every step.
+   * - R44
+     - The flow bench ran by ``make flow`` only, so seven rows were never judged, and it stopped on 81 drivers without parasitics, every one a clock tree load cell that drives nothing.
+     - medium
+     - The flow bench is the command bench ``flow`` of the models' configuration, on three cores. Its parasitics check counts only drivers that have a load, and a missing report section or an unparsed line fails it. At the other corners, where only the area's row reads a figure, it reports the floorplan's core.
+     - Flow bench in CI's sign-off run (flow_drc, flow_antenna and the four slack rows). The parsers' known answers and garbled reports are in ``tests/test_flow_bench.py``.
+   * - R46
+     - A newcomer's ``make`` ended in a make error after the loop's figures, because ``signoff sim`` exits non-zero while a row is missed, and the README did not say so.
+     - low
+     - The README says what ``make`` prints, that it exits non-zero while a row that it runs is missed, and that the missed rows are listed in the pending list.
+     - The README's getting-started section.
+   * - R47
+     - Band steps of 8 bits cannot hold a step of 350 LSB at the slow corner.
+     - high
+     - Band steps are stored in 9 bits.
+     - ``tests/test_control.py`` (``test_a_step_above_255_lsb_is_kept_and_used``): a step of 350 LSB is written, read back and used by a drift step.
+   * - R48
+     - Two band steps for each N broke tracking across several bands, where a step changes by 2 to 3% from one band to the next.
+     - high
+     - One 9-bit step a band pair is shared by every N, measured once for the whole bank at N = 5 after the search, each count after the DCO's step has landed.
+     - ``tests/test_control.py`` (``test_a_hop_after_drift_uses_each_band_s_own_step``): a preset walks three bands, each with its own step. The stored steps lie within 4% of the plants' static steps at the three corners (model).
+   * - R49
+     - An N write just after a drift step recorded the drift one band step off, because the anchor moved a cycle before the integrator's shift.
+     - medium
+     - The anchor moves on the edge of the integrator's jump or shift, and a drift capture waits a cycle while the anchor's move holds the adder.
+     - ``tests/test_control.py`` (``test_an_n_write_in_the_cycle_of_a_drift_step_records_the_drift``): a write in the request cycle and one in the landing cycle both record the drift within 1 LSB.
+   * - R50
+     - The flow's line in the CPU table was half of the measured routing, and the first routing pass left 8,259 violations.
+     - medium
+     - The flow's synthesis maps for area, cells are padded by a site on each side, and global routing keeps 65% of Metal2, 50% of Metal3 and 10% of Metal4 and Metal5 free, so long routes move up.
+     - Flow bench in CI's sign-off run: FLOW_PASSES. The stage times are in the simulation cost page.
+   * - R51
+     - The filter's 22-bit sum wrapped once the kick passed about 1.05 M (S = 56, g = 189, kp of 50 or more), while the Python copy clamped.
+     - low
+     - The saturated kick is capped at 2^20 - 1 before the sum, and the Python copy has the same widths and the same clamp.
+     - ``tests/filter_tb.sv`` (the largest kick that the register port accepts, at the top, at zero and from the centre) and ``tests/test_control.py`` (``test_filter_clamps_the_largest_kick``).

@@ -71,9 +71,12 @@ export SHEVRIN_SDC = $(SDC_FILE)
 export SETUP_SLACK_MARGIN = 0.15
 export HOLD_SLACK_MARGIN = 0.08
 
-# Bound the repair by passes, so that a logic that misses ends in a fixed amount of work, and
-# skip the second repair after global routing, which would grind through the same misses.
+# Bound the repair by passes and by moves, so that a logic that misses ends in a fixed amount
+# of work, and skip the second repair after global routing, which would grind through the same
+# misses. The moves matter most: the table latches borrow from their open phase, so their slack
+# is zero by construction and below the margin, and an unbounded repair keeps working on them.
 export SHEVRIN_REPAIR_PASSES = 10
+export SHEVRIN_REPAIR_ITERATIONS = 60
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # Fill

@@ -5,6 +5,6 @@
 set ::clock_tree_built 1
 source $::env(SHEVRIN_SDC)
 estimate_parasitics -placement
-repair_timing_helper -max_passes $::env(SHEVRIN_REPAIR_PASSES)
+repair_timing_helper -max_passes $::env(SHEVRIN_REPAIR_PASSES) -max_iterations $::env(SHEVRIN_REPAIR_ITERATIONS)
 detailed_placement
 check_placement -verbose
