@@ -11,16 +11,18 @@ module shevrin_band_search (
   input  logic [4:0]  retry_band,
   input  logic [3:0]  cal_n,
   input  logic        rerun,
-  input  logic [4:0]  band,
   input  logic        count_done,
   input  logic [12:0] count,
-  input  logic [31:0] quotient,
+  input  logic [8:0]  timer,
+  input  logic [19:0] quotient,
   input  logic        divide_done,
 
   output logic        range_done,
   output logic        search_done,
   output logic        steps_done,
   output logic        div_run,
+  output logic        timer_clear,
+  output logic        timer_count,
   output logic [4:0]  best_band,
   output logic        crange_request,
   output logic [1:0]  crange_request_value,
@@ -33,8 +35,8 @@ module shevrin_band_search (
   output logic        count_request,
   output logic        count_long,
   output logic        divide_request,
-  output logic [31:0] numerator,
-  output logic [31:0] denominator,
+  output logic [19:0] numerator,
+  output logic [17:0] denominator,
   output logic        band_write,
   output logic        step_write,
   output logic [4:0]  step_index,
@@ -65,76 +67,127 @@ module shevrin_band_search (
   // takes every band.
   localparam logic [3:0] STEP_N = 4'd5;
 
-  logic               gated_clk;
-  logic [1:0]         range_index;
-  logic [1:0]         best_range;
+  // The timer waits 512 cycles after every band or fine jump, about 2.7 time constants of the
+  // bias filter, so that the slow part of a fine step has landed to within 7% before the count.
+  // The sequencer's timer serves, since it is idle while the band search runs.
+  localparam logic [8:0] SETTLE_LAST = 9'd511;
 
-  // Bounds of the binary search, and the walk's band and last band in the band steps
-  logic [4:0]         low;
-  logic [4:0]         high;
-  logic [1:0]         trial;
+  // The step's form waits 34 cycles after the second count, as long as a division takes, so
+  // that the walk keeps one pace whatever the step turns out to be
+  localparam logic [8:0] FORM_LAST = 9'd33;
 
-  // Distance of a count from 128, as wide as the counter
-  logic [12:0]        best_error;
+  // The step's serial passes take one bit a cycle over the first 16 cycles of a wait, and
+  // the division starts in the last of them
+  localparam logic [3:0] PASS_LAST = 4'd15;
 
-  // Wait 512 cycles after every band or fine jump, about 2.7 time constants of the bias
-  // filter, so that the slow part of a fine step has landed to within 7% before the count
-  logic [8:0]         settle_count;
+  logic        gated_clk;
+  logic        held_clk;
+  logic        sums_clk;
+  logic        spans_clk;
 
-  // The three counts held: the first count of this band (fine word 0), and the sum and the
-  // span of the band before. At N = 5 a span stays below 512 counts for every band below
-  // 1.6 GHz at the fast corner's LSB, so the span takes 9 bits and 0 marks one not measured.
-  logic               at_top;
-  logic               first_band;
-  logic [12:0]        count_zero;
-  logic [13:0]        sum_before;
-  logic [8:0]         span_before;
+  // Band word of the search and of the walk, which never run together
+  logic [4:0]  low;
 
-  logic [12:0]        count_error;
-  logic signed [2:0]  candidate_offset;
-  logic signed [5:0]  candidate;
-  logic signed [13:0] span;
-  logic               span_valid;
-  logic [13:0]        sum_here;
-  logic signed [14:0] difference;
-  logic [9:0]         span_pair;
-  logic signed [11:0] low_part;
-  logic               step_counted;
-  logic               step_zero;
-  logic               step_full;
-  logic               walk_done;
+  // Range, search trial or neighbour, 0 to 5
+  logic [2:0]  index;
+
+  // Distance of the best count from 128 in the picks, the first count of a band (fine word 0)
+  // in the walk, as wide as the counter
+  logic [12:0] held;
+
+  // Sum of the band before's two counts (twice the counter's width), then the difference d
+  // of the sums while a step is formed
+  logic [13:0] sums;
+
+  // Span of the band before (below 512 when valid), then the span pair, which stays within
+  // 1,022 when both spans are valid
+  logic [9:0]  spans;
+
+  logic        at_top;
+  logic        empty;
+  logic        before_valid;
+  logic        pending;
+  logic        step_zero;
+  logic        step_full;
+
+  // Carries and flags of the serial passes
+  logic        span_carry;
+  logic        sum_carry;
+  logic        difference_carry;
+  logic        pair_carry;
+  logic        span_low;
+  logic        span_high;
+  logic        difference_nonzero;
+  logic        pair_below;
+
+  logic [12:0] count_error;
+  logic        take;
+  logic        faster;
+  logic [4:0]  trial_bit;
+  logic [4:0]  trial_below;
+  logic        outside;
+  logic [4:0]  next_band;
+
+  logic [3:0]  bit_index;
+  logic        passing;
+  logic        loading;
+  logic        forming;
+  logic        first;
+  logic        count_bit;
+  logic        held_bit;
+  logic        sum_bit;
+  logic        span_bit;
+  logic        span_out;
+  logic        sum_out;
+  logic        difference_out;
+  logic        pair_out;
+  logic        deciding;
+  logic        valid;
+  logic [11:0] low_part;
 
   always_comb begin
     // Compare a count with the target
-    count_error      = (count[12:7] != 6'd0) ? {count[12:7] - 6'd1, count[6:0]} : COUNT_TARGET - 13'(count[6:0]);
-    candidate_offset = $signed({1'b0, trial}) - 3'sd1;
-    candidate        = $signed({1'b0, low}) + 6'(candidate_offset);
+    count_error = (count[12:7] != 6'd0) ? {count[12:7] - 6'd1, count[6:0]} : COUNT_TARGET - 13'(count[6:0]);
+    take        = empty || count_error < held;
+    faster      = count > COUNT_TARGET;
 
-    // Form the step to this band from the band before as its second count arrives. With the
-    // sums M of the counts at fine words 0 and 511 and the spans s, the step is
-    // 511 (M_before - M) / (s_before + s) in fine LSB, rounded.
-    span         = $signed({1'b0, count}) - $signed({1'b0, count_zero});
-    span_valid   = span[13:9] == 5'd0 && span[8:0] != 9'd0;
-    sum_here     = 14'(count) + 14'(count_zero);
-    difference   = $signed({1'b0, sum_before}) - $signed({1'b0, sum_here});
-    span_pair    = 10'(span_before) + 10'(span[8:0]);
-    low_part     = $signed({2'b0, span_pair}) - $signed({1'b0, difference[9:0], 1'b0});
-    step_counted = state == STEP_WAIT && count_done && at_top && !first_band;
-    step_zero    = !span_valid || span_before == 9'd0 || difference <= 0;
-    step_full    = difference[13:10] != 4'd0 || difference[9:0] >= span_pair;
-    walk_done    = low == high;
-    divide_request = step_counted && !step_zero && !step_full;
+    // Binary search as successive approximation, bit 4 - index under trial
+    trial_bit   = 5'b10000 >> index;
+    trial_below = 5'b01111 >> index;
+    next_band   = low + 5'd1;
+
+    // Neighbours from low - 1 to low + 1, which wrap outside the bank
+    outside = (index == 3'd0 && low == 5'd31) || (index == 3'd2 && low == 5'd0);
+
+    // Serial passes
+    bit_index = timer[3:0];
+    passing   = (state == STEP_SETTLE || state == STEP_QUOTIENT) && timer[8:4] == 5'd0;
+    loading   = state == STEP_SETTLE && at_top;
+    forming   = state == STEP_QUOTIENT;
+    first     = bit_index == 4'd0;
+    count_bit = bit_index < 4'd13 && count[bit_index];
+    held_bit  = bit_index < 4'd13 && held[0];
+    sum_bit   = bit_index < 4'd14 && sums[0];
+    span_bit  = bit_index < 4'd10 && spans[0];
+
+    // Span s = c - c0, sum M = c + c0, difference d = M_before - M, pair = s_before + s
+    span_out       = count_bit ^ held_bit ^ (span_carry && !first);
+    sum_out        = count_bit ^ held_bit ^ (sum_carry && !first);
+    difference_out = sum_bit ^ sum_out ^ (difference_carry && !first);
+    pair_out       = span_bit ^ span_out ^ (pair_carry && !first);
+
+    // Decide the step once the first pass has ended
+    deciding = forming && timer[8:4] == 5'd0 && bit_index == PASS_LAST;
+    valid    = span_low && !span_high;
 
     range_done  = state == RANGE_DONE;
-    search_done = state == NEIGHBOUR_ISSUE && trial == 2'd3;
-    steps_done  = (search_done && rerun)
-                  || (walk_done && ((state == STEP_WAIT && count_done && at_top && !divide_request)
-                                    || (state == STEP_QUOTIENT && divide_done)));
+    search_done = state == NEIGHBOUR_ISSUE && index == 3'd3;
+    steps_done  = (search_done && rerun) || (forming && timer == FORM_LAST && low == 5'd31);
 
     // Commands of the issue states
     div_run              = state == RANGE_ISSUE;
     crange_request       = state == RANGE_ISSUE || state == RANGE_DONE;
-    crange_request_value = (state == RANGE_ISSUE) ? range_index : best_range;
+    crange_request_value = (state == RANGE_ISSUE) ? index[1:0] : best_band[1:0];
     band_request         = 1'b0;
     band_request_value   = low;
     jump_request_value   = INTEG_CENTRE;
@@ -144,24 +197,22 @@ module shevrin_band_search (
     count_long           = 1'b0;
     case (state)
       RANGE_ISSUE: begin
-        band_request       = 1'b1;
-        band_request_value = 5'd16;
-        n_request          = 1'b1;
-        n_request_value    = 4'd6;
-        count_request      = 1'b1;
+        band_request    = 1'b1;
+        n_request       = 1'b1;
+        n_request_value = 4'd6;
+        count_request   = 1'b1;
       end
       SEARCH_ISSUE:
-        if (low < high) begin
+        if (index != 3'd5) begin
           band_request       = 1'b1;
-          band_request_value = 5'((6'(low) + 6'(high)) >> 1);
+          band_request_value = low | trial_below;
           n_request          = 1'b1;
           count_request      = 1'b1;
         end
       NEIGHBOUR_ISSUE:
-        if (trial != 2'd3 && !(candidate < 0 || candidate > 6'sd31)) begin
-          band_request       = 1'b1;
-          band_request_value = candidate[4:0];
-          count_request      = 1'b1;
+        if (index != 3'd3 && !outside) begin
+          band_request  = 1'b1;
+          count_request = 1'b1;
         end
       STEP_ISSUE: begin
         band_request       = 1'b1;
@@ -170,7 +221,7 @@ module shevrin_band_search (
         n_request_value    = STEP_N;
       end
       STEP_SETTLE:
-        if (settle_count == 9'd511) begin
+        if (timer == SETTLE_LAST) begin
           count_request = 1'b1;
           count_long    = 1'b1;
         end
@@ -178,164 +229,228 @@ module shevrin_band_search (
     endcase
     jump_request = band_request;
 
-    // Divide by (1022 d + s) / 2 s with d = M_before - M and s = s_before + s, the divider's
-    // step form. Below a full step d < s <= 1,022, so the numerator stays within 20 bits.
-    numerator      = 32'({difference[9:0], 10'b0}) + 32'(signed'(low_part));
-    denominator    = 32'({span_pair, 1'b0});
+    // The sequencer's timer runs in the waits of the walk and clears ahead of them
+    timer_clear = state == STEP_ISSUE || state == STEP_WAIT;
+    timer_count = state == STEP_SETTLE || state == STEP_QUOTIENT;
 
-    // Table writes
+    // Divide by 2 pair in the divider's step form 511 d / pair, rounded. Below a full step
+    // d < pair <= 1,022, so the numerator stays within 20 bits and the quotient below 512.
+    divide_request = deciding;
+    low_part       = 12'(spans) - 12'({sums[9:0], 1'b0});
+    numerator      = {sums[9:0] - 10'(low_part[11]), low_part[9:0]};
+    denominator    = 18'({spans, 1'b0});
+
+    // Table writes, the step two bands behind the walk once its division is done
     band_write = search_done;
-    step_write = (step_counted && (step_zero || step_full)) || (state == STEP_QUOTIENT && divide_done);
-    step_index = low - 5'd1;
-    if (state == STEP_QUOTIENT)
-      step_entry = quotient > 32'd511 ? 9'd511 : quotient[8:0];
-    else
-      step_entry = step_zero ? 9'd0 : 9'd511;
+    step_write = pending && divide_done;
+    step_index = low - 5'd2;
+    step_entry = step_zero ? 9'd0 : (step_full ? 9'd511 : quotient[8:0]);
   end
 
+  // Keep the clock on after the walk until its last step is written, since that division
+  // ends 15 cycles after the walk has handed over to lock and store
   shevrin_clock_gate gate (
     .clk       (clk_inverted),
-    .enable    (state != IDLE || range_start || search_start || steps_start || retry_load),
+    .enable    (state != IDLE || pending || range_start || search_start || steps_start || retry_load),
     .gated_clk (gated_clk)
   );
 
+  // Clock the shift registers only while they take a bit or a pick's error, so that they
+  // hold without a feedback path
+  shevrin_clock_gate held_gate (
+    .clk       (clk_inverted),
+    .enable    ((passing && bit_index < 4'd13)
+                || ((state == RANGE_WAIT || state == NEIGHBOUR_WAIT) && count_done && take)),
+    .gated_clk (held_clk)
+  );
+
+  shevrin_clock_gate sums_gate (
+    .clk       (clk_inverted),
+    .enable    (passing && !loading && bit_index < 4'd14),
+    .gated_clk (sums_clk)
+  );
+
+  shevrin_clock_gate spans_gate (
+    .clk       (clk_inverted),
+    .enable    (passing && !loading && bit_index < 4'd10),
+    .gated_clk (spans_clk)
+  );
+
+  always_ff @(posedge held_clk or negedge reset_n) begin
+    if (!reset_n)
+      held <= '0;
+    else if (!passing)
+      held <= count_error;
+    else
+      held <= {loading ? count_bit : held[0], held[12:1]};
+  end
+
+  // The first pass turns the band before's sums and span into d and the pair, and the
+  // second pass, in the next band's wait, stores this band's own
+  always_ff @(posedge sums_clk or negedge reset_n) begin
+    if (!reset_n)
+      sums <= '0;
+    else
+      sums <= {forming ? difference_out : sum_out, sums[13:1]};
+  end
+
+  always_ff @(posedge spans_clk or negedge reset_n) begin
+    if (!reset_n)
+      spans <= '0;
+    else
+      spans <= {forming ? pair_out : span_out, spans[9:1]};
+  end
+
   always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) begin
-      state        <= IDLE;
-      range_index  <= '0;
-      best_range   <= '0;
-      low          <= '0;
-      high         <= '0;
-      trial        <= '0;
-      best_band    <= '0;
-      best_error   <= '0;
-      settle_count <= '0;
-      at_top       <= 1'b0;
-      first_band   <= 1'b0;
-      count_zero   <= '0;
-      sum_before   <= '0;
-      span_before  <= '0;
+      state              <= IDLE;
+      low                <= '0;
+      index              <= '0;
+      best_band          <= '0;
+      at_top             <= 1'b0;
+      empty              <= 1'b0;
+      before_valid       <= 1'b0;
+      pending            <= 1'b0;
+      step_zero          <= 1'b0;
+      step_full          <= 1'b0;
+      span_carry         <= 1'b0;
+      sum_carry          <= 1'b0;
+      difference_carry   <= 1'b0;
+      pair_carry         <= 1'b0;
+      span_low           <= 1'b0;
+      span_high          <= 1'b0;
+      difference_nonzero <= 1'b0;
+      pair_below         <= 1'b0;
     end else if (!active) begin
-      state <= IDLE;
+      state   <= IDLE;
+      pending <= 1'b0;
     end else begin
       if (retry_load)
         best_band <= retry_band;
+
+      // Run the serial adders, a borrow for each difference
+      span_carry       <= (!count_bit && held_bit) || (!(count_bit ^ held_bit) && span_carry && !first);
+      sum_carry        <= (count_bit && held_bit) || ((count_bit ^ held_bit) && sum_carry && !first);
+      difference_carry <= (!sum_bit && sum_out) || (!(sum_bit ^ sum_out) && difference_carry && !first);
+      pair_carry       <= (span_bit && span_out) || ((span_bit ^ span_out) && pair_carry && !first);
+
+      // Gather the span's checks, d != 0 and pair <= d
+      span_low           <= (span_low && !first) || (bit_index < 4'd9 && span_out);
+      span_high          <= (span_high && !first) || (bit_index >= 4'd9 && span_out);
+      difference_nonzero <= (difference_nonzero && !first) || difference_out;
+      if (difference_out != pair_out)
+        pair_below <= difference_out;
+      else if (first)
+        pair_below <= 1'b1;
+
+      if (state == STEP_SETTLE && !at_top && timer == 9'(PASS_LAST))
+        before_valid <= valid;
+      if (deciding) begin
+        pending   <= 1'b1;
+        step_zero <= !valid || !before_valid || difference_carry || !difference_nonzero;
+        step_full <= pair_below;
+      end else if (divide_done) begin
+        pending <= 1'b0;
+      end
 
       case (state)
 
         // Count band 16 at N = 6 in each range
         RANGE_ISSUE: state <= RANGE_WAIT;
 
+        // The best range is kept in the best band's low bits until the search
         RANGE_WAIT:
           if (count_done) begin
-            if (range_index == 2'd0 || count_error < best_error) begin
-              best_error <= count_error;
-              best_range <= range_index;
+            if (take) begin
+              empty     <= 1'b0;
+              best_band <= 5'(index[1:0]);
             end
-            if (range_index == 2'd3) begin
+            if (index == 3'd3) begin
               state <= RANGE_DONE;
             end else begin
-              range_index <= range_index + 2'd1;
-              state       <= RANGE_ISSUE;
+              index <= index + 3'd1;
+              state <= RANGE_ISSUE;
             end
           end
 
         RANGE_DONE: begin
-          low   <= 5'd0;
-          high  <= 5'd31;
+          low   <= '0;
+          index <= '0;
           state <= SEARCH_ISSUE;
         end
 
         // Binary search, a higher band is slower
         SEARCH_ISSUE:
-          if (low < high) begin
-            state <= SEARCH_WAIT;
+          if (index == 3'd5) begin
+            low   <= low - 5'd1;
+            index <= '0;
+            empty <= 1'b1;
+            state <= NEIGHBOUR_ISSUE;
           end else begin
-            trial      <= '0;
-            best_error <= 13'h1fff;
-            state      <= NEIGHBOUR_ISSUE;
+            state <= SEARCH_WAIT;
           end
 
         SEARCH_WAIT:
           if (count_done) begin
-            if (count > COUNT_TARGET)
-              low <= band + 5'd1;
-            else
-              high <= band;
+            if (faster)
+              low <= low | trial_bit;
+            index <= index + 3'd1;
             state <= SEARCH_ISSUE;
           end
 
         // Count the result and both neighbours, keep the nearest. The band steps serve every N,
         // so a rerun keeps them.
         NEIGHBOUR_ISSUE:
-          if (trial == 2'd3) begin
-            if (rerun) begin
-              state <= IDLE;
-            end else if (cal_n == 4'd10) begin
+          if (index == 3'd3) begin
+            if (rerun || cal_n == 4'd10) begin
               state <= IDLE;
             end else begin
-              low   <= 5'd0;
-              high  <= 5'd31;
+              low   <= '0;
+              index <= '0;
               state <= SEARCH_ISSUE;
             end
-          end else if (candidate < 0 || candidate > 6'sd31) begin
-            trial <= trial + 2'd1;
+          end else if (outside) begin
+            low   <= next_band;
+            index <= index + 3'd1;
           end else begin
             state <= NEIGHBOUR_WAIT;
           end
 
         NEIGHBOUR_WAIT:
           if (count_done) begin
-            if (count_error < best_error) begin
-              best_error <= count_error;
-              best_band  <= band;
+            if (take) begin
+              empty     <= 1'b0;
+              best_band <= low;
             end
-            trial <= trial + 2'd1;
+            low   <= next_band;
+            index <= index + 3'd1;
             state <= NEIGHBOUR_ISSUE;
           end
 
         // Walk the bands from fast to slow, each at fine word 0 and then 511
-        STEP_ISSUE: begin
-          settle_count <= '0;
-          state        <= STEP_SETTLE;
-        end
+        STEP_ISSUE: state <= STEP_SETTLE;
 
-        STEP_SETTLE: begin
-          settle_count <= settle_count + 9'd1;
-          if (settle_count == 9'd511)
+        STEP_SETTLE:
+          if (timer == SETTLE_LAST)
             state <= STEP_WAIT;
-        end
 
         STEP_WAIT:
           if (count_done) begin
+            at_top <= !at_top;
             if (!at_top) begin
-              count_zero <= count;
-              at_top     <= 1'b1;
-              state      <= STEP_ISSUE;
+              state <= STEP_ISSUE;
+            end else if (low == 5'd0) begin
+              low   <= next_band;
+              state <= STEP_ISSUE;
             end else begin
-              sum_before  <= sum_here;
-              span_before <= span_valid ? span[8:0] : 9'd0;
-              at_top      <= 1'b0;
-              first_band  <= 1'b0;
-              if (divide_request) begin
-                state <= STEP_QUOTIENT;
-              end else if (walk_done) begin
-                state <= IDLE;
-              end else begin
-                low   <= low + 5'd1;
-                state <= STEP_ISSUE;
-              end
+              state <= STEP_QUOTIENT;
             end
           end
 
         STEP_QUOTIENT:
-          if (divide_done) begin
-            if (walk_done) begin
-              state <= IDLE;
-            end else begin
-              low   <= low + 5'd1;
-              state <= STEP_ISSUE;
-            end
+          if (timer == FORM_LAST) begin
+            low   <= next_band;
+            state <= (low == 5'd31) ? IDLE : STEP_ISSUE;
           end
 
         default: state <= IDLE;
@@ -343,20 +458,20 @@ module shevrin_band_search (
 
       // Enter the range pick, a search or the band steps from the sequencer
       if (range_start) begin
-        range_index <= '0;
-        state       <= RANGE_ISSUE;
+        low   <= 5'd16;
+        index <= '0;
+        empty <= 1'b1;
+        state <= RANGE_ISSUE;
       end
       if (search_start) begin
-        low   <= 5'd0;
-        high  <= 5'd31;
+        low   <= '0;
+        index <= '0;
         state <= SEARCH_ISSUE;
       end
       if (steps_start) begin
-        low        <= 5'd0;
-        high       <= 5'd31;
-        at_top     <= 1'b0;
-        first_band <= 1'b1;
-        state      <= STEP_ISSUE;
+        low    <= '0;
+        at_top <= 1'b0;
+        state  <= STEP_ISSUE;
       end
     end
   end

@@ -121,8 +121,11 @@ module shevrin_ctrl (
   logic               count_request;
   logic               count_long_request;
   logic               search_divide;
-  logic [31:0]        search_numerator;
-  logic [31:0]        search_denominator;
+  logic [19:0]        search_numerator;
+  logic [17:0]        search_denominator;
+  logic               search_timer_clear;
+  logic               search_timer_count;
+  logic [8:0]         search_timer;
   logic               search_band_write;
   logic               step_write;
   logic [4:0]         step_write_index;
@@ -279,7 +282,8 @@ module shevrin_ctrl (
     .clk_ref, .clk_inverted, .reset_n, .start, .active, .write_ndiv, .write_preset, .target_n, .n_sel,
     .settle_wait, .band, .integ, .port_band,
     .range_start, .steps_start, .search_start, .range_done, .search_done, .steps_done,
-    .search_div_run, .best_band, .retry_load, .retry_band,
+    .search_div_run, .best_band, .search_timer_clear, .search_timer_count, .search_timer,
+    .retry_load, .retry_band,
     .lock_reached, .lock_timeout, .lock_restart, .lock_running,
     .gain_start, .gain_fail, .gain_done,
     .preset_start, .preset_done, .operating, .search_again, .preset_again, .live_fail,
@@ -296,10 +300,13 @@ module shevrin_ctrl (
 
   shevrin_band_search band_search (
     .clk_inverted, .reset_n, .active, .range_start, .search_start, .steps_start,
-    .retry_load, .retry_band, .cal_n, .rerun, .band, .count_done, .count,
-    .quotient (32'(quotient)), .divide_done,
+    .retry_load, .retry_band, .cal_n, .rerun, .count_done, .count,
+    .timer                (search_timer),
+    .quotient, .divide_done,
     .range_done, .search_done, .steps_done,
     .div_run              (search_div_run),
+    .timer_clear          (search_timer_clear),
+    .timer_count          (search_timer_count),
     .best_band,
     .crange_request       (search_crange_request),
     .crange_request_value (search_crange_value),
@@ -471,8 +478,8 @@ module shevrin_ctrl (
     .clk_inverted (clk_inverted),
     .reset_n      (reset_n),
     .start        (search_divide || gain_divide),
-    .numerator    (search_divide ? 20'(search_numerator) : gain_numerator),
-    .denominator  (search_divide ? 18'(search_denominator) : gain_denominator),
+    .numerator    (search_divide ? search_numerator : gain_numerator),
+    .denominator  (search_divide ? search_denominator : gain_denominator),
     .quotient     (quotient),
     .done         (divide_done)
   );

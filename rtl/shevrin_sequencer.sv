@@ -24,6 +24,9 @@ module shevrin_sequencer (
   input  logic               steps_done,
   input  logic               search_div_run,
   input  logic [4:0]         best_band,
+  input  logic               search_timer_clear,
+  input  logic               search_timer_count,
+  output logic [8:0]         search_timer,
   output logic               retry_load,
   output logic [4:0]         retry_band,
 
@@ -89,7 +92,8 @@ module shevrin_sequencer (
   logic        next_n;
   logic        calibration_fail;
 
-  assign cal_index  = 3'(cal_n - 4'd5);
+  assign cal_index    = 3'(cal_n - 4'd5);
+  assign search_timer = timer[8:0];
   assign live_index = 3'(n_sel - 4'd5);
   assign state_code = (state == ENGINE) ? 5'd0 : state;
 
@@ -124,10 +128,11 @@ module shevrin_sequencer (
   // Store the locked integrator and band
   assign table_write = active && state == LOCK_RUN && lock_reached;
 
-  // Time the bias and the settling wait, idle from then on
+  // Time the bias, the settling wait and the band search's waits, idle from then on
   shevrin_clock_gate timer_gate (
     .clk       (clk_inverted),
-    .enable    (start || state == BIAS || state == SETTLE_WAIT || (state == ENGINE && search_done)),
+    .enable    (start || state == BIAS || state == SETTLE_WAIT || (state == ENGINE && search_done)
+                || search_timer_clear || search_timer_count),
     .gated_clk (timer_clk)
   );
 
@@ -138,8 +143,10 @@ module shevrin_sequencer (
       timer <= '0;
     else if (active && ((state == BIAS && !range_start) || (state == SETTLE_WAIT && !steps_start)))
       timer <= timer + 15'd1;
-    else if (active && state == ENGINE && search_done && !rerun && cal_n == 4'd10)
+    else if (active && ((state == ENGINE && search_done && !rerun && cal_n == 4'd10) || search_timer_clear))
       timer <= '0;
+    else if (active && search_timer_count)
+      timer <= timer + 15'd1;
   end
 
   always_ff @(negedge clk_ref or negedge reset_n) begin

@@ -24,7 +24,7 @@ module replay_tb;
   int          inputs, outputs, gates, fields, cycle;
   logic [23:0] field_open;
   logic [30:0] step_open;
-  logic [22:0] block_open;
+  logic [25:0] block_open;
   int          value_tdc, value_rises, value_we, value_addr, value_data, value_read;
 
   shevrin_ctrl dut (.*);
@@ -60,7 +60,9 @@ module replay_tb;
   assign block_open = {dut.registers.fields_gate.enable, dut.registers.moved_gate.enable,
                        dut.loop_gain_product.step_gate.enable, dut.loop_gain_product.product_gate.enable,
                        dut.loop_gain_product.high_gate.enable, dut.loop_gain_product.kick_gate.enable,
-                       dut.band_search.gate.enable, dut.gain_cal.gate.enable,
+                       dut.band_search.gate.enable, dut.band_search.held_gate.enable,
+                       dut.band_search.sums_gate.enable, dut.band_search.spans_gate.enable,
+                       dut.gain_cal.gate.enable,
                        dut.drift_tracking.state_gate.enable, dut.drift_tracking.drift_gate.enable,
                        dut.drift_tracking.anchor_gate.enable, dut.drift_tracking.level_gate.enable,
                        dut.drift_tracking.flags_gate.enable,

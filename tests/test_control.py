@@ -296,10 +296,12 @@ def test_band_step_from_its_counts(counts, expected):
     before_zero, before_top, zero, top = counts
     controller = control.Controller()
     r = controller.r
-    r.auto, r.state, r.low, r.high, r.at_top, r.first_band = 1, control.STEP_WAIT, 12, 20, 1, 0
-    r.count_zero, r.count, r.count_done = zero, top, 1
-    r.sum_before, r.span_before = before_zero + before_top, before_top - before_zero
-    for _ in range(control.DIVIDE_CYCLES + 3):
+    r.auto, r.state, r.low, r.at_top = 1, control.STEP_WAIT, 12, 1
+    r.held, r.count, r.count_done = zero, top, 1
+    r.sums, r.spans, r.before_valid = before_zero + before_top, before_top - before_zero, 1
+
+    # Form the step over the 34-cycle wait, and write it once its division is done
+    for _ in range(1 + 34 + 16 + control.DIVIDE_CYCLES):
         controller.step(control.INVERTED_TAPS, 0)
     print(f"counts {counts}: step {controller.r.steps[11]}, state {controller.state_name()}")
     assert controller.r.steps[11] == expected

@@ -52,6 +52,12 @@ def test_filter_arithmetic(tmp_path):
     assert "ALL PASS, 75 checks" in output
 
 
+def test_band_steps_from_their_counts(tmp_path):
+    output = simulate("band_step_tb", tmp_path)
+    assert "FAIL" not in output
+    assert "ALL PASS, 5 checks" in output
+
+
 LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
            / "sg13g2_stdcell_typ_1p20V_25C.lib")
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .logic import (band_search, divider, drift, freq_counter, gain_cal, lock_detect, loop_filter, loop_gain,
+from .logic import (band_search, drift, freq_counter, gain_cal, lock_detect, loop_filter, loop_gain,
                      registers, tdc_decode)
 from .logic.divider import DIVIDE_CYCLES, divide  # noqa: F401
 from .logic.freq_counter import COUNT_MAX  # noqa: F401
@@ -111,9 +111,9 @@ class Controller:
         r.settle_wait = SETTLE_WAIT_RESET
         registers.reset_tables(r)
         # Sequencer
-        for name in ("state", "timer", "range_index", "best_range", "low", "high", "trial",
-                     "best_band", "best_error", "settle_count", "at_top", "first_band", "count_zero",
-                     "sum_before", "span_before", "retried", "rerun", "pass_", "rising", "started", "ramp",
+        for name in ("state", "timer", "low", "index", "best_band", "held", "sums", "spans", "at_top",
+                     "empty", "before_valid", "step_pending", "step_value", "retried", "rerun", "pass_",
+                     "rising", "started", "ramp",
                      "period", "rate_sum", "lock_count", "saturated_run", "end_run", "blank", "hold",
                      "failures", "searched", "halted", "lost", "fail_mask", "drift", "anchor",
                      "level", "level_band", "landing", "record_pending", "locked",
@@ -174,6 +174,7 @@ class Controller:
         n.__dict__ = o.__dict__.copy()
         registers.copy_tables(o, n)
         n.record = n.table_taken = n.step_taken = 0
+        band_search.land_step(o, n)
 
         edges = freq_counter.divided_count(o, n, div_rises)
 
@@ -224,8 +225,10 @@ class Controller:
             n.searched = 0
             n.halted = 0
             n.rerun = 0
+            n.step_pending = 0
         elif stop or not o.auto:
             n.state = IDLE
+            n.step_pending = 0
             n.seq_bias = 0
             n.seq_dco = 0
             n.seq_settle = 0
@@ -263,10 +266,6 @@ class Controller:
         self.outputs = self._outputs(n)
         return self.outputs
 
-    # Shared divider (shevrin_divider)
-
-    _divide = staticmethod(divider.start)
-
     # Sequencer (shevrin_sequencer)
 
     @staticmethod
@@ -284,7 +283,7 @@ class Controller:
         """The sequencer's own states; the modules' states go to their groups."""
         state = o.state
         if state in BAND_SEARCH_STATES:
-            band_search.band_search(o, n, cal, self._divide)
+            band_search.band_search(o, n, cal)
         elif state in GAIN_STATES:
             if gain_cal.gain_cal(o, n, saturated_low, saturated_high, cal):
                 self._next_n(n, o)
@@ -296,8 +295,7 @@ class Controller:
         elif state == BIAS:
             if o.timer == BIAS_CYCLES - 1:
                 n.seq_dco = 1
-                n.range_index = 0
-                n.state = RANGE_ISSUE
+                band_search.start_range(n)
             else:
                 n.timer = o.timer + 1
 

@@ -1,7 +1,7 @@
 """Hop presets and drift tracking"""
 
 from shevrin import control
-from shevrin.logic import registers
+from shevrin.logic import band_search, registers
 
 LAND_NONE, LAND_FASTER, LAND_SLOWER, LAND_PRESET = range(4)
 DRIFT_MAX = 2047
@@ -114,10 +114,8 @@ def search_again(o, n):
     n.searched = 1
     n.rerun = 1
     n.cal_n = o.target_n
-    n.low = 0
-    n.high = 31
     n.seq_run = 0
-    n.state = control.SEARCH_ISSUE
+    band_search.start_search(n)
 
 
 def drift_step(o, n):

@@ -25,7 +25,7 @@ The sequencer runs the phases below in order. The cycle counts come from the mod
 | Gain | For each N, time the fine-word ramps and store g | about 1,980 for each N |
 | Operation | Preset the target N and run the loop (`cal_done` high) | |
 
-Calibration runs after `settle` has fallen, because `settle` moves the oscillator and changes its fine gain.
+Calibration runs after `settle` has fallen, because `settle` moves the oscillator and changes its fine gain. The search and the neighbour counts keep their own band word, so a write of BAND while they run moves the live band for that count alone.
 
 ### Frequency count
 
@@ -39,7 +39,7 @@ For each band b of the walk the logic sets the band and fine word 0, waits 512 c
 
 step(b - 1) = round(511 (M(b - 1) - M(b)) / (s(b - 1) + s(b))),
 
-which uses the mean span of the two bands. Each step is formed as the band's second count arrives, so only three counts are held (the first count of the band and the sum and span of the band before). The division runs on the shared divider's step operation, (1022 d + s) / 2 s with d = M(b - 1) - M(b) and s = s(b - 1) + s(b).
+which uses the mean span of the two bands. Each step is formed from the band's second count one bit a cycle in the 34 cycles that follow it, so only three counts are held (the first count of the band and the sum and span of the band before). The division runs on the shared divider's step operation, (1022 d + s) / 2 s with d = M(b - 1) - M(b) and s = s(b - 1) + s(b), and the step is written 49 cycles after the second count, while the next band waits. Every band after the first takes those 34 cycles, whatever its step turns out to be.
 
 | Case | Stored step |
 |---|---|
