@@ -170,6 +170,8 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The tables, the band search and the drift tracking still miss their cell budgets.** The tables of each N now hold band 5, integrator 10, g 8 and a 12-bit offset behind one write port and one read port, and one 9-bit step a band pair is shared by every N. The register file fell from 3,706 to 1,609 cells without the g·kp product, against its 1,500, and 279 of its 581 flops and most of one 31-way read port are the band steps. The band search fell from 1,390 to 926 cells against 400, since it keeps three counts where it kept seven, but its range pick, binary search and neighbour counts alone map to about 530 cells with 49 flops and the step's four sums and numerator to about 430. The drift tracking fell from 1,507 to 557 cells against 400, with one 15-bit adder for the preset, the anchor and the drift record, whose operand selection, clamps and saturation take most of the rest (Yosys with the typical Liberty, hierarchy kept, gate cells not counted). The next attempt is to form the step's sums and the count error through one adder over the cycles of the 512-cycle settling wait.
 
+**The band search, attempt 2 (593 cells against 550).** The first attempt still formed the step's span, sums, difference, pair and numerator in parallel as the second count arrived, and mapped to 943 cells and 85 flops. The step is now formed one bit a cycle in waits the walk already has. The band's first count shifts into a register in the 512-cycle settling wait that follows it. In the 34 cycles that followed each band's second count for the division, a pass turns the band before's sum and span into d and the pair in place and decides the step, and the division starts. A second pass in the next band's wait stores this band's own sum and span, and the step is written once its division is done. A zero or full step takes the same 34 cycles, so the walk keeps one pace. The search runs as a successive approximation on the band word that the neighbours and the walk share, one count serves the range, the trial and the neighbour, the best range waits in the best band's low bits, and the sequencer's idle timer times the walk's waits. The module now maps to 593 cells and 68 flops in the whole logic (578 on its own), and the whole logic to 6,100 cells where it took 6,441 (Yosys with the typical Liberty, hierarchy kept, gate cells not counted), and to 7,769 cells and 114,301 µm² in the flow's own synthesis, where it took 8,190 and 117,387. The picks' error and comparison (about 75 cells) stay parallel, because the range is set one cycle after its last count, and any later command would move the divided clock's phase at every later count of the walk, which can change a count by one and with it a band or a step. An error formed serially and compared through one adder mapped to 614 cells on its own. The numerator's subtraction and decrement take about 64 cells, and a register for its low part, formed in the first pass, saved 11 cells for 11 flops and was left out. The calibration's commands, counts, bands, steps, integrators and gains are unchanged on the logic bench's five plants (model cold start, typical, slow, fast, residual band and unreachable target).
+
 **Calibration grew from 73,210 to 129,658 cycles (model, typical).** The band steps now count all 32 bands at fine words 0 and 511, each count after a wait of 512 cycles for the slow part of the fine step (review R52), where they took seven counts over five bands for every N, each 8 cycles after its jump. The stored steps now lie within 4% of the plant's static steps at all three corners, where they read 23 to 38% high at typical and fast. The model's cold start now allows 200,000 cycles, and the stretch row cold_start stays missed.
 
 **A rerun that measured its band steps again did not relock in time (logic bench, fast).** With the steps on either side of its band counted after the band search, a rerun took six long counts and three waits more, and the loop was not locked 200 µs after a jump of 15 °C. The band steps serve every N and cover every band that tracking can reach, so a rerun now keeps them, and the loop locked again 142 µs after the jump.
