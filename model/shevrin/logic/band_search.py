@@ -11,7 +11,6 @@ PASS_LAST = 15
 SPAN_LIMIT = 512
 SUMS_MASK = (1 << 14) - 1
 SPANS_MASK = (1 << 10) - 1
-COUNT_ERROR_MAX = 0x1FFF
 
 
 def start_range(n):
