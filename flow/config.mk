@@ -64,17 +64,17 @@ export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # Timing repair
 # Repair runs after the tree with the SDC sourced again, so the port budgets count from the
-# built tree. The margins cover the sign-off derate of 5% on a 2.4 ns path and on hold.
+# built tree, and against derates beyond the corners' own (post_cts.tcl), so setup takes no
+# margin. The hold margin covers the early derate on the fastest paths.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SHEVRIN_FLOW_DIR)/post_cts.tcl
 export SHEVRIN_SDC = $(SDC_FILE)
-export SETUP_SLACK_MARGIN = 0.15
+export SETUP_SLACK_MARGIN = 0
 export HOLD_SLACK_MARGIN = 0.08
 
 # Bound the repair by passes and by moves, so that a logic that misses ends in a fixed amount
 # of work, and skip the second repair after global routing, which would grind through the same
-# misses. The moves matter most: the table latches borrow from their open phase, so their slack
-# is zero by construction and below the margin, and an unbounded repair keeps working on them.
+# misses.
 export SHEVRIN_REPAIR_PASSES = 10
 export SHEVRIN_REPAIR_ITERATIONS = 60
 export SKIP_INCREMENTAL_REPAIR = 1
