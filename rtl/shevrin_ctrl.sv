@@ -28,7 +28,7 @@ module shevrin_ctrl (
   localparam logic [3:0]  ADDR_KP      = 4'h9;
   localparam logic [3:0]  ADDR_SAT     = 4'hA;
   localparam logic [3:0]  ADDR_PRESET  = 4'hB;
-  localparam logic [18:0] INTEG_CENTRE = 19'd262144;
+  localparam logic [9:0]  JUMP_CENTRE  = 10'd512;
 
   logic [1:0]         reset_sync;
   logic               reset_n;
@@ -157,11 +157,11 @@ module shevrin_ctrl (
   logic               drift_band_request;
   logic [4:0]         drift_band_value;
   logic               drift_jump_request;
-  logic [18:0]        drift_jump_value;
+  logic [9:0]         drift_jump_value;
   logic               adjust_request;
-  logic signed [19:0] adjust_value;
+  logic signed [9:0]  adjust_value;
   logic signed [11:0] drift;
-  logic signed [14:0] live_drift;
+  logic signed [13:0] live_drift;
   logic [4:0]         preset_state;
 
   // Commands for the next update
@@ -170,7 +170,7 @@ module shevrin_ctrl (
   logic               band_load;
   logic [4:0]         band_value;
   logic               jump;
-  logic [18:0]        jump_value;
+  logic [9:0]         jump_value;
   logic signed [9:0]  adjust_step;
   logic signed [19:0] adjust;
   logic               count_start;
@@ -266,12 +266,14 @@ module shevrin_ctrl (
     .gain_write    (gain_done),
     .gain_entry,
     .offset_write  (seq_table_write && rerun),
-    .offset_entry  (-drift),
+    .offset_entry  (drift),
     .tables_clear  (start),
     .step_write, .step_write_index, .step_entry,
     .port_index, .port_band, .port_integ, .port_gain, .port_offset, .step_index, .port_step,
     .state         (seq_state | search_state | gain_state | preset_state),
-    .fail_mask, .lost, .cal_fail, .cal_done, .locked, .drift, .live_drift, .count, .fine, .integ,
+    .fail_mask, .lost, .cal_fail, .cal_done, .locked, .drift,
+    .live_drift    (15'(live_drift)),
+    .count, .fine, .integ,
     .last_code
   );
 
@@ -385,20 +387,21 @@ module shevrin_ctrl (
     end else begin
       band_load   <= band_request;
       jump        <= jump_request;
-      adjust_step <= adjust_request ? adjust_value[19:10] : 10'sd0;
+      adjust_step <= adjust_request ? adjust_value : 10'sd0;
       count_start <= count_request;
       if (band_request)
         band_value <= seq_band_request ? seq_band_value
                       : (search_band_request ? search_band_value : drift_band_value);
       if (jump_request)
-        jump_value <= seq_jump_request ? INTEG_CENTRE
-                      : (search_jump_request ? search_jump_value : drift_jump_value);
+        jump_value <= seq_jump_request ? JUMP_CENTRE
+                      : (search_jump_request ? search_jump_value[18:9] : drift_jump_value);
       if (count_request)
         count_long <= count_long_request;
     end
   end
 
-  // A band step moves the integrator by whole fine LSB, so only the shift's high bits are held
+  // Hold only the bits that a command can set. A jump lands on the half LSB of the stored
+  // integrator, and a band step moves the integrator by whole LSB.
   assign adjust = {adjust_step, 10'b0};
 
   // Keep the last code for the read-back
@@ -440,7 +443,7 @@ module shevrin_ctrl (
     .load           (preset_load),
     .load_value     ({port_integ, 9'b0}),
     .jump           (jump),
-    .jump_value     (jump_value),
+    .jump_value     ({jump_value, 9'b0}),
     .adjust         (adjust),
     .offset         (offset),
     .digit          (digit),

@@ -13,7 +13,8 @@ module shevrin_drift (
   input  logic [4:0]         band,
   input  logic [18:0]        integ,
 
-  // Table entry of the target N, which is also the live N in operation
+  // Table entry of the target N, which is also the live N in operation. The offset entry holds
+  // the drift recorded at the N's last rerun, which the preset takes off again.
   input  logic [4:0]         port_band,
   input  logic [9:0]         port_integ,
   input  logic signed [11:0] port_offset,
@@ -27,22 +28,23 @@ module shevrin_drift (
   output logic               band_request,
   output logic [4:0]         band_request_value,
   output logic               jump_request,
-  output logic [18:0]        jump_request_value,
+  output logic [9:0]         jump_request_value,   // half LSB, as the stored integrator
   output logic               adjust_request,
-  output logic signed [19:0] adjust_request_value,
+  output logic signed [9:0]  adjust_request_value, // whole LSB, a step of at most 511
 
-  // Drift record in whole LSB, saturated at +-2,047 so that the correction -D fits the tables'
-  // 12 bits, and the live drift as the adder forms it
+  // Drift record in whole LSB, saturated at the 12 bits that the tables store, and the live
+  // drift as the adder forms it
   output logic signed [11:0] drift,
-  output logic signed [14:0] live_drift,
+  output logic signed [13:0] live_drift,
   output logic [4:0]         state
 );
 
-  localparam logic [4:0] IDLE         = 5'd0;
-  localparam logic [4:0] PRESET       = 5'd23;
-  localparam logic [4:0] PRESET_STEP  = 5'd25;
-  localparam logic [4:0] PRESET_DRIFT = 5'd26;
+  localparam logic [1:0] IDLE      = 2'd0;
+  localparam logic [1:0] LOAD      = 2'd1;
+  localparam logic [1:0] ADD_DRIFT = 2'd2;
+  localparam logic [1:0] WALK      = 2'd3;
 
+  // Landing codes, so that bit 0 is the adder's subtraction and a band step has one bit set
   localparam logic [1:0] LAND_NONE   = 2'd0;
   localparam logic [1:0] LAND_FASTER = 2'd1;
   localparam logic [1:0] LAND_SLOWER = 2'd2;
@@ -55,126 +57,134 @@ module shevrin_drift (
   localparam logic [8:0] DRIFT_HIGH = 9'd447;
   localparam logic [8:0] DRIFT_LOW  = 9'd64;
 
-  // The preset's level in half LSB, as the stored integrator
-  localparam logic signed [14:0] LEVEL_HIGH = 15'sd894;
-  localparam logic signed [14:0] LEVEL_LOW  = 15'sd128;
-  localparam logic signed [14:0] LEVEL_TOP  = 15'sd1022;
-  localparam logic signed [11:0] DRIFT_MAX  = 12'sd2047;
-
-  logic               state_clk;
-  logic               drift_clk;
+  logic               phase_clk;
   logic               anchor_clk;
-  logic               level_clk;
-  logic               flags_clk;
+  logic               drift_clk;
 
-  // Level of a preset in half LSB: a 10-bit stored integrator plus twice the 12-bit offset and
-  // drift, which reach 9,211, and the band steps then walk it back inside 0 to 1,022
-  logic signed [14:0] level;
-  logic [4:0]         level_band;
-
-  // Anchor in whole LSB: the landed integrator less a drift of at most 2,047 LSB, so -2,047 to
-  // 2,558, moved by band steps that the integrator's shifts cancel
-  logic signed [12:0] anchor;
+  logic [1:0]         phase;
   logic [1:0]         landing;
   logic               record_pending;
 
+  // Anchor in whole LSB, which also holds the preset's level while a preset runs, because the
+  // anchor is dead from the hop's capture to the landing. As a level it is the stored
+  // integrator less the offset entry plus the drift, -4,095 to 4,606, and the band steps walk
+  // it back inside 0 to 511. As an anchor it is the landed integrator less the drift, moved by
+  // band steps that the integrator's shifts cancel.
+  logic signed [13:0] anchor;
+  logic [4:0]         level_band;
+
+  logic [8:0]         integer_part;
+  logic               integer_high;
+  logic               integer_low;
   logic               level_high;
   logic               level_low;
+  logic               level_inside;
+  logic [8:0]         level_clamped;
+  logic               step_given;
+  logic               walking;
+  logic               faster_side;
+  logic [4:0]         next_band;
+  logic               landed;
+  logic               stall;
+  logic               capture;
+  logic               load;
+  logic               add_drift;
+  logic               walk;
+  logic               live;
   logic               walk_faster;
   logic               walk_slower;
-  logic signed [14:0] level_clamped;
-  logic [8:0]         integer_part;
-  logic               capture;
-  logic               stall;
   logic               step_faster;
   logic               step_slower;
-  logic signed [14:0] addend_a;
-  logic signed [14:0] addend_b;
+  logic signed [13:0] addend_a;
+  logic signed [13:0] addend_b;
   logic               subtract;
-  logic signed [14:0] sum;
-  logic signed [11:0] drift_saturated;
+  logic signed [13:0] sum;
+  logic               overflow;
 
-  assign presetting   = state != IDLE;
+  assign presetting   = phase != IDLE;
   assign integer_part = integ[18:10];
 
-  // Walk the preset's level one band a cycle while it is outside the thresholds, on the same
-  // tests as drift tracking, so that a preset never lands where tracking steps at once. Band 0
-  // has no faster step and band 31 no slower one, and both read as a step of 0.
-  assign level_high    = level >= LEVEL_HIGH;
-  assign level_low     = level < LEVEL_LOW;
-  assign step_index    = (state == PRESET_STEP) ? (level_high ? level_band - 5'd1 : level_band)
-                                                : (integ[18] ? band - 5'd1 : band);
-  assign walk_faster   = state == PRESET_STEP && !stall && level_high && port_step != 9'd0;
-  assign walk_slower   = state == PRESET_STEP && !stall && level_low && port_step != 9'd0;
-  assign level_clamped = (level < 0) ? 15'sd0 : ((level > LEVEL_TOP) ? LEVEL_TOP : level);
+  // Compare the integrator and the level with the thresholds of drift tracking
+  assign integer_high = integer_part >= DRIFT_HIGH;
+  assign integer_low  = integer_part < DRIFT_LOW;
+  assign level_inside = !anchor[13] && anchor[12:9] == 4'd0;
+  assign level_high   = !anchor[13] && (anchor[12:9] != 4'd0 || anchor[8:0] >= DRIFT_HIGH);
+  assign level_low    = anchor[13] || anchor[12:6] == 7'd0;
+  assign step_given   = port_step != 9'd0;
+
+  // Clamp the landed level to the fine word's ends
+  assign level_clamped = anchor[13] ? 9'd0 : (level_inside ? anchor[8:0] : 9'd511);
+
+  // Look at the step to the faster band while the level or the integrator is high. Band 0 has
+  // no faster step and band 31 no slower one, and both read as a step of 0.
+  assign walking     = phase == WALK;
+  assign faster_side = walking ? level_high : integ[18];
+  assign step_index  = (walking ? level_band : band) - 5'(faster_side);
+  assign next_band   = step_index + 5'(!faster_side);
 
   // Share one adder. A landing moves the anchor, a capture or an idle cycle forms the live
   // drift, and the preset takes the cycles that are left, so it stalls while the others run.
-  assign capture = (record_drift || record_pending) && landing == LAND_NONE;
-  assign stall   = landing != LAND_NONE || record_drift || record_pending;
+  assign landed    = landing != LAND_NONE;
+  assign stall     = landed || record_drift || record_pending;
+  assign capture   = (record_drift || record_pending) && !landed;
+  assign load      = !stall && phase == LOAD;
+  assign add_drift = !stall && phase == ADD_DRIFT;
+  assign walk      = !stall && walking;
+  assign live      = !landed && !load && !add_drift && !walk;
 
+  assign walk_faster = walk && level_high && step_given;
+  assign walk_slower = walk && level_low && step_given;
+
+  // Select the operands from the landing and the phase
   always_comb begin
-    addend_a = 15'(anchor);
-    addend_b = 15'(port_step);
-    subtract = 1'b0;
-    case (landing)
-      LAND_FASTER: subtract = 1'b1;
-      LAND_SLOWER: ;
-      LAND_PRESET: begin
-        addend_a = level_clamped >>> 1;
-        addend_b = 15'(drift);
-        subtract = 1'b1;
-      end
-      default:
-        if (stall) begin
-          addend_a = $signed({6'b0, integer_part});
-          addend_b = 15'(anchor);
-          subtract = 1'b1;
-        end else if (state == PRESET) begin
-          addend_a = $signed({5'b0, port_integ});
-          addend_b = 15'(port_offset) <<< 1;
-        end else if (state == PRESET_DRIFT) begin
-          addend_a = level;
-          addend_b = 15'(drift) <<< 1;
-        end else if (state == PRESET_STEP) begin
-          addend_a = level;
-          addend_b = $signed({5'b0, port_step, 1'b0});
-          subtract = level_high;
-        end else begin
-          addend_a = $signed({6'b0, integer_part});
-          addend_b = 15'(anchor);
-          subtract = 1'b1;
-        end
-    endcase
-    sum = addend_a + (subtract ? ~addend_b : addend_b) + 15'(subtract);
+    addend_a = ({14{landing == LAND_FASTER || landing == LAND_SLOWER || add_drift || walk}} & anchor)
+               | ({14{landing == LAND_PRESET}} & 14'(level_clamped))
+               | ({14{live}} & 14'(integer_part))
+               | ({14{load}} & 14'(port_integ[9:1]));
+    addend_b = ({14{landing == LAND_FASTER || landing == LAND_SLOWER || walk}} & 14'(port_step))
+               | ({14{landing == LAND_PRESET || add_drift}} & 14'(drift))
+               | ({14{live}} & anchor)
+               | ({14{load}} & 14'(port_offset));
+    subtract = landing[0] || live || load || (walk && level_high);
+    sum      = addend_a + (addend_b ^ {14{subtract}}) + 14'(subtract);
   end
 
-  assign live_drift      = sum;
-  assign drift_saturated = (sum > 15'(DRIFT_MAX)) ? DRIFT_MAX : ((sum < -15'(DRIFT_MAX)) ? -DRIFT_MAX : 12'(sum));
+  assign live_drift = sum;
+  assign overflow   = sum[13:11] != 3'b000 && sum[13:11] != 3'b111;
 
   always_comb begin
-    preset_done = active && state == PRESET_STEP && !stall && !hop && !walk_faster && !walk_slower;
+    preset_done = active && walk && !hop && !walk_faster && !walk_slower;
 
     // Step to the faster band and take its step off the integrator, or the other way
-    step_faster = drift_allowed && integer_part >= DRIFT_HIGH && port_step != 9'd0;
-    step_slower = drift_allowed && integer_part < DRIFT_LOW && port_step != 9'd0;
+    step_faster = drift_allowed && integer_high && step_given;
+    step_slower = drift_allowed && integer_low && step_given;
     drift_step  = step_faster || step_slower;
 
     // Superset of a step from the registers alone, for the command gate
-    drift_near = drift_armed && (integer_part >= DRIFT_HIGH || integer_part < DRIFT_LOW) && port_step != 9'd0;
+    drift_near = drift_armed && (integer_high || integer_low) && step_given;
 
     band_request         = preset_done || drift_step;
-    band_request_value   = preset_done ? level_band : (step_faster ? band - 5'd1 : band + 5'd1);
+    band_request_value   = preset_done ? level_band : next_band;
     jump_request         = preset_done;
-    jump_request_value   = {level_clamped[9:0], 9'b0};
+    jump_request_value   = {level_clamped, port_integ[0] && level_inside};
     adjust_request       = drift_step;
-    adjust_request_value = step_faster ? -$signed({1'b0, port_step, 10'b0}) : $signed({1'b0, port_step, 10'b0});
+    adjust_request_value = step_faster ? -$signed({1'b0, port_step}) : $signed({1'b0, port_step});
   end
 
-  shevrin_clock_gate state_gate (
+  // Give the preset's phases their codes in the status view (23, 26 and 25)
+  assign state = {presetting, phase[1], phase == LOAD, phase[1] ^ phase[0], phase[0]};
+
+  shevrin_clock_gate phase_gate (
     .clk       (clk_inverted),
-    .enable    (start || preset_start || presetting),
-    .gated_clk (state_clk)
+    .enable    (start || preset_start || presetting || band_request || landed || record_drift
+                || record_pending),
+    .gated_clk (phase_clk)
+  );
+
+  shevrin_clock_gate anchor_gate (
+    .clk       (clk_inverted),
+    .enable    (landed || (active && (load || add_drift || walk_faster || walk_slower))),
+    .gated_clk (anchor_clk)
   );
 
   shevrin_clock_gate drift_gate (
@@ -183,53 +193,42 @@ module shevrin_drift (
     .gated_clk (drift_clk)
   );
 
-  shevrin_clock_gate anchor_gate (
-    .clk       (clk_inverted),
-    .enable    (landing != LAND_NONE),
-    .gated_clk (anchor_clk)
-  );
-
-  shevrin_clock_gate level_gate (
-    .clk       (clk_inverted),
-    .enable    (presetting),
-    .gated_clk (level_clk)
-  );
-
-  shevrin_clock_gate flags_gate (
-    .clk       (clk_inverted),
-    .enable    (start || band_request || landing != LAND_NONE || record_drift || record_pending),
-    .gated_clk (flags_clk)
-  );
-
-  always_ff @(posedge state_clk or negedge reset_n) begin
-    if (!reset_n)
-      state <= IDLE;
-    else if (!active)
-      state <= IDLE;
-    else if (preset_start || hop)
-      state <= PRESET;
-    else if (!stall)
-      case (state)
-        PRESET:       state <= PRESET_DRIFT;
-        PRESET_DRIFT: state <= PRESET_STEP;
-        PRESET_STEP:  state <= preset_done ? IDLE : PRESET_STEP;
-        default:      state <= IDLE;
-      endcase
+  // Step the preset's phases, and hold the landing and a capture that waits for the adder
+  always_ff @(posedge phase_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      phase          <= IDLE;
+      landing        <= LAND_NONE;
+      record_pending <= 1'b0;
+    end else if (!active) begin
+      phase          <= IDLE;
+      landing        <= LAND_NONE;
+      record_pending <= 1'b0;
+    end else begin
+      if (preset_start || hop)
+        phase <= LOAD;
+      else if (!stall)
+        case (phase)
+          LOAD:      phase <= ADD_DRIFT;
+          ADD_DRIFT: phase <= WALK;
+          WALK:      phase <= preset_done ? IDLE : WALK;
+          default:   phase <= IDLE;
+        endcase
+      landing        <= preset_done ? LAND_PRESET : (step_faster ? LAND_FASTER : (step_slower ? LAND_SLOWER : LAND_NONE));
+      record_pending <= (record_drift || record_pending) && !capture;
+    end
   end
 
-  // Form the preset's level: stored integrator and offset, then the drift, then the walk
-  always_ff @(posedge level_clk or negedge reset_n) begin
+  // Form the level, stored integrator less the offset entry, then the drift, then the walk, and
+  // move the anchor on the edge that the loop takes the jump or the shift. The band is needed
+  // from the drift's cycle to the preset's end alone, so it takes the next band in the other
+  // cycles of the gate.
+  always_ff @(posedge anchor_clk or negedge reset_n) begin
     if (!reset_n) begin
-      level      <= '0;
+      anchor     <= '0;
       level_band <= '0;
-    end else if (state == PRESET && !stall) begin
-      level      <= sum;
-      level_band <= port_band;
-    end else if (state == PRESET_DRIFT && !stall) begin
-      level <= sum;
-    end else if (walk_faster || walk_slower) begin
-      level      <= sum;
-      level_band <= walk_faster ? level_band - 5'd1 : level_band + 5'd1;
+    end else begin
+      anchor     <= sum;
+      level_band <= add_drift ? port_band : next_band;
     end
   end
 
@@ -237,30 +236,10 @@ module shevrin_drift (
   always_ff @(posedge drift_clk or negedge reset_n) begin
     if (!reset_n)
       drift <= '0;
+    else if (start)
+      drift <= '0;
     else
-      drift <= start ? 12'sd0 : drift_saturated;
-  end
-
-  // Move the anchor on the edge that the loop takes the jump or the shift
-  always_ff @(posedge anchor_clk or negedge reset_n) begin
-    if (!reset_n)
-      anchor <= '0;
-    else
-      anchor <= 13'(sum);
-  end
-
-  // Hold the landing and a capture that waits for the adder
-  always_ff @(posedge flags_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      landing        <= LAND_NONE;
-      record_pending <= 1'b0;
-    end else if (!active) begin
-      landing        <= LAND_NONE;
-      record_pending <= 1'b0;
-    end else begin
-      landing        <= preset_done ? LAND_PRESET : (step_faster ? LAND_FASTER : (step_slower ? LAND_SLOWER : LAND_NONE));
-      record_pending <= (record_drift || record_pending) && !capture;
-    end
+      drift <= overflow ? {sum[13], {11{!sum[13]}}} : sum[11:0];
   end
 
 endmodule

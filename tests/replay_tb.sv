@@ -24,7 +24,7 @@ module replay_tb;
   int          inputs, outputs, gates, fields, cycle;
   logic [23:0] field_open;
   logic [30:0] step_open;
-  logic [23:0] block_open;
+  logic [21:0] block_open;
   int          value_tdc, value_rises, value_we, value_addr, value_data, value_read;
 
   shevrin_ctrl dut (.*);
@@ -62,9 +62,8 @@ module replay_tb;
                        dut.loop_gain_product.step_gate.enable, dut.loop_gain_product.product_gate.enable,
                        dut.loop_gain_product.kick_gate.enable,
                        dut.band_search.gate.enable, dut.gain_cal.gate.enable,
-                       dut.drift_tracking.state_gate.enable, dut.drift_tracking.drift_gate.enable,
-                       dut.drift_tracking.anchor_gate.enable, dut.drift_tracking.level_gate.enable,
-                       dut.drift_tracking.flags_gate.enable,
+                       dut.drift_tracking.phase_gate.enable, dut.drift_tracking.drift_gate.enable,
+                       dut.drift_tracking.anchor_gate.enable,
                        dut.divider.gate.enable, dut.divider.data_gate.enable,
                        dut.divider.divisor_gate.enable, dut.gain_cal.sum_gate.enable,
                        dut.counter.reference_gate.enable, dut.counter.count_gate.enable,

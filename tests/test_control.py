@@ -251,13 +251,15 @@ def test_a_step_above_255_lsb_is_kept_and_used():
     assert abs((r.integ >> 10) - r.anchor - live) <= 1
 
 
-def walked_preset(steps, stored_band, stored_integ, offset, drift):
+def walked_preset(steps, stored_band, stored_integ, correction, drift):
     """Run a preset of N = 10 from its state and return (band, integrator in LSB, cycles)."""
     controller = control.Controller()
     r = controller.r
     r.auto, r.state, r.target_n, r.n_sel = 1, control.PRESET, 10, 10
     r.steps = list(steps)
-    r.table_band[5], r.table_integ[5], r.table_offset[5], r.drift = stored_band, stored_integ, offset, drift
+
+    # Store the correction as the drift of a rerun, which the preset takes off
+    r.table_band[5], r.table_integ[5], r.table_offset[5], r.drift = stored_band, stored_integ, -correction, drift
     for cycles in range(1, 100):
         controller.step(control.INVERTED_TAPS, 0)
         if controller.r.state == control.OPERATE:
@@ -274,9 +276,9 @@ def test_a_hop_after_drift_uses_each_band_s_own_step():
     assert (band, integ) == (17, 1100 - 233 - 226 - 219)
     assert cycles <= 10
 
-    # Walk -300 LSB up over bands 20 and 21: 240 and 247 LSB, offset and drift in half LSB
+    # Walk -300 LSB up over bands 20 and 21: 240 and 247 LSB, from a stored 200.5 LSB
     band, integ, cycles = walked_preset(steps, 20, 401, -100, -300)
-    print(f"after -300 LSB with an offset of -100: band {band}, integrator {integ:.1f}, {cycles} cycles")
+    print(f"after -300 LSB with a correction of -100: band {band}, integrator {integ:.1f}, {cycles} cycles")
     assert (band, integ) == (22, 200.5 - 400 + 240 + 247)
 
     # Stop at a band whose step was not measured, and clamp there

@@ -42,9 +42,6 @@ COUNT_TARGET = 128
 BIAS_CYCLES = 200
 DRIFT_HIGH = 447
 DRIFT_LOW = 64
-LEVEL_HIGH = 2 * DRIFT_HIGH
-LEVEL_LOW = 2 * DRIFT_LOW
-LEVEL_TOP = 1022
 SETTLE_WAIT_RESET = 2048
 BAND_SEARCH_STATES = (RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
                       NEIGHBOUR_WAIT, STEP_ISSUE, STEP_WAIT, STEP_SETTLE, STEP_QUOTIENT)
@@ -116,7 +113,7 @@ class Controller:
                      "sum_before", "span_before", "retried", "rerun", "pass_", "rising", "started", "ramp",
                      "period", "rate_sum", "lock_count", "saturated_run", "end_run", "blank", "hold",
                      "failures", "searched", "halted", "lost", "fail_mask", "drift", "anchor",
-                     "level", "level_band", "landing", "record_pending", "locked",
+                     "level_band", "landing", "record_pending", "locked",
                      "cal_done", "cal_fail", "seq_bias", "seq_dco", "seq_settle", "seq_div_run",
                      "seq_run", "band_load", "band_value", "jump", "jump_value", "adjust", "offset",
                      "count_start", "count_long"):
@@ -333,7 +330,7 @@ class Controller:
                 n.table_band[cal] = o.band
                 n.table_taken = 1
                 if o.rerun:
-                    n.table_offset[cal] = -o.drift
+                    n.table_offset[cal] = o.drift
                     n.state = FINISH
                 else:
                     n.seq_run = 0

@@ -4,7 +4,8 @@ from shevrin import control
 from shevrin.logic import registers
 
 LAND_NONE, LAND_FASTER, LAND_SLOWER, LAND_PRESET = range(4)
-DRIFT_MAX = 2047
+DRIFT_MIN, DRIFT_MAX = -2048, 2047
+FINE_TOP = 511
 
 
 def wrap(value, bits):
@@ -14,11 +15,25 @@ def wrap(value, bits):
 
 
 def clamped_level(o):
-    return min(max(o.level, 0), control.LEVEL_TOP)
+    """The preset's level, held in the anchor, clamped to the fine word's ends."""
+    return min(max(o.anchor, 0), FINE_TOP)
 
 
 def stalled(o, record):
     return bool(o.landing or record or o.record_pending)
+
+
+def level_high(o):
+    return o.anchor >= control.DRIFT_HIGH
+
+
+def next_band(o):
+    """The band one step from the band that drift tracking or the preset's walk looks at."""
+    if o.state == control.PRESET_STEP:
+        faster = level_high(o)
+    else:
+        faster = o.integ >> 18
+    return (registers.tracking_index(o) + (0 if faster else 1)) & 31
 
 
 def adder(o, record):
@@ -28,20 +43,20 @@ def adder(o, record):
     elif o.landing == LAND_SLOWER:
         total = o.anchor + registers.port_step(o)
     elif o.landing == LAND_PRESET:
-        total = (clamped_level(o) >> 1) - o.drift
+        total = clamped_level(o) - o.drift
     elif stalled(o, record):
         total = (o.integ >> 10) - o.anchor
     elif o.state == control.PRESET:
         index = registers.port_index(o)
-        total = o.table_integ[index] + 2 * o.table_offset[index]
+        total = (o.table_integ[index] >> 1) - o.table_offset[index]
     elif o.state == control.PRESET_DRIFT:
-        total = o.level + 2 * o.drift
+        total = o.anchor + o.drift
     elif o.state == control.PRESET_STEP:
-        step = 2 * registers.port_step(o)
-        total = o.level - step if o.level >= control.LEVEL_HIGH else o.level + step
+        step = registers.port_step(o)
+        total = o.anchor - step if level_high(o) else o.anchor + step
     else:
         total = (o.integ >> 10) - o.anchor
-    return wrap(total, 15)
+    return wrap(total, 14)
 
 
 def land(o, n, record, active):
@@ -49,10 +64,11 @@ def land(o, n, record, active):
     once the adder is free. n.landing already holds this cycle's new landing."""
     total = adder(o, record)
     if o.landing:
-        n.anchor = wrap(total, 13)
+        n.anchor = total
+        n.level_band = next_band(o)
     capture = (record or o.record_pending) and not o.landing
     if capture:
-        n.drift = min(max(total, -DRIFT_MAX), DRIFT_MAX)
+        n.drift = min(max(total, DRIFT_MIN), DRIFT_MAX)
     n.record_pending = int(bool((record or o.record_pending) and not capture))
     if not active:
         n.landing = LAND_NONE
@@ -60,8 +76,8 @@ def land(o, n, record, active):
 
 
 def preset(o, n, write_ndiv, write_preset, target, record):
-    """Preset of the target N through the adder: stored integrator and offset, then the drift,
-    then one band a cycle while the level is outside the thresholds."""
+    """Preset of the target N through the adder: stored integrator less the offset entry, then
+    the drift, then one band a cycle while the level is outside the thresholds."""
     if write_ndiv or write_preset:
         n.state = control.PRESET
         return
@@ -69,29 +85,27 @@ def preset(o, n, write_ndiv, write_preset, target, record):
         return
     total = adder(o, record)
     if o.state == control.PRESET:
-        n.level = total
-        n.level_band = o.table_band[target]
+        n.anchor = total
+        n.level_band = next_band(o)
         n.state = control.PRESET_DRIFT
         return
     if o.state == control.PRESET_DRIFT:
-        n.level = total
+        n.anchor = total
+        n.level_band = o.table_band[target]
         n.state = control.PRESET_STEP
         return
     step = registers.port_step(o)
-    if step and o.level >= control.LEVEL_HIGH:
-        n.level = total
-        n.level_band = o.level_band - 1
-        return
-    if step and o.level < control.LEVEL_LOW:
-        n.level = total
-        n.level_band = o.level_band + 1
+    if step and (level_high(o) or o.anchor < control.DRIFT_LOW):
+        n.anchor = total
+        n.level_band = next_band(o)
         return
 
     # Load the loop and move to operation
+    inside = 0 <= o.anchor <= FINE_TOP
     n.band_load = 1
     n.band_value = o.level_band
     n.jump = 1
-    n.jump_value = (clamped_level(o) & 1023) << 9
+    n.jump_value = ((clamped_level(o) << 1) | (o.table_integ[target] & int(inside))) << 9
     n.landing = LAND_PRESET
     n.gain = o.table_gain[target]
     n.n_sel = o.target_n

@@ -56,7 +56,7 @@ def band_steps(steps, band):
 def tracking_index(o):
     """Band step that drift tracking looks at: the walk of a preset, or the live band's."""
     if o.state == control.PRESET_STEP:
-        return (o.level_band - 1) & 31 if o.level >= control.LEVEL_HIGH else o.level_band
+        return (o.level_band - 1) & 31 if o.anchor >= control.DRIFT_HIGH else o.level_band
     return (o.band - 1) & 31 if o.integ >> 18 else o.band
 
 
