@@ -158,7 +158,6 @@ module shevrin_ctrl (
   logic [4:0]         drift_band_value;
   logic               drift_jump_request;
   logic [9:0]         drift_jump_value;
-  logic               adjust_request;
   logic signed [9:0]  adjust_value;
   logic signed [11:0] drift;
   logic signed [13:0] live_drift;
@@ -243,8 +242,9 @@ module shevrin_ctrl (
   assign sequence_moves = band_load || restart_state || search_state != 5'd0 || presetting;
   assign timer_enable   = restart_state || seq_state == 5'd15 || presetting
                           || (operate_state && (lock_failures || loss_near));
-  assign command_enable = band_load || jump || count_start || adjust_step != '0 || restart_state
-                          || search_state != 5'd0 || presetting || drift_near;
+  // A band step's shift always comes with its band load, which opens the gate to clear both.
+  assign command_enable = band_load || jump || count_start || restart_state || search_state != 5'd0
+                          || presetting || drift_near;
 
   shevrin_registers registers (
     .clk_ref, .clk_inverted, .reset_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
@@ -358,7 +358,6 @@ module shevrin_ctrl (
     .band_request_value   (drift_band_value),
     .jump_request         (drift_jump_request),
     .jump_request_value   (drift_jump_value),
-    .adjust_request,
     .adjust_request_value (adjust_value),
     .drift, .live_drift,
     .state                (preset_state)
@@ -387,7 +386,7 @@ module shevrin_ctrl (
     end else begin
       band_load   <= band_request;
       jump        <= jump_request;
-      adjust_step <= adjust_request ? adjust_value : 10'sd0;
+      adjust_step <= adjust_value;
       count_start <= count_request;
       if (band_request)
         band_value <= seq_band_request ? seq_band_value

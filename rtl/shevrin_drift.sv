@@ -29,8 +29,7 @@ module shevrin_drift (
   output logic [4:0]         band_request_value,
   output logic               jump_request,
   output logic [9:0]         jump_request_value,   // half LSB, as the stored integrator
-  output logic               adjust_request,
-  output logic signed [9:0]  adjust_request_value, // whole LSB, a step of at most 511
+  output logic signed [9:0]  adjust_request_value, // whole LSB, a step of at most 511, or 0
 
   // Drift record in whole LSB, saturated at the 12 bits that the tables store, and the live
   // drift as the adder forms it
@@ -167,8 +166,8 @@ module shevrin_drift (
     band_request_value   = preset_done ? level_band : next_band;
     jump_request         = preset_done;
     jump_request_value   = {level_clamped, port_integ[0] && level_inside};
-    adjust_request       = drift_step;
-    adjust_request_value = step_faster ? -$signed({1'b0, port_step}) : $signed({1'b0, port_step});
+    adjust_request_value = ({10{step_faster}} & -$signed({1'b0, port_step}))
+                           | ({10{step_slower}} & $signed({1'b0, port_step}));
   end
 
   // Give the preset's phases their codes in the status view (23, 26 and 25)
