@@ -169,8 +169,8 @@ module shevrin_ctrl (
   logic               band_load;
   logic [4:0]         band_value;
   logic               jump;
-  logic [9:0]         jump_value;
-  logic signed [9:0]  adjust_step;
+  logic [9:0]         jump_value;  // integrator in half LSB, the stored integrator's own step
+  logic signed [9:0]  adjust_step; // whole LSB, a band step of at most 511 either way
   logic signed [19:0] adjust;
   logic               count_start;
   logic               count_long;

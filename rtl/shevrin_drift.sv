@@ -32,7 +32,7 @@ module shevrin_drift (
   output logic signed [9:0]  adjust_request_value, // whole LSB, a step of at most 511, or 0
 
   // Drift record in whole LSB, saturated at the 12 bits that the tables store, and the live
-  // drift as the adder forms it
+  // drift as the adder forms it, which covers the anchor's span
   output logic signed [11:0] drift,
   output logic signed [13:0] live_drift,
   output logic [4:0]         state
@@ -94,6 +94,7 @@ module shevrin_drift (
   logic               walk_slower;
   logic               step_faster;
   logic               step_slower;
+  // Adder of 14 bits signed, the anchor's width
   logic signed [13:0] addend_a;
   logic signed [13:0] addend_b;
   logic               subtract;
