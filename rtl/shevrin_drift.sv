@@ -124,8 +124,10 @@ module shevrin_drift (
 
   // Share one adder. A landing moves the anchor, a capture or an idle cycle forms the live
   // drift, and the preset takes the cycles that are left, so it stalls while the others run.
+  // A hop's record comes in operation alone, where no preset runs, so the preset stalls only
+  // for a record left pending, which keeps the register port off the adder's operands.
   assign landed    = landing != LAND_NONE;
-  assign stall     = landed || record_drift || record_pending;
+  assign stall     = landed || record_pending;
   assign capture   = (record_drift || record_pending) && !landed;
   assign load      = !stall && phase == LOAD;
   assign add_drift = !stall && phase == ADD_DRIFT;

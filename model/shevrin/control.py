@@ -253,7 +253,7 @@ class Controller:
         # Capture, read back and the divider release
         tdc_decode.capture(n, tdc_q)
         n.last_code = code
-        n.rdata = registers.read(o, address, drift.adder(o, n.record))
+        n.rdata = registers.read(o, address, drift.adder(o))
         n.div_rst_n = n.seq_div_run if n.auto else (n.control >> 3) & 1
 
         self.r = n
@@ -286,7 +286,7 @@ class Controller:
             if gain_cal.gain_cal(o, n, saturated_low, saturated_high, cal):
                 self._next_n(n, o)
         elif state in PRESET_STATES:
-            drift.preset(o, n, write_ndiv, write_preset, target, n.record)
+            drift.preset(o, n, write_ndiv, write_preset, target)
         elif state == OPERATE:
             lock_detect.operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
 

@@ -19,8 +19,10 @@ def clamped_level(o):
     return min(max(o.anchor, 0), FINE_TOP)
 
 
-def stalled(o, record):
-    return bool(o.landing or record or o.record_pending)
+def stalled(o):
+    """A landing or a record left pending takes the adder. A hop's own record comes in operation,
+    where no preset runs."""
+    return bool(o.landing or o.record_pending)
 
 
 def level_high(o):
@@ -36,7 +38,7 @@ def next_band(o):
     return (registers.tracking_index(o) + (0 if faster else 1)) & 31
 
 
-def adder(o, record):
+def adder(o):
     """The one adder's sum in this cycle: a landing, the live drift, or a step of the preset."""
     if o.landing == LAND_FASTER:
         total = o.anchor - registers.port_step(o)
@@ -44,7 +46,7 @@ def adder(o, record):
         total = o.anchor + registers.port_step(o)
     elif o.landing == LAND_PRESET:
         total = clamped_level(o) - o.drift
-    elif stalled(o, record):
+    elif stalled(o):
         total = (o.integ >> 10) - o.anchor
     elif o.state == control.PRESET:
         index = registers.port_index(o)
@@ -62,7 +64,7 @@ def adder(o, record):
 def land(o, n, record, active):
     """Move the anchor on the edge that the loop takes a jump or shift, and record the drift
     once the adder is free. n.landing already holds this cycle's new landing."""
-    total = adder(o, record)
+    total = adder(o)
     if o.landing:
         n.anchor = total
         n.level_band = next_band(o)
@@ -75,15 +77,15 @@ def land(o, n, record, active):
         n.record_pending = 0
 
 
-def preset(o, n, write_ndiv, write_preset, target, record):
+def preset(o, n, write_ndiv, write_preset, target):
     """Preset of the target N through the adder: stored integrator less the offset entry, then
     the drift, then one band a cycle while the level is outside the thresholds."""
     if write_ndiv or write_preset:
         n.state = control.PRESET
         return
-    if stalled(o, record):
+    if stalled(o):
         return
-    total = adder(o, record)
+    total = adder(o)
     if o.state == control.PRESET:
         n.anchor = total
         n.level_band = next_band(o)

@@ -85,7 +85,7 @@ After a jump of 15 °C at the fast corner (about 10% of f), lock is lost and fou
 
 ### Hop
 
-A write of NDIV in operation is a hop. If the loop is locked, the logic records the old N's drift since calibration in D. That drift is the old D plus the integrator's change since the preset, not counting the shifts of drift steps, in whole LSB and saturated at ±2,047 LSB. Because the fine LSB is a fixed share of f, that drift carries over to the new N as the same number of LSB. The preset of the new N starts on the next cycle, and it drives `n_sel` and holds the divider for one cycle when it loads the loop. A write of PRESET in operation presets the target N again without changing D.
+A write of NDIV in operation is a hop. If the loop is locked, the logic records the old N's drift since calibration in D. That drift is the old D plus the integrator's change since the preset, not counting the shifts of drift steps, in whole LSB and saturated at -2,048 and 2,047 LSB. Because the fine LSB is a fixed share of f, that drift carries over to the new N as the same number of LSB. The preset of the new N starts on the next cycle, and it drives `n_sel` and holds the divider for one cycle when it loads the loop. A write of PRESET in operation presets the target N again without changing D.
 
 The drift is the integrator less an anchor, which is set when a preset loads the loop and moves by the step of each drift step. The anchor moves on the same edge as the integrator's jump or shift, so the drift read in any cycle counts both or neither. The record is taken through the preset's adder, and the anchor's move takes that adder for one cycle, so a hop written in that cycle records D one cycle later, before the preset adds it.
 
@@ -157,9 +157,9 @@ Items 3, 4, 8 and 9 read as zero.
 | Fine word | 9 bits unsigned | | `fine_t` is the thermometer of bits 8:6, `fine_b` is bits 5:0 |
 | Stored integrator | 10 bits unsigned | half LSB | hops land within 0.07 µs of those from the whole integrator (design review) |
 | Band step | 9 bits unsigned | fine LSB | a step reaches 350 LSB at the slow corner (design review, R47) |
-| Drift record D and correction C | 12 bits signed | whole LSB | saturated at ±2,047 LSB, about 30% of f at the slow corner's LSB |
-| Drift anchor | 13 bits signed | whole LSB | a landed integrator less a drift of at most 2,047 LSB |
-| Preset level | 15 bits signed | half LSB | stored integrator plus twice C and D, up to 9,211 |
+| Drift record D and correction C | 12 bits signed | whole LSB | saturated at -2,048 and 2,047 LSB, about 30% of f at the slow corner's LSB |
+| Drift anchor | 14 bits signed | whole LSB | a landed integrator less a drift of at most 2,048 LSB, and the preset level while a preset runs |
+| Preset level | 14 bits signed | whole LSB | stored integrator plus C and D, -4,095 to 4,606, landed with the stored integrator's half LSB |
 
 ## Loop arithmetic
 
