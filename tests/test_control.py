@@ -288,6 +288,44 @@ def test_a_hop_after_drift_uses_each_band_s_own_step():
     assert (band, integ) == (19, 511)
 
 
+@pytest.mark.parametrize("stored_integ, drift, expected", [
+    # stored integrator in half LSB, drift in LSB, landed integrator in LSB
+    (401, 0, 200.5), (401, -900, 0.0), (401, 900, 511.0), (400, -900, 0.0)])
+def test_a_preset_clamps_at_the_fine_word_ends(stored_integ, drift, expected):
+    # Leave no step around band 20, so that the preset cannot walk
+    steps = [100 + 7 * band for band in range(31)]
+    steps[19] = steps[20] = 0
+    band, integ, _ = walked_preset(steps, 20, stored_integ, 0, drift)
+    print(f"stored {stored_integ / 2:.1f} LSB, drift {drift}: band {band}, integrator {integ:.1f}")
+    assert (band, integ) == (20, expected)
+
+
+@pytest.mark.parametrize("live, recorded", [(40, 40), (-41, -41), (2047, 2047), (2048, 2047), (3000, 2047),
+                                            (-2048, -2048), (-2049, -2048), (-3000, -2048)])
+def test_a_hop_records_the_drift_saturated_at_twelve_bits(live, recorded):
+    controller = operating(band=10, integer=300)
+    controller.r.anchor = 300 - live
+    controller.step(taps(7), 10, (control.ADDR_NDIV, 6))
+    print(f"live drift {live}: recorded {controller.r.drift}")
+    assert controller.r.drift == recorded
+
+
+def test_the_rtl_saturates_the_drift_and_clamps_the_preset(tmp_path):
+    # Run the drift block's own testbench, whose known answers span the record and the level
+    compiler, runner = shutil.which("iverilog"), shutil.which("vvp")
+    if compiler is None or runner is None:
+        pytest.fail("iverilog and vvp must be on PATH")
+    image = tmp_path / "drift_tb.vvp"
+    sources = [ROOT / "tests" / "drift_tb.sv", ROOT / "rtl" / "shevrin_drift.sv", ROOT / "rtl" / "shevrin_clock_gate.sv"]
+    compiled = subprocess.run([compiler, "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    result = subprocess.run([runner, "-n", str(image)], capture_output=True, text=True, timeout=60)
+    lines = result.stdout.splitlines()
+    print("\n".join(line for line in lines if "checks" in line or line.startswith("FAIL")))
+    assert result.returncode == 0
+    assert "32 checks, 0 failures" in lines and "PASS" in lines, result.stdout
+
+
 @pytest.mark.parametrize("delay", [0, 1])
 def test_an_n_write_in_the_cycle_of_a_drift_step_records_the_drift(delay):
     steps = [0] * 31
