@@ -28,7 +28,7 @@ module shevrin_ctrl (
   localparam logic [3:0]  ADDR_KP      = 4'h9;
   localparam logic [3:0]  ADDR_SAT     = 4'hA;
   localparam logic [3:0]  ADDR_PRESET  = 4'hB;
-  localparam logic [9:0]  JUMP_CENTRE  = 10'd512;
+  localparam logic [9:0]  JUMP_CENTRE  = 10'd512;  // 256.0 in half LSB
 
   logic [1:0]         reset_sync;
   logic               reset_n;
@@ -266,7 +266,7 @@ module shevrin_ctrl (
     .gain_write    (gain_done),
     .gain_entry,
     .offset_write  (seq_table_write && rerun),
-    .offset_entry  (drift),
+    .offset_entry  (drift),  // taken off again by the N's presets
     .tables_clear  (start),
     .step_write, .step_write_index, .step_entry,
     .port_index, .port_band, .port_integ, .port_gain, .port_offset, .step_index, .port_step,
@@ -399,8 +399,8 @@ module shevrin_ctrl (
     end
   end
 
-  // Hold only the bits that a command can set. A jump lands on the half LSB of the stored
-  // integrator, and a band step moves the integrator by whole LSB.
+  // Hold only the bits that a command can set. A jump lands on the stored integrator's half
+  // LSB or on the band search's 0, 256.0 and 511.0, and a band step moves by whole LSB.
   assign adjust = {adjust_step, 10'b0};
 
   // Keep the last code for the read-back

@@ -94,6 +94,7 @@ module shevrin_drift (
   logic               walk_slower;
   logic               step_faster;
   logic               step_slower;
+
   // Adder of 14 bits signed, the anchor's width
   logic signed [13:0] addend_a;
   logic signed [13:0] addend_b;

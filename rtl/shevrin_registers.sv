@@ -112,9 +112,9 @@ module shevrin_registers (
   logic [3:0]         view;
 
   // Tables of each N: the band code, the integrator's top 10 bits in half LSB (hops land within
-  // 0.07 us of those from all 19), g as the filter takes it, and the correction C in whole LSB,
-  // which holds the drift record's +-2,047 LSB. Each entry is held as its difference (XOR) from
-  // the reset value, because the kit's latch has only a clear.
+  // 0.07 us of those from all 19), g as the filter takes it, and the drift record of the N's
+  // last rerun in whole LSB (the correction C negated), in the record's own 12 bits. Each entry
+  // is held as its difference (XOR) from the reset value, because the kit's latch has only a clear.
   logic [4:0]         table_band [6];
   logic [9:0]         table_integ [6];
   logic [7:0]         table_gain [6];

@@ -186,6 +186,8 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The logic misses its area in the flow's synthesis (117,387 µm², and 110,732 µm² with the tables in latches).** With every bit in a flop, the flow's own synthesis (area mapping) gave 8,190 cells and 117,387 µm², of which 1,094 flops took 53,600 µm², against the bound of 7,000 cells and 0.10 mm². The 489 bits of the tables and band steps are now latches (sg13g2_dlhrq_1, 27.2 µm² against 49.0 µm²) behind 44 flops that register the write buses, and the same synthesis gives 8,290 cells and 110,732 µm² with 649 flops and 489 latches. The latches save 10,700 µm², the bus registers cost 2,200 µm², and the rest of the netlist came out 1,800 µm² larger, 1,230 µm² of it in buffers.
 
+**The drift tracking and the top level, attempt 2 (374 and 247 cells against 400 and 250).** The first attempt left the drift tracking at 581 cells with 53 flops and the top level at 322 cells with 49 flops (Yosys with the typical Liberty, hierarchy kept). The anchor now also holds the preset's level, because it is dead from a hop's capture to the landing, and the level is kept in whole LSB, so the walk compares it with the tracking thresholds themselves and clamps it from its sign and top bits. A 2-bit phase and the landing code select the adder's operands through AND and OR terms, and the drift record saturates from the sum's top three bits at -2,048 and 2,047. The tables keep the drift of a rerun, which the preset subtracts, so the correction needs no negation. The command registers keep the 10 bits of a jump that the stored integrator and the band search can set, and a band step's shift arrives as zero outside a step. The drift tracking now maps to 374 cells with 36 flops and the top level to 247 cells with 40 flops, and the whole logic to 5,945 cells where it took 6,231. The flow's own synthesis gives 7,584 cells and 101,163 µm², where it gave 7,844 cells and 104,725 µm². OpenSTA on that netlist (slow Liberty corner, 5% derate, ideal clocks, no repair) gives +2.86 ns into the drift record, where the register port's path through the adder's operands left +0.19 ns. The replay cases give the same outputs in every cycle as before.
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.
