@@ -28,7 +28,7 @@ module shevrin_ctrl (
   localparam logic [3:0]  ADDR_KP      = 4'h9;
   localparam logic [3:0]  ADDR_SAT     = 4'hA;
   localparam logic [3:0]  ADDR_PRESET  = 4'hB;
-  localparam logic [18:0] INTEG_CENTRE = 19'd262144;
+  localparam logic [9:0]  JUMP_CENTRE  = 10'd512;  // 256.0 in half LSB
 
   logic [1:0]         reset_sync;
   logic               reset_n;
@@ -160,11 +160,10 @@ module shevrin_ctrl (
   logic               drift_band_request;
   logic [4:0]         drift_band_value;
   logic               drift_jump_request;
-  logic [18:0]        drift_jump_value;
-  logic               adjust_request;
-  logic signed [19:0] adjust_value;
+  logic [9:0]         drift_jump_value;
+  logic signed [9:0]  adjust_value;
   logic signed [11:0] drift;
-  logic signed [14:0] live_drift;
+  logic signed [13:0] live_drift;
   logic [4:0]         preset_state;
 
   // Commands for the next update
@@ -173,8 +172,8 @@ module shevrin_ctrl (
   logic               band_load;
   logic [4:0]         band_value;
   logic               jump;
-  logic [18:0]        jump_value;
-  logic signed [9:0]  adjust_step;
+  logic [9:0]         jump_value;  // integrator in half LSB, the stored integrator's own step
+  logic signed [9:0]  adjust_step; // whole LSB, a band step of at most 511 either way
   logic signed [19:0] adjust;
   logic               count_start;
   logic               count_long;
@@ -246,8 +245,9 @@ module shevrin_ctrl (
   assign sequence_moves = band_load || restart_state || search_state != 5'd0 || presetting;
   assign timer_enable   = restart_state || seq_state == 5'd15 || presetting
                           || (operate_state && (lock_failures || loss_near));
-  assign command_enable = band_load || jump || count_start || adjust_step != '0 || restart_state
-                          || search_state != 5'd0 || presetting || drift_near;
+  // A band step's shift always comes with its band load, which opens the gate to clear both.
+  assign command_enable = band_load || jump || count_start || restart_state || search_state != 5'd0
+                          || presetting || drift_near;
 
   shevrin_registers registers (
     .clk_ref, .clk_inverted, .reset_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
@@ -269,12 +269,14 @@ module shevrin_ctrl (
     .gain_write    (gain_done),
     .gain_entry,
     .offset_write  (seq_table_write && rerun),
-    .offset_entry  (-drift),
+    .offset_entry  (drift),  // taken off again by the N's presets
     .tables_clear  (start),
     .step_write, .step_write_index, .step_entry,
     .port_index, .port_band, .port_integ, .port_gain, .port_offset, .step_index, .port_step,
     .state         (seq_state | search_state | gain_state | preset_state),
-    .fail_mask, .lost, .cal_fail, .cal_done, .locked, .drift, .live_drift, .count, .fine, .integ,
+    .fail_mask, .lost, .cal_fail, .cal_done, .locked, .drift,
+    .live_drift    (15'(live_drift)),
+    .count, .fine, .integ,
     .last_code
   );
 
@@ -363,7 +365,6 @@ module shevrin_ctrl (
     .band_request_value   (drift_band_value),
     .jump_request         (drift_jump_request),
     .jump_request_value   (drift_jump_value),
-    .adjust_request,
     .adjust_request_value (adjust_value),
     .drift, .live_drift,
     .state                (preset_state)
@@ -392,20 +393,21 @@ module shevrin_ctrl (
     end else begin
       band_load   <= band_request;
       jump        <= jump_request;
-      adjust_step <= adjust_request ? adjust_value[19:10] : 10'sd0;
+      adjust_step <= adjust_value;
       count_start <= count_request;
       if (band_request)
         band_value <= seq_band_request ? seq_band_value
                       : (search_band_request ? search_band_value : drift_band_value);
       if (jump_request)
-        jump_value <= seq_jump_request ? INTEG_CENTRE
-                      : (search_jump_request ? search_jump_value : drift_jump_value);
+        jump_value <= seq_jump_request ? JUMP_CENTRE
+                      : (search_jump_request ? search_jump_value[18:9] : drift_jump_value);
       if (count_request)
         count_long <= count_long_request;
     end
   end
 
-  // A band step moves the integrator by whole fine LSB, so only the shift's high bits are held
+  // Hold only the bits that a command can set. A jump lands on the stored integrator's half
+  // LSB or on the band search's 0, 256.0 and 511.0, and a band step moves by whole LSB.
   assign adjust = {adjust_step, 10'b0};
 
   // Keep the last code for the read-back
@@ -447,7 +449,7 @@ module shevrin_ctrl (
     .load           (preset_load),
     .load_value     ({port_integ, 9'b0}),
     .jump           (jump),
-    .jump_value     (jump_value),
+    .jump_value     ({jump_value, 9'b0}),
     .adjust         (adjust),
     .offset         (offset),
     .digit          (digit),

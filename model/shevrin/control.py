@@ -42,9 +42,6 @@ COUNT_TARGET = 128
 BIAS_CYCLES = 200
 DRIFT_HIGH = 447
 DRIFT_LOW = 64
-LEVEL_HIGH = 2 * DRIFT_HIGH
-LEVEL_LOW = 2 * DRIFT_LOW
-LEVEL_TOP = 1022
 SETTLE_WAIT_RESET = 2048
 BAND_SEARCH_STATES = (RANGE_ISSUE, RANGE_WAIT, RANGE_DONE, SEARCH_ISSUE, SEARCH_WAIT, NEIGHBOUR_ISSUE,
                       NEIGHBOUR_WAIT, STEP_ISSUE, STEP_WAIT, STEP_SETTLE, STEP_QUOTIENT)
@@ -116,7 +113,7 @@ class Controller:
                      "rising", "started", "ramp",
                      "period", "rate_sum", "lock_count", "saturated_run", "end_run", "blank", "hold",
                      "failures", "searched", "halted", "lost", "fail_mask", "drift", "anchor",
-                     "level", "level_band", "landing", "record_pending", "locked",
+                     "level_band", "landing", "record_pending", "locked",
                      "cal_done", "cal_fail", "seq_bias", "seq_dco", "seq_settle", "seq_div_run",
                      "seq_run", "band_load", "band_value", "jump", "jump_value", "adjust", "offset",
                      "count_start", "count_long"):
@@ -259,7 +256,7 @@ class Controller:
         # Capture, read back and the divider release
         tdc_decode.capture(n, tdc_q)
         n.last_code = code
-        n.rdata = registers.read(o, address, drift.adder(o, n.record))
+        n.rdata = registers.read(o, address, drift.adder(o))
         n.div_rst_n = n.seq_div_run if n.auto else (n.control >> 3) & 1
 
         self.r = n
@@ -288,7 +285,7 @@ class Controller:
             if gain_cal.gain_cal(o, n, saturated_low, saturated_high, cal):
                 self._next_n(n, o)
         elif state in PRESET_STATES:
-            drift.preset(o, n, write_ndiv, write_preset, target, n.record)
+            drift.preset(o, n, write_ndiv, write_preset, target)
         elif state == OPERATE:
             lock_detect.operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
 
@@ -331,7 +328,7 @@ class Controller:
                 n.table_band[cal] = o.band
                 n.table_taken = 1
                 if o.rerun:
-                    n.table_offset[cal] = -o.drift
+                    n.table_offset[cal] = o.drift
                     n.state = FINISH
                 else:
                     n.seq_run = 0
