@@ -173,6 +173,9 @@ module shevrin_ctrl (
   logic [4:0]         band_value;
   logic               jump;
   logic [9:0]         jump_value;  // integrator in half LSB, the stored integrator's own step
+  logic [1:0]         crange_state;
+  logic               filter_jump;
+  logic [4:0]         band_state;
   logic signed [9:0]  adjust_step; // whole LSB, a band step of at most 511 either way
   logic signed [19:0] adjust;
   logic               count_start;
@@ -251,7 +254,8 @@ module shevrin_ctrl (
 
   shevrin_registers registers (
     .clk_ref, .clk_inverted, .reset_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .control, .auto_mode, .target_n, .n_sel, .crange, .band, .gain, .kp, .kshift, .saturation,
+    .control, .auto_mode, .target_n, .n_sel, .gain, .kp, .kshift, .saturation,
+    .crange (crange_state), .band (band_state), .crange_word (crange), .band_word (band),
     .settle_wait, .select_index, .step_select,
     .crange_load   (search_crange_request),
     .crange_value  (search_crange_value),
@@ -263,7 +267,7 @@ module shevrin_ctrl (
     .sequence_moves,
     .cal_index,
     .band_write    (search_band_write || seq_table_write),
-    .band_entry    (search_band_write ? best_band : band),
+    .band_entry    (search_band_write ? best_band : band_state),
     .integ_write   (seq_table_write),
     .integ_entry   (integ[18:9]),
     .gain_write    (gain_done),
@@ -282,7 +286,7 @@ module shevrin_ctrl (
 
   shevrin_sequencer sequencer (
     .clk_ref, .clk_inverted, .reset_n, .start, .active, .write_ndiv, .write_preset, .target_n, .n_sel,
-    .settle_wait, .band, .integ, .port_band,
+    .settle_wait, .band (band_state), .integ, .port_band,
     .range_start, .steps_start, .search_start, .range_done, .search_done, .steps_done,
     .search_div_run, .best_band, .search_timer_clear, .search_timer_count, .search_timer,
     .retry_load, .retry_band,
@@ -357,7 +361,7 @@ module shevrin_ctrl (
     .clk_inverted, .reset_n, .start, .active, .preset_start, .hop, .record_drift,
     .drift_allowed,
     .drift_armed (operate_state && drift_armed),
-    .band, .integ,
+    .band (band_state), .integ,
     .port_band, .port_integ, .port_offset, .port_step,
     .presetting, .preset_done, .drift_step, .drift_near,
     .step_index           (tracking_index),
@@ -406,6 +410,17 @@ module shevrin_ctrl (
     end
   end
 
+  // Give the filter its own copy of the jump on the ungated reference. It zeroes the product's
+  // input at the head of the filter's longest path, and the command gate's delay ahead of the
+  // jump register took 0.45 ns of that path at the slow corner. The copy loads on the gate's
+  // own enable, so both always hold the same bit.
+  always_ff @(negedge clk_ref or negedge reset_n) begin
+    if (!reset_n)
+      filter_jump <= 1'b0;
+    else if (command_enable)
+      filter_jump <= jump_request;
+  end
+
   // Hold only the bits that a command can set. A jump lands on the stored integrator's half
   // LSB or on the band search's 0, 256.0 and 511.0, and a band step moves by whole LSB.
   assign adjust = {adjust_step, 10'b0};
@@ -448,7 +463,7 @@ module shevrin_ctrl (
     .run            (run),
     .load           (preset_load),
     .load_value     ({port_integ, 9'b0}),
-    .jump           (jump),
+    .jump           (filter_jump),
     .jump_value     ({jump_value, 9'b0}),
     .adjust         (adjust),
     .offset         (offset),

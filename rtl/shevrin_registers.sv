@@ -15,6 +15,8 @@ module shevrin_registers (
   output logic [3:0]         n_sel,
   output logic [1:0]         crange,
   output logic [4:0]         band,
+  output logic [1:0]         crange_word,
+  output logic [4:0]         band_word,
   output logic [7:0]         gain,
   output logic [7:0]         kp,
   output logic [3:0]         kshift,
@@ -125,6 +127,11 @@ module shevrin_registers (
 
   logic               fields_clk;
   logic               moved_clk;
+  logic               moved_enable;
+  logic [3:0]         n_sel_next;
+  logic [1:0]         crange_next;
+  logic [4:0]         band_next;
+  logic [7:0]         gain_next;
   logic [3:0]         written_n;
   logic               port_table_write;
   logic               cal_table_write;
@@ -206,11 +213,43 @@ module shevrin_registers (
   end
 
   // Fields that the sequence also moves
+  assign moved_enable = reg_we || sequence_moves;
+
   shevrin_clock_gate moved_gate (
     .clk       (clk_inverted),
-    .enable    (reg_we || sequence_moves),
+    .enable    (moved_enable),
     .gated_clk (moved_clk)
   );
+
+  always_comb begin
+    n_sel_next  = n_sel;
+    crange_next = crange;
+    band_next   = band;
+    gain_next   = gain;
+    if (reg_we) begin
+      case (reg_addr)
+        ADDR_NDIV:
+          if (!auto_mode)
+            n_sel_next = written_n;
+        ADDR_RANGE: crange_next = reg_wdata[1:0];
+        ADDR_BAND:  band_next = reg_wdata[4:0];
+        ADDR_PRESET:
+          if (!auto_mode) begin
+            band_next = port_band;
+            gain_next = port_gain;
+          end
+        default: ;
+      endcase
+    end
+    if (crange_load)
+      crange_next = crange_value;
+    if (band_load)
+      band_next = band_value;
+    if (n_load)
+      n_sel_next = n_value;
+    if (gain_load)
+      gain_next = gain_value;
+  end
 
   always_ff @(posedge moved_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -219,29 +258,23 @@ module shevrin_registers (
       band   <= 5'd16;
       gain   <= 8'd64;
     end else begin
-      if (reg_we) begin
-        case (reg_addr)
-          ADDR_NDIV:
-            if (!auto_mode)
-              n_sel <= written_n;
-          ADDR_RANGE: crange <= reg_wdata[1:0];
-          ADDR_BAND:  band <= reg_wdata[4:0];
-          ADDR_PRESET:
-            if (!auto_mode) begin
-              band <= port_band;
-              gain <= port_gain;
-            end
-          default: ;
-        endcase
-      end
-      if (crange_load)
-        crange <= crange_value;
-      if (band_load)
-        band <= band_value;
-      if (n_load)
-        n_sel <= n_value;
-      if (gain_load)
-        gain <= gain_value;
+      n_sel  <= n_sel_next;
+      crange <= crange_next;
+      band   <= band_next;
+      gain   <= gain_next;
+    end
+  end
+
+  // Drive the DCO's range and band from copies on the ungated reference. They leave the logic
+  // 2.5 ns before the rising edge, and the moved group's gate and fan-out alone took 0.2 ns more
+  // than that at the slow corner.
+  always_ff @(negedge clk_ref or negedge reset_n) begin
+    if (!reset_n) begin
+      crange_word <= '0;
+      band_word   <= 5'd16;
+    end else if (moved_enable) begin
+      crange_word <= crange_next;
+      band_word   <= band_next;
     end
   end
 
