@@ -2,8 +2,7 @@
 
 from dataclasses import dataclass
 
-from .logic import (band_search, drift, freq_counter, gain_cal, lock_detect, loop_filter, loop_gain,
-                     registers, tdc_decode)
+from .logic import band_search, drift, freq_counter, loop_filter, loop_gain, registers, sequencer, tdc_decode
 from .logic.divider import DIVIDE_CYCLES, divide  # noqa: F401
 from .logic.freq_counter import COUNT_MAX  # noqa: F401
 from .logic.gain_cal import GAIN_NUMERATOR, GAIN_OFFSET, RAMP_CYCLES  # noqa: F401
@@ -234,8 +233,8 @@ class Controller:
             n.offset = 0
             n.locked = 0
         else:
-            self._sequence(o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
-                           live, target, cal)
+            sequencer.sequence(o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
+                               live, target, cal)
 
         # Join the write ports, the anchor and the drift record of the cycle
         registers.place_write(n, table_write, n.table_taken, n.step_taken)
@@ -262,103 +261,3 @@ class Controller:
         self.r = n
         self.outputs = self._outputs(n)
         return self.outputs
-
-    # Sequencer (shevrin_sequencer)
-
-    @staticmethod
-    def _next_n(n, o):
-        """Move on to the lock of the next N, or finish after N = 10."""
-        if o.cal_n == 10:
-            n.state = FINISH
-        else:
-            n.cal_n = o.cal_n + 1
-            n.retried = 0
-            n.state = LOCK_START
-
-    def _sequence(self, o, n, in_window, saturated, saturated_low, saturated_high, write_ndiv, write_preset,
-                  live, target, cal):
-        """The sequencer's own states; the modules' states go to their groups."""
-        state = o.state
-        if state in BAND_SEARCH_STATES:
-            band_search.band_search(o, n, cal)
-        elif state in GAIN_STATES:
-            if gain_cal.gain_cal(o, n, saturated_low, saturated_high, cal):
-                self._next_n(n, o)
-        elif state in PRESET_STATES:
-            drift.preset(o, n, write_ndiv, write_preset, target)
-        elif state == OPERATE:
-            lock_detect.operate(o, n, in_window, saturated, write_ndiv, write_preset, live)
-
-        elif state == BIAS:
-            if o.timer == BIAS_CYCLES - 1:
-                n.seq_dco = 1
-                band_search.start_range(n)
-            else:
-                n.timer = o.timer + 1
-
-        elif state == SETTLE_WAIT:
-            if o.timer >= o.settle_wait:
-                n.cal_n = 5
-                band_search.start_steps(n)
-            else:
-                n.timer = o.timer + 1
-
-        elif state == LOCK_START:
-            n.band_load = 1
-            n.band_value = o.best_band if o.retried else o.table_band[cal]
-            n.jump = 1
-            n.jump_value = INTEG_CENTRE
-            n.gain = 64
-            n.n_sel = o.cal_n
-            n.seq_div_run = 0
-            n.seq_run = 0
-            n.hold = 3
-            n.timer = 0
-            n.lock_count = 0
-            n.state = LOCK_RUN
-
-        elif state == LOCK_RUN:
-            n.seq_div_run = 1
-            n.seq_run = int(o.hold <= 1)
-            if o.hold:
-                n.hold = o.hold - 1
-            n.timer = (o.timer + 1) & 0xFFFF
-            if o.seq_run and in_window and o.lock_count == 63:
-                n.table_integ[cal] = o.integ >> 9
-                n.table_band[cal] = o.band
-                n.table_taken = 1
-                if o.rerun:
-                    n.table_offset[cal] = o.drift
-                    n.state = FINISH
-                else:
-                    n.seq_run = 0
-                    n.offset = -4
-                    n.ramp = 0
-                    n.pass_ = 0
-                    n.rate_sum = 0
-                    n.state = GAIN_FIRST
-            elif o.timer == LOCK_CYCLES - 1:
-                if not o.retried:
-                    n.retried = 1
-                    if o.integ >> 18:
-                        n.best_band = o.band if o.band == 0 else o.band - 1
-                    else:
-                        n.best_band = o.band if o.band == 31 else o.band + 1
-                    n.state = LOCK_START
-                else:
-                    n.cal_fail = 1
-                    n.fail_mask = o.fail_mask | (1 << cal)
-                    if o.rerun:
-                        n.state = FINISH
-                    else:
-                        self._next_n(n, o)
-            elif o.seq_run:
-                n.lock_count = o.lock_count + 1 if in_window else 0
-
-        elif state == FINISH:
-            n.cal_done = 1
-            n.rerun = 0
-            n.state = PRESET
-
-        else:
-            n.state = IDLE
