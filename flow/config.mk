@@ -72,11 +72,11 @@ export SHEVRIN_SDC = $(SDC_FILE)
 export SETUP_SLACK_MARGIN = 0
 export HOLD_SLACK_MARGIN = 0.08
 
-# Bound the repair by passes and by moves, so that a logic that misses ends in a fixed amount
-# of work, and skip the second repair after global routing, which would grind through the same
-# misses.
+# Bound the repair by passes, so that a logic that misses ends in a fixed amount of work, and
+# skip the second repair after global routing, which would grind through the same misses. A
+# bound on the repair's moves (-max_iterations) aborted OpenROAD in its journal when it was
+# reached.
 export SHEVRIN_REPAIR_PASSES = 10
-export SHEVRIN_REPAIR_ITERATIONS = 60
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # Fill

@@ -14,6 +14,6 @@ set_timing_derate -early -cell_delay 0.92
 set_timing_derate -early -net_delay 0.92
 set_timing_derate -late -cell_delay 1.08
 set_timing_derate -late -net_delay 1.08
-repair_timing_helper -max_passes $::env(SHEVRIN_REPAIR_PASSES) -max_iterations $::env(SHEVRIN_REPAIR_ITERATIONS)
+repair_timing_helper -max_passes $::env(SHEVRIN_REPAIR_PASSES)
 detailed_placement
 check_placement -verbose

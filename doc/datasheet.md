@@ -95,42 +95,37 @@ The flicker noise on the DCO's PMOS bias rail sets the phase noise, so the jitte
 
 ## Logic
 
-The logic is `shevrin_ctrl` in `rtl/`, one module a function. The sequencer runs start-up, calibration over every N and the hand-over to operation, and it starts the band search, the gain normalisation and the presets as engines that share one frequency counter and one arithmetic unit. Every register but the divider's release and the divided-clock counter takes the falling edge of the reference. The tap count is formed ahead of the capture flops, so the filter has the whole cycle for its carry-save sums. 76 of the kit's clock gates (`sg13g2_lgcp_1`) stop every table field and every register group that is idle in lock, so 126 of the 1,295 flops take the reference in lock at N = 10 (count on the flow's synthesised netlist). The divided-clock counter stands behind a gate of its own, which opens only for a count, and only its two synchroniser flops take `div_clk` in lock.
+The logic is `shevrin_ctrl` in `rtl/`, one module a function. The sequencer runs start-up, calibration over every N and the hand-over to operation, and it starts the band search, the gain normalisation and the presets as engines that share one frequency counter and one 20-bit serial divider. Every register but the divider's release and the divided-clock counter takes the falling edge of the reference.
+
+The words are sized for what they carry. The tables of each N hold the band (5 bits), the integrator's top 10 bits in half LSB, g (8 bits) and the drift offset (12 bits, whole LSB), and one 9-bit band step a band pair serves every N. All 489 bits sit in the kit's latches (`sg13g2_dlhrq_1`) behind registered write buses. The filter forms one product of the code and g·kp for both the kick and the integrator, with sums of at most 22 bits and the saturated kick capped at 2^20 - 1 before the sum. g·kp and the saturated kick 2S·g·kp are formed by one shift-and-add unit over the eight edges after a write of g, kp or S, and the filter keeps the previous product until then. Presets and drift steps run through one 15-bit adder over several reference cycles, and the band search holds three counts.
 
 | Module | Function | Cells | Flip-flops | Area |
 |---|---|---|---|---|
-| `shevrin_registers` | register file, the six N's tables, read-back, loop gain | 3,706 | 685 | 69,203 µm² |
-| `shevrin_loop_filter` | proportional and integral paths, fine word | 3,060 | 34 | 31,671 µm² |
-| `shevrin_band_search` | range pick, band search, long counts for the band steps | 1,390 | 130 | 18,847 µm² |
-| `shevrin_drift` | hop presets, drift record, drift band steps | 1,507 | 80 | 18,707 µm² |
-| `shevrin_divider` | shared arithmetic unit, division and shift-and-add | 909 | 117 | 13,326 µm² |
-| `shevrin_gain_cal` | gain normalisation ramps and the g word | 462 | 60 | 6,615 µm² |
-| `shevrin_ctrl` | joins the modules, TDC capture, one-cycle commands | 348 | 49 | 5,704 µm² |
-| `shevrin_sequencer` | start-up and calibration order | 425 | 40 | 5,374 µm² |
-| `shevrin_lock_detect` | lock, loss of lock, time-outs | 377 | 43 | 5,091 µm² |
-| `shevrin_freq_counter` | divided-clock count and its synchronisers | 237 | 51 | 4,082 µm² |
-| `shevrin_tdc_decode` | tap count and code | 107 | 6 | 1,225 µm² |
-| 76 clock gates | | 76 | | 2,068 µm² |
-| Total | | 12,604 | 1,295 | 181,912 µm² |
+| `shevrin_registers` | register file, table read and write ports, DCO word copies | 1,209 | 142 | 19,612 µm² |
+| table and band-step latches | six entries of 35 bits, 31 steps of 9 bits | 489 | 489 latches | 13,309 µm² |
+| `shevrin_loop_filter` | product, integrator and fine word | 890 | 34 | 10,207 µm² |
+| `shevrin_band_search` | range pick, band search, band-step walk | 585 | 68 | 8,150 µm² |
+| `shevrin_sequencer` | start-up and calibration order | 421 | 40 | 5,308 µm² |
+| `shevrin_drift` | hop presets, drift record, drift steps | 374 | 36 | 5,165 µm² |
+| `shevrin_loop_gain` | g·kp and the saturated kick by shift and add | 296 | 65 | 5,369 µm² |
+| `shevrin_gain_cal` | gain normalisation ramps and the g word | 289 | 52 | 5,000 µm² |
+| `shevrin_lock_detect` | lock, loss of lock, time-outs | 284 | 40 | 4,031 µm² |
+| `shevrin_ctrl` | joins the modules, one-cycle commands | 260 | 41 | 4,496 µm² |
+| `shevrin_divider` | shared 20-bit serial divider | 229 | 63 | 4,906 µm² |
+| `shevrin_freq_counter` | divided-clock count and its synchronisers | 174 | 49 | 3,592 µm² |
+| `shevrin_tdc_decode` | tap count and code | 98 | 6 | 1,183 µm² |
+| 80 clock gates | | 80 | | 2,177 µm² |
+| Total | | 5,678 | 636 and 489 latches | 92,505 µm² |
 
-The table comes from Yosys (`read_slang` with `--keep-hierarchy`, `synth`, then `dfflibmap` and `abc` with the kit's typical Liberty), before the flow. The first logic, one module then, mapped to 15,847 cells and 0.20 mm² with every one of its 1,280 flops on the reference. The flow's own synthesis, which maps for speed, gives 17,119 cells and 221,167 µm².
+The table comes from Yosys (`read_slang` with `--keep-hierarchy`, `synth`, then `dfflibmap` and `abc` with the kit's typical Liberty), before the flow. The flow's own synthesis, mapped for area, gives FLOW_SYNTH_CELLS cells and FLOW_SYNTH_AREA µm² against the plan's 7,000 cells and 0.10 mm². The logic split into modules took 12,604 cells and 181,912 µm² in Yosys and 17,119 cells in the flow's synthesis, and the first logic, one module, 15,847 cells.
 
-Run `make flow` to take the logic through the kit's stock OpenROAD flow with both Liberty extremes loaded for repair, then OpenSTA at the slow and at the fast Liberty corner with a 5% derate and power in lock at typical. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked. Its last run, of commit 5c8c53a, routed the logic and then stopped before printing its figures, because 81 drivers carried no extracted parasitics (the clock tree's load cells, whose outputs drive nothing), so the figures below are read from its logs.
+In lock only 136 flops take the ungated reference: the decode's capture, the filter's integrator and fine words, lock detect, the sequencer's state and flags, the register port's read data and last code, the reset synchroniser, the divider's release and the ungated copies of the DCO's range, band and the filter's jump. Every other register sits behind one of 80 clock gates (`sg13g2_lgcp_1`) that stay shut in lock (replay test over the operation case's locked cycles), and only the two synchroniser flops of the divided-clock counter take `div_clk`.
 
-| Figure | Value | Run |
-|---|---|---|
-| Routing violations after detailed routing (flow_drc) | 0, after five passes | flow bench |
-| Antenna violations after routing (flow_antenna) | 0 | flow bench |
-| Worst setup slack, slow Liberty corner, 5% derate (flow_setup_slow) | -1.02 ns (missed); -0.51 ns after the clock tree | flow bench, routed and extracted, R and C scaled by 1.1 |
-| Worst hold slack, slow corner (flow_hold_slow) | +0.24 ns | flow bench, routed and extracted |
-| Worst setup slack, fast corner (flow_setup_fast) | +1.32 ns | flow bench, routed and extracted, R and C scaled by 0.9 |
-| Worst hold slack, fast corner (flow_hold_fast) | +0.07 ns | flow bench, routed and extracted |
-| Core area at 45% utilisation (logic_area) | 490,069 µm² | flow bench |
-| Cells, routed | 17,760 | flow bench |
-| Power in lock, typical, 100 MHz (power_logic) | 6.73 mW, of which 4.62 mW clock, with every gated clock carried at the reference's rate | flow bench, routed and extracted, with the logic bench's trace of the RTL in lock |
+The flow bench (`flow` in the sign-off configuration, or `make flow`) takes the logic through the kit's stock OpenROAD flow on three cores with both Liberty extremes loaded for repair, then runs the routed netlist itself in Icarus with the kit's cell models from a cold start to lock, on the inputs that the Python copy of the logic records around the typical plant, comparing the lock flag, band and fine words at every step. OpenSTA then times the routed and extracted logic at the slow and fast Liberty corners with a 5% derate and reads power at typical from the trace of 2,000 locked cycles. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked.
 
-The slowest paths left at the slow corner run into the preset's integrator word and into N. OpenSTA takes the clock activity of every clock pin from the clock itself, so neither the closed gates nor annotations behind them change its clock power, and the figure above overstates the logic in lock, where no gate opens (replay test, 907 locked cycles at N = 10). The trace annotates 51.5% of the register outputs, since Icarus does not dump the tables' unpacked arrays. A power figure with the gates closed needs a trace of the netlist itself, which is not built yet.
+FLOW_TABLE
 
+## Area
 ## Area
 
 | Block | Area | Run |
