@@ -50,7 +50,7 @@ test: setup
 
 signoff: setup layout
 	signoff run signoff/tdc.toml
-	signoff run -j 8 $(CONFIG)
+	signoff run -j 6 $(CONFIG)
 
 # bias, output buffer and divider design benches at three corners
 design-benches: setup

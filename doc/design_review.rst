@@ -246,8 +246,8 @@ The calibrated loop was reviewed with its netlists, logic, model, pending list a
    * - R38
      - Yosys with the kit's typical Liberty mapped the logic to 15,847 cells, 0.20 mm² and 1,280 flip-flops, ten times the analog blocks, and with every flop on the reference its clock alone would take about 1.3 mW against the plan's 1.0 mW for all the logic.
      - medium
-     - The logic is split into one module a function. One table port serves calibration, preset and operation, g·kp is held in a register, rate_sum·kp is formed by shift and add in the shared arithmetic unit, and 76 of the kit's clock gates (``sg13g2_lgcp_1``) stop every table field and every register group that is idle in lock, so 126 of the 1,295 flops take the reference in lock at N = 10. The paths that then missed setup at the slow corner were shortened, which cost area back. Narrower words from the noise budget and latch tables would change the logic's behaviour and are not made. The logic's power in lock is not yet read with its gates closed (power_logic, pending).
-     - Yosys with the typical Liberty: 12,604 cells and 181,912 µm² (table by module in the datasheet). The replay test's gate check: no gate opens over 907 locked cycles at N = 10. The flow bench (``make flow``, outside CI) is in the simulation cost page and the datasheet.
+     - The logic is split into one module a function. One table port serves calibration, preset and operation, g·kp is held in a register, rate_sum·kp is formed by shift and add in the shared arithmetic unit, and 76 of the kit's clock gates (``sg13g2_lgcp_1``) stop every table field and every register group that is idle in lock, so 126 of the 1,295 flops take the reference in lock at N = 10. The paths that then missed setup at the slow corner were shortened, which cost area back. Narrower words and latch tables followed with R42.
+     - The replay test's gate check: no gate opens over the operation case's locked cycles. The frugal logic of R42 then took the logic to 5,678 cells in Yosys, with 136 flops on the ungated reference in lock, and its power in lock is read from a trace of the routed netlist (R43, flow bench in CI's sign-off run).
 
 Review of the drawn TDC and the logic's flow
 --------------------------------------------
@@ -267,17 +267,17 @@ The drawn TDC and the logic's flow were reviewed with the RTL's modules, the flo
      - Split into modules the logic still mapped to 12,660 cells in Yosys and 17,119 in the flow's own synthesis, whose detailed routing took 168 CPU minutes, and its preset missed setup at the slow corner.
      - high
      - The tables of each N hold band 5, integrator 10, g 8 and a 12-bit drift offset behind one write port and one read port, in latches behind registered write buses, and one 9-bit step a band is shared by every N. The filter shares one product between kick and integrator with 22-bit sums, g·kp and the saturated kick are formed by one shift-and-add unit after a write, presets and drift run through one adder over several cycles, the band search holds three counts, and the divider is 20 bits and serial.
-     - Plain Yosys and the flow's synthesis counts by module in the datasheet (FLOW_CELLS). The replay tests hold the RTL to its Python copy cycle by cycle (``tests/test_control.py``), and the logic bench passes its eleven cases.
+     - Yosys with the typical Liberty maps the logic to 5,678 cells and 92,505 µm², and the flow's own synthesis to 7,154 cells and 97,679 µm², 2.2% over the cell bound (pending list, attempts in the design failures page); the table by module is in the datasheet. The replay tests hold the RTL to its Python copy cycle by cycle (``tests/test_control.py``), and the logic bench passes its eleven cases.
    * - R43
      - The clock tree was all sg13g2_buf_16, and that, not the gates, took 4.6 of the 6.73 mW that the documents gave for the logic.
      - medium
      - The tree builder's buffer list holds sg13g2_buf_2 and sg13g2_buf_4 only. power_logic is read at typical from a trace of the routed netlist itself in lock: the flow's netlist in Icarus with the kit's cell models, brought from a cold start to lock by the inputs that the Python copy records around the typical plant, then ``read_vcd``.
-     - Flow bench in CI's sign-off run (power_logic): FLOW_POWER. The bench compares the netlist's lock flag, band and fine words with the Python copy at every step.
+     - Flow bench (power_logic): 2.35 mW at typical over 2,000 locked cycles, 1.48 mW of it the clock network, against the plan's 1.0 mW. The bench compares the netlist's lock flag, band and fine words with the Python copy at every step.
    * - R44
      - The flow bench ran by ``make flow`` only, so seven rows were never judged, and it stopped on 81 drivers without parasitics, every one a clock tree load cell that drives nothing.
      - medium
      - The flow bench is the command bench ``flow`` of the models' configuration, on three cores. Its parasitics check counts only drivers that have a load, and a missing report section or an unparsed line fails it. At the other corners, where only the area's row reads a figure, it reports the floorplan's core.
-     - Flow bench in CI's sign-off run (flow_drc, flow_antenna and the four slack rows). The parsers' known answers and garbled reports are in ``tests/test_flow_bench.py``.
+     - Flow bench (flow_drc, flow_antenna and the four slack rows): 0 violations, setup slack 0 ns at the table latches and +0.23 ns elsewhere at the slow corner, hold +0.26 and +0.08 ns. The parsers' known answers and garbled reports are in ``tests/test_flow_bench.py``.
    * - R46
      - A newcomer's ``make`` ended in a make error after the loop's figures, because ``signoff sim`` exits non-zero while a row is missed, and the README did not say so.
      - low
@@ -302,7 +302,7 @@ The drawn TDC and the logic's flow were reviewed with the RTL's modules, the flo
      - The flow's line in the CPU table was half of the measured routing, and the first routing pass left 8,259 violations.
      - medium
      - The flow's synthesis maps for area, cells are padded by a site on each side, and global routing keeps 65% of Metal2, 50% of Metal3 and 10% of Metal4 and Metal5 free, so long routes move up.
-     - Flow bench in CI's sign-off run: FLOW_PASSES. The stage times are in the simulation cost page.
+     - Flow bench: the first pass leaves 2,058 violations and the fifth none, and the whole bench takes 9.7 minutes of wall and 21.5 CPU minutes on three cores on an idle machine. The stage times are in the simulation cost page.
    * - R51
      - The filter's 22-bit sum wrapped once the kick passed about 1.05 M (S = 56, g = 189, kp of 50 or more), while the Python copy clamped.
      - low

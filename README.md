@@ -45,12 +45,13 @@ Figures from CI's whole `signoff run` of both configurations on the drawn TDC. T
 | power_analog | ≤ 9 mW | 1.75 mW | | | transistors, ten loop cycles |
 | out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.5% (missed) | 71.4% (missed) | transistors, ten loop cycles |
 | logic_failures, logic_cases, logic_cal_fail, logic_reset | 0, ≥ 5, ≥ 1, 0 | 0, 11, 1, 0 | | | RTL in Icarus around the model's plant |
-| flow_setup_slow and flow_setup_fast, 5% derate | ≥ 0 ns | | -1.02 ns (missed) | +1.32 ns | flow bench logs, routed and extracted, outside CI |
-| flow_hold_slow and flow_hold_fast, 5% derate | ≥ 0 ns | | +0.24 ns | +0.07 ns | flow bench logs, routed and extracted, outside CI |
-| flow_drc and flow_antenna | 0 | 0 and 0 | | | flow bench logs, outside CI |
-| power_logic, in lock at 100 MHz | ≤ 9 mW | 6.73 mW, gated clocks carried at full rate | | | flow bench logs, routed and extracted, outside CI |
+| flow_setup_slow and flow_setup_fast, 5% derate | ≥ 0 ns | | 0 ns at the table latches, +0.23 ns on flops and outputs | 0 ns at the table latches | flow bench, routed and extracted |
+| flow_hold_slow and flow_hold_fast, 5% derate | ≥ 0 ns | | +0.26 ns | +0.08 ns | flow bench, routed and extracted |
+| flow_drc and flow_antenna | 0 | 0 and 0 | | | flow bench |
+| power_logic, in lock at 100 MHz | ≤ 9 mW | 2.35 mW | | | flow bench, routed and extracted, trace of the routed netlist in lock |
+| power_total_mw, analog blocks and logic | ≤ 9 mW | 4.10 mW | | | ten transistor cycles and flow bench |
 
-The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the logic through the stock OpenROAD flow, but its detailed routing is too long for CI, so it runs by `make flow` and its rows are open. The fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
+The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the frugal logic through the stock OpenROAD flow inside CI's sign-off run, and every flow row is met, while the logic's cells in the flow's synthesis stay 2.2% over the plan's 7,000. The fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
 
 ## Sign-off
 
@@ -65,8 +66,8 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 | `make layout` | Draws the TDC into `build/layout/shevrin_tdc.gds` (about a second) |
 | `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 20 minutes of wall time on this 8-core machine with a model bench and three TDC runs beside it) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
-| `make signoff` | Runs `signoff run` on the drawn TDC's configuration `signoff/tdc.toml` and then, eight jobs at a time, on `signoff/shevrin.toml`, every bench at every corner |
-| `make flow` | Runs the flow bench: the logic through the kit's stock OpenROAD flow, then OpenSTA at the slow and fast Liberty corners and power in lock at typical, with its run in `build/flow` |
+| `make signoff` | Runs `signoff run` on the drawn TDC's configuration `signoff/tdc.toml` and then, six jobs at a time, on `signoff/shevrin.toml`, every bench at every corner |
+| `make flow` | Runs the flow bench as sign-off runs it: the logic through the kit's stock OpenROAD flow on three cores, the routed netlist in Icarus from a cold start to lock, OpenSTA at the slow and fast Liberty corners and power in lock at typical from that trace, in about 10 minutes, with its run in `build/flow` |
 | `make logic` | Runs the logic bench: the RTL in Icarus under cocotb around the model's plant at each corner, and the reset test |
 | `make design-benches` | Runs the bias, output buffer and divider design benches at the typical, slow and fast corners |
 | `make crossings` | Runs every block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `build/crossings/crossings.md` |
@@ -75,7 +76,7 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 
 `make` prints three lines on what it runs and where the bench's log is, and once the bench has ended `signoff sim` prints its figures against their rows. It exits non-zero while a row that the loop bench runs is missed (model_transistor and out_duty today), so `make` then ends in a make error after the figures. Every missed row is listed with its reason in `signoff/pending`, which CI prints at the end of its run.
 
-CI (`.ci/run`) installs the Python packages, draws the TDC, runs `make test`, `signoff run -j 3 signoff/tdc.toml` and `signoff run -j 8 signoff/shevrin.toml` side by side, prints the tests' log and the TDC configuration's, and prints `signoff/pending`. Each bench runs at most three ngspice processes at once, so that the loop bench keeps enough of the cores to finish within its 30 minutes a corner.
+CI (`.ci/run`) installs the Python packages, draws the TDC, runs `make test`, `signoff run -j 3 signoff/tdc.toml` and `signoff run -j 6 signoff/shevrin.toml` side by side, prints the tests' log and the TDC configuration's, and prints `signoff/pending`. Each bench runs at most three ngspice processes at once and the flow bench three cores, and six jobs at a time keep the first minutes, when the three loop benches and the flow bench run together, no more crowded than before the flow joined, so that the loop benches finish within their 30 minutes a corner.
 
 ## Layout of the repository
 

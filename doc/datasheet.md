@@ -117,13 +117,27 @@ The words are sized for what they carry. The tables of each N hold the band (5 b
 | 80 clock gates | | 80 | | 2,177 µm² |
 | Total | | 5,678 | 636 and 489 latches | 92,505 µm² |
 
-The table comes from Yosys (`read_slang` with `--keep-hierarchy`, `synth`, then `dfflibmap` and `abc` with the kit's typical Liberty), before the flow. The flow's own synthesis, mapped for area, gives FLOW_SYNTH_CELLS cells and FLOW_SYNTH_AREA µm² against the plan's 7,000 cells and 0.10 mm². The logic split into modules took 12,604 cells and 181,912 µm² in Yosys and 17,119 cells in the flow's synthesis, and the first logic, one module, 15,847 cells.
+The table comes from Yosys (`read_slang` with `--keep-hierarchy`, `synth`, then `dfflibmap` and `abc` with the kit's typical Liberty), before the flow. The flow's own synthesis, mapped for area, gives 7,154 cells and 97,679 µm² against the plan's 7,000 cells and 0.10 mm². The logic split into modules took 12,604 cells and 181,912 µm² in Yosys and 17,119 cells in the flow's synthesis, and the first logic, one module, 15,847 cells.
 
 In lock only 136 flops take the ungated reference: the decode's capture, the filter's integrator and fine words, lock detect, the sequencer's state and flags, the register port's read data and last code, the reset synchroniser, the divider's release and the ungated copies of the DCO's range, band and the filter's jump. Every other register sits behind one of 80 clock gates (`sg13g2_lgcp_1`) that stay shut in lock (replay test over the operation case's locked cycles), and only the two synchroniser flops of the divided-clock counter take `div_clk`.
 
 The flow bench (`flow` in the sign-off configuration, or `make flow`) takes the logic through the kit's stock OpenROAD flow on three cores with both Liberty extremes loaded for repair, then runs the routed netlist itself in Icarus with the kit's cell models from a cold start to lock, on the inputs that the Python copy of the logic records around the typical plant, comparing the lock flag, band and fine words at every step. OpenSTA then times the routed and extracted logic at the slow and fast Liberty corners with a 5% derate and reads power at typical from the trace of 2,000 locked cycles. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked.
 
-FLOW_TABLE
+Its last run (`signoff sim` at typical on an idle machine, on the logic described here) gave these figures.
+
+| Figure | Value | Run |
+|---|---|---|
+| Routing violations after detailed routing (flow_drc) | 0, after five passes (2,058 after the first) | flow bench |
+| Antenna violations after routing (flow_antenna) | 0 | flow bench |
+| Worst setup slack, slow Liberty corner, 5% derate (flow_setup_slow) | 0 ns at the table latches, which take their data in their open phase; +0.23 ns on every flop and output | flow bench, routed and extracted, R and C scaled by 1.1 |
+| Worst hold slack, slow corner (flow_hold_slow) | +0.26 ns | flow bench, routed and extracted |
+| Worst setup slack, fast corner (flow_setup_fast) | 0 ns at the table latches | flow bench, routed and extracted, R and C scaled by 0.9 |
+| Worst hold slack, fast corner (flow_hold_fast) | +0.08 ns | flow bench, routed and extracted |
+| Core area at 40% utilisation (logic_area) | 242,712 µm² | flow bench |
+| Cells, routed | 8,253 | flow bench |
+| Power in lock, typical, 100 MHz (power_logic) | 2.35 mW: clock network 1.48, registers 0.77, logic 0.11 | flow bench, routed and extracted, trace of the routed netlist over 2,000 locked cycles at N = 10, 26,176 of 26,177 pins annotated |
+
+The power misses the plan's 1.0 mW budget for the logic (the specification's row is the 9 mW of the whole PLL). Most of it is the clock network, the tree's sg13g2_buf_2 and sg13g2_buf_4 and the 80 gates' clock pins, which toggle at the reference's rate in lock whether their gates are open or not, and the 136 flops on the ungated reference.
 
 ## Area
 ## Area
@@ -135,10 +149,11 @@ FLOW_TABLE
 | Bias, devices only | 101 µm² | device areas from the schematic |
 | Divider, devices only | 44 µm² | device areas from the schematic |
 | Output buffer, devices only | 8 µm² | device areas from the schematic |
-| Logic, cells | 181,912 µm² | Yosys with the typical Liberty |
-| Logic, core at 45% utilisation | 490,069 µm² | flow bench, floorplan |
+| Logic, cells | 92,505 µm² | Yosys with the typical Liberty |
+| Logic, cells | 97,679 µm² | the flow's own synthesis, mapped for area |
+| Logic, core at 40% utilisation | 242,712 µm² | flow bench, floorplan |
 
-The analog blocks other than the TDC are not drawn. Their figures are the sums of their devices' gate, MIM and resistor areas (`python3 -m shevrin.device_area`), which omit wiring and spacing. The drawn TDC is 3.4 times its own device sum of 673 µm². The logic's cells take some fifty times the analog blocks' device area.
+The analog blocks other than the TDC are not drawn. Their figures are the sums of their devices' gate, MIM and resistor areas (`python3 -m shevrin.device_area`), which omit wiring and spacing. The drawn TDC is 3.4 times its own device sum of 673 µm². The logic's cells take about 18 times the area of the analog blocks in this table.
 
 ## TDC layout
 

@@ -190,6 +190,12 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The drift tracking and the top level, attempt 2 (374 and 247 cells against 400 and 250).** The first attempt left the drift tracking at 581 cells with 53 flops and the top level at 322 cells with 49 flops (Yosys with the typical Liberty, hierarchy kept). The anchor now also holds the preset's level, because it is dead from a hop's capture to the landing, and the level is kept in whole LSB, so the walk compares it with the tracking thresholds themselves and clamps it from its sign and top bits. A 2-bit phase and the landing code select the adder's operands through AND and OR terms, and the drift record saturates from the sum's top three bits at -2,048 and 2,047. The tables keep the drift of a rerun, which the preset subtracts, so the correction needs no negation. The command registers keep the 10 bits of a jump that the stored integrator and the band search can set, and a band step's shift arrives as zero outside a step. The drift tracking now maps to 374 cells with 36 flops and the top level to 247 cells with 40 flops, and the whole logic to 5,945 cells where it took 6,231. The flow's own synthesis gives 7,584 cells and 101,163 µm², where it gave 7,844 cells and 104,725 µm². OpenSTA on that netlist (slow Liberty corner, 5% derate, ideal clocks, no repair) gives +2.86 ns into the drift record, where the register port's path through the adder's operands left +0.19 ns. The replay cases give the same outputs in every cycle as before.
 
+**The frugal logic's first routed run missed setup at the slow corner by 0.22 ns.** On the frugal logic, with a setup margin of 0.15 ns in the flow's repair, the repair after the tree spent its moves on the 489 table latches, whose setup slack is zero by construction because they take their data in their open phase and OpenSTA reports the time they borrow as zero slack. A bound on the repair's moves (`-max_iterations`) aborted OpenROAD in its journal when it was reached. Routed and extracted, the slow corner then missed by 0.22 ns on the band's output (the moved group's clock gate, a fan-out of five and an inverter behind the register), by 0.16 ns into the filter's fine word (the jump register behind the command gate zeroes the product's input, and the gate's delay took 0.45 ns of the path) and by 0.12 ns into the register port's read data (flow bench, routed and extracted, 5% derate).
+
+**Attempt 2 (met: 0 ns at the latches, +0.23 ns elsewhere).** The flow's repair now runs against derates of 8% (the corners' 5% and 3% for the routing's extra wire) with no setup margin, so the latches no longer hold it, and its moves are bound by passes alone. The range and band leave the logic from copies on the ungated reference, and the filter takes an ungated copy of the jump that loads on the command gate's own enable. Routed and extracted, the worst setup slack at the slow corner is 0 ns at the table latches and +0.23 ns on every flop and output (the DCO's fine word at the port), hold is +0.26 and +0.08 ns at the slow and fast corners, and the bench took 9.7 minutes of wall and 21.5 CPU minutes on three cores (flow bench, `signoff sim` at typical, idle machine).
+
+**The logic misses its cell count in the flow's synthesis by 2.2% (7,154 cells against 7,000).** After the attempts above on the filter, the loop gain, the tables, the band search and the drift logic, Yosys with the typical Liberty maps the logic to 5,678 cells and 92,505 µm² (hierarchy kept, 489 latches and 80 clock gates counted), and the flow's own synthesis mapped for area to 7,154 cells and 97,679 µm², 423 of them sg13g2_buf_1 and 832 sg13g2_inv_1 that its mapping adds. The area is within the plan's 0.10 mm². The filter (890 cells) and the register file's read-back multiplexer are the largest parts left.
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.

@@ -13,7 +13,7 @@ Since then:
 - The TDC bench reads the thresholds in passes (a ramp of 32 cycles at 39 ps, then offsets only inside the intervals that still hold a threshold) to 6.5 ps at trtol=1.5, in about 70 cycles. A run at the slow corner took 216 to 242 s of CPU with eight runs side by side (20 mismatch samples and the nominal run, `signoff sim signoff/shevrin.toml tdc --corner slow`).
 - The loop's and the model's TDC runs use the same passes to 10 ps at the loop's time step, 55 to 57 cycles against the short ramp's 76, 217 to 219 s of CPU with their other block runs beside them (`signoff sim` of the loop and model benches side by side at the typical corner).
 - The ten transistor cycles run the reference at 2.5 ns through the logic's preset writes, so the ring starts at 52 ns and the run holds 16,092 time points against 20,832 (typical).
-- Each bench runs at most three ngspice processes at once (`blocks.SIDE_BY_SIDE`) and the model bench two, the TDC bench runs at a lower priority (nice 10), and CI runs both configurations side by side, the models' eight jobs at a time.
+- Each bench runs at most three ngspice processes at once (`blocks.SIDE_BY_SIDE`) and the model bench two, the TDC bench runs at a lower priority (nice 10), and CI runs both configurations side by side, the models' eight jobs at a time until the flow bench joined and six since.
 
 ## The last whole CI run
 
@@ -45,20 +45,22 @@ A whole CI run of commit 46ba323, with the logic split into modules and without 
 
 ## The flow bench
 
-The flow bench takes the logic through the kit's stock OpenROAD flow on four cores (`make flow`). Its last run, of commit 5c8c53a on this machine with one test run beside it, took these times, with the logic bench's activity case (47 s in Icarus) running beside synthesis.
+The flow bench takes the logic through the kit's stock OpenROAD flow on three cores, as the command bench `flow` of the sign-off configuration and by `make flow`. Its last run on the frugal logic (`signoff sim signoff/shevrin.toml flow --corner typical` on an otherwise idle machine) took these times. At the slow and fast corners, where only the area's row reads a figure, the bench runs synthesis and the floorplan alone, in about 30 s of one core.
 
-| Stage | Wall time | Notes |
+| Stage | Wall time | CPU time |
 |---|---|---|
-| Synthesis | 85 s | one core, 17,119 cells |
-| Floorplan | 17 s | |
-| Placement | 99 s | |
-| Clock tree and timing repair | 41 s | repair bounded to 10 passes, 20 s of it |
-| Global routing | 121 s | 455 s of CPU, 99 s of it pin access |
-| Detailed routing, first pass | 12.6 minutes | 48.5 minutes of CPU, 8,259 violations left |
-| Detailed routing, all five passes | 73.8 minutes | 168 minutes of CPU, no violation left; after the first pass it ran at nice 19 beside a whole CI run |
-| Fill, final report and the bench's timing and power sessions | about 3 minutes | |
+| Lock stimulus from the Python copy (129,659 steps to lock) | about 10 s | |
+| Synthesis | 13 s | 14 s |
+| Floorplan | 11 s | 13 s |
+| Placement | 34 s | 56 s |
+| Clock tree and timing repair | 55 s | 141 s |
+| Routing, global and five detailed passes | 379 s | 1,020 s |
+| Fill and final report | 37 s | 46 s |
+| Routed netlist in Icarus, cold start to lock and 2,000 locked cycles | 31 s | 31 s |
+| Design figures, then timing at two corners and power, three sessions side by side | about 14 s | |
+| Whole bench | 584 s (9.7 minutes) | 21.5 minutes |
 
-Detailed routing dominates. Its first pass alone costs about 49 CPU minutes for the logic's 17,653 nets and all five 168, so beside CI's other benches the flow would not end within the 30 minutes that a bench may run, and its four cores would push the loop benches past theirs. The flow bench therefore runs by `make flow` and not in CI's sign-off run, and its rows stay open until the logic is smaller.
+The first detailed-routing pass leaves 2,058 violations and the fifth none. On the logic before it was made frugal (16,554 cells in the flow's synthesis) the same settings routed in 12.5 minutes of wall and 30 CPU minutes, and the first settings, with a speed mapping and no padding or layer reservation, took 168 CPU minutes in detailed routing alone.
 
 ## Why the loop runs in two parts
 
