@@ -281,3 +281,17 @@ def test_worst_hop_takes_the_slowest_phase(monkeypatch):
     for figures in ({0.0: 30, 0.5: 80}, {0.0: 80, 0.5: 30}):
         monkeypatch.setattr(timedomain, "hop", lambda run, ratio, phase: figures[phase])
         assert timedomain.worst_hop(object(), 10, (0.0, 0.5)) == (80, [figures[0.0], figures[0.5]])
+
+
+def test_filter_loop_runs_open_on_a_state_without_a_code():
+    # A state taken with the loop still open holds the integrator and forms the word from it
+    words = timedomain.Words(bias_en=1, dco_en=1, settle=0, crange=0, band=12, fine=300, n_sel=10, div_rst_n=1)
+    loop = timedomain.FilterLoop(words, 300 << 10, 300, 0, 64, 23, 7, 32)
+    first = loop.step(control.INVERTED_TAPS)
+    print(f"open update: integrator {loop.filter.integ / 1024:.3f}, fine {first.fine}")
+    assert (loop.filter.integ, first.fine) == (300 << 10, 300)
+
+    # The next update closes the loop on the code captured meanwhile, a saturated low one
+    second = loop.step(control.INVERTED_TAPS)
+    print(f"closed update: integrator {loop.filter.integ / 1024:.3f}, fine {second.fine}")
+    assert loop.filter.integ > 300 << 10 and second.fine > 300

@@ -299,8 +299,12 @@ class FilterLoop:
         self.saturation = int(saturation)
 
     def step(self, tdc_q):
-        """Update on the code captured one edge ago, then capture this edge's word."""
-        self.filter.update(*self.pending, *self.settings)
+        """Update on the code captured one edge ago, then capture this edge's word.
+
+        A pending code of 0 is a state taken while the loop was still open, so that update runs
+        with the loop open, as the logic's own does."""
+        code, linear_code = self.pending
+        self.filter.update(code, linear_code, *self.settings, run=code != 0)
         self.pending = control.decode(tdc_q, self.saturation)
         self.words = Words(**{**asdict(self.words), "fine": self.filter.fine})
         return self.words
