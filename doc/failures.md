@@ -196,6 +196,8 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The logic misses its cell count in the flow's synthesis by 2.2% (7,154 cells against 7,000).** After the attempts above on the filter, the loop gain, the tables, the band search and the drift logic, Yosys with the typical Liberty maps the logic to 5,678 cells and 92,505 µm² (hierarchy kept, 489 latches and 80 clock gates counted), and the flow's own synthesis mapped for area to 7,154 cells and 97,679 µm², 423 of them sg13g2_buf_1 and 832 sg13g2_inv_1 that its mapping adds. The area is within the plan's 0.10 mm². The filter (890 cells) and the register file's read-back multiplexer are the largest parts left.
 
+**The loop bench stopped on a state taken before the logic applied a code.** The model's step response in the ten transistor cycles starts from the logic's state at the first sample, whose pending code is 0 while the loop is still open. The filter's copy now refuses a code of 0, which the decode never gives, so the first CI run on the frugal logic stopped the loop bench at every corner. The step response now runs that first update with the loop open, as the logic does, which gives what the old copy gave for a code of 0 (`tests/test_timedomain.py`).
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.
