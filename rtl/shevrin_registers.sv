@@ -151,6 +151,11 @@ module shevrin_registers (
   logic [7:0]         gain_held;
   logic signed [11:0] offset_held;
   logic [8:0]         step_held;
+  logic [34:0]        entry_word [6];
+  logic [34:0]        entry_low;
+  logic [34:0]        port_word;
+  logic [71:0]        step_quarter;
+  logic [17:0]        step_half;
   logic [15:0]        view_value;
   logic [15:0]        read_value;
 
@@ -389,11 +394,50 @@ module shevrin_registers (
   end
 
   // Read the shared ports
-  assign port_band   = table_band[port_index] ^ BAND_RESET;
-  assign port_integ  = table_integ[port_index] ^ INTEG_CENTRE;
-  assign port_gain   = table_gain[port_index] ^ GAIN_RESET;
-  assign port_offset = table_offset[port_index];
-  assign port_step   = (step_index == 5'd31) ? 9'd0 : steps[step_index];
+  // Read the tables through the kit's four-way multiplexers, since the index never passes 5
+  for (genvar k = 0; k < 6; k++) begin : entry_read
+    assign entry_word[k] = {table_band[k], table_integ[k], table_gain[k], table_offset[k]};
+  end
+
+  shevrin_mux4 #(.WIDTH(35)) entry_mux (
+    .select (port_index[1:0]),
+    .d0 (entry_word[0]), .d1 (entry_word[1]), .d2 (entry_word[2]), .d3 (entry_word[3]),
+    .q (entry_low)
+  );
+
+  assign port_word   = port_index[2] ? (port_index[0] ? entry_word[5] : entry_word[4]) : entry_low;
+  assign port_band   = port_word[34:30] ^ BAND_RESET;
+  assign port_integ  = port_word[29:20] ^ INTEG_CENTRE;
+  assign port_gain   = port_word[19:12] ^ GAIN_RESET;
+  assign port_offset = port_word[11:0];
+
+  // Read the band steps through the kit's four-way multiplexers, with band 31's missing step
+  // read as zero
+  for (genvar k = 0; k < 8; k++) begin : step_read
+    logic [8:0] last;
+
+    if (k == 7)
+      assign last = '0;
+    else
+      assign last = steps[4 * k + 3];
+
+    shevrin_mux4 #(.WIDTH(9)) quarter_mux (
+      .select (step_index[1:0]),
+      .d0 (steps[4 * k]), .d1 (steps[4 * k + 1]), .d2 (steps[4 * k + 2]), .d3 (last),
+      .q (step_quarter[9 * k +: 9])
+    );
+  end
+
+  for (genvar k = 0; k < 2; k++) begin : step_half_read
+    shevrin_mux4 #(.WIDTH(9)) half_mux (
+      .select (step_index[3:2]),
+      .d0 (step_quarter[36 * k +: 9]), .d1 (step_quarter[36 * k + 9 +: 9]),
+      .d2 (step_quarter[36 * k + 18 +: 9]), .d3 (step_quarter[36 * k + 27 +: 9]),
+      .q (step_half[9 * k +: 9])
+    );
+  end
+
+  assign port_step = step_index[4] ? step_half[17:9] : step_half[8:0];
 
   // Read back the table words through the shared ports, so that a read sees the N and the
   // band that the ports serve at the time
