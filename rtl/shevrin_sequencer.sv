@@ -85,9 +85,6 @@ module shevrin_sequencer (
   logic [4:0]  state;
   logic        timer_clk;
   logic [14:0] timer;
-  logic        timer_wait;
-  logic        timer_clear;
-  logic        timer_count;
   logic [1:0]  hold;
   logic        retried;
   logic [2:0]  cal_index;
@@ -139,19 +136,16 @@ module shevrin_sequencer (
     .gated_clk (timer_clk)
   );
 
-  // Share one incrementer between the sequence's waits and the band search's
-  assign timer_wait  = active && ((state == BIAS && !range_start) || (state == SETTLE_WAIT && !steps_start));
-  assign timer_clear = start || (!timer_wait && active
-                                 && ((state == ENGINE && search_done && !rerun && cal_n == 4'd10)
-                                     || search_timer_clear));
-  assign timer_count = timer_wait || (active && search_timer_count);
-
   always_ff @(posedge timer_clk or negedge reset_n) begin
     if (!reset_n)
       timer <= '0;
-    else if (timer_clear)
+    else if (start)
       timer <= '0;
-    else if (timer_count)
+    else if (active && ((state == BIAS && !range_start) || (state == SETTLE_WAIT && !steps_start)))
+      timer <= timer + 15'd1;
+    else if (active && ((state == ENGINE && search_done && !rerun && cal_n == 4'd10) || search_timer_clear))
+      timer <= '0;
+    else if (active && search_timer_count)
       timer <= timer + 15'd1;
   end
 
