@@ -46,7 +46,7 @@ module shevrin_ctrl (
   logic [19:0]        kick_saturated;
   logic [5:0]         saturation;
   logic [14:0]        settle_wait;
-  logic [3:0]         table_select;
+  logic [2:0]         select_index;
   logic [4:0]         step_select;
   logic [2:0]         port_index;
   logic [4:0]         port_band;
@@ -65,8 +65,8 @@ module shevrin_ctrl (
   logic               write_preset;
   logic               hop;
   logic               write_gain_word;
+  logic [2:0]         target_index;
   logic [2:0]         cal_index;
-  logic [3:0]         port_n;
   logic               restart_state;
   logic               operate_state;
   logic               drift_armed;
@@ -228,6 +228,7 @@ module shevrin_ctrl (
   assign write_preset = reg_we && reg_addr == ADDR_PRESET;
   assign hop          = write_ndiv || write_preset;
   assign write_gain_word = reg_we && (reg_addr == ADDR_KP || reg_addr == ADDR_SAT || write_preset);
+  assign target_index = 3'(target_n - 4'd5);
   assign cal_index    = 3'(cal_n - 4'd5);
 
   // Decode the sequencer's own state, without the register port's start and stop
@@ -239,8 +240,7 @@ module shevrin_ctrl (
   // band step port follows drift tracking in presets and operation and the selected band
   // otherwise. Both indices are taken from registers alone, to keep the register port off the
   // tables' read paths.
-  assign port_n     = presetting ? target_n : ((!auto_mode || operate_state) ? table_select : cal_n);
-  assign port_index = 3'(port_n - 4'd5);
+  assign port_index = presetting ? target_index : ((!auto_mode || operate_state) ? select_index : cal_index);
   assign step_index = (auto_mode && (presetting || operate_state)) ? tracking_index : step_select;
 
   // Open the gates for every state that may load their registers. Each register keeps its own
@@ -256,7 +256,7 @@ module shevrin_ctrl (
     .clk_ref, .clk_inverted, .reset_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .control, .auto_mode, .target_n, .n_sel, .gain, .kp, .kshift, .saturation,
     .crange (crange_state), .band (band_state), .crange_word (crange), .band_word (band),
-    .settle_wait, .table_select, .step_select,
+    .settle_wait, .select_index, .step_select,
     .crange_load   (search_crange_request),
     .crange_value  (search_crange_value),
     .band_load, .band_value,

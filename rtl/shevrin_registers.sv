@@ -22,7 +22,7 @@ module shevrin_registers (
   output logic [3:0]         kshift,
   output logic [5:0]         saturation,
   output logic [14:0]        settle_wait,
-  output logic [3:0]         table_select,
+  output logic [2:0]         select_index,
   output logic [4:0]         step_select,
 
   // Updates from the sequence, which take priority over the register port
@@ -110,6 +110,7 @@ module shevrin_registers (
   // One step a band pair, step k between band k and band k + 1, so band 31 has none
   localparam int STEPS = 31;
 
+  logic [3:0]         table_select;
   logic [3:0]         view;
 
   // Tables of each N: the band code, the integrator's top 10 bits in half LSB (hops land within
@@ -134,7 +135,6 @@ module shevrin_registers (
   logic [3:0]         written_n;
   logic               port_table_write;
   logic               cal_table_write;
-  logic [2:0]         select_index;
   logic [2:0]         write_index;
   logic [3:0]         field_load;
   logic [4:0]         band_bus;
