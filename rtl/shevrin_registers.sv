@@ -393,8 +393,8 @@ module shevrin_registers (
     );
   end
 
-  // Read the shared ports
-  // Read the tables through the kit's four-way multiplexers, since the index never passes 5
+  // Read the shared ports through the kit's four-way multiplexer cells. The table index never
+  // passes 5, so entries 4 and 5 are told apart by its low bit alone.
   for (genvar k = 0; k < 6; k++) begin : entry_read
     assign entry_word[k] = {table_band[k], table_integ[k], table_gain[k], table_offset[k]};
   end
@@ -411,8 +411,7 @@ module shevrin_registers (
   assign port_gain   = port_word[19:12] ^ GAIN_RESET;
   assign port_offset = port_word[11:0];
 
-  // Read the band steps through the kit's four-way multiplexers, with band 31's missing step
-  // read as zero
+  // Read band 31's missing step as zero
   for (genvar k = 0; k < 8; k++) begin : step_read
     logic [8:0] last;
 
