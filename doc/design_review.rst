@@ -267,7 +267,7 @@ The drawn TDC and the logic's flow were reviewed with the RTL's modules, the flo
      - Split into modules the logic still mapped to 12,660 cells in Yosys and 17,119 in the flow's own synthesis, whose detailed routing took 168 CPU minutes, and its preset missed setup at the slow corner.
      - high
      - The tables of each N hold band 5, integrator 10, g 8 and a 12-bit drift offset behind one write port and one read port, in latches behind registered write buses, and one 9-bit step a band is shared by every N. The filter shares one product between kick and integrator with 22-bit sums, g·kp and the saturated kick are formed by one shift-and-add unit after a write, presets and drift run through one adder over several cycles, the band search holds three counts, and the divider is 20 bits and serial.
-     - Yosys with the typical Liberty maps the logic to 5,678 cells and 92,505 µm², and the flow's own synthesis to 7,154 cells and 97,679 µm², 2.2% over the cell bound (pending list, attempts in the design failures page); the table by module is in the datasheet. The replay tests hold the RTL to its Python copy cycle by cycle (``tests/test_control.py``), and the logic bench passes its eleven cases.
+     - Yosys with the typical Liberty maps the logic to 5,501 cells and 92,292 µm², and the flow's own synthesis to 6,532 cells and 95,367 µm², within the cell bound once the table and band-step read ports place the kit's four-way multiplexer cell (attempts in the design failures page); the table by module is in the datasheet. The replay tests hold the RTL to its Python copy cycle by cycle (``tests/test_control.py``), and the logic bench passes its eleven cases.
    * - R43
      - The clock tree was all sg13g2_buf_16, and that, not the gates, took 4.6 of the 6.73 mW that the documents gave for the logic.
      - medium

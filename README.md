@@ -51,7 +51,7 @@ Figures from CI's whole `signoff run` of both configurations on the drawn TDC. T
 | power_logic, in lock at 100 MHz | ≤ 9 mW | 2.35 mW | | | flow bench, routed and extracted, trace of the routed netlist in lock |
 | power_total_mw, analog blocks and logic | ≤ 9 mW | 4.10 mW | | | ten transistor cycles and flow bench |
 
-The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the frugal logic through the stock OpenROAD flow inside CI's sign-off run, and every flow row is met, while the logic's cells in the flow's synthesis stay 2.2% over the plan's 7,000. The fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
+The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the frugal logic through the stock OpenROAD flow inside CI's sign-off run, and every flow row was met on its last run. The logic now maps to 6,532 cells in the flow's synthesis, within the plan's 7,000, and the flow bench has not been rerun since its read ports took the kit's four-way multiplexer cells. The fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
 
 ## Sign-off
 

@@ -101,11 +101,11 @@ The words are sized for what they carry. The tables of each N hold the band (5 b
 
 | Module | Function | Cells | Flip-flops | Area |
 |---|---|---|---|---|
-| `shevrin_registers` | register file, table read and write ports, DCO word copies | 1,209 | 142 | 19,612 µm² |
+| `shevrin_registers` | register file, table read and write ports, DCO word copies | 1,038 | 142 | 19,355 µm² |
 | table and band-step latches | six entries of 35 bits, 31 steps of 9 bits | 489 | 489 latches | 13,309 µm² |
 | `shevrin_loop_filter` | product, integrator and fine word | 890 | 34 | 10,207 µm² |
-| `shevrin_band_search` | range pick, band search, band-step walk | 585 | 68 | 8,150 µm² |
-| `shevrin_sequencer` | start-up and calibration order | 421 | 40 | 5,308 µm² |
+| `shevrin_band_search` | range pick, band search, band-step walk | 582 | 68 | 8,171 µm² |
+| `shevrin_sequencer` | start-up and calibration order | 418 | 40 | 5,331 µm² |
 | `shevrin_drift` | hop presets, drift record, drift steps | 374 | 36 | 5,165 µm² |
 | `shevrin_loop_gain` | g·kp and the saturated kick by shift and add | 296 | 65 | 5,369 µm² |
 | `shevrin_gain_cal` | gain normalisation ramps and the g word | 289 | 52 | 5,000 µm² |
@@ -115,15 +115,15 @@ The words are sized for what they carry. The tables of each N hold the band (5 b
 | `shevrin_freq_counter` | divided-clock count and its synchronisers | 174 | 49 | 3,592 µm² |
 | `shevrin_tdc_decode` | tap count and code | 98 | 6 | 1,183 µm² |
 | 80 clock gates | | 80 | | 2,177 µm² |
-| Total | | 5,678 | 636 and 489 latches | 92,505 µm² |
+| Total | | 5,501 | 636 and 489 latches | 92,292 µm² |
 
-The table comes from Yosys (`read_slang` with `--keep-hierarchy`, `synth`, then `dfflibmap` and `abc` with the kit's typical Liberty), before the flow. The flow's own synthesis, mapped for area, gives 7,154 cells and 97,679 µm² against the plan's 7,000 cells and 0.10 mm². The logic split into modules took 12,604 cells and 181,912 µm² in Yosys and 17,119 cells in the flow's synthesis, and the first logic, one module, 15,847 cells.
+The table comes from Yosys (`read_slang` with `--keep-hierarchy`, `synth`, then `dfflibmap` and `abc` with the kit's typical Liberty), before the flow. The register file's count includes the 125 four-way multiplexer cells (`sg13g2_mux4_1`) of its table and band-step read ports, which the flow's area mapping would not pick by itself. The flow's own synthesis, mapped for area, gives 6,532 cells and 95,367 µm², within the plan's 7,000 cells and 0.10 mm². The logic split into modules took 12,604 cells and 181,912 µm² in Yosys and 17,119 cells in the flow's synthesis, and the first logic, one module, 15,847 cells.
 
 In lock only 136 flops take the ungated reference: the decode's capture, the filter's integrator and fine words, lock detect, the sequencer's state and flags, the register port's read data and last code, the reset synchroniser, the divider's release and the ungated copies of the DCO's range, band and the filter's jump. Every other register sits behind one of 80 clock gates (`sg13g2_lgcp_1`) that stay shut in lock (replay test over the operation case's locked cycles), and only the two synchroniser flops of the divided-clock counter take `div_clk`.
 
 The flow bench (`flow` in the sign-off configuration, or `make flow`) takes the logic through the kit's stock OpenROAD flow on three cores with both Liberty extremes loaded for repair, then runs the routed netlist itself in Icarus with the kit's cell models from a cold start to lock, on the inputs that the Python copy of the logic records around the typical plant, comparing the lock flag, band and fine words at every step. OpenSTA then times the routed and extracted logic at the slow and fast Liberty corners with a 5% derate and reads power at typical from the trace of 2,000 locked cycles. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked.
 
-Its last run (`signoff sim` at typical on an idle machine, on the logic described here) gave these figures.
+Its last run (`signoff sim` at typical on an idle machine) gave these figures. It ran on the logic before the read ports took the four-way multiplexer cells, and the routed rows have not been run since.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -149,8 +149,8 @@ The power misses the plan's 1.0 mW budget for the logic (the specification's row
 | Bias, devices only | 101 µm² | device areas from the schematic |
 | Divider, devices only | 44 µm² | device areas from the schematic |
 | Output buffer, devices only | 8 µm² | device areas from the schematic |
-| Logic, cells | 92,505 µm² | Yosys with the typical Liberty |
-| Logic, cells | 97,679 µm² | the flow's own synthesis, mapped for area |
+| Logic, cells | 92,292 µm² | Yosys with the typical Liberty |
+| Logic, cells | 95,367 µm² | the flow's own synthesis, mapped for area |
 | Logic, core at 40% utilisation | 242,712 µm² | flow bench, floorplan |
 
 The analog blocks other than the TDC are not drawn. Their figures are the sums of their devices' gate, MIM and resistor areas (`python3 -m shevrin.device_area`), which omit wiring and spacing. The drawn TDC is 3.4 times its own device sum of 673 µm². The logic's cells take about 18 times the area of the analog blocks in this table.

@@ -196,6 +196,8 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The logic misses its cell count in the flow's synthesis by 2.2% (7,154 cells against 7,000).** After the attempts above on the filter, the loop gain, the tables, the band search and the drift logic, Yosys with the typical Liberty maps the logic to 5,678 cells and 92,505 µm² (hierarchy kept, 489 latches and 80 clock gates counted), and the flow's own synthesis mapped for area to 7,154 cells and 97,679 µm², 423 of them sg13g2_buf_1 and 832 sg13g2_inv_1 that its mapping adds. The area is within the plan's 0.10 mm². The filter (890 cells) and the register file's read-back multiplexer are the largest parts left.
 
+**The read ports in four-way multiplexer cells (6,532 cells).** The flow's area mapping builds every multiplexer from two-input cells and never picks the kit's sg13g2_mux4_1 (none in the 7,154 cells), which does the work of three sg13g2_mux2_1 in 38.1 µm² against 54.4. The band steps' read port (32 ways of 9 bits, band 31 tied to zero) and the tables' read port (four of the six entries, 35 bits) now place that cell through a wrapper, as the clock gates and latches place theirs. The flow's own synthesis then gives 6,532 cells and 95,367 µm² with 125 sg13g2_mux4_1, and Yosys with the typical Liberty 5,501 cells and 92,292 µm², the register file 1,038 cells where it took 1,209. Every read returns the same word on every cycle, since the index never passes 5 and band 31 read zero before. The replay, cosimulation and divider tests and the logic bench pass unchanged. Smaller rewrites move the area mapping's count by up to 80 cells either way for a few gates of logic. A sequencer timer with one incrementer and the table port's N selected ahead of its subtraction of 5 saved 36 and then 148 more cells in the flow, but cost 23 and 17 once the multiplexer cells were in. Joining the sequencer's two fail-mask decodes or tying a 32nd step entry to zero in the old port cost 78 and 71 on top of those two, so none of these was kept. OpenSTA has not yet timed the new read paths, and the flow bench has not been rerun on this logic.
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.
