@@ -272,12 +272,12 @@ The drawn TDC and the logic's flow were reviewed with the RTL's modules, the flo
      - The clock tree was all sg13g2_buf_16, and that, not the gates, took 4.6 of the 6.73 mW that the documents gave for the logic.
      - medium
      - The tree builder's buffer list holds sg13g2_buf_2 and sg13g2_buf_4 only. power_logic is read at typical from a trace of the routed netlist itself in lock: the flow's netlist in Icarus with the kit's cell models, brought from a cold start to lock by the inputs that the Python copy records around the typical plant, then ``read_vcd``.
-     - Flow bench (power_logic): 2.35 mW at typical over 2,000 locked cycles, 1.48 mW of it the clock network, against the plan's 1.0 mW. The bench compares the netlist's lock flag, band and fine words with the Python copy at every step.
+     - Flow bench (power_logic): 2.16 mW at typical over 2,000 locked cycles, 1.29 mW of it the clock network, against the plan's 1.0 mW. The bench compares the netlist's lock flag, band and fine words with the Python copy at every step.
    * - R44
      - The flow bench ran by ``make flow`` only, so seven rows were never judged, and it stopped on 81 drivers without parasitics, every one a clock tree load cell that drives nothing.
      - medium
      - The flow bench is the command bench ``flow`` of the models' configuration, on three cores. Its parasitics check counts only drivers that have a load, and a missing report section or an unparsed line fails it. At the other corners, where only the area's row reads a figure, it reports the floorplan's core.
-     - Flow bench (flow_drc, flow_antenna and the four slack rows): 0 violations, setup slack 0 ns at the table latches and +0.23 ns elsewhere at the slow corner, hold +0.26 and +0.08 ns. The parsers' known answers and garbled reports are in ``tests/test_flow_bench.py``.
+     - Flow bench (flow_drc, flow_antenna and the four slack rows): 0 violations, setup slack 0 ns at the table latches and +0.26 ns elsewhere at the slow corner, hold +0.24 and +0.07 ns. The parsers' known answers and garbled reports are in ``tests/test_flow_bench.py``.
    * - R46
      - A newcomer's ``make`` ended in a make error after the loop's figures, because ``signoff sim`` exits non-zero while a row is missed, and the README did not say so.
      - low
@@ -302,7 +302,7 @@ The drawn TDC and the logic's flow were reviewed with the RTL's modules, the flo
      - The flow's line in the CPU table was half of the measured routing, and the first routing pass left 8,259 violations.
      - medium
      - The flow's synthesis maps for area, cells are padded by a site on each side, and global routing keeps 65% of Metal2, 50% of Metal3 and 10% of Metal4 and Metal5 free, so long routes move up.
-     - Flow bench: the first pass leaves 2,058 violations and the fifth none, and the whole bench takes 9.7 minutes of wall and 21.5 CPU minutes on three cores on an idle machine. The stage times are in the simulation cost page.
+     - Flow bench: the first pass leaves 1,846 violations and the tenth none, and the whole bench takes 22 CPU minutes on three cores, 9.7 minutes of wall on an idle machine and 15 in CI. The stage times are in the simulation cost page.
    * - R51
      - The filter's 22-bit sum wrapped once the kick passed about 1.05 M (S = 56, g = 189, kp of 50 or more), while the Python copy clamped.
      - low

@@ -45,13 +45,13 @@ Figures from CI's whole `signoff run` of both configurations on the drawn TDC. T
 | power_analog | ≤ 9 mW | 1.75 mW | | | transistors, ten loop cycles |
 | out_duty (stretch) | 45 to 55% | 61.5% (missed) | 57.5% (missed) | 71.4% (missed) | transistors, ten loop cycles |
 | logic_failures, logic_cases, logic_cal_fail, logic_reset | 0, ≥ 5, ≥ 1, 0 | 0, 11, 1, 0 | | | RTL in Icarus around the model's plant |
-| flow_setup_slow and flow_setup_fast, 5% derate | ≥ 0 ns | | 0 ns at the table latches, +0.23 ns on flops and outputs | 0 ns at the table latches | flow bench, routed and extracted |
-| flow_hold_slow and flow_hold_fast, 5% derate | ≥ 0 ns | | +0.26 ns | +0.08 ns | flow bench, routed and extracted |
+| flow_setup_slow and flow_setup_fast, 5% derate | ≥ 0 ns | | 0 ns at the table latches, +0.26 ns on flops and outputs | 0 ns at the table latches | flow bench, routed and extracted |
+| flow_hold_slow and flow_hold_fast, 5% derate | ≥ 0 ns | | +0.24 ns | +0.07 ns | flow bench, routed and extracted |
 | flow_drc and flow_antenna | 0 | 0 and 0 | | | flow bench |
-| power_logic, in lock at 100 MHz | ≤ 9 mW | 2.35 mW | | | flow bench, routed and extracted, trace of the routed netlist in lock |
-| power_total_mw, analog blocks and logic | ≤ 9 mW | 4.10 mW | | | ten transistor cycles and flow bench |
+| power_logic, in lock at 100 MHz | ≤ 9 mW | 2.16 mW | | | flow bench, routed and extracted, trace of the routed netlist in lock |
+| power_total_mw, analog blocks and logic | ≤ 9 mW | 3.91 mW | | | ten transistor cycles and flow bench |
 
-The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the frugal logic through the stock OpenROAD flow inside CI's sign-off run, and every flow row was met on its last run. The logic now maps to 6,532 cells in the flow's synthesis, within the plan's 7,000, and the flow bench has not been rerun since its read ports took the kit's four-way multiplexer cells. The fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
+The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the frugal logic, 6,532 cells in the flow's synthesis against the plan's 7,000, through the stock OpenROAD flow inside CI's sign-off run, and every flow row is met. The fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
 
 ## Sign-off
 

@@ -123,19 +123,19 @@ In lock only 136 flops take the ungated reference: the decode's capture, the fil
 
 The flow bench (`flow` in the sign-off configuration, or `make flow`) takes the logic through the kit's stock OpenROAD flow on three cores with both Liberty extremes loaded for repair, then runs the routed netlist itself in Icarus with the kit's cell models from a cold start to lock, on the inputs that the Python copy of the logic records around the typical plant, comparing the lock flag, band and fine words at every step. OpenSTA then times the routed and extracted logic at the slow and fast Liberty corners with a 5% derate and reads power at typical from the trace of 2,000 locked cycles. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked.
 
-Its last run (`signoff sim` at typical on an idle machine) gave these figures. It ran on the logic before the read ports took the four-way multiplexer cells, and the routed rows have not been run since.
+Its last run (`signoff sim` at typical, beside the fault phase of a whole CI run) gave these figures.
 
 | Figure | Value | Run |
 |---|---|---|
-| Routing violations after detailed routing (flow_drc) | 0, after five passes (2,058 after the first) | flow bench |
+| Routing violations after detailed routing (flow_drc) | 0, after ten passes (1,846 after the first) | flow bench |
 | Antenna violations after routing (flow_antenna) | 0 | flow bench |
-| Worst setup slack, slow Liberty corner, 5% derate (flow_setup_slow) | 0 ns at the table latches, which take their data in their open phase; +0.23 ns on every flop and output | flow bench, routed and extracted, R and C scaled by 1.1 |
-| Worst hold slack, slow corner (flow_hold_slow) | +0.26 ns | flow bench, routed and extracted |
+| Worst setup slack, slow Liberty corner, 5% derate (flow_setup_slow) | 0 ns at the table latches, which take their data in their open phase; +0.26 ns on every flop and output | flow bench, routed and extracted, R and C scaled by 1.1 |
+| Worst hold slack, slow corner (flow_hold_slow) | +0.24 ns | flow bench, routed and extracted |
 | Worst setup slack, fast corner (flow_setup_fast) | 0 ns at the table latches | flow bench, routed and extracted, R and C scaled by 0.9 |
-| Worst hold slack, fast corner (flow_hold_fast) | +0.08 ns | flow bench, routed and extracted |
-| Core area at 40% utilisation (logic_area) | 242,712 µm² | flow bench |
-| Cells, routed | 8,253 | flow bench |
-| Power in lock, typical, 100 MHz (power_logic) | 2.35 mW: clock network 1.48, registers 0.77, logic 0.11 | flow bench, routed and extracted, trace of the routed netlist over 2,000 locked cycles at N = 10, 26,176 of 26,177 pins annotated |
+| Worst hold slack, fast corner (flow_hold_fast) | +0.07 ns | flow bench, routed and extracted |
+| Core area at 40% utilisation (logic_area) | 235,959 µm² | flow bench |
+| Cells, routed | 7,664 | flow bench |
+| Power in lock, typical, 100 MHz (power_logic) | 2.16 mW: clock network 1.29, registers 0.77, logic 0.11 | flow bench, routed and extracted, trace of the routed netlist over 2,000 locked cycles at N = 10, 24,552 of 24,552 pins annotated |
 
 The power misses the plan's 1.0 mW budget for the logic (the specification's row is the 9 mW of the whole PLL). Most of it is the clock network, the tree's sg13g2_buf_2 and sg13g2_buf_4 and the 80 gates' clock pins, which toggle at the reference's rate in lock whether their gates are open or not, and the 136 flops on the ungated reference.
 
@@ -151,7 +151,7 @@ The power misses the plan's 1.0 mW budget for the logic (the specification's row
 | Output buffer, devices only | 8 µm² | device areas from the schematic |
 | Logic, cells | 92,292 µm² | Yosys with the typical Liberty |
 | Logic, cells | 95,367 µm² | the flow's own synthesis, mapped for area |
-| Logic, core at 40% utilisation | 242,712 µm² | flow bench, floorplan |
+| Logic, core at 40% utilisation | 235,959 µm² | flow bench, floorplan |
 
 The analog blocks other than the TDC are not drawn. Their figures are the sums of their devices' gate, MIM and resistor areas (`python3 -m shevrin.device_area`), which omit wiring and spacing. The drawn TDC is 3.4 times its own device sum of 673 µm². The logic's cells take about 18 times the area of the analog blocks in this table.
 

@@ -43,24 +43,30 @@ Before the TDC was drawn, the last whole CI run took 48.9 minutes, with a TDC be
 
 A whole CI run of commit 46ba323, with the logic split into modules and without the flow bench, took 45.9 minutes (2,753 s): the specification's rows 33.1 minutes and the three faults 12.6 minutes after them, and it ended SIGNOFF PASS for the TDC's configuration and SIGNOFF OPEN for the models'. The run before it, of commit 8620758, took 57.2 minutes and failed, because the logic fault's patch no longer applied to the split logic.
 
+## The whole CI run with the flow bench
+
+A whole CI run (`.ci/run` in a fresh clone with an empty home folder) of commit ce250e4, the frugal logic before its read ports took the four-way multiplexer cells, took 31.2 minutes (1,873 s) of wall time on this 8-core machine, within the 40 minutes that CI is held to. The models' configuration ran six jobs at a time: the specification's rows took 22.7 minutes (1,362 s) and the three faults 8.5 minutes (508 s) after them. It ended SIGNOFF OPEN for the models' configuration, with every failure on the pending list, and SIGNOFF PASS for the TDC's. `make test` ran beside the sign-off and passed 332 tests in 3.8 minutes.
+
+The loop benches ran much faster than before, because the co-simulated logic is smaller: the settling run took 249 s of CPU at typical against 419 s, and the ten transistor cycles 373 s against 640 s. The flow bench took about 15 minutes of wall beside the loop and model benches.
+
 ## The flow bench
 
-The flow bench takes the logic through the kit's stock OpenROAD flow on three cores, as the command bench `flow` of the sign-off configuration and by `make flow`. Its last run on the frugal logic (`signoff sim signoff/shevrin.toml flow --corner typical` on an otherwise idle machine) took these times. At the slow and fast corners, where only the area's row reads a figure, the bench runs synthesis and the floorplan alone, in about 30 s of one core.
+The flow bench takes the logic through the kit's stock OpenROAD flow on three cores, as the command bench `flow` of the sign-off configuration and by `make flow`. Its last run on the frugal logic (`signoff sim signoff/shevrin.toml flow --corner typical`, beside the fault phase of a whole CI run) took these times. At the slow and fast corners, where only the area's row reads a figure, the bench runs synthesis and the floorplan alone, in about 30 s of one core.
 
 | Stage | Wall time | CPU time |
 |---|---|---|
 | Lock stimulus from the Python copy (129,659 steps to lock) | about 10 s | |
-| Synthesis | 13 s | 14 s |
-| Floorplan | 11 s | 13 s |
-| Placement | 34 s | 56 s |
-| Clock tree and timing repair | 55 s | 141 s |
-| Routing, global and five detailed passes | 379 s | 1,020 s |
-| Fill and final report | 37 s | 46 s |
-| Routed netlist in Icarus, cold start to lock and 2,000 locked cycles | 31 s | 31 s |
-| Design figures, then timing at two corners and power, three sessions side by side | about 14 s | |
-| Whole bench | 584 s (9.7 minutes) | 21.5 minutes |
+| Synthesis | 25 s | 17 s |
+| Floorplan | 20 s | 16 s |
+| Placement | 62 s | 80 s |
+| Clock tree and timing repair | 80 s | 164 s |
+| Routing, global and ten detailed passes | 396 s | 1,011 s |
+| Fill and final report | 33 s | 42 s |
+| Routed netlist in Icarus, cold start to lock and 2,000 locked cycles | about 30 s | |
+| Timing at two corners and power, three sessions side by side | about 10 s | |
+| Whole bench | 665 s (11.1 minutes) | 22.1 minutes |
 
-The first detailed-routing pass leaves 2,058 violations and the fifth none. On the logic before it was made frugal (16,554 cells in the flow's synthesis) the same settings routed in 12.5 minutes of wall and 30 CPU minutes, and the first settings, with a speed mapping and no padding or layer reservation, took 168 CPU minutes in detailed routing alone.
+The first detailed-routing pass leaves 1,846 violations and the tenth none. An earlier run of the same logic without the four-way multiplexer cells took 584 s on an idle machine. On the logic before it was made frugal (16,554 cells in the flow's synthesis) the same settings routed in 12.5 minutes of wall and 30 CPU minutes, and the first settings, with a speed mapping and no padding or layer reservation, took 168 CPU minutes in detailed routing alone.
 
 ## Why the loop runs in two parts
 
