@@ -30,7 +30,7 @@ LOOP_LOG := build/signoff/shevrin.sim.loop/spec/loop/typical/command.log
 
 loop: setup layout
 	@echo "make: running the loop bench at the typical corner: its block runs, the settling run and ten transistor cycles"
-	@echo "make: it takes about 20 minutes on an 8-core machine and prints its figures only at the end"
+	@echo "make: it takes about 12 minutes on an 8-core machine and prints its figures only at the end"
 	@echo "make: follow its progress with: tail -f $(LOOP_LOG)"
 	signoff sim $(CONFIG) loop --corner typical
 
@@ -42,7 +42,7 @@ logic: setup
 # and fast corners, and power from the routed netlist traced in lock
 flow: setup
 	@echo "make: running the logic through the stock OpenROAD flow on three cores, then the routed netlist in lock in Icarus, timing and power"
-	@echo "make: it takes about 13 minutes on an 8-core machine, most of it detailed routing; each stage logs to build/flow/bench"
+	@echo "make: it takes 10 to 14 minutes on an 8-core machine, most of it detailed routing; each stage logs to build/flow/bench"
 	$(PYTHON) -m shevrin.flow_bench
 
 test: setup

@@ -28,16 +28,16 @@ Figures from CI's whole `signoff run` of both configurations on the drawn TDC. T
 | dco_high_cold and dco_overlap_cold, at ss, 1.14 V, -40 °C | ≥ 1.0 GHz, ≥ 10% | | no value (missed) | | transistors, DCO bench |
 | tdc_step and tdc_step_drawn | ≤ 100 ps | 46.4 ps | 64.5 ps | 33.0 ps | transistors, TDC bench, extracted layout |
 | tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.212 LSB, the largest | | transistors, TDC bench, extracted layout, thresholds to 6.5 ps |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.883 MHz | 1.933 MHz | 1.674 MHz | model, after its own calibration |
-| loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.63 dB | model, after its own calibration |
-| phase_margin (stretch) | ≥ 60° | 74.8° | 74.7° | 75.3° | model, after its own calibration |
-| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.95 µs | 0.18 µs | 0.95 µs | model, worst of ten start phases |
-| hop_drift, the same hop 20 °C after calibration | ≤ 2 µs | 0.99 µs | 0.24 µs | 0.18 µs | model, worst of ten start phases; one case of the row's set |
-| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 49.5 ps (missed) | 30.7 ps (missed) | 82.0 ps (missed) | model estimate |
-| cold_start (stretch) | ≤ 200 µs | 724 µs (missed) | 848 µs (missed) | 754 µs (missed) | model |
-| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 0.94 steps | 1.00 steps | 0.73 steps | settling run: TDC extracted, oscillator and divider fitted |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.883 MHz | 1.933 MHz | 1.638 MHz | model, after its own calibration |
+| loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.64 dB | model, after its own calibration |
+| phase_margin (stretch) | ≥ 60° | 74.8° | 74.7° | 75.4° | model, after its own calibration |
+| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.85 µs | 0.19 µs | 0.97 µs | model, worst of ten start phases |
+| hop_drift, the same hop 20 °C after calibration | ≤ 2 µs | 1.22 µs | 0.49 µs | 0.18 µs | model, worst of ten start phases; one case of the row's set |
+| jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 49.5 ps (missed) | 30.7 ps (missed) | 83.5 ps (missed) | model estimate |
+| cold_start (stretch) | ≤ 200 µs | 1,287 µs (missed) | 1,406 µs (missed) | 1,317 µs (missed) | model |
+| lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 1.11 steps | 1.10 steps | 1.17 steps | settling run: TDC extracted, oscillator and divider fitted |
 | model_overshoot, against the settling run | ≤ 20% | 0% | 0% | 0% | model and settling run, from the same state |
-| model_settling, against the settling run | ≤ 20% | 7.7% | 7.7% | 0% | model and settling run, from the same state |
+| model_settling, against the settling run | ≤ 20% | 7.1% | 14.3% | 0% | model and settling run, from the same state |
 | lock_count, divided periods that are not 10 clocks | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
 | lock_sign, corrections of the wrong sign | 0 | 0 | 0 | 0 | transistors, ten loop cycles |
 | model_transistor, phase left after ten cycles | ≤ 20% | 57.3% (missed) | 51.5% (missed) | 45.9% (missed) | model and ten transistor cycles, from the same state |
@@ -64,10 +64,10 @@ You need ngspice 45 with XSPICE and `d_cosim`, Icarus Verilog 13, Yosys with `re
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the TDC into `build/layout/shevrin_tdc.gds` (about a second) |
-| `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 20 minutes of wall time on this 8-core machine with a model bench and three TDC runs beside it) |
+| `make` | Runs the loop bench at the typical corner, its block runs, settling run and ten transistor cycles, and prints its figures (about 12 minutes of wall time on this 8-core machine, as in CI's run beside the other benches) |
 | `make test` | Runs the unit tests of the measurements, the model, the bench scripts and the logic |
 | `make signoff` | Runs `signoff run` on the drawn TDC's configuration `signoff/tdc.toml` and then, six jobs at a time, on `signoff/shevrin.toml`, every bench at every corner |
-| `make flow` | Runs the flow bench as sign-off runs it: the logic through the kit's stock OpenROAD flow on three cores, the routed netlist in Icarus from a cold start to lock, OpenSTA at the slow and fast Liberty corners and power in lock at typical from that trace, in about 10 minutes, with its run in `build/flow` |
+| `make flow` | Runs the flow bench as sign-off runs it: the logic through the kit's stock OpenROAD flow on three cores, the routed netlist in Icarus from a cold start to lock, OpenSTA at the slow and fast Liberty corners and power in lock at typical from that trace, in 10 to 14 minutes, with its run in `build/flow` |
 | `make logic` | Runs the logic bench: the RTL in Icarus under cocotb around the model's plant at each corner, and the reset test |
 | `make design-benches` | Runs the bias, output buffer and divider design benches at the typical, slow and fast corners |
 | `make crossings` | Runs every block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `build/crossings/crossings.md` |

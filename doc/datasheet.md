@@ -28,8 +28,8 @@ The loop bench runs the specification's two runs in place of the whole transisto
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Lock error, last 30 cycles (lock_typical, lock_corners) | 0.94 steps | 1.00 steps | 0.73 steps | settling run |
-| Cycles from the step until within 1.5 steps, settling run and model (model_settling) | 13 and 12 | 13 and 12 | 10 and 10 | settling run, model |
+| Lock error, last 30 cycles (lock_typical, lock_corners) | 1.11 steps | 1.10 steps | 1.17 steps | settling run |
+| Cycles from the step until within 1.5 steps, settling run and model (model_settling) | 14 and 13 | 14 and 12 | 9 and 9 | settling run, model |
 | First sample from lock | -1.35 steps | -0.59 steps | -1.38 steps | ten transistor cycles |
 | Divided periods that are not 10 clocks (lock_count) | 0 | 0 | 0 | ten transistor cycles |
 | Corrections of the wrong sign (lock_sign) | 0 | 0 | 0 | ten transistor cycles |
@@ -38,7 +38,7 @@ The loop bench runs the specification's two runs in place of the whole transisto
 | Power of the analog blocks and control-line buffers (power_analog) | 1.75 mW | 1.61 mW | 1.90 mW | ten transistor cycles |
 | Tile clock duty (out_duty, stretch) | 61.5% | 57.5% | 71.4% | ten transistor cycles |
 
-Both runs carry the TDC as its extracted layout and every other block as a transistor schematic with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. With the TDC drawn, the transistor cycles start up to 1.4 steps from the lock offset that the loop's TDC passes give, and after the step they settle towards a zero about a step from the model's, so the model leaves them by 46 to 57% (model_transistor, pending). The model settles within a cycle of the settling run at every corner (model_settling, 7.7%, 7.7% and 0%), since the loop's TDC passes read the thresholds to 10 ps. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows. The figures come from the loop bench in CI's sign-off run on the drawn TDC.
+Both runs carry the TDC as its extracted layout and every other block as a transistor schematic with junction areas and estimated wire loads. Neither the settling run nor the model overshot the step at any corner. A correction is the fine word less the integrator it started from, and its sign is judged on every update whose phase error is one step or more. The tile clock's duty misses the stretch row at every corner, because the clock comes from ring stage one through a single squaring inverter. With the TDC drawn, the transistor cycles start up to 1.4 steps from the lock offset that the loop's TDC passes give, and after the step they settle towards a zero about a step from the model's, so the model leaves them by 46 to 57% (model_transistor, pending). The model settles within two cycles of the settling run at every corner (model_settling, 7.1%, 14.3% and 0%), since the loop's TDC passes read the thresholds to 10 ps. The model's TDC rests where the settling run rested before the step. [Design failures](failures.md) records the attempts at both rows. The figures come from the loop bench in CI's sign-off run on the drawn TDC.
 
 ![Phase error of the settling run, from the last whole sign-off run, before the TDC was drawn](loop_lock.png)
 
@@ -65,14 +65,14 @@ The model in `model/shevrin/` takes its parameters from block runs made at the s
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| g stored for N = 10 | 137 | 140 | 104 | model, its own calibration |
-| a·kp after calibration | 0.088 | 0.090 | 0.079 | model |
-| Bandwidth (loop_bandwidth) | 1.88 MHz | 1.93 MHz | 1.67 MHz | model |
-| Peaking (loop_peaking) | 0.59 dB | 0.58 dB | 0.63 dB | model |
-| Phase margin (stretch) | 74.8° | 74.7° | 75.3° | model |
-| Hop from 0.6 to 1.0 GHz, worst of ten start phases (hop_time) | 0.95 µs | 0.18 µs | 0.95 µs | model |
-| The same hop 20 °C after calibration (hop_drift_us) | 0.99 µs | 0.24 µs | 0.18 µs | model |
-| Reset release to lock with calibration of every N (cold_start, stretch) | 724 µs | 848 µs | 754 µs | model |
+| g stored for N = 10 | 137 | 140 | 102 | model, its own calibration |
+| a·kp after calibration | 0.088 | 0.090 | 0.078 | model |
+| Bandwidth (loop_bandwidth) | 1.88 MHz | 1.93 MHz | 1.64 MHz | model |
+| Peaking (loop_peaking) | 0.59 dB | 0.58 dB | 0.64 dB | model |
+| Phase margin (stretch) | 74.8° | 74.7° | 75.4° | model |
+| Hop from 0.6 to 1.0 GHz, worst of ten start phases (hop_time) | 0.85 µs | 0.19 µs | 0.97 µs | model |
+| The same hop 20 °C after calibration (hop_drift_us) | 1.22 µs | 0.49 µs | 0.18 µs | model |
+| Reset release to lock with calibration of every N (cold_start, stretch) | 1,287 µs | 1,406 µs | 1,317 µs | model |
 | DCO temperature coefficient | 0.49%/°C | 0.31%/°C | 0.67%/°C | DCO block runs |
 
 The figures come from the model bench in CI's sign-off run, with the TDC's thresholds read in passes on its extracted layout. Calibration takes 130,000 to 141,000 reference cycles (model cold start), most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
@@ -123,7 +123,7 @@ In lock only 136 flops take the ungated reference: the decode's capture, the fil
 
 The flow bench (`flow` in the sign-off configuration, or `make flow`) takes the logic through the kit's stock OpenROAD flow on three cores with both Liberty extremes loaded for repair, then runs the routed netlist itself in Icarus with the kit's cell models from a cold start to lock, on the inputs that the Python copy of the logic records around the typical plant, comparing the lock flag, band and fine words at every step. OpenSTA then times the routed and extracted logic at the slow and fast Liberty corners with a 5% derate and reads power at typical from the trace of 2,000 locked cycles. The flow's own `make lvs` fails as installed, so the bench does not run it and the logic's LVS is not checked.
 
-Its last run (`signoff sim` at typical, beside the fault phase of a whole CI run) gave these figures.
+CI's sign-off run gave these figures, the same as a `signoff sim` run of the bench on the same commit.
 
 | Figure | Value | Run |
 |---|---|---|

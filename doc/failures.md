@@ -202,6 +202,8 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **The read ports' multiplexer cells left a register port path 0.03 ns short (attempt 1 of the trimmed logic).** With the four-way multiplexer cells in the read ports, the flow placed the logic differently, and a path from the register port's address into the band search's band word came out of routing 0.03 ns short at the slow corner, where the repair had run against derates of 8%. The repair now runs against derates of 10%, 5% beyond the corners' own, and the same logic routed with 0 ns at the table latches and +0.26 ns on every flop and output (flow bench, routed and extracted).
 
+**The frugal logic's power in lock is 2.16 mW against the plan's 1.0 (attempt 2).** On the frugal logic (7,664 routed cells, 636 flops and 489 latches) the same trace gives 2.16 mW at typical, of which 1.29 mW is the clock network and 0.77 mW the registers (flow bench, routed and extracted, every pin annotated). In lock 136 flops take the ungated reference and every gate stays shut, but the tree's buffers and the 80 gates' clock pins still toggle at 100 MHz, and the registers' 0.77 mW is almost all the sequential cells' internal power (0.76 mW). The next attempt is to put lock detect, the register port's read data and the sequencer's flags behind gates of their own, and to drive the gates from a shorter tree.
+
 ## CI time
 
 **CI took 76.8 minutes on the drawn TDC, against 40 (attempt 1).** The first whole run on the drawn TDC, with the TDC's configuration first and the models' four jobs at a time, took 4,608 s. The TDC bench read a 151-cycle ramp at trtol=2 in each of its 26 runs, four jobs at a time held two of the three model benches behind the loop benches, and the ten transistor cycles ran their first 152 ns at the 20 ps step with the ring off while the logic took its presets one write a 10 ns cycle.
@@ -210,4 +212,4 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 3 (50.5 minutes, every bench within its time).** The model bench now runs two ngspice processes at a time and the TDC bench at nice 10, so that the loop benches keep the cores: their block runs took 7 minutes and the benches ended 21 to 22 minutes in. The specification's rows took 34.0 minutes, because the TDC's 26 runs waited behind the loop benches, and the faults 16.4 minutes after them, because each fault ran its typical and slow corners together and its fast corner after them, as the run's folders show, and the model bench under its fault took 8.1 to 8.4 minutes a corner (doc/run_times.md). A second run of the final commit took 53.0 minutes, every run about a fifth slower, and its loop benches ended 24.7 to 26.5 minutes after their start. CI stays on the pending list.
 
-**Attempt 4 (31.2 minutes, met).** With the frugal logic the co-simulated loop runs faster, so the loop benches end within about 12 minutes of their start, and the models' configuration runs six jobs at a time beside the flow bench. The whole run of commit ce250e4 took 31.2 minutes, the flow bench inside it (the simulation cost page).
+**Attempt 4 (25.4 minutes, met).** With the frugal logic the co-simulated loop runs faster, so the loop benches end about 12 minutes after their start, and the models' configuration runs six jobs at a time beside the flow bench. The whole run of commit ce250e4 took 31.2 minutes and that of commit e19d5e1 25.4 minutes, the flow bench inside both (the simulation cost page).
