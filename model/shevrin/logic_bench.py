@@ -172,17 +172,15 @@ def cocotb_environment(results):
     return environment, ask("--lib-name-path", "vpi", "icarus")
 
 
-def run_group(group, image, folder, dump="none"):
-    """Run one group of cases in its own Icarus process and return its results text.
-
-    dump is the trace format that vvp writes, none for the cases that dump nothing."""
+def run_group(group, image, folder):
+    """Run one group of cases in its own Icarus process and return its results text."""
     results = folder / f"{group}.results"
     results.unlink(missing_ok=True)
     environment, library = cocotb_environment(results)
     environment["COCOTB_TEST_FILTER"] = f"^{TEST_MODULE}.{group}$"
     started = time.time()
     with open(folder / f"{group}.log", "w") as log:
-        process = subprocess.run([tool("vvp"), "-m", library, str(image), f"-{dump}"],
+        process = subprocess.run([tool("vvp"), "-m", library, str(image), "-none"],
                                  stdout=log, stderr=subprocess.STDOUT, env=environment, cwd=folder)
     text = results.read_text() if results.exists() else ""
     return process.returncode, text, time.time() - started
@@ -196,28 +194,6 @@ def reset_test(folder):
     if result.returncode != 0:
         raise RuntimeError(f"the reset test exited with {result.returncode}")
     return reset_figures(result.stdout)
-
-
-def write_activity(folder):
-    """Run the activity case and return its trace of the logic in lock at N = 10.
-
-    The case calibrates at the typical corner, locks at N = 10 and dumps a fixed count of
-    reference cycles into activity.vcd in folder."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    trace = folder / "activity.vcd"
-    trace.unlink(missing_ok=True)
-    image = compile_image(TOP, [str(BENCH_DIR / f"{TOP}.sv"), *sources()], folder / "logic.vvp")
-    code, text, seconds = run_group("activity", image, folder, dump="vcd")
-    results = parse_results(text)
-    if code != 0 or "activity" not in results.done:
-        raise RuntimeError(f"the activity case exited with {code} and no result, see activity.log")
-    misses = [f"{check.name} ({check.detail})" for check in results.failures()]
-    if misses:
-        raise RuntimeError("the activity case missed: " + "; ".join(misses))
-    if not trace.exists() or trace.stat().st_size == 0:
-        raise RuntimeError("the activity case wrote no trace")
-    return trace, results.done["activity"], seconds
 
 
 def main():

@@ -49,11 +49,6 @@ COUNT_TARGET = 128
 RANGE_RATIO = 6
 RANGE_BAND = 16
 
-# Activity window in lock
-ACTIVITY_RATIO = 10
-ACTIVITY_SETTLE = 500
-ACTIVITY_CYCLES = 2000
-
 # Drift and loss of lock
 DRIFT_CHANGE = 20.0
 DRIFT_CYCLES = 10000
@@ -471,32 +466,6 @@ async def cal_fail(dut):
     status = await bench.status()
     failed = [ratio for ratio in range(5, 11) if status["fail_mask"] >> (ratio - 5) & 1]
     report.check("failed_n", failed == [10], f"failed N {failed}")
-    report.done(bench.cycles)
-
-
-# Activity for the power estimate
-
-@cocotb.test()
-async def activity(dut):
-    """Calibrate at typical, lock at N = 10 and dump a fixed window of cycles in lock."""
-    report = Report("activity")
-    bench = Bench(dut, timedomain.Plant(load_params("typical")))
-    if await calibrate(bench, report):
-        if bench.values["n_sel"] != ACTIVITY_RATIO:
-            await hop(bench, report, ACTIVITY_RATIO, f"n{ACTIVITY_RATIO}")
-
-        # Let the loop settle into lock before the window opens
-        await bench.step(ACTIVITY_SETTLE)
-        report.check("activity_ratio", bench.values["n_sel"] == ACTIVITY_RATIO,
-                     f"n_sel {bench.values['n_sel']}")
-
-        # Dump the window, one falling edge to the next
-        dut.activity_on.value = 1
-        trace = await bench.record(ACTIVITY_CYCLES)
-        dut.activity_on.value = 0
-        held = all(locked for _, locked, _ in trace)
-        report.check("activity_locked", held,
-                     f"locked over {len(trace)} cycles" if held else "lock dropped in the window")
     report.done(bench.cycles)
 
 

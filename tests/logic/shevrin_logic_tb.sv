@@ -51,19 +51,6 @@ module shevrin_logic_tb;
   // Reference clock, falling edges at multiples of 10 ns
   always #5000 clk_ref = ~clk_ref;
 
-  // Dump the logic's activity while a case holds activity_on high. No other case raises it,
-  // so their runs write no trace.
-  logic activity_on = 1'b0;
-
-  initial begin
-    @(posedge activity_on);
-    $dumpfile("activity.vcd");
-    $dumpvars(0, dut);
-    @(negedge activity_on);
-    $dumpoff;
-    $dumpflush;
-  end
-
   // End a run whose cases never finish, so that it reports instead of hanging
   initial begin
     #(64'(MAX_CYCLES) * 10000);
