@@ -77,6 +77,14 @@ def clamp_n(value):
     return value & 15
 
 
+def band_and_jump(n, band, integ):
+    """Ask for a band and an integrator jump, carried out together on the next update."""
+    n.band_load = 1
+    n.band_value = band
+    n.jump = 1
+    n.jump_value = integ
+
+
 class Registers:
     """The logic's state, named after the RTL's registers, with one timer for the waits of the sequence."""
 

@@ -82,10 +82,7 @@ def band_search(o, n, cal):
 
     if state == control.RANGE_ISSUE:
         n.crange = o.index & 3
-        n.band_load = 1
-        n.band_value = o.low
-        n.jump = 1
-        n.jump_value = control.INTEG_CENTRE
+        control.band_and_jump(n, o.low, control.INTEG_CENTRE)
         n.n_sel = 6
         n.seq_div_run = 1
         n.count_start = 1
@@ -116,10 +113,7 @@ def band_search(o, n, cal):
             n.empty = 1
             n.state = control.NEIGHBOUR_ISSUE
         else:
-            n.band_load = 1
-            n.band_value = o.low | (15 >> o.index)
-            n.jump = 1
-            n.jump_value = control.INTEG_CENTRE
+            control.band_and_jump(n, o.low | (15 >> o.index), control.INTEG_CENTRE)
             n.n_sel = o.cal_n
             n.count_start = 1
             n.count_long = 0
@@ -151,10 +145,7 @@ def band_search(o, n, cal):
             n.low = (o.low + 1) & 31
             n.index = o.index + 1
         else:
-            n.band_load = 1
-            n.band_value = o.low
-            n.jump = 1
-            n.jump_value = control.INTEG_CENTRE
+            control.band_and_jump(n, o.low, control.INTEG_CENTRE)
             n.count_start = 1
             n.count_long = 0
             n.state = control.NEIGHBOUR_WAIT
@@ -170,10 +161,7 @@ def band_search(o, n, cal):
             n.state = control.NEIGHBOUR_ISSUE
 
     elif state == control.STEP_ISSUE:
-        n.band_load = 1
-        n.band_value = o.low
-        n.jump = 1
-        n.jump_value = control.INTEG_TOP if o.at_top else 0
+        control.band_and_jump(n, o.low, control.INTEG_TOP if o.at_top else 0)
         n.n_sel = STEP_N
         n.timer = 0
         n.state = control.STEP_SETTLE

@@ -104,10 +104,7 @@ def preset(o, n, write_ndiv, write_preset, target):
 
     # Load the loop and move to operation
     inside = 0 <= o.anchor <= FINE_TOP
-    n.band_load = 1
-    n.band_value = o.level_band
-    n.jump = 1
-    n.jump_value = ((clamped_level(o) << 1) | (o.table_integ[target] & int(inside))) << 9
+    control.band_and_jump(n, o.level_band, ((clamped_level(o) << 1) | (o.table_integ[target] & int(inside))) << 9)
     n.landing = LAND_PRESET
     n.gain = o.table_gain[target]
     n.n_sel = o.target_n

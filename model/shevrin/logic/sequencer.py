@@ -43,10 +43,7 @@ def sequence(o, n, in_window, saturated, saturated_low, saturated_high, write_nd
             n.timer = o.timer + 1
 
     elif state == control.LOCK_START:
-        n.band_load = 1
-        n.band_value = o.best_band if o.retried else o.table_band[cal]
-        n.jump = 1
-        n.jump_value = control.INTEG_CENTRE
+        control.band_and_jump(n, o.best_band if o.retried else o.table_band[cal], control.INTEG_CENTRE)
         n.gain = 64
         n.n_sel = o.cal_n
         n.seq_div_run = 0
