@@ -212,4 +212,4 @@ The entries below run in the order they were met. The loop bench now runs the tw
 
 **Attempt 3 (50.5 minutes, every bench within its time).** The model bench now runs two ngspice processes at a time and the TDC bench at nice 10, so that the loop benches keep the cores: their block runs took 7 minutes and the benches ended 21 to 22 minutes in. The specification's rows took 34.0 minutes, because the TDC's 26 runs waited behind the loop benches, and the faults 16.4 minutes after them, because each fault ran its typical and slow corners together and its fast corner after them, as the run's folders show, and the model bench under its fault took 8.1 to 8.4 minutes a corner (doc/run_times.md). A second run of the final commit took 53.0 minutes, every run about a fifth slower, and its loop benches ended 24.7 to 26.5 minutes after their start. CI stays on the pending list.
 
-**Attempt 4 (25.4 minutes, met).** With the frugal logic the co-simulated loop runs faster, so the loop benches end about 12 minutes after their start, and the models' configuration runs six jobs at a time beside the flow bench. The whole run of commit ce250e4 took 31.2 minutes and that of commit e19d5e1 25.4 minutes, the flow bench inside both (the simulation cost page).
+**Attempt 4 (25.4 minutes, met).** With the frugal logic the co-simulated loop runs faster, so the loop benches end about 12 minutes after their start, and the models' configuration runs six jobs at a time beside the flow bench. The whole run of commit ce250e4 took 31.2 minutes, that of e19d5e1 25.4 minutes and that of c663357 24.3 minutes, the flow bench inside each (the simulation cost page).

@@ -45,7 +45,7 @@ A whole CI run of commit 46ba323, with the logic split into modules and without 
 
 ## The whole CI run with the flow bench
 
-The last whole CI run (`.ci/run` in a fresh clone with an empty home folder) of commit e19d5e1 took 25.4 minutes (1,521 s) of wall time on this 8-core machine, within the 40 minutes that CI is held to, and about 163 CPU minutes (the machine's own CPU counters over the run, with nothing else running). The models' configuration ran six jobs at a time: the specification's rows took 19.0 minutes (1,139 s) and the three faults 6.3 minutes (378 s) after them. It ended SIGNOFF OPEN for the models' configuration, with every failure on the pending list, and SIGNOFF PASS for the TDC's, whose TDC bench took 12.8 minutes. `make test` ran beside the sign-off and passed 332 tests in 3.5 minutes.
+The last whole CI run (`.ci/run` in a fresh clone with an empty home folder) of commit c663357 took 24.3 minutes (1,457 s) of wall time on this 8-core machine, within the 40 minutes that CI is held to, and about 157 CPU minutes (the machine's own CPU counters over the run, with nothing else running). The models' configuration ran six jobs at a time: the specification's rows took 17.9 minutes (1,073 s) and the three faults 6.3 minutes (380 s) after them. It ended SIGNOFF OPEN for the models' configuration, with every failure on the pending list, and SIGNOFF PASS for the TDC's, whose TDC bench took 11.4 minutes. `make test` ran beside the sign-off and passed 332 tests in 2.9 minutes. The run before it, of commit e19d5e1 (the same logic and benches), took 25.4 minutes and about 163 CPU minutes with the same figures.
 
 | Bench | Wall minutes a run in that CI run | Notes |
 |---|---|---|
@@ -54,7 +54,7 @@ The last whole CI run (`.ci/run` in a fresh clone with an empty home folder) of 
 | `flow` at slow and fast | under 1 | synthesis and floorplan for the core area |
 | `model` | 6 to 10 | started once the flow bench's slow and fast runs had ended |
 
-The loop benches ran much faster than before the logic was made frugal, because the co-simulated logic is smaller: the settling run took 234 s of CPU at typical against 419 s. The run before it, of commit ce250e4 (the same logic before its read ports took the four-way multiplexer cells), took 31.2 minutes.
+The loop benches ran much faster than before the logic was made frugal, because the co-simulated logic is smaller: the settling run took 234 s of CPU at typical against 419 s. A run of commit ce250e4, the same logic before its read ports took the four-way multiplexer cells, took 31.2 minutes.
 
 ## The flow bench
 
