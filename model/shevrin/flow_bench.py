@@ -1,5 +1,6 @@
 """Flow bench: the stock OpenROAD flow, timing at two corners and power in lock"""
 
+import fcntl
 import math
 import os
 import re
@@ -401,9 +402,8 @@ def session_environment(folders, liberty):
     }
 
 
-def floorplan_area():
+def floorplan_area(folders):
     """Core area of the floorplan alone, the figure that the other corners' rows read."""
-    folders = flow_folders()
     for stage in ("synth", "floorplan"):
         print(f"flow: {stage} started", flush=True)
         run_stage(stage, BENCH / f"{stage}.log")
@@ -425,6 +425,14 @@ def main():
     started = time.time()
     folders = flow_folders()
     corner_name = os.environ.get("SIGNOFF_CORNER", "typical")
+
+    # Hold the work folder, since a second run beside this one would clear its results
+    WORK.mkdir(parents=True, exist_ok=True)
+    lock = open(WORK / ".lock", "w")
+    try:
+        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        raise RuntimeError(f"another flow bench is running in {WORK}") from None
     prepare()
 
     # Report the core alone at the other corners, where only the area's row reads a figure. The
@@ -432,7 +440,7 @@ def main():
     if corner_name != "typical":
         print(f"flow bench in {WORK} at the {corner_name} corner: synthesis and floorplan for the core area",
               flush=True)
-        print(f"core_area_um2 = {floorplan_area():.6g}")
+        print(f"core_area_um2 = {floorplan_area(folders):.6g}")
         return 0
     print(f"flow bench in {WORK}, {CORES} cores", flush=True)
 
