@@ -29,10 +29,11 @@ Figures from CI's whole `signoff run` of both configurations on the drawn TDC. T
 | tdc_step and tdc_step_drawn | ≤ 100 ps | 46.4 ps | 64.5 ps | 33.0 ps | transistors, TDC bench, extracted layout |
 | tdc_dnl, 20 mismatch samples | ≤ 0.5 LSB | | 0.212 LSB, the largest | | transistors, TDC bench, extracted layout, thresholds to 6.5 ps |
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.883 MHz | 1.933 MHz | 1.638 MHz | model, after its own calibration |
-| loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.64 dB | model, after its own calibration |
+| loop_peaking | ≤ 1.5 dB | 0.59 dB | 0.58 dB | 0.64 dB | model, after its own calibration, from the fine gain within a cycle, without the slow part of each fine step, which raises the peaking most at the fast corner |
 | phase_margin (stretch) | ≥ 60° | 74.8° | 74.7° | 75.4° | model, after its own calibration |
-| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.85 µs | 0.19 µs | 0.97 µs | model, worst of ten start phases |
-| hop_drift, the same hop 20 °C after calibration | ≤ 2 µs | 1.22 µs | 0.49 µs | 0.18 µs | model, worst of ten start phases; one case of the row's set |
+| hop_time, 0.6 to 1.0 GHz within 0.1% | ≤ 2 µs | 0.85 µs | 0.19 µs | 0.97 µs | model, worst of ten start phases, for this calibration's fine words; settings further apart in the fine word take longer |
+| hop_drift, the same hop after 20 °C of warming while locked at N = 6 | ≤ 2 µs | 1.22 µs | 0.49 µs | 0.18 µs | model, worst of ten start phases; one case of the row's set |
+| hop_drift, after warming while locked at N = 10, a hop to N = 6 and back to N = 10 | ≤ 2 µs | missed, not settled several µs after the write back | settles, after cooling | missed, not settled several µs after the write back | RTL in Icarus around a plant fitted to the DCO schematic and the extracted TDC, a run that no project bench makes |
 | jitter, 10 kHz to 50 MHz at 1.0 GHz | ≤ 15 ps | 49.5 ps (missed) | 30.7 ps (missed) | 83.5 ps (missed) | model estimate |
 | cold_start (stretch) | ≤ 200 µs | 1,287 µs (missed) | 1,406 µs (missed) | 1,317 µs (missed) | model |
 | lock_typical and lock_corners, last 30 cycles | ≤ 1.5 steps | 1.11 steps | 1.10 steps | 1.17 steps | settling run: TDC extracted, oscillator and divider fitted |
@@ -51,7 +52,7 @@ Figures from CI's whole `signoff run` of both configurations on the drawn TDC. T
 | power_logic, in lock at 100 MHz | ≤ 9 mW | 2.16 mW | | | flow bench, routed and extracted, trace of the routed netlist in lock |
 | power_total_mw, analog blocks and logic | ≤ 9 mW | 3.91 mW | | | ten transistor cycles and flow bench |
 
-The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the frugal logic, 6,532 cells in the flow's synthesis against the plan's 7,000, through the stock OpenROAD flow inside CI's sign-off run, and every flow row is met. The fine DAC's bench and the model's figures for gain calibration, jitter by two methods and hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
+The jitter row is missed at every corner, because the flicker noise of the DCO's PMOS bias rail sets its phase noise. Since the TDC was drawn, the model misses the transistor cycles at every corner. The DCO misses its range at both crossings. The flow bench takes the frugal logic, 6,532 cells in the flow's synthesis against the plan's 7,000, through the stock OpenROAD flow inside CI's sign-off run, and every flow row is met. At the typical and fast corners a hop back to N = 10 after the tile warmed while locked at N = 10 fails. The preset lands far from 1.0 GHz, and the loop has not settled several microseconds later. The fine DAC's bench, the model's figures for gain calibration and jitter by two methods, and the other hops after drift are not built yet, so their rows are open. The [datasheet](doc/datasheet.md) describes the design and its runs, and [design failures](doc/failures.md) records every attempt at a missed row.
 
 ## Sign-off
 

@@ -5,7 +5,7 @@ The sign-off corners tie each process corner to its own passives, supply and tem
 | Crossing | Transistors | Res, cap and hbt | Supply | Temperature | What it stresses |
 |---|---|---|---|---|---|
 | `slow_cold` | ss | wcs | 1.14 V | -40 °C | slowest ring (dco_high), TDC step, output edges |
-| `fast_hot` | ff | bcs | 1.14 V | 125 °C | fastest ring (dco_low), divider speed |
+| `fast_hot` | ff | bcs | 1.14 V | 125 °C | fastest ring (dco_low, also missed at 1.26 V and 125 °C, by more), divider speed |
 | `ss_bcs_hot` | ss | bcs | 1.14 V | 125 °C | slow logic against a high bias current |
 | `ff_wcs_cold` | ff | wcs | 1.26 V | -40 °C | fast logic against a low bias current |
 
@@ -83,7 +83,7 @@ The drawn TDC meets tdc_step at both crossings, and a late divided clock still g
 
 ### DCO range at `slow_cold` and `fast_hot`
 
-At `slow_cold` the ring reaches only 0.621 GHz in its fastest range, band and fine word, against dco_high's 1.0 GHz. At `fast_hot` its slowest point in range 0 is 0.668 GHz, against dco_low's 0.5 GHz. The bias current is 12.6 µA at `slow_cold` and 33.1 µA at `fast_hot`, 2.6 times apart. The ring's frequency for a given current also differs by about three times between the two. If the frequency followed the current, the ranges would have to span about 8 to 1 to put band 16 near 600 MHz at both crossings, while they span 2 to 1. The two cases are kept as rows of this page and must be listed as open items.
+At `slow_cold` the ring reaches only 0.621 GHz in its fastest range, band and fine word, against dco_high's 1.0 GHz. At `fast_hot` its slowest point in range 0 is 0.668 GHz, against dco_low's 0.5 GHz. At ff, 1.26 V and 125 °C, also inside the specification's ranges, dco_low is missed as well, and by more than at 1.14 V (band 31 at fine word 0 in the range that the range pick keeps, DCO schematic, a run outside `make crossings`), so the miss is not confined to low supply. The bias current is 12.6 µA at `slow_cold` and 33.1 µA at `fast_hot`, 2.6 times apart. The ring's frequency for a given current also differs by about three times between the two. If the frequency followed the current, the ranges would have to span about 8 to 1 to put band 16 near 600 MHz at both crossings, while they span 2 to 1. The two cases are kept as rows of this page and must be listed as open items.
 
 The proposed mend has two parts.
 

@@ -61,7 +61,7 @@ The DCO moves by 0.3 to 0.7% a degree, so a tile that warms by 10 to 20 °C afte
 
 ## Model
 
-The model in `model/shevrin/` takes its parameters from block runs made at the same corner by the model bench: the DCO's band table from one run that steps through every band, in which the model's band search picks the band for 1.0 GHz, its fine gain with `settle` high and low and the part of a fine step that arrives within a cycle, a point 20 °C away for the temperature coefficient, the bias and filter start, the TDC's twelve thresholds and the divider's delay. Its time-domain part steps once a reference cycle with a bit-exact copy of the logic, held to the RTL cycle by cycle on recorded sequences, and runs the cold start, the calibration of every N and the hops. Its phase-domain part builds the loop gain from the g that the calibration stores for N = 10 and the fine gain within a cycle, and gives bandwidth, peaking and phase margin.
+The model in `model/shevrin/` takes its parameters from block runs made at the same corner by the model bench: the DCO's band table from one run that steps through every band, in which the model's band search picks the band for 1.0 GHz, its fine gain with `settle` high and low and the part of a fine step that arrives within a cycle, a point 20 °C away for the temperature coefficient, the bias and filter start, the TDC's twelve thresholds and the divider's delay. Its time-domain part steps once a reference cycle with a bit-exact copy of the logic, held to the RTL cycle by cycle on recorded sequences, and runs the cold start, the calibration of every N and the hops. Its phase-domain part builds the loop gain from the g that the calibration stores for N = 10 and the fine gain within a cycle, and gives bandwidth, peaking and phase margin. These three figures leave out the rest of each fine step, which reaches the ring through the bias filter over about 2 µs and raises the peaking, most at the fast corner. The hop times hold for the fine words of this run's calibration, and a hop between settings whose fine words lie further apart takes longer.
 
 | Figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
@@ -71,11 +71,12 @@ The model in `model/shevrin/` takes its parameters from block runs made at the s
 | Peaking (loop_peaking) | 0.59 dB | 0.58 dB | 0.64 dB | model |
 | Phase margin (stretch) | 74.8° | 74.7° | 75.4° | model |
 | Hop from 0.6 to 1.0 GHz, worst of ten start phases (hop_time) | 0.85 µs | 0.19 µs | 0.97 µs | model |
-| The same hop 20 °C after calibration (hop_drift_us) | 1.22 µs | 0.49 µs | 0.18 µs | model |
+| The same hop after 20 °C of warming while locked at N = 6, cooling at the slow corner (hop_drift_us, one case of hop_drift) | 1.22 µs | 0.49 µs | 0.18 µs | model |
+| After warming while locked at N = 10, a hop to N = 6 and back to N = 10 (hop_drift) | fails, not settled several µs after the write back | settles, after cooling | fails, not settled several µs after the write back | RTL in Icarus around a plant fitted to the DCO schematic and the extracted TDC, a run that no project bench makes |
 | Reset release to lock with calibration of every N (cold_start, stretch) | 1,287 µs | 1,406 µs | 1,317 µs | model |
 | DCO temperature coefficient | 0.49%/°C | 0.31%/°C | 0.67%/°C | DCO block runs |
 
-The figures come from the model bench in CI's sign-off run, with the TDC's thresholds read in passes on its extracted layout. Calibration takes 130,000 to 141,000 reference cycles (model cold start), most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
+The model's figures come from the model bench in CI's sign-off run, with the TDC's thresholds read in passes on its extracted layout. In the failing hop after warming, the preset of N = 10 lands far from 1.0 GHz and the TDC saturates, so hop_drift is not met in every case, and its cases stay on the pending list. Calibration takes 130,000 to 141,000 reference cycles (model cold start), most of them in the 1,024-cycle counts of the band steps, so the cold start misses its stretch row of 200 µs.
 
 ## Phase noise and jitter
 
